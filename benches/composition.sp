@@ -1,0 +1,135 @@
+composition: leakage composition of the sense units (single N1, stack N2 over N3) at every code
+* Design data, no locked row (architecture, "What the kit's models give"; design review DR1, DR2, DR3).
+* The units are the kit's devices at the sizes and drawn junctions of ip/sense_array.sp (keep them equal).
+* Per code (PW = -20 mV x code): the single's subthreshold isub1 and drain-junction current ij1 at A;
+* the stack's subthreshold isub2 and its whole junction current ij2 at B (N2's drain plus the part of the
+* middle node's junction current that N2 carries); s = isub1/isub2, k = ij2/ij1.
+* Method: BSIM4's operating-point outputs split each device's terminal current into its channel current
+* (id) and its junction currents (ibd, ibs), exactly, since these cards have agidl = 0 and no gate
+* current. The single: isub1 = id, ij1 = -ibd. The stack: a second copy of it has its middle node's
+* junction current put back by a current source that copies, at every point, the junction current of
+* a replica of the middle diffusion held at the same voltage (a kit device with source and drain both on
+* that node: no channel current). In that copy N2's channel carries only what N3's does, as with no
+* middle junction: isub2 = id of its N2. The rest of the real stack's current at B is the stack's
+* junction current as B sees it, N2's share of the middle node included (DR2): ij2 = I(B) - isub2.
+* sizes: as ip/sense_array.sp
+.param wsen=7 lsen=0.15
+.param m1=78 m2=30
+.param rho={2*m2/m1}
+* drawn junctions: outer diffusions contacted, 0.29 um long; the N2/N3 middle diffusion uncontacted,
+* 0.21 um long (minimum poly spacing), split half to N2's source and half to N3's drain
+.param ado={wsen*0.29} pdo={2*(wsen+0.29)}
+.param adm={wsen*0.21/2} pdm={wsen+0.21}
+* sense nodes sit near V(B), about vdd - 0.5 V (mirror diode drop)
+.param vsense={vdd-0.5}
+.param vdd=1.8
+
+vpw pw 0 0
+vs s 0 {vsense}
+* single N1: ammeter va
+va s a 0
+xn1 a 0 0 pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={ado} as={ado} pd={pdo} ps={pdo}
+* stack N2 over N3: ammeter vb
+vb s b 0
+xn2 b 0 m pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={ado} as={adm} pd={pdo} ps={pdm}
+xn3 m 0 0 pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={adm} as={ado} pd={pdm} ps={pdo}
+* the same stack with its middle node's junction current put back (fm copies vrep's current into mc)
+vbc s bc 0
+xn2c bc 0 mc pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={ado} as={adm} pd={pdo} ps={pdm}
+xn3c mc 0 0 pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={adm} as={ado} pd={pdm} ps={pdo}
+erep mr0 0 mc 0 1
+vrep mr0 mr 0
+xrep mr 0 mr pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={adm} as={adm} pd={pdm} ps={pdm}
+fm 0 mc vrep 1
+* twin of N1 with its gate 1 V below its source: junction current only
+vg g 0 -1
+vj s aj 0
+xnj aj g 0 pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={ado} as={ado} pd={pdo} ps={pdo}
+* the simulator's temperature and the sizes as nodes, for the control section
+btemp tc 0 v=temper
+rtemp tc 0 1meg
+bwn nwn 0 v={wsen}
+rwn nwn 0 1meg
+brho nrho 0 v={rho}
+rrho nrho 0 1meg
+
+.control
+save i(va) i(vb) i(vbc) i(vj) v(tc) v(nwn) v(nrho) v(m) v(mc)
+save @m.xn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xn1.msky130_fd_pr__nfet_01v8_lvt[ibd]
+save @m.xn1.msky130_fd_pr__nfet_01v8_lvt[weff] @m.xn2c.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xn2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xn2.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xn2.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xn2.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xn2.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.xn3.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xn3.msky130_fd_pr__nfet_01v8_lvt[gds]
+* dc1: gmin from the options (1e-18); dc2: gmin 1000 times lower (DR1)
+dc vpw 0 -0.62 -0.02
+option gmin=1e-21
+dc vpw 0 -0.62 -0.02
+setplot dc1
+let isub1 = @m.xn1.msky130_fd_pr__nfet_01v8_lvt[id]
+let ij1 = -@m.xn1.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let isub2 = @m.xn2c.msky130_fd_pr__nfet_01v8_lvt[id]
+* N2's share of the middle node's junction current: N2 seen from its source (gm + gds + gmbs)
+* against N3's drain conductance; a small-signal split, since that current is small beside the
+* channel's (it is checked against the terminal current below)
+let g2s = @m.xn2.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xn2.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xn2.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+let share = g2s/(g2s + @m.xn3.msky130_fd_pr__nfet_01v8_lvt[gds])
+let jm = -@m.xn2.msky130_fd_pr__nfet_01v8_lvt[ibs] - @m.xn3.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ij2 = -@m.xn2.msky130_fd_pr__nfet_01v8_lvt[ibd] + share*jm
+let stack_kcl_err_pct = 100*vecmax(abs(i(vb) - isub2 - ij2)/i(vb))
+let share_min = vecmin(share)
+* the gmin check: the largest relative move of any leakage figure, in percent
+let g1 = abs(dc2.@m.xn1.msky130_fd_pr__nfet_01v8_lvt[id]/isub1 - 1)
+let g2 = abs(-dc2.@m.xn1.msky130_fd_pr__nfet_01v8_lvt[ibd]/ij1 - 1)
+let g3 = abs(dc2.@m.xn2c.msky130_fd_pr__nfet_01v8_lvt[id]/isub2 - 1)
+let g2s2 = dc2.@m.xn2.msky130_fd_pr__nfet_01v8_lvt[gm] + dc2.@m.xn2.msky130_fd_pr__nfet_01v8_lvt[gds] + dc2.@m.xn2.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+let ij2b = -dc2.@m.xn2.msky130_fd_pr__nfet_01v8_lvt[ibd] + g2s2/(g2s2 + dc2.@m.xn3.msky130_fd_pr__nfet_01v8_lvt[gds])*(-dc2.@m.xn2.msky130_fd_pr__nfet_01v8_lvt[ibs] - dc2.@m.xn3.msky130_fd_pr__nfet_01v8_lvt[ibd])
+let g4 = abs(ij2b/ij2 - 1)
+let gmin_shift_pct = 100*max(vecmax(g1), max(vecmax(g2), max(vecmax(g3), vecmax(g4))))
+let s = isub1/isub2
+let k = ij2/ij1
+* junction equation of the card (BSIM4, tempmod 0, tnom 30 C; permod 1 and jswgs 0: the gate edge
+* carries no sidewall current)
+let tk = v(tc)[0] + 273.15
+let wum = v(nwn)[0]
+let rhov = v(nrho)[0]
+let weff = @m.xn1.msky130_fd_pr__nfet_01v8_lvt[weff][0]
+let kq = 8.617333262e-5
+let tn = 303.15
+let eg0 = 1.16 - 7.02e-4*tn*tn/(tn + 1108)
+let eg = 1.16 - 7.02e-4*tk*tk/(tk + 1108)
+let ft = exp((eg0/(kq*tn) - eg/(kq*tk) + 2*ln(tk/tn))/1.2928)
+let ij_card = ft*(2.75e-3*1e-12*0.29*wum + 6e-10*(1e-6*2*(wum + 0.29) - weff))
+let jeq_err_pct = 100*abs(ij1[0]/ij_card - 1)
+let jtwin_err_pct = 100*vecmax(abs(ij1/i(vj) - 1))
+* the mirrored currents: ratio I_N1/(rho I_N2) per code; balance = first code where it is <= 1, else 32
+let ratio = (isub1 + ij1)/(rhov*(isub2 + ij2))
+let closest_ratio = vecmin(ratio)
+let balance_code = 32
+let c = 31
+while c >= 0
+  if ratio[c] <= 1
+    let balance_code = c
+  end
+  let c = c - 1
+end
+let s_min = vecmin(s)
+let s_max = vecmax(s)
+let k_min = vecmin(k)
+let k_max = vecmax(k)
+let rho_k_min = rhov*k_min
+let rho_k_max = rhov*k_max
+let rho_over_smin = rhov/s_min
+let temp_c = v(tc)[0]
+let c = 0
+while c < 32
+  let isub1_c$&c = isub1[c]
+  let ij1_c$&c = ij1[c]
+  let isub2_c$&c = isub2[c]
+  let ij2_c$&c = ij2[c]
+  let s_c$&c = s[c]
+  let k_c$&c = k[c]
+  let ratio_c$&c = ratio[c]
+  print isub1_c$&c ij1_c$&c isub2_c$&c ij2_c$&c s_c$&c k_c$&c ratio_c$&c
+  let c = c + 1
+end
+print temp_c ij_card jeq_err_pct jtwin_err_pct gmin_shift_pct stack_kcl_err_pct share_min
+print s_min s_max k_min k_max rho_k_min rho_k_max rho_over_smin closest_ratio balance_code
+.endc

@@ -1,0 +1,55 @@
+power: quiescent power of cuewell from VDD and the negative rail, loop settled
+* Row quiescent_power (power.p_uw, max 160 uW at tt). A transient, not .op (kit notes: a failed operating
+* point leaves latches metastable, and the loop must have settled): cuewell from reset (RST_N low to 100 us),
+* the loop left to walk (31 steps of one wait, 488 us, from code 0 take 15.2 ms), then the average over
+* the last 2 waits (976.6 us) to 17.5 ms. Power from VDD (IBIAS's source hangs from VDD, so it is in
+* VDD's current) and from the -1.0 V source behind its 100 ohm: p = -(vdd I(VDD) + vneg I(VNEGS)).
+* The reference VREFN is not a supply: its part is printed apart (p_vrefn_uw), as are the codes that
+* start and end the window (code_from, code_to) to show that the loop has settled.
+.include ../ip/cuewell_core.sp
+.include ../ip/cuewell.sp
+.param tclk={1/32768}
+.param tstop=17.5m  $ as in the tran line below
+.param twin={2*16*tclk}
+.csparam tstop={tstop}
+.csparam tfrom={tstop-twin}
+.csparam vsup={vdd}
+.csparam vrail={vneg}
+
+VDD VDD 0 {vdd}
+VNEGS vnegs 0 {vneg}
+RVNEG vnegs VNEG 100
+VREFNS vrefns 0 -0.62
+RVREFN vrefns VREFN 1k
+IIBIAS VDD IBIAS 1u
+RIBIAS VDD IBIAS 10meg
+VCLKS clks 0 pulse(0 {vdd} 0 10n 10n {tclk/2-10n} {tclk})
+RCLK clks CLK 1k
+VRST RST_N 0 pwl(0 0 100u 0 100.01u {vdd})
+VHOLD HOLD 0 0
+VTMODE TMODE 0 0
+VTC0 TCODE0 0 0
+VTC1 TCODE1 0 0
+VTC2 TCODE2 0 0
+VTC3 TCODE3 0 0
+VTC4 TCODE4 0 0
+
+xdut VDD 0 VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
++ PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB cuewell
+CPW PW 0 200p
+
+.control
+save i(VDD) i(VNEGS) i(VREFNS) v(VREFNS) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
+tran 1u 17.5m 0 2u
+let code = (v(CODE0) + 2*v(CODE1) + 4*v(CODE2) + 8*v(CODE3) + 16*v(CODE4))/vsup
+meas tran code_from find code at=$&tfrom
+meas tran code_to find code at=$&tstop
+meas tran i_vdd avg i(VDD) from=$&tfrom to=$&tstop
+meas tran i_vneg avg i(VNEGS) from=$&tfrom to=$&tstop
+meas tran i_vrefn avg i(VREFNS) from=$&tfrom to=$&tstop
+let p_uw = -(vsup*i_vdd + vrail*i_vneg)*1e6
+let p_vrefn_uw = 0.62*i_vrefn*1e6
+print p_uw
+print p_vrefn_uw
+.endc
+.end

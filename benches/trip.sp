@@ -1,0 +1,114 @@
+trip: comparator trip code against the code where the mirrored currents balance (analog core)
+* Row trip_vs_balance (trip.error_codes, max 1, 30 mismatch samples at tt 25 C; each sample is one run).
+* The analog core in the bench environment (architecture, "Bench environment"), tester mode off.
+* 1. .dc of the code up through 0..31 (the code bits from one swept source): trip_code = first code with
+*    FLAG = 1, else 32.
+* 2. .dc again with A held at V(B) (ehold follows SNSB; rhold shorts it onto SNSA): the holder's current
+*    is I(P1) - I(N1), the mirrored current less the singles'; balance_code = first code where it is
+*    >= 0, else 32. error_codes = abs(trip_code - balance_code).
+* 3. Closest approach: B held at VDD (the mirror off) and A held at a set voltage, the holder carries the
+*    singles' current alone (less P1's drain junction); two sweeps, at the least and the greatest V(B)
+*    of sweep 2, interpolated to each code's V(B). ratio = I(N1) / I(P1), I(P1) = I(N1) + the holder's
+*    current of sweep 2; closest_ratio = its least value over the codes, closest_code where it is.
+* No figure rests on a measure that can fail: the codes are found by loops over the swept vectors.
+
+.include ../ip/cuewell_core.sp
+.param vdd=1.8 vneg=-1.0
+
+* bench environment
+vdd vdd 0 {vdd}
+vss vss 0 0
+vneg vnegs 0 {vneg}
+rneg vnegs vneg 100
+vrefn vrefns 0 -0.62
+rrefn vrefns vrefn 1k
+ibias vdd ibias 1u
+rbias vdd ibias 10meg
+cpw pw 0 200p
+ratest atest 0 1meg
+vtmode tmode 0 0
+
+* the code, swept; bit k = vdd x (floor(code/2^k) mod 2)
+vcode code 0 0
+bc0 c0 0 v={vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+bc1 c1 0 v={vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+bc2 c2 0 v={vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+bc3 c3 0 v={vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+bc4 c4 0 v={vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+
+xcore vdd vss vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok cuewell_core
+
+* holders, open (1e15 ohm, 1.2 fA at most) unless a sweep closes them (1 ohm)
+* A at V(B), for the balance
+ehold hold 0 snsb 0 1
+rhold hold snsa 1e15
+* A at a set voltage and B at VDD, for the singles' current alone
+vseta seta 0 1
+rseta seta snsa 1e15
+rsetb vdd snsb 1e15
+
+.control
+save v(vdd) v(flag) v(snsa) v(snsb) v(pw) i(ehold) i(vseta) v(ok)
+* 1: trip
+dc vcode 0 31 1
+let flagv = v(flag)
+let pwv = v(pw)
+let okv = v(ok)
+* 2: balance, A held at V(B)
+alter rhold = 1
+dc vcode 0 31 1
+let inet = i(ehold)
+let vbv = v(snsb)
+alter rhold = 1e15
+* 3: the singles alone, B at VDD (the mirror off), A at the lowest and at the highest V(B) of sweep 2;
+* log(I(N1)) is then interpolated, linearly in V(A), to each code's own V(B) (DIBL is exponential)
+let vlo = vecmin(vbv)
+let vhi = vecmax(vbv) + 0.001
+set vlos = $&vlo
+set vhis = $&vhi
+let vlo = $vlos
+let vhi = $vhis
+alter rsetb = 1
+alter rseta = 1
+alter vseta dc = $vlos
+dc vcode 0 31 1
+let ilo = -i(vseta)
+alter vseta dc = $vhis
+dc vcode 0 31 1
+let ihi = -i(vseta)
+setplot dc2
+let isng = exp(ln(dc3.ilo) + (vbv - vlo)/(vhi - vlo)*(ln(dc4.ihi) - ln(dc3.ilo)))
+* inet = I(P1) - I(N1) flows into ehold; isng = I(N1) flows out of vseta
+let ip1 = inet + isng
+let ratio = isng/ip1
+let trip_code = 32
+let balance_code = 32
+let closest_ratio = ratio[0]
+let closest_code = 0
+let vdd_half = dc1.v(vdd)[0]/2
+let c = 31
+while c >= 0
+  if dc1.flagv[c] > vdd_half
+    let trip_code = c
+  end
+  if inet[c] >= 0
+    let balance_code = c
+  end
+  if ratio[c] < closest_ratio
+    let closest_ratio = ratio[c]
+    let closest_code = c
+  end
+  let c = c - 1
+end
+let error_codes = abs(trip_code - balance_code)
+let ok_low = dc1.okv[0]
+let pw_code31 = dc1.pwv[31]
+let vb_code0 = vbv[0]
+let vb_code31 = vbv[31]
+let in1_code0 = isng[0]
+let in1_code31 = isng[31]
+let ip1_code0 = ip1[0]
+let ip1_code31 = ip1[31]
+print trip_code balance_code error_codes closest_ratio closest_code
+print ok_low pw_code31 vb_code0 vb_code31 in1_code0 in1_code31 ip1_code0 ip1_code31
+.endc

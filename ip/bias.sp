@@ -1,0 +1,35 @@
+* bias: mirrors of the bench's IBIAS (1 uA from VDD, 10 Mohm across: about 1.12 uA reaches the diode).
+* Unit nfet_01v8 w 1 l 4 at 0.125 uA (long: low Vds sensitivity, sigma(dVt) ~2 mV); nine units in the
+* diode. IB_CMP: two units sink 0.25 uA from a PMOS diode, mirrored 1:1 and sourced into the
+* comparator's NMOS diode. IB_BUF: eight units SINK 1 uA from the buffer's PMOS diode (the buffer
+* mirrors it up from VDD); while OK is low the sink is opened and IB_BUF is pulled to VDD, so every
+* PMOS source in the buffer is off and the buffer draws nothing into VNEG. All devices sit between
+* VDD and VSS (<= 1.98 V): 1.8 V devices. VNEG is not used here.
+.subckt bias VDD VSS VNEG IBIAS OK IB_CMP IB_BUF
+* reference diode: nine units
+XMD0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit: 0.125 uA, weak inversion
+XMD1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMD2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMD3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMD4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMD5 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMD6 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMD7 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMD8 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+* comparator branch: two units -> 0.25 uA into a PMOS diode, copied 1:1 to IB_CMP
+XMC0 pc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2/9 of IBIAS
+XMC1 pc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2/9 of IBIAS
+XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS diode, 0.25 uA; l 4 for matching
+XMPO IB_CMP pc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy; Vds >= 0.9 V at ss with the comparator's diode at 0.7 V
+* buffer branch: eight units -> 1 uA, through a switch opened while OK is low
+XMB0 nb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8/9 of IBIAS
+XMB1 nb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8/9 of IBIAS
+XMB2 nb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8/9 of IBIAS
+XMB3 nb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8/9 of IBIAS
+XMB4 nb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8/9 of IBIAS
+XMB5 nb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8/9 of IBIAS
+XMB6 nb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8/9 of IBIAS
+XMB7 nb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8/9 of IBIAS
+XMSW IB_BUF OK nb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-switch: 10 mV at 1 uA, keeps the units saturated
+XMPU IB_BUF OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ OK low: IB_BUF to VDD, buffer PMOS gates off
+.ends bias

@@ -1,0 +1,30 @@
+* comparator: continuous-time comparator of the leakage monitor: a five-transistor OTA (nfet_01v8
+* input pair, pfet_01v8 mirror load), an inverter, and hysteresis by current steering.
+* OUT = VDD when V(INP) > V(INN) (INP = A, INN = B in the core). IB: 0.25 uA from the bias block, taken by
+* the diode MN0 and mirrored 1:1 into the tail.
+* Orientation: INN's device feeds the diode load M3, INP's device drives the output node Y, so Y falls
+* when INP rises. With INP far above INN, INP's device can carry no more than M4 mirrors from INN's, so
+* both carry It/2 and Y rests just above the tail node, at V(INN) - Vgs(It/2) (0.3 to 0.95 V over the
+* corners): the inverter's threshold is set high (wide PMOS, long NMOS) to read that as a low.
+* Hysteresis: MH sinks Ih = 0.133 It (W ratio 1 : 7.5), steered by OUT into Y (OUT high: holds Y low)
+* or into X (OUT low: raises M4's current, holds Y high). Flipping then needs I1 - I2 = +-Ih, i.e.
+* V(INP) - V(INN) = +-2 n Ut atanh(0.133): about +-9 mV at 25 C in weak inversion, 18 mV wide.
+* Budget at tt: IB 0.25 uA + tail 0.25 uA + Ih 0.033 uA, about 1 uW, and the inverter off in either rest.
+.subckt comparator VDD VSS INP INN IB OUT
+* bias: IB's diode and the tail, a 1:1 mirror
+XMN0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 7.5/4: moderate inversion at 0.25 uA, long for the 1:1 copy
+XMT T IB VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ equal to MN0: tail 0.25 uA (<= 1 uA)
+* input pair: weak inversion (W/L 4 at 125 nA), 16 um2 each: sigma(Vos) = 3.356 mV um x sqrt(2/16) = 1.2 mV
+XM1 X INN T VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ INN side, into the diode load
+XM2 Y INP T VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ INP side, drives Y; matched to M1
+* mirror load
+XM3 X X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load, 8 um2 for the mirror's match
+XM4 Y X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to M3
+* hysteresis: Ih from MH, steered by OUT
+XMH H IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/7.5 of MN0: Ih = 0.133 It, about 18 mV of hysteresis
+XMSY Y OUT H VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum: on with OUT high (Y side)
+XMSX H OUT X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum: on with OUT low (X side)
+* inverter: threshold about 1.2 V, above Y's low rest
+XMPI OUT Y VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide: wins while Y is at its low rest
+XMNI OUT Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, narrow: raises the threshold, limits the crowbar
+.ends comparator

@@ -1,0 +1,15 @@
+* lshift: down level shifter, 0/VDD logic in, complementary VNEG..VDD out, no static current.
+* Two g5v0d10v5 PMOS pull-ups driven by IN and its thin-oxide complement; a cross-coupled
+* g5v0d10v5 NMOS latch to VNEG in a VNEG p-well (deep n-well at VDD). The latch NMOS are long
+* so that a PMOS at |Vgs| = VDD (1.62 V at ss -40 C) overpowers a latch NMOS at Vgs = VDD - VNEG.
+.subckt lshift VDD VSS VNEG IN OUT OUTB
+* input complement on 1.8 V devices (VDD..VSS only, at most 1.98 V)
+XMPI inb IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS: symmetric edges
+XMNI inb IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives two PMOS gates
+* pull-ups: OUT high when IN high
+XMPA OUT inb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L 6: beats the latch NMOS 3x at ss -40 C
+XMPB OUTB IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XMPA
+* cross-coupled latch to VNEG
+XMNA OUT OUTB VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.1: weak, loses to the PMOS; still ~10 uA, ns edges
+XMNB OUTB OUT VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMNA
+.ends lshift

@@ -1,0 +1,161 @@
+* sense_array: the leakage monitor's sense units, nfet_01v8_lvt in one deep-n-well p-well PW.
+* Singles N1 (m1 = 78, drains at A) and stacks N2 over N3 (m2 = 30, N2's drain at B); every gate and
+* every outer source at VSS, every body at PW; the deep n-well is tied to VDD.
+* Sizes (docs/composition.md, from benches/composition.sp):
+*  - W = 7 um, L = 0.15 um: minimum length like the logic's NMOS; 7 um is the kit's widest-leaking bin
+*    per micron (narrow-width effect), so the leakage per farad of drain, which sets the settling of A
+*    and B at 25 C, is about 4 times that of a 1 um device. One finger: one drain diffusion per unit.
+*  - rho = 2 m2/m1 = 0.769: rho k = 0.96 to 1.11 over tt/ss/ff, 25 and 125 C, codes 0..31 (k = 1.25 to
+*    1.44), 1.03 to 1.08 at 125 C above code 8; rho/s_min = 0.17, far below 0.8 (s = 4.5 to 13 at L = 0.15).
+*  - m2 = 30 puts the mirror unit (P2 carries all 30 stacks) at 12 pA at tt 25 C code 31 and 72 nA at
+*    ff 125 C code 0, inside the mirror's 10 pA to 100 nA.
+* Junctions as drawn: outer diffusions contacted, 0.29 um long (ad = 0.29 W, pd = 2 (W + 0.29), gate edge
+* included: BSIM4 permod = 1); the N2/N3 middle diffusion uncontacted, 0.21 um long (minimum poly
+* spacing), split half to N2's source and half to N3's drain (as = ad = 0.105 W, ps = pd = W + 0.21).
+* Every unit is its own instance (mismatch draws are per instance); layout: one row of singles and
+* stacks interleaved, dummies at the ends, guard ring to PW.
+.subckt sense_array A B PW VSS VDD
+* p-well to deep n-well junction of the array's well (about 40 um x 40 um, drawn later): PW to VDD
+XDW PW VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1600 perim=160 $ the well as drawn, about 40 x 40 um
+
+* singles N1: 7/0.15, drain at A: the single's subthreshold plus one drain junction
+XN1_1 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_2 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_3 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_4 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_5 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_6 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_7 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_8 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_9 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_10 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_11 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_12 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_13 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_14 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_15 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_16 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_17 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_18 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_19 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_20 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_21 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_22 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_23 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_24 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_25 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_26 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_27 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_28 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_29 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_30 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_31 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_32 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_33 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_34 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_35 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_36 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_37 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_38 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_39 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_40 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_41 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_42 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_43 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_44 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_45 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_46 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_47 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_48 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_49 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_50 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_51 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_52 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_53 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_54 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_55 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_56 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_57 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_58 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_59 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_60 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_61 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_62 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_63 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_64 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_65 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_66 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_67 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_68 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_69 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_70 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_71 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_72 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_73 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_74 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_75 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_76 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_77 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+XN1_78 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
+* stacks N2 over N3: 7/0.15 each, N2's drain at B; the shared middle node m<i> is split half and half
+XN2_1 B VSS M1 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_1 M1 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_2 B VSS M2 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_2 M2 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_3 B VSS M3 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_3 M3 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_4 B VSS M4 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_4 M4 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_5 B VSS M5 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_5 M5 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_6 B VSS M6 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_6 M6 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_7 B VSS M7 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_7 M7 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_8 B VSS M8 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_8 M8 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_9 B VSS M9 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_9 M9 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_10 B VSS M10 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_10 M10 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_11 B VSS M11 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_11 M11 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_12 B VSS M12 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_12 M12 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_13 B VSS M13 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_13 M13 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_14 B VSS M14 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_14 M14 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_15 B VSS M15 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_15 M15 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_16 B VSS M16 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_16 M16 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_17 B VSS M17 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_17 M17 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_18 B VSS M18 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_18 M18 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_19 B VSS M19 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_19 M19 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_20 B VSS M20 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_20 M20 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_21 B VSS M21 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_21 M21 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_22 B VSS M22 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_22 M22 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_23 B VSS M23 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_23 M23 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_24 B VSS M24 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_24 M24 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_25 B VSS M25 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_25 M25 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_26 B VSS M26 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_26 M26 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_27 B VSS M27 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_27 M27 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_28 B VSS M28 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_28 M28 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_29 B VSS M29 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_29 M29 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+XN2_30 B VSS M30 PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=0.735 pd=14.58 ps=7.21 $ stack top: as N1; source = half the middle diffusion
+XN3_30 M30 VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=0.735 as=2.03 pd=7.21 ps=14.58 $ stack foot: as N1; drain = half the middle diffusion
+.ends sense_array

@@ -1,0 +1,60 @@
+// search: the tracking search of cue-well (architecture, Logic and Decision rule).
+//
+// Every WAIT clocks the code moves one step on the synchronised comparator flag:
+//   flag = 1 (V(A) > V(B), junction share above the set point): code down, less reverse bias;
+//   flag = 0 (subthreshold dominates):                          code up, more reverse bias.
+// The code saturates at 0 and 31. HOLD (asserted below 25 C) freezes it, and so does tester mode,
+// where the flag answers TCODE and not the loop's own code.
+// rst_n low (asynchronous) puts code 0. vneg_ok low (the -1.0 V rail is not good) clears the loop
+// asynchronously and its release is synchronised; it forces the output code to 0 at once, with no
+// clock, since VNEG can collapse with CLK stopped (DR6).
+// Tester paths are combinational after the register (DR8): wafer sort has no 32 kHz clock.
+module search #(
+    parameter int WAIT = 16                  // clocks a decision: 16 = 488 us at 32.768 kHz
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       hold,
+    input  logic       tmode,
+    input  logic       vneg_ok,
+    input  logic [4:0] tcode,
+    input  logic       flag,
+    output logic [4:0] code,
+    output logic       tflag
+);
+    localparam int CW = (WAIT > 1) ? $clog2(WAIT) : 1;  // wait counter: 0 .. WAIT-1
+
+    logic          clr_n;                    // asynchronous clear of the whole loop
+    logic [1:0]    ok_sync;                  // release synchroniser of vneg_ok
+    logic [1:0]    flag_sync;                // 2-flop synchroniser of the comparator's flag
+    logic [CW-1:0] count;                    // clocks since the last decision
+    logic [4:0]    code_q;
+
+    assign clr_n = rst_n & vneg_ok;
+
+    always_ff @(posedge clk or negedge clr_n) begin
+        if (!clr_n) begin
+            ok_sync   <= 2'b00;
+            flag_sync <= 2'b00;
+            count     <= '0;
+            code_q    <= 5'd0;
+        end else begin
+            ok_sync   <= {ok_sync[0], 1'b1};
+            flag_sync <= {flag_sync[0], flag};
+            if (!ok_sync[1] || hold || tmode) begin
+                count <= '0;                 // frozen; a full wait follows the release
+            end else if (count != CW'(WAIT - 1)) begin
+                count <= count + 1'b1;
+            end else begin
+                count <= '0;
+                if (flag_sync[1] && code_q != 5'd0)
+                    code_q <= code_q - 1'b1;
+                else if (!flag_sync[1] && code_q != 5'd31)
+                    code_q <= code_q + 1'b1;
+            end
+        end
+    end
+
+    assign code  = !vneg_ok ? 5'd0 : (tmode ? tcode : code_q);
+    assign tflag = tmode & flag;
+endmodule
