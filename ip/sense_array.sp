@@ -5,10 +5,12 @@
 *  - W = 7 um, L = 0.15 um: minimum length like the logic's NMOS; 7 um is the kit's widest-leaking bin
 *    per micron (narrow-width effect), so the leakage per farad of drain, which sets the settling of A
 *    and B at 25 C, is about 4 times that of a 1 um device. One finger: one drain diffusion per unit.
-*  - rho = 2 m2/m1 = 0.769: rho k = 0.96 to 1.11 over tt/ss/ff, 25 and 125 C, codes 0..31 (k = 1.25 to
-*    1.44), 1.03 to 1.08 at 125 C above code 8; rho/s_min = 0.17, far below 0.8 (s = 4.5 to 13 at L = 0.15).
-*  - m2 = 30 puts the mirror unit (P2 carries all 30 stacks) at 12 pA at tt 25 C code 31 and 72 nA at
-*    ff 125 C code 0, inside the mirror's 10 pA to 100 nA.
+*  - rho = 2 m2/m1 = 0.769. Measured (composition bench, tt/ss_cold/ff_hot, 25 and 125 C, codes 0..31):
+*    s = 3.9 to 41, so rho/s_min = 0.20 (limit 0.8); k = 1.22 to 1.38, so rho k = 0.94 to 1.07 (1.0 to
+*    1.07 except ss at 25 and 125 C and tt at 125 C, lowest codes). No balance in 0..31 anywhere: the loop
+*    rails at code 31, which is the least total leakage (docs/composition.md).
+*  - m2 = 30 puts the mirror unit (P2 carries all 30 stacks) at 12 pA at tt 25 C code 31 and 76 nA at
+*    ff 125 C code 0, inside the mirror's 10 pA to 100 nA (ss 25 C code 31: 2 pA, below it).
 * Junctions as drawn: outer diffusions contacted, 0.29 um long (ad = 0.29 W, pd = 2 (W + 0.29), gate edge
 * included: BSIM4 permod = 1); the N2/N3 middle diffusion uncontacted, 0.21 um long (minimum poly
 * spacing), split half to N2's source and half to N3's drain (as = ad = 0.105 W, ps = pd = W + 0.21).

@@ -1,0 +1,101 @@
+# cue-well
+
+**Who:** the integrator of an always-on domain on SKY130 (an automotive microcontroller's).
+**Why:** leakage of the always-on NMOS is lowest at a reverse body bias that moves with process and temperature;
+cue-well finds it on the chip and holds it.
+**How:** a leakage-ratio monitor (after Neau and Roy, "Optimal Body Bias Selection for Leakage Improvement and
+Process Compensation Over Different Technology Generations", ISLPED 2003, Section 3): an array of off
+nfet_01v8_lvt singles and stacks in the deep-n-well p-well PW, a cascoded 2:1 PMOS mirror, a continuous-time
+comparator, a tracking search in SystemVerilog, a 5-bit res_high_po string DAC and a Miller buffer that drives
+PW from 0 to -0.62 V in 20 mV steps.
+**What:** hand-written SPICE subcircuits (ip/), the search (rtl/), plain ngspice benches (benches/), and the
+sign-off configuration (signoff/).
+
+This is the first cut: every block in transistors, working at typical. Nothing is drawn yet (second issue); the
+Verilog-A model and the datasheet come in the third.
+
+```
+ IBIAS ->[bias]-- ib_cmp -->[comparator]-- flag --+-->[search.sv, d_cosim]-- code[4:0] -->[lshift x5]
+            |                  ^A    ^B           |     ^CLK RST_N HOLD TMODE TCODE[4:0]      | VNEG..VDD
+            |            +-----+-----+----+       +-> TFLAG (= flag in tester mode)            v
+            |            | [mirror 2:1, cascoded] |      VREFN -0.62 V ->[dac: 31 R + NMOS tree]
+            |            |  A |           | B     |                              | vdac
+            |        [sense_array, nfet_01v8_lvt, |                              v
+            |         DNW p-well = PW]            |      ib_buf ------------->[buffer: Miller, VDD..VNEG]
+            +-- ib_buf -------------------------------------------------------^    | PW (200 pF)
+              [vneg_ok: rail detector, PW clamps; OK cuts ib_buf and forces code 0] [tswitch]-> ATEST
+```
+
+## Key parameters
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| VNEG (negative rail, from outside) | -1.05 | -1.0 | -0.95 | V |
+| VREFN (reference, after VNEG) | | -0.62 | | V |
+| IBIAS | | 1 | | uA |
+| CLK | | 32.768 | | kHz |
+| temperature (leakage held from 25 C) | -40 | | 125 | C |
+| PW range | -0.62 | | 0 | V |
+
+## Signal interface
+
+| signal | direction | domain | description |
+|---|---|---|---|
+| VDD, VSS, VNEG | supply | | 1.8 V, ground, -1.0 V rail |
+| VREFN | input | analog | -0.62 V reference of the DAC's string |
+| IBIAS | input | analog | 1 uA into the bias block |
+| CLK, RST_N, HOLD | input | VDD | 32.768 kHz clock, reset to code 0, freeze the code (below 25 C) |
+| TMODE, TCODE[4:0] | input | VDD | tester mode: code = TCODE, combinational, no clock needed |
+| PW | output | VNEG..0 | the p-well bias, 200 pF nominal load (50 to 500 pF) |
+| ATEST | output | analog | PW in tester mode, open otherwise; its pad's ESD diodes go to VNEG and VDD only |
+| TFLAG | output | VDD | the comparator's flag in tester mode, 0 otherwise |
+| CODE[4:0] | output | VDD | the code in use |
+| SNSA, SNSB | analog | | probe ports of the sense nodes A and B |
+
+## Results
+
+Schematic, 2026-12-22. "full run" is `signoff run signoff/cuewell.toml -j 8` on the work tree of this
+commit; the figures are read from its report (build/signoff/full/report.json).
+
+| row (limit) | figure | corner | run |
+|---|---|---|---|
+| whole_circuit_tt: excess over the minimum (<= 15 %) | 0 % (settled at code 31, the minimum) | tt 25 C | leak_search |
+| leak_at_settled (<= 15 %) | see signoff/pending and the CI log | every corner, 25 and 125 C | leak_search |
+| trip_vs_balance (<= 1 code) | 0 codes in 30 of 30 samples (trip 32, balance 32: holds only by the convention "no trip in 0..31 = 32") | tt | trip |
+| buffer_settling (<= 20 us) | 10.2 us | ss_cold | settle (core without sense array) |
+| buffer_phase_margin (>= 55 deg) | 66.2 deg worst (500 pF) | ff_hot | pm |
+| pwell_error (<= 15 mV) | 1.45 mV worst | ff_hot | dacbuf (core without sense array) |
+| atest_error, tflag_mismatch | see the CI log | every corner | tester |
+| quiescent_power (<= 160 uW) | see the CI log; buffer and bias 92.6 uW by hand | tt | power |
+| sequence: max V(PW) (< 0.3 V) | 0.214 V | tt | sequence (core without sense array) |
+| sequence: max V(VNEG) (<= 0.05 V) | 1.5 uV | tt | sequence |
+| model_trip_agreement | not built (third issue) | | |
+
+Closed loop at tt, 25 C (`make run`, bench leak_search): from reset the code walks up to 31 and stays there; the
+singles' leakage falls from 7.98 nA at code 0 to 0.838 nA at code 31, monotonically (ratio to zero bias 0.105).
+
+Simulation speed (DR5): the closed loop of leak_search at tt, 25 C runs 6.2 ms of circuit time per CPU-minute
+(19.6 ms in about 3.2 CPU-minutes). CI time: see the closing line "CI took N s" of .ci/run.
+
+## Use, on a fresh machine
+
+    make run     # the closed loop at typical: the settled code and the 32-code leakage sweep
+    make test    # what .ci/run calls: python3 -m pytest -q tests, then signoff run signoff/cuewell.toml
+
+`make` alone builds the search's Verilator model for ngspice's d_cosim into build/.
+
+Tools it needs: ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, GNU make, g++, Python 3 with
+numpy, scipy and pytest, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine.
+Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is listed in
+signoff/pending with its reason.
+
+## Files
+
+- ip/: one leaf block a file (sense_array, mirror, comparator, lshift, dac, buffer, bias, tswitch, vneg_ok); the
+  tops ip/cuewell_core.sp (analog) and ip/cuewell.sp (with the search through d_cosim).
+- rtl/search.sv, rtl/search_cosim.sv: the tracking search and its one-vector wrapper for vlnggen.
+- benches/: one deck a row (trip, settle, pm, dacbuf, tester, power, sequence, composition) and the command
+  bench leak_search.py with its leakage-minimum finder leakmin.py.
+- docs/composition.md (the leakage composition and the choice of rho and k), docs/review.md (review table),
+  docs/failures.md (design failures), docs/attempts/ (attempts at rows that stay missed).
