@@ -21,3 +21,23 @@ One entry for each failure met while designing: what was seen, its cause, the fi
 7. **Benches with the sense array on PW ran over 100 times slower** (dacbuf at ss did not finish in 10 minutes).
    Cause: not found yet. The settle, dacbuf and sequence benches leave the sense array, mirror and comparator
    out of the core for now. This is open, and it is listed in signoff/pending.
+8. **trip: .dc does not keep the comparator's hysteresis.** Up and down sweeps gave the same curve although both
+   states exist, and in the whole core each code step fell back to gmin stepping. Cause: ngspice restarts each
+   .dc point's solution in a way that loses the latch's state. Fix: none yet; the trip figure does not rest on it
+   (A moves far more per code than the hysteresis window). The architecture's "continuation keeps the
+   hysteresis" does not hold on ngspice 45; this is noted in docs/review.md.
+9. **trip: the balance sweep as 32 separate operating points** did not converge on sample 1, fell back to a
+   transient operating point and ran for 26 minutes. Fix: two .dc sweeps, interpolated; holding resistors of
+   1e15 and 1 ohm in place of 1e18 and 1e-3 ohm.
+10. **composition: the stack's junction current by subtraction was noise-limited** (it moved 1.02 % under the
+    gmin check). Fix: N2's share of the middle node is computed from its conductances (0.045 % at W = 7 um).
+11. **composition: a zero-area twin is not junction-free** (ad = 0 leaves a spurious 10 fA). Fix: BSIM4's own
+    split of each device's current.
+12. **DR1's formula jss ad + jsws pd reads 30 % high** with the drawn pd. Cause: with permod = 1 BSIM4 leaves the
+    gate edge out of the sidewall, and jswgs is 0 on these cards. Fix: the bench compares against
+    jss ad + jsws (pd - Weff).
+13. **mirror: 3.76 % ratio error** at the first size (52 um2 a unit). Fix: 100 um2, 2.7 % at 10 pA.
+14. **comparator: the PMOS hysteresis switch stayed off at ss** (5.7 mV hysteresis, -4 mV offset). Fix: an NMOS
+    switch driven by the OTA's output, steering 0.16 of the tail.
+15. **comparator: the OTA's low output level is 0.3 to 0.95 V.** Fix: the inverter's threshold is set high.
+16. **A deck parameter named ln** clashed with ngspice's ln(). Fix: renamed.

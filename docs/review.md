@@ -6,10 +6,10 @@ that covers it and its status at the first cut (2026-12-22). "Run" means the run
 
 | ID | fault | test or run | status |
 |---|---|---|---|
-| DR1 | ngspice's gmin swamps the junction current | [spice] options gmin 1e-18, abstol 1e-16, chgtol 1e-19 in signoff/cuewell.toml; composition bench at tt, 25 and 125 C (docs/composition.md): junction current within 0.03 % of jss ad + jsws pd, 0.04 % move at gmin 1e-21 | covered at tt; ss_cold and ff_hot not run |
+| DR1 | ngspice's gmin swamps the junction current | [spice] options gmin 1e-18, abstol 1e-16, chgtol 1e-19 in signoff/cuewell.toml; composition bench at tt, 25 and 125 C (docs/composition.md): junction current within 0.03 % of jss ad + jsws pd, 0.04 % move at gmin 1e-21 | covered: tt, ss_cold and ff_hot, 25 and 125 C (junction within 0.3 %, gmin move 0.045 % at most) |
 | DR2 | the stack's middle node counts in k | composition bench measures k with N2's share of the middle node (1.29 to 1.38); schematic ad/as/pd/ps of a shared minimum middle diffusion in ip/sense_array.sp | partly covered: leak_search at ss and 125 C runs in signoff run; layout comes in the next issue |
-| DR3 | the stack factor is small | composition bench: s = 5.8 to 11 at tt, rho = 0.769, rho/s_min = 0.13 | partly covered: s over ss_cold and ff_hot not run yet |
-| DR4 | no trip code inside 0..31 at 25 C | trip bench prints trip_code, balance_code, error_codes and closest_ratio with 32 = none; at tt sample 1 and 2 both are 32 | covered for trip; the model bench (third issue) is open |
+| DR3 | the stack factor is small | composition bench at every corner, 25 and 125 C: s_min = 3.93 (ss, 125 C), rho = 0.769, rho/s_min = 0.196; rho k = 0.94 to 1.065 | partly covered: rho k leaves 1.0..1.1 at ss and tt 125 C, lowest codes (pending); leak_search at every corner runs in signoff run |
+| DR4 | no trip code inside 0..31 at 25 C | trip bench prints trip_code, balance_code, error_codes and closest_ratio with 32 = none; at tt sample 1 and 2 both are 32 | covered for trip (30 of 30 samples at 32 = 32); the model bench (third issue) is open. The .dc sweep does not keep the comparator's hysteresis on ngspice 45 (docs/failures.md) |
 | DR5 | closed-loop benches do not fit CI | trip is two .dc sweeps; only leak_search and power are closed-loop transients; leak_search at tt 25 C runs 6.2 ms of circuit time per CPU-minute (about 3.2 CPU-minutes a run) | covered; the CI time is in the README |
 | DR6 | PW goes positive with VNEG absent or late | vneg_ok (detector, clamps, OK); sequence bench: VDD ramps of 10 us and 1 ms, VNEG open with 100 nF for 20 ms, VNEG collapse, reverse order; project rows sequence_pw and sequence_vneg at tt | covered at tt (pw_max 0.214 V); ss_cold 0.245 V and ff_hot 0.171 V from hand runs of the same deck; the sequence bench does not yet hold the sense array or the logic |
 | DR7 | ATEST at -0.62 V forward-biases a VSS ESD diode | tester bench carries the pad's ESD diodes to VNEG and VDD only | bench built; the ff_hot run at code 31 is in signoff run |
