@@ -17,8 +17,8 @@
 * Every unit is its own instance (mismatch draws are per instance); layout: one row of singles and
 * stacks interleaved, dummies at the ends, guard ring to PW.
 .subckt sense_array A B PW VSS VDD
-* p-well to deep n-well junction of the array's well (about 40 um x 40 um, drawn later): PW to VDD
-XDW PW VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1600 perim=160 $ the well as drawn, about 40 x 40 um
+* The p-well to deep-n-well junction is not in this cell: its capacitance is part of the p-well load of
+* every bench (200 pF), and the kit's parasitic pw2dn diode slows every transient about 100 times (docs/failures.md).
 
 * singles N1: 7/0.15, drain at A: the single's subthreshold plus one drain junction
 XN1_1 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin

@@ -18,9 +18,13 @@ One entry for each failure met while designing: what was seen, its cause, the fi
    transient operating point that had not settled. Fix: the dacbuf bench is a transient.
 6. **pfet_g5v0d10v5 with L above 20 um: "could not find a valid modelname".** Cause: the kit has no model bin there.
    Fix: the long pull-up is five 20 um devices in series.
-7. **Benches with the sense array on PW ran over 100 times slower** (dacbuf at ss did not finish in 10 minutes).
-   Cause: not found yet. The settle, dacbuf and sequence benches leave the sense array, mirror and comparator
-   out of the core for now. This is open, and it is listed in signoff/pending.
+7. **Benches with the sense array on PW ran over 100 times slower** (dacbuf at ss did not finish in 10 minutes;
+   the closed loop of leak_search did not end in an hour). Cause: the kit's parasitic p-well to deep-n-well
+   diode (sky130_fd_pr__model__parasitic__diode_pw2dn) in sense_array; without it the same closed loop runs
+   19.6 ms in about 3.2 CPU-minutes (a profiling run of the leak_search deck with that one line taken out).
+   Fix: the diode is out of the cell; the well's capacitance is inside every bench's 200 pF p-well load. Its
+   leakage onto PW is not modelled (pending). The settle, dacbuf and sequence benches still leave the sense
+   array, mirror and comparator out of the core; they were written before the cause was found (pending).
 8. **trip: .dc does not keep the comparator's hysteresis.** Up and down sweeps gave the same curve although both
    states exist, and in the whole core each code step fell back to gmin stepping. Cause: ngspice restarts each
    .dc point's solution in a way that loses the latch's state. Fix: none yet; the trip figure does not rest on it
