@@ -70,13 +70,14 @@ CPW PW 0 200p
 RATEST ATEST 0 1meg
 XDESDN VNEG ATEST sky130_fd_pr__diode_pw2nd_05v5_esd area=400 perim=200
 XDESDP ATEST VDD sky130_fd_pr__diode_pd2nw_05v5_esd area=400 perim=200
-* the probes: SNSA and SNSB switched to sources at VDD for the sweep; open, 1e18 ohm (1.8 aA)
+* the probes: SNSA and SNSB switched to sources at VDD for the sweep, 1 us after tester mode starts, over
+* 1 us (a 10 ns step with TMODE stopped the 25 C runs with 'timestep too small'); open, 1e15 ohm (1.8 fA)
 VHA ha 0 {{vdd}}
 VHB hb 0 {{vdd}}
-VSW sw 0 pwl(0 0 {{tloop}} 0 {{tloop+10n}} 1)
+VSW sw 0 pwl(0 0 {{tloop+1u}} 0 {{tloop+2u}} 1)
 SA ha SNSA sw 0 probe
 SB hb SNSB sw 0 probe
-.model probe sw vt=0.5 vh=0 ron=1 roff=1e18
+.model probe sw vt=0.5 vh=0 ron=100 roff=1e15
 .control
 save i(VHA) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 tran {tstep} {tstop} 0 2u
