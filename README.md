@@ -55,28 +55,36 @@ Verilog-A model and the datasheet come in the third.
 
 ## Results
 
-Schematic, 2026-12-22. "full run" is `signoff run signoff/cuewell.toml -j 8` on the work tree of this
-commit; the figures are read from its report (build/signoff/full/report.json).
+Schematic, 2026-12-22. Runs: "full" is `signoff run signoff/cuewell.toml -j 8` at 11:35 on the work tree (its
+25 C leak_search runs and tt 125 C stopped with "timestep too small" where the probes switched in; that was
+mended in benches/leak_search.py), "ls25" is `signoff sim signoff/cuewell.toml leak_search --corner
+tt,ss_cold,ff_hot --at temp=25` at 11:41 after the mend; "comp" is the composition bench (docs/composition.md).
+The CI run of the landing judges all of them again; its table is build/signoff/cuewell/spec/table.md.
 
-| row (limit) | figure | corner | run |
+| row (limit) | worst figure | where | run |
 |---|---|---|---|
-| whole_circuit_tt: excess over the minimum (<= 15 %) | 0 % (settled at code 31, the minimum) | tt 25 C | leak_search |
-| leak_at_settled (<= 15 %) | see signoff/pending and the CI log | every corner, 25 and 125 C | leak_search |
-| trip_vs_balance (<= 1 code) | 0 codes in 30 of 30 samples (trip 32, balance 32: holds only by the convention "no trip in 0..31 = 32") | tt | trip |
-| buffer_settling (<= 20 us) | 10.2 us | ss_cold | settle (core without sense array) |
-| buffer_phase_margin (>= 55 deg) | 66.2 deg worst (500 pF) | ff_hot | pm |
-| pwell_error (<= 15 mV) | 1.45 mV worst | ff_hot | dacbuf (core without sense array) |
-| atest_error, tflag_mismatch | see the CI log | every corner | tester |
-| quiescent_power (<= 160 uW) | see the CI log; buffer and bias 92.6 uW by hand | tt | power |
-| sequence: max V(PW) (< 0.3 V) | 0.214 V | tt | sequence (core without sense array) |
-| sequence: max V(VNEG) (<= 0.05 V) | 1.5 uV | tt | sequence |
+| whole_circuit_tt: excess over the minimum (<= 15 %) | 0 % (settled at code 31, the minimum) | tt 25 C | ls25 |
+| leak_at_settled (<= 15 %) | 0 % at tt, ss_cold, ff_hot, 25 C; 0 % at ss_cold and ff_hot, 125 C | every corner | ls25, full |
+| leak_halved_125 (stretch, <= 0.5) | 0.241 (ff_hot 125 C), 0.202 (ss_cold 125 C) | 125 C | full |
+| trip_vs_balance (<= 1 code) | 0 codes in 30 of 30 samples; trip 32 and balance 32: it holds only by the convention "no trip in 0..31 = code 32" | tt | full |
+| buffer_settling (<= 20 us) | 10.2 us | ss_cold | full (core without the sense array) |
+| buffer_phase_margin (>= 55 deg) | 66.2 deg (500 pF) | ff_hot | full |
+| pwell_error (<= 15 mV) | 1.45 mV | ff_hot | full (core without the sense array) |
+| atest_error (<= 10 mV) | 0.176 mV | | full |
+| tflag_mismatch (0) | 0 codes, CLK running and held low | every corner | full |
+| quiescent_power (<= 160 uW) | 94.5 uW | tt | full |
+| sequence_pw: max V(PW) (<= 0.3 V) | 0.214 V | tt | full (core without the sense array) |
+| sequence_vneg: max V(VNEG) (<= 0.05 V) | 1.5 uV | tt | full |
 | model_trip_agreement | not built (third issue) | | |
 
-Closed loop at tt, 25 C (`make run`, bench leak_search): from reset the code walks up to 31 and stays there; the
-singles' leakage falls from 7.98 nA at code 0 to 0.838 nA at code 31, monotonically (ratio to zero bias 0.105).
+Closed loop at tt, 25 C (`make run`, bench leak_search, run ls25): from reset the code walks up to 31 and stays
+there; the singles' leakage falls monotonically from 7.98 nA at code 0 to 0.838 nA at code 31 (ratio to zero
+bias 0.105). On these cards total leakage falls with code at every corner, so the minimum is code 31 and the
+loop, which cannot balance inside 0..31, rails there.
 
-Simulation speed (DR5): the closed loop of leak_search at tt, 25 C runs 6.2 ms of circuit time per CPU-minute
-(19.6 ms in about 3.2 CPU-minutes). CI time: see the closing line "CI took N s" of .ci/run.
+Simulation speed (DR5): the closed loop of leak_search runs 6.0 to 6.2 ms of circuit time per CPU-minute
+(19.6 ms in about 3.2 CPU-minutes; runs full and ls25). The whole signoff run took 383 s on 8 cores (run full);
+.ci/run prints its own time on its closing lines.
 
 ## Use, on a fresh machine
 
