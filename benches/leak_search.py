@@ -75,9 +75,11 @@ XDESDP ATEST VDD sky130_fd_pr__diode_pd2nw_05v5_esd area=400 perim=200
 VHA ha 0 {{vdd}}
 VHB hb 0 {{vdd}}
 VSW sw 0 pwl(0 0 {{tloop+1u}} 0 {{tloop+2u}} 1)
-SA ha SNSA sw 0 probe
-SB hb SNSB sw 0 probe
-.model probe sw vt=0.5 vh=0 ron=100 roff=1e15
+ASA sw %gd(ha SNSA) probe
+ASB sw %gd(hb SNSB) probe
+* XSPICE's aswitch moves its resistance smoothly (log scale) with the control: the sw model's jump stopped
+* the 125 C runs with 'timestep too small'
+.model probe aswitch(cntl_off=0 cntl_on=1 r_off=1e15 r_on=100 log=TRUE)
 .control
 save i(VHA) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 tran {tstep} {tstop} 0 2u

@@ -58,14 +58,15 @@ Verilog-A model and the datasheet come in the third.
 Schematic, 2026-12-22. Runs: "full" is `signoff run signoff/cuewell.toml -j 8` at 11:35 on the work tree (its
 25 C leak_search runs and tt 125 C stopped with "timestep too small" where the probes switched in; that was
 mended in benches/leak_search.py), "ls25" is `signoff sim signoff/cuewell.toml leak_search --corner
-tt,ss_cold,ff_hot --at temp=25` at 11:41 after the mend; "comp" is the composition bench (docs/composition.md).
+tt,ss_cold,ff_hot --at temp=25` at 11:41 after the first mend; "ls-final" is the same bench at all three corners, 25 and
+125 C, at 11:54 with the probes on XSPICE aswitches (docs/failures.md, entry 17); "comp" is the composition bench (docs/composition.md).
 The CI run of the landing judges all of them again; its table is build/signoff/cuewell/spec/table.md.
 
 | row (limit) | worst figure | where | run |
 |---|---|---|---|
-| whole_circuit_tt: excess over the minimum (<= 15 %) | 0 % (settled at code 31, the minimum) | tt 25 C | ls25 |
-| leak_at_settled (<= 15 %) | 0 % at tt, ss_cold, ff_hot, 25 C; 0 % at ss_cold and ff_hot, 125 C | every corner | ls25, full |
-| leak_halved_125 (stretch, <= 0.5) | 0.241 (ff_hot 125 C), 0.202 (ss_cold 125 C) | 125 C | full |
+| whole_circuit_tt: excess over the minimum (<= 15 %) | 0 % (settled at code 31, the minimum) | tt 25 C | ls-final |
+| leak_at_settled (<= 15 %) | 0 % at tt, ss_cold and ff_hot, 25 and 125 C | every corner | ls-final |
+| leak_halved_125 (stretch, <= 0.5) | 0.242 (ff_hot), 0.208 (tt), 0.202 (ss_cold), at 125 C | 125 C | ls-final |
 | trip_vs_balance (<= 1 code) | 0 codes in 30 of 30 samples; trip 32 and balance 32: it holds only by the convention "no trip in 0..31 = code 32" | tt | full |
 | buffer_settling (<= 20 us) | 10.2 us | ss_cold | full (core without the sense array) |
 | buffer_phase_margin (>= 55 deg) | 66.2 deg (500 pF) | ff_hot | full |

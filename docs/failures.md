@@ -45,3 +45,7 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     switch driven by the OTA's output, steering 0.16 of the tail.
 15. **comparator: the OTA's low output level is 0.3 to 0.95 V.** Fix: the inverter's threshold is set high.
 16. **A deck parameter named ln** clashed with ngspice's ln(). Fix: renamed.
+17. **leak_search stopped with "timestep too small"** where SNSA and SNSB are switched to VDD for the sweep (at
+    25 C first; after slowing the switch's control, at tt and ss 125 C). Cause: ngspice's sw model jumps from
+    r_off to r_on at one control level. Fix: XSPICE's aswitch, whose resistance moves smoothly on a log scale
+    while its control rises over 1 us.
