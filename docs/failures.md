@@ -49,3 +49,10 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     25 C first; after slowing the switch's control, at tt and ss 125 C). Cause: ngspice's sw model jumps from
     r_off to r_on at one control level. Fix: XSPICE's aswitch, whose resistance moves smoothly on a log scale
     while its control rises over 1 us.
+18. **tester: the pad's ESD diodes stalled the transient** (timestep too small at 0.1 ns). Cause: the plain
+    pw2nd_05v5 and pd2nw_05v5 diodes carry a near-zero series resistance (rs_int over area), a stiff inner node
+    under abstol 1e-16. Fix: the kit's _esd variants of both diodes, 400 um2 and 200 um of edge.
+19. **RTL testbench did not compile**: `before` is a SystemVerilog keyword, and a comment starting "// Verilator's"
+    was read as a directive. Fix: renamed the variable and reworded the comment.
+20. **Braces in a .control tran line are not evaluated, and .param values are not vectors there.** Fix: literal
+    times in the tran line, .csparam for values the control section uses, named apart from the node names.
