@@ -2,13 +2,14 @@
 #   make        build/search_cosim.so from rtl/ with ngspice's vlnggen (Verilator, then g++ -fpic)
 #   make run    the closed loop at tt, 25 C: settled code and the 32-code leakage sweep (bench leak_search)
 #   make test   the pytest suite, then every sign-off check
+#   make layout the drawn cells, from scratch: build/layout/{mirror,comparator,sense_array}.gds (Magic)
 
 RTL      := rtl/search.sv rtl/search_cosim.sv
 COSIM    := build/search_cosim.so
 VLNGGEN  := build/cosim
 SIGNOFF  := signoff/cuewell.toml
 
-.PHONY: all run test clean
+.PHONY: all run test clean layout
 
 all: $(COSIM)
 
@@ -32,3 +33,16 @@ test: $(COSIM)
 
 clean:
 	rm -rf $(VLNGGEN) $(COSIM)
+
+# Drawn cells: one Magic Tcl script a cell (layout/), from the kit's device generators. Each GDS is
+# written again from scratch; a script that stops with an error leaves no GDS.
+LAYOUT_CELLS := mirror comparator sense_array
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl ip/%.sp
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@if grep -q '^Error' build/layout/$*.log || ! test -f $@; then tail -n 20 build/layout/$*.log; rm -f $@; exit 1; fi

@@ -1,9 +1,14 @@
-cue-well dacbuf: buffered p-well voltage against -20 mV x code, all 32 codes, with the core's PW-side blocks
+cue-well dacbuf: buffered p-well voltage against -20 mV x code, all 32 codes, the whole analog core
+.include ../ip/cuewell_core.sp
 * The code bits C0..C4 are driven by the bench (0/VDD pulses, 10 ns edges) as the logic would; TMODE = 0.
 * A transient (not .op: at ss -40 C the operating point fails and falls back to an unsettled
-* transient op): 100 us at code 0, then one code every 20 us up to 31; V(PW) is sampled 0.5 us
-* before each code's end. The tswitch, the clamps' leakage and the DAC tree load PW and the DAC as
-* they do in the IP. err_max_mv = max over codes of abs(V(PW) + 0.02 code), in mV.
+* transient op): 30 us at code 0, then the 32 codes in Gray order, one every 10 us (slot k holds code
+* g = k xor k/2: one bit moves at each step, which halves the level shifters' and the tree's edges, the
+* bulk of the run's time points); V(PW) is sampled 0.5 us before each slot's end. Short, so that 90
+* mismatch samples fit CI. Against 25 us slots (ss_cold, samples 1 to 6): codes after the larger Gray
+* steps fall short of settled by up to 0.28 mV (code 24, after the 0.32 V step from 8) and 0.13 mV (code
+* 12, after 4), the rest agree within 0.06 mV. The sense array, the tswitch, the clamps' leakage and the
+* DAC tree load PW and the DAC as they do in the IP. err_max_mv = max over codes of abs(V(PW) + 0.02 code), in mV.
 * Bench environment as in the architecture.
 VDD vdd 0 {vdd}
 VNEGS vnegs 0 {vneg}
@@ -15,46 +20,48 @@ RIB vdd ibias 10meg
 CPW pw 0 200p
 RAT atest 0 1meg
 VTM tmode 0 0
-* bit k: low for 2^k x 20 us, high for 2^k x 20 us, from t = 100 us
-VC0 c0 0 pulse(0 {vdd} 120u 10n 10n 19.99u 40u)
-VC1 c1 0 pulse(0 {vdd} 140u 10n 10n 39.99u 80u)
-VC2 c2 0 pulse(0 {vdd} 180u 10n 10n 79.99u 160u)
-VC3 c3 0 pulse(0 {vdd} 260u 10n 10n 159.99u 320u)
-VC4 c4 0 pulse(0 {vdd} 420u 10n 10n 319.99u 640u)
-* The DAC, the buffer and everything else on PW as wired in ip/cuewell_core.sp (bias, five
-* lshifts, tswitch with its lshift, vneg_ok with its clamps); the sense array, mirror and
-* comparator are left out, as their fA nodes at -40 C slow the run by >100x.
-xbias vdd 0 vneg ibias ok ibc ibb bias
-XMCD ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the comparator's IB diode
-xls0 vdd 0 vneg c0 d0 d0b lshift
-xls1 vdd 0 vneg c1 d1 d1b lshift
-xls2 vdd 0 vneg c2 d2 d2b lshift
-xls3 vdd 0 vneg c3 d3 d3b lshift
-xls4 vdd 0 vneg c4 d4 d4b lshift
-xdac vdd 0 vneg vrefn d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdac dac
-xbuf vdd vneg ibb vdac pw pw buffer
-xlst vdd 0 vneg tmode ten tenb lshift
-xtsw vdd 0 vneg ten pw atest tswitch
-xok vdd 0 vneg pw ok vneg_ok
+* Gray code: bit i is low for 2^i slots from t0, then a square wave of 2^(i+2) slots (slot 10 us)
+.param t0=30u tslot=10u
+.csparam t0={t0}
+.csparam tslot={tslot}
+.csparam tstop={t0+32*tslot}
+VC0 c0 0 pulse(0 {vdd} {t0+tslot} 10n 10n {2*tslot-10n} {4*tslot})
+VC1 c1 0 pulse(0 {vdd} {t0+2*tslot} 10n 10n {4*tslot-10n} {8*tslot})
+VC2 c2 0 pulse(0 {vdd} {t0+4*tslot} 10n 10n {8*tslot-10n} {16*tslot})
+VC3 c3 0 pulse(0 {vdd} {t0+8*tslot} 10n 10n {16*tslot-10n} {32*tslot})
+VC4 c4 0 pulse(0 {vdd} {t0+16*tslot} 10n 10n {32*tslot-10n} {64*tslot})
+* The whole analog core (ip/cuewell_core.sp): the sense array on PW, the mirror and the comparator load
+* the p-well and the supplies as in the IP. EQ is held low through 1 kohm, as a logic output holds it (the
+* bench drives the code bits itself; a 0 V source there stopped a run with "timestep too small" at veq).
+xcore vdd 0 vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq cuewell_core
+REQ eq 0 1k
 .control
 set noaskquit
 save v(pw) v(ok)
-tran 50n 740u 0 0.5u
+tran 50n $&tstop 0 0.5u
 let emax = 0
 let ecode = -1
 let k = 0
 while k < 32
-  let ts = 100u + 20u*k + 19.5u
+  let ts = t0 + tslot*(k + 1) - 0.5u
   meas tran pwk find v(pw) at=$&ts
-  let e = abs(pwk + 0.02*k)*1000
-  echo code=$&k pw=$&pwk err_mv=$&e
+* the slot's code: Gray bit i = floor((k + 2^i)/2^(i+1)) mod 2
+  let g = 0
+  let i = 0
+  while i < 5
+    let h = floor((k + 2^i)/2^(i + 1))
+    let g = g + (h - 2*floor(h/2))*2^i
+    let i = i + 1
+  end
+  let e = abs(pwk + 0.02*g)*1000
+  echo code=$&g pw=$&pwk err_mv=$&e
   if e > emax
     let emax = e
-    let ecode = k
+    let ecode = g
   end
   let k = k + 1
 end
-meas tran okmin min v(ok) from=100u to=740u
+meas tran okmin min v(ok) from=$&t0 to=$&tstop
 echo worst_code = $&ecode
 echo ok_min_v = $&okmin
 echo err_max_mv = $&emax

@@ -33,9 +33,8 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 from leakmin import LeakSweepError, settle_excess  # noqa: E402
+from monitor import TCLK, WAIT, decision_codes  # noqa: E402
 
-TCLK = 1 / 32768          # CLK period
-WAIT = 16                 # clocks a decision (rtl/search_cosim.sv)
 T_RESET = 100e-6          # RST_N low until then
 LOOP_WAITS = 36           # 31 steps + 4 decisions to judge + 1 of start-up
 T_LOOP = T_RESET + LOOP_WAITS * WAIT * TCLK   # tester mode from here: 17.68 ms
@@ -110,25 +109,6 @@ def with_root(path):
     return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), path.read_text())
 
 
-def decision_codes(t, codes):
-    """The code after each decision of the loop phase, in order.
-
-    Decisions fall on every WAIT-th clock edge; their phase is that of any change of the code (the code
-    changes nowhere else). A code that never changed gives one decision: it stayed where it is.
-    """
-    k = np.arange(int(T_LOOP / TCLK))                # clock periods of the loop phase
-    mid = (k + 0.5) * TCLK                           # read half a period after each rising edge
-    held = np.rint(np.interp(mid, t, codes)).astype(int)
-    changed = np.nonzero(held[1:] != held[:-1])[0] + 1
-    if not len(changed):
-        return [int(held[-1])]
-    phase = changed[-1] % WAIT
-    if np.any(changed % WAIT != phase):
-        raise SystemExit(f"leak_search: the code changed off the decision grid at periods {changed.tolist()}")
-    edges = np.arange(phase, len(held), WAIT)
-    return [int(held[e]) for e in edges]
-
-
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     deck = DECK.format(
@@ -156,7 +136,7 @@ def main():
     data = np.loadtxt(folder / "codes.txt")
     t, bits = data[:, 0], data[:, 1::2] / float(os.environ["SIGNOFF_VDD"])
     codes = bits @ (2 ** np.arange(5))
-    seen = decision_codes(t, codes)
+    seen = decision_codes(t, codes, T_LOOP)
     last = seen[-4:]
     if max(last) - min(last) > 1:
         sys.exit(f"leak_search: the loop did not settle in {LOOP_WAITS} waits: codes after the last decisions {seen[-8:]}")

@@ -2,7 +2,8 @@ cue-well pm: buffer loop gain with the loop broken for AC, p-well load {cload}
 * The follower's feedback runs through a 1 GH inductor (closed for DC, open for AC); the AC test
 * signal enters INN through a 1 F capacitor. Loop gain T = -V(out)/V(inn). Phase margin = 180 + arg T
 * at |T| = 1, at INP = 0 V (code 0) and INP = -0.62 V (code 31); pm_deg is the smaller.
-* Bias block with OK high feeds the buffer as in the core. Bench environment as in the architecture.
+* Bias block with OK high feeds the buffer as in the core; the buffer's DIS (rail bad) is held at VNEG.
+* Bench environment as in the architecture.
 .param cload=200p
 .param vin=0
 VDD vdd 0 {vdd}
@@ -15,7 +16,7 @@ xbias vdd 0 vneg ibias ok ibc ibb bias
 * the comparator's IB pin: an NMOS diode, as the comparator holds it
 XMCD ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VIN inp 0 {vin}
-xbuf vdd vneg ibb inp inn out buffer
+xbuf vdd vneg ibb inp inn out vneg buffer
 LBRK out inn 1e9
 CBRK inn xac 1
 VAC xac 0 dc 0 ac 1

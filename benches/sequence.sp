@@ -1,66 +1,84 @@
-cue-well sequence: power-up and power-down orders, VNEG late or missing, VNEG collapse
-* Project row: max V(PW) < 0.3 V and max V(VNEG) < 0 V over all cases (pw_max, vneg_max, in V).
-* The p-well's 200 pF is split: half (its deep n-well share) to VDD, half to VSS. VNEG has 100 nF
-* and is driven through 100 ohm and a switch; with the switch open it is left floating (undriven).
-* VREFN (-0.62 V through 1 kohm) comes up and goes away with VNEG's drive (datasheet: never before
-* VNEG). IBIAS follows VDD (1 uA once VDD > 1.5 V). TMODE = 0.
-* The code: the logic (search.sv) forces code 0 while OK is low; here the bench does it with a
-* B-source on OK: code 31 (all bits at VDD) while OK is high, code 0 while OK is low (a smooth
-* tanh step, 50 mV wide, so that the solver does not chatter on it).
-* Cases (times in s): tvdd VDD ramp start, trv its rise/fall time, tvoff VDD ramp-down start,
-* tneg VNEG drive on, tnoff VNEG drive off (floating from then on), tstop.
-*  1 VDD 10 us ramp, VNEG undriven for 20 ms, then driven     (fault 1: fastest ramp, no VNEG)
+cue-well sequence: power-up and power-down orders, VNEG late or missing, VNEG collapse, a droop of a weak rail
+.include ../ip/cuewell_core.sp
+.include ../ip/cuewell.sp
+* Rows sequence_pw (pw_max, at most 0.3 V), sequence_vneg (vneg_max, at most 0.05 V),
+* sequence_vneg_current (vneg_current_ua, at most 1 uA) and sequence_ok_returns (ok_returns, at least 1),
+* every corner. The whole IP: ip/cuewell.sp, with the search (rtl/search.sv) through d_cosim, so that the
+* code is the logic's own (code 0 while OK is low, whatever TMODE says).
+* The p-well's 200 pF is split: half (its deep n-well share) to VDD, half to VSS. The rail node has
+* 100 nF and is driven from {vneg} through rneg (100 ohm, or 1.5 kohm for the weak rail) and a switch;
+* with the switch open it floats. The IP's VNEG pin hangs from the rail node through the 0 V ammeter
+* VAM. VREFN (-0.62 V through 1 kohm) comes up and goes away with the rail's drive (datasheet: never
+* before VNEG). IBIAS follows VDD (1 uA once VDD > 1.5 V). CLK (32.768 kHz), RST_N, TMODE and TCODE
+* follow VDD through 1 kohm; HOLD is held low through 1 kohm.
+* Cases (times in s): tvdd VDD ramp start, trv its rise/fall time, tvoff VDD ramp-down start, tneg the
+* rail's drive on, tnoff its drive off (floating from then on), tdr the start of a load of idr on the rail
+* for 400 us, tm tester mode with TCODE = 31 (1) or the loop from reset (0), tstop.
+*  1 VDD 10 us ramp, VNEG undriven for 20 ms, then driven     (fastest ramp, no VNEG)
 *  2 VDD 1 ms ramp, VNEG undriven for 2 ms, then driven
 *  3 VNEG first, then VDD 10 us ramp
 *  4 VNEG first, then VDD 1 ms ramp
-*  5 VNEG collapse: all up at code 31, then VNEG's drive opens (fault 2: buffer current into VNEG)
+*  5 VNEG collapse: all up at code 31 (tester mode), then the rail's drive opens
 *  6 reverse order down: VDD ramps down (10 us) with VNEG driven, then VNEG's drive opens
-.param tvdd=10u trv=10u tvoff=1 tneg=20m tnoff=1 tstop=20.2m
+*  7 weak rail: {vneg} behind 1.5 kohm, code 31 (tester mode); 600 uA drawn from the rail for 400 us
+*    pulls it to about -0.25 V (OK falls), then it recovers. Printed: vneg_current_ua, the largest
+*    current between the IP and its VNEG pin while OK is low, from 10 us after OK falls until 10 us
+*    before it returns (the output stage's turn-off and turn-on edges are left out); ok_returns, 1 if
+*    OK fell and is high again at the end.
+* A row figure is the worst over the cases.
+.param tvdd=10u trv=10u tvoff=1 tneg=20m tnoff=1 tdr=1 idr=0 rneg=100 tm=0 tstop=20.2m
+.param tclk={1/32768}
+.csparam vth={vdd/2}
 VDD vdd 0 pwl(0 0 {tvdd} 0 {tvdd+trv} {vdd} {tvoff} {vdd} {tvoff+trv} 0)
 VEN en 0 pwl(0 0 {tneg} 0 {tneg+1u} 1 {tnoff} 1 {tnoff+1u} 0)
 VNEGS vnegs 0 pwl(0 0 {tneg} 0 {tneg+10u} {vneg})
-RVNEG vnegs vnegd 100
-SNEG vnegd vneg en 0 swm
-.model swm sw vt=0.5 vh=0.05 ron=1 roff=1e13
-CVNEG vneg 0 100n
+RVNEG vnegs vnegd {rneg}
+ANEG en %gd(vnegd vrail) negsw
+.model negsw aswitch(cntl_off=0 cntl_on=1 r_off=1e13 r_on=1 log=TRUE)
+CVNEG vrail 0 100n
+IDR 0 vrail pwl(0 0 {tdr} 0 {tdr+1u} {idr} {tdr+400u} {idr} {tdr+401u} 0)
+VAM vrail vneg 0
 BREF vrefs 0 V = -0.62*v(en)*v(vnegs)/({vneg})
 RREF vrefs vrefn 1k
 BIB vdd ibias I = 1u*min(max(v(vdd),0)/1.5,1)
 RIB vdd ibias 10meg
+VCLKS clks 0 pulse(0 1 0 10n 10n {tclk/2-10n} {tclk})
+BCLK clkv 0 V = v(clks)*v(vdd)
+RCLK clkv clk 1k
+* the logic inputs through 1 kohm, as pins are driven (a source straight on TMODE stopped case 6 with
+* "timestep too small" at its branch while VDD fell)
+BRST rstv 0 V = v(vdd)
+RRST rstv rst_n 1k
+RHOLD hold 0 1k
+BTM tmv 0 V = {tm}*v(vdd)
+RTM tmv tmode 1k
+BTC tcv 0 V = {tm}*v(vdd)
+RTC tcv tc 1k
 CPWD pw vdd 100p
 CPWS pw 0 100p
 RAT atest 0 1meg
-VTM tmode 0 0
-BCODE code 0 V = v(vdd)*0.5*(1+tanh((v(ok)-0.5*v(vdd))/0.05))
-* The core's PW-side blocks as wired in ip/cuewell_core.sp; the sense array, mirror and comparator
-* are left out (their fA nodes slow the run by >100x); the p-well capacitance stands for the array.
-xbias vdd 0 vneg ibias ok ibc ibb bias
-XMCD ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the comparator's IB diode
-xls0 vdd 0 vneg code d0 d0b lshift
-xls1 vdd 0 vneg code d1 d1b lshift
-xls2 vdd 0 vneg code d2 d2b lshift
-xls3 vdd 0 vneg code d3 d3b lshift
-xls4 vdd 0 vneg code d4 d4b lshift
-xdac vdd 0 vneg vrefn d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdac dac
-xbuf vdd vneg ibb vdac pw pw buffer
-xlst vdd 0 vneg tmode ten tenb lshift
-xtsw vdd 0 vneg ten pw atest tswitch
-xok vdd 0 vneg pw ok vneg_ok
+xdut vdd 0 vneg vrefn ibias clk rst_n hold tmode tc tc tc tc tc
++ pw atest tflag code0 code1 code2 code3 code4 snsa snsb cuewell
 .control
 set noaskquit
-save v(pw) v(vneg) v(ok) v(vdd)
+save v(pw) v(vneg) v(ok) v(vdd) i(vam) v(xdut.ok)
 let pwmax = -10
 let vnmax = -10
-let okend = 10
-* case:                    1   2    3    4    5    6
-compose c_tvdd values 10u 10u 100u 100u 100u 100u
-compose c_trv values 10u 1m 10u 1m 10u 10u
-compose c_tvof values 1 1 1 1 1 1m
-compose c_tneg values 20m 2m 10u 10u 10u 10u
-compose c_tnof values 1 1 1 1 1m 2m
-compose c_tstp values 20.2m 2.2m 300u 1.3m 8m 4m
+let inmax = 0
+let okret = 1
+* case:                    1     2     3     4     5     6     7
+compose c_tvdd values    10u   10u  100u  100u  100u  100u  100u
+compose c_trv values     10u    1m   10u    1m   10u   10u   10u
+compose c_tvof values      1     1     1     1     1    1m     1
+compose c_tneg values    20m    2m   10u   10u   10u   10u   10u
+compose c_tnof values      1     1     1     1    1m    2m     1
+compose c_tdr values       1     1     1     1     1     1  500u
+compose c_idr values       0     0     0     0     0     0  600u
+compose c_rneg values    100   100   100   100   100   100  1.5k
+compose c_tm values        0     0     0     0     1     0     1
+compose c_tstp values  20.2m  2.2m  300u  1.3m    8m    4m  1.6m
 let k = 0
-while k < 6
+while k < 7
   setplot const
   let n = k + 1
   let t = c_tvdd[k]
@@ -73,14 +91,39 @@ while k < 6
   alterparam tneg = $&t
   let t = c_tnof[k]
   alterparam tnoff = $&t
+  let t = c_tdr[k]
+  alterparam tdr = $&t
+  let t = c_idr[k]
+  alterparam idr = $&t
+  let t = c_rneg[k]
+  alterparam rneg = $&t
+  let t = c_tm[k]
+  alterparam tm = $&t
   let ts = c_tstp[k]
+  let tdrk = c_tdr[k]
   reset
   tran 50n $&ts 0 2u uic
-  meas tran pwm max v(pw)
-  meas tran vnm max v(vneg)
-  meas tran okf find v(ok) at=$&ts
-  meas tran vnf find v(vneg) at=$&ts
+  let okv = v(xdut.ok)
+  let pwm = vecmax(v(pw))
+  let vnm = vecmax(v(vneg))
+  let okf = okv[length(okv) - 1]
+  let vnf = v(vneg)[length(okv) - 1]
   echo case $&n: pw_max_v=$&pwm vneg_max_v=$&vnm ok_end=$&okf vneg_end=$&vnf
+  if k eq 6
+* OK low after the droop starts: its first time, then the current from 10 us later while it is low
+    let lowd = (okv lt vth) * (time gt tdrk)
+    let tf = vecmin(time + 1e3*(1 - lowd))
+    let tr = vecmin(time + 1e3*(1 - (okv gt vth)*(time gt tf)))
+    let lows = lowd * (time gt (tf + 10u)) * (time lt (tr - 10u))
+    let inow = abs(i(vam))*1e6
+    let inm = vecmax(inow*lows)
+    let fell = tf lt 1
+    let back = okf gt vth
+    let okr = fell*back
+    echo case $&n: ok_fell_at_s=$&tf ok_back_at_s=$&tr vneg_current_ua=$&inm ok_back=$&okr
+    set inv = "$&inm"
+    set okrv = "$&okr"
+  end
   set pwv = "$&pwm"
   set vnv = "$&vnm"
   setplot const
@@ -95,7 +138,11 @@ while k < 6
   let k = k + 1
 end
 setplot const
+let inmax = $inv
+let okret = $okrv
 echo pw_max = $&pwmax
 echo vneg_max = $&vnmax
+echo vneg_current_ua = $&inmax
+echo ok_returns = $&okret
 .endc
 .end

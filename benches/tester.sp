@@ -9,6 +9,10 @@ tester: cuewell in tester mode, all 32 codes through TCODE, with CLK running and
 * node), both read at vdd/2; a code counts once if any of its samples differ. At 95% (PW settled, 20 us
 * at most): abs(V(ATEST) - V(PW)), the worst of the 64 codes in mV.
 * ATEST: 1 Mohm to VSS and the pad's ESD diodes to VNEG and VDD, never to VSS (DR7).
+* A test current from SNSB (bench only) puts the balance inside 0..31, so that the flag takes both levels:
+* off nfet_01v8_lvt like the singles (13 of them, body at VSS), whose leakage follows process and temperature
+* as the singles' does; flag_high_codes counts the codes of the first sweep with TFLAG high (1..31 when the
+* monitor decides inside the range).
 .include ../ip/cuewell_core.sp
 .include ../ip/cuewell.sp
 .param tslot=50u t0=200u
@@ -45,6 +49,8 @@ RATEST ATEST 0 1meg
 * n+ in the VNEG p-well, p+ in the VDD n-well
 XDESDN VNEG ATEST sky130_fd_pr__diode_pw2nd_05v5_esd area=400 perim=200
 XDESDP ATEST VDD sky130_fd_pr__diode_pd2nw_05v5_esd area=400 perim=200
+* the test current: 13 singles' worth of leakage at zero body bias (the singles' is 78 at PW = -20 mV x code)
+XTL SNSB 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 m=13 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 .control
 save v(PW) v(ATEST) v(TFLAG) v(xdut.flag)
@@ -53,6 +59,7 @@ tran 0.2u 3.4m 0 0.5u
 linearize v(PW) v(ATEST) v(TFLAG) v(xdut.flag)
 let err_max = 0
 let mism = 0
+let high = 0
 let k = 0
 while k < 64
   let slot_on = 0
@@ -63,6 +70,11 @@ while k < 64
     end
   end
   let mism = mism + slot_on
+  if k < 32
+    if v(TFLAG)[i] > vth
+      let high = high + 1
+    end
+  end
   let e = abs(v(ATEST)[i] - v(PW)[i])*1000
   if e > err_max
     let err_max = e
@@ -71,7 +83,9 @@ while k < 64
 end
 let atest_err_mv = err_max
 let flag_mismatches = mism
+let flag_high_codes = high
 print atest_err_mv
 print flag_mismatches
+print flag_high_codes
 .endc
 .end

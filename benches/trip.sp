@@ -11,9 +11,12 @@ trip: comparator trip code against the code where the mirrored currents balance 
 *    of sweep 2, interpolated to each code's V(B). ratio = I(N1) / I(P1), I(P1) = I(N1) + the holder's
 *    current of sweep 2; closest_ratio = its least value over the codes, closest_code where it is.
 * No figure rests on a measure that can fail: the codes are found by loops over the swept vectors.
+* itest > 0: the bench's test current (never part of the IP), sunk from SNSB by a sink with 0.1 V of
+* compliance and 1 Tohm across, moves the balance into 0..31 so that the comparator decides.
 
 .include ../ip/cuewell_core.sp
 .param vdd=1.8 vneg=-1.0
+.param itest=0
 
 * bench environment
 vdd vdd 0 {vdd}
@@ -27,6 +30,8 @@ rbias vdd ibias 10meg
 cpw pw 0 200p
 ratest atest 0 1meg
 vtmode tmode 0 0
+veq eq 0 0
+btest snsb 0 I = itest*(1 - exp(-max(v(snsb), 0)/0.1)) + 1e-12*sgn(itest)*v(snsb)
 
 * the code, swept; bit k = vdd x (floor(code/2^k) mod 2)
 vcode code 0 0
@@ -36,7 +41,7 @@ bc2 c2 0 v={vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
 bc3 c3 0 v={vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
 bc4 c4 0 v={vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 
-xcore vdd vss vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok cuewell_core
+xcore vdd vss vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq cuewell_core
 
 * holders, open (1e15 ohm, 1.2 fA at most) unless a sweep closes them (1 ohm)
 * A at V(B), for the balance

@@ -32,4 +32,10 @@ XMB6 nb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 XMB7 nb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8/9 of IBIAS
 XMSW IB_BUF OK nb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-switch: 10 mV at 1 uA, keeps the units saturated
 XMPU IB_BUF OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ OK low: IB_BUF to VDD, buffer PMOS gates off
+* wire loads (estimated, not drawn): met1/met2 over field at about 0.1 fF/um with fringe, to the substrate (VSS)
+CWIBIAS IBIAS VSS 20f $ from the IBIAS pin, about 200 um
+CWPC pc VSS 2f $ local
+CWIBC IB_CMP VSS 15f $ to the comparator, about 150 um
+CWNB nb VSS 3f $ eight units to the switch, about 30 um
+CWIBB IB_BUF VSS 10f $ to the buffer, about 100 um
 .ends bias

@@ -4,23 +4,31 @@
 * with a PMOS current-source load; Miller capacitor with a res_high_po nulling resistor, which puts
 * the zero in the left half plane under the output pole at 500 pF.
 * Bias: IB is SUNK by the bias block (1 uA); PMOS unit w 4 l 2 carries 1 uA. Tail 2 units (2 uA);
-* load 28 units (28 uA): rising slew 28 uA / 200 pF = 0.14 V/us. NMOS unit w 2 l 2 at 1 uA: the
-* mirror units and the 28 second-stage units run at one current density, so the systematic
-* offset is nil. Quiescent at tt: 90 uW with its 1 uA reference (transient, hand run; budget 100).
-* While IB is held at VDD (OK low) the currents are cut: 47 nA left into VNEG at tt (was 31 uA).
-.subckt buffer VDD VNEG IB INP INN OUT
+* load 28 units (28 uA): rising slew 28 uA / 200 pF = 0.14 V/us.
+* Offset (untrimmed PW error, 15 mV at every code, corner and mismatch sample): the pair and the mirror
+* are 64 um2 a device (16 times the first cut's 4 um2, which gave 28 mV worst in 90 samples), so their
+* share of the offset falls 4 times. The mirror is long (w 8 l 8, W/L 1) so that its gm, and so its
+* input-referred share, stays below the pair's. The 28 second-stage units (w 2 l 2, W/L 1) run at the
+* mirror's current density (1 uA at W/L 1), so o1 rests at o1a and the systematic offset stays small.
+* DIS (VNEG..VDD, from vneg_ok's BAD: high while the rail is bad) pulls o1 and o1a to VNEG, so the output
+* stage is off whatever the code was (IB is held at VDD by the bias block at the same time, which cuts
+* the tail and the load): nothing flows into a drooping VNEG from this block.
+.subckt buffer VDD VNEG IB INP INN OUT DIS
 XMP0 IB IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 1 uA from the bias block; l 2 for matching
 * tail: two units
-XMT0 tail IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA; Vdsat ~0.15 V, 0.3 V left at ss with INP at 0 V
+XMT0 tail IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA; Vdsat ~0.15 V
 XMT1 tail IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-* input pair: w 2 l 2, 1 uA each, moderate inversion (gm/I ~ 12 /V): GBW = gm1/Cc
-XM1 o1a INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feedback input (OUT)
-XM2 o1 INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM1; signal input (DAC)
-* NMOS mirror load in a VNEG p-well: one unit each
-XM3 o1a o1a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 1 uA
-XM4 o1 o1a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM3; o1 drives the second stage
+* input pair: w 16 l 4 (W/L 4 as before, weak to moderate inversion at 1 uA), 64 um2 for the offset
+XM1 o1a INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ feedback input (OUT); 64 um2
+XM2 o1 INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XM1; signal input (DAC)
+* NMOS mirror load in a VNEG p-well: w 8 l 8, 64 um2, W/L 1 like the output units
+XM3 o1a o1a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, 1 uA; long: low gm, small input-referred offset
+XM4 o1 o1a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XM3; o1 drives the second stage
+* rail loss: o1 and o1a to VNEG while DIS is high
+XMDIS1 o1 DIS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: o1 carries ~1 uA; off leakage pA against it
+XMDIS2 o1a DIS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMDIS1, keeps the pair's side balanced
 * second stage: 28 NMOS units (common source) and 28 PMOS units (load)
-XM5_0 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the output stage, 1 uA like XM3
+XM5_0 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the output stage, 1 uA at W/L 1 like XM3
 XM5_1 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
 XM5_2 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
 XM5_3 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
@@ -48,40 +56,58 @@ XM5_24 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=
 XM5_25 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
 XM5_26 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
 XM5_27 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM6_0 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load unit, 1 uA like XMP0
-XM6_1 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_2 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_3 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_4 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_5 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_6 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_7 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_8 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_9 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_10 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_11 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_12 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_13 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_14 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_15 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_16 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_17 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_18 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_19 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_20 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_21 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_22 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_23 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_24 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_25 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_26 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_27 OUT IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_0 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load unit, 1 uA like XMP0
+XM6_1 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_2 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_3 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_4 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_5 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_6 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_7 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_8 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_9 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_10 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_11 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_12 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_13 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_14 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_15 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_16 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_17 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_18 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_19 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_20 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_21 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_22 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_23 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_24 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_25 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_26 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XM6_27 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+* the load's gates follow IB through an RC of about 3 us: at release (OK rising) the tail comes on at once
+* and lifts o1 from VNEG before the 28 uA load does, so that the load does not drive PW positive while
+* the output stage is still off (the release lifted PW by +0.27 V at tt with the load on IB directly)
+XRL0 IB rl1 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ 5 x 190 kohm: ~0.95 Mohm
+XRL1 rl1 rl2 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
+XRL2 rl2 rl3 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
+XRL3 rl3 rl4 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
+XRL4 rl4 ibl VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
+XCL ibl VDD sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ ~3 pF to VDD (the loads' sources): tau ~3 us; holds Vsg on VDD steps
 * compensation: Cc from OUT through Rz to o1
 XRZ o1 nz VNEG sky130_fd_pr__res_high_po w=0.5 l=200 $ Rz ~130 kohm (>> 1/gm5 = 1.2 kohm): left-half-plane zero near 160 kHz
-XCC0 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ Cc unit 1.3 pF; 6 units = 7.8 pF: GBW ~120 kHz
+XCC0 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ Cc unit 1.3 pF; 6 units = 7.8 pF
 XCC1 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as above
 XCC2 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as above
 XCC3 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as above
 XCC4 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as above
 XCC5 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as above
+* wire loads (estimated, not drawn): met1/met2 over field at about 0.1 fF/um with fringe, to the
+* substrate (the cell has no VSS pin: taken to VNEG, an AC ground like VSS)
+CWO1 o1 VNEG 20f $ o1 runs along the 28 output units, about 150 um, plus Rz's head
+CWO1A o1a VNEG 5f $ mirror gates and drains, about 40 um
+CWT tail VNEG 5f $ tail to the pair, about 40 um
+CWIN INP VNEG 15f $ from the DAC's tree output, about 120 um
+CWOUT OUT VNEG 30f $ OUT to the p-well's taps and INN, about 300 um (beside the p-well's 200 pF)
+CWIB IB VNEG 10f $ IB to the diode and the tail, about 80 um
+CWIBL ibl VNEG 25f $ ibl across the 28 load units, about 200 um
 .ends buffer

@@ -12,4 +12,8 @@ XMPB OUTB IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6
 * cross-coupled latch to VNEG
 XMNA OUT OUTB VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.1: weak, loses to the PMOS; still ~10 uA, ns edges
 XMNB OUTB OUT VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMNA
+* wire loads (estimated, not drawn): met1/met2 over field at about 0.1 fF/um with fringe, to the substrate (VSS)
+CWINB inb VSS 2f $ inverter to the two PMOS gates, about 15 um
+CWOUT OUT VSS 15f $ to its tree level's gates (16 for bit 0) along the DAC, about 150 um
+CWOUTB OUTB VSS 15f $ as OUT
 .ends lshift

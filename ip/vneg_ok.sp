@@ -3,14 +3,15 @@
 * the pull-up current; a long PMOS pull-up (gate at VSS) sets that current. While the rail is bad, a
 * second pull-up (XMPH through XMPS) makes it six times stronger: the rail must reach -0.72 V
 * (tt; -0.84 ss -40 C, -0.55 ff 125 C) to release and come back to -0.56 V (-0.66, -0.36) to drop
-* OK; 24-73 nA from VDD while the rail is good, nil while bad. X swings VNEG..VDD; XB and X2 are
-* VDD..VNEG inverters; OK = NOT X2 on VDD..VSS. OK high = rail good.
-* Active clamp XMCL (5 V NMOS, body at VNEG): PW to VSS while OK is low, gate X2 = VDD.
+* OK; 24-73 nA from VDD while the rail is good, nil while bad. X swings VNEG..VDD; XB and BAD are
+* VDD..VNEG inverters; OK = NOT BAD on VDD..VSS. OK high = rail good. BAD (high while the rail is bad)
+* is a port: it also holds the buffer's output stage off (o1 and o1a to VNEG).
+* Active clamp XMCL (5 V NMOS, body at VNEG): PW to VSS while OK is low, gate BAD = VDD.
 * Start-up clamp XMSU (nfet_01v8_lvt in the p-well PW itself): its gate GSU is coupled to VDD by
 * XCG, so it conducts from VDD ~0.5 V on, before any 5 V device can (fault 1: half the p-well's
 * 200 pF couples to VDD through the deep n-well). XMGD pulls GSU to VNEG once the rail is good, and
 * GSU stays there (off: Vgs <= VNEG - PW = -0.33 V). GSU never exceeds VDD: thin oxide safe.
-.subckt vneg_ok VDD VSS VNEG PW OK
+.subckt vneg_ok VDD VSS VNEG PW OK BAD
 * weak pull-up: five long PMOS in series (the kit's longest bin is 20 um), ~50 nA at tt
 XMPU1 pu1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 100 in all: < 0.5 uW at ff
 XMPU2 pu2 VSS pu1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series unit
@@ -25,18 +26,24 @@ XCX VDD X sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ ~0.8 pF: 1.4 nA at a 1 ms ramp,
 * detector
 XMDET X VSS xd VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 20, stacked on XMDET2: trips at -0.83 V (ss -40 C) .. -0.5 V (ff 125 C)
 XMDET2 xd VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stack: Vgs = 0 leakage down ~10x (ff 125 C) for slow VDD ramps
-* X -> XB -> X2, VDD..VNEG inverters (long: little crowbar while X moves)
+* X -> XB -> BAD, VDD..VNEG inverters (long: little crowbar while X moves)
 XMI1P XB X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on X
 XMI1N XB X VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on X
-XMI2P X2 XB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clamp gates
-XMI2N X2 XB VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the clamp gates
-* OK = NOT X2, VDD..VSS (input swings VNEG..VDD: 5 V devices)
-XMOP OK X2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives bias switches and the logic
-XMON OK X2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMI2P BAD XB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clamp gates and the buffer's DIS switches
+XMI2N BAD XB VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the clamp gates
+* OK = NOT BAD, VDD..VSS (input swings VNEG..VDD: 5 V devices)
+XMOP OK BAD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives bias switches and the logic
+XMON OK BAD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 * active clamp: PW to VSS while OK is low
-XMCL PW X2 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ R_on < 2 kohm at VDD 1.62 V: 36 uA at < 0.1 V
+XMCL PW BAD VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ R_on < 2 kohm at VDD 1.62 V: 36 uA at < 0.1 V
 * start-up clamp in PW
 XMSU PW GSU VSS PW sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 18 uA at Vgs ~0.6 V, ss -40 C
 XCG VDD GSU sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ ~1.8 pF: GSU follows ~85 % of VDD against XMSU's gate
 XMGD GSU XB VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls GSU to VNEG once the rail is good
+* wire loads (estimated, not drawn): met1/met2 over field at about 0.1 fF/um with fringe, to the substrate (VSS)
+CWX X VSS 5f $ detector node: pull-up chain, detector and first inverter, about 50 um
+CWXB XB VSS 3f $ local
+CWBAD BAD VSS 15f $ to the clamp, the OK inverter and the buffer's DIS switches, about 150 um
+CWOK OK VSS 20f $ to the bias block and the logic, about 200 um
+CWGSU GSU VSS 3f $ local
 .ends vneg_ok

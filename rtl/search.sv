@@ -9,6 +9,9 @@
 // asynchronously and its release is synchronised; it forces the output code to 0 at once, with no
 // clock, since VNEG can collapse with CLK stopped (DR6).
 // Tester paths are combinational after the register (DR8): wafer sort has no 32 kHz clock.
+// eq is high for the one clock after each decision: the comparator's inputs are shorted, so that every
+// wait starts with A at B and the sense node integrates only the new code's current difference (the loop
+// then forgets where A was left, and settles to one code or a one-code toggle wherever the balance lies).
 module search #(
     parameter int WAIT = 16                  // clocks a decision: 16 = 488 us at 32.768 kHz
 ) (
@@ -20,7 +23,8 @@ module search #(
     input  logic [4:0] tcode,
     input  logic       flag,
     output logic [4:0] code,
-    output logic       tflag
+    output logic       tflag,
+    output logic       eq
 );
     localparam int CW = (WAIT > 1) ? $clog2(WAIT) : 1;  // wait counter: 0 .. WAIT-1
 
@@ -29,6 +33,7 @@ module search #(
     logic [1:0]    flag_sync;                // 2-flop synchroniser of the comparator's flag
     logic [CW-1:0] count;                    // clocks since the last decision
     logic [4:0]    code_q;
+    logic          eq_q;                     // one clock after each decision
 
     assign clr_n = rst_n & vneg_ok;
 
@@ -38,15 +43,18 @@ module search #(
             flag_sync <= 2'b00;
             count     <= '0;
             code_q    <= 5'd0;
+            eq_q      <= 1'b0;
         end else begin
             ok_sync   <= {ok_sync[0], 1'b1};
             flag_sync <= {flag_sync[0], flag};
+            eq_q      <= 1'b0;
             if (!ok_sync[1] || hold || tmode) begin
                 count <= '0;                 // frozen; a full wait follows the release
             end else if (count != CW'(WAIT - 1)) begin
                 count <= count + 1'b1;
             end else begin
                 count <= '0;
+                eq_q  <= 1'b1;
                 if (flag_sync[1] && code_q != 5'd0)
                     code_q <= code_q - 1'b1;
                 else if (!flag_sync[1] && code_q != 5'd31)
@@ -57,4 +65,5 @@ module search #(
 
     assign code  = !vneg_ok ? 5'd0 : (tmode ? tcode : code_q);
     assign tflag = tmode & flag;
+    assign eq    = eq_q & ~tmode;            // never in tester mode: the tester reads the free flag
 endmodule

@@ -6,9 +6,10 @@ module search_tb;
 
     logic       clk = 0, rst_n = 0, hold = 0, tmode = 0, vneg_ok = 1, flag = 0;
     logic [4:0] tcode = '0;
-    logic [5:0] out;
+    logic [6:0] out;
     wire  [4:0] code  = out[4:0];
     wire        tflag = out[5];
+    wire        eq    = out[6];
     int         passed = 0, failed = 0;
 
     search_cosim dut (.in({clk, rst_n, hold, tmode, vneg_ok, tcode, flag}), .out(out));
@@ -71,6 +72,16 @@ module search_tb;
         clocks(5 * WAIT);
         check("saturates_at_31", code == 31, $sformatf("code %0d", code));
 
+        // eq: high for the one clock after each decision (also at the rails), low for the rest of the wait.
+        clocks_to_change(2 * WAIT, n);           // no change at 31: n runs out, ending just after some edge
+        bad = 0;
+        steps = 0;
+        for (int k = 0; k < 3 * WAIT; k++) begin
+            clocks(1);
+            steps += eq;
+        end
+        check("eq_one_clock_a_wait", steps == 3, $sformatf("eq high for %0d of %0d clocks", steps, 3 * WAIT));
+
         // flag 1: down; the flag reaches the decision through 2 flops.
         flag = 1;
         clocks_to_change(2 * WAIT, n);
@@ -111,6 +122,7 @@ module search_tb;
                 bad++;
         end
         check("tester_no_clock", bad == 0, $sformatf("%0d of 32 codes wrong", bad));
+        check("eq_low_in_tester", eq == 0, $sformatf("eq %b", eq));
         // The loop's own code is frozen meanwhile and comes back when tester mode ends.
         clocks(3 * WAIT);
         tmode = 0;

@@ -1,0 +1,153 @@
+"""inrange: the closed loop where the monitor decides, with a test current that puts the balance inside 0..31.
+
+On these cards the mirrored currents never balance inside 0..31, so without help the loop rails at code 31.
+This bench sinks a test current from SNSB (monitor.TEST_SOURCE, never part of the IP) sized at this corner
+and temperature so that the balance falls at code TARGET[level] (lower, middle and upper third), then
+runs the whole IP (ip/cuewell.sp, the search through d_cosim) from reset and judges where it settles.
+
+  1. calibration  .dc of the core, code 0..31, A held at V(B), no test current: inet0(c) = I(P1) - I(N1)
+  2. the current  itest = |inet0(t-1) inet0(t)|^0.5 / 2 for target t: P1 mirrors twice what B sinks, so the
+                  balance falls near codes t-1 and t; corrected (at most twice, by the same rule on the
+                  balance sweep of step 3) until the sweep's sign changes between t-1 and t
+  3. balance      the same .dc with itest: balance_code = first code where I(P1) >= I(N1), else 32
+  4. loop         cuewell from reset (RST_N low to 100 us) for TARGET + 8 waits; the code after each decision
+                  is read; settled = the codes after the last 4 decisions span one code at most
+Printed: itest, balance_code, settled (1/0), settled_code (the lower one), settled_toggle, error_codes (the
+settled code farthest from the balance, in codes; over the last 4 decisions if the loop did not settle).
+Exits non-zero only when a simulation fails.
+"""
+
+import os
+import pathlib
+
+import numpy as np
+
+from monitor import ENVIRONMENT, TCLK, WAIT, decision_codes, header_and_cells, run, table, test_source, \
+    with_root, ROOT
+
+TARGET = {1: 5, 2: 15, 3: 26}     # lower, middle and upper third of 0..31
+T_RESET = 100e-6
+
+DC_DECK = """inrange: balance sweep of the core (benches/inrange.py)
+{cells}
+{core}
+{env}
+{test}
+VTMODE TMODE 0 0
+VEQ EQ 0 0
+VCODE code 0 0
+BC0 C0 0 V={{vdd}}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+BC1 C1 0 V={{vdd}}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+BC2 C2 0 V={{vdd}}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+BC3 C3 0 V={{vdd}}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+BC4 C4 0 V={{vdd}}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+xcore VDD 0 VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ cuewell_core
+* A held at V(B): i(EHOLD) = I(P1) - I(N1) (a source's current is taken into its + node)
+EHOLD hold 0 SNSB 0 1
+RHOLD hold SNSA 1
+.control
+save i(EHOLD) v(SNSB) v(PW)
+dc VCODE 0 31 1
+wrdata {name}.txt i(EHOLD) v(SNSB) v(PW)
+.endc
+.end
+"""
+
+LOOP_DECK = """inrange: the closed loop from reset with the balance inside the range (benches/inrange.py)
+{cells}
+{core}
+{top}
+.param tclk={tclk}
+{env}
+{test}
+VCLKS clks 0 pulse(0 {{vdd}} 0 10n 10n {{tclk/2-10n}} {{tclk}})
+RCLK clks CLK 1k
+VRST RST_N 0 pwl(0 0 {treset} 0 {treset_on} {{vdd}})
+VHOLD HOLD 0 0
+VTMODE TMODE 0 0
+VTC0 TCODE0 0 0
+VTC1 TCODE1 0 0
+VTC2 TCODE2 0 0
+VTC3 TCODE3 0 0
+VTC4 TCODE4 0 0
+xdut VDD 0 VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
++ PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB cuewell
+.control
+save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
+tran 1u {tstop} 0 2u
+linearize v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
+wrdata codes.txt v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
+.endc
+.end
+"""
+
+
+def level_from_env():
+    for key in ("SIGNOFF_LEVEL", "SIGNOFF_level"):
+        if key in os.environ:
+            level = int(float(os.environ[key]))
+            if level not in TARGET:
+                raise SystemExit(f"inrange: level {level} is not one of {sorted(TARGET)}")
+            return level
+    raise SystemExit("inrange: no level set (the row sets level = 1, 2 or 3)")
+
+
+def balance_sweep(folder, name, itest, core):
+    deck = DC_DECK.format(cells=header_and_cells(), core=core, env=ENVIRONMENT, test=test_source(itest), name=name)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    run(folder, name, deck)
+    _, values = table(folder / f"{name}.txt", 3)
+    if len(values) != 32:
+        raise SystemExit(f"inrange: {name} has {len(values)} points, not 32")
+    return values[:, 0]           # i(EHOLD): what A takes from the holder reversed, I(P1) - I(N1)
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    level = level_from_env()
+    target = TARGET[level]
+    core = with_root(ROOT / "ip" / "cuewell_core.sp")
+
+    inet0 = balance_sweep(folder, "calibration", 0.0, core)
+    if inet0[target - 1] >= 0 or inet0[target] >= 0:
+        raise SystemExit(f"inrange: the core balances by itself near code {target}: {inet0[target - 1]:.3e}, "
+                         f"{inet0[target]:.3e}; no test current is needed there")
+    itest = float(np.sqrt(inet0[target - 1] * inet0[target])) / 2
+    inet = balance_sweep(folder, "balance", itest, core)
+    # the test current also moves B, and with it the singles' drain voltage: correct it until the balance
+    # falls between codes target - 1 and target (two corrections at most)
+    for k in range(2):
+        lo, hi = inet[target - 1], inet[target]
+        if lo < 0 <= hi:
+            break
+        mid = float(np.sqrt(abs(lo * hi)))
+        itest += mid / 2 if hi < 0 else -mid / 2
+        inet = balance_sweep(folder, f"balance{k + 2}", itest, core)
+    up = np.nonzero(inet >= 0)[0]
+    balance_code = int(up[0]) if len(up) else 32
+
+    waits = target + 8
+    t_stop = T_RESET + waits * WAIT * TCLK
+    deck = LOOP_DECK.format(
+        cells=header_and_cells(), core=core, top=with_root(ROOT / "ip" / "cuewell.sp"), tclk=f"{TCLK:.12g}",
+        env=ENVIRONMENT, test=test_source(itest), treset=f"{T_RESET:.9g}", treset_on=f"{T_RESET + 10e-9:.9g}",
+        tstop=f"{t_stop:.9g}")
+    (folder / "codes.txt").unlink(missing_ok=True)
+    run(folder, "loop", deck)
+    t, bits = table(folder / "codes.txt", 5)
+    codes = (bits / vdd) @ (2 ** np.arange(5))
+    seen = decision_codes(t, codes, t_stop)
+    last = seen[-4:]
+    settled = max(last) - min(last) <= 1
+    print(f"itest = {itest:.4e}")
+    print(f"balance_code = {balance_code}")
+    print(f"settled = {int(settled)}")
+    print(f"settled_code = {min(last)}")
+    print(f"settled_toggle = {max(last) - min(last)}")
+    print(f"error_codes = {max(abs(c - balance_code) for c in last)}")
+    print("decisions: " + " ".join(map(str, seen)))
+
+
+if __name__ == "__main__":
+    main()

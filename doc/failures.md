@@ -56,3 +56,22 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     was read as a directive. Fix: renamed the variable and reworded the comment.
 20. **Braces in a .control tran line are not evaluated, and .param values are not vectors there.** Fix: literal
     times in the tran line, .csparam for values the control section uses, named apart from the node names.
+21. **mirror layout: LVS found P2's cascode drain on a net of its own** (signoff extract, layout of 2026-12-22).
+    Cause: the m2 jog from the B bus to the m3 strap stopped 0.16 um short of the via's metal; the drawing
+    helper took a rectangle given right to left as empty. Fix: the helper orders the corners; the jog runs
+    under the via.
+22. **mirror layout: DRC found m1 narrower than 0.14 um at the tap ring's corners, and p+ diffusion more
+    than 15 um from an n-tap (LU.3)** in the middle of the 20 um cascodes. Cause: the kit's guard ring with
+    m1 on all four sides leaves notches at the corners; the ring alone was too far from the cascodes'
+    middle. Fix: m1 on the ring's left and right sides only; an n+ tap row between MA and MB.
+23. **sense_array layout: LVS found every single's source apart from VSS.** Cause: the kit's generator
+    centres a device's bounding box, poly contacts included, on its cell's origin, so a device with gate
+    contacts on one side sits off centre (0.155 um for nfet_01v8_lvt, 0.178 um for pfet_01v8); the m1
+    that joins the sources to the gate line missed them. Fix: devices are placed by their channel's
+    centre (the offset is computed from the generator's rules in layout/common.tcl).
+24. **sense_array alone: the drawn array's singles leaked 3.1 % less than the schematic's units at ff,
+    25 C** (sense_ratio bench, first version), though every size and junction agreed. Cause: W = 7 um lies
+    on a bin edge of nfet_01v8_lvt (wmin and wmax of two bins at 7e-6), and under signoff's ngbehavior=hsa
+    a size written as an expression ({wsen}, even {7}) selects the other bin than the number 7 of the
+    netlist and the extraction. Fix: the bench's reference units carry their sizes as numbers (0.02 %
+    left at tt). benches/composition.sp writes them as expressions.
