@@ -1,13 +1,14 @@
 # cue-well: the search's Verilator model for d_cosim, the closed loop at typical, and what CI calls.
 #   make        build/search_cosim.so from rtl/ with ngspice's vlnggen (Verilator, then g++ -fpic)
 #   make run    the closed loop at tt, 25 C: settled code and the 32-code leakage sweep (bench leak_search)
-#   make test   the pytest suite, then every sign-off check
+#   make test   the drawn cells, the pytest suite, then every sign-off check (the IP, then each drawn cell)
 #   make layout the drawn cells, from scratch: build/layout/{mirror,comparator,sense_array}.gds (Magic)
 
 RTL      := rtl/search.sv rtl/search_cosim.sv
 COSIM    := build/search_cosim.so
 VLNGGEN  := build/cosim
 SIGNOFF  := signoff/cuewell.toml
+CELLS_SIGNOFF := signoff/mirror.toml signoff/comparator.toml signoff/sense_array.toml
 
 .PHONY: all run test clean layout
 
@@ -27,9 +28,10 @@ run: $(COSIM)
 	signoff sim $(SIGNOFF) leak_search --corner tt --at temp=25 --out build/signoff/run
 	cat build/signoff/run/spec/leak_search/*/command.log
 
-test: $(COSIM)
+# Every configuration runs, even after one fails; the target fails if any did.
+test: $(COSIM) layout
 	python3 -m pytest -q tests
-	signoff run $(SIGNOFF)
+	status=0; for c in $(SIGNOFF) $(CELLS_SIGNOFF); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
 clean:
 	rm -rf $(VLNGGEN) $(COSIM)

@@ -1,9 +1,10 @@
 comparator_trip: offset and hysteresis of the comparator alone, by slow ramps
 * Rows comparator_offset and comparator_hysteresis of signoff/comparator.toml. The comparator is the cell
 * as signoff gives it (extracted from layout/comparator.tcl). IB: 0.25 uA into IB, as the bias block
-* sources it; EQ low (equaliser open). INN is held at vdd - 0.6 V (about where the mirror's diode holds
-* B); INP ramps from 30 mV below INN to 30 mV above in 2 ms and back in 2 ms (30 uV/us: the comparator's
-* delay adds well under 1 mV). A transient, since .dc loses the hysteresis on ngspice 45.
+* sources it; EQ held low (veq): the auto-zero switch (Y onto INP) open, the comparator's deciding state.
+* INN is held at vdd - 0.6 V (about where the mirror's diode holds B); INP ramps from 30 mV below INN to
+* 30 mV above in 2 ms and back in 2 ms (30 uV/us: the comparator's delay adds well under 1 mV).
+* A transient, since .dc loses the hysteresis on ngspice 45.
 * vup, vdn: V(INP) - V(INN) where OUT crosses vdd/2 rising and falling; offset_mv = abs(vup + vdn)/2,
 * hyst_mv = vup - vdn (printed as is: a negative width would be a fault, and fails its min).
 .param vdd=1.8

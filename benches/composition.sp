@@ -13,6 +13,8 @@ composition: leakage composition of the sense units (single N1, stack N2 over N3
 * middle junction: isub2 = id of its N2. The rest of the real stack's current at B is the stack's
 * junction current as B sees it, N2's share of the middle node included (DR2): ij2 = I(B) - isub2.
 * sizes: as ip/sense_array.sp
+* sizes as numbers on the device lines: W = 7 um lies on a bin edge of the card, and an expression
+* selects the other bin than the netlist's number (doc/failures.md)
 .param wsen=7 lsen=0.15
 .param m1=78 m2=30
 .param rho={2*m2/m1}
@@ -28,23 +30,23 @@ vpw pw 0 0
 vs s 0 {vsense}
 * single N1: ammeter va
 va s a 0
-xn1 a 0 0 pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={ado} as={ado} pd={pdo} ps={pdo}
+xn1 a 0 0 pw sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad={ado} as={ado} pd={pdo} ps={pdo}
 * stack N2 over N3: ammeter vb
 vb s b 0
-xn2 b 0 m pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={ado} as={adm} pd={pdo} ps={pdm}
-xn3 m 0 0 pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={adm} as={ado} pd={pdm} ps={pdo}
+xn2 b 0 m pw sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad={ado} as={adm} pd={pdo} ps={pdm}
+xn3 m 0 0 pw sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad={adm} as={ado} pd={pdm} ps={pdo}
 * the same stack with its middle node's junction current put back (fm copies vrep's current into mc)
 vbc s bc 0
-xn2c bc 0 mc pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={ado} as={adm} pd={pdo} ps={pdm}
-xn3c mc 0 0 pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={adm} as={ado} pd={pdm} ps={pdo}
+xn2c bc 0 mc pw sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad={ado} as={adm} pd={pdo} ps={pdm}
+xn3c mc 0 0 pw sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad={adm} as={ado} pd={pdm} ps={pdo}
 erep mr0 0 mc 0 1
 vrep mr0 mr 0
-xrep mr 0 mr pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={adm} as={adm} pd={pdm} ps={pdm}
+xrep mr 0 mr pw sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad={adm} as={adm} pd={pdm} ps={pdm}
 fm 0 mc vrep 1
 * twin of N1 with its gate 1 V below its source: junction current only
 vg g 0 -1
 vj s aj 0
-xnj aj g 0 pw sky130_fd_pr__nfet_01v8_lvt w={wsen} l={lsen} ad={ado} as={ado} pd={pdo} ps={pdo}
+xnj aj g 0 pw sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad={ado} as={ado} pd={pdo} ps={pdo}
 * the simulator's temperature and the sizes as nodes, for the control section
 btemp tc 0 v=temper
 rtemp tc 0 1meg

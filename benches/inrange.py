@@ -62,14 +62,16 @@ LOOP_DECK = """inrange: the closed loop from reset with the balance inside the r
 {test}
 VCLKS clks 0 pulse(0 {{vdd}} 0 10n 10n {{tclk/2-10n}} {{tclk}})
 RCLK clks CLK 1k
-VRST RST_N 0 pwl(0 0 {treset} 0 {treset_on} {{vdd}})
-VHOLD HOLD 0 0
-VTMODE TMODE 0 0
-VTC0 TCODE0 0 0
-VTC1 TCODE1 0 0
-VTC2 TCODE2 0 0
-VTC3 TCODE3 0 0
-VTC4 TCODE4 0 0
+* logic inputs through 1 kohm or tied by 1 kohm alone (a source right on one stopped runs of the drawn core)
+VRST rsts 0 pwl(0 0 {treset} 0 {treset_on} {{vdd}})
+RRST rsts RST_N 1k
+RHOLD HOLD 0 1k
+RTMODE TMODE 0 1k
+RTC0 TCODE0 0 1k
+RTC1 TCODE1 0 1k
+RTC2 TCODE2 0 1k
+RTC3 TCODE3 0 1k
+RTC4 TCODE4 0 1k
 xdut VDD 0 VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
 + PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB cuewell
 .control

@@ -58,10 +58,14 @@ IIBIAS VDD IBIAS 1u
 RIBIAS VDD IBIAS 10meg
 VCLKS clks 0 pulse(0 {{vdd}} 0 10n 10n {{tclk/2-10n}} {{tclk}})
 RCLK clks CLK 1k
-VRST RST_N 0 pwl(0 0 {treset} 0 {treset_on} {{vdd}})
-VHOLD HOLD 0 0
+* logic inputs through 1 kohm or tied by 1 kohm alone: a source right on a logic input stopped runs of the
+* drawn core with "timestep too small" at its branch at the loop's first decision
+VRST rsts 0 pwl(0 0 {treset} 0 {treset_on} {{vdd}})
+RRST rsts RST_N 1k
+RHOLD HOLD 0 1k
 * tester mode for the sweep; TCODE bit i toggles every 2^i slots from tloop: slot k holds code k
-VTMODE TMODE 0 pwl(0 0 {{tloop}} 0 {{tloop+10n}} {{vdd}})
+VTMODE tms 0 pwl(0 0 {{tloop}} 0 {{tloop+10n}} {{vdd}})
+RTMODE tms TMODE 1k
 {tcode}
 xdut VDD 0 VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
 + PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB cuewell
@@ -91,8 +95,8 @@ wrdata codes.txt v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 
 
 def tcode_sources():
-    return "\n".join(f"VTC{i} TCODE{i} 0 pulse(0 {{vdd}} {{tloop+{2**i}*slot}} 10n 10n {{{2**i}*slot-10n}} "
-                     f"{{{2**(i + 1)}*slot}})" for i in range(5))
+    return "\n".join(f"VTC{i} tc{i}s 0 pulse(0 {{vdd}} {{tloop+{2**i}*slot}} 10n 10n {{{2**i}*slot-10n}} "
+                     f"{{{2**(i + 1)}*slot}})\nRTC{i} tc{i}s TCODE{i} 1k" for i in range(5))
 
 
 def leak_measures():

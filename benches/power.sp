@@ -25,14 +25,17 @@ IIBIAS VDD IBIAS 1u
 RIBIAS VDD IBIAS 10meg
 VCLKS clks 0 pulse(0 {vdd} 0 10n 10n {tclk/2-10n} {tclk})
 RCLK clks CLK 1k
-VRST RST_N 0 pwl(0 0 100u 0 100.01u {vdd})
-VHOLD HOLD 0 0
-VTMODE TMODE 0 0
-VTC0 TCODE0 0 0
-VTC1 TCODE1 0 0
-VTC2 TCODE2 0 0
-VTC3 TCODE3 0 0
-VTC4 TCODE4 0 0
+* RST_N through 1 kohm; the static logic inputs tied to VSS by 1 kohm, with no source (a 0 V source on
+* TMODE stopped the run with "timestep too small" at its branch at the loop's first decision, drawn core)
+VRSTS rsts 0 pwl(0 0 100u 0 100.01u {vdd})
+RRST rsts RST_N 1k
+RHOLD HOLD 0 1k
+RTMODE TMODE 0 1k
+RTC0 TCODE0 0 1k
+RTC1 TCODE1 0 1k
+RTC2 TCODE2 0 1k
+RTC3 TCODE3 0 1k
+RTC4 TCODE4 0 1k
 
 xdut VDD 0 VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
 + PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB cuewell

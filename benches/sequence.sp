@@ -9,8 +9,9 @@ cue-well sequence: power-up and power-down orders, VNEG late or missing, VNEG co
 * 100 nF and is driven from {vneg} through rneg (100 ohm, or 1.5 kohm for the weak rail) and a switch;
 * with the switch open it floats. The IP's VNEG pin hangs from the rail node through the 0 V ammeter
 * VAM. VREFN (-0.62 V through 1 kohm) comes up and goes away with the rail's drive (datasheet: never
-* before VNEG). IBIAS follows VDD (1 uA once VDD > 1.5 V). CLK (32.768 kHz), RST_N, TMODE and TCODE
-* follow VDD through 1 kohm; HOLD is held low through 1 kohm.
+* before VNEG, never below it). IBIAS follows VDD (1 uA once VDD > 1.5 V). CLK (32.768 kHz) follows VDD
+* through 1 kohm; RST_N is tied to VDD, HOLD to VSS, TMODE and TCODE to VDD (tester mode, code 31) or to
+* VSS, by 1 kohm.
 * Cases (times in s): tvdd VDD ramp start, trv its rise/fall time, tvoff VDD ramp-down start, tneg the
 * rail's drive on, tnoff its drive off (floating from then on), tdr the start of a load of idr on the rail
 * for 400 us, tm tester mode with TCODE = 31 (1) or the loop from reset (0), tstop.
@@ -21,7 +22,7 @@ cue-well sequence: power-up and power-down orders, VNEG late or missing, VNEG co
 *  5 VNEG collapse: all up at code 31 (tester mode), then the rail's drive opens
 *  6 reverse order down: VDD ramps down (10 us) with VNEG driven, then VNEG's drive opens
 *  7 weak rail: {vneg} behind 1.5 kohm, code 31 (tester mode); 600 uA drawn from the rail for 400 us
-*    pulls it to about -0.25 V (OK falls), then it recovers. Printed: vneg_current_ua, the largest
+*    pulls it to -0.15 to -0.2 V (OK falls), then it recovers. Printed: vneg_current_ua, the largest
 *    current between the IP and its VNEG pin while OK is low, from 10 us after OK falls until 10 us
 *    before it returns (the output stage's turn-off and turn-on edges are left out); ok_returns, 1 if
 *    OK fell and is high again at the end.
@@ -38,22 +39,24 @@ ANEG en %gd(vnegd vrail) negsw
 CVNEG vrail 0 100n
 IDR 0 vrail pwl(0 0 {tdr} 0 {tdr+1u} {idr} {tdr+400u} {idr} {tdr+401u} 0)
 VAM vrail vneg 0
-BREF vrefs 0 V = -0.62*v(en)*v(vnegs)/({vneg})
+* VREFN is made from the rail, so it never sits below it: with VREFN held at -0.62 V while the weak rail
+* drooped to -0.2 V (case 7) the DAC tree's n+ taps forward-biased against their VNEG p-well (1.18 uA at ff_hot)
+BREF vrefs 0 V = max(-0.62*v(en)*v(vnegs)/({vneg}), v(vrail))
 RREF vrefs vrefn 1k
 BIB vdd ibias I = 1u*min(max(v(vdd),0)/1.5,1)
 RIB vdd ibias 10meg
 VCLKS clks 0 pulse(0 1 0 10n 10n {tclk/2-10n} {tclk})
 BCLK clkv 0 V = v(clks)*v(vdd)
 RCLK clkv clk 1k
-* the logic inputs through 1 kohm, as pins are driven (a source straight on TMODE stopped case 6 with
-* "timestep too small" at its branch while VDD fell)
-BRST rstv 0 V = v(vdd)
-RRST rstv rst_n 1k
+* the static logic inputs tied by 1 kohm to VDD or VSS, with no source (a source on TMODE, straight or
+* through 1 kohm, stopped cases 4 and 6 with "timestep too small" at its branch at the loop's first
+* decision, on the drawn core's extracted netlists); tm picks the tie (1 kohm or 1e12 ohm)
+RRST vdd rst_n 1k
 RHOLD hold 0 1k
-BTM tmv 0 V = {tm}*v(vdd)
-RTM tmv tmode 1k
-BTC tcv 0 V = {tm}*v(vdd)
-RTC tcv tc 1k
+RTM1 vdd tmode {1k/(tm+1e-9)}
+RTM0 tmode 0 {1k/(1-tm+1e-9)}
+RTC1 vdd tc {1k/(tm+1e-9)}
+RTC0 tc 0 {1k/(1-tm+1e-9)}
 CPWD pw vdd 100p
 CPWS pw 0 100p
 RAT atest 0 1meg

@@ -13,6 +13,11 @@
 * DIS (VNEG..VDD, from vneg_ok's BAD: high while the rail is bad) pulls o1 and o1a to VNEG, so the output
 * stage is off whatever the code was (IB is held at VDD by the bias block at the same time, which cuts
 * the tail and the load): nothing flows into a drooping VNEG from this block.
+* Measured (schematic buffer, 2026-12-22): phase margin 64.7 deg worst (ff_hot, 500 pF; pm bench, 50 to
+* 500 pF, every corner); settling 9.9 us at ss_cold, 200 pF (settle bench, whole core); PW error 4.99 mV
+* worst over the mismatch samples run (dacbuf, whole core); PW peak after a full step down 0.19 V worst
+* (ss_cold, 500 pF): after a full step o1 climbs back from VNEG on the 2 uA tail through Cc while the
+* 28 uA load keeps charging PW.
 .subckt buffer VDD VNEG IB INP INN OUT DIS
 XMP0 IB IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 1 uA from the bias block; l 2 for matching
 * tail: two units

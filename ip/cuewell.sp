@@ -1,11 +1,10 @@
-* cuewell: the whole IP, the analog core with the tracking search of rtl/search.sv run through d_cosim.
-* Not a sign-off cell: the benches .include it (and ip/cuewell_core.sp), signoff supplies the leaf blocks.
+* cuewell: the whole IP, the analog core with the search of rtl/search.sv through d_cosim (doc/design.md).
 * The search is the Verilator model build/search_cosim.so, made by `make` from rtl/search_cosim.sv;
 * its one input and one output vector are seen here bit by bit, MSB first (rtl/search_cosim.sv):
 *   in  = {clk, rst_n, hold, tmode, vneg_ok, tcode4..tcode0, flag}    out = {eq, tflag, code4..code0}
 * The code bits CODE0..CODE4 are also the core's C0..C4. TMODE drives the core's test switch directly.
-* eq (one clock after each decision) shorts the comparator's inputs: the core's EQ.
-* XSPICE bridges and d_cosim: 1 ns delay each (the defaults), nothing else of the logic's timing.
+* eq (one clock after each decision) is the core's EQ: the comparator's auto-zero.
+* XSPICE bridges and d_cosim: 1 ns delay each (the defaults); the output bridge's edges 50 ns.
 .subckt cuewell VDD VSS VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
 + PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB
 xcore VDD VSS VNEG VREFN IBIAS PW ATEST SNSA SNSB CODE0 CODE1 CODE2 CODE3 CODE4 flag TMODE ok eq

@@ -1,25 +1,5 @@
-* sense_array: the leakage monitor's sense units, nfet_01v8_lvt in one deep-n-well p-well PW.
-* Singles N1 (m1 = 78, drains at A) and stacks N2 over N3 (m2 = 30, N2's drain at B); every gate and
-* every outer source at VSS, every body at PW; the deep n-well is tied to VDD.
-* Sizes (docs/composition.md, from benches/composition.sp):
-*  - W = 7 um, L = 0.15 um: minimum length like the logic's NMOS; 7 um is the kit's widest-leaking bin
-*    per micron (narrow-width effect), so the leakage per farad of drain, which sets the settling of A
-*    and B at 25 C, is about 4 times that of a 1 um device. One finger: one drain diffusion per unit.
-*  - rho = 2 m2/m1 = 0.769. Measured (composition bench, tt/ss_cold/ff_hot, 25 and 125 C, codes 0..31):
-*    s = 3.9 to 41, so rho/s_min = 0.20 (limit 0.8); k = 1.22 to 1.38, so rho k = 0.94 to 1.07 (1.0 to
-*    1.07 except ss at 25 and 125 C and tt at 125 C, lowest codes). No balance in 0..31 anywhere: the loop
-*    rails at code 31, which is the least total leakage (docs/composition.md).
-*  - m2 = 30 puts the mirror unit (P2 carries all 30 stacks) at 12 pA at tt 25 C code 31 and 76 nA at
-*    ff 125 C code 0, inside the mirror's 10 pA to 100 nA (ss 25 C code 31: 2 pA, below it).
-* Junctions as drawn: outer diffusions contacted, 0.29 um long (ad = 0.29 W, pd = 2 (W + 0.29), gate edge
-* included: BSIM4 permod = 1); the N2/N3 middle diffusion uncontacted, 0.21 um long (minimum poly
-* spacing), split half to N2's source and half to N3's drain (as = ad = 0.105 W, ps = pd = W + 0.21).
-* Every unit is its own instance (mismatch draws are per instance); layout: one row of singles and
-* stacks interleaved, dummies at the ends, guard ring to PW.
+* sense_array: the monitor's off nfet_01v8_lvt singles and stacks in one deep-n-well p-well (doc/design.md).
 .subckt sense_array A B PW VSS VDD
-* The p-well to deep-n-well junction is not in this cell: its capacitance is part of the p-well load of
-* every bench (200 pF), and the kit's parasitic pw2dn diode slows every transient about 100 times (docs/failures.md).
-
 * singles N1: 7/0.15, drain at A: the single's subthreshold plus one drain junction
 XN1_1 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin
 XN1_2 A VSS VSS PW sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ single: L like logic NMOS, widest-leaking W bin

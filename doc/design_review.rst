@@ -1,0 +1,144 @@
+Design review table
+===================
+
+The faults found in cue-well's reviews, one row each: the design review of the plan (DR1 to DR8), the
+second review of the plan (S1, S2) and the review of the first cut (F1 to F8). Each row gives the failing
+case, its severity, the fix (or the reason for none), the test or run that covers it, and its status.
+"Run" means the run was made and its output read; the runs are named in the README's results table.
+
+Severity: **high** breaks a binding row or the IP's safety; **medium** leaves a row unproven or a figure
+unmeasured; **low** a weakness with no failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 22 20
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR1
+     - any leakage bench at the default gmin (1e-12 S): BSIM4's gmin x V across each junction is a
+       thousand times the real junction current at 25 C and invents a minimum and a balance
+     - high
+     - gmin 1e-18 S, abstol 1e-16 A, chgtol 1e-19 C in the [spice] options of every configuration
+     - composition bench, every corner, 25 and 125 C: junction current within 0.3 % of jss ad + jsws
+       (pd - Weff); a further 1000-fold drop of gmin moves no figure by more than 0.045 %
+     - covered (doc/composition.md)
+   * - DR2
+     - leak_at_settled at tt and ss, 125 C, with the stack's middle node left out of k: the loop never
+       leaves code 0
+     - high
+     - k is the stack's whole junction current at B, measured; N2/N3 share one minimum middle diffusion,
+       the schematic's ad/as/pd/ps equal the drawn ones
+     - composition bench (k = 1.22 to 1.385); leak_search at every corner, 25 and 125 C; sense_array's
+       LVS and its block row on the drawn array
+     - covered; rho k is 0.94 to 0.99 at ss and tt, 125 C, lowest codes (listed in signoff/pending)
+   * - DR3
+     - the paper's 1:1 array (rho = 2) with a stack factor near 2: the loop rails at code 0
+     - high
+     - rho = 0.769, below 0.8 of the least s (3.93)
+     - composition bench at every corner; leak_search at every corner, 25 and 125 C
+     - covered
+   * - DR4
+     - no trip code inside 0..31 at 25 C leaves trip_vs_balance and model_trip_agreement without a figure
+     - medium
+     - code 32 = none in every bench; the benches print trip, balance, difference and closest approach
+     - trip bench (30 samples, tt); the in-range rows (F2) show the monitor deciding
+     - covered for trip; the model's row is not built (signoff/pending)
+   * - DR5
+     - trip as a slow transient sweep does not fit CI
+     - medium
+     - trip and balance are .dc sweeps of the core; only leak_search, inrange and power are closed-loop
+       transients; CI within 30 minutes on 8 cores
+     - CI's printed time (README)
+     - covered
+   * - DR6
+     - VNEG absent or late: the buffer pulls PW to +0.6 V (latch-up trigger)
+     - high
+     - vneg_ok: OK low cuts the buffer's currents, forces code 0 and clamps PW to VSS
+     - sequence bench at every corner (locked rows sequence_pw, sequence_vneg)
+     - covered
+   * - DR7
+     - ATEST at -0.62 V forward-biases a pad ESD diode to VSS
+     - medium
+     - integration rule: ATEST's pad has ESD diodes to VNEG and VDD only; the tester bench carries them
+     - tester bench at every corner
+     - covered
+   * - DR8
+     - tester mode needed the 32 kHz clock
+     - medium
+     - code = TMODE ? TCODE : code_q and TFLAG = TMODE & flag, combinational
+     - tests/search_tb.sv (tester mode with no clock edge); tester bench with CLK running and held low
+     - covered
+   * - S1
+     - a VDD ramp lifts PW through the deep n-well's capacitance before any clamp works
+     - high
+     - start-up clamp in vneg_ok (lvt NMOS in PW, gate coupled to VDD)
+     - sequence bench, half the 200 pF to VDD, 10 us ramp, every corner
+     - covered
+   * - S2
+     - nothing switched the buffer off while VNEG is missing: the open rail charges up
+     - high
+     - bias cuts the buffer's current while OK is low
+     - sequence bench, open rail with 100 nF (row sequence_vneg, every corner)
+     - covered
+   * - F1
+     - with the balance inside the range the loop cycles over three to seven codes (A moves 30 to 40 mV in
+       a wait, hysteresis 12 to 27 mV)
+     - high
+     - the search pulses eq for one clock after each decision and the comparator shorts A to B then, so
+       each wait starts from A = B; hysteresis cut to about 4 mV. A cascode at A was tried and dropped
+       (false .dc solutions, doc/failures.md)
+     - inrange bench: closed loop at every corner, 25 and 125 C, balance in each third (rows
+       loop_in_range, loop_in_range_settled)
+     - see README results
+   * - F2
+     - on these cards the flag is 0 at every code, so a stuck comparator or a 1:1 mirror passes
+       trip_vs_balance and tflag_mismatch
+     - high
+     - a bench-only test current from SNSB puts the balance in the lower, middle and upper third
+     - trip bench with itest (trip_in_range, 30 samples; trip_in_range_thirds; trip_balance_in_range);
+       inrange bench; tester bench prints flag_high_codes; a planted lost mirror unit
+     - see README results
+   * - F3
+     - dacbuf with 30 samples at each corner: 12 of 90 above 15 mV (worst 28.3 mV)
+     - high
+     - buffer pair and mirror of 64 um2 a device
+     - dacbuf, 30 fixed-seed samples at each corner (locked pwell_error)
+     - see README results
+   * - F4
+     - a droop of VNEG at code 31 leaves the output stage on: 171 uA into VNEG, OK never returns on a
+       weak rail
+     - high
+     - vneg_ok's BAD pulls the buffer's o1 and o1a to VNEG while the rail is bad
+     - sequence bench, droop of a weak rail at code 31 (rows sequence_vneg_current, sequence_ok_returns)
+     - see README results
+   * - F5
+     - a full step down (31 to 0) lifts PW by up to +194 mV
+     - medium
+     - see doc/failures.md and the buffer's netlist
+     - settle bench at 200 and 500 pF prints PW's peak (row settle_pw_peak, every corner)
+     - see README results
+   * - F6
+     - settle, dacbuf and sequence left the sense array, mirror and comparator out; sequence drove the
+       code with a B-source
+     - medium
+     - the benches carry the whole core; sequence runs the search through d_cosim
+     - the benches themselves (benches/settle.sp, dacbuf.sp, sequence.sp)
+     - fixed
+   * - F7
+     - the p-well to deep-n-well junction is missing; no schematic had wire loads
+     - medium
+     - see doc/failures.md for the junction; estimated wire loads (CW capacitors) in every schematic that is
+       not drawn
+     - the benches that carry the whole core
+     - see README results
+   * - F8
+     - HOLD and TMODE reach code_q's update without a synchroniser (by reading)
+     - low
+     - not yet: the logic's bench comes with the model
+     - none yet
+     - open (signoff/pending)

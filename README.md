@@ -8,11 +8,13 @@ Process Compensation Over Different Technology Generations", ISLPED 2003, Sectio
 nfet_01v8_lvt singles and stacks in the deep-n-well p-well PW, a cascoded 2:1 PMOS mirror, a continuous-time
 comparator, a tracking search in SystemVerilog, a 5-bit res_high_po string DAC and a Miller buffer that drives
 PW from 0 to -0.62 V in 20 mV steps.
-**What:** hand-written SPICE subcircuits (ip/), the search (rtl/), plain ngspice benches (benches/), and the
-sign-off configuration (signoff/).
+**What:** hand-written SPICE subcircuits (ip/), the search (rtl/), plain ngspice benches (benches/), the drawn
+core in Magic Tcl (layout/: sense array, mirror, comparator), and the sign-off configurations (signoff/).
+doc/design.md explains the design.
 
-This is the first cut: every block in transistors, working at typical. Nothing is drawn yet (second issue); the
-Verilog-A model and the datasheet come in the third.
+Every block is in transistors and meets its rows at every corner on the schematic; the sense array, mirror and
+comparator are drawn, pass DRC and LVS, and the whole core is judged with their extracted netlists. Not built
+yet: the Verilog-A model, the logic's bench, reset test and flow, and the datasheet (signoff/pending).
 
 ```
  IBIAS ->[bias]-- ib_cmp -->[comparator]-- flag --+-->[search.sv, d_cosim]-- code[4:0] -->[lshift x5]
@@ -23,7 +25,7 @@ Verilog-A model and the datasheet come in the third.
             |        [sense_array, nfet_01v8_lvt, |                              v
             |         DNW p-well = PW]            |      ib_buf ------------->[buffer: Miller, VDD..VNEG]
             +-- ib_buf -------------------------------------------------------^    | PW (200 pF)
-              [vneg_ok: rail detector, PW clamps; OK cuts ib_buf and forces code 0] [tswitch]-> ATEST
+   [vneg_ok: rail detector, PW clamps; OK cuts ib_buf and forces code 0; BAD holds the buffer off] [tswitch]-> ATEST
 ```
 
 ## Key parameters
@@ -90,12 +92,16 @@ Simulation speed (DR5): the closed loop of leak_search runs 6.0 to 6.2 ms of cir
 ## Use, on a fresh machine
 
     make run     # the closed loop at typical: the settled code and the 32-code leakage sweep
-    make test    # what .ci/run calls: python3 -m pytest -q tests, then signoff run signoff/cuewell.toml
+    make layout  # the drawn cells: build/layout/{mirror,comparator,sense_array}.gds
+    make test    # what .ci/run calls: the drawn cells, python3 -m pytest -q tests, then signoff run on
+                 # signoff/cuewell.toml, signoff/mirror.toml, signoff/comparator.toml, signoff/sense_array.toml
 
 `make` alone builds the search's Verilator model for ngspice's d_cosim into build/.
 
-Tools it needs: ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, GNU make, g++, Python 3 with
-numpy, scipy and pytest, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine.
+Tools it needs: ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Magic with the kit's sky130A
+tech files, netgen and KLayout (for the sign-off's DRC, LVS and extraction), Yosys, GNU make, g++, Python 3
+with numpy, scipy and pytest, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command of this
+machine.
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is listed in
 signoff/pending with its reason.
 
@@ -104,7 +110,14 @@ signoff/pending with its reason.
 - ip/: one leaf block a file (sense_array, mirror, comparator, lshift, dac, buffer, bias, tswitch, vneg_ok); the
   tops ip/cuewell_core.sp (analog) and ip/cuewell.sp (with the search through d_cosim).
 - rtl/search.sv, rtl/search_cosim.sv: the tracking search and its one-vector wrapper for vlnggen.
-- benches/: one deck a row (trip, settle, pm, dacbuf, tester, power, sequence, composition) and the command
-  bench leak_search.py with its leakage-minimum finder leakmin.py.
-- docs/composition.md (the leakage composition and the choice of rho and k), docs/review.md (review table),
-  docs/failures.md (design failures), docs/attempts/ (attempts at rows that stay missed).
+- layout/: one Magic Tcl script a drawn cell (mirror, comparator, sense_array) and their shared helpers.
+- benches/: one deck a row (trip, settle, pm, dacbuf, tester, power, sequence, composition, and the drawn
+  cells' mirror_ratio, comparator_trip, sense_ratio), the command benches leak_search.py and inrange.py with
+  their shared monitor.py, and the leakage-minimum finder leakmin.py.
+- signoff/: cuewell.toml (the IP, with the locked table cuewell.limits.toml), one configuration a drawn cell,
+  and pending (what is not met or not built yet).
+- tests/: the finder's and the search's tests; tests/cases/ (decks the project wrote); tests/faults/ (planted
+  faults).
+- doc/: design.md (the design), design_review.rst (the review table), composition.md (the leakage composition
+  and the choice of rho and k), crossings.md (the blocks at crossings of process, supply, temperature and
+  passives), failures.md (design failures), attempts/ (attempts at rows that stay missed), img/ (the drawn cells).

@@ -29,7 +29,7 @@ One entry for each failure met while designing: what was seen, its cause, the fi
    states exist, and in the whole core each code step fell back to gmin stepping. Cause: ngspice restarts each
    .dc point's solution in a way that loses the latch's state. Fix: none yet; the trip figure does not rest on it
    (A moves far more per code than the hysteresis window). The architecture's "continuation keeps the
-   hysteresis" does not hold on ngspice 45; this is noted in docs/review.md.
+   hysteresis" does not hold on ngspice 45; this is noted in doc/design_review.rst.
 9. **trip: the balance sweep as 32 separate operating points** did not converge on sample 1, fell back to a
    transient operating point and ran for 26 minutes. Fix: two .dc sweeps, interpolated; holding resistors of
    1e15 and 1 ohm in place of 1e18 and 1e-3 ohm.
@@ -75,3 +75,79 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     a size written as an expression ({wsen}, even {7}) selects the other bin than the number 7 of the
     netlist and the extraction. Fix: the bench's reference units carry their sizes as numbers (0.02 %
     left at tt). benches/composition.sp writes them as expressions.
+25. **A cascode between A and the singles (and between B and the stacks), gates at B, made the .dc sweeps
+    land on false solutions** (trip bench, tt, 25 C, test currents 0.08 to 0.3 nA, 2026-12-22 14:30 to
+    15:00). At the code next to the balance the free node A read -0.08 V or -1.62 V below B, and with A held
+    the sweep read B at 1.55 V and holder currents of tens of nA at scattered codes; source stepping
+    (gminsteps = 0) gave the same at half the codes. Cause: every .dc point falls back to gmin or source
+    stepping (the level shifters' latches flip), and with two diodes in series at B and a node of near
+    infinite gain at A, the stepping ends on states that the circuit never reaches in time. Fix: the
+    cascodes were taken out; the loop's memory is handled by the comparator's auto-zero (entry 28).
+26. **trip as a transient staircase of the core took 10 minutes a run** (60 to 100 us a code, three sweeps,
+    tt, 25 C). Cause: each code step flips level-shifter latches and steps PW; it costs about 2 CPU-seconds,
+    and the run had 96 of them. Fix: the trip bench stays a .dc sweep.
+27. **A B-source with `{itest > 0 ? 1e-12 : 0}` beside `{itest}` gave the wrong current** (1 pA in place of
+    0.5 nA, standalone deck). Cause: ngspice's brace expansion of a ternary inside a B-source expression.
+    Fix: the test source is written with sgn(itest).
+28. **Shorting A to B after each decision put the loop one code below the balance** (inrange, tt, 25 C,
+    balance at 15: toggle 13/14, 2026-12-22 15:33). Cause: the short takes A's charge from B, the mirror's
+    diode node; P2 makes it good over the next wait and P1 mirrors it twice into A, so each wait carries
+    twice the last excursion back, always the same way while the loop walks up. Fix: an auto-zero: the
+    switch closes the OTA's output onto INP, so the OTA sets A to B (plus its offset) from its own current
+    (toggle 14/15 at the same point, 16:00).
+29. **Without any equalising, with the hysteresis cut to about 4 mV, the loop wandered at ss, 25 C**
+    (inrange, ss_cold process and supply at 25 C, balance at 5: codes 7, 6, 5, 4, 3, 4 after the walk up,
+    2026-12-22 16:03; at tt, 25 C, balance 15, it toggled 14/15). Cause: A's time constant (0.4 pF against
+    the singles' output resistance) is longer than a wait at ss, 25 C, so A carries the earlier codes. Fix:
+    the auto-zero of entry 28.
+30. **The first equalising switch (minimum PMOS, 1 ns bridge edges) stopped the loop with "timestep too
+    small"** at the first decision (inrange, tt, 25 C). Fix: the switch is 0.5 um long and the d_cosim
+    bridges' outputs rise and fall in 50 ns.
+31. **inrange: the test current sized from the sweep without it put the balance two codes low** (15 wanted,
+    13 found, tt, 25 C). Cause: the test current lowers B, and with it the singles' drain voltage and
+    current. Fix: up to two corrections from the sweep with the current, until its sign changes between
+    the target's two codes.
+32. **p-well error under mismatch: 28.3 mV worst in 90 samples** (dacbuf, 30 fixed-seed samples at tt, ss_cold
+    and ff_hot, first cut; 12 of 90 above 15 mV). Cause: the buffer's offset, a g5v0d10v5 pair and NMOS mirror
+    of 4 um2 a device. Fix: 64 um2 a device (pair w 16 l 4, W/L 4 as before; mirror w 8 l 8, W/L 1 like the
+    output units, long so that its share of the offset stays below the pair's). Result (dacbuf with the whole
+    core, Gray order, drawn core extracted, 2026-12-22): worst 4.99 mV (tt, 29 of 30 samples; one run was
+    stopped by hand), 4.99 mV (ss_cold, samples 1 to 9) and 5.05 mV (ff_hot,
+    16 samples).
+33. **Rail loss: the buffer's output stage stayed on after OK fell** (171 uA into a drooping VNEG at code 31;
+    on a weak rail the IP's own current held VNEG above the release level and OK never came back). Cause: OK
+    cut the buffer's bias, but o1 floated about 0.7 V above VNEG and kept the 28 output units on. Fix:
+    vneg_ok brings out BAD (NOT OK, VNEG..VDD); the buffer's DIS switches pull o1 and o1a to VNEG.
+34. **Release of OK lifted PW to +0.27 V** (sequence, tt, cases 1 and 2, once o1 was held at VNEG). Cause: at
+    release the 28 uA load came on within a microsecond while o1 had to climb 0.9 V from VNEG on the 2 uA
+    tail through Cc, so the load drove PW positive meanwhile (the mechanism of a full step down). Fix: the
+    load's gates follow IB through about 1 Mohm and 3 pF, so the tail lifts o1 first: case 2 at tt 0.133 V.
+35. **"timestep too small" at the branch of a source on a logic input** (dacbuf: EQ's 0 V source, at a
+    comparator flip; sequence: TMODE's source, straight or through 1 kohm, at the loop's first decision in
+    cases 4 and 6, and power: TMODE's 0 V source at 0.67 ms, with the drawn cells' extracted netlists). Fix:
+    dacbuf and settle hold EQ low through 1 kohm; sequence and power tie their static logic inputs by
+    resistors only (1 kohm to VDD or VSS).
+36. **The p-well to deep-n-well diode's slowness (entry 7) explained.** The kit's card in the model set that
+    signoff loads (sky130_fd_pr__model__parasitic__diode_pw2dn) has rs = 900e-12, divided by the area in
+    um2: 4e-13 ohm at the deep n-well's 2144 um2, a 2e12 S link to an inner node beside gmin 1e-18 S. Round-off
+    then gives false solutions: in a bare test (a -0.62 V step through 10 kohm into 200 pF) PW reached
+    -1.56 V; beside the array's fA nodes that is the likely cause of entry 7's hundredfold slowdown. Fix: the
+    same card with rs left out, as a model in ip/sense_array.sp (the bare test then gives -0.62 V; a
+    leak_search run with the junction in, schematic array, tt, reached 10.4 ms of the loop in 3.5 minutes
+    before it stopped on an unrelated "timestep too small" at a logic input's source). The junction is
+    back at the drawn deep n-well's box (2144 um2, 190.7 um): 0.52 to 0.56 pF to VDD, 33 fA at 30 C, 1.5 nA
+    at 125 C. The sign-off simulates the drawn cell's extracted netlist, where Magic gives the junction as a
+    capacitance only (about 0.24 pF), not as this diode.
+37. **dacbuf with the whole core took 1.7 CPU-minutes a sample at tt** (740 us, binary counting): 90 samples
+    would fill CI. Cause: each code-bit edge costs about 250 time points (the level shifters' regeneration,
+    the tree's charge at chgtol 1e-19); binary counting has 57 edges. 200 ns edges in place of 10 ns changed
+    nothing. Fix: 30 us of start, 10 us slots, Gray order (31 edges): ngspice's analysis time 94 s at tt and
+    108 s at ss_cold a sample; about 2 CPU-minutes a sample while the machine was fully loaded.
+38. **sequence, weak rail at ff_hot: 1.18 uA into the IP's VNEG pin while OK was low** (case 7). Cause: the
+    bench held VREFN at -0.62 V while the rail drooped to -0.2 V, so the DAC tree's n+ taps forward-biased
+    against their VNEG p-well. Fix: the bench's VREFN never sits below the rail (it is made from it; the
+    datasheet's "VREFN never before VNEG" also covers a droop).
+39. **power: the closed loop with the drawn core stopped with "timestep too small"** (tt, 2026-12-22),
+    first at TMODE's 0 V source (0.67 ms), then, with the inputs tied by resistors, at a code bit's d_cosim
+    bridge output (4.09 ms). The same deck on the schematics runs to the end: 94.4 uW. Cause not found;
+    both stops fall in the loop phase, where the decisions and the comparator's equaliser switch.

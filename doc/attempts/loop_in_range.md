@@ -1,0 +1,26 @@
+# Attempts at loop_in_range (and loop_in_range_settled)
+
+The row: with a bench-only test current from SNSB that puts the balance at codes 5, 15 or 26, the closed loop
+from reset settles to one code or a one-code toggle within one code of the balance, at every corner, 25 and
+125 C (bench inrange). Each attempt below was run on the schematic with `signoff sim signoff/cuewell.toml
+inrange --schematic` on 2026-12-22 (run folders build/signoff/me-*); the figures are the decisions' codes.
+
+1. **Cascode between A and the singles, gates at B (with an equalising short of A to B).** Not run closed
+   loop: the trip bench's .dc sweeps of the core landed on false solutions near the balance (doc/failures.md,
+   entry 25), so neither trip nor balance could be trusted. Dropped.
+2. **Equalising short of A to B for one clock after each decision, hysteresis about 4 mV** (14:40 to 15:33).
+   tt, 25 C: balance 5: toggle 4/5 (met); balance 15 (13 after the first sizing of the current): toggle
+   11/12 and 13/14, two codes low (missed). Cause: the short takes A's charge from the mirror's diode node
+   and P1 returns it twice (entry 28).
+3. **No equalising, hysteresis about 4 mV** (15:49 to 16:03). tt, 25 C, balance 15: toggle 14/15 (met).
+   ss_cold at 25 C, balance 5: 7, 6, 5, 4, 3, 4 after the walk up, not settled (missed): A's time constant is
+   longer than a wait there (entry 29).
+4. **Auto-zero: the OTA closed onto INP for one clock after each decision, switch 0.42/0.5** (16:00 on).
+   Met at tt and ff_hot, 25 and 125 C, and at ss_cold 25 C with the balance at 5. Missed at ss_cold, 25 C,
+   with the balance at 15 (test current 31 pA: codes 13, 14, 15, 14 at the end, not settled) and at 26 (14 pA:
+   still creeping up, 24/25 toggle at the end, two codes low). Cause: at ss and 25 C one code's step of the
+   current difference is 2 to 4 pA, and the comparator's resolution, referred to A (0.4 pF) over the 400 us
+   that A integrates, is of the same size: the switch's channel charge alone (about 1 fC, 2.5 mV on A) is
+   worth 2.5 pA.
+5. **Auto-zero with a minimum switch (0.42/0.15, a third of the channel charge)** (16:19 to 16:44). ss_cold,
+   25 C, balance at 15: the same decisions as attempt 4 (missed).

@@ -1,0 +1,227 @@
+# cue-well: the design
+
+cue-well holds the NMOS leakage of an always-on domain near its least value by driving the domain's p-well
+below ground. It measures which way the leakage would fall, in the manner of the leakage-ratio monitor of
+Neau and Roy ("Optimal Body Bias Selection for Leakage Improvement and Process Compensation Over Different
+Technology Generations", ISLPED 2003, Section 3), and moves a 5-bit body-bias code one step at a time.
+
+```
+ IBIAS ->[bias]-- ib_cmp -->[comparator]-- flag --+-->[search.sv, d_cosim]-- code[4:0] -->[lshift x5]
+            |                  ^A    ^B   ^EQ     |     ^CLK RST_N HOLD TMODE TCODE[4:0]      | VNEG..VDD
+            |            +-----+-----+----+       +-> TFLAG (= flag in tester mode)            v
+            |            | [mirror 2:1, cascoded] |      VREFN -0.62 V ->[dac: 31 R + NMOS tree]
+            |            |  A |           | B     |                              | vdac
+            |        [sense_array, nfet_01v8_lvt, |                              v
+            |         DNW p-well = PW]            |      ib_buf ------------->[buffer: Miller, VDD..VNEG]
+            +-- ib_buf -------------------------------------------------------^    | PW (200 pF)
+       [vneg_ok: rail detector, PW clamps; OK cuts ib_buf, BAD holds the buffer's output stage off]
+                                                                           [tswitch]-> ATEST
+```
+
+## The principle
+
+A single off NMOS (N1) leaks subthreshold current plus its drain junction's; a stack of two off NMOS (N2
+over N3) leaks mostly junction current, because the stack cuts its subthreshold part by the stack factor s.
+Reverse body bias lowers the subthreshold part and leaves the junction part; past the optimum, band-to-band
+and junction currents rise. The monitor compares the single's total against a multiple of the stack's: a
+cascoded 2:1 PMOS mirror copies the stacks' current at B into the singles' node A, and the sign of
+V(A) - V(B) says which side is larger.
+
+**Decision rule.** P2 (one unit, diode) carries the stacks' current at B; P1 (two units) sources twice
+that into A against the singles. flag = 1 when V(A) > V(B): the junction share is above the set point, so
+the code goes down (less reverse bias). flag = 0: subthreshold dominates, so the code goes up. Code 0 is
+PW = 0 V and code 31 is PW = -0.62 V, 20 mV a step.
+
+**The set point.** With m1 singles and m2 stacks, rho = 2 m2 / m1, and k the stack's whole junction current
+at B (N2's drain plus its share of the middle node) over the single's, the currents balance where
+I_sub1 (1 - rho/s) = (rho k - 1) I_j1. Where the loop balances, the leakage lies above its minimum by at most
+(rho k - 1)/(1 - rho/s) plus one toggled code; rho k is chosen in 1.0 to 1.1 and rho below 0.8 of the least s.
+The array has 78 singles and 30 stacks (rho = 0.769); doc/composition.md gives s, k and rho k per corner.
+
+## What the kit's cards give
+
+- nfet_01v8_lvt has no GIDL (agidl = 0) and no gate current; its junction current saturates in reverse bias
+  (jss 2.75e-3 A/m2, jsws 6e-10 A/m) and grows about 10^4 times from 25 to 125 C. There is no band-to-band
+  term, so on these cards the total leakage falls with reverse bias at every corner, and the least leakage
+  over the 32 codes is code 31.
+- ngspice's BSIM4 adds gmin x V across each junction; at the default gmin that is a thousand times the real
+  junction current at 25 C. Every simulation runs with gmin 1e-18 S, abstol 1e-16 A, chgtol 1e-19 C and
+  reltol 1e-4 (the [spice] options of signoff/cuewell.toml).
+- The stack factor is 5.5 to 41 at L = 0.15 um, so rho/s_min = 0.2 (doc/composition.md).
+
+**Consequence.** The mirrored currents never balance inside 0..31 on these cards, so the loop rails at code
+31, which is also the minimum. The specification's leakage rows then hold without the monitor ever
+deciding. A trip or balance outside 0..31 is written as code 32 in every bench. To show the monitor
+deciding, the benches (never the IP) sink a test current from SNSB, which adds to the stacks' side and moves
+the balance into the range: see "The monitor where it decides" below.
+
+## Blocks
+
+One file a block under ip/; the leaf blocks are the sign-off cells. ip/cuewell_core.sp wires them (the
+analog core) and ip/cuewell.sp adds the search through ngspice's d_cosim.
+
+| block | devices | ports | budget or key size |
+|---|---|---|---|
+| sense_array | 78 singles and 30 two-device stacks of nfet_01v8_lvt 7/0.15 in one deep-n-well p-well, separate instances | A B PW VSS VDD | rho = 0.769; widest-leaking W bin, so A's leakage per farad is high; junction areas as drawn |
+| mirror | pfet_01v8 self-cascode units (MA 10/10 under MB 20/1, gates at B), P1 = 2 units, P2 = 1 unit, common centroid | VDD A B | ratio sigma under 3 % from 10 pA to 100 nA a unit |
+| comparator | 5T OTA (nfet_01v8 pair 4/1), inverter, hysteresis by current steering, auto-zero switch | VDD VSS INP INN IB EQ OUT | tail 0.25 uA; hysteresis a few mV; offset sigma 2.4 mV before the auto-zero |
+| lshift | g5v0d10v5 down-shifter | VDD VSS VNEG IN OUT OUTB | no static current; out VNEG..VDD |
+| dac | 31 res_high_po segments VSS..VREFN, g5v0d10v5 NMOS tree in a VNEG p-well | VDD VSS VNEG VREFN D0..D4 D0B..D4B OUT | tap error under 2 mV with the 1 kohm reference source |
+| buffer | g5v0d10v5 two-stage Miller, PMOS pair, nulling resistor | VDD VNEG IB INP INN OUT DIS | unity follower, 50 to 500 pF; offset from 64 um2 pair and mirror devices; DIS holds the output stage off |
+| bias | mirrors of IBIAS | VDD VSS VNEG IBIAS OK IB_CMP IB_BUF | cuts the buffer's current while OK is low |
+| tswitch | g5v0d10v5 pass gate in a VNEG p-well | VDD VSS VNEG EN PW ATEST | R_on under 0.5 kohm |
+| vneg_ok | rail detector with hysteresis, PW clamps | VDD VSS VNEG PW OK BAD | OK low (BAD high) below about -0.7 V; clamps PW to VSS |
+
+Top pins (ip/cuewell.sp): VDD VSS VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE[4:0] PW ATEST TFLAG CODE[4:0]
+SNSA SNSB. SNSA and SNSB are the sense nodes A and B themselves, as probe ports.
+
+## The search (rtl/search.sv)
+
+Every WAIT clocks (16, 488 us at 32.768 kHz) the code moves one step on the flag, through a two-flop
+synchroniser, saturating at 0 and 31. Reset and a bad rail (vneg_ok low) put code 0 at once, with no clock;
+HOLD freezes the code (the microcontroller asserts it below 25 C). In tester mode (TMODE = 1) the code is
+TCODE and TFLAG is the flag, both combinational, so that a tester needs no 32 kHz clock; ATEST then carries
+PW. eq is high for the one clock after each decision (never in tester mode): the comparator's auto-zero
+then sets A to B, so every wait starts with A at B.
+
+## The monitor where it decides
+
+The first cut's loop, with the balance moved into the range by a test current, cycled over three to seven
+codes: A (the drains of the 78 singles, about 0.4 pF against an output resistance near 1 Gohm at 25 C)
+moves only 30 to 40 mV in a wait, and the comparator's 12 to 27 mV of hysteresis was as wide as A's step per
+code. A kept the memory of earlier codes, and so did the comparator.
+
+The mend has two parts.
+- **Auto-zero.** For the one clock after every decision (eq), a switch closes the OTA's output onto its
+  INP input: the OTA follows B, so A starts every wait at B plus the OTA's offset and then moves only by the
+  new code's current difference. The loop forgets where A was left, and the offset is cancelled in the
+  decision that follows. The charge that resets A comes from the OTA. A plain short from A to B was tried
+  first: it takes A's charge from B, the mirror's diode node, which P2 makes good over the next wait and P1
+  mirrors twice into A, so the loop stopped a code early while walking up (doc/failures.md).
+- **Less hysteresis.** About 4 mV (a 0.028 share of the tail steered), well below A's step per code.
+
+A wrong decision then needs a current difference below the comparator's resolution: about 3 mV on 0.4 pF
+over the 400 us that A integrates, some 3 pA at tt, 25 C, or 6 % of one code's step there. Such a decision
+moves the toggling pair by one code at most.
+
+Tried and dropped: a cascode between A and the singles (and between B and the stacks), gates at B. It makes
+A swing hundreds of millivolts a code, but the .dc sweeps of the whole core then land on false solutions
+near the balance under gmin and source stepping, so trip and balance could not be trusted. Without any
+equalising (hysteresis cut alone) the loop toggled at the balance at tt, 25 C but wandered over five codes at
+ss, 25 C, where A's time constant is longer than a wait (doc/failures.md).
+
+**The test current (benches only).** A sink from SNSB with 0.1 V of compliance and 1 Tohm across. The trip
+bench takes it as a parameter (0.6, 0.3 and 0.14 nA put the balance at codes 5, 12 to 14 and about 25 at tt,
+25 C). The inrange bench sizes it at each corner and temperature from a .dc of the core, so that the balance
+falls in the lower, middle or upper third (between codes 4 and 5, 14 and 15, 25 and 26). The tester bench uses
+13 off nfet_01v8_lvt singles at zero body bias, whose leakage follows process and temperature like the
+array's.
+
+## Bench environment
+
+Every deck: VDD {vdd}; VNEG {vneg} through 100 ohm; VREFN -0.62 V through 1 kohm; IBIAS 1 uA from VDD with
+10 Mohm across; CLK 32.768 kHz through 1 kohm; PW 200 pF to VSS ({cload} where swept); ATEST 1 Mohm to VSS
+in tester mode, with the pad's ESD diodes to VNEG and VDD. One thread a run, fixed seeds, only the nodes
+measured are saved.
+
+## Benches and rows
+
+| bench | kind | measures | rows |
+|---|---|---|---|
+| leak_search | command | closed loop from reset until settled, then the 32-code leakage sweep in tester mode on the same run | leak_at_settled, leak_halved_125, whole_circuit_tt |
+| inrange | command | the balance moved into the range by a test current sized at the corner; closed loop from reset; settled codes against the balance | loop_in_range, loop_in_range_settled |
+| trip | deck | .dc of the core through the 32 codes: trip (first code with the flag high, A free) and balance (A held at V(B)), closest approach | trip_vs_balance; with itest: trip_in_range, trip_in_range_thirds, trip_balance_in_range |
+| settle | deck | full steps 0 -> 31 -> 0 into 200 or 500 pF: settling to 5 mV, and PW's peak after the step down | buffer_settling, settle_pw_peak |
+| pm | deck | the buffer's loop gain, broken for AC, {cload} | buffer_phase_margin |
+| dacbuf | deck | all 32 codes: largest abs(V(PW) + 0.02 code) | pwell_error (30 samples at each corner) |
+| tester | deck | tester mode, all codes, CLK running and held low: ATEST against PW, TFLAG against the flag, codes with the flag high | atest_error, tflag_mismatch |
+| power | deck | the whole IP settled, transient average | quiescent_power |
+| sequence | deck | power-up orders, VNEG late or missing, its collapse, a droop of a weak rail at code 31 | sequence_pw, sequence_vneg, sequence_vneg_current, sequence_ok_returns |
+| composition | deck (no row) | I_sub, I_j, s, k of single and stack per code; gmin check | design data |
+
+## Budgets
+
+- Power at tt: buffer about 90 uW, bias 6, comparator 1, the rest under 2: about 100 uW of 160.
+- PW error: reference source 1.2 mV, string and tree 2, buffer offset (untrimmed, 64 um2 devices) and gain
+  about 4, leakage 1.
+- Trip: the comparator's offset and hysteresis, referred to A's integrated current difference, are a few
+  percent of one code's step; the mirror's ratio error (sigma under 3 %) is inside the mirrored currents.
+- Settling: slew about 6 us plus linear settling about 8 us of 20.
+- CI: the whole `make test`, faults included, within 30 minutes on 8 cores.
+
+## Block notes
+
+Why each drawn block is sized as it is; the device lines of ip/*.sp carry the short reasons.
+
+### sense_array
+
+Singles N1 (m1 = 78, drains at A) and stacks N2 over N3 (m2 = 30, N2's drain at B); every gate and
+every outer source at VSS, every body at PW; the deep n-well is tied to VDD.
+Sizes (doc/composition.md, from benches/composition.sp):
+ - W = 7 um, L = 0.15 um: minimum length like the logic's NMOS; 7 um is the kit's widest-leaking bin
+   per micron (narrow-width effect), so the leakage per farad of drain, which sets the settling of A
+   and B at 25 C, is about 4 times that of a 1 um device. One finger: one drain diffusion per unit.
+ - rho = 2 m2/m1 = 0.769. Measured (composition bench, tt/ss_cold/ff_hot, 25 and 125 C, codes 0..31):
+   s = 3.9 to 41, so rho/s_min = 0.20 (limit 0.8); k = 1.22 to 1.38, so rho k = 0.94 to 1.07 (1.0 to
+   1.07 except ss at 25 and 125 C and tt at 125 C, lowest codes). No balance in 0..31 anywhere: the loop
+   rails at code 31, which is the least total leakage (doc/composition.md).
+ - m2 = 30 puts the mirror unit (P2 carries all 30 stacks) at 12 pA at tt 25 C code 31 and 76 nA at
+   ff 125 C code 0, inside the mirror's 10 pA to 100 nA (ss 25 C code 31: 2 pA, below it).
+Junctions as drawn: outer diffusions contacted, 0.29 um long (ad = 0.29 W, pd = 2 (W + 0.29), gate edge
+included: BSIM4 permod = 1); the N2/N3 middle diffusion uncontacted, 0.21 um long (minimum poly
+spacing), split half to N2's source and half to N3's drain (as = ad = 0.105 W, ps = pd = W + 0.21).
+Every unit is its own instance (mismatch draws are per instance); layout: three rows of singles and
+stacks interleaved, a dummy at each row's ends, a PW tap ring and tap rows, the deep n-well tied to VDD.
+
+### mirror
+
+P2 (1 unit) is diode-connected at B and carries the stacks' leakage; P1 (2 units, separate instances)
+sources twice that into A against the singles. Each unit is a self-cascode (Vittoz): a long device MA
+at VDD and a wide cascode MB below it, both gates on B. No bias pin: MB's 20 times larger W/L sets
+MA's drop near Ut ln(1 + 20) (60 to 150 mV from 10 pA to 100 nA), so the cascode works from deep weak
+inversion up to 100 nA with no bias current, and the x nodes of P1 and P2 sit at equal voltages.
+Matching: MA holds the ratio (MB takes about 1/20 of it): sigma(Vt) = 5.856 mV um / sqrt(100 um2) =
+0.59 mV; sigma of the 2:1 ratio = sqrt(1 + 1/2) x 0.59 mV / (n Ut = 33 mV) = 2.2 % in weak inversion.
+Measured (30 seeds, tt and ss, 25 C): 2.7 % at 10 pA, 1.9 % at 1 nA, 1.6 % at 100 nA.
+Floor: at 125 C the units' own drain-junction and off currents (about 0.1 to 1 nA at ff) set the
+least current that is mirrored; the stacks carry 15 nA or more there.
+Drains at A and B are MB's: one finger, the junction kept to one W = 20 um diffusion.
+Common centroid: P1a P2 P1b in a row, MA over MB in each column, dummies at both
+ends: A's two units straddle B's.
+
+### comparator
+
+input pair, pfet_01v8 mirror load), an inverter, and hysteresis by current steering.
+OUT = VDD when V(INP) > V(INN) (INP = A, INN = B in the core). IB: 0.25 uA from the bias block, taken by
+the diode MN0 and mirrored 1:1 into the tail.
+Orientation: INN's device feeds the diode load M3, INP's device drives the output node Y, so Y falls
+when INP rises. With INP far above INN, INP's device can carry no more than M4 mirrors from INN's, so
+both carry It/2 and Y rests just above the tail node, at V(INN) - Vgs(It/2) (0.3 to 0.95 V over the
+corners): the inverter's threshold is set high (wide PMOS, long NMOS) to read that as a low.
+Hysteresis: MH sinks Ih = 0.028 It (W/L ratio 0.0525 : 1.875), steered into Y while OUT is high (holds Y
+low) or into X while Y is high, i.e. OUT low (raises M4's current, holds Y high). Both switches are NMOS:
+a PMOS switch from X (VDD - 0.8 V at ss) would not turn on at ss. Flipping then needs I1 - I2 = +-Ih, i.e.
+V(INP) - V(INN) = +-2 n Ut atanh(0.028), about +-2 mV at 25 C in weak inversion: a few mV wide, well
+below A's step per code near the balance (20 to 30 mV), so the flag keeps no memory of the last decision
+but for inputs within a few mV.
+Auto-zero: while EQ is high (one clock after each decision) a PMOS switch closes the OTA's output Y onto
+INP, so the OTA follows INN: the sense node A is set to B plus the OTA's own offset, and then moves only by
+the new code's current difference; the offset is cancelled in the next decision. The charge comes from the
+OTA, not from B: a short from A to B takes it from the mirror's diode node, which P2 then makes good and
+P1 mirrors twice into A (doc/failures.md). Off, the switch's gate sits at VDD, above Y and INP.
+Budget at tt: IB 0.25 uA + tail 0.25 uA + Ih 7 nA, about 0.9 uW, and the inverter off in either rest.
+
+## Drawn core
+
+layout/ holds one Magic Tcl script a drawn cell, from the kit's device generators (sky130::*_draw):
+the mirror common-centroid (P1a P2 P1b in a row, MA over MB in each column, dummies at both ends), the
+comparator's pair interdigitated with dummies, the sense array's singles and stacks interleaved in one
+deep-n-well p-well with dummies and a guard ring. `make layout` writes the GDS into build/layout/. Each
+drawn cell has a configuration of kind analog (signoff/CELL.toml: DRC, LVS and one row on the block alone),
+and signoff/cuewell.toml simulates its capacitance-extracted netlist in the whole core.
+
+## Sign-off
+
+`signoff run signoff/cuewell.toml` (and the cells' configurations) is the project's sign-off; only a last
+line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is listed in signoff/pending with its
+reason.
