@@ -24,3 +24,15 @@ inrange --schematic` on 2026-12-22 (run folders build/signoff/me-*); the figures
    worth 2.5 pA.
 5. **Auto-zero with a minimum switch (0.42/0.15, a third of the channel charge)** (16:19 to 16:44). ss_cold,
    25 C, balance at 15: the same decisions as attempt 4 (missed).
+6. **Auto-zero with the switch's charge cancelled by a half-size dummy on INP (switch 0.84/0.15, dummy
+   0.42/0.15 driven by EQ)** (16:36 to 16:52, a copy of the project, not kept). ss_cold, 25 C, balance at 26:
+   the same decisions as attempt 4 (24/25 at the end, missed). So the switch's charge is not what biases the
+   decisions.
+
+What is left. After the auto-zero the OTA's output Y sits near A, which the inverter (threshold set high)
+reads as a low: OUT starts high (flag 1, "down"), and the hysteresis then holds it there until A falls
+below B by half the hysteresis (about 1.5 mV at ss). One code's current difference moves A by only 1 to
+2 mV in a wait at ss, 25 C (0.4 pF, 400 us), so the loop is biased a code low there. Next levers: take the
+hysteresis out of the first clocks after the auto-zero (steer Ih only once the wait is under way), or a
+longer integration at 25 C (WAIT 32, which doubles the closed-loop benches' time). Best figures: 2 codes
+(ss_cold, 25 C, balances 15 and 26; the balance-15 loop not settled in its 23 waits).

@@ -1,0 +1,168 @@
+# Crossings: each block's shortest bench off the sign-off's corners
+
+The sign-off judges cue-well at three corners that move everything together: tt (1.8 V, 25 C, VNEG -1.0 V);
+ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high, VNEG -0.95 V); ff_hot (ff, 1.98 V, 125 C,
+resistors and capacitors low, VNEG -1.05 V). A die need not sit on that line: a fast die can run from the low
+supply, and the poly resistors and the capacitors come from other process steps than the transistors, so they
+can lean the other way. These runs put each block's shortest bench once at crossings that the three corners
+leave out. They gate nothing: their configuration, signoff/crossings.toml, includes no limits and holds no
+rows, and CI does not run it. Each figure below is read by hand against the specification row, or the
+project's own row, that holds it at the sign-off's corners.
+
+| crossing | process | VDD | VNEG | T | res, cap | why |
+|---|---|---|---|---|---|---|
+| ss_cold_ref | ss | 1.62 V | -0.95 V | -40 C | high | the sign-off's ss_cold itself: the reference of every table, so that a miss at a crossing can be told from a miss of the design |
+| ff_hot_lowv | ff | 1.62 V | -0.95 V | 125 C | low | fast and hot with the lowest supply and the weakest negative rail |
+| ff_rchi_25, ff_rchi_125 | ff | 1.8 V | -1.0 V | 25 C, 125 C | high | fast transistors, slow passives |
+| ss_rclo_25, ss_rclo_m40 | ss | 1.8 V | -1.0 V | 25 C, -40 C | low | slow transistors, fast passives |
+
+How: `signoff sim signoff/crossings.toml BENCH --corner CROSSING --schematic -j 1 --out
+build/signoff/hd-BENCH-CROSSING` (with `--samples 0` where a bench's rows take samples, and the `--at` values
+given in each table), one run at a time on each of two cores. Every run is on the schematic netlists, nominal
+(no mismatch sample). Date 2026-12-22, times UTC; a time in the tables is the start of the run.
+
+Design state. Blocks were still being changed while these runs were made, and no freeze of the design had
+been declared by 16:45, so the runs went ahead on the work tree as it stood. From 16:45 the tree did not
+change again before the end of the runs: it is commit d2202d0 (16:49). Runs started from 16:48 are of that
+commit. The sequence runs (16:19 to 16:38) are of it too: the deck is the committed one, and the only
+netlist change after them moved the p-well to deep-n-well junction (the same diode line and model) from the
+sense array's cell into the analog core. Runs marked "earlier tree" are from 15:50 to 16:19, before that
+junction was in the netlists at all (added at 16:17), and before the comparator's input pair and load took
+their drawn perimeters (pd = ps = 9.16, 16:01).
+
+Limits: the specification's locked rows (pwell_error, buffer_settling, buffer_phase_margin, atest_error,
+tflag_mismatch, trip_vs_balance, sequence_pw, sequence_vneg) and the project's rows (trip_in_range,
+trip_balance_in_range, settle_pw_peak, sequence_vneg_current, sequence_ok_returns, and the drawn blocks' rows
+mirror_ratio_error, comparator_offset, comparator_hysteresis, sense_ratio_error). A row set at fewer corners
+or conditions (buffer_settling at ss_cold only; the trip rows at tt only; sense_ratio_error at 25 C) is
+applied here to every crossing for comparison, and the table says so.
+
+## Sense array, mirror and comparator
+
+### trip (analog core, .dc of the code; `--samples 0 --at itest=0,3e-10`)
+
+TRIP_TABLE
+
+### composition (sense units alone, PW swept 0 to -0.62 V; no row)
+
+No specification row holds this bench; it is design data. Its own checks (design review DR1 and DR3): the
+junction current within 5 % of the card's equation (jeq_err_pct), no figure moving by 1 % when gmin drops
+1000 times (gmin_shift_pct), rho / s_min below 0.8; rho k in the window 1.0 to 1.1 is the design's aim.
+
+| crossing | s min | k | rho k | rho / s_min | closest I_N1 / (rho I_N2) | balance code | jeq err % | gmin shift % | verdict | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_ref | | | | | | | | | crashed: `doAnalyses: DC: Timestep too small; vpw = -0.42: trouble with node "mc"` (and at vpw = -0.34 V in the second sweep) | 16:48 |
+| ff_hot_lowv | 8.37 | 1.32 .. 1.37 | 1.015 .. 1.050 | 0.092 | 9.46 | 32 | 0.29 | 3e-6 | checks met; rho k in the window | 16:48 |
+| ff_rchi_25 | 25.2 | 1.36 .. 1.38 | 1.05 .. 1.06 | 0.031 | 32.7 | 32 | 0.29 | 0.043 | checks met; rho k in the window | 16:48 |
+| ff_rchi_125 | 11.2 | 1.34 .. 1.37 | 1.03 .. 1.06 | 0.069 | 12.7 | 32 | 0.29 | 3e-6 | checks met; rho k in the window | 16:48 |
+| ss_rclo_25 | 6.76 | 1.30 .. 1.37 | 0.998 .. 1.05 | 0.114 | 8.73 | 32 | 0.24 | 0.041 | checks met; rho k 0.2 % below the window at the lowest codes | 16:48 |
+| ss_rclo_m40 | | | | | | | | | crashed: `doAnalyses: DC: Timestep too small; vpw = -0.32: trouble with node "mc"` (and at vpw = -0.36 V) | 16:48 |
+
+### mirror_ratio (mirror alone, A held at V(B); `--samples 0`)
+
+Row mirror_ratio_error: abs(I_A / (2 I_B) - 1) at most 1 %, worse of 10 pA and 100 nA a unit.
+
+| crossing | err_pct_max (%) | V(B) at 10 pA, 100 nA (V) | verdict | run |
+|---|---|---|---|---|
+| ss_cold_ref | 8.3e-6 | 0.849, 0.454 | met | 16:49 |
+| ff_hot_lowv | 8.3e-6 | 1.617, 0.759 | met | 16:49 |
+| ff_rchi_25 | 2.2e-4 | 1.205, 0.766 | met | 16:49 |
+| ff_rchi_125 | 2.7e-4 | 1.797, 0.939 | met | 16:49 |
+| ss_rclo_25 | 1.3e-4 | 1.185, 0.745 | met | 16:49 |
+| ss_rclo_m40 | 3.6e-4 | 1.029, 0.634 | met | 16:49 |
+
+At 125 C and 10 pA a unit, B sits 3 mV below VDD (ff_hot_lowv, ff_rchi_125): the mirror's own leakage there
+exceeds 10 pA, so that end of the range is not reached; the monitor's currents at 125 C are nanoamperes.
+
+### comparator_trip (comparator alone, slow ramps, EQ low)
+
+Rows comparator_offset (at most 5 mV) and comparator_hysteresis (1 to 10 mV).
+
+| crossing | rising, falling trip (mV) | offset_mv | hyst_mv | verdict | run |
+|---|---|---|---|---|---|
+| ss_cold_ref | -0.96, -3.54 | 2.25 | 2.58 | met | 16:49 |
+| ff_hot_lowv | 3.33, -3.70 | 0.18 | 7.02 | met | 16:49 |
+| ff_rchi_25 | 2.76, -3.17 | 0.21 | 5.92 | met | 16:49 |
+| ff_rchi_125 | 3.74, -3.14 | 0.30 | 6.88 | met | 16:49 |
+| ss_rclo_25 | 1.38, -2.18 | 0.40 | 3.56 | met | 16:49 |
+| ss_rclo_m40 | 0.50, -2.47 | 0.99 | 2.97 | met | 16:49 |
+
+### sense_ratio (sense array alone against its own units; `--at temp=25`)
+
+Row sense_ratio_error: at most 2 %, at 25 C (the row's temperature; the crossings' other temperatures are
+below). On the schematic the array is compared with its own units, so this checks the bench more than the
+array; it stays in the table because the drawn array is judged by it.
+
+| crossing (at 25 C) | I_A / I_B at PW 0, -0.62 V | err_pct | verdict | run |
+|---|---|---|---|---|
+| ss_cold_ref | 12.9, 13.1 | 0.013 | met | 16:48 |
+| ff_hot_lowv | 34.6, 35.3 | 0.0005 | met | 16:48 |
+| ff_rchi_25, ff_rchi_125 | 52.1, 53.2 | 0.0023 | met | 16:48 |
+| ss_rclo_25, ss_rclo_m40 | 15.6, 16.3 | 0.0094 | met | 16:48 |
+
+SENSE_COLD
+
+## Buffer and DAC
+
+### pm (bias and buffer, loop broken for AC; `--at cload=5e-10,5e-11`)
+
+Row buffer_phase_margin: at least 55 deg, 50 to 500 pF, every corner; pm_deg is the worse of code 0 and 31.
+
+| crossing | pm_deg at 500 pF | UGF at 500 pF | pm_deg at 50 pF | UGF at 50 pF | verdict | run |
+|---|---|---|---|---|---|---|
+| ss_cold_ref | 84.0 | 259 kHz | 68.5 | 2.35 MHz | met | 16:48 |
+| ff_hot_lowv | 63.5 | 157 kHz | 106.4 | 886 kHz | met | 16:48 |
+| ff_rchi_25 | 82.4 | 232 kHz | 70.2 | 2.08 MHz | met | 16:48 |
+| ff_rchi_125 | 78.7 | 172 kHz | 82.1 | 1.48 MHz | met | 16:49 |
+| ss_rclo_25 | 67.0 | 198 kHz | 100.1 | 1.28 MHz | met | 16:49 |
+| ss_rclo_m40 | 71.5 | 243 kHz | 90.4 | 1.82 MHz | met | 16:49 |
+
+### dacbuf (whole analog core, all 32 codes; `--samples 0`)
+
+Row pwell_error: abs(V(PW) + 20 mV x code) at most 15 mV at every code (the row takes 30 mismatch samples at
+each sign-off corner; here the nominal run only).
+
+DACBUF_TABLE
+
+### settle (whole analog core, code 0 to 31 to 0; `--at cload=2e-10,5e-10`)
+
+Rows buffer_settling (5 mV within 20 us, 200 pF, set at ss_cold only) and settle_pw_peak (highest V(PW)
+after the full step down at most 0.3 V, 200 and 500 pF, every corner).
+
+| crossing | t_settle_us, 200 pF (down, up) | pw_peak_v 200 pF | pw_peak_v 500 pF | t_settle_us 500 pF (no row) | verdict | run |
+|---|---|---|---|---|---|---|
+| ss_cold_ref | 9.88 (6.49, 9.88) | 0.070 | 0.189 | 20.2 | met | 16:49 |
+| ff_hot_lowv | 9.56 (4.60, 9.56) | 0.136 | 0.145 | 19.0 | met | 16:49 |
+| ff_rchi_25 | 10.1 (6.67, 10.1) | 0.076 | 0.157 | 19.0 | met | 16:50 |
+| ff_rchi_125 | 10.3 (7.21, 10.3) | 0.068 | 0.138 | 18.6 | met | 16:51 |
+| ss_rclo_25 | 9.0 (4.33, 9.0) | 0.141 | 0.176 | 16.6 | met | 16:52 |
+| ss_rclo_m40 | 8.94 (4.25, 8.94) | 0.142 | 0.185 | 16.9 | met | 16:52 |
+
+## vneg_ok, bias, level shifters and test switch (the whole IP, the search through d_cosim)
+
+### sequence (seven power-up, power-down and rail-loss cases)
+
+Rows sequence_pw (highest V(PW) at most 0.3 V), sequence_vneg (highest V(VNEG) while missing or open at most
+0.05 V), sequence_vneg_current (current into VNEG while OK is low at most 1 uA) and sequence_ok_returns (OK
+high again after the weak rail's droop, at least 1).
+
+| crossing | pw_max (V) and its case | vneg_max (V) | vneg_current_ua | ok_returns | verdict | run |
+|---|---|---|---|---|---|---|
+| ss_cold_ref | 0.246 (case 1, VDD 10 us ramp, VNEG missing) | 2.1e-6 | 0.198 | 1 | met | 16:19 |
+| ff_hot_lowv | 0.285 (case 7, weak rail droop at code 31) | 2.3e-4 | 0.256 | 1 | met, 15 mV from the limit | 16:19 |
+| ff_rchi_25 | 0.203 (case 1) | 4.2e-6 | 0.351 | 1 | met | 16:28 |
+| ff_rchi_125 | 0.280 (case 7) | 2.4e-4 | 0.351 | 1 | met, 20 mV from the limit | 16:28 |
+| ss_rclo_25 | 0.226 (case 1) | 2.3e-6 | 0.272 | 1 | met | 16:38 |
+| ss_rclo_m40 | 0.250 (case 1) | 2.1e-6 | 0.291 | 1 | met | 16:38 |
+
+### tester (tester mode, 32 codes with CLK running and held low)
+
+Rows atest_error (abs(V(ATEST) - V(PW)) at most 10 mV) and tflag_mismatch (0 codes). flag_high_codes (no
+row) counts the codes with the flag high in the first sweep: the monitor decides inside 0..31 only if it lies
+in 1..31.
+
+TESTER_TABLE
+
+## What was seen
+
+SEEN
