@@ -1,5 +1,5 @@
 composition: leakage composition of the sense units (single N1, stack N2 over N3) at every code
-* Design data, no locked row (architecture, "What the kit's models give"; design review DR1, DR2, DR3).
+* Design data, no locked row (doc/design.md, "What the kit's cards give"; doc/design_review.rst, DR1 to DR3).
 * The units are the kit's devices at the sizes and drawn junctions of ip/sense_array.sp (keep them equal).
 * Per code (PW = -20 mV x code): the single's subthreshold isub1 and drain-junction current ij1 at A;
 * the stack's subthreshold isub2 and its whole junction current ij2 at B (N2's drain plus the part of the

@@ -9,7 +9,7 @@ cue-well dacbuf: buffered p-well voltage against -20 mV x code, all 32 codes, th
 * steps fall short of settled by up to 0.28 mV (code 24, after the 0.32 V step from 8) and 0.13 mV (code
 * 12, after 4), the rest agree within 0.06 mV. The sense array, the tswitch, the clamps' leakage and the
 * DAC tree load PW and the DAC as they do in the IP. err_max_mv = max over codes of abs(V(PW) + 0.02 code), in mV.
-* Bench environment as in the architecture.
+* Bench environment as in doc/design.md.
 VDD vdd 0 {vdd}
 VNEGS vnegs 0 {vneg}
 RVNEG vnegs vneg 100

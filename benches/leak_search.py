@@ -1,7 +1,7 @@
 """leak_search: the closed loop from reset until settled, then the 32-code leakage sweep on the same run.
 
 Rows leak_at_settled (leak_search.excess_pct, max 15 %, 25 and 125 C) and leak_halved_125
-(leak_search.ratio_zero_bias, max 0.5 at 125 C, stretch); architecture, "Benches and rows".
+(leak_search.ratio_zero_bias, max 0.5 at 125 C, stretch); doc/design.md, "Benches and rows".
 
 One transient of cuewell (ip/cuewell.sp, the search through d_cosim) in the bench environment:
   loop    RST_N low to 100 us, then the loop runs LOOP_WAITS waits (31 steps from code 0 to code 31, 4
@@ -11,7 +11,7 @@ One transient of cuewell (ip/cuewell.sp, the search through d_cosim) in the benc
   sweep   then TMODE = 1, TCODE = 0..31, one code each SLOT, and SNSA and SNSB switched to sources at
           VDD: P1's output then has no voltage across it, so the source holding SNSA carries the
           singles' drain current alone. I_leak(code) = its mean over the last quarter of the slot.
-The lead's finder (benches/leakmin.py) turns the settled codes and the sweep into excess_pct and
+The finder (benches/leakmin.py) turns the settled codes and the sweep into excess_pct and
 ratio_zero_bias. Printed: settled_code (the lower one if the loop toggles) and settled_toggle (0 or 1),
 excess_pct, ratio_zero_bias, min_code, ileak_c00 .. ileak_c31 (A), and the simulation speed
 sim_ms_per_cpu_min (ms of circuit time per CPU-minute of ngspice, for the README, DR5).

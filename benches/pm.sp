@@ -3,7 +3,7 @@ cue-well pm: buffer loop gain with the loop broken for AC, p-well load {cload}
 * signal enters INN through a 1 F capacitor. Loop gain T = -V(out)/V(inn). Phase margin = 180 + arg T
 * at |T| = 1, at INP = 0 V (code 0) and INP = -0.62 V (code 31); pm_deg is the smaller.
 * Bias block with OK high feeds the buffer as in the core; the buffer's DIS (rail bad) is held at VNEG.
-* Bench environment as in the architecture.
+* Bench environment as in doc/design.md.
 .param cload=200p
 .param vin=0
 VDD vdd 0 {vdd}

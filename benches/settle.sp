@@ -8,7 +8,7 @@ cue-well settle: the whole analog core, code 0 -> 31 -> 0 into the p-well load {
 * (79 and 119 us), and the settling time is from the code edge to the last time |V(PW) - final| exceeds
 * 5 mV. t_settle_us is the worse of the two directions. pw_peak_v is the highest V(PW) after the step
 * down (80 to 120 us), printed as its magnitude so that a peak just below 0 V is not read as a pass by sign.
-* Bench environment as in the architecture (VNEG through 100 ohm, VREFN through 1 kohm, IBIAS 1 uA
+* Bench environment as in doc/design.md (VNEG through 100 ohm, VREFN through 1 kohm, IBIAS 1 uA
 * with 10 Mohm across, PW {cload} to VSS); the sense array, mirror and comparator are in the core.
 .param cload=200p
 VDD vdd 0 {vdd}

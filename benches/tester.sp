@@ -4,7 +4,7 @@ tester: cuewell in tester mode, all 32 codes through TCODE, with CLK running and
 * TMODE = 1 throughout. TCODE counts 0..31, one code each 50 us (TCODE0..4 are the bits of a binary counter
 * of square waves), twice: the first sweep with CLK at 32.768 kHz, the second with CLK held low (DR8: the
 * tester paths are combinational, wafer sort has no 32 kHz crystal). 200 us first for the -1.0 V rail's
-* detector to release (architecture: within 100 us).
+* detector to release (vneg_ok releases within 100 us).
 * In each code's slot, at 40, 70 and 95% of it: TFLAG against the comparator's own flag (the core's FLAG
 * node), both read at vdd/2; a code counts once if any of its samples differ. At 95% (PW settled, 20 us
 * at most): abs(V(ATEST) - V(PW)), the worst of the 64 codes in mV.

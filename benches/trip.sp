@@ -1,6 +1,6 @@
 trip: comparator trip code against the code where the mirrored currents balance (analog core)
 * Row trip_vs_balance (trip.error_codes, max 1, 30 mismatch samples at tt 25 C; each sample is one run).
-* The analog core in the bench environment (architecture, "Bench environment"), tester mode off.
+* The analog core in the bench environment (doc/design.md, "Bench environment"), tester mode off.
 * 1. .dc of the code up through 0..31 (the code bits from one swept source): trip_code = first code with
 *    FLAG = 1, else 32.
 * 2. .dc again with A held at V(B) (ehold follows SNSB; rhold shorts it onto SNSA): the holder's current

@@ -1,8 +1,8 @@
 Design review table
 ===================
 
-The faults found in cue-well's reviews, one row each: the design review of the plan (DR1 to DR8), the
-second review of the plan (S1, S2) and the review of the first cut (F1 to F8). Each row gives the failing
+The faults found in cue-well's reviews, one row each: the design review before any circuit existed (DR1 to
+DR8), a second review of that design (S1, S2) and the review of the first cut (F1 to F8). Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its status.
 "Run" means the run was made and its output read; the runs are named in the README's results table.
 
@@ -119,7 +119,9 @@ unmeasured; **low** a weakness with no failing case.
    * - F5
      - a full step down (31 to 0) lifts PW by up to +194 mV
      - medium
-     - see doc/failures.md and the buffer's netlist
+     - none in the buffer: the overshoot comes from o1 recovering from VNEG through Cc on the 2 uA tail, and
+       stays well under the 0.3 V row (the logic's single steps never cause it; reset, a rail fault and the
+       end of tester mode do)
      - settle bench at 200 and 500 pF prints PW's peak (row settle_pw_peak, every corner)
      - see README results
    * - F6
@@ -132,8 +134,10 @@ unmeasured; **low** a weakness with no failing case.
    * - F7
      - the p-well to deep-n-well junction is missing; no schematic had wire loads
      - medium
-     - see doc/failures.md for the junction; estimated wire loads (CW capacitors) in every schematic that is
-       not drawn
+     - the junction is back, next to the sense array in the core (so that the extracted cell, which Magic
+       gives only its capacitance, is simulated with it too), as the kit's card without its series
+       resistance, whose 4e-13 ohm made the stiff node (doc/failures.md); estimated wire loads (CW capacitors)
+       in every schematic that is not drawn
      - the benches that carry the whole core
      - see README results
    * - F8

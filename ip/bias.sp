@@ -1,10 +1,4 @@
-* bias: mirrors of the bench's IBIAS (1 uA from VDD, 10 Mohm across: about 1.12 uA reaches the diode).
-* Unit nfet_01v8 w 1 l 4 at 0.125 uA (long: low Vds sensitivity, sigma(dVt) ~2 mV); nine units in the
-* diode. IB_CMP: two units sink 0.25 uA from a PMOS diode, mirrored 1:1 and sourced into the
-* comparator's NMOS diode. IB_BUF: eight units SINK 1 uA from the buffer's PMOS diode (the buffer
-* mirrors it up from VDD); while OK is low the sink is opened and IB_BUF is pulled to VDD, so every
-* PMOS source in the buffer is off and the buffer draws nothing into VNEG. All devices sit between
-* VDD and VSS (<= 1.98 V): 1.8 V devices. VNEG is not used here.
+* bias: mirrors of the bench's IBIAS (1 uA from VDD, 10 Mohm across: about 1.12 uA reaches the diode). (doc/design.md)
 .subckt bias VDD VSS VNEG IBIAS OK IB_CMP IB_BUF
 * reference diode: nine units
 XMD0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit: 0.125 uA, weak inversion

@@ -1,23 +1,4 @@
-* buffer: unity follower that drives the p-well PW (200 pF nominal, 50 to 500 pF), VDD to VNEG (-1.0 V rail).
-* Two-stage Miller on g5v0d10v5: PMOS pair (n-well tied to the tail node, no body effect, for
-* headroom at ss -40 C with the input at 0 V) into an NMOS mirror; NMOS common-source second stage
-* with a PMOS current-source load; Miller capacitor with a res_high_po nulling resistor, which puts
-* the zero in the left half plane under the output pole at 500 pF.
-* Bias: IB is SUNK by the bias block (1 uA); PMOS unit w 4 l 2 carries 1 uA. Tail 2 units (2 uA);
-* load 28 units (28 uA): rising slew 28 uA / 200 pF = 0.14 V/us.
-* Offset (untrimmed PW error, 15 mV at every code, corner and mismatch sample): the pair and the mirror
-* are 64 um2 a device (16 times the first cut's 4 um2, which gave 28 mV worst in 90 samples), so their
-* share of the offset falls 4 times. The mirror is long (w 8 l 8, W/L 1) so that its gm, and so its
-* input-referred share, stays below the pair's. The 28 second-stage units (w 2 l 2, W/L 1) run at the
-* mirror's current density (1 uA at W/L 1), so o1 rests at o1a and the systematic offset stays small.
-* DIS (VNEG..VDD, from vneg_ok's BAD: high while the rail is bad) pulls o1 and o1a to VNEG, so the output
-* stage is off whatever the code was (IB is held at VDD by the bias block at the same time, which cuts
-* the tail and the load): nothing flows into a drooping VNEG from this block.
-* Measured (schematic buffer, 2026-12-22): phase margin 64.7 deg worst (ff_hot, 500 pF; pm bench, 50 to
-* 500 pF, every corner); settling 9.9 us at ss_cold, 200 pF (settle bench, whole core); PW error 4.99 mV
-* worst over the mismatch samples run (dacbuf, whole core); PW peak after a full step down 0.19 V worst
-* (ss_cold, 500 pF): after a full step o1 climbs back from VNEG on the 2 uA tail through Cc while the
-* 28 uA load keeps charging PW.
+* buffer: unity follower that drives the p-well PW (200 pF nominal, 50 to 500 pF), VDD to VNEG (-1.0 V rail). (doc/design.md)
 .subckt buffer VDD VNEG IB INP INN OUT DIS
 XMP0 IB IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 1 uA from the bias block; l 2 for matching
 * tail: two units

@@ -4,7 +4,7 @@
 *   in  = {clk, rst_n, hold, tmode, vneg_ok, tcode4..tcode0, flag}    out = {eq, tflag, code4..code0}
 * The code bits CODE0..CODE4 are also the core's C0..C4. TMODE drives the core's test switch directly.
 * eq (one clock after each decision) is the core's EQ: the comparator's auto-zero.
-* XSPICE bridges and d_cosim: 1 ns delay each (the defaults); the output bridge's edges 50 ns.
+* XSPICE bridges and d_cosim: 1 ns delay each (the defaults); the output bridge's edges 1 us (doc/failures.md).
 .subckt cuewell VDD VSS VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
 + PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB
 xcore VDD VSS VNEG VREFN IBIAS PW ATEST SNSA SNSB CODE0 CODE1 CODE2 CODE3 CODE4 flag TMODE ok eq
@@ -18,5 +18,5 @@ asearch [dclk drst_n dhold dtmode dok dtc4 dtc3 dtc2 dtc1 dtc0 dflag]
 .model cuewell_search d_cosim simulation="$ROOT/build/search_cosim.so"
 * code bits, the test flag and eq out at 0/VDD
 aout [deq dtflag dc4 dc3 dc2 dc1 dc0] [eq TFLAG CODE4 CODE3 CODE2 CODE1 CODE0] cuewell_dac
-.model cuewell_dac dac_bridge out_low=0 out_high={vdd} t_rise=50n t_fall=50n
+.model cuewell_dac dac_bridge out_low=0 out_high={vdd} t_rise=1u t_fall=1u
 .ends cuewell

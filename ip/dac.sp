@@ -1,12 +1,4 @@
-* dac: 5-bit string DAC, OUT = -20 mV x code (code 0 -> VSS, code 31 -> VREFN = -0.62 V).
-* String: 31 equal res_high_po segments from VSS (tap 0) to VREFN (tap 31), about 515 kohm in all, so
-* 1.2 uA flows and the bench's 1 kohm reference source costs 1.2 mV at code 31 (budget 2 mV).
-* Tree: a binary tree of g5v0d10v5 NMOS in a VNEG p-well (deep n-well at VDD). Gates swing VNEG..VDD
-* from the lshifts: an on switch sees Vgs >= 1.6 V, an off switch Vgs <= VNEG - tap <= -0.33 V.
-* The output feeds only the buffer's PMOS gate, so no DC current flows through the tree and its
-* on-resistance costs no error; the switches are minimum size to keep their junction leakage
-* (into the tap impedance, at most 129 kohm) far below 1 mV at ff 125 C.
-* Level k is steered by bit Dk: DkB selects the even child, Dk the odd child.
+* dac: 5-bit string DAC, OUT = -20 mV x code (code 0 -> VSS, code 31 -> VREFN = -0.62 V). (doc/design.md)
 .subckt dac VDD VSS VNEG VREFN D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B OUT
 * string: w 1 um, l 50 um: 50 squares at 325 ohm/sq plus the heads, about 16.6 kohm a segment
 XR1 VSS t1 VSS sky130_fd_pr__res_high_po w=1 l=50 $ segment 1: 20 mV

@@ -1,7 +1,4 @@
-* lshift: down level shifter, 0/VDD logic in, complementary VNEG..VDD out, no static current.
-* Two g5v0d10v5 PMOS pull-ups driven by IN and its thin-oxide complement; a cross-coupled
-* g5v0d10v5 NMOS latch to VNEG in a VNEG p-well (deep n-well at VDD). The latch NMOS are long
-* so that a PMOS at |Vgs| = VDD (1.62 V at ss -40 C) overpowers a latch NMOS at Vgs = VDD - VNEG.
+* lshift: down level shifter, 0/VDD logic in, complementary VNEG..VDD out, no static current. (doc/design.md)
 .subckt lshift VDD VSS VNEG IN OUT OUTB
 * input complement on 1.8 V devices (VDD..VSS only, at most 1.98 V)
 XMPI inb IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS: symmetric edges

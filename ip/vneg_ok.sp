@@ -1,16 +1,4 @@
-* vneg_ok: -1.0 V rail detector with hysteresis, and the p-well clamps.
-* Detector: XMDET over XMDET2 (gates at VSS, bodies at VNEG) sink current once -VNEG passes their Vgs at
-* the pull-up current; a long PMOS pull-up (gate at VSS) sets that current. While the rail is bad, a
-* second pull-up (XMPH through XMPS) makes it six times stronger: the rail must reach -0.72 V
-* (tt; -0.84 ss -40 C, -0.55 ff 125 C) to release and come back to -0.56 V (-0.66, -0.36) to drop
-* OK; 24-73 nA from VDD while the rail is good, nil while bad. X swings VNEG..VDD; XB and BAD are
-* VDD..VNEG inverters; OK = NOT BAD on VDD..VSS. OK high = rail good. BAD (high while the rail is bad)
-* is a port: it also holds the buffer's output stage off (o1 and o1a to VNEG).
-* Active clamp XMCL (5 V NMOS, body at VNEG): PW to VSS while OK is low, gate BAD = VDD.
-* Start-up clamp XMSU (nfet_01v8_lvt in the p-well PW itself): its gate GSU is coupled to VDD by
-* XCG, so it conducts from VDD ~0.5 V on, before any 5 V device can (fault 1: half the p-well's
-* 200 pF couples to VDD through the deep n-well). XMGD pulls GSU to VNEG once the rail is good, and
-* GSU stays there (off: Vgs <= VNEG - PW = -0.33 V). GSU never exceeds VDD: thin oxide safe.
+* vneg_ok: -1.0 V rail detector with hysteresis, and the p-well clamps. (doc/design.md)
 .subckt vneg_ok VDD VSS VNEG PW OK BAD
 * weak pull-up: five long PMOS in series (the kit's longest bin is 20 um), ~50 nA at tt
 XMPU1 pu1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 100 in all: < 0.5 uW at ff

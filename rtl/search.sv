@@ -1,4 +1,4 @@
-// search: the tracking search of cue-well (architecture, Logic and Decision rule).
+// search: the tracking search of cue-well (doc/design.md, "The search" and "The principle").
 //
 // Every WAIT clocks the code moves one step on the synchronised comparator flag:
 //   flag = 1 (V(A) > V(B), junction share above the set point): code down, less reverse bias;

@@ -57,37 +57,33 @@ yet: the Verilog-A model, the logic's bench, reset test and flow, and the datash
 
 ## Results
 
-Schematic, 2026-12-22. Runs: "full" is `signoff run signoff/cuewell.toml -j 8` at 11:35 on the work tree (its
-25 C leak_search runs and tt 125 C stopped with "timestep too small" where the probes switched in; that was
-mended in benches/leak_search.py), "ls25" is `signoff sim signoff/cuewell.toml leak_search --corner
-tt,ss_cold,ff_hot --at temp=25` at 11:41 after the first mend; "ls-final" is the same bench at all three corners, 25 and
-125 C, at 11:54 with the probes on XSPICE aswitches (docs/failures.md, entry 17); "comp" is the composition bench (docs/composition.md).
-The CI run of the landing judges all of them again; its table is build/signoff/cuewell/spec/table.md.
+2026-12-22. Two columns: the schematic (every block from ip/*.sp) and the extracted core (sense array, mirror and
+comparator from their drawn cells, capacitance extracted, the other blocks from ip/*.sp). Runs:
+- "sch-trip" `signoff sim signoff/cuewell.toml trip --corner tt --schematic --samples 0 --at itest=...`
+  (15:25 for itest 0 to 1 nA, 16:16 for 0.6, 0.3, 0.14 nA);
+- "sch-loop" `signoff sim signoff/cuewell.toml inrange --schematic --at temp=25,125 --at level=1,2,3` at tt and
+  ff_hot (16:10 to 17:00), at ss_cold 25 C (16:09 to 16:32);
+- "sch-tester" `signoff sim signoff/cuewell.toml tester --schematic` at every corner (15:33) and at 25 C (15:35);
+- "hb" the buffer designer's runs, `signoff sim signoff/cuewell.toml BENCH --corner C` (15:20 to 16:43), on the
+  core with the drawn cells of 15:24 (extracted) unless marked sch; "x-power" `signoff sim ... power --corner
+  tt` at 16:49 on the final drawn cells;
+- "first cut" the schematic runs of the first cut (11:35 to 11:54, same benches, the comparator without auto-zero);
+- "ci" `.ci/run` on a clean clone of this commit's parent, 17:00 to {CI_END} ({CI_SECONDS} s), whose signoff run
+  left build/signoff/cuewell/spec/table.md.
 
-| row (limit) | worst figure | where | run |
-|---|---|---|---|
-| whole_circuit_tt: excess over the minimum (<= 15 %) | 0 % (settled at code 31, the minimum) | tt 25 C | ls-final |
-| leak_at_settled (<= 15 %) | 0 % at tt, ss_cold and ff_hot, 25 and 125 C | every corner | ls-final |
-| leak_halved_125 (stretch, <= 0.5) | 0.242 (ff_hot), 0.208 (tt), 0.202 (ss_cold), at 125 C | 125 C | ls-final |
-| trip_vs_balance (<= 1 code) | 0 codes in 30 of 30 samples; trip 32 and balance 32: it holds only by the convention "no trip in 0..31 = code 32" | tt | full |
-| buffer_settling (<= 20 us) | 10.2 us | ss_cold | full (core without the sense array) |
-| buffer_phase_margin (>= 55 deg) | 66.2 deg (500 pF) | ff_hot | full |
-| pwell_error (<= 15 mV) | 1.45 mV | ff_hot | full (core without the sense array) |
-| atest_error (<= 10 mV) | 0.176 mV | | full |
-| tflag_mismatch (0) | 0 codes, CLK running and held low | every corner | full |
-| quiescent_power (<= 160 uW) | 94.5 uW | tt | full |
-| sequence_pw: max V(PW) (<= 0.3 V) | 0.214 V | tt | full (core without the sense array) |
-| sequence_vneg: max V(VNEG) (<= 0.05 V) | 1.5 uV | tt | full |
-| model_trip_agreement | not built (third issue) | | |
+| row (limit) | schematic | run | extracted core | run |
+|---|---|---|---|---|
+{ROWS}
 
-Closed loop at tt, 25 C (`make run`, bench leak_search, run ls25): from reset the code walks up to 31 and stays
-there; the singles' leakage falls monotonically from 7.98 nA at code 0 to 0.838 nA at code 31 (ratio to zero
-bias 0.105). On these cards total leakage falls with code at every corner, so the minimum is code 31 and the
-loop, which cannot balance inside 0..31, rails there.
+**On these cards no corner balances inside 0..31.** Total leakage falls with reverse bias at every corner, so
+the minimum over the 32 codes is code 31 and, without help, the loop rails there: leak_at_settled,
+whole_circuit_tt and leak_halved_125 hold with the loop railed, and trip_vs_balance holds only by the
+convention "no trip (no balance) in 0..31 = code 32". The rows below the locked ones show the monitor
+deciding: a bench-only test current from SNSB puts the balance in the lower, middle and upper third of the
+range (doc/design.md, "The monitor where it decides").
 
-Simulation speed (DR5): the closed loop of leak_search runs 6.0 to 6.2 ms of circuit time per CPU-minute
-(19.6 ms in about 3.2 CPU-minutes; runs full and ls25). The whole signoff run took 383 s on 8 cores (run full);
-.ci/run prints its own time on its closing lines.
+Simulation speed: the closed loop of leak_search runs about 6 ms of circuit time per CPU-minute at 25 C
+(first cut). .ci/run prints its own time on its closing lines.
 
 ## Use, on a fresh machine
 

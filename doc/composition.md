@@ -29,7 +29,7 @@ node's junction current put back by a replica, so its N2 channel current is the 
 What follows:
 - DR1 holds: with gmin = 1e-18 S the junction current is the card's own within 0.03 %, and a further 1000-fold
   drop of gmin moves nothing by more than 0.05 % (limits 5 % and 1 %).
-- The stack factor is 5.8 to 11 at L = 0.15 um (more than the 2 to 2.7 the plan feared for longer devices), so
+- The stack factor is 5.8 to 11 at L = 0.15 um (more than the 2 to 2.7 feared for longer devices), so
   rho = 0.769 sits far below 0.8 s_min (DR3; s_min = 3.93 over every corner, below). k = 1.29 to 1.38 (the middle node adds about a third to N2's drain
   junction, DR2). rho k lies in 1.0 to 1.06 but for 0.991 at 125 C, code 0 (1 % below the 1.0 to 1.1 window).
 - The mirrored currents do not balance inside 0..31 at 25 C or at 125 C on tt: subthreshold dominates the single

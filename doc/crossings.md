@@ -28,7 +28,9 @@ commit. The sequence runs (16:19 to 16:38) are of it too: the deck is the commit
 netlist change after them moved the p-well to deep-n-well junction (the same diode line and model) from the
 sense array's cell into the analog core. Runs marked "earlier tree" are from 15:50 to 16:19, before that
 junction was in the netlists at all (added at 16:17), and before the comparator's input pair and load took
-their drawn perimeters (pd = ps = 9.16, 16:01).
+their drawn perimeters (pd = ps = 9.16, 16:01). At 17:02 the header comments of six leaf netlists (bias,
+buffer, dac, lshift, tswitch, vneg_ok) moved out of them, with no device line changed: the runs from then on
+simulate the same circuit as the commit.
 
 Limits: the specification's locked rows (pwell_error, buffer_settling, buffer_phase_margin, atest_error,
 tflag_mismatch, trip_vs_balance, sequence_pw, sequence_vneg) and the project's rows (trip_in_range,
@@ -41,7 +43,28 @@ applied here to every crossing for comparison, and the table says so.
 
 ### trip (analog core, .dc of the code; `--samples 0 --at itest=0,3e-10`)
 
-TRIP_TABLE
+Rows trip_vs_balance (trip code minus balance code at most 1; set at tt with 30 mismatch samples),
+trip_in_range (the same at itest = 0.3 nA, tt) and trip_balance_in_range (balance code in 1..31 at the trip
+rows' test currents, tt). Code 32 is "no trip" or "no balance" in 0..31. itest is the bench's test current
+sunk from SNSB; 0.3 nA puts the balance mid-range at tt, 25 C only.
+
+| crossing | itest | trip_code | balance_code | error_codes | closest I_N1 / (rho I_N2) (code) | verdict | run |
+|---|---|---|---|---|---|---|---|
+| ss_cold_ref | 0, 0.3 nA | | | | | not run: see below (about 85 minutes a run at -40 C) | 15:28 (stopped) |
+| ff_hot_lowv | 0 | 32 | 32 | 0 | 6.28 (0) | met only by the convention "32 = none" | 16:59 |
+| ff_hot_lowv | 0.3 nA | 32 | 32 | 0 | 6.24 (0) | met only by the convention; balance outside 1..31 (that row is set at tt) | 16:59 |
+| ff_rchi_25 | 0 | 32 | 32 | 0 | 18.3 (0) | met only by the convention | 16:59 |
+| ff_rchi_25 | 0.3 nA | 32 | 32 | 0 | 4.25 (31) | met only by the convention; balance outside 1..31 | 16:59 |
+| ff_rchi_125 | 0 | 32 | 32 | 0 | 8.23 (0) | met only by the convention | 17:01 |
+| ff_rchi_125 | 0.3 nA | 32 | 32 | 0 | 8.19 (0) | met only by the convention; balance outside 1..31 | 17:01 |
+| ss_rclo_25 | 0 | 32 | 32 | 0 | 7.37 (0) | met only by the convention | 17:02 |
+| ss_rclo_25 | 0.3 nA | 0 | 0 | 0 | 0.046 (31) | met: trip and balance both at code 0 (the test current outweighs the singles at every code); balance outside 1..31 | 17:02 |
+| ss_rclo_m40 | 0, 0.3 nA | | | | | not run (-40 C, as ss_cold_ref) | |
+
+At every crossing that ran, the comparator agrees with the balance, but nowhere does the monitor decide
+inside the range: 0.3 nA is far below the singles' leakage at ff (35 nA at code 0 and 4.6 nA at code 31 for
+the array at ff, 25 C, sense_ratio bench) and, doubled by the mirror, above it at ss, 25 C (0.48 nA at code 0). The in-range rows are set at tt only; at these crossings a test current sized for each
+(as the closed-loop bench inrange sizes its own) would be needed to see the comparator decide.
 
 ### composition (sense units alone, PW swept 0 to -0.62 V; no row)
 
@@ -55,7 +78,7 @@ junction current within 5 % of the card's equation (jeq_err_pct), no figure movi
 | ff_hot_lowv | 8.37 | 1.32 .. 1.37 | 1.015 .. 1.050 | 0.092 | 9.46 | 32 | 0.29 | 3e-6 | checks met; rho k in the window | 16:48 |
 | ff_rchi_25 | 25.2 | 1.36 .. 1.38 | 1.05 .. 1.06 | 0.031 | 32.7 | 32 | 0.29 | 0.043 | checks met; rho k in the window | 16:48 |
 | ff_rchi_125 | 11.2 | 1.34 .. 1.37 | 1.03 .. 1.06 | 0.069 | 12.7 | 32 | 0.29 | 3e-6 | checks met; rho k in the window | 16:48 |
-| ss_rclo_25 | 6.76 | 1.30 .. 1.37 | 0.998 .. 1.05 | 0.114 | 8.73 | 32 | 0.24 | 0.041 | checks met; rho k 0.2 % below the window at the lowest codes | 16:48 |
+| ss_rclo_25 | 6.76 | 1.30 .. 1.37 | 0.998 .. 1.05 | 0.114 | 8.73 | 32 | 0.24 | 0.041 | checks met; rho k down to 0.998, 0.2 % below the window | 16:48 |
 | ss_rclo_m40 | | | | | | | | | crashed: `doAnalyses: DC: Timestep too small; vpw = -0.32: trouble with node "mc"` (and at vpw = -0.36 V) | 16:48 |
 
 ### mirror_ratio (mirror alone, A held at V(B); `--samples 0`)
@@ -100,7 +123,12 @@ array; it stays in the table because the drawn array is judged by it.
 | ff_rchi_25, ff_rchi_125 | 52.1, 53.2 | 0.0023 | met | 16:48 |
 | ss_rclo_25, ss_rclo_m40 | 15.6, 16.3 | 0.0094 | met | 16:48 |
 
-SENSE_COLD
+At the crossings' own temperatures (runs of 15:56 on the earlier tree; the array's devices are the same,
+and PW is driven by a source here, so the junction added later does not enter): 125 C as at 25 C within
+0.005 %; at -40 C the bench does not measure. ss_cold_ref, -40 C: err_pct 54 % (I_A / I_B 5.93 against 13.0
+at PW -0.62 V, where I_B is 7.5 fA, a few times the 1e-16 A abstol). ss_rclo_m40, -40 C: a false solution,
+I_A = -9.24 uA and I_B = -3.45 uA out of off devices at PW -0.62 V (err_pct 0.25 % only because both
+the array and its reference units went wrong alike). The row is set at 25 C, so neither is a miss.
 
 ## Buffer and DAC
 
@@ -122,7 +150,17 @@ Row buffer_phase_margin: at least 55 deg, 50 to 500 pF, every corner; pm_deg is 
 Row pwell_error: abs(V(PW) + 20 mV x code) at most 15 mV at every code (the row takes 30 mismatch samples at
 each sign-off corner; here the nominal run only).
 
-DACBUF_TABLE
+| crossing | err_max_mv | worst code | OK's lowest level (V) | verdict | run |
+|---|---|---|---|---|---|
+| ss_cold_ref | 1.18 | 30 | 1.62 | met | 16:54 |
+| ff_hot_lowv | 1.38 | 31 | 1.62 | met | 16:55 |
+| ff_rchi_25 | 1.15 | 24 | 1.80 | met | 16:56 |
+| ff_rchi_125 | 1.31 | 24 | 1.80 | met | 16:57 |
+| ss_rclo_25 | 1.52 | 31 | 1.80 | met | 16:57 |
+| ss_rclo_m40 | 1.53 | 31 | 1.80 | met | 16:58 |
+
+The passives' skew moves the nominal error by 0.4 mV at most; what the row's mismatch samples add is not run
+here.
 
 ### settle (whole analog core, code 0 to 31 to 0; `--at cload=2e-10,5e-10`)
 
@@ -161,8 +199,55 @@ Rows atest_error (abs(V(ATEST) - V(PW)) at most 10 mV) and tflag_mismatch (0 cod
 row) counts the codes with the flag high in the first sweep: the monitor decides inside 0..31 only if it lies
 in 1..31.
 
-TESTER_TABLE
+| crossing | atest_err_mv | flag_mismatches | flag_high_codes | verdict | run |
+|---|---|---|---|---|---|
+| ss_cold_ref | 0.130 | 0 | 0 | met; the flag never rises (item 4 below) | 17:04 (and 15:56, earlier tree: the same figures) |
+| ff_hot_lowv | 0.201 | 0 | 15 | met | 17:07 (and 15:57, earlier tree: the same figures) |
+| ff_rchi_25 | 0.136 | 0 | 19 | met | 16:03, earlier tree |
+| ff_rchi_125 | 0.187 | 0 | 14 | met | 16:04, earlier tree |
+| ss_rclo_25 | 0.153 | 0 | 0 | met; the flag never rises | 16:11, earlier tree |
+| ss_rclo_m40 | | | | crashed at its first time point: `doAnalyses: Too many iterations without convergence` (item 3 below) | 16:11, earlier tree |
+
+The other four are runs of the earlier tree (no p-well to deep-n-well junction); at ss_cold_ref and
+ff_hot_lowv the junction moved no printed figure, but the four were not run again within the time of these runs.
 
 ## What was seen
 
-SEEN
+No locked row and no project row was missed at a crossing that ran. What did not run, or ran without
+measuring, is below; each is a fault of a bench or of the simulator's convergence at -40 C, not a miss of a
+figure, and each stays open until it is mended.
+
+1. **composition crashes at -40 C, at the reference crossing too** (ss_cold_ref and ss_rclo_m40, 16:48).
+   Both .dc sweeps of PW stop: `doAnalyses: DC: Timestep too small; vpw = -0.42: trouble with node "mc"`
+   (ss_cold_ref; -0.34 V in the second sweep) and at vpw = -0.32 and -0.36 V (ss_rclo_m40). Node mc is the
+   middle node of the stack copy whose junction current is put back by a current-controlled source; at
+   -40 C every current there is femtoamperes. Since ss_cold_ref is the sign-off's ss_cold, this is the
+   bench's own limit, not the crossing's. The bench still prints s_min, rho k and closest_ratio from the 16
+   to 21 points that ran; the run is void (exit 1) and those figures are not used here. The composition is
+   set at 25 and 125 C elsewhere (the leakage rows' temperatures); at 25 C and 125 C every crossing ran.
+2. **trip was not run at -40 C** (ss_cold_ref, ss_rclo_m40). At ss_cold_ref (run of 15:28 on the earlier
+   tree, stopped at 15:50) every .dc point of the code sweep failed dynamic gmin, true gmin and source
+   stepping and fell back to a transient operating point: 40 of the bench's 160 points in 21 minutes, about
+   85 minutes a run and 170 for the two test currents, beyond the time of these runs. No sign-off row runs
+   trip below 25 C (its rows are set at tt), and the search is frozen by HOLD below 25 C, but tester mode
+   reads the flag there.
+3. **tester crashes at ss_rclo_m40** (ss, 1.8 V, -40 C, res and cap low; run of 16:11 on the earlier tree):
+   the transient stops at its first point, `doAnalyses: Too many iterations without convergence`, `tran
+   simulation(s) aborted`, no data rows; the node table printed with it has no node more than 1 uV from its
+   previous iteration (the largest, 1 uV, in the buffer, xdut.xcore.xbuf.rl4). The same bench at ss_cold_ref
+   (1.62 V, res high, -40 C) ran. It was not run again on the final tree within the time of these runs, so it
+   is open whether the junction added since changes it.
+4. **At ss the tester's flag never rises** (ss_cold_ref and ss_rclo_25: flag_high_codes = 0 of 32).
+   tflag_mismatch holds there with the flag low at every code, so that row shows nothing of the flag's path
+   at ss. The bench's test current (13 singles at zero body bias) follows the singles with process and
+   temperature but does not bring the balance inside 0..31 at ss. ss_cold_ref shows the same, so it is the
+   bench's reach at the sign-off's ss_cold as well.
+5. **The monitor does not decide at the trip crossings.** With 0.3 nA the balance leaves 1..31 at every
+   crossing that ran (table above): trip_vs_balance holds there only by the convention "32 = none" (and at
+   ss_rclo_25 by trip and balance both at code 0).
+6. **sense_ratio is not a measurement at -40 C** (see its table): a 54 % ratio error from femtoampere
+   currents at ss_cold_ref, and a false operating point of microamperes at ss_rclo_m40. Its row is set at
+   25 C, where every crossing met it.
+7. Closest to a limit: sequence_pw at ff_hot_lowv, 0.285 V against 0.3 V (case 7: the weak rail drooping
+   at code 31, OK low from 0.673 ms to 1.002 ms), and 0.280 V at ff_rchi_125 (same case); settle's 500 pF
+   step at ss_cold_ref takes 20.2 us to 5 mV (buffer_settling is set at 200 pF, where it is 9.9 us).

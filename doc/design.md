@@ -98,7 +98,8 @@ The mend has two parts.
   decision that follows. The charge that resets A comes from the OTA. A plain short from A to B was tried
   first: it takes A's charge from B, the mirror's diode node, which P2 makes good over the next wait and P1
   mirrors twice into A, so the loop stopped a code early while walking up (doc/failures.md).
-- **Less hysteresis.** About 4 mV (a 0.028 share of the tail steered), well below A's step per code.
+- **Less hysteresis.** 3 to 7 mV over the corners (a 0.028 share of the tail steered; the comparator's block
+  row, extracted), below A's step per code near the balance.
 
 A wrong decision then needs a current difference below the comparator's resolution: about 3 mV on 0.4 pF
 over the 400 us that A integrates, some 3 pA at tt, 25 C, or 6 % of one code's step there. Such a decision
@@ -134,7 +135,7 @@ measured are saved.
 | settle | deck | full steps 0 -> 31 -> 0 into 200 or 500 pF: settling to 5 mV, and PW's peak after the step down | buffer_settling, settle_pw_peak |
 | pm | deck | the buffer's loop gain, broken for AC, {cload} | buffer_phase_margin |
 | dacbuf | deck | all 32 codes: largest abs(V(PW) + 0.02 code) | pwell_error (30 samples at each corner) |
-| tester | deck | tester mode, all codes, CLK running and held low: ATEST against PW, TFLAG against the flag, codes with the flag high | atest_error, tflag_mismatch |
+| tester | deck | tester mode, all codes, CLK running and held low, a test current from SNSB: ATEST against PW, TFLAG against the flag, codes with the flag high | atest_error, tflag_mismatch, tflag_levels |
 | power | deck | the whole IP settled, transient average | quiescent_power |
 | sequence | deck | power-up orders, VNEG late or missing, its collapse, a droop of a weak rail at code 31 | sequence_pw, sequence_vneg, sequence_vneg_current, sequence_ok_returns |
 | composition | deck (no row) | I_sub, I_j, s, k of single and stack per code; gmin check | design data |
@@ -211,14 +212,97 @@ OTA, not from B: a short from A to B takes it from the mirror's diode node, whic
 P1 mirrors twice into A (doc/failures.md). Off, the switch's gate sits at VDD, above Y and INP.
 Budget at tt: IB 0.25 uA + tail 0.25 uA + Ih 7 nA, about 0.9 uW, and the inverter off in either rest.
 
+### buffer
+
+unity follower that drives the p-well PW (200 pF nominal, 50 to 500 pF), VDD to VNEG (-1.0 V rail).
+Two-stage Miller on g5v0d10v5: PMOS pair (n-well tied to the tail node, no body effect, for
+headroom at ss -40 C with the input at 0 V) into an NMOS mirror; NMOS common-source second stage
+with a PMOS current-source load; Miller capacitor with a res_high_po nulling resistor, which puts
+the zero in the left half plane under the output pole at 500 pF.
+Bias: IB is SUNK by the bias block (1 uA); PMOS unit w 4 l 2 carries 1 uA. Tail 2 units (2 uA);
+load 28 units (28 uA): rising slew 28 uA / 200 pF = 0.14 V/us.
+Offset (untrimmed PW error, 15 mV at every code, corner and mismatch sample): the pair and the mirror
+are 64 um2 a device (16 times the first cut's 4 um2, which gave 28 mV worst in 90 samples), so their
+share of the offset falls 4 times. The mirror is long (w 8 l 8, W/L 1) so that its gm, and so its
+input-referred share, stays below the pair's. The 28 second-stage units (w 2 l 2, W/L 1) run at the
+mirror's current density (1 uA at W/L 1), so o1 rests at o1a and the systematic offset stays small.
+DIS (VNEG..VDD, from vneg_ok's BAD: high while the rail is bad) pulls o1 and o1a to VNEG, so the output
+stage is off whatever the code was (IB is held at VDD by the bias block at the same time, which cuts
+the tail and the load): nothing flows into a drooping VNEG from this block.
+Measured (schematic buffer, 2026-12-22): phase margin 64.7 deg worst (ff_hot, 500 pF; pm bench, 50 to
+500 pF, every corner); settling 9.9 us at ss_cold, 200 pF (settle bench, whole core); PW error 4.99 mV
+worst over the mismatch samples run (dacbuf, whole core); PW peak after a full step down 0.19 V worst
+(ss_cold, 500 pF): after a full step o1 climbs back from VNEG on the 2 uA tail through Cc while the
+28 uA load keeps charging PW.
+
+### vneg_ok
+
+-1.0 V rail detector with hysteresis, and the p-well clamps.
+Detector: XMDET over XMDET2 (gates at VSS, bodies at VNEG) sink current once -VNEG passes their Vgs at
+the pull-up current; a long PMOS pull-up (gate at VSS) sets that current. While the rail is bad, a
+second pull-up (XMPH through XMPS) makes it six times stronger: the rail must reach -0.72 V
+(tt; -0.84 ss -40 C, -0.55 ff 125 C) to release and come back to -0.56 V (-0.66, -0.36) to drop
+OK; 24-73 nA from VDD while the rail is good, nil while bad. X swings VNEG..VDD; XB and BAD are
+VDD..VNEG inverters; OK = NOT BAD on VDD..VSS. OK high = rail good. BAD (high while the rail is bad)
+is a port: it also holds the buffer's output stage off (o1 and o1a to VNEG).
+Active clamp XMCL (5 V NMOS, body at VNEG): PW to VSS while OK is low, gate BAD = VDD.
+Start-up clamp XMSU (nfet_01v8_lvt in the p-well PW itself): its gate GSU is coupled to VDD by
+XCG, so it conducts from VDD ~0.5 V on, before any 5 V device can (fault 1: half the p-well's
+200 pF couples to VDD through the deep n-well). XMGD pulls GSU to VNEG once the rail is good, and
+GSU stays there (off: Vgs <= VNEG - PW = -0.33 V). GSU never exceeds VDD: thin oxide safe.
+
+### bias
+
+mirrors of the bench's IBIAS (1 uA from VDD, 10 Mohm across: about 1.12 uA reaches the diode).
+Unit nfet_01v8 w 1 l 4 at 0.125 uA (long: low Vds sensitivity, sigma(dVt) ~2 mV); nine units in the
+diode. IB_CMP: two units sink 0.25 uA from a PMOS diode, mirrored 1:1 and sourced into the
+comparator's NMOS diode. IB_BUF: eight units SINK 1 uA from the buffer's PMOS diode (the buffer
+mirrors it up from VDD); while OK is low the sink is opened and IB_BUF is pulled to VDD, so every
+PMOS source in the buffer is off and the buffer draws nothing into VNEG. All devices sit between
+VDD and VSS (<= 1.98 V): 1.8 V devices. VNEG is not used here.
+
+### dac
+
+5-bit string DAC, OUT = -20 mV x code (code 0 -> VSS, code 31 -> VREFN = -0.62 V).
+String: 31 equal res_high_po segments from VSS (tap 0) to VREFN (tap 31), about 515 kohm in all, so
+1.2 uA flows and the bench's 1 kohm reference source costs 1.2 mV at code 31 (budget 2 mV).
+Tree: a binary tree of g5v0d10v5 NMOS in a VNEG p-well (deep n-well at VDD). Gates swing VNEG..VDD
+from the lshifts: an on switch sees Vgs >= 1.6 V, an off switch Vgs <= VNEG - tap <= -0.33 V.
+The output feeds only the buffer's PMOS gate, so no DC current flows through the tree and its
+on-resistance costs no error; the switches are minimum size to keep their junction leakage
+(into the tap impedance, at most 129 kohm) far below 1 mV at ff 125 C.
+Level k is steered by bit Dk: DkB selects the even child, Dk the odd child.
+
+### lshift
+
+down level shifter, 0/VDD logic in, complementary VNEG..VDD out, no static current.
+Two g5v0d10v5 PMOS pull-ups driven by IN and its thin-oxide complement; a cross-coupled
+g5v0d10v5 NMOS latch to VNEG in a VNEG p-well (deep n-well at VDD). The latch NMOS are long
+so that a PMOS at |Vgs| = VDD (1.62 V at ss -40 C) overpowers a latch NMOS at Vgs = VDD - VNEG.
+
+### tswitch
+
+tester-mode pass gate from the p-well PW to the analog test pin ATEST.
+One g5v0d10v5 NMOS in a VNEG p-well (deep n-well at VDD): closed with EN at VDD, open with EN at VNEG
+(Vgs <= VNEG - PW = -0.33 V at code 31, ss). EN comes from an lshift in the core (VNEG..VDD).
+Worst on-resistance: ss -40 C, VDD 1.62 V, PW = 0 V with the body at VNEG (0.95 V of back bias):
+0.44 kohm (tt 0.38, ff 125 C 0.41; 0.21-0.28 kohm at PW = -0.62 V), hand run of the pass gate alone.
+
 ## Drawn core
 
 layout/ holds one Magic Tcl script a drawn cell, from the kit's device generators (sky130::*_draw):
 the mirror common-centroid (P1a P2 P1b in a row, MA over MB in each column, dummies at both ends), the
 comparator's pair interdigitated with dummies, the sense array's singles and stacks interleaved in one
-deep-n-well p-well with dummies and a guard ring. `make layout` writes the GDS into build/layout/. Each
-drawn cell has a configuration of kind analog (signoff/CELL.toml: DRC, LVS and one row on the block alone),
-and signoff/cuewell.toml simulates its capacitance-extracted netlist in the whole core.
+deep-n-well p-well with dummies and a guard ring. `make layout` writes the GDS into build/layout/; the
+scripts read each device's nets and sizes from ip/*.sp. Each drawn cell has a configuration of kind analog
+(signoff/CELL.toml: DRC, LVS and rows on the block alone), and signoff/cuewell.toml simulates its
+capacitance-extracted netlist in the whole core.
+
+| cell | block rows (benches) |
+|---|---|
+| mirror | ratio error I(A)/(2 I(B)) - 1 at 10 pA and 100 nA a unit, nominal at most 1 % and sigma at most 3 % over 30 samples (mirror_ratio) |
+| comparator | offset at most 5 mV, hysteresis 1 to 10 mV, by slow ramps with EQ low (comparator_trip) |
+| sense_array | I(A)/I(B) of the drawn array against the netlist's own units, within 2 %, PW = 0 and -0.62 V, 25 C (sense_ratio) |
 
 ## Sign-off
 

@@ -28,7 +28,7 @@ One entry for each failure met while designing: what was seen, its cause, the fi
 8. **trip: .dc does not keep the comparator's hysteresis.** Up and down sweeps gave the same curve although both
    states exist, and in the whole core each code step fell back to gmin stepping. Cause: ngspice restarts each
    .dc point's solution in a way that loses the latch's state. Fix: none yet; the trip figure does not rest on it
-   (A moves far more per code than the hysteresis window). The architecture's "continuation keeps the
+   (A moves far more per code than the hysteresis window). The expectation that "continuation keeps the
    hysteresis" does not hold on ngspice 45; this is noted in doc/design_review.rst.
 9. **trip: the balance sweep as 32 separate operating points** did not converge on sample 1, fell back to a
    transient operating point and ran for 26 minutes. Fix: two .dc sweeps, interpolated; holding resistors of
@@ -149,5 +149,12 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     datasheet's "VREFN never before VNEG" also covers a droop).
 39. **power: the closed loop with the drawn core stopped with "timestep too small"** (tt, 2026-12-22),
     first at TMODE's 0 V source (0.67 ms), then, with the inputs tied by resistors, at a code bit's d_cosim
-    bridge output (4.09 ms). The same deck on the schematics runs to the end: 94.4 uW. Cause not found;
-    both stops fall in the loop phase, where the decisions and the comparator's equaliser switch.
+    bridge output (4.09 ms). The same deck on the schematics runs to the end: 94.4 uW. Both stops fall in the
+    loop phase, where the decisions switch the comparator's equaliser. With the final comparator (the
+    auto-zero switch, 0.5 um long, drawn and extracted) and the inputs tied by resistors the same deck ran
+    to the end on the extracted core: 94.46 uW (16:49 to 17:00); see also entry 40.
+40. **leak_search stopped with "timestep too small" at ss_cold, 25 C, on the extracted core** (the first
+    clean-clone run of the whole CI, 2026-12-22 17:18; at 14.83 ms, 22 us into an auto-zero; the branch named
+    was TMODE's source, through its 1 kohm). Cause: the d_cosim bridge's 50 ns edges on EQ and the code bits
+    against the drawn comparator's extracted nodes. Fix: the output bridge's edges are 1 us (the clock period is
+    30.5 us); the same deck then ran past that point (17:29).
