@@ -68,12 +68,41 @@ comparator from their drawn cells, capacitance extracted, the other blocks from 
   core with the drawn cells of 15:24 (extracted) unless marked sch; "x-power" `signoff sim ... power --corner
   tt` at 16:49 on the final drawn cells;
 - "first cut" the schematic runs of the first cut (11:35 to 11:54, same benches, the comparator without auto-zero);
-- "ci" `.ci/run` on a clean clone of this commit's parent, 17:00 to {CI_END} ({CI_SECONDS} s), whose signoff run
-  left build/signoff/cuewell/spec/table.md.
+- "hc", "he" the layout designers' `signoff run signoff/CELL.toml` (15:23, 16:47) and their trip runs on the
+  extracted core (`--at itest=6e-10,3e-10,1.4e-10`, 16:42); "hd" the crossings (doc/crossings.md);
+- "x-tester", "x-loop", "x-ls" `signoff sim signoff/cuewell.toml tester --corner tt`, `inrange --corner tt
+  --at temp=25 --at level=2` and `leak_search --corner ss_cold --at temp=25` at 17:31 on the final cells;
+- "ci" `.ci/run` on a clean clone of commit f1ca975 (the design before the bridges' 1 us edges), started at
+  17:00 with an empty HOME; the figures are read from its run folders as they finished (its last rows, the
+  in-range loops and the cells' configurations, had not finished when this table was written; the landing's
+  own CI judges every row again).
 
 | row (limit) | schematic | run | extracted core | run |
 |---|---|---|---|---|
-{ROWS}
+| leak_at_settled (<= 15 %) | 0 % at every corner, 25 and 125 C (settled at 31, the minimum) | first cut | 0 % at tt, ff_hot (25, 125 C) and ss_cold 125 C; ss_cold 25 C stopped ("timestep too small", mended by the bridges' 1 us edges, doc/failures.md entry 40) | ci; ss_cold 25 C: x-ls |
+| whole_circuit_tt (<= 15 %) | 0 % | first cut | 0 % (code 31; ratio to zero bias 0.105) | ci |
+| leak_halved_125 (stretch, <= 0.5) | 0.242 (ff_hot), 0.208 (tt), 0.202 (ss_cold) | first cut | 0.242 (ff_hot), 0.208 (tt), 0.201 (ss_cold) | ci |
+| trip_vs_balance (<= 1 code, 30 samples) | 32 = 32, 0 codes (nominal) | sch-trip | 0 codes in 30 of 30 samples, trip 32 = balance 32: holds only by the code-32 convention | ci |
+| buffer_settling (<= 20 us, ss_cold) | 9.89 us | hb | 9.92 us | ci |
+| buffer_phase_margin (>= 55 deg, 50 to 500 pF) | 63.5 deg at a crossing (ff, 1.62 V, 125 C, 500 pF; doc/crossings.md) | hd | 64.7 deg (ff_hot, 500 pF); 68.5 (ss_cold, 50 pF); 75.6 (tt, 500 pF) | ci |
+| pwell_error (<= 15 mV, 30 samples at each corner) | 1.53 mV at a crossing, nominal (doc/crossings.md) | hd | 6.35 mV (tt), 6.46 mV (ss_cold), 6.35 mV (ff_hot), all 90 samples; medians 2.8 to 2.9 mV | ci |
+| atest_error (<= 10 mV) | 0.176 mV (ff_hot) | sch-tester | 0.144 mV (tt) | x-tester |
+| tflag_mismatch (0) | 0 codes at every corner, CLK running and held low | sch-tester | 0 codes (tt) | x-tester |
+| quiescent_power (<= 160 uW, tt) | 94.4 uW | hb (sch) | 94.46 uW | x-power |
+| sequence_pw (<= 0.3 V, every corner) | 0.285 V at a crossing (ff, 1.62 V, 125 C; weak-rail droop) | hd | 0.213 (tt), 0.245 (ss_cold), 0.261 V (ff_hot) | hb |
+| sequence_vneg (<= 0.05 V) | | | 2.8e-6 (tt), 2.1e-6 (ss_cold), 2.5e-4 V (ff_hot) | hb |
+| model_trip_agreement and the logic's rows | not built (signoff/pending) | | | |
+| trip_in_range (<= 1 code, 30 samples, 0.3 nA) | 0 codes nominal (trip 14 = balance 14) | sch-trip | 0 codes nominal (14 = 14); the 30 samples run in CI | he |
+| trip_in_range_thirds, trip_balance_in_range (0.6, 0.14 nA) | 0 codes; balances 5 and 26 | sch-trip | 0 codes; balances 5 and 26 | he |
+| loop_in_range (<= 1 code; balance at 5, 15, 26; every corner, 25 and 125 C) | met at tt and ff_hot (12 of 12 points) and at ss_cold 25 C, balance 5; missed at ss_cold 25 C, balances 15 and 26 (2 codes); ss_cold 125 C not run on the schematic | sch-loop | tt 25 C, balance 15: toggle 13/14, 2 codes (missed); the other points run in CI | x-loop |
+| loop_in_range_settled (1) | settled but at ss_cold 25 C, balance 15 | sch-loop | settled (tt 25 C, balance 15) | x-loop |
+| tflag_levels (1..31 codes, tt and ff_hot) | 17 (tt), 13 (ff_hot); 0 at ss_cold (pending) | sch-tester | 13 (tt) | x-tester |
+| settle_pw_peak (<= 0.3 V, 200 and 500 pF) | | | 0.189 V (ss_cold, 500 pF), 0.167 (tt), 0.144 (ff_hot) | hb |
+| sequence_vneg_current (<= 1 uA), sequence_ok_returns (1) | | | 0.40 uA (ff_hot), 0.31 (tt), 0.20 (ss_cold); OK returns at every corner | hb |
+| mirror: DRC, LVS, ratio error (nominal <= 1 %, sigma <= 3 %) | | | DRC 0, LVS match; 0.0002 % nominal; sigma 2.79 % at 10 pA, 1.64 % at 100 nA (30 samples, tt); area 2332 um2 | hc, he |
+| comparator: DRC, LVS, offset (<= 5 mV), hysteresis (1 to 10 mV) | | | DRC 0, LVS match; offset 2.02 mV (ss_cold); hysteresis 2.95 to 7.00 mV; area 1538 um2 | he |
+| sense_array: DRC, LVS, I(A)/I(B) against its units (<= 2 %) | | | DRC 0, LVS match; 0.023 % (tt); area 2700 um2 | hc |
+| planted faults | | | a mirror unit lost (netlist and drawing): caught by trip_balance_in_range (balance 32 at 0.14 nA); a via left out of the mirror: caught by LVS | he |
 
 **On these cards no corner balances inside 0..31.** Total leakage falls with reverse bias at every corner, so
 the minimum over the 32 codes is code 31 and, without help, the loop rails there: leak_at_settled,

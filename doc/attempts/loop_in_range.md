@@ -36,3 +36,7 @@ below B by half the hysteresis (about 1.5 mV at ss). One code's current differen
 hysteresis out of the first clocks after the auto-zero (steer Ih only once the wait is under way), or a
 longer integration at 25 C (WAIT 32, which doubles the closed-loop benches' time). Best figures: 2 codes
 (ss_cold, 25 C, balances 15 and 26; the balance-15 loop not settled in its 23 waits).
+
+On the extracted core (the drawn comparator, mirror and sense array; the bridges' edges 1 us), tt, 25 C, balance
+at 15: toggle 13/14, two codes low (`signoff sim signoff/cuewell.toml inrange --corner tt --at temp=25 --at
+level=2`, 17:31 to 17:48), where the schematic toggled 14/15: the same lean, a little larger.
