@@ -94,7 +94,9 @@ unmeasured; **low** a weakness with no failing case.
        (false .dc solutions, doc/failures.md)
      - inrange bench: closed loop at every corner, 25 and 125 C, balance in each third (rows
        loop_in_range, loop_in_range_settled)
-     - see README results
+     - open: with the auto-zero the loop met tt and ff_hot (schematic) but wandered at ss, 25 C with no
+       balance in range; as delivered the auto-zero is held off and the loop misses in range at tt (balance
+       15) and ss_cold, 25 C (drawn core): signoff/pending, doc/attempts/loop_in_range.md
    * - F2
      - on these cards the flag is 0 at every code, so a stuck comparator or a 1:1 mirror passes
        trip_vs_balance and tflag_mismatch
@@ -102,20 +104,22 @@ unmeasured; **low** a weakness with no failing case.
      - a bench-only test current from SNSB puts the balance in the lower, middle and upper third
      - trip bench with itest (trip_in_range, 30 samples; trip_in_range_thirds; trip_balance_in_range);
        inrange bench; tester bench prints flag_high_codes; a planted lost mirror unit
-     - see README results
+     - fixed: trip = balance at 5, 14 and 26 (schematic and extracted, nominal); TFLAG high at 17 (tt)
+       and 13 (ff_hot) codes of 32; the lost mirror unit is caught. At ss_cold the tester's flag stays low
+       (signoff/pending)
    * - F3
      - dacbuf with 30 samples at each corner: 12 of 90 above 15 mV (worst 28.3 mV)
      - high
      - buffer pair and mirror of 64 um2 a device
      - dacbuf, 30 fixed-seed samples at each corner (locked pwell_error)
-     - see README results
+     - fixed: 6.46 mV worst of the 90 samples, extracted core (README, run ci)
    * - F4
      - a droop of VNEG at code 31 leaves the output stage on: 171 uA into VNEG, OK never returns on a
        weak rail
      - high
      - vneg_ok's BAD pulls the buffer's o1 and o1a to VNEG while the rail is bad
      - sequence bench, droop of a weak rail at code 31 (rows sequence_vneg_current, sequence_ok_returns)
-     - see README results
+     - fixed: at most 0.40 uA into VNEG while OK is low, and OK returns, at every corner
    * - F5
      - a full step down (31 to 0) lifts PW by up to +194 mV
      - medium
@@ -123,7 +127,7 @@ unmeasured; **low** a weakness with no failing case.
        stays well under the 0.3 V row (the logic's single steps never cause it; reset, a rail fault and the
        end of tester mode do)
      - settle bench at 200 and 500 pF prints PW's peak (row settle_pw_peak, every corner)
-     - see README results
+     - met: PW's peak at most 0.189 V (ss_cold, 500 pF)
    * - F6
      - settle, dacbuf and sequence left the sense array, mirror and comparator out; sequence drove the
        code with a B-source
@@ -139,7 +143,7 @@ unmeasured; **low** a weakness with no failing case.
        resistance, whose 4e-13 ohm made the stiff node (doc/failures.md); estimated wire loads (CW capacitors)
        in every schematic that is not drawn
      - the benches that carry the whole core
-     - see README results
+     - fixed
    * - F8
      - HOLD and TMODE reach code_q's update without a synchroniser (by reading)
      - low

@@ -71,7 +71,10 @@ comparator from their drawn cells, capacitance extracted, the other blocks from 
 - "hc", "he" the layout designers' `signoff run signoff/CELL.toml` (15:23, 16:47) and their trip runs on the
   extracted core (`--at itest=6e-10,3e-10,1.4e-10`, 16:42); "hd" the crossings (doc/crossings.md);
 - "x-tester", "x-loop", "x-ls" `signoff sim signoff/cuewell.toml tester --corner tt`, `inrange --corner tt
-  --at temp=25 --at level=2` and `leak_search --corner ss_cold --at temp=25` at 17:31 on the final cells;
+  --at temp=25 --at level=2` and `leak_search --corner ss_cold --at temp=25` at 17:31 on the final cells, with
+  the auto-zero in use; "x-noeq", "x-noeq-inr" the same benches as delivered, the auto-zero held off
+  (`leak_search --corner ss_cold,tt --at temp=25`, `inrange --corner tt,ss_cold --at temp=25 --at
+  level=1,2,3`, 18:05 to 18:23; ss_cold and tt at balance 26 had not finished);
 - "ci" `.ci/run` on a clean clone of commit f1ca975 (the design before the bridges' 1 us edges), started at
   17:00 with an empty HOME; the figures are read from its run folders as they finished (its last rows, the
   in-range loops and the cells' configurations, had not finished when this table was written; the landing's
@@ -79,8 +82,8 @@ comparator from their drawn cells, capacitance extracted, the other blocks from 
 
 | row (limit) | schematic | run | extracted core | run |
 |---|---|---|---|---|
-| leak_at_settled (<= 15 %) | 0 % at every corner, 25 and 125 C (settled at 31, the minimum) | first cut | 0 % at tt, ff_hot (25, 125 C) and ss_cold 125 C; ss_cold 25 C stopped ("timestep too small", mended by the bridges' 1 us edges, doc/failures.md entry 40) | ci; ss_cold 25 C: x-ls |
-| whole_circuit_tt (<= 15 %) | 0 % | first cut | 0 % (code 31; ratio to zero bias 0.105) | ci |
+| leak_at_settled (<= 15 %) | 0 % at every corner, 25 and 125 C (settled at 31, the minimum) | first cut | 0 % at tt and ss_cold, 25 C, as delivered (x-noeq); 0 % at tt, ff_hot (25, 125 C) and ss_cold 125 C with the auto-zero in use (ci); with the auto-zero in use ss_cold 25 C wandered over 26..29 (x-ls, doc/failures.md 41) | x-noeq, ci |
+| whole_circuit_tt (<= 15 %) | 0 % | first cut | 0 % (code 31; ratio to zero bias 0.105), as delivered | x-noeq |
 | leak_halved_125 (stretch, <= 0.5) | 0.242 (ff_hot), 0.208 (tt), 0.202 (ss_cold) | first cut | 0.242 (ff_hot), 0.208 (tt), 0.201 (ss_cold) | ci |
 | trip_vs_balance (<= 1 code, 30 samples) | 32 = 32, 0 codes (nominal) | sch-trip | 0 codes in 30 of 30 samples, trip 32 = balance 32: holds only by the code-32 convention | ci |
 | buffer_settling (<= 20 us, ss_cold) | 9.89 us | hb | 9.92 us | ci |
@@ -94,8 +97,8 @@ comparator from their drawn cells, capacitance extracted, the other blocks from 
 | model_trip_agreement and the logic's rows | not built (signoff/pending) | | | |
 | trip_in_range (<= 1 code, 30 samples, 0.3 nA) | 0 codes nominal (trip 14 = balance 14) | sch-trip | 0 codes nominal (14 = 14); the 30 samples run in CI | he |
 | trip_in_range_thirds, trip_balance_in_range (0.6, 0.14 nA) | 0 codes; balances 5 and 26 | sch-trip | 0 codes; balances 5 and 26 | he |
-| loop_in_range (<= 1 code; balance at 5, 15, 26; every corner, 25 and 125 C) | met at tt and ff_hot (12 of 12 points) and at ss_cold 25 C, balance 5; missed at ss_cold 25 C, balances 15 and 26 (2 codes); ss_cold 125 C not run on the schematic | sch-loop | tt 25 C, balance 15: toggle 13/14, 2 codes (missed); the other points run in CI | x-loop |
-| loop_in_range_settled (1) | settled but at ss_cold 25 C, balance 15 | sch-loop | settled (tt 25 C, balance 15) | x-loop |
+| loop_in_range (<= 1 code; balance at 5, 15, 26; every corner, 25 and 125 C) | with the auto-zero: met at tt and ff_hot (12 of 12 points) and at ss_cold 25 C, balance 5; missed at ss_cold 25 C, balances 15 and 26 (2 codes) | sch-loop | as delivered (auto-zero held off), 25 C: tt balance 5 met; tt 15 and ss_cold 5 and 15 missed (open, signoff/pending); with the auto-zero: tt 15 one code low | x-noeq-inr, x-loop |
+| loop_in_range_settled (1) | settled but at ss_cold 25 C, balance 15 | sch-loop | as delivered: not settled at tt 15 and ss_cold 5, 15 (25 C) | x-noeq-inr |
 | tflag_levels (1..31 codes, tt and ff_hot) | 17 (tt), 13 (ff_hot); 0 at ss_cold (pending) | sch-tester | 13 (tt) | x-tester |
 | settle_pw_peak (<= 0.3 V, 200 and 500 pF) | | | 0.189 V (ss_cold, 500 pF), 0.167 (tt), 0.144 (ff_hot) | hb |
 | sequence_vneg_current (<= 1 uA), sequence_ok_returns (1) | | | 0.40 uA (ff_hot), 0.31 (tt), 0.20 (ss_cold); OK returns at every corner | hb |

@@ -105,6 +105,11 @@ A wrong decision then needs a current difference below the comparator's resoluti
 over the 400 us that A integrates, some 3 pA at tt, 25 C, or 6 % of one code's step there. Such a decision
 moves the toggling pair by one code at most.
 
+**As delivered the auto-zero is held off**: ip/cuewell.sp ties the core's EQ to VSS. On the drawn core at ss,
+25 C, with no balance in the range, the auto-zero made the loop wander over codes 26 to 29 instead of railing
+at 31 (doc/failures.md, 41), which breaks the specification's leakage row; with it off that row holds, and the
+in-range rows stay open (signoff/pending, doc/attempts/loop_in_range.md).
+
 Tried and dropped: a cascode between A and the singles (and between B and the stacks), gates at B. It makes
 A swing hundreds of millivolts a code, but the .dc sweeps of the whole core then land on false solutions
 near the balance under gmin and source stepping, so trip and balance could not be trusted. Without any

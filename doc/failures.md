@@ -158,3 +158,15 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     was TMODE's source, through its 1 kohm). Cause: the d_cosim bridge's 50 ns edges on EQ and the code bits
     against the drawn comparator's extracted nodes. Fix: the output bridge's edges are 1 us (the clock period is
     30.5 us); the same deck then ran past that point (17:29).
+41. **With the auto-zero, the loop wandered over codes 26 to 29 at ss, 25 C, with no balance in the range**
+    (leak_search, ss_cold at 25 C, extracted core, 17:31 to 18:03: codes 26, 27, 26, 27, 28, 27, 28, 29 after
+    36 waits; it should rail at 31). Some waits end with the flag high although the singles' current exceeds
+    the mirrored current there. Cause not established in the time left; suspected: the off auto-zero
+    switch, whose drain Y rises towards VDD as A falls, leaks from Y into A (a feedback that holds A up),
+    or the comparator's state after the auto-zero (OUT starts high). The same bench with EQ held low
+    (no auto-zero) was run for comparison (entry 42).
+42. **EQ held low (no auto-zero), the same benches on the drawn core** (18:05 to 18:23): leak_search rails at
+    31 at ss_cold and tt, 25 C (0 % excess), so the locked leakage rows hold again; the in-range loop then
+    met tt, 25 C, balance 5 (4/5), and missed tt, balance 15 (14, 15, 16, 15, 14: not settled) and ss_cold,
+    25 C, balances 5 and 15 (9, 8, 7, 6 and 19 to 22). Fix for now: the core's EQ is held at VSS in
+    ip/cuewell.sp (the auto-zero and the search's eq stay built), and the in-range rows stay open.

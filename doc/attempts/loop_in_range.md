@@ -40,3 +40,10 @@ longer integration at 25 C (WAIT 32, which doubles the closed-loop benches' time
 On the extracted core (the drawn comparator, mirror and sense array; the bridges' edges 1 us), tt, 25 C, balance
 at 15: toggle 13/14, two codes low (`signoff sim signoff/cuewell.toml inrange --corner tt --at temp=25 --at
 level=2`, 17:31 to 17:48), where the schematic toggled 14/15: the same lean, a little larger.
+
+7. **As delivered: the auto-zero held off (EQ at VSS), hysteresis about 3 to 7 mV, on the drawn core**
+   (18:05 to 18:23, `signoff sim ... inrange --corner tt,ss_cold --at temp=25 --at level=1,2,3`). tt: balance 5
+   met (4/5); balance 15 missed (14..16, not settled). ss_cold: balance 5 missed (overshoot to 9, then 8, 7,
+   6); balance 15 missed (still walking, 19 to 22). The auto-zero (attempt 4) did better in range but made
+   the loop wander at ss, 25 C with no balance in the range (doc/failures.md 41), which breaks the locked
+   leak_at_settled; it is held off until that is understood.
