@@ -74,7 +74,10 @@ comparator from their drawn cells, capacitance extracted, the other blocks from 
   --at temp=25 --at level=2` and `leak_search --corner ss_cold --at temp=25` at 17:31 on the final cells, with
   the auto-zero in use; "x-noeq", "x-noeq-inr" the same benches as delivered, the auto-zero held off
   (`leak_search --corner ss_cold,tt --at temp=25`, `inrange --corner tt,ss_cold --at temp=25 --at
-  level=1,2,3`, 18:05 to 18:23; ss_cold and tt at balance 26 had not finished);
+  level=1,2,3`, 18:05 to 18:23; ss_cold and tt at balance 26 had not finished); "fin" as delivered, 18:25
+  to 18:34: power at tt 94.45 uW; leak_search at ff_hot and tt, 125 C: 0 % excess, ratio to zero bias 0.242
+  and 0.208; sequence at tt: 0.214 V, 2.8 uV, 0.31 uA, OK returns; `signoff run signoff/sense_array.toml`:
+  SIGNOFF PASS;
 - "ci" `.ci/run` on a clean clone of commit f1ca975 (the design before the bridges' 1 us edges), started at
   17:00 with an empty HOME; the figures are read from its run folders as they finished (its last rows, the
   in-range loops and the cells' configurations, had not finished when this table was written; the landing's
@@ -91,7 +94,7 @@ comparator from their drawn cells, capacitance extracted, the other blocks from 
 | pwell_error (<= 15 mV, 30 samples at each corner) | 1.53 mV at a crossing, nominal (doc/crossings.md) | hd | 6.35 mV (tt), 6.46 mV (ss_cold), 6.35 mV (ff_hot), all 90 samples; medians 2.8 to 2.9 mV | ci |
 | atest_error (<= 10 mV) | 0.176 mV (ff_hot) | sch-tester | 0.144 mV (tt) | x-tester |
 | tflag_mismatch (0) | 0 codes at every corner, CLK running and held low | sch-tester | 0 codes (tt) | x-tester |
-| quiescent_power (<= 160 uW, tt) | 94.4 uW | hb (sch) | 94.46 uW | x-power |
+| quiescent_power (<= 160 uW, tt) | 94.4 uW | hb (sch) | 94.45 uW, as delivered | fin |
 | sequence_pw (<= 0.3 V, every corner) | 0.285 V at a crossing (ff, 1.62 V, 125 C; weak-rail droop) | hd | 0.213 (tt), 0.245 (ss_cold), 0.261 V (ff_hot) | hb |
 | sequence_vneg (<= 0.05 V) | | | 2.8e-6 (tt), 2.1e-6 (ss_cold), 2.5e-4 V (ff_hot) | hb |
 | model_trip_agreement and the logic's rows | not built (signoff/pending) | | | |
