@@ -16,7 +16,9 @@ ibias vdd ib 0.25u
 veq eq 0 0
 vinn inn 0 {vcm}
 vinp inp 0 pwl(0 {vcm-vsw} 0.2m {vcm-vsw} {0.2m+tr} {vcm+vsw} {0.2m+2*tr} {vcm-vsw})
-xc vdd vss inp inn ib eq out comparator
+* HEN high: the hysteresis as tester mode has it (in the loop it is off, and the auto-zero decides)
+vhen hen 0 {vdd}
+xc vdd vss inp inn ib eq hen out comparator
 
 .csparam ctr={tr}
 .csparam cvsw={vsw}

@@ -10,8 +10,11 @@ runs the whole IP (ip/cuewell.sp, the search through d_cosim) from reset and jud
                   balance falls near codes t-1 and t; corrected (at most twice, by the same rule on the
                   balance sweep of step 3) until the sweep's sign changes between t-1 and t
   3. balance      the same .dc with itest: balance_code = first code where I(P1) >= I(N1), else 32
-  4. loop         cuewell from reset (RST_N low to 100 us) for TARGET + 8 waits; the code after each decision
-                  is read; settled = the codes after the last 4 decisions span one code at most
+  4. loop         cuewell from reset (RST_N low to 100 us) for TARGET + EXTRA waits; the code after each
+                  decision is read; settled = the codes after the last 4 decisions span one code at most.
+                  EXTRA = 24: at ss, 25 C the mirror's diode node B, pushed down 1.8 mV by each step of PW
+                  while the loop walks up, takes some 20 waits to recover, and the loop creeps the last codes
+                  only as it does (doc/failures.md)
 Printed: itest, balance_code, settled (1/0), settled_code (the lower one), settled_toggle, error_codes (the
 settled code farthest from the balance, in codes; over the last 4 decisions if the loop did not settle).
 Exits non-zero only when a simulation fails.
@@ -26,6 +29,7 @@ from monitor import ENVIRONMENT, TCLK, WAIT, decision_codes, header_and_cells, r
     with_root, ROOT
 
 TARGET = {1: 5, 2: 15, 3: 26}     # lower, middle and upper third of 0..31
+EXTRA = 24                         # waits after the walk to the balance (B's recovery at ss, 25 C)
 T_RESET = 100e-6
 
 DC_DECK = """inrange: balance sweep of the core (benches/inrange.py)
@@ -60,7 +64,9 @@ LOOP_DECK = """inrange: the closed loop from reset with the balance inside the r
 .param tclk={tclk}
 {env}
 {test}
-VCLKS clks 0 pulse(0 {{vdd}} 0 10n 10n {{tclk/2-10n}} {{tclk}})
+* CLK: a smooth 32.768 kHz square wave, tanh of a sine (10 to 90 % in about 0.5 us), as a crystal
+* oscillator gives it: pulse corners made the solver restart from 1 ns steps at each edge (doc/failures.md)
+BCLKS clks 0 V = {{vdd}}/2*(1 + tanh(20*sin(6.283185307179586*time/{{tclk}})))
 RCLK clks CLK 1k
 * logic inputs through 1 kohm or tied by 1 kohm alone (a source right on one stopped runs of the drawn core)
 VRST rsts 0 pwl(0 0 {treset} 0 {treset_on} {{vdd}})
@@ -129,7 +135,7 @@ def main():
     up = np.nonzero(inet >= 0)[0]
     balance_code = int(up[0]) if len(up) else 32
 
-    waits = target + 8
+    waits = target + EXTRA
     t_stop = T_RESET + waits * WAIT * TCLK
     deck = LOOP_DECK.format(
         cells=header_and_cells(), core=core, top=with_root(ROOT / "ip" / "cuewell.sp"), tclk=f"{TCLK:.12g}",

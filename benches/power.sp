@@ -23,7 +23,9 @@ VREFNS vrefns 0 -0.62
 RVREFN vrefns VREFN 1k
 IIBIAS VDD IBIAS 1u
 RIBIAS VDD IBIAS 10meg
-VCLKS clks 0 pulse(0 {vdd} 0 10n 10n {tclk/2-10n} {tclk})
+* CLK: a smooth 32.768 kHz square wave, tanh of a sine (10 to 90 % in about 0.5 us), as a crystal
+* oscillator gives it: pulse corners made the solver restart from 1 ns steps at each edge (doc/failures.md)
+BCLKS clks 0 V = {vdd}/2*(1 + tanh(20*sin(6.283185307179586*time/{tclk})))
 RCLK clks CLK 1k
 * RST_N through 1 kohm; the static logic inputs tied to VSS by 1 kohm, with no source (a 0 V source on
 * TMODE stopped the run with "timestep too small" at its branch at the loop's first decision, drawn core)

@@ -45,7 +45,9 @@ BREF vrefs 0 V = max(-0.62*v(en)*v(vnegs)/({vneg}), v(vrail))
 RREF vrefs vrefn 1k
 BIB vdd ibias I = 1u*min(max(v(vdd),0)/1.5,1)
 RIB vdd ibias 10meg
-VCLKS clks 0 pulse(0 1 0 10n 10n {tclk/2-10n} {tclk})
+* CLK: a smooth 32.768 kHz square wave, tanh of a sine (10 to 90 % in about 0.5 us), as a crystal
+* oscillator gives it: pulse corners made the solver restart from 1 ns steps at each edge (doc/failures.md)
+BCLKS clks 0 V = 0.5*(1 + tanh(20*sin(6.283185307179586*time/{tclk})))
 BCLK clkv 0 V = v(clks)*v(vdd)
 RCLK clkv clk 1k
 * the static logic inputs tied by 1 kohm to VDD or VSS, with no source (a source on TMODE, straight or

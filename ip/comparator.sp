@@ -1,5 +1,5 @@
-* comparator: 5T OTA, inverter, hysteresis by current steering, auto-zero on EQ (doc/design.md).
-.subckt comparator VDD VSS INP INN IB EQ OUT
+* comparator: 5T OTA, inverter, hysteresis by current steering while HEN is high, auto-zero on EQ (doc/design.md).
+.subckt comparator VDD VSS INP INN IB EQ HEN OUT
 * bias: IB's diode and the tail, a 1:1 mirror
 XMN0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 7.5/4: moderate inversion at 0.25 uA, long for the 1:1 copy
 XMT T IB VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ equal to MN0: tail 0.25 uA (<= 1 uA)
@@ -10,13 +10,17 @@ XM2 Y INP T VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 
 * mirror load
 XM3 X X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ diode load, 8 um2 for the mirror's match
 XM4 Y X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ equal to M3
-* hysteresis: Ih from MH, steered by OUT
-XMH H IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.0525 against MN0's 1.875: Ih = 0.028 It, a few mV of hysteresis
+* hysteresis: Ih from MH while HEN is high (tester mode, where the flag is read as it stands), steered by OUT.
+* In the loop (HEN low) the auto-zero starts every wait at the trip point; a hysteresis there latches on the
+* auto-zero's release and then asks A to move by its width before the flag changes (doc/failures.md).
+XMH H IB HS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.0525 against MN0's 1.875: Ih = 0.028 It, a few mV of hysteresis
+XMHE HS HEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum: Ih on with HEN high
 XMSY Y OUT H VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum: on with OUT high (Y side)
 XMSX X Y H VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum: on with Y high = OUT low (X side)
-* inverter: threshold about 1.2 V, above Y's low rest
-XMPI OUT Y VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide: wins while Y is at its low rest
-XMNI OUT Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, narrow: raises the threshold, limits the crowbar
+* inverter: its threshold near V(B) at 25 C, where the auto-zero leaves Y (Y = A = about B): the comparator then
+* starts each wait at its trip point (a threshold 0.24 V lower put the first trip 2.2 mV off at ss, 25 C)
+XMPI OUT Y VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 53 against MNI's 0.0525: threshold at V(B) at 25 C (0.965 V at ss, 1.16 V at tt)
+XMNI OUT Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, narrow: raises the threshold, limits the crowbar (about 1 uA at ss with Y at the threshold)
 * auto-zero: EQB = NOT EQ; the PMOS switch closes Y onto INP while EQ is high
 XMEP EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter: drives one gate
 XMEN EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter

@@ -3,12 +3,11 @@
 * its one input and one output vector are seen here bit by bit, MSB first (rtl/search_cosim.sv):
 *   in  = {clk, rst_n, hold, tmode, vneg_ok, tcode4..tcode0, flag}    out = {eq, tflag, code4..code0}
 * The code bits CODE0..CODE4 are also the core's C0..C4. TMODE drives the core's test switch directly.
-* eq (one clock after each decision) is brought out to the node eq but the core's EQ is held at VSS: with the
-* comparator's auto-zero in use the loop wandered at ss, 25 C, on the drawn core (doc/failures.md, 41 and 42).
+* eq (one clock after each decision) drives the core's EQ: the comparator's auto-zero (doc/design.md).
 * XSPICE bridges and d_cosim: 1 ns delay each (the defaults); the output bridge's edges 1 us (doc/failures.md).
 .subckt cuewell VDD VSS VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
 + PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB
-xcore VDD VSS VNEG VREFN IBIAS PW ATEST SNSA SNSB CODE0 CODE1 CODE2 CODE3 CODE4 flag TMODE ok VSS
+xcore VDD VSS VNEG VREFN IBIAS PW ATEST SNSA SNSB CODE0 CODE1 CODE2 CODE3 CODE4 flag TMODE ok eq
 + cuewell_core
 * pins and the core's 0/VDD logic nodes into the digital domain, one threshold at vdd/2
 ain [CLK RST_N HOLD TMODE ok TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 flag]

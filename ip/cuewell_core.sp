@@ -20,8 +20,9 @@ DDW PW VDD pw2dn_j area=2144 pj=190.7
 
 * 2:1 cascoded PMOS mirror: P2 diode at B, P1 sources twice the stacks' leakage into A
 xmir VDD SNSA SNSB mirror
-* flag = 1 when V(A) > V(B); while EQ is high the comparator sets A to B (auto-zero)
-xcmp VDD VSS SNSA SNSB ibc EQ FLAG comparator
+* flag = 1 when V(A) > V(B); while EQ is high the comparator sets A to B (auto-zero); its hysteresis is on
+* in tester mode only (HEN = TMODE)
+xcmp VDD VSS SNSA SNSB ibc EQ TMODE FLAG comparator
 * bias currents from IBIAS; the buffer's current is cut while OK is low
 xbias VDD VSS VNEG IBIAS OK ibc ibb bias
 * code bits shifted to VNEG..VDD for the DAC's tree in its VNEG p-well

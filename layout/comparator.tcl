@@ -22,10 +22,12 @@ foreach line [split $text "\n"] {
 }
 
 # ---- rows by hand: NAME, NAME/2 (one of two fingers), DUMMY:NAME/2 (a dummy the size of that finger)
-set nrow {MN0 MT DUMMY:M1/2 M1/2 M2/2 M2/2 M1/2 DUMMY:M1/2 MH MSY MSX MNI MEN}
+set nrow {MN0 MT DUMMY:M1/2 M1/2 M2/2 M2/2 M1/2 DUMMY:M1/2 MH MHE MSY MSX MNI MEN}
 set prow {DUMMY:M3/2 M3/2 M4/2 M4/2 M3/2 DUMMY:M3/2 MPI MEP MEQ}
-# gate-channel track order, bottom to top
-set gtracks {IB INN INP OUT Y EQ X EQB}
+# gate-channel track order, bottom to top (HEN, static in the loop, at the edge). INP (the sense node A, about 1 pF, the signal a few mV a wait)
+# lies between quiet tracks: IB (a bias) and X (the load's diode). OUT and EQB beside INP coupled 2.3 and
+# 2.4 fF into A: 10 mV onto A as each auto-zero ended, and OUT onto A as positive feedback (doc/failures.md).
+set gtracks {HEN INN IB INP X Y OUT EQ EQB}
 set gap 0.7;        # between diffusions in a row
 set tp 0.6;         # track pitch
 
@@ -70,6 +72,10 @@ proc sdnets {row} {
 }
 set nsd [sdnets $nl]
 set psd [sdnets $pl]
+# the PMOS channel by hand: INP (the auto-zero switch's end at A) next to VDD and X, away from OUT and EQB
+set want {VDD INP X Y OUT EQB}
+if {[lsort $want] ne [lsort $psd]} { error "comparator.tcl: the PMOS channel's nets are $psd, not $want" }
+set psd $want
 
 # vertical positions
 set yntop 0.0;                                  # NMOS diffusions' top
@@ -143,7 +149,11 @@ set xr 0
 foreach u [concat $nl $pl] { set xr [expr {max($xr, [lindex $u 0] + [lindex $u 5]/2.0 + 0.29)}] }
 set xcol [expr {$xr + 3.0}]
 set cols [dict create]
-dict for {net chans} $ends {
+# INP's column first, then IB's (quiet): OUT's column beside INP's coupled 1.2 fF into A
+set order {INP IB}
+foreach net [dict keys $ends] { if {[lsearch $order $net] < 0} { lappend order $net } }
+foreach net $order {
+    set chans [dict get $ends $net]
     set xend [expr {$xr + 1.5}]
     if {[dict size $chans] > 1} {
         dict set cols $net $xcol

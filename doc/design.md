@@ -81,8 +81,8 @@ Every WAIT clocks (16, 488 us at 32.768 kHz) the code moves one step on the flag
 synchroniser, saturating at 0 and 31. Reset and a bad rail (vneg_ok low) put code 0 at once, with no clock;
 HOLD freezes the code (the microcontroller asserts it below 25 C). In tester mode (TMODE = 1) the code is
 TCODE and TFLAG is the flag, both combinational, so that a tester needs no 32 kHz clock; ATEST then carries
-PW. eq is high for the one clock after each decision (never in tester mode): the comparator's auto-zero
-then sets A to B, so every wait starts with A at B.
+PW. eq is high for the one clock after each decision (never in tester mode). It drives the core's EQ: the
+comparator's auto-zero then sets A to B, so every wait starts with A at B.
 
 ## The monitor where it decides
 
@@ -98,17 +98,23 @@ The mend has two parts.
   decision that follows. The charge that resets A comes from the OTA. A plain short from A to B was tried
   first: it takes A's charge from B, the mirror's diode node, which P2 makes good over the next wait and P1
   mirrors twice into A, so the loop stopped a code early while walking up (doc/failures.md).
-- **Less hysteresis.** 3 to 7 mV over the corners (a 0.028 share of the tail steered; the comparator's block
-  row, extracted), below A's step per code near the balance.
+- **The auto-zero leaves the comparator at its trip point.** The inverter's threshold lies near V(B) at
+  25 C (0.965 V at ss, 1.16 V at tt), where the auto-zero leaves Y, so the first trip after it lies within
+  0.1 mV (ss) and 0.9 mV (tt) of the auto-zero. The drawn comparator keeps OUT and EQB away from INP (0.1 to
+  0.25 fF into A), so the release kicks A by +0.2 to +0.4 mV only.
+- **No hysteresis in the loop.** Started at its trip point, a comparator with hysteresis latches on the
+  release's kick and then needs A to move by the hysteresis's width. The hysteresis (3 to 7 mV, a 0.028 share
+  of the tail steered) is therefore on in tester mode only (HEN = TMODE), where the tester reads the flag as
+  it stands. In the loop the flag is read once a wait, through the synchroniser, after A has moved by one
+  code's current difference for a whole wait.
 
-A wrong decision then needs a current difference below the comparator's resolution: about 3 mV on 0.4 pF
-over the 400 us that A integrates, some 3 pA at tt, 25 C, or 6 % of one code's step there. Such a decision
-moves the toggling pair by one code at most.
-
-**As delivered the auto-zero is held off**: ip/cuewell.sp ties the core's EQ to VSS. On the drawn core at ss,
-25 C, with no balance in the range, the auto-zero made the loop wander over codes 26 to 29 instead of railing
-at 31 (doc/failures.md, 41), which breaks the specification's leakage row; with it off that row holds, and the
-in-range rows stay open (signoff/pending, doc/attempts/loop_in_range.md).
+A's signal is one code's current difference over the 458 us after the auto-zero, on about 0.85 pF (A, the
+singles' drains, measured by its slope). That is 1 mV a code at ss, 25 C with the balance at 26 (1.9 pA), 3 mV
+at 15 (5.5 pA), and 8 to 22 mV at tt, 25 C. It is hundreds of mV at 125 C. At ss, 25 C, B is the limit. Each
+code step lowers PW by 20 mV, and the stacks' junctions couple -1.8 mV of it into B. P2 (tens of pA, about
+1 nS) takes milliseconds to restore B, so while the loop walks up, P1 sources some 8 pA too much and the loop
+turns a few codes early. It then creeps to the balance as B recovers, which takes about 20 waits. The
+in-range bench therefore runs 24 waits after the walk (doc/failures.md, 45).
 
 Tried and dropped: a cascode between A and the singles (and between B and the stacks), gates at B. It makes
 A swing hundreds of millivolts a code, but the .dc sweeps of the whole core then land on false solutions
@@ -127,7 +133,9 @@ array's.
 
 Every deck: VDD {vdd}; VNEG {vneg} through 100 ohm; VREFN -0.62 V through 1 kohm; IBIAS 1 uA from VDD with
 10 Mohm across; CLK 32.768 kHz through 1 kohm; PW 200 pF to VSS ({cload} where swept); ATEST 1 Mohm to VSS
-in tester mode, with the pad's ESD diodes to VNEG and VDD. One thread a run, fixed seeds, only the nodes
+in tester mode, with the pad's ESD diodes to VNEG and VDD. The closed-loop benches' clock is a smooth
+square wave, tanh(20 sin(2 pi f t)), 10 to 90 % in about 0.5 us: a pulse source's corners cost the solver 16
+time points an edge (doc/failures.md, 46). One thread a run, fixed seeds, only the nodes
 measured are saved.
 
 ## Benches and rows
@@ -203,13 +211,17 @@ the diode MN0 and mirrored 1:1 into the tail.
 Orientation: INN's device feeds the diode load M3, INP's device drives the output node Y, so Y falls
 when INP rises. With INP far above INN, INP's device can carry no more than M4 mirrors from INN's, so
 both carry It/2 and Y rests just above the tail node, at V(INN) - Vgs(It/2) (0.3 to 0.95 V over the
-corners): the inverter's threshold is set high (wide PMOS, long NMOS) to read that as a low.
-Hysteresis: MH sinks Ih = 0.028 It (W/L ratio 0.0525 : 1.875), steered into Y while OUT is high (holds Y
+corners). The inverter's threshold is set high (PMOS 8/0.15, NMOS 0.42/8): near V(B) at 25 C (0.965 V at
+ss, 1.16 V at tt), which is where the auto-zero leaves Y. That reads Y's low rest as a low, and starts every
+wait at the trip point. Y at the threshold costs the inverter about 1 uA at ss (one clock of sixteen).
+Hysteresis, while HEN is high (tester mode; MHE switches it): MH sinks Ih = 0.028 It (W/L ratio 0.0525 :
+1.875), steered into Y while OUT is high (holds Y
 low) or into X while Y is high, i.e. OUT low (raises M4's current, holds Y high). Both switches are NMOS:
 a PMOS switch from X (VDD - 0.8 V at ss) would not turn on at ss. Flipping then needs I1 - I2 = +-Ih, i.e.
-V(INP) - V(INN) = +-2 n Ut atanh(0.028), about +-2 mV at 25 C in weak inversion: a few mV wide, well
-below A's step per code near the balance (20 to 30 mV), so the flag keeps no memory of the last decision
-but for inputs within a few mV.
+V(INP) - V(INN) = +-2 n Ut atanh(0.028), about +-2 mV at 25 C in weak inversion: a few mV wide (3.3 to
+6.1 mV extracted), a clean flag for the tester's slow sweep. In the loop (HEN low) it is off: started at its
+trip point by the auto-zero, a comparator with hysteresis would latch on the release (doc/failures.md, 45).
+Layout: INP (A) runs between quiet tracks (IB and X; VDD and X), away from OUT and EQB (doc/failures.md, 43).
 Auto-zero: while EQ is high (one clock after each decision) a PMOS switch closes the OTA's output Y onto
 INP, so the OTA follows INN: the sense node A is set to B plus the OTA's own offset, and then moves only by
 the new code's current difference; the offset is cancelled in the next decision. The charge comes from the
@@ -306,7 +318,7 @@ capacitance-extracted netlist in the whole core.
 | cell | block rows (benches) |
 |---|---|
 | mirror | ratio error I(A)/(2 I(B)) - 1 at 10 pA and 100 nA a unit, nominal at most 1 % and sigma at most 3 % over 30 samples (mirror_ratio) |
-| comparator | offset at most 5 mV, hysteresis 1 to 10 mV, by slow ramps with EQ low (comparator_trip) |
+| comparator | offset at most 5 mV, hysteresis 1 to 10 mV, by slow ramps with EQ low and HEN high (comparator_trip) |
 | sense_array | I(A)/I(B) of the drawn array against the netlist's own units, within 2 %, PW = 0 and -0.62 V, 25 C (sense_ratio) |
 
 ## Sign-off

@@ -170,3 +170,48 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     met tt, 25 C, balance 5 (4/5), and missed tt, balance 15 (14, 15, 16, 15, 14: not settled) and ss_cold,
     25 C, balances 5 and 15 (9, 8, 7, 6 and 19 to 22). Fix for now: the core's EQ is held at VSS in
     ip/cuewell.sp (the auto-zero and the search's eq stay built), and the in-range rows stay open.
+43. **The drawn comparator put 6 to 10 mV onto A as each auto-zero ended, and fed OUT back into A** (cause of
+    entry 41 and of the lean in attempts 4 to 6 of doc/attempts/loop_in_range.md). Found with two scratch
+    benches (2026-12-22, 20:30 to 20:45): the core at ss, 25 C, extracted, at fixed codes with EQ pulsed, and
+    the comparator alone after an auto-zero with A ramped by 50 pA on 0.85 pF. Cause: in
+    layout/comparator.tcl the INP track lay beside OUT's in the gate channel and beside EQB's in the PMOS
+    channel: 2.3 fF from OUT and 2.4 fF from EQB into A. EQB rising at the end of each auto-zero put about
+    +6 mV on A, and OUT's flip coupled into A as positive feedback, a second hysteresis of about 4 mV. The
+    switch's channel charge (attempts 5 and 6) was a tenth of it. Fix: INP's tracks lie between quiet ones (IB
+    and X in the gate channel, VDD and X in the PMOS channel), and INP's m3 column is first, beside IB's. EQB
+    now couples 0.1 fF into A and OUT under 0.25 fF, and the kick at the end of the auto-zero is +0.2 to
+    +0.4 mV, as on the schematic.
+44. **After the auto-zero the comparator's first trip lay 2.2 mV from it, always towards "code up", at 25 C**
+    (the comparator alone, schematic: ss 2.2 mV, tt 2.1 mV, ff 1.4 mV). Cause: the auto-zero leaves Y at
+    V(A), about V(B): 0.95 V at ss and 1.07 V at tt, 25 C. The inverter's threshold was 0.72 and 0.83 V there,
+    so Y had to move 0.24 V before OUT changed. Through the OTA's gain of about 110, that is 2.2 mV at A. A code
+    moves A by only 1 to 3 mV in a wait at ss, 25 C. Fix: the inverter's PMOS is 8/0.15 and its NMOS 0.42/8.
+    The threshold is then 0.965 V at ss and 1.16 V at tt, 25 C. The first trip lies within 0.1 mV of the
+    auto-zero at ss and 0.9 mV at tt, 25 C. At 125 C it lies 2 to 5 mV away, where a code moves A by hundreds of
+    mV.
+45. **With the comparator mended, the loop at ss, 25 C latched on each auto-zero's release and then stopped
+    codes early** (scratch runs of inrange's loop on the extracted core, EQ in use, 2026-12-22, 20:50 to 21:25.
+    The balance was at 15 and 26, set by 31 and 14 pA. Results: 13/14 after 23 waits; 21/22 after 34 waits;
+    22/23 after 64 waits). There were two causes.
+    - **The hysteresis.** After the auto-zero the comparator sits at its trip point. Its hysteresis, being
+      positive feedback, latches on the release's kick of +0.2 mV. A must then move by the hysteresis (3.3 mV
+      at ss) before the flag changes. Over a wait of 458 us on 0.85 pF, that takes 6 pA, some 3 codes at a
+      balance of 26.
+    - **B, the mirror's diode node, is slow there.** Each code step lowers PW by 20 mV. The stacks' junctions
+      couple that into B: -1.8 mV, as measured. P2 carries tens of pA (g_m about 1 nS) against about 1 pF at
+      B, so it takes milliseconds to restore B. While the loop walks up, B lags. P1 then sources about
+      2 x C_jB x 20 mV a wait more than it should, some 8 pA: the loop turns early and creeps up as B recovers.
+      This error goes as C_jB x dPW / T, whatever B's capacitance. At tt, 25 C one code is 15 to 41 pA, and
+      at 125 C it is nanoamperes; so only ss, 25 C suffers.
+    Fix: the hysteresis is on in tester mode only (HEN = TMODE), where the flag is read as it stands; in the
+    loop the auto-zero decides. The in-range bench runs 24 waits after the walk, not 8. With the hysteresis
+    off, the same scratch loop settled at 24/25 after 41 waits (balance 26). With it on, a balance of 15 settled
+    at 14/15 after 25 waits.
+46. **The closed-loop benches spent three quarters of their time points on the clock's edges** (inrange's
+    loop, 3 waits at ss, 25 C: 3498 points, 2600 of them within a few us of an edge). Each corner of the
+    clock's pulse source is a breakpoint. After each one the solver restarts from 1 ns and doubles its step
+    back to 2 us: 16 points an edge, 64 edges a wait. On top of that, with any XSPICE device in the deck,
+    ngspice lowers trtol from 7 to 1 for the whole circuit. Fix: the benches' clock is a smooth square wave,
+    tanh(20 sin(2 pi f t)), 10 to 90 % in about 0.5 us, with no breakpoints: 2030 points and 18 s in place of
+    3498 points and 30 s. The configuration sets xtrtol = 7, the default of the purely analog decks. Alone,
+    that made a 23-wait loop 1.7 times faster (222 s against 375 s), with the same decisions.

@@ -47,3 +47,30 @@ level=2`, 17:31 to 17:48), where the schematic toggled 14/15: the same lean, a l
    6); balance 15 missed (still walking, 19 to 22). The auto-zero (attempt 4) did better in range but made
    the loop wander at ss, 25 C with no balance in the range (doc/failures.md 41), which breaks the locked
    leak_at_settled; it is held off until that is understood.
+
+8. **The comparator mended, the auto-zero in use, the hysteresis off in the loop** (2026-12-22, 20:30 to
+   21:45, the extracted core). Three changes: the drawn comparator's INP shielded from OUT and EQB
+   (doc/failures.md, 43); the inverter's threshold moved to V(B) at 25 C (entry 44); the hysteresis only in
+   tester mode (HEN = TMODE, entry 45). The bench now runs 24 waits after the walk. Run with `signoff sim
+   signoff/cuewell.toml inrange --corner C --at temp=T --at level=L`, in run folders build/signoff/hg-inr-*.
+   - tt, 25 C: met at every level: 4/5 (balance 5), 14/15 (15) and 25/26 (26).
+   - ss_cold, 25 C: one code low at every level: 3/4 (balance 5), 13/14 (15) and 24/25 (26). Each is
+     settled, error 2.
+   - leak_search at ss_cold, 25 C (no test current) rails at 31 again, with 0 % excess: the wander of
+     entry 41 is gone.
+   Cause of the code at ss, 25 C: each step of PW couples a charge C_jB x 20 mV into B (-1.8 mV), and P2
+   restores it while P1 returns it twice into A. After a step up this reads as "down" and after a step down
+   as "up", by 2 C_jB x 20 mV a wait, some 8 pA. The loop walks up from reset, so it reverses at the first
+   code inside that dead band, one code below the balance, and then toggles there. At tt, 25 C the dead
+   band is a fifth to a half of a code.
+9. **The step one clock after the auto-zero** (a scratch copy of rtl/search.sv: the decision starts the
+   auto-zero, and the code steps as it ends, so that A's own coupling to PW, -C_jA x 20 mV, meets B's,
+   +2 C_jB x 20 mV; 21:36 to 21:44, ss_cold, 25 C, the extracted core). Balance 5: 4/5, met. Balances 15 and
+   26: not settled, cycling over 13 to 15 and over 22 to 27. A's charge arrives at once; P1's comes as B
+   recovers, over milliseconds there, so each step now pushes the loop on in its own direction. Not kept.
+
+Best figure: 2 codes at ss_cold, 25 C (settled one code below the balance at 5, 15 and 26). Two levers remain.
+- A longer wait. The dead band, 2 C_jB x 20 mV / T, is 2 pA with a WAIT of 64, about one code at 26 (1.9 pA).
+  That is four times the closed-loop benches' time.
+- A mirror that restores B within a wait. The mirror's diode carries only the stacks'
+junction current plus the test current there, tens of pA, against the matched pair's 300 um2 of gate.
