@@ -89,14 +89,16 @@ unmeasured; **low** a weakness with no failing case.
      - with the balance inside the range the loop cycles over three to seven codes (A moves 30 to 40 mV in
        a wait, hysteresis 12 to 27 mV)
      - high
-     - the search pulses eq for one clock after each decision and the comparator shorts A to B then, so
-       each wait starts from A = B; hysteresis cut to about 4 mV. A cascode at A was tried and dropped
-       (false .dc solutions, doc/failures.md)
+     - the search pulses eq for one clock after each decision, and the comparator's auto-zero closes the
+       OTA onto A then, so each wait starts with A at the trip point. The inverter's threshold sits at V(B)
+       at 25 C, the drawn INP is shielded from OUT and EQB, and the hysteresis is on in tester mode only.
+       The bench runs 24 waits after the walk. A cascode at A was tried and dropped (false .dc solutions),
+       and so was the step one clock after the auto-zero (doc/failures.md, doc/attempts/loop_in_range.md)
      - inrange bench: closed loop at every corner, 25 and 125 C, balance in each third (rows
        loop_in_range, loop_in_range_settled)
-     - open: with the auto-zero the loop met tt and ff_hot (schematic) but wandered at ss, 25 C with no
-       balance in range; as delivered the auto-zero is held off and the loop misses in range at tt (balance
-       15) and ss_cold, 25 C (drawn core): signoff/pending, doc/attempts/loop_in_range.md
+     - open at ss_cold, 25 C: the loop settles one code below the balance at every level (error 2). PW's
+       step couples charge into B, which P1 returns twice into A. Met at tt, 25 C, at every level (drawn
+       core). See signoff/pending and doc/attempts/loop_in_range.md
    * - F2
      - on these cards the flag is 0 at every code, so a stuck comparator or a 1:1 mirror passes
        trip_vs_balance and tflag_mismatch
