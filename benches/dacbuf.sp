@@ -1,6 +1,6 @@
 cue-well dacbuf: buffered p-well voltage against -20 mV x code, all 32 codes, the whole analog core
 .include ../ip/cuewell_core.sp
-* The code bits C0..C4 are driven by the bench (0/VDD pulses, 10 ns edges) as the logic would; TMODE = 0.
+* The code bits C0..C4 are driven by the bench (0/VDD, as the logic would); TMODE = 0.
 * A transient (not .op: at ss -40 C the operating point fails and falls back to an unsettled
 * transient op): 30 us at code 0, then the 32 codes in Gray order, one every 10 us (slot k holds code
 * g = k xor k/2: one bit moves at each step, which halves the level shifters' and the tree's edges, the
@@ -9,6 +9,11 @@ cue-well dacbuf: buffered p-well voltage against -20 mV x code, all 32 codes, th
 * steps fall short of settled by up to 0.28 mV (code 24, after the 0.32 V step from 8) and 0.13 mV (code
 * 12, after 4), the rest agree within 0.06 mV. The sense array, the tswitch, the clamps' leakage and the
 * DAC tree load PW and the DAC as they do in the IP. err_max_mv = max over codes of abs(V(PW) + 0.02 code), in mV.
+* Bit edges: smooth steps (tanh, tedge = 0.1 ns) with no breakpoints. The deck reads settled values only,
+* and ngspice may take such an edge in one step and then resolve what follows: about 100 time points a
+* step against 250 for a pulse edge, whose corners are breakpoints that make ngspice resolve the level
+* shifter's flip and its body nodes at reltol 1e-4, at 10 ns or 1 us alike. Same per-code values within
+* 0.003 mV (tt, ss_cold, ff_hot) as with 10 ns pulse edges.
 * Bench environment as in doc/design.md.
 VDD vdd 0 {vdd}
 VNEGS vnegs 0 {vneg}
@@ -20,16 +25,20 @@ RIB vdd ibias 10meg
 CPW pw 0 200p
 RAT atest 0 1meg
 VTM tmode 0 0
-* Gray code: bit i is low for 2^i slots from t0, then a square wave of 2^(i+2) slots (slot 10 us)
-.param t0=30u tslot=10u
+* Gray code: bit i is low for 2^i slots from t0, then a square wave of 2^(i+2) slots (slot 10 us), made
+* as tanh of a sine of that period, clamped at its minimum before the first edge: s = P/(2 pi) sin(2 pi
+* max(t - t0 - 2^i tslot, -P/4)/P), P = 2^(i+2) tslot, bit = VDD/2 (1 + tanh(s/tedge)); s equals the time
+* from the nearest edge near each edge, so each edge is a tanh of width tedge, and the bit is 0 or VDD to
+* double precision elsewhere (the brace values are bracketed: ngspice pastes them into a B source as text)
+.param t0=30u tslot=10u tedge=100p
 .csparam t0={t0}
 .csparam tslot={tslot}
 .csparam tstop={t0+32*tslot}
-VC0 c0 0 pulse(0 {vdd} {t0+tslot} 10n 10n {2*tslot-10n} {4*tslot})
-VC1 c1 0 pulse(0 {vdd} {t0+2*tslot} 10n 10n {4*tslot-10n} {8*tslot})
-VC2 c2 0 pulse(0 {vdd} {t0+4*tslot} 10n 10n {8*tslot-10n} {16*tslot})
-VC3 c3 0 pulse(0 {vdd} {t0+8*tslot} 10n 10n {16*tslot-10n} {32*tslot})
-VC4 c4 0 pulse(0 {vdd} {t0+16*tslot} 10n 10n {32*tslot-10n} {64*tslot})
+BC0 c0 0 v={vdd}/2*(1 + tanh(sin(6.283185307179586*max(time - ({t0+1*tslot}), -({1*tslot}))/({4*tslot}))*({4*tslot})/(6.283185307179586*({tedge}))))
+BC1 c1 0 v={vdd}/2*(1 + tanh(sin(6.283185307179586*max(time - ({t0+2*tslot}), -({2*tslot}))/({8*tslot}))*({8*tslot})/(6.283185307179586*({tedge}))))
+BC2 c2 0 v={vdd}/2*(1 + tanh(sin(6.283185307179586*max(time - ({t0+4*tslot}), -({4*tslot}))/({16*tslot}))*({16*tslot})/(6.283185307179586*({tedge}))))
+BC3 c3 0 v={vdd}/2*(1 + tanh(sin(6.283185307179586*max(time - ({t0+8*tslot}), -({8*tslot}))/({32*tslot}))*({32*tslot})/(6.283185307179586*({tedge}))))
+BC4 c4 0 v={vdd}/2*(1 + tanh(sin(6.283185307179586*max(time - ({t0+16*tslot}), -({16*tslot}))/({64*tslot}))*({64*tslot})/(6.283185307179586*({tedge}))))
 * The whole analog core (ip/cuewell_core.sp): the sense array on PW, the mirror and the comparator load
 * the p-well and the supplies as in the IP. EQ is held low through 1 kohm, as a logic output holds it (the
 * bench drives the code bits itself; a 0 V source there stopped a run with "timestep too small" at veq).

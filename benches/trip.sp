@@ -6,10 +6,18 @@ trip: comparator trip code against the code where the mirrored currents balance 
 * 2. .dc again with A held at V(B) (ehold follows SNSB; rhold shorts it onto SNSA): the holder's current
 *    is I(P1) - I(N1), the mirrored current less the singles'; balance_code = first code where it is
 *    >= 0, else 32. error_codes = abs(trip_code - balance_code).
-* 3. Closest approach: B held at VDD (the mirror off) and A held at a set voltage, the holder carries the
-*    singles' current alone (less P1's drain junction); two sweeps, at the least and the greatest V(B)
-*    of sweep 2, interpolated to each code's V(B). ratio = I(N1) / I(P1), I(P1) = I(N1) + the holder's
-*    current of sweep 2; closest_ratio = its least value over the codes, closest_code where it is.
+* 3. Closest approach, a design figure of the nominal cards with no test current (itest = 0 and the
+*    kit's mismatch off: the balance lies outside 0..31): B held at VDD (the mirror off) and A held at a
+*    set voltage, the holder carries the singles' current alone (less P1's drain junction); two sweeps,
+*    at the least and the greatest V(B) of sweep 2, interpolated to each code's V(B). ratio = I(N1) /
+*    I(P1), I(P1) = I(N1) + the holder's current of sweep 2; closest_ratio = its least value over the
+*    codes, closest_code where it is. No row reads these figures: a mismatch sample or a run with a test
+*    current leaves the two sweeps out (half the run's time).
+* Cost: ngspice solves every .dc point afresh from its junction start, not from the point before (a
+*    point repeated costs as much as the first), and on the whole core the direct Newton solve always
+*    fails and ends in gmin stepping. So the solve goes straight to gmin stepping (noopiter) and steps
+*    gmin by 100 a step in place of 10: about 200 Newton iterations a point in place of 380, the same
+*    operating point (V(A) within 40 uV, every flag and holder sign the same), tolerances as [spice].
 * No figure rests on a measure that can fail: the codes are found by loops over the swept vectors.
 * itest > 0: the bench's test current (never part of the IP), sunk from SNSB by a sink with 0.1 V of
 * compliance and 1 Tohm across, moves the balance into 0..31 so that the comparator decides.
@@ -17,6 +25,8 @@ trip: comparator trip code against the code where the mirrored currents balance 
 .include ../ip/cuewell_core.sp
 .param vdd=1.8 vneg=-1.0
 .param itest=0
+.csparam itest_cs={itest}
+.csparam mismatch_cs={MC_MM_SWITCH}
 
 * bench environment
 vdd vdd 0 {vdd}
@@ -54,6 +64,7 @@ rsetb vdd snsb 1e15
 
 .control
 save v(vdd) v(flag) v(snsa) v(snsb) v(pw) i(ehold) i(vseta) v(ok)
+option noopiter gminfactor=100
 * 1: trip
 dc vcode 0 31 1
 let flagv = v(flag)
@@ -65,31 +76,8 @@ dc vcode 0 31 1
 let inet = i(ehold)
 let vbv = v(snsb)
 alter rhold = 1e15
-* 3: the singles alone, B at VDD (the mirror off), A at the lowest and at the highest V(B) of sweep 2;
-* log(I(N1)) is then interpolated, linearly in V(A), to each code's own V(B) (DIBL is exponential)
-let vlo = vecmin(vbv)
-let vhi = vecmax(vbv) + 0.001
-set vlos = $&vlo
-set vhis = $&vhi
-let vlo = $vlos
-let vhi = $vhis
-alter rsetb = 1
-alter rseta = 1
-alter vseta dc = $vlos
-dc vcode 0 31 1
-let ilo = -i(vseta)
-alter vseta dc = $vhis
-dc vcode 0 31 1
-let ihi = -i(vseta)
-setplot dc2
-let isng = exp(ln(dc3.ilo) + (vbv - vlo)/(vhi - vlo)*(ln(dc4.ihi) - ln(dc3.ilo)))
-* inet = I(P1) - I(N1) flows into ehold; isng = I(N1) flows out of vseta
-let ip1 = inet + isng
-let ratio = isng/ip1
 let trip_code = 32
 let balance_code = 32
-let closest_ratio = ratio[0]
-let closest_code = 0
 let vdd_half = dc1.v(vdd)[0]/2
 let c = 31
 while c >= 0
@@ -99,10 +87,6 @@ while c >= 0
   if inet[c] >= 0
     let balance_code = c
   end
-  if ratio[c] < closest_ratio
-    let closest_ratio = ratio[c]
-    let closest_code = c
-  end
   let c = c - 1
 end
 let error_codes = abs(trip_code - balance_code)
@@ -110,10 +94,45 @@ let ok_low = dc1.okv[0]
 let pw_code31 = dc1.pwv[31]
 let vb_code0 = vbv[0]
 let vb_code31 = vbv[31]
-let in1_code0 = isng[0]
-let in1_code31 = isng[31]
-let ip1_code0 = ip1[0]
-let ip1_code31 = ip1[31]
-print trip_code balance_code error_codes closest_ratio closest_code
-print ok_low pw_code31 vb_code0 vb_code31 in1_code0 in1_code31 ip1_code0 ip1_code31
+print trip_code balance_code error_codes
+print ok_low pw_code31 vb_code0 vb_code31
+if (itest_cs = 0) and (mismatch_cs = 0)
+* 3: the singles alone, B at VDD (the mirror off), A at the lowest and at the highest V(B) of sweep 2;
+* log(I(N1)) is then interpolated, linearly in V(A), to each code's own V(B) (DIBL is exponential)
+  let vlo = vecmin(vbv)
+  let vhi = vecmax(vbv) + 0.001
+  set vlos = $&vlo
+  set vhis = $&vhi
+  let vlo = $vlos
+  let vhi = $vhis
+  alter rsetb = 1
+  alter rseta = 1
+  alter vseta dc = $vlos
+  dc vcode 0 31 1
+  let ilo = -i(vseta)
+  alter vseta dc = $vhis
+  dc vcode 0 31 1
+  let ihi = -i(vseta)
+  setplot dc2
+  let isng = exp(ln(dc3.ilo) + (vbv - vlo)/(vhi - vlo)*(ln(dc4.ihi) - ln(dc3.ilo)))
+* inet = I(P1) - I(N1) flows into ehold; isng = I(N1) flows out of vseta
+  let ip1 = inet + isng
+  let ratio = isng/ip1
+  let closest_ratio = ratio[0]
+  let closest_code = 0
+  let c = 31
+  while c >= 0
+    if ratio[c] < closest_ratio
+      let closest_ratio = ratio[c]
+      let closest_code = c
+    end
+    let c = c - 1
+  end
+  let in1_code0 = isng[0]
+  let in1_code31 = isng[31]
+  let ip1_code0 = ip1[0]
+  let ip1_code31 = ip1[31]
+  print closest_ratio closest_code
+  print in1_code0 in1_code31 ip1_code0 ip1_code31
+end
 .endc
