@@ -215,3 +215,14 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     tanh(20 sin(2 pi f t)), 10 to 90 % in about 0.5 us, with no breakpoints: 2030 points and 18 s in place of
     3498 points and 30 s. The configuration sets xtrtol = 7, the default of the purely analog decks. Alone,
     that made a 23-wait loop 1.7 times faster (222 s against 375 s), with the same decisions.
+47. **CI took 4753 s, against the 30 minutes aimed at** (the last clean-clone run before these changes).
+    - Causes: the loops' time points (entry 46); dacbuf's pulse corners at each code (about 250 points a
+      step); and trip's .dc points, each solved afresh by gmin stepping, with two closest-approach sweeps
+      that no row reads when a test current is set.
+    - Fixes: the smooth clock and xtrtol (entry 46); dacbuf's code bits as smooth steps with no breakpoints
+      (per-code PW within 0.003 mV of the pulse edges at the three corners); trip straight to gmin stepping in
+      steps of 100, and no closest-approach sweeps with a test current (the same codes on the cases compared).
+    - Result: the clean-clone run of 7718d78 took 3513 s, still above the aim (signoff/pending, ci-time).
+    - In that run one .dc point of the nominal trip at 0.3 nA fell back to ngspice's transient operating
+      point, after gmin stepping in steps of 100 and source stepping failed. The sign-off notes it. Its codes
+      (trip 14 = balance 14) equal those of the 30 samples around it.
