@@ -144,7 +144,7 @@ measured are saved.
 |---|---|---|---|
 | leak_search | command | closed loop from reset until settled, then the 32-code leakage sweep in tester mode on the same run | leak_at_settled, leak_halved_125, whole_circuit_tt |
 | inrange | command | the balance moved into the range by a test current sized at the corner; closed loop from reset; settled codes against the balance | loop_in_range, loop_in_range_settled |
-| trip | deck | .dc of the core through the 32 codes: trip (first code with the flag high, A free) and balance (A held at V(B)), closest approach | trip_vs_balance; with itest: trip_in_range, trip_in_range_thirds, trip_balance_in_range |
+| trip | deck | .dc of the core through the 32 codes: trip (first code with the flag high, A free) and balance (A held at V(B)); the closest approach only nominal with no test current | trip_vs_balance; with itest: trip_in_range, trip_in_range_thirds, trip_balance_in_range |
 | settle | deck | full steps 0 -> 31 -> 0 into 200 or 500 pF: settling to 5 mV, and PW's peak after the step down | buffer_settling, settle_pw_peak |
 | pm | deck | the buffer's loop gain, broken for AC, {cload} | buffer_phase_margin |
 | dacbuf | deck | all 32 codes: largest abs(V(PW) + 0.02 code) | pwell_error (30 samples at each corner) |

@@ -226,3 +226,6 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     - In that run one .dc point of the nominal trip at 0.3 nA fell back to ngspice's transient operating
       point, after gmin stepping in steps of 100 and source stepping failed. The sign-off notes it. Its codes
       (trip 14 = balance 14) equal those of the 30 samples around it.
+48. **A braced value in a B source divided by the wrong amount** (dacbuf's smooth code bits, while they were
+    being written). Cause: ngspice pastes a braced value into a B source as text without brackets, so
+    `x/{4*tslot}` computed x/4*1e-05. Fix: every braced value in those sources is bracketed, `x/({4*tslot})`.
