@@ -12,9 +12,11 @@ runs the whole IP (ip/cuewell.sp, the search through d_cosim) from reset and jud
   3. balance      the same .dc with itest: balance_code = first code where I(P1) >= I(N1), else 32
   4. loop         cuewell from reset (RST_N low to 100 us) for TARGET + EXTRA waits; the code after each
                   decision is read; settled = the codes after the last 4 decisions span one code at most.
-                  EXTRA = 24: at ss, 25 C the mirror's diode node B, pushed down 1.8 mV by each step of PW
-                  while the loop walks up, takes some 20 waits to recover, and the loop creeps the last codes
-                  only as it does (doc/failures.md)
+                  EXTRA = 24 at 25 C: at ss, 25 C the mirror's diode node B, pushed down 1.8 mV by each step
+                  of PW while the loop walks up, takes some 20 waits to recover, and the loop creeps the last
+                  codes only as it does (doc/failures.md). EXTRA = 8 at 125 C, where the leakage is about 100
+                  times larger and B recovers within a wait: there every corner and level toggled at the
+                  balance from its first arrival (clean-clone CI run of 7718d78, 24 waits after the walk)
 Printed: itest, balance_code, settled (1/0), settled_code (the lower one), settled_toggle, error_codes (the
 settled code farthest from the balance, in codes; over the last 4 decisions if the loop did not settle).
 Exits non-zero only when a simulation fails.
@@ -29,7 +31,7 @@ from monitor import ENVIRONMENT, TCLK, WAIT, decision_codes, header_and_cells, r
     with_root, ROOT
 
 TARGET = {1: 5, 2: 15, 3: 26}     # lower, middle and upper third of 0..31
-EXTRA = 24                         # waits after the walk to the balance (B's recovery at ss, 25 C)
+EXTRA = {25: 24, 125: 8}          # waits after the walk to the balance, by temperature (B's recovery)
 T_RESET = 100e-6
 
 DC_DECK = """inrange: balance sweep of the core (benches/inrange.py)
@@ -82,7 +84,9 @@ xdut VDD 0 VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCO
 + PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB cuewell
 .control
 save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
-tran 1u {tstop} 0 2u
+* largest step 10 us: CLK reaches no transistor, only the search's input bridge; a largest step of
+* 2 us cost 1.2 times the CPU for the same decisions (inrange, tt, 125 C, level 1, 2026-12-23)
+tran 1u {tstop} 0 10u
 linearize v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 wrdata codes.txt v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 .endc
@@ -135,7 +139,10 @@ def main():
     up = np.nonzero(inet >= 0)[0]
     balance_code = int(up[0]) if len(up) else 32
 
-    waits = target + EXTRA
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    if temp not in EXTRA:
+        raise SystemExit(f"inrange: no wait count for {temp} C (rows run at {sorted(EXTRA)} C)")
+    waits = target + EXTRA[temp]
     t_stop = T_RESET + waits * WAIT * TCLK
     deck = LOOP_DECK.format(
         cells=header_and_cells(), core=core, top=with_root(ROOT / "ip" / "cuewell.sp"), tclk=f"{TCLK:.12g}",

@@ -87,7 +87,9 @@ ASB sw %gd(hb SNSB) probe
 .model probe aswitch(cntl_off=0 cntl_on=1 r_off=1e15 r_on=100 log=TRUE)
 .control
 save i(VHA) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
-tran {tstep} {tstop} 0 2u
+* largest step 10 us: CLK reaches no transistor, only the search's input bridge; a largest step of
+* 2 us cost 1.2 times the CPU for the same decisions (inrange, tt, 125 C, level 1, 2026-12-23)
+tran {tstep} {tstop} 0 10u
 {meas}
 linearize v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 wrdata codes.txt v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)

@@ -45,7 +45,9 @@ CPW PW 0 200p
 
 .control
 save i(VDD) i(VNEGS) i(VREFNS) v(VREFNS) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
-tran 1u 17.5m 0 2u
+* largest step 10 us: CLK reaches no transistor, only the search's input bridge; with 2 us the
+* power was the same within 0.01 uW (tt, 2026-12-22 and 2026-12-23)
+tran 1u 17.5m 0 10u
 let code = (v(CODE0) + 2*v(CODE1) + 4*v(CODE2) + 8*v(CODE3) + 16*v(CODE4))/vsup
 meas tran code_from find code at=$&tfrom
 meas tran code_to find code at=$&tstop
