@@ -4,7 +4,9 @@
 //   flag = 1 (V(A) > V(B), junction share above the set point): code down, less reverse bias;
 //   flag = 0 (subthreshold dominates):                          code up, more reverse bias.
 // The code saturates at 0 and 31. HOLD (asserted below 25 C) freezes it, and so does tester mode,
-// where the flag answers TCODE and not the loop's own code.
+// where the flag answers TCODE and not the loop's own code. HOLD and TMODE come from another clock
+// domain (or a tester) and reach the loop's register through 2-flop synchronisers each, as the flag does;
+// the tester's own paths below take TMODE as it stands.
 // rst_n low (asynchronous) puts code 0. vneg_ok low (the -1.0 V rail is not good) clears the loop
 // asynchronously and its release is synchronised; it forces the output code to 0 at once, with no
 // clock, since VNEG can collapse with CLK stopped (DR6).
@@ -31,6 +33,8 @@ module search #(
     logic          clr_n;                    // asynchronous clear of the whole loop
     logic [1:0]    ok_sync;                  // release synchroniser of vneg_ok
     logic [1:0]    flag_sync;                // 2-flop synchroniser of the comparator's flag
+    logic [1:0]    hold_sync;                // 2-flop synchroniser of HOLD, for the loop's register
+    logic [1:0]    tmode_sync;               // 2-flop synchroniser of TMODE, for the loop's register
     logic [CW-1:0] count;                    // clocks since the last decision
     logic [4:0]    code_q;
     logic          eq_q;                     // one clock after each decision
@@ -39,16 +43,20 @@ module search #(
 
     always_ff @(posedge clk or negedge clr_n) begin
         if (!clr_n) begin
-            ok_sync   <= 2'b00;
-            flag_sync <= 2'b00;
-            count     <= '0;
-            code_q    <= 5'd0;
-            eq_q      <= 1'b0;
+            ok_sync    <= 2'b00;
+            flag_sync  <= 2'b00;
+            hold_sync  <= 2'b00;
+            tmode_sync <= 2'b00;
+            count      <= '0;
+            code_q     <= 5'd0;
+            eq_q       <= 1'b0;
         end else begin
-            ok_sync   <= {ok_sync[0], 1'b1};
-            flag_sync <= {flag_sync[0], flag};
-            eq_q      <= 1'b0;
-            if (!ok_sync[1] || hold || tmode) begin
+            ok_sync    <= {ok_sync[0], 1'b1};
+            flag_sync  <= {flag_sync[0], flag};
+            hold_sync  <= {hold_sync[0], hold};
+            tmode_sync <= {tmode_sync[0], tmode};
+            eq_q       <= 1'b0;
+            if (!ok_sync[1] || hold_sync[1] || tmode_sync[1]) begin
                 count <= '0;                 // frozen; a full wait follows the release
             end else if (count != CW'(WAIT - 1)) begin
                 count <= count + 1'b1;

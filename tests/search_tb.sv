@@ -1,5 +1,6 @@
 // search_tb: the search through its d_cosim wrapper (so the vector order is checked too).
 // The clock is driven edge by edge, so that it can stop: tester mode and vneg_ok must act with no edge.
+// HOLD and TMODE reach the loop's register through 2-flop synchronisers, the flag too.
 // Built with --timescale 1ns/1ps. Prints "check NAME ok" or "check NAME FAILED ..." per check, then "N passed, N failed".
 module search_tb;
     localparam int WAIT = 16;
@@ -87,13 +88,37 @@ module search_tb;
         clocks_to_change(2 * WAIT, n);
         check("down_on_flag_1", code == 30, $sformatf("code %0d", code));
 
-        // HOLD freezes the code, and a whole wait follows its release.
+        // HOLD freezes the code, and a whole wait follows its release; both reach the loop through 2 flops.
         hold = 1;
         clocks(5 * WAIT);
         check("hold_freezes", code == 30, $sformatf("code %0d", code));
         hold = 0;
         clocks_to_change(3 * WAIT, n);
-        check("wait_after_hold", n == WAIT && code == 29, $sformatf("%0d clocks, code %0d", n, code));
+        check("wait_after_hold", n == WAIT + 2 && code == 29, $sformatf("%0d clocks, code %0d", n, code));
+
+        // HOLD synchroniser: HOLD raised one clock before a decision is not yet seen by it.
+        clocks(WAIT - 1);
+        hold = 1;
+        clocks(1);
+        check("hold_sync_two_flops", code == 28, $sformatf("code %0d", code));
+        clocks(3 * WAIT);
+        check("hold_sync_then_frozen", code == 28, $sformatf("code %0d", code));
+        hold = 0;
+        clocks_to_change(3 * WAIT, n);
+        check("wait_after_hold_sync", n == WAIT + 2 && code == 27, $sformatf("%0d clocks, code %0d", n, code));
+
+        // TMODE synchroniser: TMODE raised one clock before a decision freezes the loop only after it.
+        clocks(WAIT - 1);
+        tmode = 1;
+        tcode = 5'd9;
+        clocks(1);
+        check("tmode_code_at_once", code == 9, $sformatf("code %0d", code));
+        clocks(3 * WAIT);
+        tmode = 0;
+        #10;
+        check("tmode_sync_two_flops", code == 26, $sformatf("code %0d (the loop's, one decision after 27)", code));
+        clocks_to_change(3 * WAIT, n);
+        check("wait_after_tmode_sync", n == WAIT + 2 && code == 25, $sformatf("%0d clocks, code %0d", n, code));
 
         // Down to 0, and no further.
         clocks(31 * WAIT);

@@ -21,7 +21,7 @@ def run(cmd, cwd, timeout=300):
 
 
 def test_testbench(tmp_path):
-    """tests/search_tb.sv: reset, steps, saturation, HOLD, synchroniser, tester mode and vneg_ok with no clock."""
+    """tests/search_tb.sv: reset, steps, saturation, HOLD, the synchronisers, tester mode and vneg_ok with no clock."""
     run(["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wall", "--top-module", "search_tb",
          "--Mdir", str(tmp_path), "-o", "search_tb", *map(str, RTL), str(ROOT / "tests" / "search_tb.sv")], tmp_path)
     out = run([str(tmp_path / "search_tb")], tmp_path, timeout=60)
@@ -37,13 +37,13 @@ def test_lint(tmp_path, wait):
 
 
 def test_synthesis(tmp_path):
-    """Yosys maps it to gates and flops: no latch; 2 + 2 synchroniser, 4 wait, 5 code and 1 eq flops."""
+    """Yosys maps it to gates and flops: no latch; 4 x 2 synchroniser (vneg_ok, flag, HOLD, TMODE), 4 wait, 5 code and 1 eq."""
     out = run(["yosys", "-p", f"read_slang {RTL[0]} {RTL[1]} --top search_cosim; synth -top search_cosim; stat"],
               tmp_path)
     stats = out[out.rindex("Printing statistics"):]
     assert "LATCH" not in stats.upper()
     flops = sum(int(n) for n, _ in re.findall(r"^\s*(\d+)\s+\$_(S?DFF\w*)_\s*$", stats, re.M))
-    assert flops == 14, stats
+    assert flops == 18, stats
 
 
 def test_cosim_in_ngspice(tmp_path):
