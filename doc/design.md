@@ -156,6 +156,7 @@ measured are saved.
 ## Budgets
 
 - Power at tt: buffer about 90 uW, bias 6, comparator 1, the rest under 2: about 100 uW of 160.
+  The search's logic: 0.054 uW at tt (routed, bench flow, signoff sim, 2026-12-23 02:16).
 - PW error: reference source 1.2 mV, string and tree 2, buffer offset (untrimmed, 64 um2 devices) and gain
   about 4, leakage 1.
 - Trip: the comparator's offset and hysteresis, referred to A's integrated current difference, are a few
@@ -321,6 +322,54 @@ capacitance-extracted netlist in the whole core.
 | mirror | ratio error I(A)/(2 I(B)) - 1 at 10 pA and 100 nA a unit, nominal at most 1 % and sigma at most 3 % over 30 samples (mirror_ratio) |
 | comparator | offset at most 5 mV, hysteresis 1 to 10 mV, by slow ramps with EQ low and HEN high (comparator_trip) |
 | sense_array | I(A)/I(B) of the drawn array against the netlist's own units, within 2 %, PW = 0 and -0.62 V, 25 C (sense_ratio) |
+
+## The search's logic: synchronisers, reset, flow and the logic bench
+
+**Synchronisers.** HOLD comes from the microcontroller's domain and TMODE from a tester; neither has a phase
+to CLK. Each reaches the loop's register through two flops (hold_sync, tmode_sync), as the flag does
+(flag_sync) and vneg_ok's release does (ok_sync): 18 flops in all (4 x 2 synchroniser, 4 wait, 5 code, 1 eq).
+A level that changes one clock before a decision is not yet seen by it, and a whole wait plus the two
+synchroniser clocks follows every release of HOLD or TMODE. The tester's paths stay combinational and take
+TMODE as it stands (code = TMODE ? TCODE : code_q, TFLAG = TMODE & flag, eq off in tester mode), so that a
+tester needs no clock. tests/search_tb.sv checks both (hold_sync_two_flops, tmode_sync_two_flops and the
+waits after the releases).
+
+**Reset test** (bench reset, benches/reset.py and benches/reset_tb.sv). Icarus, four-state, from power-up
+with every flop unknown and every input defined from time 0, in three power-up orders: reset and a bad rail
+together, reset with the rail good, and an early release with the rail late (vneg_ok alone clears the loop).
+Every output bit (code[4:0], tflag, eq) of each order is sampled with the clock stopped and around every
+clock edge, after reset and after vneg_ok falls (with the clock running and stopped), and after an
+asynchronous reset with no clock: 7014 samples, none unknown (signoff sim, 2026-12-23 02:17). The release
+of rst_n or vneg_ok is asynchronous, and safe by design: for the two clocks of ok_sync every flop but the
+synchronisers' first stages loads its own reset value.
+
+**Flow** (bench flow, flow/run.sh, flow/config.mk, flow/constraint.sdc, flow/post_cts.tcl, flow/report.tcl,
+flow/figures.py). The kit's stock OpenROAD flow on sky130hd, from scratch in build/flow, with CORNERS =
+slow fast: slow is the kit's ss view at -40 C, 1.60 V (the IP's ss_cold at 1.62 V), fast its ff view at
+100 C, 1.95 V (the hottest view, for ff_hot). The SDC sets CLK at 32.768 kHz, 5 % early and late derates on
+cells and nets, and a 100 ns output budget. The inputs that have no phase to CLK (flag, HOLD, TMODE,
+rst_n, vneg_ok) keep a 1 us bound and no hold or removal check. The tree is built with
+SKIP_CTS_REPAIR_TIMING = 1. POST_CTS_TCL then reads the SDC again with the clock propagated and repairs
+timing with a 0.1 ns hold margin. flow/report.tcl times the routed design on the flow's own RCX extraction at
+both corners and estimates power at tt, slow and fast. The run of 2026-12-23 02:16 (signoff sim, tt) gave:
+122 cells (18 flops, 18 repair buffers, 3 clock buffers), 0 violations after detailed routing and 0 antenna
+nets, worst setup slack 897.75 ns (the 1 us bound on the asynchronous inputs, slow corner), worst hold
+slack 0.111 ns (fast corner), and power 0.054 uW at tt (0.041 uW slow, 1.36 uW fast, nearly all leakage at
+100 C). Activity for power: each data input toggles on one clock in ten, which bounds the search's rare
+changes from above. The bench took 86 s wall and 109 s of CPU with 2 threads.
+
+**Logic bench** (bench logic, benches/logic.py). The search runs as in the IP, through d_cosim
+(build/search_cosim.so). It is closed around the Verilog-A model of the analog core, cuewell_model
+(model/cuewell.va, build/cuewell.osdi), whose code bits set PW and whose flag answers the mirrored currents
+there. Four transients: a tester-mode sweep with CLK stopped (code = TCODE and TFLAG = flag at all 32
+codes; the model's balance is the first code with the flag high, hysteresis off); the loop from reset at a
+test current of 0.3 nA, which puts the balance inside the range, then HOLD, then vneg_ok falling with CLK
+running; the loop with no test current (to code 31 and held there); and one with 20 nA (the flag high at
+every code, held at 0). Every decision (eq's rising edge) is checked against the flag that the synchroniser
+took two clocks before it. The bench counts each failed check and names it. The run of 2026-12-23 02:19
+(signoff sim, tt, the model's first defaults) made 194 checks with no failure. There the balance was code
+28, and the loop toggled 27/28. The four transients take about 2 s of CPU. The planted fault
+tests/faults/logic_step_sign.patch (the step's sign swapped) gave 89 failed checks in a patched copy.
 
 ## Sign-off
 

@@ -229,3 +229,20 @@ One entry for each failure met while designing: what was seen, its cause, the fi
 48. **A braced value in a B source divided by the wrong amount** (dacbuf's smooth code bits, while they were
     being written). Cause: ngspice pastes a braced value into a B source as text without brackets, so
     `x/{4*tslot}` computed x/4*1e-05. Fix: every braced value in those sources is bracketed, `x/({4*tslot})`.
+49. **The reset test counted 41 unknown output bits at its first run** (benches/reset_tb.sv in Icarus 13,
+    2026-12-23). The code and eq of all three power-up orders were X after reset, and stayed X until the
+    first clock edge. Cause: the bench gave its inputs their first values by declaration initialisers. Those
+    ran at time 0 in a race with the start of the flops' processes, so the edge from X to 0 on the
+    asynchronous clear came before any process waited on it. The flops are cleared on the chip; the bench
+    was wrong. Fix: the first values are nonblocking assignments at time 0, made once every process waits on
+    its events. The same run then showed 5 unknown bits where the outputs were known: Icarus 13's
+    `$isunknown` misreads a bit selected by a variable index. The bench now compares each bit with 0 and 1
+    itself (`===`). Result: 0 of 7014 sampled bits unknown.
+50. **The flow's report printed every slack as 0.0000 ns** (flow/report.tcl, while it was being written).
+    A hold row with a minimum of 0 would have passed on it. Cause: a path's `slack` is in seconds, and
+    `format %.4f` rounded it to zero. Fix: `sta::format_time`, which gives the user's unit (ns). The figures
+    then equalled the flow's own metrics: hold 0.108 ns from the flow, and 0.111 ns from the report, which
+    reads the typical view as a third corner.
+51. **ngspice stopped the logic bench's wrdata with "syntax error in line segment"** (benches/logic.py, while it
+    was being written). Cause: the node of the search's eq output was named `eq`, and ngspice's expression
+    parser reads `eq` as its equality operator, so `v(eq)` does not parse. Fix: the node is `eqn`.
