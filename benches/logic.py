@@ -24,8 +24,8 @@ at the rails) is checked against the model's flag as the synchroniser took it, 2
 one code down (none below 0); flag low, one code up (none above 31). The flag must then be a clean level.
 
 Printed: each failed check ("FAILED NAME: detail"), balance_code, checks (the number made) and failures
-(the number failed). Exits non-zero when a simulation fails, a built library is missing or older than its
-sources, or a run leaves nothing to check.
+(the number failed). A run that decides less often than it should fails its count check (NAME_decided).
+Exits non-zero when a simulation fails, or a built library is missing or older than its sources.
 """
 
 import os
