@@ -9,14 +9,14 @@ on this bench (row logic_bench at tt; the model's defaults are its typical fit).
 Four runs, each its own ngspice transient (a test current is a parameter of the model):
   tester   ITEST (the balance inside the range): RST_N low to 100 us, the loop runs 3 waits, then CLK stops
            and tester mode sweeps TCODE 0..31, one SLOT a code: code = TCODE and TFLAG = flag at every code;
-           the model's balance is the first code with the flag high (hysteresis off, hen = 0). Out of tester
-           mode the loop's code is back, with no clock; then tester mode with TCODE 17 and vneg_ok falling:
-           code 0 at once, in tester mode and out of it.
+           the model's balance is the first code with the flag high (hysteresis off, hen = 0); eq stays low.
+           Out of tester mode the loop's code is back, with no clock; then tester mode with TCODE 17 and
+           vneg_ok falling: code 0 at once, in tester mode and out of it.
   loop     ITEST: from reset the loop walks to the balance and runs SETTLE more waits: the codes after the
            last 4 decisions lie within 1 code of the balance. Then HOLD for 4 waits (no decision, the code
            frozen; the next decision a whole wait plus the synchroniser's 2 clocks after the release), then
            vneg_ok low for 2 waits with CLK running (code 0 at once and no decision), and back: the loop
-           starts again from code 0.
+           starts again from code 0. TFLAG stays low throughout (TMODE low).
   rail31   no test current: the flag stays low, the loop walks to 31 and stays there.
   rail0    a test current far above the singles' current: the flag stays high, and the code stays at 0.
 In every run each decision (a rising edge of eq, which is high for the one clock after each decision, also
@@ -200,6 +200,9 @@ def run_tester(folder, check):
     check("tester_code_is_tcode", not bad_code, "TCODE->code " + ", ".join(bad_code))
     check("tester_tflag_is_flag", not bad_tflag, "; ".join(bad_tflag))
     check("tester_flag_clean", not unclean, f"flag not at a rail at codes {unclean}")
+    during = (w.t > t_tm + 5e-6) & (w.t < t_out)
+    check("tester_eq_low", bool(during.any()) and float(w.eq[during].max()) < 0.1 * VDD,
+          f"eq up to {float(w.eq[during].max()) if during.any() else float('nan'):.3g} V in tester mode")
     high = [c for c, f in enumerate(flags) if f == 1]
     balance = high[0] if high else 32
     check("balance_in_range", 2 <= balance <= 29,
@@ -236,6 +239,8 @@ def run_loop(folder, check, balance):
     run(folder, "loop", deck)
     w = Waves(folder / "loop.txt")
 
+    check("tflag_low_out_of_tester", float(w.tflag.max()) < 0.1 * VDD,
+          f"TFLAG up to {float(w.tflag.max()):.3g} V with TMODE low")
     ks = w.decisions()
     check("first_decision_after_wait", bool(ks) and ks[0] == first,
           f"first decision at edge {ks[0] if ks else None}, expected {first} (2 release clocks and a wait)")

@@ -367,7 +367,7 @@ test current of 0.3 nA, which puts the balance inside the range, then HOLD, then
 running; the loop with no test current (to code 31 and held there); and one with 20 nA (the flag high at
 every code, held at 0). Every decision (eq's rising edge) is checked against the flag that the synchroniser
 took two clocks before it. The bench counts each failed check and names it. The run of 2026-12-23 02:19
-(signoff sim, tt, the model's first defaults) made 194 checks with no failure. There the balance was code
+(signoff sim, tt, the model's first defaults) made 196 checks with no failure. There the balance was code
 28, and the loop toggled 27/28. The four transients take about 2 s of CPU. The planted fault
 tests/faults/logic_step_sign.patch (the step's sign swapped) gave 89 failed checks in a patched copy.
 
