@@ -156,7 +156,7 @@ measured are saved.
 ## Budgets
 
 - Power at tt: buffer about 90 uW, bias 6, comparator 1, the rest under 2: about 100 uW of 160.
-  The search's logic: 0.054 uW at tt (routed, bench flow, signoff sim, 2026-12-23 02:16).
+  The search's logic: 0.054 uW at tt (routed, bench flow, signoff sim, 2026-12-23 02:23).
 - PW error: reference source 1.2 mV, string and tree 2, buffer offset (untrimmed, 64 um2 devices) and gain
   about 4, leakage 1.
 - Trip: the comparator's offset and hysteresis, referred to A's integrated current difference, are a few
@@ -339,7 +339,7 @@ with every flop unknown and every input defined from time 0, in three power-up o
 together, reset with the rail good, and an early release with the rail late (vneg_ok alone clears the loop).
 Every output bit (code[4:0], tflag, eq) of each order is sampled with the clock stopped and around every
 clock edge, after reset and after vneg_ok falls (with the clock running and stopped), and after an
-asynchronous reset with no clock: 7014 samples, none unknown (signoff sim, 2026-12-23 02:17). The release
+asynchronous reset with no clock: 7014 samples, none unknown (signoff sim, tt, 2026-12-23 02:25; 2 s). The release
 of rst_n or vneg_ok is asynchronous, and safe by design: for the two clocks of ok_sync every flop but the
 synchronisers' first stages loads its own reset value.
 
@@ -351,12 +351,13 @@ cells and nets, and a 100 ns output budget. The inputs that have no phase to CLK
 rst_n, vneg_ok) keep a 1 us bound and no hold or removal check. The tree is built with
 SKIP_CTS_REPAIR_TIMING = 1. POST_CTS_TCL then reads the SDC again with the clock propagated and repairs
 timing with a 0.1 ns hold margin. flow/report.tcl times the routed design on the flow's own RCX extraction at
-both corners and estimates power at tt, slow and fast. The run of 2026-12-23 02:16 (signoff sim, tt) gave:
+both corners and estimates power at tt, slow and fast. The run of 2026-12-23 02:23 (signoff sim, tt) gave:
 122 cells (18 flops, 18 repair buffers, 3 clock buffers), 0 violations after detailed routing and 0 antenna
 nets, worst setup slack 897.75 ns (the 1 us bound on the asynchronous inputs, slow corner), worst hold
 slack 0.111 ns (fast corner), and power 0.054 uW at tt (0.041 uW slow, 1.36 uW fast, nearly all leakage at
 100 C). Activity for power: each data input toggles on one clock in ten, which bounds the search's rare
-changes from above. The bench took 86 s wall and 109 s of CPU with 2 threads.
+changes from above. The bench took 117 s wall and 148 s of CPU with 2 threads (an earlier run of the same
+flow: 86 s and 109 s, on a less loaded machine).
 
 **Logic bench** (bench logic, benches/logic.py). The search runs as in the IP, through d_cosim
 (build/search_cosim.so). It is closed around the Verilog-A model of the analog core, cuewell_model
@@ -366,10 +367,11 @@ codes; the model's balance is the first code with the flag high, hysteresis off)
 test current of 0.3 nA, which puts the balance inside the range, then HOLD, then vneg_ok falling with CLK
 running; the loop with no test current (to code 31 and held there); and one with 20 nA (the flag high at
 every code, held at 0). Every decision (eq's rising edge) is checked against the flag that the synchroniser
-took two clocks before it. The bench counts each failed check and names it. The run of 2026-12-23 02:19
+took two clocks before it. The bench counts each failed check and names it. The run of 2026-12-23 02:25
 (signoff sim, tt, the model's first defaults) made 196 checks with no failure. There the balance was code
-28, and the loop toggled 27/28. The four transients take about 2 s of CPU. The planted fault
-tests/faults/logic_step_sign.patch (the step's sign swapped) gave 89 failed checks in a patched copy.
+28, and the loop toggled 27/28. The bench takes 3 s of CPU. The planted fault
+tests/faults/logic_step_sign.patch (the step's sign swapped) gave 89 failed checks in a patched copy
+(`signoff sim`, after `make all model` there); signoff's own faults check was not run on it.
 
 ## Sign-off
 
