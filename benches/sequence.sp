@@ -107,7 +107,9 @@ while k < 7
   let ts = c_tstp[k]
   let tdrk = c_tdr[k]
   reset
-  tran 50n $&ts 0 2u uic
+* largest step 10 us (2 us before; at tt pw_max 0.21385 against 0.21397 V, vneg_max equal, the VNEG current
+* while OK is low 0.315 against 0.308 uA, OK returns in both: 2026-12-23 against the clean-clone CI run of 7718d78)
+  tran 50n $&ts 0 10u uic
   let okv = v(xdut.ok)
   let pwm = vecmax(v(pw))
   let vnm = vecmax(v(vneg))

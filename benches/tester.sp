@@ -28,8 +28,9 @@ VREFNS vrefns 0 -0.62
 RVREFN vrefns VREFN 1k
 IIBIAS VDD IBIAS 1u
 RIBIAS VDD IBIAS 10meg
-* CLK for the first sweep only (t0 + 32 slots = 1.8 ms: 59 cycles), low after it
-VCLKS clks 0 pulse(0 {vdd} 0 10n 10n {tclk/2-10n} {tclk} 59)
+* CLK for the first sweep only (t0 + 32 slots = 1.8 ms: 59 cycles), low after it: a smooth square wave,
+* tanh of a sine, as in the other closed-loop benches, cut at 58.75 periods, where it is low
+BCLKS clks 0 V = {vdd}/2*(1 + tanh(20*sin(6.283185307179586*time/{tclk})))*(time < {58.75*tclk} ? 1 : 0)
 RCLK clks CLK 1k
 VRST RST_N 0 {vdd}
 VHOLD HOLD 0 0
@@ -54,7 +55,8 @@ XTL SNSB 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 m=13 ad=2.03 as=2.03 pd=14
 
 .control
 save v(PW) v(ATEST) v(TFLAG) v(xdut.flag)
-tran 0.2u 3.4m 0 0.5u
+* largest step 2 us (0.5 us before: the same figures at tt, 9 percent more CPU, 2026-12-23)
+tran 0.2u 3.4m 0 2u
 * onto a uniform 0.2 us grid, so that a sample is an index (no .meas: a figure only per name)
 linearize v(PW) v(ATEST) v(TFLAG) v(xdut.flag)
 let err_max = 0
