@@ -149,6 +149,9 @@ unmeasured; **low** a weakness with no failing case.
    * - F8
      - HOLD and TMODE reach code_q's update without a synchroniser (by reading)
      - low
-     - not yet: the logic's bench comes with the model
-     - none yet
-     - open (signoff/pending)
+     - rtl/search.sv takes HOLD and TMODE through 2-flop synchronisers into the loop's register; the tester's
+       paths (code = TCODE, TFLAG = flag) stay combinational
+     - tests/search_tb.sv (pytest, seven checks of the synchronised HOLD and TMODE); the logic bench (row
+       logic_bench: HOLD freezes the code, the next decision a whole wait and the synchroniser's 2 clocks after
+       the release; tester mode with CLK stopped); the reset test (row logic_reset)
+     - closed
