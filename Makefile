@@ -3,14 +3,16 @@
 #   make run    the closed loop at tt, 25 C: settled code and the 32-code leakage sweep (bench leak_search)
 #   make test   the drawn cells, the pytest suite, then every sign-off check (the IP, then each drawn cell)
 #   make layout the drawn cells, from scratch: build/layout/{mirror,comparator,sense_array}.gds (Magic)
+#   make model  the Verilog-A model, model/cuewell.va, compiled by OpenVAF to build/cuewell.osdi
 
 RTL      := rtl/search.sv rtl/search_cosim.sv
 COSIM    := build/search_cosim.so
 VLNGGEN  := build/cosim
 SIGNOFF  := signoff/cuewell.toml
+MODEL    := build/cuewell.osdi
 CELLS_SIGNOFF := signoff/mirror.toml signoff/comparator.toml signoff/sense_array.toml
 
-.PHONY: all run test clean layout
+.PHONY: all run test clean layout model
 
 all: $(COSIM)
 
@@ -29,12 +31,12 @@ run: $(COSIM)
 	cat build/signoff/run/spec/leak_search/*/command.log
 
 # Every configuration runs, even after one fails; the target fails if any did.
-test: $(COSIM) layout
+test: $(COSIM) layout model
 	python3 -m pytest -q tests
 	status=0; for c in $(SIGNOFF) $(CELLS_SIGNOFF); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
 clean:
-	rm -rf $(VLNGGEN) $(COSIM)
+	rm -rf $(VLNGGEN) $(COSIM) $(MODEL)
 
 # Drawn cells: one Magic Tcl script a cell (layout/), from the kit's device generators. Each GDS is
 # written again from scratch; a script that stops with an error leaves no GDS.
@@ -48,3 +50,11 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl ip/%.sp
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@if grep -q '^Error' build/layout/$*.log || ! test -f $@; then tail -n 20 build/layout/$*.log; rm -f $@; exit 1; fi
+
+# The Verilog-A model (ngspice loads it with pre_osdi). OpenVAF writes nothing on an error.
+model: $(MODEL)
+
+$(MODEL): model/cuewell.va
+	@mkdir -p build
+	rm -f $@
+	openvaf $< -o $@

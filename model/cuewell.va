@@ -1,0 +1,251 @@
+// cuewell_model: behavioural model of the cue-well monitor, DAC and buffer (doc/design.md, "The model").
+//
+//   cuewell_model c0 c1 c2 c3 c4 pw flag tdie vdd vss
+//
+// c0..c4  code bits (inputs), high near V(vdd), read at V(vdd)/2 by a steep tanh
+// pw      the buffered p-well (output, volts against vss): the DAC's tap for the code, plus the buffer's
+//         offset, a first-order bandwidth and a slew limit
+// flag    the comparator's output, 0 or V(vdd): high when V(A) > V(B), that is when the mirror's rho times
+//         the stacks' current (plus itest, sunk from B) exceeds the singles' current, with the comparator's
+//         offset (and its hysteresis when hen = 1)
+// tdie    the die temperature in degrees Celsius, as a voltage against vss (input)
+//
+// Currents are those of the whole arrays (m1 singles at A, m2 stacks at B), at PW = V(pw, vss). Each
+// leakage part has the form A exp(B V) with an Arrhenius law for A:
+//   subthreshold  Isub1 = is1 exp(eas1/k (1/T0 - 1/T)) exp(-g1 (sqrt(phi - Vpw) - sqrt(phi)) / Vt)
+//                         exp(lam1 (Vd - vdref))          body effect over n Ut, and DIBL
+//   junction      Ij1   = ij1 exp(eaj1/k (1/T0 - 1/T)) exp(bj1 Vpw)
+//   stacks        Isub2 = (m2/m1) Isub1(Vd = V(B)) / s,  s = s0 exp(eas/k (1/T0 - 1/T))
+//                         exp(gs (sqrt(phi - Vpw) - sqrt(phi)) / Vt) exp(-lams (V(B) - vdref))
+//                 Ij2   = (m2/m1) k Ij1,  k = k0 exp(eak/k (1/T0 - 1/T)) exp(bk Vpw)
+// The slopes g1, phi, lam1, bj1, gs, lams, bk move linearly with T (their d* parameters, per kelvin).
+// Mirror: P2 (diode) carries IB = Isub2 + Ij2 + itest at V(B) = V(vdd) - Vsg(IB), an EKV diode
+//   Vsg = vtp + 2 np Vt ln(exp(sqrt(IB/isp)) - 1); P1 sources IP1 = rho IB + i0 into A (i0: the units' own
+//   junctions). The comparator sees V(A) - V(B) = ln(IP1 / IA(V(B))) / lamA, the voltage by which A
+//   rises above B until the singles' DIBL takes the mirrored current (lamA: the singles' DIBL slope).
+//
+// Not in the model: the sense nodes' capacitance and settling (the flag follows the currents at once, with
+// the comparator's time constant tcmp), the auto-zero, mismatch, supply dependence of the leakage, the
+// load's effect on the slew (fitted into 200 pF), noise.
+//
+// The parameter defaults between the "fit" marks are written by model/fit.py from a fit at tt
+// (python3 model/fit.py --write-defaults); see the line that names the run.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module cuewell_model(c0, c1, c2, c3, c4, pw, flag, tdie, vdd, vss);
+    input c0, c1, c2, c3, c4, tdie;
+    output pw, flag;
+    inout vdd, vss;
+    electrical c0, c1, c2, c3, c4, pw, flag, tdie, vdd, vss;
+    electrical xb, q;                              // buffer's output state, comparator's state
+
+    // the bench's test current, sunk from B (benches/monitor.py, TEST_SOURCE)
+    parameter real itest = 0 from [0:inf);
+    // array sizes (ip/sense_array.sp), not fitted
+    parameter real m1 = 78 from (0:inf);
+    parameter real m2 = 30 from (0:inf);
+    // smoothing of the inputs and the flag, not fitted
+    parameter real vbit = 0.02 from (0:inf);      // code bits: tanh width, V
+    parameter real vsm = 1e-4 from (0:inf);       // flag: tanh width, V
+    parameter real tcmp = 1e-6 from (0:inf);      // flag: time constant, s
+    parameter real hen = 0 from [0:1];            // hysteresis on (tester mode) or off (the loop)
+    parameter real vdref = 1.2;                   // drain voltage at which is1 and s0 are given, V
+
+    // fit: begin (defaults)
+    // singles, whole array
+    parameter real is1 = 3.4e-09;                 // subthreshold at 25 C, PW 0, Vd = vdref, A
+    parameter real eas1 = 0.457;                  // its activation energy, eV
+    parameter real g1 = 0.209;                    // body effect over n, V^0.5
+    parameter real dg1 = 0;
+    parameter real phi = 0.9;                     // surface potential, V
+    parameter real dphi = 0;
+    parameter real lam1 = 1.0;                    // DIBL: d ln(Isub1) / dVd, 1/V
+    parameter real dlam1 = 0;
+    parameter real ij1 = 4.27e-13;                // junction at 25 C, PW 0, A
+    parameter real eaj1 = 0.977;                  // eV
+    parameter real bj1 = 0;                       // 1/V
+    parameter real dbj1 = 0;
+    // stacks, against the singles
+    parameter real s0 = 10.5;                     // stack factor at 25 C, PW 0, Vd = vdref
+    parameter real eas = -0.056;                  // eV
+    parameter real gs = 0;                        // V^0.5
+    parameter real dgs = 0;
+    parameter real lams = 1.0;                    // 1/V
+    parameter real dlams = 0;
+    parameter real k0 = 1.35;                     // stack's junction over the single's, 25 C, PW 0
+    parameter real eak = 0;                       // eV
+    parameter real bk = 0;                        // 1/V
+    parameter real dbk = 0;
+    // mirror
+    parameter real rho = 2.0;                     // P1 over P2
+    parameter real drho = 0;
+    parameter real i0 = 1e-15;                    // P1 less rho P2 at no input, 25 C, A
+    parameter real eai0 = 1.0;                    // eV
+    parameter real vtp = 0.45;                    // P2's threshold (EKV), V
+    parameter real dvtp = 0;
+    parameter real np = 1.3;                      // P2's slope factor
+    parameter real dnp = 0;
+    parameter real isp = 1e-8;                    // P2's specific current, A
+    parameter real disp = 0;
+    // comparator
+    parameter real vos = 0;                       // offset, V(A) - V(B) at the trip, V
+    parameter real hys = 0.004;                   // hysteresis width with hen = 1, V
+    // DAC taps, code 0..31, V against vss
+    parameter real tap0 = 0.0;
+    parameter real tap1 = -0.02;
+    parameter real tap2 = -0.04;
+    parameter real tap3 = -0.06;
+    parameter real tap4 = -0.08;
+    parameter real tap5 = -0.1;
+    parameter real tap6 = -0.12;
+    parameter real tap7 = -0.14;
+    parameter real tap8 = -0.16;
+    parameter real tap9 = -0.18;
+    parameter real tap10 = -0.2;
+    parameter real tap11 = -0.22;
+    parameter real tap12 = -0.24;
+    parameter real tap13 = -0.26;
+    parameter real tap14 = -0.28;
+    parameter real tap15 = -0.3;
+    parameter real tap16 = -0.32;
+    parameter real tap17 = -0.34;
+    parameter real tap18 = -0.36;
+    parameter real tap19 = -0.38;
+    parameter real tap20 = -0.4;
+    parameter real tap21 = -0.42;
+    parameter real tap22 = -0.44;
+    parameter real tap23 = -0.46;
+    parameter real tap24 = -0.48;
+    parameter real tap25 = -0.5;
+    parameter real tap26 = -0.52;
+    parameter real tap27 = -0.54;
+    parameter real tap28 = -0.56;
+    parameter real tap29 = -0.58;
+    parameter real tap30 = -0.6;
+    parameter real tap31 = -0.62;
+    // buffer
+    parameter real vosb = 0;                      // offset, V(PW) - tap, V
+    parameter real fu = 1e5;                      // unity-gain bandwidth, Hz
+    parameter real srp = 1.4e5;                   // slew rate rising, V/s
+    parameter real srn = 1.4e5;                   // slew rate falling, V/s
+    // fit: end
+
+    real T, dT, vt, arr, vpw, vdd_, vth, ub;
+    real b0, b1, b2, b3, b4;
+    real n0_0, n0_1, n0_2, n0_3, n0_4, n0_5, n0_6, n0_7, n0_8, n0_9, n0_10, n0_11, n0_12, n0_13, n0_14, n0_15;
+    real n1_0, n1_1, n1_2, n1_3, n1_4, n1_5, n1_6, n1_7, n2_0, n2_1, n2_2, n2_3, n3_0, n3_1, vdac;
+    real g1t, phit, lam1t, bj1t, gst, lamst, bkt, rhot, vtpt, npt, ispt;
+    real body, isub1b, ij1t, s, k, isub2, ij2, ib, vsg, vb, isub1a, ia, ip1, lama, vab, qt;
+    real dv, sr, f;
+
+    analog begin
+        // temperature
+        T = V(tdie, vss) + `P_CELSIUS0;
+        dT = T - 298.15;
+        vt = `P_K * T / `P_Q;
+        arr = 1 / 298.15 - 1 / T;                  // Arrhenius: exp(Ea/k arr), Ea in eV
+        g1t = g1 + dg1 * dT;
+        phit = phi + dphi * dT;
+        lam1t = lam1 + dlam1 * dT;
+        bj1t = bj1 + dbj1 * dT;
+        gst = gs + dgs * dT;
+        lamst = lams + dlams * dT;
+        bkt = bk + dbk * dT;
+        rhot = rho + drho * dT;
+        vtpt = vtp + dvtp * dT;
+        npt = np + dnp * dT;
+        ispt = isp * (1 + disp * dT);
+
+        // code bits and the DAC's tree: level k steered by bit k, as the NMOS tree of ip/dac.sp
+        // (the threshold's floor keeps a solver's first step, taken with every node at 0, off the steep part)
+        vdd_ = V(vdd, vss);
+        vth = max(vdd_ / 2, 0.3);
+        b0 = 0.5 * (1 + tanh((V(c0, vss) - vth) / vbit));
+        b1 = 0.5 * (1 + tanh((V(c1, vss) - vth) / vbit));
+        b2 = 0.5 * (1 + tanh((V(c2, vss) - vth) / vbit));
+        b3 = 0.5 * (1 + tanh((V(c3, vss) - vth) / vbit));
+        b4 = 0.5 * (1 + tanh((V(c4, vss) - vth) / vbit));
+        n0_0 = tap0 + b0 * (tap1 - tap0);
+        n0_1 = tap2 + b0 * (tap3 - tap2);
+        n0_2 = tap4 + b0 * (tap5 - tap4);
+        n0_3 = tap6 + b0 * (tap7 - tap6);
+        n0_4 = tap8 + b0 * (tap9 - tap8);
+        n0_5 = tap10 + b0 * (tap11 - tap10);
+        n0_6 = tap12 + b0 * (tap13 - tap12);
+        n0_7 = tap14 + b0 * (tap15 - tap14);
+        n0_8 = tap16 + b0 * (tap17 - tap16);
+        n0_9 = tap18 + b0 * (tap19 - tap18);
+        n0_10 = tap20 + b0 * (tap21 - tap20);
+        n0_11 = tap22 + b0 * (tap23 - tap22);
+        n0_12 = tap24 + b0 * (tap25 - tap24);
+        n0_13 = tap26 + b0 * (tap27 - tap26);
+        n0_14 = tap28 + b0 * (tap29 - tap28);
+        n0_15 = tap30 + b0 * (tap31 - tap30);
+        n1_0 = n0_0 + b1 * (n0_1 - n0_0);
+        n1_1 = n0_2 + b1 * (n0_3 - n0_2);
+        n1_2 = n0_4 + b1 * (n0_5 - n0_4);
+        n1_3 = n0_6 + b1 * (n0_7 - n0_6);
+        n1_4 = n0_8 + b1 * (n0_9 - n0_8);
+        n1_5 = n0_10 + b1 * (n0_11 - n0_10);
+        n1_6 = n0_12 + b1 * (n0_13 - n0_12);
+        n1_7 = n0_14 + b1 * (n0_15 - n0_14);
+        n2_0 = n1_0 + b2 * (n1_1 - n1_0);
+        n2_1 = n1_2 + b2 * (n1_3 - n1_2);
+        n2_2 = n1_4 + b2 * (n1_5 - n1_4);
+        n2_3 = n1_6 + b2 * (n1_7 - n1_6);
+        n3_0 = n2_0 + b3 * (n2_1 - n2_0);
+        n3_1 = n2_2 + b3 * (n2_3 - n2_2);
+        vdac = n3_0 + b4 * (n3_1 - n3_0);
+
+        // buffer: first order with unity-gain bandwidth fu, its rate limited to srp (up) and srn (down)
+        // (an operating point solves the linear law: Newton's first steps, taken with the supplies and code
+        // bits still at 0, would otherwise land where the tanh is flat)
+        dv = vdac + vosb - V(xb, vss);
+        sr = 0.5 * (srp + srn) + 0.5 * (srp - srn) * tanh(dv / 1e-3);
+        if (analysis("static") || $abstime <= 0)
+            f = 2 * `M_PI * fu * dv;
+        else
+            f = sr * tanh(2 * `M_PI * fu * dv / sr);
+        I(xb, vss) <+ 1e-6 * ddt(V(xb, vss)) - 1e-6 * f;
+        V(pw, vss) <+ V(xb, vss);
+
+        // the sense array at the p-well's own voltage
+        vpw = V(pw, vss);
+        body = sqrt(phit - min(vpw, 0.5 * phit)) - sqrt(phit);
+        // stacks at B, the mirror's diode node: B's voltage from the stacks' current at a first guess of it
+        // (vdref), then once more at that voltage
+        isub1b = is1 * exp(eas1 / `P_K * `P_Q * arr) * exp(-g1t * body / vt);
+        ij1t = ij1 * exp(eaj1 / `P_K * `P_Q * arr) * exp(bj1t * vpw);
+        s = s0 * exp(eas / `P_K * `P_Q * arr) * exp(gst * body / vt);
+        k = k0 * exp(eak / `P_K * `P_Q * arr) * exp(bkt * vpw);
+        ij2 = (m2 / m1) * k * ij1t;
+        isub2 = (m2 / m1) * isub1b / s;
+        ib = isub2 + ij2 + itest;
+        ub = sqrt(ib / ispt);
+        vsg = vtpt + 2 * npt * vt * ln(exp(min(ub, 80)) - 1 + 1e-30);
+        vb = vdd_ - vsg;
+        isub2 = isub2 * exp((lam1t - lamst) * (vb - vdref));
+        ib = isub2 + ij2 + itest;
+        ub = sqrt(ib / ispt);
+        vsg = vtpt + 2 * npt * vt * ln(exp(min(ub, 80)) - 1 + 1e-30);
+        vb = vdd_ - vsg;
+        // singles at A, their drains at V(B): what the mirror's P1 must source to hold A at B
+        isub1a = isub1b * exp(lam1t * (vb - vdref));
+        ia = isub1a + ij1t;
+        ip1 = rhot * ib + i0 * exp(eai0 / `P_K * `P_Q * arr);
+        lama = lam1t * isub1a / ia + 1e-3;
+        vab = ln(ip1 / ia) / lama;
+
+        // comparator: state q relaxes with tcmp to the decision on V(A) - V(B), less its offset; with
+        // hen = 1 the hysteresis (width hys) holds the side the flag is on, in a transient only (an
+        // operating point has no memory: the transistors' .dc loses the hysteresis too)
+        if (analysis("static") || $abstime <= 0)
+            qt = 0.5 * (1 + tanh((vab - vos) / vsm));
+        else
+            qt = 0.5 * (1 + tanh((vab - vos + hen * hys * (V(q, vss) - 0.5)) / vsm));
+        I(q, vss) <+ 1e-6 * (tcmp * ddt(V(q, vss)) + V(q, vss) - qt);
+        V(flag, vss) <+ vdd_ * V(q, vss);
+    end
+endmodule
