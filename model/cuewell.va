@@ -10,19 +10,21 @@
 //         offset (and its hysteresis when hen = 1)
 // tdie    the die temperature in degrees Celsius, as a voltage against vss (input)
 //
-// Currents are those of the whole arrays (m1 singles at A, m2 stacks at B), at PW = V(pw, vss). Each
-// leakage part has the form A exp(B V) with an Arrhenius law for A:
-//   subthreshold  Isub1 = is1 exp(eas1/k (1/T0 - 1/T)) exp(-g1 (sqrt(phi - Vpw) - sqrt(phi)) / Vt)
-//                         exp(lam1 (Vd - vdref))          body effect over n Ut, and DIBL
-//   junction      Ij1   = ij1 exp(eaj1/k (1/T0 - 1/T)) exp(bj1 Vpw)
-//   stacks        Isub2 = (m2/m1) Isub1(Vd = V(B)) / s,  s = s0 exp(eas/k (1/T0 - 1/T))
-//                         exp(gs (sqrt(phi - Vpw) - sqrt(phi)) / Vt) exp(-lams (V(B) - vdref))
-//                 Ij2   = (m2/m1) k Ij1,  k = k0 exp(eak/k (1/T0 - 1/T)) exp(bk Vpw)
-// The slopes g1, phi, lam1, bj1, gs, lams, bk move linearly with T (their d* parameters, per kelvin).
+// Currents are those of the whole arrays (m1 singles at A, m2 stacks at B), at PW = V(pw, vss), drains at
+// Vd. Each array's leakage has a subthreshold part and a junction part, each of the form A exp(B V) with an
+// Arrhenius law for A:
+//   Isub = is exp(eas/k (1/T0 - 1/T)) exp(-g (sqrt(phi - Vpw) - sqrt(phi)) / Vt)   body effect over n Ut
+//          exp((lam + lamb Vpw) (Vd - vdref))                                     DIBL, less in reverse bias
+//   Ij   = ij exp(eaj/k (1/T0 - 1/T)) exp(bj Vpw)
+// singles with the parameters *1, stacks with *2. Their slopes g, phi, lam, lamb, bj move linearly with T
+// (the d* parameters, per kelvin). The stack factor s (one single's subthreshold current over one stack's)
+// and k (one stack's junction current at B over one single's) follow from them and are what the set point
+// rests on: the currents balance where Isub1 (1 - rho'/s) = (rho' k - 1) Ij1, rho' = rho m2/m1.
 // Mirror: P2 (diode) carries IB = Isub2 + Ij2 + itest at V(B) = V(vdd) - Vsg(IB), an EKV diode
 //   Vsg = vtp + 2 np Vt ln(exp(sqrt(IB/isp)) - 1); P1 sources IP1 = rho IB + i0 into A (i0: the units' own
-//   junctions). The comparator sees V(A) - V(B) = ln(IP1 / IA(V(B))) / lamA, the voltage by which A
-//   rises above B until the singles' DIBL takes the mirrored current (lamA: the singles' DIBL slope).
+//   junctions). The singles' drains sit at V(B) when A is at B. The comparator sees
+//   V(A) - V(B) = ln(IP1 / IA) / lamA, the voltage by which A rises above B until the singles' DIBL takes
+//   the mirrored current (lamA: the singles' DIBL slope, their junction part having none).
 //
 // Not in the model: the sense nodes' capacitance and settling (the flag follows the currents at once, with
 // the comparator's time constant tcmp), the auto-zero, mismatch, supply dependence of the leakage, the
@@ -51,33 +53,39 @@ module cuewell_model(c0, c1, c2, c3, c4, pw, flag, tdie, vdd, vss);
     parameter real vsm = 1e-4 from (0:inf);       // flag: tanh width, V
     parameter real tcmp = 1e-6 from (0:inf);      // flag: time constant, s
     parameter real hen = 0 from [0:1];            // hysteresis on (tester mode) or off (the loop)
-    parameter real vdref = 1.2;                   // drain voltage at which is1 and s0 are given, V
+    parameter real vdref = 1.2;                   // drain voltage at which is1 and is2 are given, V
 
     // fit: begin (defaults)
     // singles, whole array
     parameter real is1 = 3.4e-09;                 // subthreshold at 25 C, PW 0, Vd = vdref, A
     parameter real eas1 = 0.457;                  // its activation energy, eV
-    parameter real g1 = 0.209;                    // body effect over n, V^0.5
+    parameter real g1 = 0.15;                     // body effect over n, V^0.5
     parameter real dg1 = 0;
-    parameter real phi = 0.9;                     // surface potential, V
-    parameter real dphi = 0;
-    parameter real lam1 = 1.0;                    // DIBL: d ln(Isub1) / dVd, 1/V
+    parameter real phi1 = 0.3;                    // body effect's potential, V
+    parameter real dphi1 = 0;
+    parameter real lam1 = 1.7;                    // DIBL at PW 0: d ln(Isub) / dVd, 1/V
     parameter real dlam1 = 0;
-    parameter real ij1 = 4.27e-13;                // junction at 25 C, PW 0, A
+    parameter real lamb1 = -0.47;                 // DIBL's change with PW, 1/V^2
+    parameter real dlamb1 = 0;
+    parameter real ij1 = 4.3e-13;                 // junction at 25 C, PW 0, A
     parameter real eaj1 = 0.977;                  // eV
     parameter real bj1 = 0;                       // 1/V
     parameter real dbj1 = 0;
-    // stacks, against the singles
-    parameter real s0 = 10.5;                     // stack factor at 25 C, PW 0, Vd = vdref
-    parameter real eas = -0.056;                  // eV
-    parameter real gs = 0;                        // V^0.5
-    parameter real dgs = 0;
-    parameter real lams = 1.0;                    // 1/V
-    parameter real dlams = 0;
-    parameter real k0 = 1.35;                     // stack's junction over the single's, 25 C, PW 0
-    parameter real eak = 0;                       // eV
-    parameter real bk = 0;                        // 1/V
-    parameter real dbk = 0;
+    // stacks, whole array
+    parameter real is2 = 1.2e-10;                 // subthreshold at 25 C, PW 0, Vd = vdref, A
+    parameter real eas2 = 0.51;                   // its activation energy, eV
+    parameter real g2 = 0.19;                     // body effect over n, V^0.5
+    parameter real dg2 = 0;
+    parameter real phi2 = 0.4;                    // body effect's potential, V
+    parameter real dphi2 = 0;
+    parameter real lam2 = 0.25;                   // DIBL at PW 0: d ln(Isub) / dVd, 1/V
+    parameter real dlam2 = 0;
+    parameter real lamb2 = -0.18;                 // DIBL's change with PW, 1/V^2
+    parameter real dlamb2 = 0;
+    parameter real ij2 = 5.6e-13;                 // junction at 25 C, PW 0, A
+    parameter real eaj2 = 0.98;                   // eV
+    parameter real bj2 = 0;                       // 1/V
+    parameter real dbj2 = 0;
     // mirror
     parameter real rho = 2.0;                     // P1 over P2
     parameter real drho = 0;
@@ -88,7 +96,7 @@ module cuewell_model(c0, c1, c2, c3, c4, pw, flag, tdie, vdd, vss);
     parameter real np = 1.3;                      // P2's slope factor
     parameter real dnp = 0;
     parameter real isp = 1e-8;                    // P2's specific current, A
-    parameter real disp = 0;
+    parameter real disp = 0;                      // d ln(isp) / dT, 1/K
     // comparator
     parameter real vos = 0;                       // offset, V(A) - V(B) at the trip, V
     parameter real hys = 0.004;                   // hysteresis width with hen = 1, V
@@ -132,12 +140,12 @@ module cuewell_model(c0, c1, c2, c3, c4, pw, flag, tdie, vdd, vss);
     parameter real srn = 1.4e5;                   // slew rate falling, V/s
     // fit: end
 
-    real T, dT, vt, arr, vpw, vdd_, vth, ub;
+    real T, dT, vt, arr, vpw, vdd_, vth;
     real b0, b1, b2, b3, b4;
     real n0_0, n0_1, n0_2, n0_3, n0_4, n0_5, n0_6, n0_7, n0_8, n0_9, n0_10, n0_11, n0_12, n0_13, n0_14, n0_15;
     real n1_0, n1_1, n1_2, n1_3, n1_4, n1_5, n1_6, n1_7, n2_0, n2_1, n2_2, n2_3, n3_0, n3_1, vdac;
-    real g1t, phit, lam1t, bj1t, gst, lamst, bkt, rhot, vtpt, npt, ispt;
-    real body, isub1b, ij1t, s, k, isub2, ij2, ib, vsg, vb, isub1a, ia, ip1, lama, vab, qt;
+    real g1t, phi1t, lam1t, lamb1t, bj1t, g2t, phi2t, lam2t, lamb2t, bj2t, rhot, vtpt, npt, ispt;
+    real body1, body2, isub1, ij1t, isub2, ij2t, s, k, ib, vb, ia, ip1, lama, vab, qt;
     real dv, sr, f;
 
     analog begin
@@ -147,16 +155,19 @@ module cuewell_model(c0, c1, c2, c3, c4, pw, flag, tdie, vdd, vss);
         vt = `P_K * T / `P_Q;
         arr = 1 / 298.15 - 1 / T;                  // Arrhenius: exp(Ea/k arr), Ea in eV
         g1t = g1 + dg1 * dT;
-        phit = phi + dphi * dT;
+        phi1t = phi1 + dphi1 * dT;
         lam1t = lam1 + dlam1 * dT;
+        lamb1t = lamb1 + dlamb1 * dT;
         bj1t = bj1 + dbj1 * dT;
-        gst = gs + dgs * dT;
-        lamst = lams + dlams * dT;
-        bkt = bk + dbk * dT;
+        g2t = g2 + dg2 * dT;
+        phi2t = phi2 + dphi2 * dT;
+        lam2t = lam2 + dlam2 * dT;
+        lamb2t = lamb2 + dlamb2 * dT;
+        bj2t = bj2 + dbj2 * dT;
         rhot = rho + drho * dT;
         vtpt = vtp + dvtp * dT;
         npt = np + dnp * dT;
-        ispt = isp * (1 + disp * dT);
+        ispt = isp * exp(disp * dT);
 
         // code bits and the DAC's tree: level k steered by bit k, as the NMOS tree of ip/dac.sp
         // (the threshold's floor keeps a solver's first step, taken with every node at 0, off the steep part)
@@ -211,32 +222,31 @@ module cuewell_model(c0, c1, c2, c3, c4, pw, flag, tdie, vdd, vss);
         I(xb, vss) <+ 1e-6 * ddt(V(xb, vss)) - 1e-6 * f;
         V(pw, vss) <+ V(xb, vss);
 
-        // the sense array at the p-well's own voltage
+        // the sense arrays at the p-well's own voltage
         vpw = V(pw, vss);
-        body = sqrt(phit - min(vpw, 0.5 * phit)) - sqrt(phit);
-        // stacks at B, the mirror's diode node: B's voltage from the stacks' current at a first guess of it
-        // (vdref), then once more at that voltage
-        isub1b = is1 * exp(eas1 / `P_K * `P_Q * arr) * exp(-g1t * body / vt);
+        body1 = sqrt(phi1t - min(vpw, 0.5 * phi1t)) - sqrt(phi1t);
+        body2 = sqrt(phi2t - min(vpw, 0.5 * phi2t)) - sqrt(phi2t);
+        isub1 = is1 * exp(eas1 / `P_K * `P_Q * arr) * exp(-g1t * body1 / vt);       // at Vd = vdref
         ij1t = ij1 * exp(eaj1 / `P_K * `P_Q * arr) * exp(bj1t * vpw);
-        s = s0 * exp(eas / `P_K * `P_Q * arr) * exp(gst * body / vt);
-        k = k0 * exp(eak / `P_K * `P_Q * arr) * exp(bkt * vpw);
-        ij2 = (m2 / m1) * k * ij1t;
-        isub2 = (m2 / m1) * isub1b / s;
-        ib = isub2 + ij2 + itest;
-        ub = sqrt(ib / ispt);
-        vsg = vtpt + 2 * npt * vt * ln(exp(min(ub, 80)) - 1 + 1e-30);
-        vb = vdd_ - vsg;
-        isub2 = isub2 * exp((lam1t - lamst) * (vb - vdref));
-        ib = isub2 + ij2 + itest;
-        ub = sqrt(ib / ispt);
-        vsg = vtpt + 2 * npt * vt * ln(exp(min(ub, 80)) - 1 + 1e-30);
-        vb = vdd_ - vsg;
-        // singles at A, their drains at V(B): what the mirror's P1 must source to hold A at B
-        isub1a = isub1b * exp(lam1t * (vb - vdref));
-        ia = isub1a + ij1t;
+        isub2 = is2 * exp(eas2 / `P_K * `P_Q * arr) * exp(-g2t * body2 / vt);
+        ij2t = ij2 * exp(eaj2 / `P_K * `P_Q * arr) * exp(bj2t * vpw);
+        // B, the mirror's diode node, from the stacks' current: a first guess of B at vdref, then once more
+        // at the B so found
+        ib = isub2 + ij2t + itest;
+        vb = vdd_ - vtpt - 2 * npt * vt * ln(exp(min(sqrt(ib / ispt), 80)) - 1 + 1e-30);
+        ib = isub2 * exp((lam2t + lamb2t * vpw) * (vb - vdref)) + ij2t + itest;
+        vb = vdd_ - vtpt - 2 * npt * vt * ln(exp(min(sqrt(ib / ispt), 80)) - 1 + 1e-30);
+        isub2 = isub2 * exp((lam2t + lamb2t * vpw) * (vb - vdref));
+        ib = isub2 + ij2t + itest;
+        // the singles with their drains at V(B); the stack factor and k, per unit, at the same drain voltage
+        isub1 = isub1 * exp((lam1t + lamb1t * vpw) * (vb - vdref));
+        ia = isub1 + ij1t;
+        s = (isub1 / m1) / (isub2 / m2);
+        k = (ij2t / m2) / (ij1t / m1);
+        // the mirror, and how far A must rise above B for the singles to take what P1 sources
         ip1 = rhot * ib + i0 * exp(eai0 / `P_K * `P_Q * arr);
-        lama = lam1t * isub1a / ia + 1e-3;
-        vab = ln(ip1 / ia) / lama;
+        lama = (lam1t + lamb1t * vpw) * isub1 / ia;
+        vab = ln(max(ip1, 1e-30) / ia) / max(lama, 0.01);
 
         // comparator: state q relaxes with tcmp to the decision on V(A) - V(B), less its offset; with
         // hen = 1 the hysteresis (width hys) holds the side the flag is on, in a transient only (an
