@@ -6,8 +6,10 @@
                 current: inet0(c) = I(P1) - I(N1); the test currents that put the balance in the lower,
                 middle and upper third, itest = |inet0(t-1) inet0(t)|^0.5 / 2 for t = 5, 15, 26 (the first
                 estimate of benches/inrange.py, not corrected)
-  3. trip       .dc of the whole core over the 32 codes, A free, tester mode off, with no test current and
-                with each of the three: trip code = first code with FLAG high, else 32 (as benches/trip.sp)
+  3. trip       .dc of the whole core, A free, tester mode off: over the 32 codes with no test current, and
+                with each of the three over codes t - 8 to t + 4 around its target t (all 32 again if the flag
+                does not rise from low inside that window): trip code = first code with FLAG high, else 32
+                (as benches/trip.sp)
   4. model      the compiled model (build/cuewell.osdi, the fitted parameters) in a .dc over the 32 codes,
                 the same four test currents; its trip codes the same way, and its PW at each code
 Printed: trip_diff_codes = abs(model - transistors) with no test current (on these cards both are 32, no
@@ -99,21 +101,44 @@ def test_currents(inet0):
 
 
 def transistor_trips(folder, vdd, itests):
-    lines = []
-    for j, it in enumerate([0.0] + itests):
-        lines += [f"alter VITN dc = {it:.6g}", f"alter VION dc = {1 if it > 0 else 0}", "dc VCODE 0 31 1",
-                  f"wrdata trip{j}.txt v(FLAG)"]
-    deck = CORE_DECK.format(what="trip codes", cells=header_and_cells(), core=with_root(ROOT / "ip" / "cuewell_core.sp"),
-                            env=ENVIRONMENT, bits=CODE_BITS.replace("{vdd}", f"{vdd}"), rhold="1e15",
-                            sweeps="\n".join(lines))
-    fit.run(folder, "trip", deck)
-    codes = []
-    for j in range(len(itests) + 1):
-        _, flag = fit.table(folder / f"trip{j}.txt", 1)
-        if len(flag) != 32:
-            raise SystemExit(f"model: trip sweep {j} has {len(flag)} points, not 32")
-        codes.append(fit.first_high(flag[:, 0], vdd))
-    return codes
+    """Trip codes of the core: all 32 codes with no test current; with each test current, codes t - 8 to
+    t + 4 around its target t first (a third of the cost), and all 32 codes again only if the flag does
+    not rise inside that window from low."""
+    windows = [(0, 31)] + [(max(0, t - 8), min(31, t + 4)) for t in TARGET]
+
+    def sweep(jobs, name):
+        lines = []
+        for j, it, (lo, hi) in jobs:
+            lines += [f"alter VITN dc = {it:.6g}", f"alter VION dc = {1 if it > 0 else 0}", f"dc VCODE {lo} {hi} 1",
+                      f"wrdata trip{j}.txt v(FLAG)"]
+        deck = CORE_DECK.format(what="trip codes", cells=header_and_cells(),
+                                core=with_root(ROOT / "ip" / "cuewell_core.sp"), env=ENVIRONMENT,
+                                bits=CODE_BITS.replace("{vdd}", f"{vdd}"), rhold="1e15", sweeps="\n".join(lines))
+        fit.run(folder, name, deck)
+        out = {}
+        for j, _, (lo, hi) in jobs:
+            code, flag = fit.table(folder / f"trip{j}.txt", 1)
+            if len(flag) != hi - lo + 1 or int(round(code[0])) != lo:
+                raise SystemExit(f"model: trip sweep {j} has {len(flag)} points, not {hi - lo + 1} from {lo}")
+            out[j] = flag[:, 0]
+        return out
+
+    currents = [0.0] + itests
+    flags = sweep([(j, it, w) for j, (it, w) in enumerate(zip(currents, windows))], "trip")
+    codes, again = {}, []
+    for j, (lo, hi) in enumerate(windows):
+        first = fit.first_high(flags[j], vdd)
+        if (lo, hi) == (0, 31):
+            codes[j] = first
+        elif first == 0 and lo > 0 or first == 32:
+            again.append(j)                # the window's first code is already high, or none is: sweep them all
+        else:
+            codes[j] = lo + first
+    if again:
+        flags = sweep([(j, currents[j], (0, 31)) for j in again], "trip_full")
+        for j in again:
+            codes[j] = fit.first_high(flags[j], vdd)
+    return [codes[j] for j in range(len(currents))], again
 
 
 def model_trips(folder, vdd, temp_c, params, itests):
@@ -145,7 +170,7 @@ def main():
     params, report = fit.fit_all(folder, temp_c, vdd, vneg)
     inet0 = calibrate(folder, vdd)
     itests = test_currents(inet0)
-    trans = transistor_trips(folder, vdd, itests)
+    trans, full = transistor_trips(folder, vdd, itests)
     model, pw_err = model_trips(folder, vdd, temp_c, params, itests)
 
     print("# Where each figure comes from: trip_code_transistors*, itest_*: the whole core in transistors, the sense")
@@ -159,6 +184,8 @@ def main():
         print(f"itest_{t} = {it:.4e}")
         print(f"trip_code_transistors_{t} = {trans[j + 1]}")
         print(f"trip_code_model_{t} = {model[j + 1]}")
+    if full:
+        print(f"# the flag did not rise inside the window around {[TARGET[j - 1] for j in full]}: swept over all codes")
     print(f"in_range_diff_codes = {max(abs(m - t) for m, t in zip(model[1:], trans[1:]))}")
     print(f"pw_err_max_mv = {pw_err:.4g}")
     print(f"mirror_rho = {params['rho'] + params['drho'] * (temp_c - 25):.5g}")
