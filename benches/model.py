@@ -2,16 +2,20 @@
 
   1. fit        model/fit.py: the blocks simulated alone at this corner (sense array and mirror at 25 and
                 125 C, comparator, DAC and buffer at this temperature) and the model's parameters fitted
-  2. calibrate  .dc of the whole core (ip/cuewell_core.sp) over the 32 codes, A held at V(B), no test
-                current: inet0(c) = I(P1) - I(N1); the test currents that put the balance in the lower,
+  2. calibrate  .dc of the whole core (ip/cuewell_core.sp) at codes t - 1 and t of each target t, A held at
+                V(B), no test current: inet0(c) = I(P1) - I(N1); the test currents that put the balance in the lower,
                 middle and upper third, itest = |inet0(t-1) inet0(t)|^0.5 / 2 for t = 5, 15, 26 (the first
-                estimate of benches/inrange.py, not corrected)
+                estimate of benches/inrange.py), then corrected once from the same .dc at codes t - 1 and t
+                with that current: itest - (inet(t-1) + inet(t)) / 4
   3. trip       .dc of the whole core, A free, tester mode off: over the 32 codes with no test current, and
-                with each of the three over codes t - 8 to t + 4 around its target t (all 32 again if the flag
+                with each of the three over codes t - 3 to t + 3 around its target t (all 32 again if the flag
                 does not rise from low inside that window): trip code = first code with FLAG high, else 32
-                (as benches/trip.sp)
+                (as benches/trip.sp). Points that are false operating points (A below ground, or B more than
+                50 mV off its held value) do not decide: the trip is then a range of codes, and the
+                differences below take its worse end
   4. model      the compiled model (build/cuewell.osdi, the fitted parameters) in a .dc over the 32 codes,
-                the same four test currents; its trip codes the same way, and its PW at each code
+                the same four test currents (each as the test source sinks it at the core's V(B) at its
+                trip, 1 pA a volt of its 1 Tohm included); its trip codes the same way, and its PW at each code
 Printed: trip_diff_codes = abs(model - transistors) with no test current (on these cards both are 32, no
 balance in 0..31); in_range_diff_codes = the largest abs(model - transistors) of the three test currents;
 pw_err_max_mv = the model's worst abs(PW + 20 mV x code) over the 32 codes; the trip codes themselves, the
@@ -19,6 +23,7 @@ fit's figures and, as comment lines, every fitted parameter and where each figur
 when a simulation fails or the model is not built (make model).
 """
 
+import math
 import os
 import pathlib
 import sys
@@ -55,7 +60,7 @@ EHOLD hold 0 SNSB 0 1
 RHOLD hold SNSA {rhold}
 .control
 option noopiter gminfactor=100
-save v(FLAG) i(EHOLD)
+save v(FLAG) v(SNSB) v(SNSA) i(EHOLD)
 {sweeps}
 .endc
 .end
@@ -80,18 +85,25 @@ wrdata model_dc.txt {saves}
 
 
 def calibrate(folder, vdd):
-    sweeps = "dc VCODE 0 31 1\nwrdata calibration.txt i(EHOLD)"
+    """inet0 = I(P1) - I(N1) of the core, A held at V(B), no test current, at codes t - 1 and t of each
+    target (a dict code: current)."""
+    lines = []
+    for j, t in enumerate(TARGET):
+        lines += [f"dc VCODE {t - 1} {t} 1", f"wrdata calibration{j}.txt i(EHOLD)"]
     deck = CORE_DECK.format(what="calibration", cells=header_and_cells(), core=with_root(ROOT / "ip" / "cuewell_core.sp"),
-                            env=ENVIRONMENT, bits=CODE_BITS.replace("{vdd}", f"{vdd}"), rhold=1, sweeps=sweeps)
+                            env=ENVIRONMENT, bits=CODE_BITS.replace("{vdd}", f"{vdd}"), rhold=1, sweeps="\n".join(lines))
     fit.run(folder, "calibration", deck)
-    _, inet = fit.table(folder / "calibration.txt", 1)
-    if len(inet) != 32:
-        raise SystemExit(f"model: the calibration has {len(inet)} points, not 32")
-    return inet[:, 0]
+    inet = {}
+    for j, t in enumerate(TARGET):
+        _, cur = fit.table(folder / f"calibration{j}.txt", 1)
+        if len(cur) != 2:
+            raise SystemExit(f"model: calibration {j} has {len(cur)} points, not 2")
+        inet[t - 1], inet[t] = float(cur[0, 0]), float(cur[1, 0])
+    return inet
 
 
 def test_currents(inet0):
-    """itest for each target third, as benches/inrange.py's first estimate."""
+    """itest for each target third, as benches/inrange.py's first estimate (inet0: code -> current)."""
     out = []
     for t in TARGET:
         if inet0[t - 1] >= 0 or inet0[t] >= 0:
@@ -100,45 +112,103 @@ def test_currents(inet0):
     return out
 
 
-def transistor_trips(folder, vdd, itests):
-    """Trip codes of the core: all 32 codes with no test current; with each test current, codes t - 8 to
-    t + 4 around its target t first (a third of the cost), and all 32 codes again only if the flag does
-    not rise inside that window from low."""
-    windows = [(0, 31)] + [(max(0, t - 8), min(31, t + 4)) for t in TARGET]
+def corrected_currents(folder, vdd, first):
+    """The test currents once corrected: the test current lowers B, and with it the singles' drains, so the
+    first estimate puts the balance several codes low at 125 C. The core is solved again, A held at V(B),
+    at codes t - 1 and t with its own first estimate; P1 then sources 2 dI more for dI more test current, so
+    itest = first - (inet(t - 1) + inet(t)) / 4 (one correction, as benches/inrange.py makes up to two).
+    Also V(B) there, the reference that transistor_trips checks its points against."""
+    lines = []
+    for j, (t, it) in enumerate(zip(TARGET, first)):
+        lines += [f"alter VITN dc = {it:.6g}", "alter VION dc = 1", f"dc VCODE {t - 1} {t} 1",
+                  f"wrdata correction{j}.txt i(EHOLD) v(SNSB)"]
+    deck = CORE_DECK.format(what="test currents' correction", cells=header_and_cells(),
+                            core=with_root(ROOT / "ip" / "cuewell_core.sp"), env=ENVIRONMENT,
+                            bits=CODE_BITS.replace("{vdd}", f"{vdd}"), rhold=1, sweeps="\n".join(lines))
+    fit.run(folder, "correction", deck)
+    out, vb = [], []
+    for j, it in enumerate(first):
+        _, cols = fit.table(folder / f"correction{j}.txt", 2)
+        if len(cols) != 2:
+            raise SystemExit(f"model: correction {j} has {len(cols)} points, not 2")
+        corrected = it - float(cols[0, 0] + cols[1, 0]) / 4
+        if corrected <= 0:
+            raise SystemExit(f"model: the corrected test current for code {TARGET[j]} is {corrected:.3e}")
+        out.append(corrected)
+        vb.append(float(np.mean(cols[:, 1])))
+    return out, vb
+
+
+FALSE_B = 0.05        # V(B) this far from the held sweep's, or A below ground: a false operating point
+
+
+def trip_range(flags, sane, vdd):
+    """The codes where the trip can lie, from a sweep's flags and which of its points are true solutions:
+    after the last true low point below the first true high one, up to that one. None when no true point
+    is high. A false point never decides (on this core they come out low, with A below ground)."""
+    high = [i for i, (f, ok) in enumerate(zip(flags, sane)) if ok and f > vdd / 2]
+    if not high:
+        return None
+    h = high[0]
+    low = [i for i in range(h) if sane[i]]
+    return (low[-1] + 1 if low else 0), h
+
+
+def transistor_trips(folder, vdd, itests, vb_ref):
+    """Trip codes of the core: all 32 codes with no test current; with each test current, codes t - 3 to
+    t + 3 around its target t first (a fifth of the cost), and all 32 codes again only if no true point of
+    that window is high, or its first point is. At ss, 25 C, with picoamperes at B, some .dc points of the
+    core end, after gmin stepping, on false operating points: A below ground and B 0.2 to 0.3 V above
+    its true value. A point whose V(B) lies more than FALSE_B from vb_ref (B's voltage in the held sweep,
+    which does not depend on A) or whose A is below ground does not decide: the trip is then known only as
+    a range of codes (trip_range). Returns, for each test current, (least, greatest) code of that range,
+    32 for none, and the count of false points."""
+    windows = [(0, 31)] + [(max(0, t - 3), min(31, t + 3)) for t in TARGET]
 
     def sweep(jobs, name):
         lines = []
         for j, it, (lo, hi) in jobs:
             lines += [f"alter VITN dc = {it:.6g}", f"alter VION dc = {1 if it > 0 else 0}", f"dc VCODE {lo} {hi} 1",
-                      f"wrdata trip{j}.txt v(FLAG)"]
+                      f"wrdata trip{j}.txt v(FLAG) v(SNSB) v(SNSA)"]
         deck = CORE_DECK.format(what="trip codes", cells=header_and_cells(),
                                 core=with_root(ROOT / "ip" / "cuewell_core.sp"), env=ENVIRONMENT,
                                 bits=CODE_BITS.replace("{vdd}", f"{vdd}"), rhold="1e15", sweeps="\n".join(lines))
         fit.run(folder, name, deck)
         out = {}
         for j, _, (lo, hi) in jobs:
-            code, flag = fit.table(folder / f"trip{j}.txt", 1)
-            if len(flag) != hi - lo + 1 or int(round(code[0])) != lo:
-                raise SystemExit(f"model: trip sweep {j} has {len(flag)} points, not {hi - lo + 1} from {lo}")
-            out[j] = flag[:, 0]
+            code, cols = fit.table(folder / f"trip{j}.txt", 3)
+            if len(cols) != hi - lo + 1 or int(round(code[0])) != lo:
+                raise SystemExit(f"model: trip sweep {j} has {len(cols)} points, not {hi - lo + 1} from {lo}")
+            out[j] = cols
         return out
 
-    currents = [0.0] + itests
-    flags = sweep([(j, it, w) for j, (it, w) in enumerate(zip(currents, windows))], "trip")
-    codes, again = {}, []
-    for j, (lo, hi) in enumerate(windows):
-        first = fit.first_high(flags[j], vdd)
-        if (lo, hi) == (0, 31):
-            codes[j] = first
-        elif first == 0 and lo > 0 or first == 32:
-            again.append(j)                # the window's first code is already high, or none is: sweep them all
+    def judged(j, cols, lo):
+        if j == 0:
+            sane = cols[:, 2] >= 0           # no test current: no reference for B; A below ground still tells
         else:
-            codes[j] = lo + first
+            sane = (np.abs(cols[:, 1] - vb_ref[j - 1]) <= FALSE_B) & (cols[:, 2] >= 0)
+        r = trip_range(cols[:, 0], sane, vdd)
+        return (None if r is None else (lo + r[0], lo + r[1])), int(np.sum(~sane))
+
+    currents = [0.0] + itests
+    cols = sweep([(j, it, w) for j, (it, w) in enumerate(zip(currents, windows))], "trip")
+    ranges, false, again = {}, 0, []
+    for j, (lo, hi) in enumerate(windows):
+        r, nf = judged(j, cols[j], lo)
+        false += nf
+        if (lo, hi) == (0, 31):
+            ranges[j] = r if r is not None else (32, 32)
+        elif r is None or r[0] == lo and lo > 0:
+            again.append(j)       # no true point high, or the trip may lie below the window: sweep them all
+        else:
+            ranges[j] = r
     if again:
-        flags = sweep([(j, currents[j], (0, 31)) for j in again], "trip_full")
+        cols = sweep([(j, currents[j], (0, 31)) for j in again], "trip_full")
         for j in again:
-            codes[j] = fit.first_high(flags[j], vdd)
-    return [codes[j] for j in range(len(currents))], again
+            r, nf = judged(j, cols[j], 0)
+            false += nf
+            ranges[j] = r if r is not None else (32, 32)
+    return [ranges[j] for j in range(len(currents))], false, again
 
 
 def model_trips(folder, vdd, temp_c, params, itests):
@@ -168,25 +238,41 @@ def main():
     vneg = float(os.environ.get("SIGNOFF_VNEG", "-1.0"))
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     params, report = fit.fit_all(folder, temp_c, vdd, vneg)
+    fit.save_fit(folder, params, report, temp_c)
     inet0 = calibrate(folder, vdd)
-    itests = test_currents(inet0)
-    trans, full = transistor_trips(folder, vdd, itests)
-    model, pw_err = model_trips(folder, vdd, temp_c, params, itests)
+    first = test_currents(inet0)
+    itests, vb_ref = corrected_currents(folder, vdd, first)
+    trans, false, full = transistor_trips(folder, vdd, itests, vb_ref)
+    # what the test source sinks from B at the core's V(B): monitor.TEST_SOURCE, with its 1 Tohm
+    sunk = [it * (1 - math.exp(-max(v, 0) / 0.1)) + 1e-12 * v for it, v in zip(itests, vb_ref)]
+    model, pw_err = model_trips(folder, vdd, temp_c, params, sunk)
+
+    def diff(m, rng):
+        """abs(model - transistors), the worst over the codes where the transistors' trip can lie."""
+        return max(abs(m - rng[0]), abs(m - rng[1]))
 
     print("# Where each figure comes from: trip_code_transistors*, itest_*: the whole core in transistors, the sense")
     print("# array, mirror and comparator extracted from their layouts (capacitance), the other blocks from their")
     print("# schematics (ip/*.sp); trip_code_model*, pw_err_max_mv: the compiled Verilog-A model; the differences:")
     print("# model against that core. The fit's figures: the blocks simulated alone, the same netlists, this corner.")
-    print(f"trip_code_transistors = {trans[0]}")
+    print(f"# trip_code_transistors* is the greatest code where the core's trip can lie, trip_code_transistors_least*")
+    print(f"# the least: they differ only where false .dc points (A below ground, B off its held value) lie")
+    print(f"# between the last true low point and the first true high one; the differences take the worse end.")
+    print(f"false_dc_points = {false}")
+    print(f"trip_code_transistors = {trans[0][1]}")
+    print(f"trip_code_transistors_least = {trans[0][0]}")
     print(f"trip_code_model = {model[0]}")
-    print(f"trip_diff_codes = {abs(model[0] - trans[0])}")
+    print(f"trip_diff_codes = {diff(model[0], trans[0])}")
     for j, (t, it) in enumerate(zip(TARGET, itests)):
         print(f"itest_{t} = {it:.4e}")
-        print(f"trip_code_transistors_{t} = {trans[j + 1]}")
+        print(f"itest_first_{t} = {first[j]:.4e}")
+        print(f"itest_model_{t} = {sunk[j]:.4e}")
+        print(f"trip_code_transistors_{t} = {trans[j + 1][1]}")
+        print(f"trip_code_transistors_least_{t} = {trans[j + 1][0]}")
         print(f"trip_code_model_{t} = {model[j + 1]}")
     if full:
         print(f"# the flag did not rise inside the window around {[TARGET[j - 1] for j in full]}: swept over all codes")
-    print(f"in_range_diff_codes = {max(abs(m - t) for m, t in zip(model[1:], trans[1:]))}")
+    print(f"in_range_diff_codes = {max(diff(m, t) for m, t in zip(model[1:], trans[1:]))}")
     print(f"pw_err_max_mv = {pw_err:.4g}")
     print(f"mirror_rho = {params['rho'] + params['drho'] * (temp_c - 25):.5g}")
     print(f"cmp_offset_mv = {1000 * params['vos']:.4g}")

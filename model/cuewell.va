@@ -30,8 +30,10 @@
 // the comparator's time constant tcmp), the auto-zero, mismatch, supply dependence of the leakage, the
 // load's effect on the slew (fitted into 200 pF), noise.
 //
-// The parameter defaults between the "fit" marks are written by model/fit.py from a fit at tt
-// (python3 model/fit.py --write-defaults); see the line that names the run.
+// The parameter defaults between the "fit" marks are written by model/fit.py from a fit at tt, 25 C
+// (signoff sim signoff/cuewell.toml model --corner tt --at temp=25, then
+// python3 model/fit.py --defaults-from RUN/fit.json); the line after "fit: begin" names the run. A bench
+// that simulates another corner or temperature gives the model that corner's fit (benches/model.py).
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -55,89 +57,90 @@ module cuewell_model(c0, c1, c2, c3, c4, pw, flag, tdie, vdd, vss);
     parameter real hen = 0 from [0:1];            // hysteresis on (tester mode) or off (the loop)
     parameter real vdref = 1.2;                   // drain voltage at which is1 and is2 are given, V
 
-    // fit: begin (defaults)
+    // fit: begin (defaults written by model/fit.py from the fit of
+    //  tt, 25 C (arrays and mirror at 25 and 125 C), bench model, run of 2026-12-23 02:38 UTC)
     // singles, whole array
-    parameter real is1 = 3.4e-09;                 // subthreshold at 25 C, PW 0, Vd = vdref, A
-    parameter real eas1 = 0.457;                  // its activation energy, eV
-    parameter real g1 = 0.15;                     // body effect over n, V^0.5
-    parameter real dg1 = 0;
-    parameter real phi1 = 0.3;                    // body effect's potential, V
-    parameter real dphi1 = 0;
-    parameter real lam1 = 1.7;                    // DIBL at PW 0: d ln(Isub) / dVd, 1/V
-    parameter real dlam1 = 0;
-    parameter real lamb1 = -0.47;                 // DIBL's change with PW, 1/V^2
-    parameter real dlamb1 = 0;
-    parameter real ij1 = 4.3e-13;                 // junction at 25 C, PW 0, A
-    parameter real eaj1 = 0.977;                  // eV
-    parameter real bj1 = 0;                       // 1/V
-    parameter real dbj1 = 0;
+    parameter real is1 = 2.89115e-09;             // subthreshold at 25 C, PW 0, Vd = vdref, A
+    parameter real eas1 = 0.460297;               // its activation energy, eV
+    parameter real g1 = 0.138845;                 // body effect over n, V^0.5
+    parameter real dg1 = 0.000159756;
+    parameter real phi1 = 0.22494;                // body effect's potential, V
+    parameter real dphi1 = 0.00121155;
+    parameter real lam1 = 1.71367;                // DIBL at PW 0: d ln(Isub) / dVd, 1/V
+    parameter real dlam1 = -0.00434435;
+    parameter real lamb1 = -0.352349;             // DIBL's change with PW, 1/V^2
+    parameter real dlamb1 = -0.000526225;
+    parameter real ij1 = 7.01445e-13;             // junction at 25 C, PW 0, A
+    parameter real eaj1 = 0.956178;               // eV
+    parameter real bj1 = -5;                      // 1/V
+    parameter real dbj1 = 0.0450938;
     // stacks, whole array
-    parameter real is2 = 1.2e-10;                 // subthreshold at 25 C, PW 0, Vd = vdref, A
-    parameter real eas2 = 0.51;                   // its activation energy, eV
-    parameter real g2 = 0.19;                     // body effect over n, V^0.5
-    parameter real dg2 = 0;
-    parameter real phi2 = 0.4;                    // body effect's potential, V
-    parameter real dphi2 = 0;
-    parameter real lam2 = 0.25;                   // DIBL at PW 0: d ln(Isub) / dVd, 1/V
-    parameter real dlam2 = 0;
-    parameter real lamb2 = -0.18;                 // DIBL's change with PW, 1/V^2
-    parameter real dlamb2 = 0;
-    parameter real ij2 = 5.6e-13;                 // junction at 25 C, PW 0, A
-    parameter real eaj2 = 0.98;                   // eV
-    parameter real bj2 = 0;                       // 1/V
-    parameter real dbj2 = 0;
+    parameter real is2 = 1.29582e-10;             // subthreshold at 25 C, PW 0, Vd = vdref, A
+    parameter real eas2 = 0.512611;               // its activation energy, eV
+    parameter real g2 = 0.153689;                 // body effect over n, V^0.5
+    parameter real dg2 = 0.000153938;
+    parameter real phi2 = 0.256234;               // body effect's potential, V
+    parameter real dphi2 = 0.00151101;
+    parameter real lam2 = 0.270349;               // DIBL at PW 0: d ln(Isub) / dVd, 1/V
+    parameter real dlam2 = 7.1828e-05;
+    parameter real lamb2 = -0.0724837;            // DIBL's change with PW, 1/V^2
+    parameter real dlamb2 = -0.000699388;
+    parameter real ij2 = 1.91248e-13;             // junction at 25 C, PW 0, A
+    parameter real eaj2 = 0.974801;               // eV
+    parameter real bj2 = -3.32915;                // 1/V
+    parameter real dbj2 = 0.0295968;
     // mirror
-    parameter real rho = 2.0;                     // P1 over P2
-    parameter real drho = 0;
-    parameter real i0 = 1e-15;                    // P1 less rho P2 at no input, 25 C, A
-    parameter real eai0 = 1.0;                    // eV
-    parameter real vtp = 0.45;                    // P2's threshold (EKV), V
-    parameter real dvtp = 0;
-    parameter real np = 1.3;                      // P2's slope factor
-    parameter real dnp = 0;
-    parameter real isp = 1e-8;                    // P2's specific current, A
-    parameter real disp = 0;                      // d ln(isp) / dT, 1/K
+    parameter real rho = 2;                       // P1 over P2
+    parameter real drho = -1.16855e-09;
+    parameter real i0 = -1.58324e-17;             // P1 less rho P2 at no input, 25 C, A
+    parameter real eai0 = -0.244382;              // eV
+    parameter real vtp = 0.768375;                // P2's threshold (EKV), V
+    parameter real dvtp = 0.00214105;
+    parameter real np = 1.30412;                  // P2's slope factor
+    parameter real dnp = 0.00520509;
+    parameter real isp = 1.42837e-09;             // P2's specific current, A
+    parameter real disp = 0.0637551;              // d ln(isp) / dT, 1/K
     // comparator
-    parameter real vos = 0;                       // offset, V(A) - V(B) at the trip, V
-    parameter real hys = 0.004;                   // hysteresis width with hen = 1, V
+    parameter real vos = -0.00337381;             // offset, V(A) - V(B) at the trip, V
+    parameter real hys = 0.0050823;               // hysteresis width with hen = 1, V
     // DAC taps, code 0..31, V against vss
-    parameter real tap0 = 0.0;
-    parameter real tap1 = -0.02;
-    parameter real tap2 = -0.04;
-    parameter real tap3 = -0.06;
-    parameter real tap4 = -0.08;
-    parameter real tap5 = -0.1;
-    parameter real tap6 = -0.12;
-    parameter real tap7 = -0.14;
-    parameter real tap8 = -0.16;
-    parameter real tap9 = -0.18;
-    parameter real tap10 = -0.2;
-    parameter real tap11 = -0.22;
-    parameter real tap12 = -0.24;
-    parameter real tap13 = -0.26;
-    parameter real tap14 = -0.28;
-    parameter real tap15 = -0.3;
-    parameter real tap16 = -0.32;
-    parameter real tap17 = -0.34;
-    parameter real tap18 = -0.36;
-    parameter real tap19 = -0.38;
-    parameter real tap20 = -0.4;
-    parameter real tap21 = -0.42;
-    parameter real tap22 = -0.44;
-    parameter real tap23 = -0.46;
-    parameter real tap24 = -0.48;
-    parameter real tap25 = -0.5;
-    parameter real tap26 = -0.52;
-    parameter real tap27 = -0.54;
-    parameter real tap28 = -0.56;
-    parameter real tap29 = -0.58;
-    parameter real tap30 = -0.6;
-    parameter real tap31 = -0.62;
+    parameter real tap0 = -2.35538e-11;
+    parameter real tap1 = -0.0199612;
+    parameter real tap2 = -0.0399224;
+    parameter real tap3 = -0.0598837;
+    parameter real tap4 = -0.0798449;
+    parameter real tap5 = -0.0998061;
+    parameter real tap6 = -0.119767;
+    parameter real tap7 = -0.139729;
+    parameter real tap8 = -0.15969;
+    parameter real tap9 = -0.179651;
+    parameter real tap10 = -0.199612;
+    parameter real tap11 = -0.219573;
+    parameter real tap12 = -0.239535;
+    parameter real tap13 = -0.259496;
+    parameter real tap14 = -0.279457;
+    parameter real tap15 = -0.299418;
+    parameter real tap16 = -0.31938;
+    parameter real tap17 = -0.339341;
+    parameter real tap18 = -0.359302;
+    parameter real tap19 = -0.379263;
+    parameter real tap20 = -0.399224;
+    parameter real tap21 = -0.419186;
+    parameter real tap22 = -0.439147;
+    parameter real tap23 = -0.459108;
+    parameter real tap24 = -0.479069;
+    parameter real tap25 = -0.499031;
+    parameter real tap26 = -0.518992;
+    parameter real tap27 = -0.538953;
+    parameter real tap28 = -0.558914;
+    parameter real tap29 = -0.578875;
+    parameter real tap30 = -0.598837;
+    parameter real tap31 = -0.618798;
     // buffer
-    parameter real vosb = 0;                      // offset, V(PW) - tap, V
-    parameter real fu = 1e5;                      // unity-gain bandwidth, Hz
-    parameter real srp = 1.4e5;                   // slew rate rising, V/s
-    parameter real srn = 1.4e5;                   // slew rate falling, V/s
+    parameter real vosb = 3.48393e-05;            // offset, V(PW) - tap, V
+    parameter real fu = 398533;                   // unity-gain bandwidth, Hz
+    parameter real srp = 140967;                  // slew rate rising, V/s
+    parameter real srn = 583370;                  // slew rate falling, V/s
     // fit: end
 
     real T, dT, vt, arr, vpw, vdd_, vth;

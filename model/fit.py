@@ -21,8 +21,10 @@ The fit, all least squares in numpy/scipy:
   the rest     at the bench's temperature, read as they are
 
 Use: python3 model/fit.py [--write-defaults] in a signoff command bench (SIGNOFF_* set), or through
-benches/model.py, which also runs the model against the transistors. --write-defaults writes the fitted
-values as the defaults of model/cuewell.va (between its "fit" marks). Exits non-zero when a simulation fails.
+benches/model.py, which also runs the model against the transistors; both leave fit.json in the run folder.
+--write-defaults writes the fitted values as the defaults of model/cuewell.va (between its "fit" marks);
+python3 model/fit.py --defaults-from RUN/fit.json does the same from a bench's run. Exits non-zero when a
+simulation fails.
 """
 
 import json
@@ -219,8 +221,13 @@ def write_defaults(params, note, path=VA):
         block, n = re.subn(rf"(parameter real {name} = )[^;]+;", rf"\g<1>{value:.6g};", block)
         if n != 1:
             raise ValueError(f"cuewell.va has no single parameter {name} between its fit marks")
-    block = re.sub(r"    // fit: begin[^\n]*\n", f"    // fit: begin (defaults written by model/fit.py: {note})\n", block)
-    path.write_text(text[:begin] + block + text[end:])
+    block = re.sub(r"    // fit: begin[^\n]*\n(    //  [^\n]*\n)?",
+                   f"    // fit: begin (defaults written by model/fit.py from the fit of\n    //  {note})\n", block)
+    lines = []
+    for line in block.split("\n"):
+        m = re.match(r"^(    parameter real [^;]+;)\s+(//.*)$", line)
+        lines.append(m.group(1).ljust(50) + m.group(2) if m else line)
+    path.write_text(text[:begin] + "\n".join(lines) + text[end:])
 
 
 # ---------------------------------------------------------------- simulations of the blocks
@@ -499,20 +506,33 @@ def fit_all(folder, temp_c, vdd, vneg):
     return p, report
 
 
+def save_fit(folder, params, report, temp_c):
+    """fit.json in the run folder: the parameters, the fit's figures and a note naming the run."""
+    import time
+    note = (f"{os.environ.get('SIGNOFF_CORNER', '?')}, {temp_c:g} C (arrays and mirror at 25 and 125 C), bench model, "
+            f"run of {time.strftime('%Y-%m-%d %H:%M', time.gmtime())} UTC")
+    (pathlib.Path(folder) / "fit.json").write_text(json.dumps(dict(params=params, report=report, note=note), indent=1))
+
+
 def main():
+    if "--defaults-from" in sys.argv:
+        # the defaults of cuewell.va from a bench's fit.json (benches/model.py writes one in its run folder)
+        src = pathlib.Path(sys.argv[sys.argv.index("--defaults-from") + 1])
+        saved = json.loads(src.read_text())
+        write_defaults(saved["params"], saved["note"])
+        return
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vneg = float(os.environ.get("SIGNOFF_VNEG", "-1.0"))
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     params, report = fit_all(folder, temp_c, vdd, vneg)
-    (folder / "fit.json").write_text(json.dumps(dict(params=params, report=report), indent=1))
+    save_fit(folder, params, report, temp_c)
     for k, v in params.items():
         print(f"# fit {k} = {v:.6g}")
     for k, v in report.items():
         print(f"{k} = {v:.6g}")
     if "--write-defaults" in sys.argv:
-        write_defaults(params, f"{os.environ.get('SIGNOFF_CORNER', '?')}, {temp_c:g} C bench temperature, "
-                               f"arrays and mirror fitted at 25 and 125 C")
+        write_defaults(params, json.loads((folder / "fit.json").read_text())["note"])
 
 
 if __name__ == "__main__":

@@ -110,7 +110,7 @@ def test_write_defaults_rewrites_only_the_fitted_block(tmp_path):
     text = va.read_text()
     assert "parameter real rho = 1.987;" in text
     assert "parameter real tap31 = -0.6189;" in text
-    assert "written by model/fit.py: a test" in text
+    assert "written by model/fit.py from the fit of\n    //  a test)" in text
     assert "parameter real itest = 0" in text          # outside the marks, untouched
     with pytest.raises(ValueError):
         fit.write_defaults({"itest": 1.0}, "outside the marks", va)

@@ -327,3 +327,108 @@ capacitance-extracted netlist in the whole core.
 `signoff run signoff/cuewell.toml` (and the cells' configurations) is the project's sign-off; only a last
 line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is listed in signoff/pending with its
 reason.
+
+## The model
+
+model/cuewell.va (module `cuewell_model`, compiled by OpenVAF: `make model` writes build/cuewell.osdi, which
+ngspice loads with pre_osdi) is the monitor, DAC and buffer as equations, for benches of the logic and for
+records over temperature and samples that the transistors would make slow. Its ports are
+`c0 c1 c2 c3 c4 pw flag tdie vdd vss`: the code bits, the buffered p-well, the comparator's flag, and the die
+temperature in degrees Celsius as a voltage (so that a transient can ramp it). The parameter itest is the
+bench's test current sunk from B, as benches/monitor.py's TEST_SOURCE.
+
+### Equations
+
+Currents are whole-array currents (78 singles at A, 30 stacks at B), PW = V(pw), drains at Vd, T in kelvin,
+Vt = kT/q, T0 = 298.15 K. Each array (1: singles, 2: stacks) has two parts of the form A exp(B V):
+
+    Isub = is exp(eas/k (1/T0 - 1/T)) exp(-g (sqrt(phi - PW) - sqrt(phi)) / Vt) exp((lam + lamb PW)(Vd - 1.2 V))
+    Ij   = ij exp(eaj/k (1/T0 - 1/T)) exp(bj PW)
+
+the first the subthreshold current with its body effect and its DIBL (which falls with reverse bias), the
+second the junction part. The slopes g, phi, lam, lamb and bj move linearly with T, and the amplitudes
+follow Arrhenius laws. The stack factor s (one single's subthreshold current over one stack's) and k (one
+stack's junction current at B over one single's) follow from the two arrays.
+
+- Mirror: P2 carries IB = Isub2 + Ij2 + itest, with B at V(vdd) - Vsg(IB) and Vsg = vtp + 2 np Vt
+  ln(exp(sqrt(IB/isp)) - 1) (EKV, weak to strong inversion). B is found at a first guess, then once more at
+  the B so found. P1 sources IP1 = rho IB + i0 into A, where i0 is the units' own junction current.
+- Singles: their drains are at V(B), where A sits at the balance: IA = Isub1(Vd = V(B)) + Ij1.
+- Comparator: V(A) - V(B) = ln(IP1/IA) / lamA, where lamA is the singles' DIBL slope (their junction part
+  has none). This is how far A must rise above B before the singles take what P1 sources.
+  flag = V(vdd) when that difference exceeds the offset vos; with hen = 1 (tester mode) the hysteresis hys
+  holds the side the flag is on, in a transient. The flag follows with the time constant tcmp (1 us, not
+  fitted).
+- DAC: the 32 fitted taps, chosen by the code bits through a tree of smooth steering steps, level k by bit
+  k, as the NMOS tree of ip/dac.sp does. The bits are read at V(vdd)/2 by a tanh 20 mV wide.
+- Buffer: dV(pw)/dt = sr tanh(2 pi fu (tap + vosb - V(pw)) / sr). This is one pole at the unity-gain
+  bandwidth fu for small steps, and the slew rate for large ones (srp rising, srn falling).
+
+### What is fitted, from which simulation
+
+model/fit.py simulates each block alone, as the sign-off gives it ($SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+the sense array, mirror and comparator extracted from their layouts, the other blocks from ip/), at the
+corner's process and supply:
+
+| parameters | simulation | fit |
+|---|---|---|
+| is, eas, g, phi, lam, lamb, ij, eaj, bj and their d* (each array) | sense_array: .dc of PW over the 32 codes' voltages, A and B held at VDD - 0.95, - 0.7 and - 0.45 V, at 25 and 125 C | least squares on ln I over the six sweeps; a soft prior (0.98 +- 0.1 eV) on eaj, which the data leave free where the junction part is small |
+| rho, i0 (and their temperature laws) | mirror: .dc of the current sunk from B over decades, A held at V(B), 25 and 125 C | I(A) = rho I(B) + i0 on relative errors, over the currents that B carries at that corner and temperature |
+| vtp, np, isp | the same sweep: V(B) | EKV diode, least squares on V(B) |
+| vos | comparator: .dc of INP through INN = VDD - 0.6 V, hysteresis off | INP - INN where OUT crosses VDD/2 |
+| hys | comparator: a triangle of +-20 mV in 0.5 ms each way, HEN high | the two crossings' difference |
+| tap0..tap31 | dac through the five lshifts: .dc over the 32 codes, VREFN through 1 kohm | the taps as simulated |
+| vosb | buffer fed by the bias block, follower into 200 pF: .dc of the input over 0..-0.62 V | mean of V(pw) - input |
+| fu | the same, .ac at -0.31 V | closed-loop -3 dB frequency |
+| srp, srn | the same, 0.62 V steps down and up | the largest dV/dt each way |
+
+The sense arrays are fitted at 25 and 125 C together, and so is the mirror. The comparator, DAC and buffer are
+fitted at the bench's temperature. The defaults in cuewell.va come from the fit at tt, 25 C; model/fit.py
+writes them, and the line above them names the run.
+
+Both parts of each array are fitted, not set by the card's junction law. The least-squares split puts part
+of the subthreshold current's bend into the "junction" term. That term is then not the drawn junctions' current,
+and k comes out below the composition bench's 1.22 to 1.38 (0.25 to 0.71 at tt, 25 C). The sum is what the
+model is for: within 1.3 % of the simulated array at every code, drain voltage and fit temperature (0.5 to
+1.3 % in the runs below).
+
+### The model bench
+
+benches/model.py (bench `model`, every corner, 25 and 125 C) fits the model and compares trip codes. It takes
+a .dc of the compiled model over the 32 codes, and the same .dc of the whole core in transistors (A free,
+tester mode off, as benches/trip.sp). The trip code is the first code with the flag high, and 32 when none is.
+On these cards neither balances inside 0..31, so trip_diff_codes (row model_trip_agreement) compares 32
+with 32. To compare where the monitor decides, the same run sizes three test currents from a calibration .dc
+of the core (A held at V(B)), as benches/inrange.py's first estimate does: the balance falls near codes 5,
+15 and 26. It then compares the model's trip code with the core's at each (in_range_diff_codes, row
+model_in_range, the largest of the three). The core's sweeps with a test current cover codes t - 8 to t + 4
+around the target t, and all 32 codes again if the flag does not rise from low inside that window.
+model_pw_error judges the model's PW: its DAC taps plus the buffer's offset, against -20 mV x code. A
+planted fault, one DAC segment three units long (tests/faults/dac_segment_long.patch), moves it to
+18.3 mV and fails that row.
+
+Runs (`signoff sim signoff/cuewell.toml model --corner C --at temp=T`, 2026-12-23):
+
+| corner, T | trip_diff_codes | trip codes 5/15/26 (model = core) | in_range_diff_codes | pw_err_max_mv | singles' / stacks' fit error | CPU |
+|---|---|---|---|---|---|---|
+| tt, 25 C | 0 (32 = 32) | 3, 13, 23 | 0 | 1.24 | 1.3 % / 1.2 % | 70 s |
+| ss_cold, 125 C | 0 (32 = 32) | 4, 14, 25 | 0 | 1.15 | 0.5 % / 1.1 % | 70 s |
+
+The core trips two or one codes before the balance's target because the comparator's offset (-3.4 mV at tt)
+acts through the singles' DIBL. The model carries the same offset and trips at the same codes.
+
+### What the model leaves out
+
+- The sense nodes' capacitance and settling: A's integration over a wait, the auto-zero (EQ), and B's
+  recovery after each step of PW (doc/failures.md, 45). The flag follows the currents at once, so the model's
+  loop settles where the core's .dc balance is, not where the core's transient loop settles at ss, 25 C.
+- Mismatch: the fit is nominal, one corner at a time. A distribution of trip codes needs a fit per sample, or
+  the spread of rho and vos put in by hand.
+- Supply dependence other than B's (the fit is at the corner's VDD); VNEG, VREFN and IBIAS; the rail
+  detector, the clamps and the tester switch; noise.
+- The buffer's load: its slew and bandwidth are fitted into 200 pF.
+- The DAC's taps and the buffer's offset have no temperature law: they are fitted at the bench's temperature
+  (25 C in the defaults).
+- Junction leakage of the comparator's auto-zero switch and of the mirror at A beyond i0 (femtoamperes to
+  picoamperes against the singles' hundreds of picoamperes).
+- The stack factor and k are read from the fitted split (above), not from the card's parts.

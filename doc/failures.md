@@ -229,3 +229,20 @@ One entry for each failure met while designing: what was seen, its cause, the fi
 48. **A braced value in a B source divided by the wrong amount** (dacbuf's smooth code bits, while they were
     being written). Cause: ngspice pastes a braced value into a B source as text without brackets, so
     `x/{4*tslot}` computed x/4*1e-05. Fix: every braced value in those sources is bracketed, `x/({4*tslot})`.
+49. **The model's first operating point put PW at 12.6 V** (model/cuewell.va, its first compile). Cause: the
+    buffer's state obeys dV/dt = sr tanh(...), flat beyond a few tens of millivolts. Newton's first step is
+    taken with the supplies and code bits still at 0, where every bit sits at its steep midpoint. It overshot
+    to where the tanh is flat, the matrix went singular at the state node, and gmin and source stepping
+    settled on a false root. Fix: an operating point (analysis("static"), or $abstime = 0 for a transient's
+    first point, which OpenVAF's "ic" does not flag in ngspice) solves the linear law 2 pi fu dV. The code bits'
+    threshold has a floor of 0.3 V, so a first step with every node at 0 reads them as low with no slope.
+50. **The model bench's core trip at ss_cold, 25 C came out 3 codes after the model's** (balance in the upper
+    third, test current 14 pA). Cause: several .dc points of the whole core, solved by gmin stepping from
+    scratch, ended on false operating points: A at -0.1 to -0.15 V (below ground, which nothing in the core
+    can pull it to) and B 0.2 to 0.3 V above its value in the held sweep, the flag low. With the default
+    gmin steps, with no noopiter, and with a nodeset on A and B, the same codes gave the same false points.
+    They lay between true low and true high points, so the first high point came late. Fix: the bench
+    checks every point of its trip sweeps. A point with A below ground, or with B more than 50 mV off the
+    held sweep's (B's voltage does not depend on A), does not decide. The trip is then the range of codes
+    between the last true low point and the first true high one, and the difference to the model takes
+    the worse end. The false points are counted and printed (false_dc_points).
