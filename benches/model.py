@@ -162,7 +162,7 @@ def transistor_trips(folder, vdd, itests, vb_ref):
     its true value. A point whose V(B) lies more than FALSE_B from vb_ref (B's voltage in the held sweep,
     which does not depend on A) or whose A is below ground does not decide: the trip is then known only as
     a range of codes (trip_range). Returns, for each test current, (least, greatest) code of that range,
-    32 for none, and the count of false points."""
+    32 for none, the count of false points, and the levels swept over all codes."""
     windows = [(0, 31)] + [(max(0, t - 3), min(31, t + 3)) for t in TARGET]
 
     def sweep(jobs, name):

@@ -398,11 +398,19 @@ benches/model.py (bench `model`, every corner, 25 and 125 C) fits the model and 
 a .dc of the compiled model over the 32 codes, and the same .dc of the whole core in transistors (A free,
 tester mode off, as benches/trip.sp). The trip code is the first code with the flag high, and 32 when none is.
 On these cards neither balances inside 0..31, so trip_diff_codes (row model_trip_agreement) compares 32
-with 32. To compare where the monitor decides, the same run sizes three test currents from a calibration .dc
-of the core (A held at V(B)), as benches/inrange.py's first estimate does: the balance falls near codes 5,
-15 and 26. It then compares the model's trip code with the core's at each (in_range_diff_codes, row
-model_in_range, the largest of the three). The core's sweeps with a test current cover codes t - 8 to t + 4
-around the target t, and all 32 codes again if the flag does not rise from low inside that window.
+with 32. To compare where the monitor decides, the same run sizes three test currents, so that the balance
+falls in the lower, middle and upper third (codes 5, 15 and 26). The first estimate is benches/inrange.py's,
+from a .dc of the core with A held at V(B) at codes t - 1 and t. It is then corrected once, from the same .dc
+with that current: the test current lowers B, and with it the singles' drains, so the first estimate
+puts the balance up to nine codes low at ff_hot, 125 C. The run then compares the model's trip code with the
+core's at each current (in_range_diff_codes, row model_in_range, the largest of the three). The model gets
+the current as the bench's source sinks it at the core's V(B), including the 1 pA a volt of its 1 Tohm. The
+core's sweeps with a test current cover codes t - 3 to t + 3 around the target t, and all 32 codes again if
+the flag does not rise from low inside that window. At ss_cold, 25 C some .dc points of the core end on false
+operating points (doc/failures.md, 50): A below ground, and B 0.2 to 0.3 V off the value the held sweep
+gives it. Such a point does not decide. The core's trip is then a range of codes, from the last true low
+point to the first true high one, and the difference takes the range's worse end (false_dc_points counts
+them).
 model_pw_error judges the model's PW: its DAC taps plus the buffer's offset, against -20 mV x code. A
 planted fault, one DAC segment three units long (tests/faults/dac_segment_long.patch), moves it to
 18.3 mV and fails that row.

@@ -243,6 +243,10 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     gmin steps, with no noopiter, and with a nodeset on A and B, the same codes gave the same false points.
     They lay between true low and true high points, so the first high point came late. Fix: the bench
     checks every point of its trip sweeps. A point with A below ground, or with B more than 50 mV off the
-    held sweep's (B's voltage does not depend on A), does not decide. The trip is then the range of codes
-    between the last true low point and the first true high one, and the difference to the model takes
-    the worse end. The false points are counted and printed (false_dc_points).
+    held sweep's (B's voltage does not depend on A), does not decide. The trip is then a range of codes,
+    from the last true low point to the first true high one, and the difference to the model takes the
+    range's worse end. The false points are counted and printed (false_dc_points). Tried and dropped:
+    solving the false points again with B held at its value from a held sweep at that code (A free). The
+    holding source then carried 0.03 to 1.6 nA against a test current of 14 to 31 pA, so those points
+    were false too, and they cost a minute. Still open: at ss_cold, 25 C the upper third's trip lies
+    between codes 26 and 29 (model: 26), and model_in_range misses there (signoff/pending).
