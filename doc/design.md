@@ -384,13 +384,13 @@ corner's process and supply:
 
 The sense arrays are fitted at 25 and 125 C together, and so is the mirror. The comparator, DAC and buffer are
 fitted at the bench's temperature. The defaults in cuewell.va come from the fit at tt, 25 C; model/fit.py
-writes them, and the line above them names the run.
+writes them, and the line after "fit: begin" names the run.
 
 Both parts of each array are fitted, not set by the card's junction law. The least-squares split puts part
 of the subthreshold current's bend into the "junction" term. That term is then not the drawn junctions' current,
-and k comes out below the composition bench's 1.22 to 1.38 (0.25 to 0.71 at tt, 25 C). The sum is what the
-model is for: within 1.3 % of the simulated array at every code, drain voltage and fit temperature (0.5 to
-1.3 % in the runs below).
+and k comes out away from the composition bench's 1.22 to 1.38 (0.25 to 0.71 at tt, 25 C). The sum is what the
+model is for: within 1.8 % of the simulated array at every code, drain voltage and fit temperature, in the
+runs below.
 
 ### The model bench
 
@@ -413,17 +413,28 @@ point to the first true high one, and the difference takes the range's worse end
 them).
 model_pw_error judges the model's PW: its DAC taps plus the buffer's offset, against -20 mV x code. A
 planted fault, one DAC segment three units long (tests/faults/dac_segment_long.patch), moves it to
-18.3 mV and fails that row.
+18.3 mV at tt, 25 C and at tt, 125 C (`signoff sim` on a patched copy, 02:47 and 02:52), and fails that row.
+The row runs at 125 C, where the runs are cheapest.
 
-Runs (`signoff sim signoff/cuewell.toml model --corner C --at temp=T`, 2026-12-23):
+Runs: `signoff sim signoff/cuewell.toml model --corner C --at temp=T`, 2026-12-23 02:36 to 02:46, bench as in
+commit 813e2f4. CPU is the user time of the whole command; three runs shared the machine with other work.
 
-| corner, T | trip_diff_codes | trip codes 5/15/26 (model = core) | in_range_diff_codes | pw_err_max_mv | singles' / stacks' fit error | CPU |
-|---|---|---|---|---|---|---|
-| tt, 25 C | 0 (32 = 32) | 3, 13, 23 | 0 | 1.24 | 1.3 % / 1.2 % | 70 s |
-| ss_cold, 125 C | 0 (32 = 32) | 4, 14, 25 | 0 | 1.15 | 0.5 % / 1.1 % | 70 s |
+| corner, T | trip_diff_codes (model, core) | trip codes for targets 5, 15, 26: model / core | in_range_diff_codes | false .dc points | pw_err_max_mv | singles' / stacks' fit error | CPU |
+|---|---|---|---|---|---|---|---|
+| tt, 25 C | 0 (32, 32) | 5, 15, 26 / 5, 15, 26 | 0 | 0 | 1.24 | 1.3 % / 1.2 % | 75 s |
+| tt, 125 C | 0 (32, 32) | 5, 15, 26 / 5, 15, 26 | 0 | 0 | 1.21 | 0.8 % / 0.9 % | 86 s |
+| ss_cold, 25 C | 0 (32, 32) | 5, 15, 26 / 5, 15 to 16, 26 to 29 | 3 (missed) | 5 | 1.15 | 1.7 % / 1.2 % | 214 s |
+| ss_cold, 125 C | 0 (32, 32) | 5, 15, 26 / 5, 15, 26 | 0 | 0 | 1.15 | 0.5 % / 1.1 % | 74 s |
+| ff_hot, 25 C | 0 (32, 32) | 6, 16, 27 / 6, 16, 27 | 0 | 0 | 1.40 | 1.8 % / 1.0 % | 46 s |
+| ff_hot, 125 C | 0 (32, 32) | 6, 16, 27 / 6, 16, 27 | 0 | 0 | 1.35 | 1.4 % / 0.5 % | 65 s |
 
-The core trips two or one codes before the balance's target because the comparator's offset (-3.4 mV at tt)
-acts through the singles' DIBL. The model carries the same offset and trips at the same codes.
+At ss_cold, 25 C the core's .dc gives no decision at codes 26 to 28 (upper third) and 15 (middle third): its
+points there are false (doc/failures.md, 50). The model's 26 and 15 lie inside the core's ranges, but the row
+takes the worse end and misses (signoff/pending). That run also takes about three times the CPU of the others:
+every .dc point of the core ends in gmin stepping. At ss, 25 C five points also failed gmin and source
+stepping and fell back to ngspice's transient operating point, and those five are the false points. The model's own figures from the fit (comparator offset -3.4 to -4.4 mV, hysteresis 4.3 to 6.6 mV, mirror
+ratio 2.000, DAC step -19.96 mV, buffer offset under 0.15 mV, unity-gain bandwidth 270 to 420 kHz, slew 0.14 to
+0.15 V/us rising and 0.48 to 0.59 V/us falling) are printed by the same runs.
 
 ### What the model leaves out
 

@@ -241,6 +241,8 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     scratch, ended on false operating points: A at -0.1 to -0.15 V (below ground, which nothing in the core
     can pull it to) and B 0.2 to 0.3 V above its value in the held sweep, the flag low. With the default
     gmin steps, with no noopiter, and with a nodeset on A and B, the same codes gave the same false points.
+    In the bench's run the five false points are the five where gmin and source stepping failed and ngspice
+    fell back to its transient operating point.
     They lay between true low and true high points, so the first high point came late. Fix: the bench
     checks every point of its trip sweeps. A point with A below ground, or with B more than 50 mV off the
     held sweep's (B's voltage does not depend on A), does not decide. The trip is then a range of codes,
