@@ -26,6 +26,7 @@ when a simulation fails or the model is not built (make model).
 import math
 import os
 import pathlib
+import re
 import sys
 import time
 
@@ -231,6 +232,17 @@ def model_trips(folder, vdd, temp_c, params, itests):
     return codes, pw_err
 
 
+def netlist_sources():
+    """Which cells of $SIGNOFF_NETLIST come extracted from layout, and which from their schematics (signoff
+    heads each cell with a comment line "* NAME, extracted by ..." or "* NAME")."""
+    extracted, schematic = [], []
+    for line in pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines():
+        m = re.match(r"^\*\s+(\w+)(,\s*extracted\b.*)?$", line)
+        if m:
+            (extracted if m.group(2) else schematic).append(m.group(1))
+    return extracted, schematic
+
+
 def main():
     start = time.time()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -251,10 +263,12 @@ def main():
         """abs(model - transistors), the worst over the codes where the transistors' trip can lie."""
         return max(abs(m - rng[0]), abs(m - rng[1]))
 
-    print("# Where each figure comes from: trip_code_transistors*, itest_*: the whole core in transistors, the sense")
-    print("# array, mirror and comparator extracted from their layouts (capacitance), the other blocks from their")
-    print("# schematics (ip/*.sp); trip_code_model*, pw_err_max_mv: the compiled Verilog-A model; the differences:")
-    print("# model against that core. The fit's figures: the blocks simulated alone, the same netlists, this corner.")
+    extracted, schematic = netlist_sources()
+    print("# Where each figure comes from: trip_code_transistors*, itest_*, false_dc_points: the whole core in")
+    print(f"# transistors, with {', '.join(extracted) or 'no block'} extracted from layout and {', '.join(schematic)}")
+    print("# from their schematics (ip/*.sp); trip_code_model*, pw_err_max_mv: the compiled Verilog-A model; the")
+    print("# differences: the model against that core. The fit's figures (mirror_rho, cmp_*, buf_*, *_fit_err_*,")
+    print("# stack_factor_*, k_*, dac_step_mv): the blocks simulated alone, from the same netlists, at this corner.")
     print(f"# trip_code_transistors* is the greatest code where the core's trip can lie, trip_code_transistors_least*")
     print(f"# the least: they differ only where false .dc points (A below ground, B off its held value) lie")
     print(f"# between the last true low point and the first true high one; the differences take the worse end.")

@@ -413,11 +413,12 @@ point to the first true high one, and the difference takes the range's worse end
 them).
 model_pw_error judges the model's PW: its DAC taps plus the buffer's offset, against -20 mV x code. A
 planted fault, one DAC segment three units long (tests/faults/dac_segment_long.patch), moves it to
-18.3 mV at tt, 25 C and at tt, 125 C (`signoff sim` on a patched copy, 02:47 and 02:52), and fails that row.
+18.3 mV at tt, 25 C and at tt, 125 C (`signoff sim` on a patched copy, ended 02:48 and 02:49), and fails that row.
 The row runs at 125 C, where the runs are cheapest.
 
-Runs: `signoff sim signoff/cuewell.toml model --corner C --at temp=T`, 2026-12-23 02:36 to 02:46, bench as in
-commit 813e2f4. CPU is the user time of the whole command; three runs shared the machine with other work.
+Runs: `signoff sim signoff/cuewell.toml model --corner C --at temp=T`, 2026-12-23, runs ended 02:39 to 02:42, with
+benches/model.py and the fit as in commit 813e2f4. CPU is the user time of the whole command; three runs
+shared the machine with other work.
 
 | corner, T | trip_diff_codes (model, core) | trip codes for targets 5, 15, 26: model / core | in_range_diff_codes | false .dc points | pw_err_max_mv | singles' / stacks' fit error | CPU |
 |---|---|---|---|---|---|---|---|
