@@ -59,8 +59,12 @@ xcore VDD 0 VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ 
 * A held at V(B) for the calibration (1 ohm), open otherwise (1e15 ohm)
 EHOLD hold 0 SNSB 0 1
 RHOLD hold SNSA {rhold}
+* Each point: gmin stepping at once, in steps of 100 (as benches/trip.sp); where gmin and source stepping
+* fail, ngspice's transient operating point, run for 1 s in 1 ms steps: its default of 10 us leaves A (about
+* 0.85 pF on picoamperes at ss, 25 C, some 15 ms to settle) where it started, a false point (doc/failures.md, 50)
 .control
 option noopiter gminfactor=100
+optran 0 1 1 1m 1 0
 save v(FLAG) v(SNSB) v(SNSA) i(EHOLD)
 {sweeps}
 .endc

@@ -406,11 +406,13 @@ puts the balance up to nine codes low at ff_hot, 125 C. The run then compares th
 core's at each current (in_range_diff_codes, row model_in_range, the largest of the three). The model gets
 the current as the bench's source sinks it at the core's V(B), including the 1 pA a volt of its 1 Tohm. The
 core's sweeps with a test current cover codes t - 3 to t + 3 around the target t, and all 32 codes again if
-the flag does not rise from low inside that window. At ss_cold, 25 C some .dc points of the core end on false
-operating points (doc/failures.md, 50): A below ground, and B 0.2 to 0.3 V off the value the held sweep
-gives it. Such a point does not decide. The core's trip is then a range of codes, from the last true low
-point to the first true high one, and the difference takes the range's worse end (false_dc_points counts
-them).
+the flag does not rise from low inside that window. Each point goes to gmin stepping at once, as in
+benches/trip.sp. Where gmin and source stepping fail, ngspice falls back to a transient operating point, which
+the bench runs for 1 s in 1 ms steps. Its default of 10 us left A far from settled at ss_cold, 25 C, on false
+points (doc/failures.md, 50). The bench checks every point anyway. A point with A below ground, or with B
+more than 50 mV off the value the held sweep gives it, does not decide. The core's trip is then a range of
+codes, from the last true low point to the first true high one, and the difference takes the range's worse
+end (false_dc_points counts them).
 model_pw_error judges the model's PW: its DAC taps plus the buffer's offset, against -20 mV x code. A
 planted fault, one DAC segment three units long (tests/faults/dac_segment_long.patch), moves it to
 18.3 mV at tt, 25 C and at tt, 125 C (`signoff sim` on a patched copy, ended 02:48 and 02:49), and fails that row.

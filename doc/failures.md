@@ -237,18 +237,16 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     first point, which OpenVAF's "ic" does not flag in ngspice) solves the linear law 2 pi fu dV. The code bits'
     threshold has a floor of 0.3 V, so a first step with every node at 0 reads them as low with no slope.
 50. **The model bench's core trip at ss_cold, 25 C came out 3 codes after the model's** (balance in the upper
-    third, test current 14 pA). Cause: several .dc points of the whole core, solved by gmin stepping from
-    scratch, ended on false operating points: A at -0.1 to -0.15 V (below ground, which nothing in the core
-    can pull it to) and B 0.2 to 0.3 V above its value in the held sweep, the flag low. With the default
-    gmin steps, with no noopiter, and with a nodeset on A and B, the same codes gave the same false points.
-    In the bench's run the five false points are the five where gmin and source stepping failed and ngspice
-    fell back to its transient operating point.
-    They lay between true low and true high points, so the first high point came late. Fix: the bench
-    checks every point of its trip sweeps. A point with A below ground, or with B more than 50 mV off the
-    held sweep's (B's voltage does not depend on A), does not decide. The trip is then a range of codes,
-    from the last true low point to the first true high one, and the difference to the model takes the
-    range's worse end. The false points are counted and printed (false_dc_points). Tried and dropped:
-    solving the false points again with B held at its value from a held sweep at that code (A free). The
-    holding source then carried 0.03 to 1.6 nA against a test current of 14 to 31 pA, so those points
-    were false too, and they cost a minute. Still open: at ss_cold, 25 C the upper third's trip lies
-    between codes 26 and 29 (model: 26), and model_in_range misses there (signoff/pending).
+    third, test current 14 pA). Cause: five .dc points of the whole core failed gmin and source stepping and
+    fell back to ngspice's transient operating point, which runs for 10 us by default. A (about 0.85 pF on
+    picoamperes, some 15 ms to settle at ss, 25 C) stayed where that run started: at -0.1 to -0.15 V, below
+    ground, where nothing in the core can hold it, with B 0.2 to 0.3 V above its held value and the flag low.
+    These false points lay between true low and true high ones, so the first high point came late. The
+    default gmin steps, no noopiter, a nodeset on A and B, and more iterations (itl1) all gave the same
+    false points. So did a retry with B held at its held-sweep value (the holding source then carried
+    0.03 to 1.6 nA against 14 to 31 pA). Fix: the bench's core decks set `optran 0 1 1 1m 1 0`, so the
+    fallback runs for 1 s in 1 ms steps. The same window then gave true points only: B within 2 mV of its
+    held value, A from 0.89 to 1.11 V, trip 26 as the model's (codes 23 to 29 and the 32-code sweep
+    with no test current, 91 CPU s). The bench still checks every point: a point with A below ground, or
+    with B more than 50 mV off the held sweep's, does not decide. The trip is then a range of codes, the
+    difference to the model takes the range's worse end, and false_dc_points counts them.
