@@ -418,26 +418,25 @@ planted fault, one DAC segment three units long (tests/faults/dac_segment_long.p
 18.3 mV at tt, 25 C and at tt, 125 C (`signoff sim` on a patched copy, ended 02:48 and 02:49), and fails that row.
 The row runs at 125 C, where the runs are cheapest.
 
-Runs: `signoff sim signoff/cuewell.toml model --corner C --at temp=T`, 2026-12-23, runs ended 02:39 to 02:42, with
-benches/model.py and the fit as in commit 813e2f4. CPU is the user time of the whole command; three runs
+Runs: `signoff sim signoff/cuewell.toml model --corner C --at temp=T`, 2026-12-23, runs ended 02:56 to 02:58, with
+benches/model.py and the fit as in commit 69e8e38. CPU is the user time of the whole command; up to three runs
 shared the machine with other work.
 
 | corner, T | trip_diff_codes (model, core) | trip codes for targets 5, 15, 26: model / core | in_range_diff_codes | false .dc points | pw_err_max_mv | singles' / stacks' fit error | CPU |
 |---|---|---|---|---|---|---|---|
-| tt, 25 C | 0 (32, 32) | 5, 15, 26 / 5, 15, 26 | 0 | 0 | 1.24 | 1.3 % / 1.2 % | 75 s |
-| tt, 125 C | 0 (32, 32) | 5, 15, 26 / 5, 15, 26 | 0 | 0 | 1.21 | 0.8 % / 0.9 % | 86 s |
-| ss_cold, 25 C | 0 (32, 32) | 5, 15, 26 / 5, 15 to 16, 26 to 29 | 3 (missed) | 5 | 1.15 | 1.7 % / 1.2 % | 214 s |
-| ss_cold, 125 C | 0 (32, 32) | 5, 15, 26 / 5, 15, 26 | 0 | 0 | 1.15 | 0.5 % / 1.1 % | 74 s |
-| ff_hot, 25 C | 0 (32, 32) | 6, 16, 27 / 6, 16, 27 | 0 | 0 | 1.40 | 1.8 % / 1.0 % | 46 s |
-| ff_hot, 125 C | 0 (32, 32) | 6, 16, 27 / 6, 16, 27 | 0 | 0 | 1.35 | 1.4 % / 0.5 % | 65 s |
+| tt, 25 C | 0 (32, 32) | 5, 15, 26 / 5, 15, 26 | 0 | 0 | 1.24 | 1.3 % / 1.2 % | 57 s |
+| tt, 125 C | 0 (32, 32) | 5, 15, 26 / 5, 15, 26 | 0 | 0 | 1.21 | 0.8 % / 0.9 % | 51 s |
+| ss_cold, 25 C | 0 (32, 32) | 5, 15, 26 / 5, 15, 26 | 0 | 0 | 1.15 | 1.7 % / 1.2 % | 131 s |
+| ss_cold, 125 C | 0 (32, 32) | 5, 15, 26 / 5, 15, 26 | 0 | 0 | 1.15 | 0.5 % / 1.1 % | 44 s |
+| ff_hot, 25 C | 0 (32, 32) | 6, 16, 27 / 6, 16, 27 | 0 | 0 | 1.40 | 1.8 % / 1.0 % | 43 s |
+| ff_hot, 125 C | 0 (32, 32) | 6, 16, 27 / 6, 16, 27 | 0 | 0 | 1.35 | 1.4 % / 0.5 % | 40 s |
 
-At ss_cold, 25 C the core's .dc gives no decision at codes 26 to 28 (upper third) and 15 (middle third): its
-points there are false (doc/failures.md, 50). The model's 26 and 15 lie inside the core's ranges, but the row
-takes the worse end and misses (signoff/pending). That run also takes about three times the CPU of the others:
-every .dc point of the core ends in gmin stepping. At ss, 25 C five points also failed gmin and source
-stepping and fell back to ngspice's transient operating point, and those five are the false points. The model's own figures from the fit (comparator offset -3.4 to -4.4 mV, hysteresis 4.3 to 6.6 mV, mirror
-ratio 2.000, DAC step -19.96 mV, buffer offset under 0.15 mV, unity-gain bandwidth 270 to 420 kHz, slew 0.14 to
-0.15 V/us rising and 0.48 to 0.59 V/us falling) are printed by the same runs.
+At ff_hot both trip one code above the target: the one correction of the test current leaves the balance
+there. ss_cold, 25 C takes two to three times the CPU of the others. Every .dc point of the core ends in gmin
+stepping, and there five of them also fall back to the transient operating point. The model's own figures from
+the fit are printed by the same runs: comparator offset -3.4 to -4.4 mV, hysteresis 4.3 to 6.6 mV, mirror
+ratio 2.000, DAC step -19.96 mV, buffer offset under 0.15 mV, unity-gain bandwidth 270 to 420 kHz, and slew
+0.14 to 0.15 V/us rising and 0.48 to 0.59 V/us falling.
 
 ### What the model leaves out
 
