@@ -443,7 +443,7 @@ ratio 2.000, DAC step -19.96 mV, buffer offset under 0.15 mV, unity-gain bandwid
 A scratch deck, not a bench, put the search (build/search_cosim.so through d_cosim and bridges, as in
 tests/cases/search_cosim.sp) around the compiled model, with the tt, 25 C defaults and the middle third's test
 current (0.2714 nA, as the bench above gives it). From reset the loop walked up and toggled 14/15 from about
-10 ms on, around the model's trip code 15. 20 ms took 1.4 CPU s (ngspice, 2026-12-23 03:05). The same deck with
+10 ms on, around the model's trip code 15. 20 ms took 1.4 CPU s (ngspice, 2026-12-23 02:59). The same deck with
 tdie ramped from 15 to 35 C in 1 ms and back (code 15) dropped the flag at 25.35 C going up and raised it at
 25.32 C coming down; with hen = 1 (the hysteresis on) at 25.42 and 25.25 C. The model's operating point and .dc solve the
 buffer's linear law; the slew limit acts in a transient only (doc/failures.md, 49).
