@@ -14,7 +14,7 @@
 // Vd. Each array's leakage has a subthreshold part and a junction part, each of the form A exp(B V) with an
 // Arrhenius law for A:
 //   Isub = is exp(eas/k (1/T0 - 1/T)) exp(-g (sqrt(phi - Vpw) - sqrt(phi)) / Vt)   body effect over n Ut
-//          exp((lam + lamb Vpw) (Vd - vdref))                                     DIBL, less in reverse bias
+//          exp((lam + lamb Vpw) (Vd - vdref))                                     DIBL, its slope moving with PW
 //   Ij   = ij exp(eaj/k (1/T0 - 1/T)) exp(bj Vpw)
 // singles with the parameters *1, stacks with *2. Their slopes g, phi, lam, lamb, bj move linearly with T
 // (the d* parameters, per kelvin). The stack factor s (one single's subthreshold current over one stack's)

@@ -345,7 +345,7 @@ Vt = kT/q, T0 = 298.15 K. Each array (1: singles, 2: stacks) has two parts of th
     Isub = is exp(eas/k (1/T0 - 1/T)) exp(-g (sqrt(phi - PW) - sqrt(phi)) / Vt) exp((lam + lamb PW)(Vd - 1.2 V))
     Ij   = ij exp(eaj/k (1/T0 - 1/T)) exp(bj PW)
 
-the first the subthreshold current with its body effect and its DIBL (which falls with reverse bias), the
+the first the subthreshold current with its body effect and its DIBL (whose slope moves with PW), the
 second the junction part. The slopes g, phi, lam, lamb and bj move linearly with T, and the amplitudes
 follow Arrhenius laws. The stack factor s (one single's subthreshold current over one stack's) and k (one
 stack's junction current at B over one single's) follow from the two arrays.
