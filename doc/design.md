@@ -416,7 +416,9 @@ end (false_dc_points counts them).
 model_pw_error judges the model's PW: its DAC taps plus the buffer's offset, against -20 mV x code. A
 planted fault, one DAC segment three units long (tests/faults/dac_segment_long.patch), moves it to
 18.3 mV at tt, 25 C and at tt, 125 C (`signoff sim` on a patched copy, ended 02:48 and 02:49), and fails that row.
-The row runs at 125 C, where the runs are cheapest.
+The row runs at 125 C, where the runs are cheapest. In the sign-off's own faults check (`signoff run
+--only faults`, 2026-12-23, stopped after its fault runs: the clean copy's full spec was not waited for),
+model_pw_error failed at all three corners, 18.34 to 18.37 mV, in 118 s for the three runs.
 
 Runs: `signoff sim signoff/cuewell.toml model --corner C --at temp=T`, 2026-12-23, runs ended 02:56 to 02:58, with
 benches/model.py and the fit as in commit 69e8e38. CPU is the user time of the whole command; up to three runs
