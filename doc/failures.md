@@ -246,3 +246,24 @@ One entry for each failure met while designing: what was seen, its cause, the fi
 51. **ngspice stopped the logic bench's wrdata with "syntax error in line segment"** (benches/logic.py, while it
     was being written). Cause: the node of the search's eq output was named `eq`, and ngspice's expression
     parser reads `eq` as its equality operator, so `v(eq)` does not parse. Fix: the node is `eqn`.
+52. **The model's first operating point put PW at 12.6 V** (model/cuewell.va, its first compile). Cause: the
+    buffer's state obeys dV/dt = sr tanh(...), flat beyond a few tens of millivolts. Newton's first step is
+    taken with the supplies and code bits still at 0, where every bit sits at its steep midpoint. It overshot
+    to where the tanh is flat, the matrix went singular at the state node, and gmin and source stepping
+    settled on a false root. Fix: an operating point (analysis("static"), or $abstime = 0 for a transient's
+    first point, which OpenVAF's "ic" does not flag in ngspice) solves the linear law 2 pi fu dV. The code bits'
+    threshold has a floor of 0.3 V, so a first step with every node at 0 reads them as low with no slope.
+53. **The model bench's core trip at ss_cold, 25 C came out 3 codes after the model's** (balance in the upper
+    third, test current 14 pA). Cause: five .dc points of the whole core failed gmin and source stepping and
+    fell back to ngspice's transient operating point, which runs for 10 us by default. A (about 0.85 pF on
+    picoamperes, some 15 ms to settle at ss, 25 C) stayed where that run started: at -0.1 to -0.15 V, below
+    ground, where nothing in the core can hold it, with B 0.2 to 0.3 V above its held value and the flag low.
+    These false points lay between true low and true high ones, so the first high point came late. The
+    default gmin steps, no noopiter, a nodeset on A and B, and more iterations (itl1) all gave the same
+    false points. So did a retry with B held at its held-sweep value (the holding source then carried
+    0.03 to 1.6 nA against 14 to 31 pA). Fix: the bench's core decks set `optran 0 1 1 1m 1 0`, so the
+    fallback runs for 1 s in 1 ms steps. The same window then gave true points only: B within 2 mV of its
+    held value, A from 0.89 to 1.11 V, trip 26 as the model's (codes 23 to 29 and the 32-code sweep
+    with no test current, 91 CPU s). The bench still checks every point: a point with A below ground, or
+    with B more than 50 mV off the held sweep's, does not decide. The trip is then a range of codes, the
+    difference to the model takes the range's worse end, and false_dc_points counts them.
