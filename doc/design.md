@@ -79,7 +79,8 @@ SNSA SNSB. SNSA and SNSB are the sense nodes A and B themselves, as probe ports.
 
 Every WAIT clocks (16, 488 us at 32.768 kHz) the code moves one step on the flag, through a two-flop
 synchroniser, saturating at 0 and 31. Reset and a bad rail (vneg_ok low) put code 0 at once, with no clock;
-HOLD freezes the code (the microcontroller asserts it below 25 C). In tester mode (TMODE = 1) the code is
+HOLD freezes the code (the microcontroller asserts it below 25 C). HOLD and TMODE reach the loop's register
+through two-flop synchronisers of their own. In tester mode (TMODE = 1) the code is
 TCODE and TFLAG is the flag, both combinational, so that a tester needs no 32 kHz clock; ATEST then carries
 PW. eq is high for the one clock after each decision (never in tester mode). It drives the core's EQ: the
 comparator's auto-zero then sets A to B, so every wait starts with A at B.
@@ -152,6 +153,10 @@ measured are saved.
 | power | deck | the whole IP settled, transient average | quiescent_power |
 | sequence | deck | power-up orders, VNEG late or missing, its collapse, a droop of a weak rail at code 31 | sequence_pw, sequence_vneg, sequence_vneg_current, sequence_ok_returns |
 | composition | deck (no row) | I_sub, I_j, s, k of single and stack per code; gmin check | design data |
+| model | command | the Verilog-A model fitted from block simulations at the corner; its trip code against the core's by .dc, with no test current and with the balance in each third; the model's PW error | model_trip_agreement, model_in_range, model_pw_error |
+| logic | command, no corners | the search through d_cosim closed around the model: each decision against the flag, the rails, HOLD, tester mode with CLK stopped, vneg_ok, settling at the balance | logic_bench |
+| reset | command, no corners | the search in Icarus from power-up, three orders: output bits X or Z after reset and after vneg_ok falls | logic_reset |
+| flow | command, no corners | the search through the stock OpenROAD flow on sky130hd, slow and fast corners, 5 % derate: violations after detailed routing, worst setup and hold slack, the logic's power | flow_violations, flow_setup_slack, flow_hold_slack |
 
 ## Budgets
 
