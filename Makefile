@@ -3,6 +3,8 @@
 #   make run    the closed loop at tt, 25 C: settled code and the 32-code leakage sweep (bench leak_search)
 #   make test   the drawn cells, the pytest suite, then every sign-off check (the IP, then each drawn cell)
 #   make layout the drawn cells, from scratch: build/layout/{mirror,comparator,sense_array}.gds (Magic)
+#   make plots  the datasheet's plots: runs its benches through signoff sim, writes doc/img/*.png (not CI)
+#   make records the records made with the Verilog-A model (build/cuewell.osdi): doc/records/ (not CI)
 
 RTL      := rtl/search.sv rtl/search_cosim.sv
 COSIM    := build/search_cosim.so
@@ -10,7 +12,7 @@ VLNGGEN  := build/cosim
 SIGNOFF  := signoff/cuewell.toml
 CELLS_SIGNOFF := signoff/mirror.toml signoff/comparator.toml signoff/sense_array.toml
 
-.PHONY: all run test clean layout
+.PHONY: all run test clean layout plots records
 
 all: $(COSIM)
 
@@ -48,3 +50,15 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl ip/%.sp
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@if grep -q '^Error' build/layout/$*.log || ! test -f $@; then tail -n 20 build/layout/$*.log; rm -f $@; exit 1; fi
+
+# The datasheet's plots (doc/datasheet.md): doc/plots.py runs the benches it needs through signoff sim
+# (two ngspice runs at once, build/plots/) and writes small PNGs into doc/img/. Needs matplotlib. Not CI:
+# the PNGs are committed with their generator.
+plots: $(COSIM) layout
+	python3 doc/plots.py --rerun
+
+# Records too long for CI, made with the Verilog-A model (doc/records/, doc/img/record_*.png): the closed
+# loop around the model through a temperature ramp, and the trip code over 200 sampled models.
+records: $(COSIM)
+	@test -f build/cuewell.osdi || { echo "build/cuewell.osdi is missing: compile model/cuewell.va first (make model)"; exit 1; }
+	python3 doc/records.py

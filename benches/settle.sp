@@ -32,6 +32,8 @@ xcore vdd 0 vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq 
 set noaskquit
 save v(pw) v(ok)
 tran 20n 120u
+* the step's waveform, for the datasheet's plot (doc/plots.py); a few thousand points
+wrdata settle_pw.txt v(pw)
 meas tran okv find v(ok) at=19u
 meas tran fdn find v(pw) at=79u
 meas tran fup find v(pw) at=119u
