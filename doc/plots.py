@@ -94,7 +94,9 @@ def runs_of(name):
 
 def figures(folder, names):
     """Figures printed as 'name = number' in a run's log; a missing one fails."""
-    text = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
+    # a deck's printout is run.log, a command bench's command.log
+    logs = [folder / n for n in ("run.log", "command.log") if (folder / n).exists()]
+    text = logs[0].read_text(errors="replace") if logs else ""
     out = {}
     for n in names:
         found = re.findall(rf"^\s*{re.escape(n)}\s*=\s*{NUMBER}\s*$", text, re.M)
