@@ -11,7 +11,8 @@ at most, one thread each):
                the kit, no layout: the bench instantiates the units itself)
   pm           tt, ss_cold, ff_hot at each corner's temperature, p-well load 50, 100, 200, 300 and 500 pF
   settle       tt, ss_cold, ff_hot, 200 pF: V(PW) through code 0 -> 31 -> 0 (whole core, extracted cells)
-  dacbuf       tt, the nominal run and 30 mismatch samples (fixed seeds): V(PW) + 20 mV x code per code
+  dacbuf       tt, 30 mismatch samples (fixed seeds), and the nominal run apart (--samples 0): V(PW) + 20 mV x
+               code per code
   inrange      tt, 25 C, balance levels 1, 2 and 3: the loop's code against time (whole IP, extracted cells)
 Each run's command, start, wall and CPU seconds go to build/plots/runs.json, and the plots name the run in a
 corner of the figure. Exits non-zero when a run fails or a figure is missing from a run's log.
@@ -50,6 +51,7 @@ RUNS = {
     "pm": ["pm", "--corner", ",".join(CORNERS), "--at", "cload=" + ",".join(CLOADS)],
     "settle": ["settle", "--corner", ",".join(CORNERS), "--at", "cload=2e-10"],
     "dacbuf": ["dacbuf", "--corner", "tt", "--samples", "30"],
+    "dacbuf_nominal": ["dacbuf", "--corner", "tt", "--samples", "0"],
     "inrange": ["inrange", "--corner", "tt", "--at", "temp=25", "--at", "level=1,2,3"],
 }
 M1, M2 = 78, 30          # singles and stacks of ip/sense_array.sp
@@ -84,9 +86,9 @@ def run_all(names, rerun, jobs):
     return record
 
 
-def runs_of(name):
-    """The run folders of one bench: {folder name: path}."""
-    folders = sorted((BUILD / name / "spec" / name).glob("*"))
+def runs_of(name, bench=None):
+    """The run folders of one run (build/plots/NAME) of a bench: {folder name: path}."""
+    folders = sorted((BUILD / name / "spec" / (bench or name)).glob("*"))
     if not folders:
         raise SystemExit(f"{name}: no run folders under build/plots/{name}")
     return {f.name: f for f in folders}
@@ -147,9 +149,9 @@ def plot_leakage(record):
         ax.tick_params(labelsize=7)
     axes[0].set_ylabel("current (A)", fontsize=8)
     handles, labels = axes[0].get_legend_handles_labels()
-    fig.legend(handles, labels, fontsize=6, loc="lower center", ncol=3, frameon=False)
+    fig.legend(handles, labels, fontsize=6, loc="lower center", ncol=3, frameon=False, bbox_to_anchor=(0.5, 0.035))
     stamp(axes[1], record, "composition", "kit devices, drawn junctions")
-    fig.tight_layout(rect=(0, 0.13, 1, 1))
+    fig.tight_layout(rect=(0, 0.16, 1, 1))
     save(fig, "leakage.png")
 
 
@@ -213,8 +215,8 @@ def dacbuf_errors(folder):
 
 
 def plot_dacbuf(record):
-    folders = runs_of("dacbuf")
-    errors = {n: dacbuf_errors(p) for n, p in folders.items()}
+    errors = {n: dacbuf_errors(p) for n, p in runs_of("dacbuf").items()}
+    errors.update({"nominal " + n: dacbuf_errors(p) for n, p in runs_of("dacbuf_nominal", "dacbuf").items()})
     nominal = [n for n in errors if "sample" not in n]
     samples = [n for n in errors if "sample" in n]
     if len(nominal) != 1 or len(samples) != 30:
@@ -235,7 +237,7 @@ def plot_dacbuf(record):
     ax.legend(fontsize=6, loc="lower left")
     worst = max(np.abs(e).max() for e in errors.values())
     ax.set_title(f"tt, 25 C: worst {worst:.2f} mV over the 31 runs", fontsize=8)
-    stamp(ax, record, "dacbuf", "extracted core")
+    stamp(ax, record, "dacbuf", "extracted core; nominal: " + record.get("dacbuf_nominal", {}).get("start_utc", "?"))
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     save(fig, "dacbuf.png")
 
@@ -269,8 +271,10 @@ def plot_inrange(record):
     save(fig, "inrange.png")
 
 
-PLOTS = {"composition": plot_leakage, "pm": plot_pm, "settle": plot_settle, "dacbuf": plot_dacbuf,
-         "inrange": plot_inrange}
+# each plot and the runs it reads
+PLOTS = {"composition": (plot_leakage, ["composition"]), "pm": (plot_pm, ["pm"]),
+         "settle": (plot_settle, ["settle"]), "dacbuf": (plot_dacbuf, ["dacbuf", "dacbuf_nominal"]),
+         "inrange": (plot_inrange, ["inrange"])}
 
 
 def main():
@@ -278,20 +282,21 @@ def main():
     parser.add_argument("--rerun", action="store_true", help="run every bench again")
     parser.add_argument("--plot", action="store_true", help="plot from build/plots/ only")
     parser.add_argument("--jobs", default="2", help="ngspice runs at once (signoff sim -j), 2 by default")
-    parser.add_argument("names", nargs="*", default=list(RUNS), help="some of: " + " ".join(RUNS))
+    parser.add_argument("names", nargs="*", default=list(PLOTS), help="some of: " + " ".join(PLOTS))
     args = parser.parse_args()
     if plt is None:
         raise SystemExit("doc/plots.py needs matplotlib (pip install matplotlib)")
     for n in args.names:
-        if n not in RUNS:
+        if n not in PLOTS:
             raise SystemExit(f"unknown plot {n}")
+    runs = [r for n in args.names for r in PLOTS[n][1]]
     if args.plot:
         path = BUILD / "runs.json"
         record = json.loads(path.read_text()) if path.exists() else {}
     else:
-        record = run_all(args.names, args.rerun, args.jobs)
+        record = run_all(runs, args.rerun, args.jobs)
     for n in args.names:
-        PLOTS[n](record)
+        PLOTS[n][0](record)
 
 
 if __name__ == "__main__":
