@@ -229,3 +229,12 @@ One entry for each failure met while designing: what was seen, its cause, the fi
 48. **A braced value in a B source divided by the wrong amount** (dacbuf's smooth code bits, while they were
     being written). Cause: ngspice pastes a braced value into a B source as text without brackets, so
     `x/{4*tslot}` computed x/4*1e-05. Fix: every braced value in those sources is bracketed, `x/({4*tslot})`.
+51. **The power bench stops at ss_cold (ss, 1.62 V, -40 C): no operating point, and the transient aborts**
+    (datasheet run ds, `signoff sim signoff/cuewell.toml power --corner ss_cold,ff_hot`, 2026-12-23 02:30).
+    The first operating point fails under gmin and source stepping and falls back to ngspice's transient
+    operating point; the same sequence then repeats some twenty times (the search's d_cosim and its bridges are
+    in the deck) until ngspice stops with "Too many iterations without convergence" and no time point, so no
+    figure comes out. The singular-matrix warnings name inner nodes of the extracted sense array and mirror.
+    ff_hot in the same run gives 112.5 uW. The row quiescent_power is judged at tt alone (94.7 uW in ci2), so
+    no row fails; the datasheet's power at ss_cold stays empty. Cause not found; not mended (signoff/pending,
+    power-ss-cold).

@@ -1,0 +1,266 @@
+# cue-well: datasheet
+
+- Description: leakage-ratio monitor with adaptive reverse body bias for the NMOS p-well of an always-on domain
+- Kit: SKY130 (sky130A), 1.8 V devices with g5v0d10v5 devices on the -1.0 V rail
+- Views: hand-written SPICE (ip/), the search in SystemVerilog (rtl/), the drawn sense array, mirror and
+  comparator (layout/), a Verilog-A model of the monitor, DAC and buffer (model/cuewell.va)
+- Design: doc/design.md. Sign-off: `signoff run signoff/cuewell.toml`; open items: signoff/pending.
+
+Laid out in the manner of the kit's analog IP datasheets: the sky130_ef_ip__rdac3v_8bit datasheet (its sections
+"Pins" and "Default Conditions"), the sky130_ef_ip__template datasheet (the same sections), and the "CACE
+Summary" of sky130_ef_ip__rdac3v_8bit (a table of min, typ and max against limits, each marked with its netlist
+source, then the plots). Where the summary there names one netlist source for the whole table, each row here
+names its own: **schematic** (ip/*.sp), **extracted** (the sense array, mirror and comparator from their drawn
+cells, capacitance extracted, the rest from ip/*.sp) or **model** (model/cuewell.va).
+
+## Runs named in this datasheet
+
+Every figure names the run that made it.
+
+| run | what | when (UTC) |
+|---|---|---|
+| ci2 | the whole sign-off, `.ci/run` on a clean clone of commit 7718d78 (README.md, "Results"): every row, extracted core | 2026-12-22 23:06, 3513 s |
+| ds | this datasheet's runs: doc/plots.py (`make plots`), each bench through `signoff sim signoff/cuewell.toml BENCH ... --out build/plots/NAME`, one thread a run, at most two runs at once on the machine's share; the drawn cells as `make layout` writes them at commit 8322a4b (the cells are unchanged since); listed with their commands, wall and CPU seconds at the end | 2026-12-23 02:11 to 02:43 |
+| rec | this datasheet's records with the model (doc/records.py, `make records`; doc/records/) | 2026-12-23, see each record |
+
+## On these cards the monitor does not decide by itself
+
+On the kit's cards **no corner balances inside 0..31**. nfet_01v8_lvt has no GIDL and no band-to-band term,
+and its junction current saturates in reverse bias, so the total leakage falls with reverse bias at every
+corner and temperature, and the singles' current stays above the mirrored stacks' current at every code (plot
+"Leakage against code" below). The loop therefore **rails at code 31** (PW = -0.62 V), which is also the least
+leakage of the 32 codes: the leakage rows hold with the loop railed, not because the monitor found a balance.
+Where no trip and no balance fall inside 0..31, every bench writes **code 32**; a row that compares trip with
+balance then holds **only by that convention** (trip 32 against balance 32). Such rows are marked
+"convention" below.
+
+The monitor's decisions are shown with a **bench-only test current** sunk from SNSB (0.14 to 0.6 nA at tt,
+25 C), which adds to the stacks' side and moves the balance into the range. It is never part of the IP.
+
+## Pins
+
+The ports of ip/cuewell.sp, in order (`.subckt cuewell`).
+
+| pin | type | direction | domain | min | max | description |
+|---|---|---|---|---|---|---|
+| VDD | power | inout | | 1.62 V | 1.98 V | 1.8 V supply |
+| VSS | ground | inout | | | | ground |
+| VNEG | power | inout | | -1.05 V | -0.95 V | the negative rail, from outside the IP; the buffer's and the tree's low rail |
+| VREFN | signal | input | analog | | | -0.62 V reference, top of the DAC's string (1.2 uA); never before VNEG, never below it |
+| IBIAS | signal | input | analog | | | 1 uA sourced into the pin (from VDD); the bias block's diode |
+| CLK | digital | input | VDD | | | 32.768 kHz clock of the search |
+| RST_N | digital | input | VDD | | | low: code 0 at once, no clock needed |
+| HOLD | digital | input | VDD | | | high: the code is frozen; assert below 25 C |
+| TMODE | digital | input | VDD | | | high: tester mode (code = TCODE, TFLAG = flag, ATEST = PW), combinational |
+| TCODE0..TCODE4 | digital | input | VDD | | | the code in tester mode, TCODE0 the LSB |
+| PW | signal | output | analog | -0.62 V | 0 V | the p-well bias; 50 to 500 pF load, 200 pF nominal |
+| ATEST | signal | output | analog | -0.62 V | 0 V | PW in tester mode, open otherwise; 1 Mohm load on the tester |
+| TFLAG | digital | output | VDD | | | the comparator's flag in tester mode, 0 otherwise |
+| CODE0..CODE4 | digital | output | VDD | | | the code in use, CODE0 the LSB; PW = -20 mV x code |
+| SNSA | signal | inout | analog | | | probe port: the sense node A (the singles' drains) |
+| SNSB | signal | inout | analog | | | probe port: the sense node B (the stacks' drain, the mirror's diode) |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V | corners ss_cold, tt, ff_hot |
+| VNEG | -1.05 | -1.0 | -0.95 | V | through 100 ohm in every bench; ff_hot -1.05, ss_cold -0.95 |
+| VREFN | | -0.62 | | V | through 1 kohm in every bench |
+| IBIAS | | 1 | | uA | 10 Mohm across in every bench |
+| CLK | | 32.768 | | kHz | |
+| die temperature, operating | -40 | | 125 | C | the code held (HOLD) below 25 C |
+| die temperature, leakage held | 25 | | 125 | C | the specification's range |
+| PW load | 50 | 200 | 500 | pF | |
+| ATEST load | | 1 | | Mohm | tester mode |
+| process corners | ss | tt | ff | | with res and cap high at ss_cold, low at ff_hot |
+
+Corners of the sign-off (signoff/cuewell.toml): tt (1.8 V, 25 C, VNEG -1.0 V), ss_cold (ss, 1.62 V, -40 C,
+VNEG -0.95 V, res and cap high), ff_hot (ff, 1.98 V, 125 C, VNEG -1.05 V, res and cap low); the leakage rows
+run each corner at 25 and 125 C.
+
+## Function
+
+Every 16 clocks (488 us) the search reads the comparator's flag through a two-flop synchroniser and moves the
+code one step: flag high (the singles' current below the mirrored stacks', A above B) steps down, flag low steps
+up; 0 and 31 are the ends. From reset the loop walks to code 31 in 31 waits (15.1 ms at 32.768 kHz) on these
+cards. A bad rail puts code 0 at once, cuts the buffer's current and clamps PW to VSS: the rail detector
+releases once VNEG is below about -0.72 V and drops OK when it comes back above about -0.56 V (tt; doc/design.md,
+"vneg_ok").
+HOLD freezes the code; after HOLD falls a full wait passes before the next step. In tester mode the code is
+TCODE, TFLAG is the flag and ATEST carries PW, all without the clock.
+
+## Integration rules
+
+1. **Rail order: VREFN never before VNEG, and never below it.** VREFN feeds the string whose tree sits in a
+   VNEG p-well; VREFN below VNEG forward-biases that well. The sequence bench brings VREFN up and down with the
+   rail's drive. VNEG itself may be late, missing or collapse: the rail detector holds PW at VSS and cuts the
+   buffer meanwhile (rows sequence_pw, sequence_vneg, sequence_vneg_current, below).
+2. **ATEST's pad has its ESD diodes to VNEG and VDD, never to VSS.** In tester mode ATEST goes down to
+   -0.62 V; a diode to VSS would forward-bias there (design review, DR7). The tester bench carries the pad's
+   diodes to VNEG and VDD.
+3. **HOLD asserted below 25 C.** The microcontroller asserts HOLD while the die is below 25 C, where leakage no
+   longer matters; the code is then frozen where it was.
+4. **PW and its deep n-well.** The IP's p-well is a deep-n-well p-well whose n-well is tied to VDD; about half
+   the p-well's capacitance couples to VDD (the sequence bench models 100 of the 200 pF so). Keep the domain's
+   p-well load within 50 to 500 pF.
+5. **SNSA and SNSB are probe ports only.** Any load there moves the sense nodes (tens of pA at 25 C). Leave
+   them unconnected in the product; the benches' test current is sunk there.
+6. **Leaving tester mode, reset and a rail fault step PW by up to 0.62 V at once** (code 31 to 0): PW then
+   rises above 0 V by up to 0.19 V before it settles (settle_pw_peak, below).
+7. **TMODE, HOLD and RST_N come from the VDD domain**, static during use; HOLD and TMODE reach the loop's
+   register without a synchroniser (signoff/pending, hold-tmode-sync): change them away from CLK's rising edge.
+
+## Electrical characteristics
+
+Min, typ and max over the three corners (typ = tt), unless the conditions say otherwise. "Source" is the
+netlist simulated; "run" names the run (above). Rows of the locked specification give its limit.
+
+| parameter | conditions | min | typ | max | unit | limit | source | run |
+|---|---|---|---|---|---|---|---|---|
+| settled code, no test current | loop from reset, every corner, 25 and 125 C | 31 | 31 | 31 | code | | extracted | ci2 |
+| leakage at the settled code above its 32-code minimum (leak_at_settled) | every corner, 25 and 125 C | 0 | 0 | 0 | % | <= 15 | extracted | ci2; holds with the loop railed at 31, the minimum |
+| the same at tt alone (whole_circuit_tt) | tt, 25 C | | 0 | | % | <= 15 | extracted | ci2; code 31 |
+| leakage at the settled code over that at zero bias (leak_halved_125, stretch) | 125 C | 0.201 (ss_cold) | 0.208 | 0.242 (ff_hot) | | <= 0.5 | extracted | ci2 |
+| trip code minus balance code, untrimmed (trip_vs_balance) | tt, 25 C, nominal and 30 mismatch samples | 0 | 0 | 0 | codes | <= 1 | extracted | ci2; **convention**: trip 32 = balance 32 in every run |
+| trip minus balance with 0.3 nA from SNSB (trip_in_range) | tt, 25 C, nominal and 30 samples | 0 | 0 | 1 | codes | <= 1 | extracted | ci2; trips at 13 to 15, 1 code in 2 of 31 runs |
+| the same with 0.6 and 0.14 nA (trip_in_range_thirds) | tt, 25 C, nominal | 0 | 0 | 0 | codes | <= 1 | extracted | ci2; balances 5 and 26 |
+| loop's settled codes minus the balance, test current (loop_in_range) | balance at 5, 15, 26; every corner, 25 and 125 C | 1 | 1 | **2** | codes | <= 1 | extracted | ci2; a one-code toggle at the balance at 15 of 18 points; **2 codes at ss_cold, 25 C, every level (not met)** |
+| the same at tt, 25 C | balance at 5, 15, 26 (test current 0.596, 0.271, 0.138 nA) | 1 | 1 | 1 | codes | <= 1 | extracted | ds: toggles 4/5, 14/15 and 25/26, settled |
+| PW, code 0 / code 31 | | 0 | -20 x code | -0.62 | V | | | the DAC's taps |
+| PW error, untrimmed, worst of 32 codes (pwell_error) | every corner, 30 samples each | 6.52 (tt) | 6.52 | 6.55 (ff_hot) | mV | <= 15 | extracted | ci2; medians 2.45 to 2.52 mV |
+| PW error, worst of 32 codes, nominal and 30 samples | tt, 25 C | 0.66 (best sample) | 1.25 (nominal); median of the samples 2.44 | 6.52 (worst sample) | mV | <= 15 | extracted | ds (the same seeds as ci2: the same 6.52) |
+| settling to 5 mV after a 0.62 V step, 200 pF, worse direction (buffer_settling) | ss_cold | | | 9.92 | us | <= 20 | extracted | ci2 |
+| the same at every corner | 200 pF | 9.11 (ff_hot) | 9.86 | 9.92 (ss_cold) | us | | extracted | ds |
+| PW's peak after a full step down (settle_pw_peak) | 200 and 500 pF, the worse | 0.144 (ff_hot) | 0.167 | 0.189 (ss_cold, 500 pF) | V | <= 0.3 | extracted | ci2 |
+| the same at 200 pF | | 0.071 (ss_cold) | 0.113 | 0.132 (ff_hot) | V | | extracted | ds |
+| buffer phase margin (buffer_phase_margin) | 50 to 500 pF, code 0 and 31, the worse | 64.7 (ff_hot, 500 pF) | 93.2 (200 pF) | 102.1 (ff_hot, 50 pF) | deg | >= 55 | schematic (buffer and bias) | ds; ci2 gives the same worst, 64.7 |
+| buffer unity-gain frequency | 200 pF | 303 (ff_hot) | 435 | 599 (ss_cold) | kHz | | schematic | ds |
+| ATEST minus PW, 1 Mohm (atest_error) | tester mode, 64 codes | 0.130 (ss_cold) | 0.144 | 0.176 (ff_hot) | mV | <= 10 | extracted | ci2 |
+| TFLAG against the flag (tflag_mismatch) | tester mode, CLK running and held low | 0 | 0 | 0 | codes | 0 | extracted | ci2 |
+| codes with TFLAG high, test current from SNSB (tflag_levels) | tt, ff_hot | 13 (ff_hot) | 13 | | codes | 1 to 31 | extracted | ci2; **0 at ss_cold (signoff/pending)** |
+| quiescent power, VDD and VNEG (quiescent_power) | loop settled at code 31 | | 94.7 (tt) | 112.5 (ff_hot) | uW | <= 160 (tt) | extracted | ci2 (tt); ds (ff_hot; VREFN's 0.81 uW apart); **ss_cold: the run failed** (no operating point, doc/failures.md, 51) |
+| PW's highest value over the power-up orders (sequence_pw) | every corner | 0.214 (tt) | 0.214 | 0.261 (ff_hot) | V | <= 0.3 | extracted | ci2 |
+| VNEG's highest value while missing or open (sequence_vneg) | every corner | 2.1e-6 (ss_cold) | 2.8e-6 | 2.5e-4 (ff_hot) | V | <= 0.05 | extracted | ci2 |
+| current into VNEG while OK is low (sequence_vneg_current) | weak rail's droop at code 31 | 0.20 (ss_cold) | 0.31 | 0.42 (ff_hot) | uA | <= 1 | extracted | ci2 |
+| comparator offset (drawn cell alone, HEN high) | every corner | | | 4.01 (ff_hot) | mV | <= 5 | extracted | ci2 |
+| comparator hysteresis (tester mode only) | every corner | 3.26 | | 6.06 | mV | 1 to 10 | extracted | ci2 |
+| mirror ratio sigma, 2:1 (drawn cell alone) | tt, 30 samples, 10 pA and 100 nA a unit | 1.64 (100 nA) | | 2.79 (10 pA) | % | <= 3 | extracted | ci2 |
+| model's trip code minus the transistors' (model_trip_agreement) | every corner, 25 and 125 C | | | | codes | <= 1 | model | not quoted: judged by the model's bench, no run of it named here |
+
+Three further locked rows are not met or not built, and stand in signoff/pending with their reasons:
+loop_in_range at ss_cold, 25 C (above), model_trip_agreement, and the logic's rows (logic_bench, logic_reset,
+flow_violations, flow_setup_slack, flow_hold_slack).
+
+## Plots
+
+Each plot is a generated file (doc/plots.py, `make plots`), from the run named under it.
+
+**Leakage against code** (composition bench: the kit's nfet_01v8_lvt units at the sizes and drawn junctions of
+ip/sense_array.sp; ss_cold and ff_hot mean their process and supply at the temperature shown). Solid: the 78
+singles' current at A; dashed: twice the 30 stacks' current, which P1 sources into A. The dashed line stays below
+the solid at every code, corner and temperature: no balance inside 0..31. Run ds, `signoff sim
+signoff/cuewell.toml composition --corner tt,ss_cold,ff_hot --at temp=25,125`, 2026-12-23 02:12 (schematic
+devices; 3.1 s wall).
+
+![leakage against code](img/leakage.png)
+
+**The loop's code against time, balance in range** (bench inrange: the whole IP with the search through
+d_cosim, a test current from SNSB sized at the corner so that the balance falls at code 5, 15 or 26; dotted: the
+balance, between the last code with the flag low and the first with it high). The loop walks up one code a
+wait and then toggles across the balance: 4/5, 14/15 and 25/26. Run ds, `signoff sim signoff/cuewell.toml
+inrange --corner tt --at temp=25 --at level=1,2,3 -j 1`, 2026-12-23 02:11 (extracted core; 954 s wall for the
+three, one after the other).
+
+![code against time](img/inrange.png)
+
+**The PW step** (bench settle: code 0 to 31 at 20 us, back to 0 at 80 us, 200 pF). Run ds, `signoff sim
+signoff/cuewell.toml settle --corner tt,ss_cold,ff_hot --at cload=2e-10`, 2026-12-23 02:12 (extracted core;
+144 s wall).
+
+![PW step](img/settle.png)
+
+**Phase margin against load** (bench pm: the buffer's loop broken for AC, code 0 and 31, the worse). Run ds,
+`signoff sim signoff/cuewell.toml pm --corner tt,ss_cold,ff_hot --at cload=5e-11,1e-10,2e-10,3e-10,5e-10`,
+2026-12-23 02:12 (schematic buffer and bias; 13.4 s wall).
+
+![phase margin against load](img/pm.png)
+
+**PW error against code with its mismatch spread** (bench dacbuf: V(PW) + 20 mV x code at each of the 32
+codes; the 30 fixed-seed samples of the pwell_error row, and the nominal run). Runs ds, `signoff sim
+signoff/cuewell.toml dacbuf --corner tt --samples 30`, 2026-12-23 02:16 (1345 s wall, one at a time), and the
+same with `--samples 0` (the nominal run), 02:42 (extracted core).
+
+![PW error against code](img/dacbuf.png)
+
+## Layout
+
+The drawn core: the three cells from layout/ (`make layout`), each passing DRC and LVS in run ci2. Sense array
+(singles and stacks interleaved in one deep-n-well p-well, dummies and a guard ring), mirror (common centroid,
+P1a P2 P1b, MA over MB), comparator (the pair interdigitated with dummies, INP shielded).
+
+![sense array](img/sense_array.png)
+![mirror](img/mirror.png)
+![comparator](img/comparator.png)
+
+## Model
+
+model/cuewell.va (module cuewell_model; ports c0 c1 c2 c3 c4 pw flag tdie vdd vss; parameter itest, the
+bench's test current sunk from B) models the sense array, mirror, comparator, DAC and buffer in continuous
+time; tdie is the die temperature in degrees Celsius as a voltage, so that a transient can ramp it. Its
+defaults come from a fit at tt, 25 C (model/fit.py, from block simulations; the fit block of the file names its
+run); a bench at another corner fits the model there. OpenVAF compiles it to build/cuewell.osdi, which ngspice
+loads with pre_osdi. The model's own sign-off rows (model_trip_agreement and its in-range check) are judged by
+its bench; this datasheet does not quote them. The records below were made with the model as committed in
+813e2f4.
+
+## Records
+
+Runs too long for CI, made with the model (doc/records.py, `make records`), each naming its run and listing its
+failures:
+- doc/records/tempramp.md: the closed loop (the search through d_cosim around the model, model/cuewell.va as
+  committed in 813e2f4, defaults from its tt, 25 C fit) while tdie ramps from 25 to 125 C and back, then to
+  10 C with HOLD asserted below 25 C. Three runs: no test current (the loop rails at 31 throughout: the model
+  balances nowhere in 0..31 either), 0.3 nA (balance 14 at 25.5 C, out of range above about 45 C), and 3.98 nA
+  (balance 15 at 75 C, crossing the whole range during the ramp). The code reaches the model's balance, within
+  one code, at the end of each plateau in all three; it lags the moving balance by 2 codes at most; it does
+  not move while HOLD is asserted. No failures. Run rec, 2026-12-23 02:44 UTC (4 s wall a run).
+- doc/records/trips.md: the trip code over 200 mismatch samples: the model with sampled parameters (not block
+  mismatch runs fed into it), offset vos ~ N(-3.37 mV, 2.4 mV) and mirror ratio rho ~ 2 (1 + N(0, 2.79 %)).
+  With no test current every sample has trip 32 = balance 32 at 25 and 125 C (**convention**). With 0.3 nA at
+  25 C the trips lie at 13 to 15 (the transistors' trip_in_range: 13 to 15 in ci2), and with 31.6 nA at 125 C
+  at 14 to 17; every sample trips within one code of its own balance (0 codes in 176 and 187 of 200, 1 code
+  in the rest). Run rec, 2026-12-23 02:44 UTC (0.4 s wall a case).
+
+![the closed loop around the model through the ramp](img/record_tempramp.png)
+
+Generated by doc/records.py from the run rec (model). Dotted: the model's balance at the moment's tdie; grey:
+HOLD asserted.
+
+![trip codes of 200 sampled models](img/record_trips.png)
+
+Generated by doc/records.py from the run rec (model with sampled vos and rho).
+
+## Not met or not built
+
+As signoff/pending lists them, with their reasons: loop_in_range at ss_cold, 25 C (2 codes); the logic's bench,
+reset test and flow; TFLAG's levels at ss_cold; the hold and tester-mode inputs' synchroniser; the power bench
+at ss_cold (no figure); the CI's time. The model and its fit come with their own files (model/, the model's
+bench), which this datasheet quotes only through the records.
+
+## The runs ds and rec, one by one
+
+Wall and CPU seconds as the generators measured them (CPU: the children's user and system time). At most two
+ngspice runs at once, one thread each, on a machine shared with other work.
+
+| run | command | started (UTC) | wall (s) | CPU (s) | result |
+|---|---|---|---|---|---|
+| ds | `signoff sim signoff/cuewell.toml composition --corner tt,ss_cold,ff_hot --at temp=25,125 -j 1` | 02:12 | 3.1 | 3.5 | 6 runs, no balance in 0..31 (balance_code 32 in each) |
+| ds | `signoff sim signoff/cuewell.toml pm --corner tt,ss_cold,ff_hot --at cload=5e-11,1e-10,2e-10,3e-10,5e-10 -j 1` | 02:12 | 13.4 | 13.5 | 15 runs; least 64.7 deg (ff_hot, 500 pF) |
+| ds | `signoff sim signoff/cuewell.toml settle --corner tt,ss_cold,ff_hot --at cload=2e-10 -j 1` | 02:12 | 144.2 | 144.7 | 9.86, 9.92, 9.11 us; peaks 0.113, 0.071, 0.132 V |
+| ds | `signoff sim signoff/cuewell.toml inrange --corner tt --at temp=25 --at level=1,2,3 -j 1` | 02:11 | 954 | 956 | balances 5, 15, 26; settled 4/5, 14/15, 25/26 |
+| ds | `signoff sim signoff/cuewell.toml dacbuf --corner tt --samples 30 -j 1` | 02:16 | 1345.4 | 1346.4 | worst 6.52 mV |
+| ds | `signoff sim signoff/cuewell.toml dacbuf --corner tt --samples 0 -j 1` | 02:42 | 44.9 | 45.5 | nominal 1.25 mV |
+| ds | `signoff sim signoff/cuewell.toml power --corner ss_cold,ff_hot -j 1` | 02:30 | 864 (both) | 865 | ff_hot 112.5 uW; **ss_cold failed** (doc/failures.md, 51) |
+| rec | `python3 doc/records.py` (tempramp: 3 loops of 190 ms and the balance sweeps) | 02:44 | 13 | 12 | no failures (doc/records/tempramp.md) |
+| rec | `python3 doc/records.py` (trips: 4 cases of 400 model instances, and the itest sweep) | 02:44 | 2 | 2 | no failures (doc/records/trips.md) |
