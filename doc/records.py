@@ -28,6 +28,7 @@ import hashlib
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -110,8 +111,7 @@ def run(folder, name, deck):
     """One ngspice run in batch mode; returns (ok, log text, wall s, cpu s)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    t0, c0 = time.monotonic(), time.process_time()
-    import resource
+    t0 = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -492,12 +492,14 @@ def main():
             raise SystemExit(f"{need.relative_to(ROOT)} is missing (make model; make)")
     ok = True
     for n in names:
-        if n == "tempramp":
-            ok &= record_tempramp()
-        elif n == "trips":
-            ok &= record_trips()
-        else:
+        if n not in ("tempramp", "trips"):
             raise SystemExit(f"unknown record {n}")
+        t0 = time.monotonic()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        ok &= record_tempramp() if n == "tempramp" else record_trips()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"record {n}: {time.monotonic() - t0:.1f} s wall, {cpu:.1f} s CPU of ngspice")
     return 0 if ok else 1
 
 

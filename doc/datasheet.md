@@ -104,7 +104,8 @@ TCODE, TFLAG is the flag and ATEST carries PW, all without the clock.
 4. **PW and its deep n-well.** The IP's p-well is a deep-n-well p-well whose n-well is tied to VDD; about half
    the p-well's capacitance couples to VDD (the sequence bench models 100 of the 200 pF so). Keep the domain's
    p-well load within 50 to 500 pF.
-5. **SNSA and SNSB are probe ports only.** Any load there moves the sense nodes (tens of pA at 25 C). Leave
+5. **SNSA and SNSB are probe ports only.** Any load there adds to the sense currents, which are small at 25 C
+   (the stacks' side at code 31 carries about 12 pA at tt and 2 pA at ss; doc/design.md, "sense_array"). Leave
    them unconnected in the product; the benches' test current is sunk there.
 6. **Leaving tester mode, reset and a rail fault step PW by up to 0.62 V at once** (code 31 to 0): PW then
    rises above 0 V by up to 0.19 V before it settles (settle_pw_peak, below).
@@ -224,13 +225,13 @@ failures:
   balances nowhere in 0..31 either), 0.3 nA (balance 14 at 25.5 C, out of range above about 45 C), and 3.98 nA
   (balance 15 at 75 C, crossing the whole range during the ramp). The code reaches the model's balance, within
   one code, at the end of each plateau in all three; it lags the moving balance by 2 codes at most; it does
-  not move while HOLD is asserted. No failures. Run rec, 2026-12-23 02:44 UTC (4 s wall a run).
+  not move while HOLD is asserted. No failures. Run rec, 2026-12-23 02:46 UTC (about 4 s wall a loop).
 - doc/records/trips.md: the trip code over 200 mismatch samples: the model with sampled parameters (not block
   mismatch runs fed into it), offset vos ~ N(-3.37 mV, 2.4 mV) and mirror ratio rho ~ 2 (1 + N(0, 2.79 %)).
   With no test current every sample has trip 32 = balance 32 at 25 and 125 C (**convention**). With 0.3 nA at
   25 C the trips lie at 13 to 15 (the transistors' trip_in_range: 13 to 15 in ci2), and with 31.6 nA at 125 C
   at 14 to 17; every sample trips within one code of its own balance (0 codes in 176 and 187 of 200, 1 code
-  in the rest). Run rec, 2026-12-23 02:44 UTC (0.4 s wall a case).
+  in the rest). Run rec, 2026-12-23 02:46 UTC (0.4 s wall a case).
 
 ![the closed loop around the model through the ramp](img/record_tempramp.png)
 
@@ -262,5 +263,5 @@ ngspice runs at once, one thread each, on a machine shared with other work.
 | ds | `signoff sim signoff/cuewell.toml dacbuf --corner tt --samples 30 -j 1` | 02:16 | 1345.4 | 1346.4 | worst 6.52 mV |
 | ds | `signoff sim signoff/cuewell.toml dacbuf --corner tt --samples 0 -j 1` | 02:42 | 44.9 | 45.5 | nominal 1.25 mV |
 | ds | `signoff sim signoff/cuewell.toml power --corner ss_cold,ff_hot -j 1` | 02:30 | 864 (both) | 865 | ff_hot 112.5 uW; **ss_cold failed** (doc/failures.md, 51) |
-| rec | `python3 doc/records.py` (tempramp: 3 loops of 190 ms and the balance sweeps) | 02:44 | 13 | 12 | no failures (doc/records/tempramp.md) |
-| rec | `python3 doc/records.py` (trips: 4 cases of 400 model instances, and the itest sweep) | 02:44 | 2 | 2 | no failures (doc/records/trips.md) |
+| rec | `MODEL_COMMIT=813e2f4 python3 doc/records.py`, tempramp: 3 loops of 190 ms and the balance sweeps | 02:46 | 18.9 | 14.4 | no failures (doc/records/tempramp.md) |
+| rec | the same, trips: 4 cases of 400 model instances, and the itest sweep | 02:46 | 2.4 | 2.1 | no failures (doc/records/trips.md) |
