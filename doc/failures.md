@@ -236,5 +236,7 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     in the deck) until ngspice stops with "Too many iterations without convergence" and no time point, so no
     figure comes out. The singular-matrix warnings name inner nodes of the extracted sense array and mirror.
     ff_hot in the same run gives 112.5 uW. The row quiescent_power is judged at tt alone (94.7 uW in ci2), so
-    no row fails; the datasheet's power at ss_cold stays empty. Cause not found; not mended (signoff/pending,
-    power-ss-cold).
+    no row fails; the datasheet's power at ss_cold stays empty. The schematic core fails the same way
+    (`--schematic`, 02:46, 366 s, the same 19 fallbacks), so the extracted cells are not the cause. The
+    benches that do run at -40 C through d_cosim (tester, and sequence, whose VDD ramps from 0) start otherwise.
+    Cause not found; not mended (signoff/pending, power-ss-cold).
