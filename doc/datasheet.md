@@ -20,7 +20,7 @@ Every figure names the run that made it.
 | run | what | when (UTC) |
 |---|---|---|
 | ci2 | the whole sign-off, `.ci/run` on a clean clone of commit 7718d78 (README.md, "Results"): every row, extracted core | 2026-12-22 23:06, 3513 s |
-| ds | this datasheet's runs: doc/plots.py (`make plots`), each bench through `signoff sim signoff/cuewell.toml BENCH ... --out build/plots/NAME`, one thread a run, at most two runs at once on the machine's share; the drawn cells as `make layout` writes them at commit 8322a4b (the cells are unchanged since); listed with their commands, wall and CPU seconds at the end | 2026-12-23 02:11 to 02:43 |
+| ds | this datasheet's runs: doc/plots.py (`make plots`), each bench through `signoff sim signoff/cuewell.toml BENCH ... --out build/plots/NAME`, one thread a run, at most two runs at once on the machine's share; the drawn cells as `make layout` writes them at commit 8322a4b (the cells are unchanged since); listed with their commands, wall and CPU seconds at the end. The plots come from the whole `make plots` of 02:54 to 03:15; the same benches run one by one from 02:11 gave the same figures to the printed digit | 2026-12-23 02:11 to 03:15 |
 | rec | this datasheet's records with the model (doc/records.py, `make records`; doc/records/) | 2026-12-23, see each record |
 
 ## On these cards the monitor does not decide by itself
@@ -161,8 +161,8 @@ Each plot is a generated file (doc/plots.py, `make plots`), from the run named u
 ip/sense_array.sp; ss_cold and ff_hot mean their process and supply at the temperature shown). Solid: the 78
 singles' current at A; dashed: twice the 30 stacks' current, which P1 sources into A. The dashed line stays below
 the solid at every code, corner and temperature: no balance inside 0..31. Run ds, `signoff sim
-signoff/cuewell.toml composition --corner tt,ss_cold,ff_hot --at temp=25,125`, 2026-12-23 02:12 (schematic
-devices; 3.1 s wall).
+signoff/cuewell.toml composition --corner tt,ss_cold,ff_hot --at temp=25,125`, 2026-12-23 02:54 (schematic
+devices; 2.4 s wall).
 
 ![leakage against code](img/leakage.png)
 
@@ -170,27 +170,27 @@ devices; 3.1 s wall).
 d_cosim, a test current from SNSB sized at the corner so that the balance falls at code 5, 15 or 26; dotted: the
 balance, between the last code with the flag low and the first with it high). The loop walks up one code a
 wait and then toggles across the balance: 4/5, 14/15 and 25/26. Run ds, `signoff sim signoff/cuewell.toml
-inrange --corner tt --at temp=25 --at level=1,2,3 -j 1`, 2026-12-23 02:11 (extracted core; 954 s wall for the
-three, one after the other).
+inrange --corner tt --at temp=25 --at level=1,2,3 -j 2`, 2026-12-23 03:05 (extracted core; 552 s wall for the
+three).
 
 ![code against time](img/inrange.png)
 
 **The PW step** (bench settle: code 0 to 31 at 20 us, back to 0 at 80 us, 200 pF). Run ds, `signoff sim
-signoff/cuewell.toml settle --corner tt,ss_cold,ff_hot --at cload=2e-10`, 2026-12-23 02:12 (extracted core;
-144 s wall).
+signoff/cuewell.toml settle --corner tt,ss_cold,ff_hot --at cload=2e-10`, 2026-12-23 02:55 (extracted core;
+78 s wall).
 
 ![PW step](img/settle.png)
 
 **Phase margin against load** (bench pm: the buffer's loop broken for AC, code 0 and 31, the worse). Run ds,
 `signoff sim signoff/cuewell.toml pm --corner tt,ss_cold,ff_hot --at cload=5e-11,1e-10,2e-10,3e-10,5e-10`,
-2026-12-23 02:12 (schematic buffer and bias; 13.4 s wall).
+2026-12-23 02:54 (schematic buffer and bias; 7.9 s wall).
 
 ![phase margin against load](img/pm.png)
 
 **PW error against code with its mismatch spread** (bench dacbuf: V(PW) + 20 mV x code at each of the 32
 codes; the 30 fixed-seed samples of the pwell_error row, and the nominal run). Runs ds, `signoff sim
-signoff/cuewell.toml dacbuf --corner tt --samples 30`, 2026-12-23 02:16 (1345 s wall, one at a time), and the
-same with `--samples 0` (the nominal run), 02:42 (extracted core).
+signoff/cuewell.toml dacbuf --corner tt --samples 30`, 2026-12-23 02:56 (535 s wall), and the same with
+`--samples 0` (the nominal run), 03:05 (extracted core).
 
 ![PW error against code](img/dacbuf.png)
 
@@ -256,12 +256,15 @@ ngspice runs at once, one thread each, on a machine shared with other work.
 
 | run | command | started (UTC) | wall (s) | CPU (s) | result |
 |---|---|---|---|---|---|
-| ds | `signoff sim signoff/cuewell.toml composition --corner tt,ss_cold,ff_hot --at temp=25,125 -j 1` | 02:12 | 3.1 | 3.5 | 6 runs, no balance in 0..31 (balance_code 32 in each) |
-| ds | `signoff sim signoff/cuewell.toml pm --corner tt,ss_cold,ff_hot --at cload=5e-11,1e-10,2e-10,3e-10,5e-10 -j 1` | 02:12 | 13.4 | 13.5 | 15 runs; least 64.7 deg (ff_hot, 500 pF) |
-| ds | `signoff sim signoff/cuewell.toml settle --corner tt,ss_cold,ff_hot --at cload=2e-10 -j 1` | 02:12 | 144.2 | 144.7 | 9.86, 9.92, 9.11 us; peaks 0.113, 0.071, 0.132 V |
-| ds | `signoff sim signoff/cuewell.toml inrange --corner tt --at temp=25 --at level=1,2,3 -j 1` | 02:11 | 954 | 956 | balances 5, 15, 26; settled 4/5, 14/15, 25/26 |
-| ds | `signoff sim signoff/cuewell.toml dacbuf --corner tt --samples 30 -j 1` | 02:16 | 1345.4 | 1346.4 | worst 6.52 mV |
-| ds | `signoff sim signoff/cuewell.toml dacbuf --corner tt --samples 0 -j 1` | 02:42 | 44.9 | 45.5 | nominal 1.25 mV |
+| ds | `make plots` (doc/plots.py --rerun), the six runs below, -j 2 | 02:54 | 1216 | 2082 | the plots of this datasheet |
+| ds | `signoff sim signoff/cuewell.toml composition --corner tt,ss_cold,ff_hot --at temp=25,125 -j 2` | 02:54 | 2.4 | 4.0 | 6 runs, no balance in 0..31 (balance_code 32 in each) |
+| ds | `signoff sim signoff/cuewell.toml pm --corner tt,ss_cold,ff_hot --at cload=5e-11,1e-10,2e-10,3e-10,5e-10 -j 2` | 02:54 | 7.9 | 14.7 | 15 runs; least 64.7 deg (ff_hot, 500 pF) |
+| ds | `signoff sim signoff/cuewell.toml settle --corner tt,ss_cold,ff_hot --at cload=2e-10 -j 2` | 02:55 | 78.1 | 131.0 | 9.86, 9.92, 9.11 us; peaks 0.113, 0.071, 0.132 V |
+| ds | `signoff sim signoff/cuewell.toml dacbuf --corner tt --samples 30 -j 2` | 02:56 | 535.1 | 1064.5 | worst 6.52 mV |
+| ds | `signoff sim signoff/cuewell.toml dacbuf --corner tt --samples 0 -j 2` | 03:05 | 37.7 | 38.3 | nominal 1.25 mV |
+| ds | `signoff sim signoff/cuewell.toml inrange --corner tt --at temp=25 --at level=1,2,3 -j 2` | 03:05 | 551.7 | 825.8 | balances 5, 15, 26; settled 4/5, 14/15, 25/26 |
+| ds | the same six, one by one first (-j 1; inrange 954 s, dacbuf 1345 s) | 02:11 | | | the same figures |
 | ds | `signoff sim signoff/cuewell.toml power --corner ss_cold,ff_hot -j 1` | 02:30 | 864 (both) | 865 | ff_hot 112.5 uW; **ss_cold failed** (doc/failures.md, 51) |
+| ds | `signoff sim signoff/cuewell.toml power --corner ss_cold --schematic -j 1` | 02:46 | 366 | 367 | **failed** the same way (doc/failures.md, 51) |
 | rec | `MODEL_COMMIT=813e2f4 python3 doc/records.py`, tempramp: 3 loops of 190 ms and the balance sweeps | 02:46 | 18.9 | 14.4 | no failures (doc/records/tempramp.md) |
 | rec | the same, trips: 4 cases of 400 model instances, and the itest sweep | 02:46 | 2.4 | 2.1 | no failures (doc/records/trips.md) |
