@@ -213,25 +213,25 @@ defaults come from a fit at tt, 25 C (model/fit.py, from block simulations; the 
 run); a bench at another corner fits the model there. OpenVAF compiles it to build/cuewell.osdi, which ngspice
 loads with pre_osdi. The model's own sign-off rows (model_trip_agreement and its in-range check) are judged by
 its bench; this datasheet does not quote them. The records below were made with the model as committed in
-813e2f4.
+7474b49 (its defaults from the fit of tt, 25 C, run of 2026-12-23 02:38, as its fit block says).
 
 ## Records
 
 Runs too long for CI, made with the model (doc/records.py, `make records`), each naming its run and listing its
 failures:
 - doc/records/tempramp.md: the closed loop (the search through d_cosim around the model, model/cuewell.va as
-  committed in 813e2f4, defaults from its tt, 25 C fit) while tdie ramps from 25 to 125 C and back, then to
+  committed in 7474b49, defaults from its tt, 25 C fit) while tdie ramps from 25 to 125 C and back, then to
   10 C with HOLD asserted below 25 C. Three runs: no test current (the loop rails at 31 throughout: the model
   balances nowhere in 0..31 either), 0.3 nA (balance 14 at 25.5 C, out of range above about 45 C), and 3.98 nA
   (balance 15 at 75 C, crossing the whole range during the ramp). The code reaches the model's balance, within
   one code, at the end of each plateau in all three; it lags the moving balance by 2 codes at most; it does
-  not move while HOLD is asserted. No failures. Run rec, 2026-12-23 02:46 UTC (about 4 s wall a loop).
+  not move while HOLD is asserted. No failures. Run rec, 2026-12-23 03:24 UTC (about 4 s wall a loop).
 - doc/records/trips.md: the trip code over 200 mismatch samples: the model with sampled parameters (not block
   mismatch runs fed into it), offset vos ~ N(-3.37 mV, 2.4 mV) and mirror ratio rho ~ 2 (1 + N(0, 2.79 %)).
   With no test current every sample has trip 32 = balance 32 at 25 and 125 C (**convention**). With 0.3 nA at
   25 C the trips lie at 13 to 15 (the transistors' trip_in_range: 13 to 15 in ci2), and with 31.6 nA at 125 C
   at 14 to 17; every sample trips within one code of its own balance (0 codes in 176 and 187 of 200, 1 code
-  in the rest). Run rec, 2026-12-23 02:46 UTC (0.4 s wall a case).
+  in the rest). Run rec, 2026-12-23 03:24 UTC (0.5 s wall a case).
 
 ![the closed loop around the model through the ramp](img/record_tempramp.png)
 
@@ -266,5 +266,6 @@ ngspice runs at once, one thread each, on a machine shared with other work.
 | ds | the same six, one by one first (-j 1; inrange 954 s, dacbuf 1345 s) | 02:11 | | | the same figures |
 | ds | `signoff sim signoff/cuewell.toml power --corner ss_cold,ff_hot -j 1` | 02:30 | 864 (both) | 865 | ff_hot 112.5 uW; **ss_cold failed** (doc/failures.md, 51) |
 | ds | `signoff sim signoff/cuewell.toml power --corner ss_cold --schematic -j 1` | 02:46 | 366 | 367 | **failed** the same way (doc/failures.md, 51) |
-| rec | `MODEL_COMMIT=813e2f4 python3 doc/records.py`, tempramp: 3 loops of 190 ms and the balance sweeps | 02:46 | 18.9 | 14.4 | no failures (doc/records/tempramp.md) |
-| rec | the same, trips: 4 cases of 400 model instances, and the itest sweep | 02:46 | 2.4 | 2.1 | no failures (doc/records/trips.md) |
+| rec | `MODEL_COMMIT=7474b49 make records` (doc/records.py), tempramp: 3 loops of 190 ms and the balance sweeps | 03:24 | 16.0 | 12.8 | no failures (doc/records/tempramp.md) |
+| rec | the same, trips: 4 cases of 400 model instances, and the itest sweep | 03:24 | 2.3 | 1.9 | no failures (doc/records/trips.md) |
+| rec | the same records with the model of 813e2f4 (the same parameters and equations; one comment differs) | 02:46 | 18.9, 2.4 | 14.4, 2.1 | the same codes and counts |
