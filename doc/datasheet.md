@@ -128,7 +128,7 @@ netlist simulated; "run" names the run (above). Rows of the locked specification
 | the same with 0.6 and 0.14 nA (trip_in_range_thirds) | tt, 25 C, nominal | 0 | 0 | 0 | codes | <= 1 | extracted | ci2; balances 5 and 26 |
 | loop's settled codes minus the balance, test current (loop_in_range) | balance at 5, 15, 26; every corner, 25 and 125 C | 1 | 1 | **2** | codes | <= 1 | extracted | ci2; a one-code toggle at the balance at 15 of 18 points; **2 codes at ss_cold, 25 C, every level (not met)** |
 | the same at tt, 25 C | balance at 5, 15, 26 (test current 0.596, 0.271, 0.138 nA) | 1 | 1 | 1 | codes | <= 1 | extracted | ds: toggles 4/5, 14/15 and 25/26, settled |
-| PW, code 0 / code 31 | | 0 | -20 x code | -0.62 | V | | | the DAC's taps |
+| PW against code, ideal | code 0..31 | -0.62 (code 31) | -0.02 x code | 0 (code 0) | V | | design (ip/dac.sp) | no run: the measured errors follow |
 | PW error, untrimmed, worst of 32 codes (pwell_error) | every corner, 30 samples each | 6.52 (tt) | 6.52 | 6.55 (ff_hot) | mV | <= 15 | extracted | ci2; medians 2.45 to 2.52 mV |
 | PW error, worst of 32 codes, nominal and 30 samples | tt, 25 C | 0.66 (best sample) | 1.25 (nominal); median of the samples 2.44 | 6.52 (worst sample) | mV | <= 15 | extracted | ds (the same seeds as ci2: the same 6.52) |
 | settling to 5 mV after a 0.62 V step, 200 pF, worse direction (buffer_settling) | ss_cold | | | 9.92 | us | <= 20 | extracted | ci2 |
@@ -149,9 +149,9 @@ netlist simulated; "run" names the run (above). Rows of the locked specification
 | mirror ratio sigma, 2:1 (drawn cell alone) | tt, 30 samples, 10 pA and 100 nA a unit | 1.64 (100 nA) | | 2.79 (10 pA) | % | <= 3 | extracted | ci2 |
 | model's trip code minus the transistors' (model_trip_agreement) | every corner, 25 and 125 C | | | | codes | <= 1 | model | not quoted: judged by the model's bench, no run of it named here |
 
-Three further locked rows are not met or not built, and stand in signoff/pending with their reasons:
-loop_in_range at ss_cold, 25 C (above), model_trip_agreement, and the logic's rows (logic_bench, logic_reset,
-flow_violations, flow_setup_slack, flow_hold_slack).
+Locked rows not met or not built stand in signoff/pending with their reasons: loop_in_range at ss_cold, 25 C
+(above), model_trip_agreement, and the logic's rows (logic_bench, logic_reset, flow_violations,
+flow_setup_slack, flow_hold_slack).
 
 ## Plots
 
