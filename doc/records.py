@@ -2,17 +2,20 @@
 in doc/records/ with the run that made them, failures too. `make records` runs it; the records and their small
 PNGs (doc/img/record_*.png) are generated files, committed with this script.
 
-    python3 doc/records.py [tempramp] [trips]
+    python3 doc/records.py [tempramp] [trips]       (MODEL_COMMIT=HASH names the model's commit in the records)
 
 tempramp  The closed loop: the search (rtl/search.sv through d_cosim, build/search_cosim.so) around the model,
           while the die temperature tdie (a voltage, as the model takes it) ramps from 25 to 125 C and back,
-          then below 25 C, where the bench asserts HOLD (as the microcontroller does). Two runs: itest = 0
-          (the IP as built) and itest = 0.3 nA sunk from B (benches/monitor.py's test current, bench only),
-          which puts the balance inside the range at 25 C. The model's own balance code against
-          temperature comes from a .dc of the same model (code 0..31 at each temperature), and the record
-          sets the loop's code against it, decision by decision.
+          then below 25 C, where the bench asserts HOLD (as the microcontroller does). Three runs: itest = 0
+          (the IP as built), itest = 0.3 nA sunk from B (benches/monitor.py's test current, bench only),
+          which puts the balance inside the range at 25 C, and the itest that puts it at code 15 at 75 C
+          (from a sweep of the nominal model), so that it crosses the range during the ramp. The model's own
+          balance code against temperature comes from a .dc of the same model (code 0..31 at each
+          temperature, 0.5 C apart), and the record sets the loop's code against it, clock by clock: no change
+          while HOLD is asserted, and within one code of the balance at the end of each plateau.
 trips     The trip code over 200 mismatch samples: the model with sampled parameters (not block mismatch
-          runs), vos ~ N(0, SIGMA_VOS) and rho ~ rho0 (1 + N(0, SIGMA_RHO)), fixed seed. For each sample a
+          runs), vos ~ N(vos0, SIGMA_VOS) and rho ~ rho0 (1 + N(0, SIGMA_RHO)), fixed seed, vos0 and rho0
+          the model's defaults. For each sample a
           .dc of the code: trip = first code with the flag high (vos as sampled), balance = first code where
           the mirrored currents balance (the same sample with vos = 0); 32 = none in 0..31. At 25 C with
           itest 0 and 0.3 nA, at 125 C with itest 0 and the itest (from a sweep of the nominal model) that
