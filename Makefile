@@ -4,6 +4,8 @@
 #   make test   the drawn cells, the pytest suite, then every sign-off check (the IP, then each drawn cell)
 #   make layout the drawn cells, from scratch: build/layout/{mirror,comparator,sense_array}.gds (Magic)
 #   make model  the Verilog-A model, model/cuewell.va, compiled by OpenVAF to build/cuewell.osdi
+#   make plots  the datasheet's plots: runs its benches through signoff sim, writes doc/img/*.png (not CI)
+#   make records the records made with the Verilog-A model (build/cuewell.osdi): doc/records/ (not CI)
 
 RTL      := rtl/search.sv rtl/search_cosim.sv
 COSIM    := build/search_cosim.so
@@ -12,7 +14,7 @@ SIGNOFF  := signoff/cuewell.toml
 MODEL    := build/cuewell.osdi
 CELLS_SIGNOFF := signoff/mirror.toml signoff/comparator.toml signoff/sense_array.toml
 
-.PHONY: all run test clean layout model
+.PHONY: all run test clean layout model plots records
 
 all: $(COSIM)
 
@@ -58,3 +60,14 @@ $(MODEL): model/cuewell.va
 	@mkdir -p build
 	rm -f $@
 	openvaf $< -o $@
+
+# The datasheet's plots (doc/datasheet.md): doc/plots.py runs the benches it needs through signoff sim
+# (two ngspice runs at once, build/plots/) and writes small PNGs into doc/img/. Needs matplotlib. Not CI:
+# the PNGs are committed with their generator.
+plots: $(COSIM) layout
+	python3 doc/plots.py --rerun
+
+# Records too long for CI, made with the Verilog-A model (doc/records/, doc/img/record_*.png): the closed
+# loop around the model through a temperature ramp, and the trip code over 200 sampled models.
+records: $(COSIM) $(MODEL)
+	python3 doc/records.py

@@ -267,3 +267,14 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     with no test current, 91 CPU s). The bench still checks every point: a point with A below ground, or
     with B more than 50 mV off the held sweep's, does not decide. The trip is then a range of codes, the
     difference to the model takes the range's worse end, and false_dc_points counts them.
+54. **The power bench stops at ss_cold (ss, 1.62 V, -40 C): no operating point, and the transient aborts**
+    (datasheet run ds, `signoff sim signoff/cuewell.toml power --corner ss_cold,ff_hot`, 2026-12-23 02:30).
+    The first operating point fails under gmin and source stepping and falls back to ngspice's transient
+    operating point; the same sequence then repeats some twenty times (the search's d_cosim and its bridges are
+    in the deck) until ngspice stops with "Too many iterations without convergence" and no time point, so no
+    figure comes out. The singular-matrix warnings name inner nodes of the extracted sense array and mirror.
+    ff_hot in the same run gives 112.5 uW. The row quiescent_power is judged at tt alone (94.7 uW in ci2), so
+    no row fails; the datasheet's power at ss_cold stays empty. The schematic core fails the same way
+    (`--schematic`, 02:46, 366 s, the same 19 fallbacks), so the extracted cells are not the cause. The
+    benches that do run at -40 C through d_cosim (tester, and sequence, whose VDD ramps from 0) start otherwise.
+    Cause not found; not mended (signoff/pending, power-ss-cold).
