@@ -46,8 +46,10 @@ unmeasured; **low** a weakness with no failing case.
      - no trip code inside 0..31 at 25 C leaves trip_vs_balance and model_trip_agreement without a figure
      - medium
      - code 32 = none in every bench; the benches print trip, balance, difference and closest approach
-     - trip bench (30 samples, tt); the in-range rows (F2) show the monitor deciding
-     - covered for trip; the model's row is not built (signoff/pending)
+     - trip bench (30 samples, tt); the in-range rows (F2) show the monitor deciding; the model bench prints
+       the model's trip against the core's with no test current (model_trip_agreement, 32 = 32) and with the
+       balance in each third (model_in_range), every corner, 25 and 125 C
+     - covered
    * - DR5
      - trip as a slow transient sweep does not fit CI
      - medium

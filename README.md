@@ -9,12 +9,16 @@ nfet_01v8_lvt singles and stacks in the deep-n-well p-well PW, a cascoded 2:1 PM
 comparator, a tracking search in SystemVerilog, a 5-bit res_high_po string DAC and a Miller buffer that drives
 PW from 0 to -0.62 V in 20 mV steps.
 **What:** hand-written SPICE subcircuits (ip/), the search (rtl/), plain ngspice benches (benches/), the drawn
-core in Magic Tcl (layout/: sense array, mirror, comparator), and the sign-off configurations (signoff/).
-doc/design.md explains the design.
+core in Magic Tcl (layout/: sense array, mirror, comparator), a Verilog-A model of the monitor, DAC and buffer
+(model/), the search's run through the stock OpenROAD flow (flow/), and the sign-off configurations
+(signoff/). doc/design.md explains the design; doc/datasheet.md is the datasheet.
 
 Every block is in transistors and meets its rows at every corner on the schematic; the sense array, mirror and
-comparator are drawn, pass DRC and LVS, and the whole core is judged with their extracted netlists. Not built
-yet: the Verilog-A model, the logic's bench, reset test and flow, and the datasheet (signoff/pending).
+comparator are drawn, pass DRC and LVS, and the whole core is judged with their extracted netlists. The model is
+fitted at each corner from block simulations and judged against the transistors; the search has its
+self-checking bench around the model, a reset test in Icarus and a routed run through the flow. What is still
+open is listed in signoff/pending, each row with its reason: chiefly the in-range loop at ss_cold, 25 C, and
+CI's time.
 
 ```
  IBIAS ->[bias]-- ib_cmp -->[comparator]-- flag --+-->[search.sv, d_cosim]-- code[4:0] -->[lshift x5]
@@ -57,51 +61,51 @@ yet: the Verilog-A model, the logic's bench, reset test and flow, and the datash
 
 ## Results
 
-2026-12-22. The extracted core: the sense array, mirror and comparator come from their drawn cells,
-capacitance extracted; the other blocks come from ip/*.sp. The schematic column holds earlier runs, which were
-made before the comparator's mend (doc/failures.md, 43 to 45). Rows that the mend cannot move keep those
-figures; the in-range rows do not. Runs:
-- "ci2": `.ci/run` on a clean clone of commit 7718d78, with an empty HOME, started at 23:06. The figures
-  are read from its run folders. .ci/run took 3513 s (58.5 minutes), with
-  one more simulation sharing the machine part of the time; it ended green: SIGNOFF OPEN for the IP and SIGNOFF
-  PASS for the three cells.
-- "hg": `signoff sim signoff/cuewell.toml BENCH --corner C --at ...` on the final cells (21:27 to 22:27):
-  inrange at ss_cold and tt, 25 C, every level; at ff_hot 25 C level 2, ff_hot 125 C level 1 and ss_cold
-  125 C level 3. Also leak_search at ss_cold 25 C and ff_hot 125 C, power at tt, sequence at ss_cold and
-  tester at ff_hot.
-- "first cut": the schematic runs of the first cut (11:35 to 11:54, same benches); "hb": the buffer's
-  schematic runs (`signoff sim signoff/cuewell.toml BENCH --corner C --schematic`, 15:20 to 16:43).
-- "sch-trip", "sch-tester", "hd": earlier schematic runs: the trip with a test current (15:25, 16:16); tester
-  at every corner (15:33); the crossings (doc/crossings.md).
-- "hc", "he": the cells' own configurations and the planted faults, earlier in the day (15:23, 16:47).
-  "ci2" runs them again.
+2026-12-23. The extracted core: the sense array, mirror and comparator come from their drawn cells,
+capacitance extracted; the other blocks come from ip/*.sp. The datasheet (doc/datasheet.md) gives the figures
+over the corners with min, typ and max, and its plots. Runs:
+- "ci3": `.ci/run` on a clean clone of commit 6bfd382, with an empty HOME, started at 03:28. It took 2927 s
+  (48.8 minutes) and ended green: SIGNOFF OPEN for the IP (27 of 28 spec items met; the miss is
+  loop_in_range at ss_cold, 25 C, which signoff/pending lists) and SIGNOFF PASS for the three cells; the three
+  planted faults of the IP were caught. The figures below are read from its run folders.
+- "ci2": the same on commit 7718d78 (2026-12-22 23:06, 3513 s), before the model, the logic's benches and
+  the closed loops' longer time steps.
+- "first cut", "hb", "sch-trip", "sch-tester", "hd": earlier schematic runs (2026-12-22): the first cut's
+  benches (11:35 to 11:54), the buffer's (15:20 to 16:43), the trip with a test current (15:25, 16:16),
+  tester at every corner (15:33), the crossings (doc/crossings.md).
+- "ds", "rec": the datasheet's plots and the records made with the model (doc/datasheet.md, its run table).
 
 | row (limit) | schematic | run | extracted core | run |
 |---|---|---|---|---|
-| leak_at_settled (<= 15 %) | 0 % at every corner, 25 and 125 C (settled at 31, the minimum) | first cut | 0 % at every corner, 25 and 125 C (settled at 31) | ci2 |
-| whole_circuit_tt (<= 15 %) | 0 % | first cut | 0 % (code 31; ratio to zero bias 0.105) | ci2 |
-| leak_halved_125 (stretch, <= 0.5) | 0.242 (ff_hot), 0.208 (tt), 0.202 (ss_cold) | first cut | 0.242 (ff_hot), 0.208 (tt), 0.201 (ss_cold) | ci2 |
-| trip_vs_balance (<= 1 code, 30 samples) | 32 = 32, 0 codes (nominal) | sch-trip | 0 codes in 30 of 30 samples, trip 32 = balance 32: holds only by the code-32 convention | ci2 |
-| buffer_settling (<= 20 us, ss_cold) | 9.89 us | hb | 9.92 us | ci2 |
-| buffer_phase_margin (>= 55 deg, 50 to 500 pF) | 63.5 deg at a crossing (ff, 1.62 V, 125 C, 500 pF; doc/crossings.md) | hd | 64.7 deg (ff_hot, 500 pF); 68.5 (ss_cold, 50 pF); 75.6 (tt, 500 pF) | ci2 |
-| pwell_error (<= 15 mV, 30 samples at each corner) | 1.53 mV at a crossing, nominal (doc/crossings.md) | hd | 6.52 mV (tt), 6.52 mV (ss_cold), 6.55 mV (ff_hot), all 90 samples; medians 2.45 to 2.52 mV | ci2 |
-| atest_error (<= 10 mV) | 0.176 mV (ff_hot) | sch-tester | 0.176 (ff_hot), 0.144 (tt), 0.130 mV (ss_cold) | ci2 |
-| tflag_mismatch (0) | 0 codes at every corner, CLK running and held low | sch-tester | 0 codes at every corner | ci2 |
-| quiescent_power (<= 160 uW, tt) | 94.4 uW | hb (sch) | 94.73 uW | ci2 |
-| sequence_pw (<= 0.3 V, every corner) | 0.285 V at a crossing (ff, 1.62 V, 125 C; weak-rail droop) | hd | 0.214 (tt), 0.245 (ss_cold), 0.261 V (ff_hot) | ci2 |
-| sequence_vneg (<= 0.05 V) | | | 2.8e-6 (tt), 2.1e-6 (ss_cold), 2.5e-4 V (ff_hot) | ci2 |
-| model_trip_agreement and the logic's rows | not built (signoff/pending) | | | |
-| trip_in_range (<= 1 code, 30 samples, 0.3 nA) | 0 codes nominal (trip 14 = balance 14) | sch-trip | 0 codes in 29 samples, 1 code in 2 (31 runs: the nominal and 30 samples); trips at 13 to 15 | ci2 |
-| trip_in_range_thirds, trip_balance_in_range (0.6, 0.14 nA) | 0 codes; balances 5 and 26 | sch-trip | 0 codes; balances 5 and 26 | ci2 |
-| loop_in_range (<= 1 code; balance at 5, 15, 26; every corner, 25 and 125 C) | not run on the mended comparator | | met at 15 of 18 points: a one-code toggle at the balance (4/5, 14/15, 25/26) at tt and ff_hot, 25 and 125 C, and at ss_cold, 125 C; missed at ss_cold, 25 C at every level: 3/4, 13/14, 24/25 (2 codes; signoff/pending, doc/attempts/loop_in_range.md) | ci2 |
-| loop_in_range_settled (1) | not run on the mended comparator | | settled at all 18 points | ci2 |
-| tflag_levels (1..31 codes, tt and ff_hot) | 17 (tt), 13 (ff_hot); 0 at ss_cold (pending) | sch-tester | 13 (tt), 13 (ff_hot); 0 at ss_cold (pending) | ci2 |
-| settle_pw_peak (<= 0.3 V, 200 and 500 pF) | | | 0.189 V (ss_cold, 500 pF), 0.167 (tt), 0.144 (ff_hot) | ci2 |
-| sequence_vneg_current (<= 1 uA), sequence_ok_returns (1) | | | 0.42 uA (ff_hot), 0.31 (tt), 0.20 (ss_cold); OK returns at every corner | ci2 |
-| mirror: DRC, LVS, ratio error (nominal <= 1 %, sigma <= 3 %) | | | DRC 0, LVS match; 0.0002 % nominal; sigma 2.79 % at 10 pA, 1.64 % at 100 nA (30 samples, tt) | ci2 |
-| comparator: DRC, LVS, offset (<= 5 mV), hysteresis (1 to 10 mV) | | | DRC 0, LVS match; offset 4.01 mV (ff_hot); hysteresis 3.26 to 6.06 mV (HEN high) | ci2 |
-| sense_array: DRC, LVS, I(A)/I(B) against its units (<= 2 %) | | | DRC 0, LVS match; 0.023 % (tt) | ci2 |
-| planted faults | | | a mirror unit lost (netlist and drawing): caught by trip_balance_in_range; a via left out of the mirror: caught by LVS | ci2 |
+| leak_at_settled (<= 15 %) | 0 % at every corner, 25 and 125 C (settled at 31, the minimum) | first cut | 0 % at every corner, 25 and 125 C (settled at 31) | ci3 |
+| whole_circuit_tt (<= 15 %) | 0 % | first cut | 0 % (code 31; ratio to zero bias 0.105) | ci3 |
+| leak_halved_125 (stretch, <= 0.5) | 0.242 (ff_hot), 0.208 (tt), 0.202 (ss_cold) | first cut | 0.242 (ff_hot), 0.208 (tt), 0.201 (ss_cold) | ci3 |
+| trip_vs_balance (<= 1 code, 30 samples) | 32 = 32, 0 codes (nominal) | sch-trip | 0 codes in 30 of 30 samples, trip 32 = balance 32: holds only by the code-32 convention | ci3 |
+| buffer_settling (<= 20 us, ss_cold) | 9.89 us | hb | 9.92 us | ci3 |
+| buffer_phase_margin (>= 55 deg, 50 to 500 pF) | 63.5 deg at a crossing (ff, 1.62 V, 125 C, 500 pF; doc/crossings.md) | hd | 64.7 deg (ff_hot, 500 pF); 68.5 (ss_cold, 50 pF); 75.6 (tt, 500 pF) | ci3 |
+| pwell_error (<= 15 mV, 30 samples at each corner) | 1.53 mV at a crossing, nominal (doc/crossings.md) | hd | 6.55 mV at most over all 90 samples (ff_hot); median 2.46, least 0.66 mV | ci3 |
+| atest_error (<= 10 mV) | 0.176 mV (ff_hot) | sch-tester | 0.176 (ff_hot), 0.144 (tt), 0.130 mV (ss_cold) | ci3 |
+| tflag_mismatch (0) | 0 codes at every corner, CLK running and held low | sch-tester | 0 codes at every corner | ci3 |
+| quiescent_power (<= 160 uW, tt) | 94.4 uW | hb (sch) | 94.73 uW | ci3 |
+| sequence_pw (<= 0.3 V, every corner) | 0.285 V at a crossing (ff, 1.62 V, 125 C; weak-rail droop) | hd | 0.214 (tt), 0.246 (ss_cold), 0.261 V (ff_hot) | ci3 |
+| sequence_vneg (<= 0.05 V) | | | 2.8e-6 (tt), 2.1e-6 (ss_cold), 2.5e-4 V (ff_hot) | ci3 |
+| model_trip_agreement (<= 1 code, every corner, 25 and 125 C) | | | 0 codes at all six points: model 32 = core 32, holds only by the code-32 convention (model_in_range below shows both deciding) | ci3 |
+| logic_bench (0 failed checks) | | | 0 of 168 checks (the model's typical fit, balance 14) | ci3 |
+| logic_reset (0 unknown outputs) | | | 0 of 7014 sampled output bits | ci3 |
+| flow_violations (0), flow_setup_slack, flow_hold_slack (>= 0 ns) | | | 0 violations; setup 897.75 ns (slow, against the 1 us bounds of the asynchronous inputs), hold 0.111 ns (fast); the logic's power 0.054 uW at tt (0.041 slow, 1.36 fast) | ci3 |
+| trip_in_range (<= 1 code, 30 samples, 0.3 nA) | 0 codes nominal (trip 14 = balance 14) | sch-trip | 0 codes in 28 samples, 1 code in 2 | ci3 |
+| trip_in_range_thirds, trip_balance_in_range (0.6, 0.14 nA) | 0 codes; balances 5 and 26 | sch-trip | 0 codes; balances 5, 14 and 26 | ci3 |
+| loop_in_range (<= 1 code; balance at 5, 15, 26; every corner, 25 and 125 C) | not run on the mended comparator | | met at 15 of 18 points: a one-code toggle at the balance (4/5, 14/15, 25/26) at tt and ff_hot, 25 and 125 C, and at ss_cold, 125 C; missed at ss_cold, 25 C at every level: 3/4, 13/14, 24/25 (2 codes; signoff/pending, doc/attempts/loop_in_range.md) | ci3 |
+| loop_in_range_settled (1) | not run on the mended comparator | | settled at all 18 points | ci3 |
+| model_in_range (<= 1 code, balance in each third, every corner, 25 and 125 C) | | | 0 codes at all six points (model and core trip at 5, 15, 26; at ff_hot both at 6, 16, 27) | ci3 |
+| model_pw_error (<= 15 mV, 125 C) | | | 1.35 (ff_hot), 1.21 (tt), 1.15 mV (ss_cold) | ci3 |
+| tflag_levels (1..31 codes, tt and ff_hot) | 17 (tt), 13 (ff_hot); 0 at ss_cold (pending) | sch-tester | 13 (tt), 13 (ff_hot); 0 at ss_cold (pending) | ci3 |
+| settle_pw_peak (<= 0.3 V, 200 and 500 pF) | | | 0.189 V (ss_cold, 500 pF), 0.167 (tt), 0.144 (ff_hot) | ci3 |
+| sequence_vneg_current (<= 1 uA), sequence_ok_returns (1) | | | 0.39 uA (ff_hot), 0.32 (tt), 0.19 (ss_cold); OK returns at every corner | ci3 |
+| mirror: DRC, LVS, ratio error (nominal <= 1 %, sigma <= 3 %) | | | DRC 0, LVS match; 0.0002 % nominal; sigma 2.79 % at 10 pA, 1.64 % at 100 nA (30 samples, tt) | ci3 |
+| comparator: DRC, LVS, offset (<= 5 mV), hysteresis (1 to 10 mV) | | | DRC 0, LVS match; offset 4.01 mV (ff_hot); hysteresis 3.26 to 6.06 mV (HEN high) | ci3 |
+| sense_array: DRC, LVS, I(A)/I(B) against its units (<= 2 %) | | | DRC 0, LVS match; 0.023 % (tt) | ci3 |
+| planted faults | | | a mirror unit lost (netlist and drawing): caught by trip_balance_in_range; a DAC string segment three units long: caught by model_pw_error; the search's step of the wrong sign: caught by logic_bench; a via left out of the mirror: caught by LVS | ci3 |
 
 **On these cards no corner balances inside 0..31.** Total leakage falls with reverse bias at every corner, so
 the minimum over the 32 codes is code 31 and, without help, the loop rails there: leak_at_settled,
@@ -110,23 +114,30 @@ convention "no trip (no balance) in 0..31 = code 32". The rows below the locked 
 deciding: a bench-only test current from SNSB puts the balance in the lower, middle and upper third of the
 range (doc/design.md, "The monitor where it decides").
 
-Simulation speed: the closed loop of leak_search ran 1.9 to 2.8 ms of circuit time per CPU-minute in ci2,
-with eight runs sharing the machine's eight cores (about 6 ms alone in the first cut, before the extracted
-cells, the auto-zero and the buffer's larger devices). .ci/run prints its own time on its closing lines.
+Simulation speed: the closed loop of leak_search ran 2.1 to 3.0 ms of circuit time per CPU-minute in ci3
+(1.9 to 2.8 in ci2, before the longer time steps), with eight runs sharing the machine's eight cores (about
+6 ms alone in the first cut, before the extracted cells, the auto-zero and the buffer's larger devices).
+.ci/run prints its own time on its closing lines; the whole run is still above the 30 minutes aimed at
+(signoff/pending, ci-time; doc/attempts/ci_time.md).
 
 ## Use, on a fresh machine
 
     make run     # the closed loop at typical: the settled code and the 32-code leakage sweep
     make layout  # the drawn cells: build/layout/{mirror,comparator,sense_array}.gds
-    make test    # what .ci/run calls: the drawn cells, python3 -m pytest -q tests, then signoff run on
-                 # signoff/cuewell.toml, signoff/mirror.toml, signoff/comparator.toml, signoff/sense_array.toml
+    make model   # the Verilog-A model, model/cuewell.va, compiled by OpenVAF into build/cuewell.osdi
+    make test    # what .ci/run calls: the drawn cells, the model, python3 -m pytest -q tests, then signoff
+                 # run on signoff/cuewell.toml, signoff/mirror.toml, signoff/comparator.toml,
+                 # signoff/sense_array.toml
+    make plots   # not CI: the datasheet's plots (doc/img/), from benches run through signoff sim (20 minutes)
+    make records # not CI: the records made with the model (doc/records/)
 
 `make` alone builds the search's Verilator model for ngspice's d_cosim into build/.
 
-Tools it needs: ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Magic with the kit's sky130A
-tech files, netgen and KLayout (for the sign-off's DRC, LVS and extraction), Yosys, GNU make, g++, Python 3
-with numpy, scipy and pytest, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command of this
-machine.
+Tools it needs: ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, OpenVAF (the model), Icarus
+Verilog (the reset test), the OpenROAD flow scripts at $FLOW_HOME with OpenROAD and Yosys (the search's flow),
+Magic with the kit's sky130A tech files, netgen and KLayout (for the sign-off's DRC, LVS and extraction), GNU
+make, g++, Python 3 with numpy, scipy and pytest (and matplotlib for `make plots` and `make records` only),
+the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine.
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is listed in
 signoff/pending with its reason.
 
@@ -135,14 +146,21 @@ signoff/pending with its reason.
 - ip/: one leaf block a file (sense_array, mirror, comparator, lshift, dac, buffer, bias, tswitch, vneg_ok); the
   tops ip/cuewell_core.sp (analog) and ip/cuewell.sp (with the search through d_cosim).
 - rtl/search.sv, rtl/search_cosim.sv: the tracking search and its one-vector wrapper for vlnggen.
+- model/: cuewell.va (the Verilog-A model; its defaults are the typical fit) and fit.py (the fit from block
+  simulations at a corner).
+- flow/: the search through the stock OpenROAD flow on sky130hd (run.sh, config.mk, constraint.sdc) and the
+  script that reads its figures.
 - layout/: one Magic Tcl script a drawn cell (mirror, comparator, sense_array) and their shared helpers.
 - benches/: one deck a row (trip, settle, pm, dacbuf, tester, power, sequence, composition, and the drawn
-  cells' mirror_ratio, comparator_trip, sense_ratio), the command benches leak_search.py and inrange.py with
-  their shared monitor.py, and the leakage-minimum finder leakmin.py.
+  cells' mirror_ratio, comparator_trip, sense_ratio), the command benches leak_search.py, inrange.py and
+  model.py with their shared monitor.py, the logic's benches logic.py (around the model) and reset.py (Icarus,
+  with reset_tb.sv), and the leakage-minimum finder leakmin.py.
 - signoff/: cuewell.toml (the IP, with the locked table cuewell.limits.toml), one configuration a drawn cell,
   and pending (what is not met or not built yet).
 - tests/: the finder's and the search's tests; tests/cases/ (decks the project wrote); tests/faults/ (planted
   faults).
-- doc/: design.md (the design), design_review.rst (the review table), composition.md (the leakage composition
-  and the choice of rho and k), crossings.md (the blocks at crossings of process, supply, temperature and
-  passives), failures.md (design failures), attempts/ (attempts at rows that stay missed), img/ (the drawn cells).
+- doc/: design.md (the design), datasheet.md (the datasheet), design_review.rst (the review table),
+  composition.md (the leakage composition and the choice of rho and k), crossings.md (the blocks at crossings
+  of process, supply, temperature and passives), failures.md (design failures), attempts/ (attempts at rows
+  that stay missed), records/ (runs too long for CI, made with the model), img/ (the drawn cells, the routed
+  search and the datasheet's plots); plots.py and records.py generate the plots and the records.

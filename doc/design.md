@@ -167,8 +167,8 @@ measured are saved.
 - Trip: the comparator's offset and hysteresis, referred to A's integrated current difference, are a few
   percent of one code's step; the mirror's ratio error (sigma under 3 %) is inside the mirrored currents.
 - Settling: slew about 6 us plus linear settling about 8 us of 20.
-- CI: the whole `make test`, faults included, within 30 minutes on 8 cores: not yet, 58.5 minutes in the
-  clean-clone run of 7718d78 (signoff/pending, ci-time).
+- CI: the whole `make test`, faults included, within 30 minutes on 8 cores: not yet, 48.8 minutes in the
+  clean-clone run of 6bfd382 (2026-12-23 03:28; signoff/pending, ci-time; doc/attempts/ci_time.md).
 
 ## Block notes
 
