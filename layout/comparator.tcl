@@ -1,5 +1,5 @@
 # comparator.tcl: the comparator (ip/comparator.sp). Sizes and nets are read from the netlist; the
-# placement below is by hand. Two rows of devices, every one in the generator's orientation (drain left):
+# placement below is written out explicitly. Two rows of devices, every one in the generator's orientation (drain left):
 #   NMOS row (substrate, p+ ring at VSS), diffusions aligned at the top, gate contacts on top;
 #   PMOS row (n-well, n+ ring at VDD), diffusions aligned at the bottom, gate contacts at the bottom.
 # Matching: the input pair M1/M2 as two fingers each, ABBA, a dummy at each end; the load M3/M4 the same
@@ -21,7 +21,7 @@ foreach line [split $text "\n"] {
         [string toupper $b] $model $w $l]
 }
 
-# ---- rows by hand: NAME, NAME/2 (one of two fingers), DUMMY:NAME/2 (a dummy the size of that finger)
+# ---- rows, listed explicitly: NAME, NAME/2 (one of two fingers), DUMMY:NAME/2 (a dummy the size of that finger)
 set nrow {MN0 MT DUMMY:M1/2 M1/2 M2/2 M2/2 M1/2 DUMMY:M1/2 MH MHE MSY MSX MNI MEN}
 set prow {DUMMY:M3/2 M3/2 M4/2 M4/2 M3/2 DUMMY:M3/2 MPI MEP MEQ}
 # gate-channel track order, bottom to top (HEN, static in the loop, at the edge). INP (the sense node A, about 1 pF, the signal a few mV a wait)
@@ -72,7 +72,7 @@ proc sdnets {row} {
 }
 set nsd [sdnets $nl]
 set psd [sdnets $pl]
-# the PMOS channel by hand: INP (the auto-zero switch's end at A) next to VDD and X, away from OUT and EQB
+# the PMOS channel, in an explicit order: INP (the auto-zero switch's end at A) next to VDD and X, away from OUT and EQB
 set want {VDD INP X Y OUT EQB}
 if {[lsort $want] ne [lsort $psd]} { error "comparator.tcl: the PMOS channel's nets are $psd, not $want" }
 set psd $want

@@ -6,7 +6,7 @@ resistors and capacitors low, VNEG -1.05 V). A die need not sit on that line: a 
 supply, and the poly resistors and the capacitors come from other process steps than the transistors, so they
 can lean the other way. These runs put each block's shortest bench once at crossings that the three corners
 leave out. They gate nothing: their configuration, signoff/crossings.toml, includes no limits and holds no
-rows, and CI does not run it. Each figure below is read by hand against the specification row, or the
+rows, and CI does not run it. Each figure below is read from its run and set against the specification row, or the
 project's own row, that holds it at the sign-off's corners.
 
 | crossing | process | VDD | VNEG | T | res, cap | why |

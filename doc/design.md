@@ -513,7 +513,7 @@ buffer's linear law; the slew limit acts in a transient only (doc/failures.md, 5
   recovery after each step of PW (doc/failures.md, 45). The flag follows the currents at once, so the model's
   loop settles where the core's .dc balance is, not where the core's transient loop settles at ss, 25 C.
 - Mismatch: the fit is nominal, one corner at a time. A distribution of trip codes needs a fit per sample, or
-  the spread of rho and vos put in by hand.
+  the spread of rho and vos given to the model as parameters.
 - Supply dependence other than B's (the fit is at the corner's VDD); VNEG, VREFN and IBIAS; the rail
   detector, the clamps and the tester switch; noise.
 - The buffer's load: its slew and bandwidth are fitted into 200 pF.

@@ -112,7 +112,7 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     of 4 um2 a device. Fix: 64 um2 a device (pair w 16 l 4, W/L 4 as before; mirror w 8 l 8, W/L 1 like the
     output units, long so that its share of the offset stays below the pair's). Result (dacbuf with the whole
     core, Gray order, drawn core extracted, 2026-12-22): worst 4.99 mV (tt, 29 of 30 samples; one run was
-    stopped by hand), 4.99 mV (ss_cold, samples 1 to 9) and 5.05 mV (ff_hot,
+    stopped before its end), 4.99 mV (ss_cold, samples 1 to 9) and 5.05 mV (ff_hot,
     16 samples).
 33. **Rail loss: the buffer's output stage stayed on after OK fell** (171 uA into a drooping VNEG at code 31;
     on a weak rail the IP's own current held VNEG above the release level and OK never came back). Cause: OK
