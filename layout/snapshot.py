@@ -2,9 +2,11 @@
 
     klayout -zz -r layout/snapshot.py -rd cell=mirror        (reads build/layout/mirror.gds, writes doc/img/mirror.png)
 """
+import os
+
 import pya
 
-LYP = "/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LYP = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")

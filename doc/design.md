@@ -362,7 +362,7 @@ nets, worst setup slack 897.75 ns (the 1 us bound on the asynchronous inputs, sl
 slack 0.111 ns (fast corner), and power 0.054 uW at tt (0.041 uW slow, 1.36 uW fast, nearly all leakage at
 100 C). Activity for power: each data input toggles on one clock in ten, which bounds the search's rare
 changes from above. The bench took 117 s wall and 148 s of CPU with 2 threads (an earlier run of the same
-flow: 86 s and 109 s, on a less loaded machine). doc/img/search_flow.png is the routed block of the 02:23 run, written by
+flow: 86 s and 109 s, on a less loaded machine). doc/img/search_flow.png is the routed block of a run of the same flow at 03:25 (signoff sim, bench flow; the same figures), written by
 flow/snapshot.py (KLayout).
 
 **Logic bench** (bench logic, benches/logic.py). The search runs as in the IP, through d_cosim
