@@ -88,8 +88,8 @@ def table(path, columns):
     path = pathlib.Path(path)
     if not path.exists():
         raise SystemExit(f"{path.name} was not written")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * columns:
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
         raise SystemExit(f"{path.name}: expected {2 * columns} columns, found {data.shape}")
     return data[:, 0], data[:, 1::2]
 

@@ -32,7 +32,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -40,6 +39,8 @@ from scipy.optimize import least_squares
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from monitor import run, table  # noqa: E402  (one ngspice run; wrdata as columns)
 VA = HERE / "cuewell.va"
 
 K_EV = 8.617333262e-5          # Boltzmann's constant, eV/K
@@ -242,31 +243,6 @@ def header_at(folder, temp_c):
     path = pathlib.Path(folder) / f"header_{temp_c:g}.spice"
     path.write_text(text)
     return path
-
-
-def run(folder, name, deck):
-    """One ngspice run in batch mode; exits non-zero on any failure. Returns the log's text."""
-    folder = pathlib.Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|Fatal)\b|error:|aborted|Timestep too small|failed!", line, re.I)]
-    if done.returncode or bad:
-        raise SystemExit(f"{name}: ngspice failed (exit {done.returncode}): {bad[:3]}; see {folder}/{name}.log")
-    return text
-
-
-def table(path, columns):
-    """wrdata output as its scale plus one column a vector."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise SystemExit(f"{path.name} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * columns:
-        raise SystemExit(f"{path.name}: expected {2 * columns} columns, found {data.shape}")
-    return data[:, 0], data[:, 1::2]
 
 
 def cells():
