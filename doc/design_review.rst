@@ -100,7 +100,9 @@ unmeasured; **low** a weakness with no failing case.
        loop_in_range, loop_in_range_settled)
      - open at ss_cold, 25 C: the loop settles one code below the balance at every level (error 2). PW's
        step couples charge into B, which P1 returns twice into A. Met at tt, 25 C, at every level (drawn
-       core). See signoff/pending and doc/attempts/loop_in_range.md
+       core). Metal caps from the code bits to B, cancelling that charge, met all 18 points, but the tester
+       bench then found no start at ss_cold, so they are not in the design yet (attempt 10,
+       doc/failures.md 55). See signoff/pending and doc/attempts/loop_in_range.md
    * - F2
      - on these cards the flag is 0 at every code, so a stuck comparator or a 1:1 mirror passes
        trip_vs_balance and tflag_mismatch

@@ -95,7 +95,7 @@ over the corners with min, typ and max, and its plots. Runs:
 | flow_violations (0), flow_setup_slack, flow_hold_slack (>= 0 ns) | | | 0 violations; setup 897.75 ns (slow, against the 1 us bounds of the asynchronous inputs), hold 0.111 ns (fast); the logic's power 0.054 uW at tt (0.041 slow, 1.36 fast) | ci3 |
 | trip_in_range (<= 1 code, 30 samples, 0.3 nA) | 0 codes nominal (trip 14 = balance 14) | sch-trip | 0 codes in 28 samples, 1 code in 2 | ci3 |
 | trip_in_range_thirds, trip_balance_in_range (0.6, 0.14 nA) | 0 codes; balances 5 and 26 | sch-trip | 0 codes; balances 5, 14 and 26 | ci3 |
-| loop_in_range (<= 1 code; balance at 5, 15, 26; every corner, 25 and 125 C) | not run on the mended comparator | | met at 15 of 18 points: a one-code toggle at the balance (4/5, 14/15, 25/26) at tt and ff_hot, 25 and 125 C, and at ss_cold, 125 C; missed at ss_cold, 25 C at every level: 3/4, 13/14, 24/25 (2 codes; signoff/pending, doc/attempts/loop_in_range.md) | ci3 |
+| loop_in_range (<= 1 code; balance at 5, 15, 26; every corner, 25 and 125 C) | not run on the mended comparator | | met at 15 of 18 points: a one-code toggle at the balance (4/5, 14/15, 25/26) at tt and ff_hot, 25 and 125 C, and at ss_cold, 125 C; missed at ss_cold, 25 C at every level: 3/4, 13/14, 24/25 (2 codes; signoff/pending, doc/attempts/loop_in_range.md). Metal caps from the code bits to B met all 18 points (attempt 10, not in the design: the tester bench then found no start at ss_cold) | ci3 |
 | loop_in_range_settled (1) | not run on the mended comparator | | settled at all 18 points | ci3 |
 | model_in_range (<= 1 code, balance in each third, every corner, 25 and 125 C) | | | 0 codes at all six points (model and core trip at 5, 15, 26; at ff_hot both at 6, 16, 27) | ci3 |
 | model_pw_error (<= 15 mV, 125 C) | | | 1.35 (ff_hot), 1.21 (tt), 1.15 mV (ss_cold) | ci3 |

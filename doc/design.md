@@ -115,7 +115,10 @@ at 15 (5.5 pA), and 8 to 22 mV at tt, 25 C. It is hundreds of mV at 125 C. At ss
 code step lowers PW by 20 mV, and the stacks' junctions couple -1.8 mV of it into B. P2 (tens of pA, about
 1 nS) takes milliseconds to restore B, so while the loop walks up, P1 sources some 8 pA too much and the loop
 turns a few codes early. It then creeps to the balance as B recovers, which takes about 20 waits. The
-in-range bench therefore runs 24 waits after the walk (doc/failures.md, 45).
+in-range bench therefore runs 24 waits after the walk (doc/failures.md, 45). It still stops one code below the
+balance at ss, 25 C (signoff/pending). Binary-weighted metal caps from the level-shifted code bits to B, which
+give B the opposite kick at every step, met the row at every point, but with them the tester bench found no
+start at ss_cold, -40 C; they wait for that (doc/attempts/loop_in_range.md, attempt 10; doc/failures.md, 55).
 
 Tried and dropped: a cascode between A and the singles (and between B and the stacks), gates at B. It makes
 A swing hundreds of millivolts a code, but the .dc sweeps of the whole core then land on false solutions

@@ -278,3 +278,12 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     (`--schematic`, 02:46, 366 s, the same 19 fallbacks), so the extracted cells are not the cause. The
     benches that do run at -40 C through d_cosim (tester, and sequence, whose VDD ramps from 0) start otherwise.
     Cause not found; not mended (signoff/pending, power-ss-cold).
+55. **With B's charge compensation the tester bench found no start at ss_cold** (bcomp, doc/attempts/
+    loop_in_range.md, attempt 10; `.ci/run` on a clean clone of a branch with it, efbe81b, 2026-12-23 04:52).
+    The in-range loop met its row at all 18 points with the caps, and every other bench ran, but the tester
+    bench at ss_cold (-40 C) aborted: its operating point failed gmin and source stepping (a singular matrix
+    at the extracted sense array's inner nodes, as before), ngspice's transient operating point succeeded,
+    and the pair repeated through the search's d_cosim until "Too many iterations without convergence", with
+    no time point, as the power bench does at ss_cold (entry 54). Without the caps the same bench starts
+    there (run ci3). Cause not found. Not mended: the caps are not in the design; a start from the sources
+    (a transient with uic, as the sequence bench uses) is the next thing to try.

@@ -69,8 +69,31 @@ level=2`, 17:31 to 17:48), where the schematic toggled 14/15: the same lean, a l
    26: not settled, cycling over 13 to 15 and over 22 to 27. A's charge arrives at once; P1's comes as B
    recovers, over milliseconds there, so each step now pushes the loop on in its own direction. Not kept.
 
-Best figure: 2 codes at ss_cold, 25 C (settled one code below the balance at 5, 15 and 26). Two levers remain.
+Best figure: 2 codes at ss_cold, 25 C (settled one code below the balance at 5, 15 and 26). Two levers remain
+(a third, attempt 10, met the row; it waits for the tester bench).
 - A longer wait. The dead band, 2 C_jB x 20 mV / T, is 2 pA with a WAIT of 64, about one code at 26 (1.9 pA).
   That is four times the closed-loop benches' time.
 - A mirror that restores B within a wait. The mirror's diode carries only the stacks'
 junction current plus the test current there, tens of pA, against the matched pair's 300 um2 of gate.
+
+10. **B's kick cancelled: bcomp** (2026-12-23, the extracted core, a branch of the project not merged). Five
+    binary-weighted metal caps, the kit's sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield (0.78 fF a unit) with
+    m = 1, 2, 4, 8 and 16, from the level-shifted code bits D0..D4 to B, with 5 fF of estimated wire on each
+    bit and 3 fF on B. Each step of the code then pushes B up by about what PW's step pulls it down through
+    the stacks' junctions (doc/failures.md, 55). A scratch transient of the core at ss_cold, 25 C (code
+    stepped 4 to 5, 5 to 7 and 7 to 8, test current 81 pA) put B's kick at -2.3 mV with no caps, +2.7 mV with
+    a 2 fF unit, and its null at 0.87 to 0.92 fF a unit.
+    - `signoff sim signoff/cuewell.toml inrange --corner C --at temp=T --at level=L`, every corner, 25 and
+      125 C, every level (04:30 to 04:48): a one-code toggle at the balance at all 18 points (4/5, 14/15,
+      25/26), settled at all 18. At ss_cold, 25 C the loop toggles from the 7th decision (balance 5), the
+      21st (15) and, after creeping from 23, the 44th of 50 (26).
+    - `.ci/run` on a clean clone of that branch (efbe81b, 04:52, 3054 s): loop_in_range met at all 18 points
+      again, but the tester bench stopped at ss_cold (-40 C) with no operating point: gmin and source
+      stepping failed on the extracted sense array's inner nodes and ngspice's transient operating point
+      repeated through the search's d_cosim until "Too many iterations without convergence", as the power
+      bench does there (doc/failures.md, 54). atest_error and tflag_mismatch had no value at ss_cold, so the
+      run failed. The caps carry no DC current; why the start fails with them is not found (doc/failures.md,
+      55). The caps' own mismatch draws also changed every row's samples: worst pwell_error 8.83 mV against
+      6.55 (limit 15); tflag_levels 11 codes at tt against 13.
+    Not kept for now: the caps come back once the tester bench starts at ss_cold with them (for example from
+    a transient that starts from its sources, as the sequence bench does).
