@@ -285,5 +285,6 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     at the extracted sense array's inner nodes, as before), ngspice's transient operating point succeeded,
     and the pair repeated through the search's d_cosim until "Too many iterations without convergence", with
     no time point, as the power bench does at ss_cold (entry 54). Without the caps the same bench starts
-    there (run ci3). Cause not found. Not mended: the caps are not in the design; a start from the sources
-    (a transient with uic, as the sequence bench uses) is the next thing to try.
+    there (run ci3). Cause not found. Not mended: the caps are not in the design. A start from its sources
+    (uic, as the sequence bench uses) let the bench run at every corner with the caps, but then one code's
+    TFLAG differed from the flag at tt (attempt 10).

@@ -95,5 +95,12 @@ junction current plus the test current there, tens of pA, against the matched pa
       run failed. The caps carry no DC current; why the start fails with them is not found (doc/failures.md,
       55). The caps' own mismatch draws also changed every row's samples: worst pwell_error 8.83 mV against
       6.55 (limit 15); tflag_levels 11 codes at tt against 13.
-    Not kept for now: the caps come back once the tester bench starts at ss_cold with them (for example from
-    a transient that starts from its sources, as the sequence bench does).
+    - The tester bench started from its sources (uic) with the caps: at ss_cold alone (`signoff sim`, 05:48)
+      atest 0.130 mV and 0 mismatches, as before the caps. In `.ci/run` on a clean clone of a second branch
+      (caps and uic, fe975e8, 05:53, stopped at 06:32 once the tester runs were in) every corner started,
+      but at tt one code's TFLAG differed from the comparator's flag (flag_mismatches 1, against 0) and the
+      flag was high at 4 codes (13 before); ff_hot and ss_cold gave the figures of before. So the row
+      tflag_mismatch would fail.
+    Not kept for now: the caps come back once the tester bench starts at ss_cold with them and the flag's
+    mismatch at tt is understood (a sample may fall on an edge of the flag, which TFLAG follows through the
+    search's bridges a little later).
