@@ -31,6 +31,8 @@ xls1 VDD VSS VNEG C1 d1 d1b lshift
 xls2 VDD VSS VNEG C2 d2 d2b lshift
 xls3 VDD VSS VNEG C3 d3 d3b lshift
 xls4 VDD VSS VNEG C4 d4 d4b lshift
+* B's kick by each PW step cancelled by the code bits through binary-weighted caps
+xbc d0 d1 d2 d3 d4 SNSB VSS bcomp
 xdac VDD VSS VNEG VREFN d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdac dac
 * unity follower driving the p-well; its output stage is held off by bad (high while the rail is bad)
 xbuf VDD VNEG ibb vdac PW PW bad buffer
