@@ -94,15 +94,17 @@ unmeasured; **low** a weakness with no failing case.
      - the search pulses eq for one clock after each decision, and the comparator's auto-zero closes the
        OTA onto A then, so each wait starts with A at the trip point. The inverter's threshold sits at V(B)
        at 25 C, the drawn INP is shielded from OUT and EQB, and the hysteresis is on in tester mode only.
-       The bench runs 24 waits after the walk. A cascode at A was tried and dropped (false .dc solutions),
+       The bench runs 24 waits after the walk. Metal caps from the code bits to B cancel B's kick by each PW step
+       (ip/bcomp.sp). A cascode at A was tried and dropped (false .dc solutions),
        and so was the step one clock after the auto-zero (doc/failures.md, doc/attempts/loop_in_range.md)
      - inrange bench: closed loop at every corner, 25 and 125 C, balance in each third (rows
        loop_in_range, loop_in_range_settled)
-     - open at ss_cold, 25 C: the loop settles one code below the balance at every level (error 2). PW's
-       step couples charge into B, which P1 returns twice into A. Met at tt, 25 C, at every level (drawn
-       core). Metal caps from the code bits to B, cancelling that charge, met all 18 points, but the tester
-       bench then found no start at ss_cold, so they are not in the design yet (attempt 10,
-       doc/failures.md 55). See signoff/pending and doc/attempts/loop_in_range.md
+     - closed: met at all 18 points, each a one-code toggle at the balance, all settled (run ci4, clean
+       clone of 8b8f837, README.md). At ss_cold, 25 C it had settled one code below the balance (error 2):
+       PW's step couples charge into B, which P1 returns twice into A. Binary-weighted metal caps from the
+       code bits to B (ip/bcomp.sp) cancel that charge; as the kit's cap card they left the tester bench
+       without a start at ss_cold, as their capacitance alone they do not (doc/failures.md 55 and 56,
+       doc/attempts/loop_in_range.md, attempts 10 and 11)
    * - F2
      - on these cards the flag is 0 at every code, so a stuck comparator or a 1:1 mirror passes
        trip_vs_balance and tflag_mismatch

@@ -16,9 +16,10 @@ core in Magic Tcl (layout/: sense array, mirror, comparator), a Verilog-A model 
 Every block is in transistors and meets its rows at every corner on the schematic; the sense array, mirror and
 comparator are drawn, pass DRC and LVS, and the whole core is judged with their extracted netlists. The model is
 fitted at each corner from block simulations and judged against the transistors; the search has its
-self-checking bench around the model, a reset test in Icarus and a routed run through the flow. What is still
-open is listed in signoff/pending, each row with its reason: chiefly the in-range loop at ss_cold, 25 C, and
-CI's time.
+self-checking bench around the model, a reset test in Icarus and a routed run through the flow. With the balance
+moved into the range by a bench's test current, the closed loop toggles at the balance at every corner, 25 and
+125 C. What is still open is listed in signoff/pending, each row with its reason: chiefly TFLAG's levels and
+the power bench at ss_cold.
 
 ```
  IBIAS ->[bias]-- ib_cmp -->[comparator]-- flag --+-->[search.sv, d_cosim]-- code[4:0] -->[lshift x5]
@@ -64,6 +65,13 @@ CI's time.
 2026-12-23. The extracted core: the sense array, mirror and comparator come from their drawn cells,
 capacitance extracted; the other blocks come from ip/*.sp. The datasheet (doc/datasheet.md) gives the figures
 over the corners with min, typ and max, and its plots. Runs:
+- "ci4": `.ci/run` on a clean clone of commit 8b8f837 (B's charge compensation, ip/bcomp.sp, added to the
+  design of ci3), with an empty HOME, started at 11:45 on an 8-core machine faster than ci3's. It took 881 s
+  (14.7 minutes) and 5,905 CPU seconds (`time`'s user figure for the whole run). Every row of the IP was met,
+  loop_in_range at all 18 points; the run ended red only because signoff/pending still listed loop_in_range,
+  under which nothing failed (that row is gone). The three cells got SIGNOFF PASS and every planted fault was
+  caught. Its figures were read against ci3's in the table below: the same to the printed digit except where
+  a row names ci4.
 - "ci3": `.ci/run` on a clean clone of commit 6bfd382, with an empty HOME, started at 03:28. It took 2927 s
   (48.8 minutes) and ended green: SIGNOFF OPEN for the IP (27 of 28 spec items met; the miss is
   loop_in_range at ss_cold, 25 C, which signoff/pending lists) and SIGNOFF PASS for the three cells; the three
@@ -95,11 +103,12 @@ over the corners with min, typ and max, and its plots. Runs:
 | flow_violations (0), flow_setup_slack, flow_hold_slack (>= 0 ns) | | | 0 violations; setup 897.75 ns (slow, against the 1 us bounds of the asynchronous inputs), hold 0.111 ns (fast); the logic's power 0.054 uW at tt (0.041 slow, 1.36 fast) | ci3 |
 | trip_in_range (<= 1 code, 30 samples, 0.3 nA) | 0 codes nominal (trip 14 = balance 14) | sch-trip | 0 codes in 28 samples, 1 code in 2 | ci3 |
 | trip_in_range_thirds, trip_balance_in_range (0.6, 0.14 nA) | 0 codes; balances 5 and 26 | sch-trip | 0 codes; balances 5, 14 and 26 | ci3 |
-| loop_in_range (<= 1 code; balance at 5, 15, 26; every corner, 25 and 125 C) | not run on the mended comparator | | met at 15 of 18 points: a one-code toggle at the balance (4/5, 14/15, 25/26) at tt and ff_hot, 25 and 125 C, and at ss_cold, 125 C; missed at ss_cold, 25 C at every level: 3/4, 13/14, 24/25 (2 codes; signoff/pending, doc/attempts/loop_in_range.md). Metal caps from the code bits to B met all 18 points (attempt 10, not in the design: the tester bench then found no start at ss_cold) | ci3 |
-| loop_in_range_settled (1) | not run on the mended comparator | | settled at all 18 points | ci3 |
+| loop_in_range (<= 1 code; balance at 5, 15, 26; every corner, 25 and 125 C) | not run on the mended comparator | | met at all 18 points: a one-code toggle at the balance (4/5, 14/15, 25/26) at every corner, 25 and 125 C, all settled | ci4 |
+| loop_in_range before the caps of ip/bcomp.sp | | | met at 15 of 18 points; missed at ss_cold, 25 C at every level: 3/4, 13/14, 24/25 (2 codes; doc/attempts/loop_in_range.md) | ci3 |
+| loop_in_range_settled (1) | not run on the mended comparator | | settled at all 18 points | ci3, ci4 |
 | model_in_range (<= 1 code, balance in each third, every corner, 25 and 125 C) | | | 0 codes at all six points (model and core trip at 5, 15, 26; at ff_hot both at 6, 16, 27) | ci3 |
 | model_pw_error (<= 15 mV, 125 C) | | | 1.35 (ff_hot), 1.21 (tt), 1.15 mV (ss_cold) | ci3 |
-| tflag_levels (1..31 codes, tt and ff_hot) | 17 (tt), 13 (ff_hot); 0 at ss_cold (pending) | sch-tester | 13 (tt), 13 (ff_hot); 0 at ss_cold (pending) | ci3 |
+| tflag_levels (1..31 codes, tt and ff_hot) | 17 (tt), 13 (ff_hot); 0 at ss_cold (pending) | sch-tester | 11 (tt), 13 (ff_hot); 0 at ss_cold (pending); 13 at tt before the caps (ci3) | ci4 |
 | settle_pw_peak (<= 0.3 V, 200 and 500 pF) | | | 0.189 V (ss_cold, 500 pF), 0.167 (tt), 0.144 (ff_hot) | ci3 |
 | sequence_vneg_current (<= 1 uA), sequence_ok_returns (1) | | | 0.39 uA (ff_hot), 0.32 (tt), 0.19 (ss_cold); OK returns at every corner | ci3 |
 | mirror: DRC, LVS, ratio error (nominal <= 1 %, sigma <= 3 %) | | | DRC 0, LVS match; 0.0002 % nominal; sigma 2.79 % at 10 pA, 1.64 % at 100 nA (30 samples, tt) | ci3 |
@@ -117,8 +126,9 @@ range (doc/design.md, "The monitor where it decides").
 Simulation speed: the closed loop of leak_search ran 2.1 to 3.0 ms of circuit time per CPU-minute in ci3
 (1.9 to 2.8 in ci2, before the longer time steps), with eight runs sharing the machine's eight cores (about
 6 ms alone in the first cut, before the extracted cells, the auto-zero and the buffer's larger devices).
-.ci/run prints its own time on its closing lines; the whole run is still above the 30 minutes aimed at
-(signoff/pending, ci-time; doc/attempts/ci_time.md).
+.ci/run prints its own time on its closing lines. The whole run is within the 30 minutes aimed at on 8 cores
+and under the 9,000 CPU seconds that a 2-core machine needs for CI's 120 minutes: 881 s and 5,905 CPU seconds
+in ci4, where ci3's 2,927 s came from a slower machine (doc/attempts/ci_time.md).
 
 ## Use, on a fresh machine
 
@@ -143,7 +153,7 @@ signoff/pending with its reason.
 
 ## Files
 
-- ip/: one leaf block a file (sense_array, mirror, comparator, lshift, dac, buffer, bias, tswitch, vneg_ok); the
+- ip/: one leaf block a file (sense_array, mirror, comparator, lshift, dac, buffer, bias, tswitch, vneg_ok, bcomp); the
   tops ip/cuewell_core.sp (analog) and ip/cuewell.sp (with the search through d_cosim).
 - rtl/search.sv, rtl/search_cosim.sv: the tracking search and its one-vector wrapper for vlnggen.
 - model/: cuewell.va (the Verilog-A model; its defaults are the typical fit) and fit.py (the fit from block

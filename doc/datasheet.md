@@ -21,6 +21,7 @@ Every figure names the run that made it.
 |---|---|---|
 | ci2 | the whole sign-off, `.ci/run` on a clean clone of commit 7718d78 (README.md, "Results"): every row, extracted core | 2026-12-22 23:06, 3513 s |
 | ci3 | the same on a clean clone of commit 6bfd382, with the model, logic, reset and flow benches (README.md, "Results") | 2026-12-23 03:28, 2927 s |
+| ci4 | the same on a clean clone of commit 8b8f837, with B's charge compensation (ip/bcomp.sp), on a faster machine (README.md, "Results") | 2026-12-23 11:45, 881 s, 5,905 CPU s |
 | ds | this datasheet's runs: doc/plots.py (`make plots`), each bench through `signoff sim signoff/cuewell.toml BENCH ... --out build/plots/NAME`, one thread a run, at most two runs at once on the machine's share; the drawn cells as `make layout` writes them at commit 8322a4b (the cells are unchanged since); listed with their commands, wall and CPU seconds at the end. The plots come from the whole `make plots` of 02:54 to 03:15; the same benches run one by one from 02:11 gave the same figures to the printed digit | 2026-12-23 02:11 to 03:15 |
 | rec | this datasheet's records with the model (doc/records.py, `make records`; doc/records/) | 2026-12-23, see each record |
 
@@ -127,7 +128,7 @@ netlist simulated; "run" names the run (above). Rows of the locked specification
 | trip code minus balance code, untrimmed (trip_vs_balance) | tt, 25 C, nominal and 30 mismatch samples | 0 | 0 | 0 | codes | <= 1 | extracted | ci2; **convention**: trip 32 = balance 32 in every run |
 | trip minus balance with 0.3 nA from SNSB (trip_in_range) | tt, 25 C, nominal and 30 samples | 0 | 0 | 1 | codes | <= 1 | extracted | ci2; trips at 13 to 15, 1 code in 2 of 31 runs |
 | the same with 0.6 and 0.14 nA (trip_in_range_thirds) | tt, 25 C, nominal | 0 | 0 | 0 | codes | <= 1 | extracted | ci2; balances 5 and 26 |
-| loop's settled codes minus the balance, test current (loop_in_range) | balance at 5, 15, 26; every corner, 25 and 125 C | 1 | 1 | **2** | codes | <= 1 | extracted | ci2; a one-code toggle at the balance at 15 of 18 points; **2 codes at ss_cold, 25 C, every level (not met)** |
+| loop's settled codes minus the balance, test current (loop_in_range) | balance at 5, 15, 26; every corner, 25 and 125 C | 1 | 1 | 1 | codes | <= 1 | extracted | ci4; a one-code toggle at the balance (4/5, 14/15, 25/26) at all 18 points, all settled (ci2 and ci3, before the caps of ip/bcomp.sp: 2 codes at ss_cold, 25 C) |
 | the same at tt, 25 C | balance at 5, 15, 26 (test current 0.596, 0.271, 0.138 nA) | 1 | 1 | 1 | codes | <= 1 | extracted | ds: toggles 4/5, 14/15 and 25/26, settled |
 | PW against code, ideal | code 0..31 | -0.62 (code 31) | -0.02 x code | 0 (code 0) | V | | design (ip/dac.sp) | no run: the measured errors follow |
 | PW error, untrimmed, worst of 32 codes (pwell_error) | every corner, 30 samples each | 6.52 (tt) | 6.52 | 6.55 (ff_hot) | mV | <= 15 | extracted | ci2; medians 2.45 to 2.52 mV |
@@ -140,7 +141,7 @@ netlist simulated; "run" names the run (above). Rows of the locked specification
 | buffer unity-gain frequency | 200 pF | 303 (ff_hot) | 435 | 599 (ss_cold) | kHz | | schematic | ds |
 | ATEST minus PW, 1 Mohm (atest_error) | tester mode, 64 codes | 0.130 (ss_cold) | 0.144 | 0.176 (ff_hot) | mV | <= 10 | extracted | ci2 |
 | TFLAG against the flag (tflag_mismatch) | tester mode, CLK running and held low | 0 | 0 | 0 | codes | 0 | extracted | ci2 |
-| codes with TFLAG high, test current from SNSB (tflag_levels) | tt, ff_hot | 13 (ff_hot) | 13 | | codes | 1 to 31 | extracted | ci2; **0 at ss_cold (signoff/pending)** |
+| codes with TFLAG high, test current from SNSB (tflag_levels) | tt, ff_hot | 11 (tt) | 11 | 13 (ff_hot) | codes | 1 to 31 | extracted | ci4 (13 at tt in ci2 and ci3, before the caps); **0 at ss_cold (signoff/pending)** |
 | quiescent power, VDD and VNEG (quiescent_power) | loop settled at code 31 | | 94.7 (tt) | 112.5 (ff_hot) | uW | <= 160 (tt) | extracted | ci2 (tt); ds (ff_hot; VREFN's 0.81 uW apart); **ss_cold: the run failed** (no operating point, doc/failures.md, 54) |
 | PW's highest value over the power-up orders (sequence_pw) | every corner | 0.214 (tt) | 0.214 | 0.261 (ff_hot) | V | <= 0.3 | extracted | ci2 |
 | VNEG's highest value while missing or open (sequence_vneg) | every corner | 2.1e-6 (ss_cold) | 2.8e-6 | 2.5e-4 (ff_hot) | V | <= 0.05 | extracted | ci2 |
@@ -156,8 +157,13 @@ netlist simulated; "run" names the run (above). Rows of the locked specification
 | the routed search: violations; worst setup and hold slack (flow_*) | stock OpenROAD flow, sky130hd, slow and fast, 5 % derate | | 0; 897.75; 0.111 | | -; ns; ns | 0; >= 0; >= 0 | routed | ci3 |
 | the search's power | routed, 0.1 toggles a clock on the inputs | 0.041 (slow) | 0.054 (tt) | 1.36 (fast, 100 C) | uW | | routed | ci3 |
 
-Every locked row is met in ci3. The project's row loop_in_range is missed at ss_cold, 25 C (above) and stands
-in signoff/pending with its reason. ci3 reran every row above: where this table names ci2, ci3 gave the same
+Every locked row is met in ci3 and in ci4, and in ci4 the project's row loop_in_range is met too, at all 18
+points. ci4 added B's charge compensation (ip/bcomp.sp) and reran every row. Its figures were read against the
+ci2 and ci3 figures of the IP's rows in this table (the drawn cells' own rows were not compared; their cells did
+not change): the same to the printed digit, pwell_error's medians too, except loop_in_range, tflag_levels at tt
+(above), trip_in_range (1 code in 2 of 30 samples, as in ci3) and VNEG's highest value while missing (3.1e-6 V at
+tt, 2.5e-6 at ss_cold). The plots below come from run ds, made before the caps; at tt, 25 C ci4's loops toggle
+4/5, 14/15 and 25/26, as in the plot. ci3 reran every row above: where this table names ci2, ci3 gave the same
 figure, except the current into VNEG while OK is low (0.19, 0.32 and 0.39 uA in ci3), trip_in_range (1 code in 2 of
 30 samples in ci3) and the medians of pwell_error's samples (2.44, 2.45 and 2.49 mV at tt, ss_cold and ff_hot
 in ci3; the worst, 6.52, 6.52 and 6.55 mV, are the same).
@@ -254,9 +260,9 @@ Generated by doc/records.py from the run rec (model with sampled vos and rho).
 
 ## Not met or not built
 
-As signoff/pending lists them, with their reasons: loop_in_range at ss_cold, 25 C (2 codes); TFLAG's levels at
-ss_cold; the power bench at ss_cold (no figure); budgets of the first cut (the mirror unit's current, rho k's
-window, the buffer's current spread); .dc's lost hysteresis; the CI's time (48.8 minutes in ci3).
+As signoff/pending lists them, with their reasons: TFLAG's levels at ss_cold; the power bench at ss_cold (no
+figure); budgets of the first cut (the mirror unit's current, rho k's window, the buffer's current spread); .dc's
+lost hysteresis. The CI's time is met in ci4 (881 s, 5,905 CPU seconds).
 
 ## The runs ds and rec, one by one
 

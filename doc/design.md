@@ -70,6 +70,7 @@ analog core) and ip/cuewell.sp adds the search through ngspice's d_cosim.
 | buffer | g5v0d10v5 two-stage Miller, PMOS pair, nulling resistor | VDD VNEG IB INP INN OUT DIS | unity follower, 50 to 500 pF; offset from 64 um2 pair and mirror devices; DIS holds the output stage off |
 | bias | mirrors of IBIAS | VDD VSS VNEG IBIAS OK IB_CMP IB_BUF | cuts the buffer's current while OK is low |
 | tswitch | g5v0d10v5 pass gate in a VNEG p-well | VDD VSS VNEG EN PW ATEST | R_on under 0.5 kohm |
+| bcomp | five binary-weighted metal caps (1 to 16 units of 0.78 fF) from the level-shifted code bits to B | D0..D4 B VSS | each code step lifts B by about what PW's step pulls it down |
 | vneg_ok | rail detector with hysteresis, PW clamps | VDD VSS VNEG PW OK BAD | OK low (BAD high) below about -0.7 V; clamps PW to VSS |
 
 Top pins (ip/cuewell.sp): VDD VSS VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE[4:0] PW ATEST TFLAG CODE[4:0]
@@ -116,9 +117,13 @@ code step lowers PW by 20 mV, and the stacks' junctions couple -1.8 mV of it int
 1 nS) takes milliseconds to restore B, so while the loop walks up, P1 sources some 8 pA too much and the loop
 turns a few codes early. It then creeps to the balance as B recovers, which takes about 20 waits. The
 in-range bench therefore runs 24 waits after the walk (doc/failures.md, 45). It still stops one code below the
-balance at ss, 25 C (signoff/pending). Binary-weighted metal caps from the level-shifted code bits to B, which
-give B the opposite kick at every step, met the row at every point, but with them the tester bench found no
-start at ss_cold, -40 C; they wait for that (doc/attempts/loop_in_range.md, attempt 10; doc/failures.md, 55).
+balance at ss, 25 C without help. **B's kick cancelled (bcomp).** Binary-weighted metal caps from the
+level-shifted code bits (VNEG..VDD, 2.8 V) to B give B the opposite kick at every step: a step of the code by
+one moves the weighted sum of the bits by one unit, 2.8 V x 0.78 fF = 2.2 fC, against C_jB x 20 mV from PW's
+step through the stacks' junctions. With them the loop toggles at the balance at every corner, 25 and 125 C,
+and every level (run ci4; doc/attempts/loop_in_range.md, attempts 10 and 11). The caps are the kit's
+cap_vpp_01p8x01p8_m1m2_noshield as its capacitance alone: the card's ohm resistors on B left the tester bench
+without a start at ss_cold (doc/failures.md, 55 and 56).
 
 Tried and dropped: a cascode between A and the singles (and between B and the stacks), gates at B. It makes
 A swing hundreds of millivolts a code, but the .dc sweeps of the whole core then land on false solutions
@@ -170,8 +175,10 @@ measured are saved.
 - Trip: the comparator's offset and hysteresis, referred to A's integrated current difference, are a few
   percent of one code's step; the mirror's ratio error (sigma under 3 %) is inside the mirrored currents.
 - Settling: slew about 6 us plus linear settling about 8 us of 20.
-- CI: the whole `make test`, faults included, within 30 minutes on 8 cores: not yet, 48.8 minutes in the
-  clean-clone run of 6bfd382 (2026-12-23 03:28; signoff/pending, ci-time; doc/attempts/ci_time.md).
+- CI: the whole `make test`, faults included, within 30 minutes on 8 cores and under about 9,000 CPU seconds:
+  met, 881 s and 5,905 CPU seconds in the clean-clone run ci4 of 8b8f837 (2026-12-23 11:45, README.md,
+  "Results"); on the earlier machine the design before the caps took 48.8 minutes in the
+  clean-clone run of 6bfd382 (2026-12-23 03:28; doc/attempts/ci_time.md).
 
 ## Block notes
 
@@ -314,6 +321,24 @@ One g5v0d10v5 NMOS in a VNEG p-well (deep n-well at VDD): closed with EN at VDD,
 (Vgs <= VNEG - PW = -0.33 V at code 31, ss). EN comes from an lshift in the core (VNEG..VDD).
 Worst on-resistance: ss -40 C, VDD 1.62 V, PW = 0 V with the body at VNEG (0.95 V of back bias):
 0.44 kohm (tt 0.38, ff 125 C 0.41; 0.21-0.28 kohm at PW = -0.62 V), hand run of the pass gate alone.
+
+### bcomp
+
+B's charge compensation: five metal caps, 1, 2, 4, 8 and 16 units of the kit's
+sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield (0.7833 fF a unit at typical, with the card's corner factor),
+from the level-shifted code bits D0..D4 (VNEG..VDD) to B. Each step of the code moves PW by -20 mV, which pulls B
+down through the stacks' drain junctions by C_jB x 20 mV (about 2.3 mV on B at ss, 25 C). P2 restores B only over
+milliseconds at 25 C, and P1 meanwhile returns twice that charge into A, so without the caps the loop turned one
+code early while walking up (doc/attempts/loop_in_range.md, attempt 8). A step of the code by one moves the
+bits' weighted sum by one unit, and 2.8 V x 0.78 fF = 2.2 fC lifts B by about the same charge. Sizing: a
+scratch transient of the core at ss_cold, 25 C put the null at 0.87 to 0.92 fF a unit; one kit unit, 0.78 fF,
+lies 10 to 15 percent under it, on the side where a step never pushes the loop on in its own direction
+(attempt 9 showed what an over-cancelled kick does). The carry steps (7 to 8, 15 to 16) move all five bits and
+cancel as well as single-bit steps, since the weights are binary. At 125 C P2 restores B within a wait, so the
+caps change nothing there. Wire: 5 fF on each bit (about 50 um to the caps beside the mirror), 3 fF on B.
+Each cap is its capacitance alone: the kit's subcircuit puts inner nodes on B through metal and via resistors
+of 1 to 4 ohm, and B's matrix row then becomes near singular under gmin 1e-18 S (doc/failures.md, 56). The
+card's mismatch term (1.8 percent of a unit) is left out: 0.04 fC on B, a fiftieth of a step's kick.
 
 ## Drawn core
 

@@ -287,4 +287,18 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     no time point, as the power bench does at ss_cold (entry 54). Without the caps the same bench starts
     there (run ci3). Cause not found. Not mended: the caps are not in the design. A start from its sources
     (uic, as the sequence bench uses) let the bench run at every corner with the caps, but then one code's
-    TFLAG differed from the flag at tt (attempt 10).
+    TFLAG differed from the flag at tt (attempt 10). The cause was found later: entry 56.
+56. **The kit's metal cap on B: the cause of entry 55** (`signoff sim signoff/cuewell.toml tester --corner ss_cold`
+    on two copies of the project that differ only in ip/bcomp.sp, 2026-12-23 09:41 to 09:47, the drawn cells
+    extracted). With the caps as the kit's sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield subcircuit the bench
+    aborted as in entry 55 (tran aborted, "lengths too small to interpolate"); with the same capacitance as plain
+    capacitors it started and gave atest 0.130 mV, 0 mismatches, as before the caps. Cause: the kit's card is
+    a network of metal and via resistors of 1 to 4 ohm (28 rm2, rcvia/4, 22 rm1) around its capacitors, so
+    each cap hangs inner nodes on B through about 1 S, where B's own conductance is about 1e-12 S at 25 C and
+    less at -40 C, and the matrix at B is near singular under gmin 1e-18 S: the operating point's gmin and source
+    stepping fail there. Fix: ip/bcomp.sp carries each cap as its capacitance alone, the card's 0.7833 fF a unit
+    times its corner factor (sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield__cor); the resistors (an RC of a few
+    femtoseconds) and the 0.045 fF from the bottom plate's li to the substrate are left out, as the p-well to
+    deep-n-well junction leaves out its series resistance (entry 36). With it the tester bench at tt gave 0
+    mismatches (11 codes with the flag high, 13 before the caps) and at ff_hot 0 (13): the one mismatching code
+    of attempt 10 came with the start from the sources, which the bench no longer needs.

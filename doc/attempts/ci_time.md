@@ -1,7 +1,9 @@
 # Attempts at CI's time (the whole .ci/run within 30 minutes on 8 cores)
 
 The aim: `.ci/run` on a clean clone, faults included, within 30 minutes on the machine's 8 cores, so that it
-would also fit 120 minutes on 2 cores (doc/design.md, "Budgets"). It is not met (signoff/pending, ci-time).
+would also fit 120 minutes on 2 cores (doc/design.md, "Budgets"), and its simulation CPU under about 9,000 s.
+It is met on the machine of 2026-12-23's later runs (run ci4 below); the runs before were made on another
+machine, whose wall times were about three times longer for the same work.
 The runs that measured each attempt are named in it; "alone" means one run on an otherwise quiet machine,
 "in CI" means inside a whole run, eight simulations sharing the eight cores.
 
@@ -49,3 +51,14 @@ time at tt), which the benches must carry (design review F7). What is left: fewe
 dacbuf (its 32 steps take some 115 accepted and 30 rejected points each), a core deck for the .dc sweeps that
 starts each point from the one before, or fewer simulations in parallel if the cores' slowdown in CI is
 memory-bound. None of these was measured.
+
+## The run that meets it
+
+**ci4**: `.ci/run` on a clean clone of 8b8f837 (the caps of ip/bcomp.sp added; otherwise the design of ci3),
+HOME empty, 2026-12-23 11:45, 8 cores: 881 s of wall time (14.7 minutes), 5,905 s of user CPU (`time`'s
+figure over the whole run, simulation, builds, layout, flow and tests together; the sign-off's spec check
+took 796 s of the wall time). Every row was met; the run ended red only because the pending list still held
+loop_in_range, under which nothing failed. The same sequence of benches as ci3 (2,927 s on the earlier
+machine): the difference in wall time is the machine's, as the CPU figure of a clean-clone run of 9ddce75 on
+this machine (about 6,200 s) shows. No further cut was made.
+

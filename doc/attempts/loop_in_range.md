@@ -69,7 +69,7 @@ level=2`, 17:31 to 17:48), where the schematic toggled 14/15: the same lean, a l
    26: not settled, cycling over 13 to 15 and over 22 to 27. A's charge arrives at once; P1's comes as B
    recovers, over milliseconds there, so each step now pushes the loop on in its own direction. Not kept.
 
-Best figure: 2 codes at ss_cold, 25 C (settled one code below the balance at 5, 15 and 26). Two levers remain
+Best figure before attempt 11: 2 codes at ss_cold, 25 C (settled one code below the balance at 5, 15 and 26). Two levers remained
 (a third, attempt 10, met the row; it waits for the tester bench).
 - A longer wait. The dead band, 2 C_jB x 20 mV / T, is 2 pA with a WAIT of 64, about one code at 26 (1.9 pA).
   That is four times the closed-loop benches' time.
@@ -104,3 +104,23 @@ junction current plus the test current there, tens of pA, against the matched pa
     Not kept for now: the caps come back once the tester bench starts at ss_cold with them and the flag's
     mismatch at tt is understood (a sample may fall on an edge of the flag, which TFLAG follows through the
     search's bridges a little later).
+
+11. **Attempt 10's caps, as their capacitance alone: kept** (2026-12-23, the extracted core). The tester bench's
+    lost start at ss_cold came from the kit's cap card itself: its metal and via resistors of 1 to 4 ohm put
+    inner nodes on B through about 1 S, against B's 1e-12 S (doc/failures.md, 56). ip/bcomp.sp carries the same
+    binary-weighted caps (0.7833 fF a unit times the kit's corner factor, m = 1, 2, 4, 8, 16 units, 5 fF of wire
+    on each bit and 3 fF on B) as plain capacitors.
+    - `signoff sim signoff/cuewell.toml inrange --corner C --at temp=25 --at level=L` (09:44 to 09:49, one
+      run folder each): ss_cold, 25 C: 4/5 (balance 5, toggling from the 7th decision), 14/15 (15, from the
+      21st), 25/26 (26, creeping over 22 to 26 from the 24th and toggling 25/26 from the 44th of 50); tt, 25 C,
+      level 2: 14/15. All met and settled.
+    - tester at ss_cold, tt and ff_hot (09:41 to 09:47): started at every corner with no help; atest 0.130,
+      0.144 and 0.176 mV, 0 mismatches at each, flag high at 0, 11 and 13 codes.
+    - Run ci4 (`.ci/run` on a clean clone of 8b8f837, 11:45, README.md, "Results"): loop_in_range met at all 18
+      points, each a one-code toggle at the balance (4/5, 14/15, 25/26), all settled; every other row met,
+      with the figures of ci3 but tflag_levels at tt (11 codes, 13 in ci3).
+
+The row is met (run ci4). What the caps leave: the unit (0.78 fF) lies under the null measured at ss_cold,
+25 C (0.87 to 0.92 fF), so some 10 to 15 percent of B's kick remains there; the balance at 26 is the slowest to
+reach (from the 44th decision of 50, in attempt 10 and here alike), and a balance that moves down or a supply that
+moves within a wait were not run here.
