@@ -65,6 +65,9 @@ the power bench at ss_cold.
 2026-12-23. The extracted core: the sense array, mirror and comparator come from their drawn cells,
 capacitance extracted; the other blocks come from ip/*.sp. The datasheet (doc/datasheet.md) gives the figures
 over the corners with min, typ and max, and its plots. Runs:
+- "ci5": `.ci/run` on a clean clone of commit ce5d7ea (ci4's design with these documents), empty HOME, 12:42,
+  the same machine: 936 s and 6,394 CPU seconds, green, SIGNOFF PASS for the IP (28 of 28 spec items, 3 of 3
+  planted faults caught) and for the three cells.
 - "ci4": `.ci/run` on a clean clone of commit 8b8f837 (B's charge compensation, ip/bcomp.sp, added to the
   design of ci3), with an empty HOME, started at 11:45 on an 8-core machine faster than ci3's. It took 881 s
   (14.7 minutes) and 5,905 CPU seconds (`time`'s user figure for the whole run). Every row of the IP was met,
@@ -128,7 +131,7 @@ Simulation speed: the closed loop of leak_search ran 2.1 to 3.0 ms of circuit ti
 6 ms alone in the first cut, before the extracted cells, the auto-zero and the buffer's larger devices).
 .ci/run prints its own time on its closing lines. The whole run is within the 30 minutes aimed at on 8 cores
 and under the 9,000 CPU seconds that a 2-core machine needs for CI's 120 minutes: 881 s and 5,905 CPU seconds
-in ci4, where ci3's 2,927 s came from a slower machine (doc/attempts/ci_time.md).
+in ci4 (936 s and 6,394 in ci5), where ci3's 2,927 s came from a slower machine (doc/attempts/ci_time.md).
 
 ## Use, on a fresh machine
 

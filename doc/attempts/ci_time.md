@@ -62,3 +62,5 @@ loop_in_range, under which nothing failed. The same sequence of benches as ci3 (
 machine): the difference in wall time is the machine's, as the CPU figure of a clean-clone run of 9ddce75 on
 this machine (about 6,200 s) shows. No further cut was made.
 
+**ci5**: the same on a clean clone of ce5d7ea (ci4's design, documents and pending list brought up to date),
+HOME unset, 12:42: 936 s of wall time and 6,394 s of user CPU, green, SIGNOFF PASS for the IP and its three cells.
