@@ -4,7 +4,12 @@ Run: `signoff sim signoff/cuewell.toml composition --corner tt --at temp=25,125`
 schematic, tt, 2026-12-22). Figures are per unit (one single N1, one stack N2/N3), nfet_01v8_lvt W = 7 um,
 L = 0.15 um, with the drawn junctions of ip/sense_array.sp. Code c sets PW = -20 mV x c. The table of every
 corner at the end comes from the same bench at ss_cold and ff_hot (`--corner ss_cold` and `--corner ff_hot`,
-`--at temp=25,125`, 2026-12-22).
+`--at temp=25,125`, 2026-12-22). Every corner was run again on 2026-12-23 at 13:05 (`signoff sim
+signoff/cuewell.toml composition --corner tt,ss_cold,ff_hot --at temp=25,125`, a clean clone of ce5d7ea), with
+the sizes written as numbers: the ff_hot rows below are from that run (the earlier sizes, written as
+expressions, had picked the neighbouring model bin at ff: s 1 to 2 % higher). tt and ss_cold gave the same
+figures to the printed digit but two, which the table now takes from the new run: s max at ss_cold, 25 C (6.28,
+was 6.29) and the gmin shift at ss_cold, 125 C (1.2e-05 %, was 3.4e-06 %).
 
 Method (in the deck's header): BSIM4's operating-point outputs split each terminal current into channel
 current and junction currents; these cards have agidl = 0 and no gate current, so the split is exact. The
@@ -43,10 +48,10 @@ What follows:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 25 | 9.88 | 11.2 | 1.331 | 1.375 | 1.024-1.058 | 0.078 | 32 | 12.8 | 0.022 | 0.074 | 0.042 |
 | tt | 125 | 5.81 | 6.45 | 1.288 | 1.357 | 0.991-1.044 | 0.132 | 32 | 4.81 | 0.024 | 8.3e-05 | 2.9e-06 |
-| ss_cold | 25 | 5.54 | 6.29 | 1.274 | 1.352 | 0.980-1.040 | 0.139 | 32 | 7.16 | 0.25 | 0.071 | 0.039 |
-| ss_cold | 125 | 3.93 | 4.32 | 1.222 | 1.324 | 0.940-1.018 | 0.196 | 32 | 2 | 0.24 | 7.6e-06 | 3.4e-06 |
-| ff_hot | 25 | 38.7 | 40.9 | 1.374 | 1.385 | 1.057-1.065 | 0.020 | 32 | 50.2 | 0.29 | 0.077 | 0.045 |
-| ff_hot | 125 | 15.2 | 16.2 | 1.353 | 1.379 | 1.041-1.061 | 0.050 | 32 | 17.5 | 0.29 | 0.0007 | 3.2e-06 |
+| ss_cold | 25 | 5.54 | 6.28 | 1.274 | 1.352 | 0.980-1.040 | 0.139 | 32 | 7.16 | 0.25 | 0.071 | 0.039 |
+| ss_cold | 125 | 3.93 | 4.32 | 1.222 | 1.324 | 0.940-1.018 | 0.196 | 32 | 2 | 0.24 | 7.6e-06 | 1.2e-05 |
+| ff_hot | 25 | 38.0 | 40.3 | 1.374 | 1.385 | 1.057-1.065 | 0.020 | 32 | 49.4 | 0.29 | 0.077 | 0.045 |
+| ff_hot | 125 | 15.1 | 16.0 | 1.353 | 1.379 | 1.041-1.061 | 0.051 | 32 | 17.3 | 0.29 | 0.0007 | 3.2e-06 |
 
 - s_min over corners, temperatures and codes = 3.93 (ss_cold process at 125 C, code 0): rho/s_min = 0.196 < 0.8.
 - k = 1.22 to 1.385: rho k = 0.940 to 1.065; below 1.0 only at ss (25 and 125 C) and tt 125 C at the lowest codes.
