@@ -4,7 +4,7 @@ Run: `signoff sim signoff/cuewell.toml composition --corner tt --at temp=25,125`
 schematic, tt, 2026-12-22). Figures are per unit (one single N1, one stack N2/N3), nfet_01v8_lvt W = 7 um,
 L = 0.15 um, with the drawn junctions of ip/sense_array.sp. Code c sets PW = -20 mV x c. The table of every
 corner at the end comes from the same bench at ss_cold and ff_hot (`--corner ss_cold` and `--corner ff_hot`,
-`--at temp=25,125`, 2026-12-22). Every corner was run again on 2026-12-23 at 13:05 (`signoff sim
+`--at temp=25,125`, 2026-12-22). Every corner was run again on 2026-12-23 at 13:01 (`signoff sim
 signoff/cuewell.toml composition --corner tt,ss_cold,ff_hot --at temp=25,125`, a clean clone of ce5d7ea), with
 the sizes written as numbers: the ff_hot rows below are from that run (the earlier sizes, written as
 expressions, had picked the neighbouring model bin at ff: s 1 to 2 % higher). tt and ss_cold gave the same
