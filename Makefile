@@ -1,6 +1,7 @@
 # cue-well: the search's Verilator model for d_cosim, the closed loop at typical, and what CI calls.
 #   make        build/search_cosim.so from rtl/ with ngspice's vlnggen (Verilator, then g++ -fpic)
-#   make run    the closed loop at tt, 25 C: settled code and the 32-code leakage sweep (bench leak_search)
+#   make run    the closed loop at tt, 25 C: settled code and the 32-code leakage sweep (bench leak_search);
+#               builds the search and the drawn cells first
 #   make test   the drawn cells, the pytest suite, then every sign-off check (the IP, then each drawn cell)
 #   make layout the drawn cells, from scratch: build/layout/{mirror,comparator,sense_array}.gds (Magic)
 #   make model  the Verilog-A model, model/cuewell.va, compiled by OpenVAF to build/cuewell.osdi
@@ -28,7 +29,8 @@ $(COSIM): $(RTL)
 	test -f $(VLNGGEN)/.so || { tail -n 30 $(VLNGGEN)/vlnggen.log; exit 1; }
 	mv $(VLNGGEN)/.so $@
 
-run: $(COSIM)
+# The drawn cells are part of the IP's netlist (signoff simulates their extracted netlists), so run builds them.
+run: $(COSIM) layout
 	signoff sim $(SIGNOFF) leak_search --corner tt --at temp=25 --out build/signoff/run
 	cat build/signoff/run/spec/leak_search/*/command.log
 
