@@ -1,8 +1,7 @@
 cue-well dacbuf: buffered p-well voltage against -20 mV x code, all 32 codes, the whole analog core
 .include ../ip/cuewell_core.sp
 * The code bits C0..C4 are driven by the bench (0/VDD, as the logic would); TMODE = 0.
-* A transient (not .op: at ss -40 C the operating point fails and falls back to an unsettled
-* transient op): 30 us at code 0, then the 32 codes in Gray order, one every 10 us (slot k holds code
+* A transient, not .op, which reads the tree's settled levels no better: 30 us at code 0, then the 32 codes in Gray order, one every 10 us (slot k holds code
 * g = k xor k/2: one bit moves at each step, which halves the level shifters' and the tree's edges, the
 * bulk of the run's time points); V(PW) is sampled 0.5 us before each slot's end. Short, so that 90
 * mismatch samples fit CI. Against 25 us slots (ss_cold, samples 1 to 6): codes after the larger Gray
@@ -47,6 +46,11 @@ REQ eq 0 1k
 .control
 set noaskquit
 save v(pw) v(ok)
+* gmin 1e-15 S here, not [spice]'s 1e-18: at ss_cold the operating point failed (gmin and source stepping) and
+* ended in ngspice's transient fallback, with "singular matrix" at the stacks' inner nodes of the sense array
+* (between two off nfet_01v8_lvt, fA and less at -40 C). The bench judges PW against the DAC's string and the
+* buffer at uA, where 1e-15 S x 1 V is a billionth; with it the operating point converges by gmin stepping
+option gmin=1e-15
 tran 50n $&tstop 0 0.5u
 let emax = 0
 let ecode = -1

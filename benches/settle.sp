@@ -31,6 +31,12 @@ xcore vdd 0 vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq 
 .control
 set noaskquit
 save v(pw) v(ok)
+* gmin 1e-15 S here, not [spice]'s 1e-18: at ss_cold the operating point failed (gmin and source stepping) and
+* ended in ngspice's transient fallback, with "singular matrix" at the stacks' inner nodes of the sense array
+* (between two off nfet_01v8_lvt, fA and less at -40 C). This bench judges PW at the buffer's uA, where
+* 1e-15 S x 1 V is a billionth; with it the operating point converges by gmin stepping, and the figures
+* match the fallback's within 0.03 us and 0.01 mV (ss_cold, 200 pF, 2026-12-23)
+option gmin=1e-15
 tran 20n 120u
 * the step's waveform, for the datasheet's plot (doc/plots.py); a few thousand points
 wrdata settle_pw.txt v(pw)

@@ -65,8 +65,14 @@ rsetb vdd snsb 1e15
 .control
 save v(vdd) v(flag) v(snsa) v(snsb) v(pw) i(ehold) i(vseta) v(ok)
 option noopiter gminfactor=100
-* 1: trip
+* 1: trip. A floats here (its holder open), so that near the balance it is a high-gain node between P1 and N1,
+* and the mirror's cascode node beside it (P1's inner node) left one point at tt (itest 0.3 nA) to ngspice's
+* transient fallback with "singular matrix". gmin 1e-15 S for this sweep alone gives that point by gmin
+* stepping: about 60 junctions at A carry 1e-15 S x 1 V each, 60 fA against the test current's 300 pA and
+* more; the flag of every point is that of the fallback's run. Sweeps 2 to 4 keep [spice]'s 1e-18 S.
+option gmin=1e-15
 dc vcode 0 31 1
+option gmin=1e-18
 let flagv = v(flag)
 let pwv = v(pw)
 let okv = v(ok)

@@ -111,8 +111,9 @@ TCODE, TFLAG is the flag and ATEST carries PW, all without the clock.
    them unconnected in the product; the benches' test current is sunk there.
 6. **Leaving tester mode, reset and a rail fault step PW by up to 0.62 V at once** (code 31 to 0): PW then
    rises above 0 V by up to 0.19 V before it settles (settle_pw_peak, below).
-7. **TMODE, HOLD and RST_N come from the VDD domain**, static during use; HOLD and TMODE reach the loop's
-   register without a synchroniser (signoff/pending, hold-tmode-sync): change them away from CLK's rising edge.
+7. **TMODE, HOLD and RST_N come from the VDD domain**, static during use. HOLD and TMODE reach the loop's
+   register through two-flop synchronisers (rtl/search.sv), so they may change at any time; the tester's paths
+   (CODE = TCODE, TFLAG) take TMODE as it stands.
 
 ## Electrical characteristics
 

@@ -110,9 +110,11 @@ The mend has two parts.
   it stands. In the loop the flag is read once a wait, through the synchroniser, after A has moved by one
   code's current difference for a whole wait.
 
-A's signal is one code's current difference over the 458 us after the auto-zero, on about 0.85 pF (A, the
-singles' drains, measured by its slope). That is 1 mV a code at ss, 25 C with the balance at 26 (1.9 pA), 3 mV
-at 15 (5.5 pA), and 8 to 22 mV at tt, 25 C. It is hundreds of mV at 125 C. At ss, 25 C, B is the limit. Each
+A's signal is one code's current difference over the decision's window, on about 0.85 pF (A, the singles'
+drains, measured by its slope). The window is 13 clocks, 397 us: EQ falls one clock after the decision, and the
+flag that the next decision uses is the one that the synchroniser's first flop took two clocks before it
+(rtl/search.sv: 16 clocks a wait, less the auto-zero's clock and the synchroniser's two). That is 0.9 mV a code
+at ss, 25 C with the balance at 26 (1.9 pA), 2.6 mV at 15 (5.5 pA), and 7 to 19 mV at tt, 25 C. It is hundreds of mV at 125 C. At ss, 25 C, B is the limit. Each
 code step lowers PW by 20 mV, and the stacks' junctions couple -1.8 mV of it into B. P2 (tens of pA, about
 1 nS) takes milliseconds to restore B, so while the loop walks up, P1 sources some 8 pA too much and the loop
 turns a few codes early. It then creeps to the balance as B recovers, which takes about 20 waits. The
