@@ -46,12 +46,13 @@ REQ eq 0 1k
 .control
 set noaskquit
 save v(pw) v(ok)
-* gmin 1e-15 S here, not [spice]'s 1e-18: at ss_cold the operating point failed (gmin and source stepping) and
-* ended in ngspice's transient fallback, with "singular matrix" at the stacks' inner nodes of the sense array
-* (between two off nfet_01v8_lvt, fA and less at -40 C). The bench judges PW against the DAC's string and the
-* buffer at uA, where 1e-15 S x 1 V is a billionth; with it the operating point converges by gmin stepping
-option gmin=1e-15
-tran 50n $&tstop 0 0.5u
+* Started with uic (every node at 0 V, the sources on at t = 0: a power-up in no time), with no operating
+* point: at ss_cold the operating point failed (gmin and source stepping, "singular matrix" at the stacks'
+* inner nodes of the sense array, fA at -40 C) and ended in ngspice's transient fallback, and from that start
+* every code read 4.1 to 4.8 mV low (ss_cold, sample 1: err_max_mv 1.97 against 3.90). From uic the codes
+* agree within 0.02 mV with a run at reltol 1e-5 and with one that saved every vector; PW is settled at
+* code 0 well within the first 30 us (doc/failures.md)
+tran 50n $&tstop 0 0.5u uic
 let emax = 0
 let ecode = -1
 let k = 0
