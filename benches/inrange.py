@@ -2,8 +2,9 @@
 
 On these cards the mirrored currents never balance inside 0..31, so without help the loop rails at code 31.
 This bench sinks a test current from SNSB (monitor.TEST_SOURCE, never part of the IP) sized at this corner
-and temperature so that the balance falls at code TARGET[level] (lower, middle and upper third), then
-runs the whole IP (ip/cuewell.sp, the search through d_cosim) from reset and judges where it settles.
+and temperature so that the balance falls at code TARGET[level] (lower, middle and upper third, and codes 10
+and 20 between them), then runs the whole IP (ip/cuewell.sp, the search through d_cosim) from reset and
+judges where it settles.
 
   1. calibration  .dc of the core, code 0..31, A held at V(B), no test current: inet0(c) = I(P1) - I(N1)
   2. the current  itest = |inet0(t-1) inet0(t)|^0.5 / 2 for target t: P1 mirrors twice what B sinks, so the
@@ -17,8 +18,25 @@ runs the whole IP (ip/cuewell.sp, the search through d_cosim) from reset and jud
                   codes only as it does (doc/failures.md). EXTRA = 8 at 125 C, where the leakage is about 100
                   times larger and B recovers within a wait: there every corner and level toggled at the
                   balance from its first arrival (clean-clone CI run of 7718d78, 24 waits after the walk)
+  5. moving       with to = a lower level (a row sets level = 3, to = 2): a second test current, itest_to, is
+                  sized as in steps 2 and 3 for TARGET[to], and the source moves from itest to itest_to (a tanh
+                  step of 10 us) half a wait after TARGET + EXTRA_UP waits; the loop then runs TARGET -
+                  TARGET[to] + EXTRA_DOWN waits more and is judged on the decisions after the move, against
+                  the new balance. EXTRA_UP = EXTRA_DOWN = 8 at 25 C, from runs with 24 each (inrange, tt,
+                  ss_cold and ff_hot at 25 C, 2026-12-23 13:29 to 13:38, on 2e78d33 with this bench): at tt
+                  and ff_hot the loop toggled at the balance from its first arrival, up (25/26) and down
+                  (14/15); at ss_cold it came within 1 code of 26 on the 32nd decision but toggled 24/25 until
+                  the 43rd (B's recovery, as in step 4), and after the move it reached 15 on the 11th
+                  decision, toggled 15/16 and then 14/15 from the 17th. With 8 the balance moves once the
+                  loop has reached the upper third's balance at every corner (at ss_cold toggling 24/25), and
+                  the last 4 decisions fall 13 to 16 decisions after the move: within 1 code of the new
+                  balance at every corner. Waiting at ss_cold for the 25/26 toggle before the move would cost
+                  11 waits more at every corner.
 Printed: itest, balance_code, settled (1/0), settled_code (the lower one), settled_toggle, error_codes (the
 settled code farthest from the balance, in codes; over the last 4 decisions if the loop did not settle).
+With to set, the same four figures with the suffix _up judge the decisions before the move against the first
+balance (printed only), then itest_to, balance_code_to, and settled, settled_code, settled_toggle and
+error_codes judge the decisions after the move against the new balance.
 Exits non-zero only when a simulation fails.
 """
 
@@ -30,8 +48,10 @@ import numpy as np
 from monitor import ENVIRONMENT, TCLK, WAIT, decision_codes, header_and_cells, run, table, test_source, \
     with_root, ROOT
 
-TARGET = {1: 5, 2: 15, 3: 26}     # lower, middle and upper third of 0..31
+TARGET = {1: 5, 2: 15, 3: 26, 4: 10, 5: 20}   # lower, middle and upper third of 0..31; 4 and 5 between them
 EXTRA = {25: 24, 125: 8}          # waits after the walk to the balance, by temperature (B's recovery)
+EXTRA_UP = {25: 8}                # the balance moving down (to = level): waits after the walk up, then
+EXTRA_DOWN = {25: 12}             # after the walk down (step 5 of the docstring)
 T_RESET = 100e-6
 
 DC_DECK = """inrange: balance sweep of the core (benches/inrange.py)
@@ -101,7 +121,7 @@ def level_from_env():
             if level not in TARGET:
                 raise SystemExit(f"inrange: level {level} is not one of {sorted(TARGET)}")
             return level
-    raise SystemExit("inrange: no level set (the row sets level = 1, 2 or 3)")
+    raise SystemExit(f"inrange: no level set (the rows set level = one of {sorted(TARGET)})")
 
 
 def balance_sweep(folder, name, itest, core):
@@ -114,19 +134,24 @@ def balance_sweep(folder, name, itest, core):
     return values[:, 0]           # i(EHOLD): what A takes from the holder reversed, I(P1) - I(N1)
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    level = level_from_env()
-    target = TARGET[level]
-    core = with_root(ROOT / "ip" / "cuewell_core.sp")
+def to_level_from_env():
+    """The level the balance moves to in mid-run (the row sets to = ...), None when it stays."""
+    for key in ("SIGNOFF_TO", "SIGNOFF_to"):
+        if key in os.environ:
+            to = int(float(os.environ[key]))
+            if to not in TARGET:
+                raise SystemExit(f"inrange: to = {to} is not one of {sorted(TARGET)}")
+            return to
+    return None
 
-    inet0 = balance_sweep(folder, "calibration", 0.0, core)
+
+def size_test_current(folder, core, inet0, target, tag=""):
+    """The test current that puts the balance between codes target - 1 and target, and the balance code."""
     if inet0[target - 1] >= 0 or inet0[target] >= 0:
         raise SystemExit(f"inrange: the core balances by itself near code {target}: {inet0[target - 1]:.3e}, "
                          f"{inet0[target]:.3e}; no test current is needed there")
     itest = float(np.sqrt(inet0[target - 1] * inet0[target])) / 2
-    inet = balance_sweep(folder, "balance", itest, core)
+    inet = balance_sweep(folder, f"balance{tag}", itest, core)
     # the test current also moves B, and with it the singles' drain voltage: correct it until the balance
     # falls between codes target - 1 and target (two corrections at most)
     for k in range(2):
@@ -135,33 +160,78 @@ def main():
             break
         mid = float(np.sqrt(abs(lo * hi)))
         itest += mid / 2 if hi < 0 else -mid / 2
-        inet = balance_sweep(folder, f"balance{k + 2}", itest, core)
+        inet = balance_sweep(folder, f"balance{tag}{k + 2}", itest, core)
     up = np.nonzero(inet >= 0)[0]
-    balance_code = int(up[0]) if len(up) else 32
+    return itest, int(up[0]) if len(up) else 32
+
+
+def moving_test_source(itest, itest_to, t_move):
+    """The test source of monitor.TEST_SOURCE, its current moving from itest to itest_to at t_move (a tanh
+    step of 10 us, with no breakpoint for the solver)."""
+    return (f"BTEST SNSB 0 I = ({itest:.6g} + {itest_to - itest:.6g}*0.5*(1 + tanh((time - {t_move:.9g})/5e-6)))"
+            f"*(1 - exp(-max(v(SNSB), 0)/0.1)) + 1e-12*v(SNSB)")
+
+
+def report(seen, balance_code, suffix=""):
+    last = seen[-4:]
+    settled = max(last) - min(last) <= 1
+    print(f"settled{suffix} = {int(settled)}")
+    print(f"settled_code{suffix} = {min(last)}")
+    print(f"settled_toggle{suffix} = {max(last) - min(last)}")
+    print(f"error_codes{suffix} = {max(abs(c - balance_code) for c in last)}")
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    level = level_from_env()
+    to = to_level_from_env()
+    target = TARGET[level]
+    core = with_root(ROOT / "ip" / "cuewell_core.sp")
+
+    inet0 = balance_sweep(folder, "calibration", 0.0, core)
+    itest, balance_code = size_test_current(folder, core, inet0, target)
+    if to is not None:
+        if TARGET[to] >= target:
+            raise SystemExit(f"inrange: to = {to} (code {TARGET[to]}) is not below level {level} (code {target})")
+        itest_to, balance_to = size_test_current(folder, core, inet0, TARGET[to], tag="_to")
 
     temp = float(os.environ["SIGNOFF_TEMP"])
     if temp not in EXTRA:
         raise SystemExit(f"inrange: no wait count for {temp} C (rows run at {sorted(EXTRA)} C)")
-    waits = target + EXTRA[temp]
+    if to is None:
+        waits = target + EXTRA[temp]
+        test = test_source(itest)
+    else:
+        waits_up = target + EXTRA_UP[temp]
+        t_move = T_RESET + (waits_up + 0.5) * WAIT * TCLK   # mid-wait, away from a decision
+        waits = waits_up + (target - TARGET[to]) + EXTRA_DOWN[temp]
+        test = moving_test_source(itest, itest_to, t_move)
     t_stop = T_RESET + waits * WAIT * TCLK
     deck = LOOP_DECK.format(
         cells=header_and_cells(), core=core, top=with_root(ROOT / "ip" / "cuewell.sp"), tclk=f"{TCLK:.12g}",
-        env=ENVIRONMENT, test=test_source(itest), treset=f"{T_RESET:.9g}", treset_on=f"{T_RESET + 10e-9:.9g}",
+        env=ENVIRONMENT, test=test, treset=f"{T_RESET:.9g}", treset_on=f"{T_RESET + 10e-9:.9g}",
         tstop=f"{t_stop:.9g}")
     (folder / "codes.txt").unlink(missing_ok=True)
     run(folder, "loop", deck)
     t, bits = table(folder / "codes.txt", 5)
     codes = (bits / vdd) @ (2 ** np.arange(5))
-    seen = decision_codes(t, codes, t_stop)
-    last = seen[-4:]
-    settled = max(last) - min(last) <= 1
     print(f"itest = {itest:.4e}")
     print(f"balance_code = {balance_code}")
-    print(f"settled = {int(settled)}")
-    print(f"settled_code = {min(last)}")
-    print(f"settled_toggle = {max(last) - min(last)}")
-    print(f"error_codes = {max(abs(c - balance_code) for c in last)}")
-    print("decisions: " + " ".join(map(str, seen)))
+    if to is None:
+        seen = decision_codes(t, codes, t_stop)
+        report(seen, balance_code)
+        print("decisions: " + " ".join(map(str, seen)))
+        return
+    # the balance moved: the figures without a suffix judge the loop against the new balance; _up says where
+    # it stood when the balance moved
+    before = decision_codes(t, codes, t_move)
+    after = decision_codes(t, codes, t_stop, t_start=t_move)
+    report(before, balance_code, "_up")
+    print(f"itest_to = {itest_to:.4e}")
+    print(f"balance_code_to = {balance_to}")
+    report(after, balance_to)
+    print("decisions: " + " ".join(map(str, before)) + " | " + " ".join(map(str, after)))
 
 
 if __name__ == "__main__":
