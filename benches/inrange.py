@@ -18,7 +18,7 @@ judges where it settles.
                   codes only as it does (doc/failures.md). EXTRA = 8 at 125 C, where the leakage is about 100
                   times larger and B recovers within a wait: there every corner and level toggled at the
                   balance from its first arrival (clean-clone CI run of 7718d78, 24 waits after the walk)
-  5. moving       with to = a lower level (a row sets level = 3, to = 2): a second test current, itest_to, is
+  5. moving       with to = a lower level (bench follow sets level = 3, to = 2): a second test current, itest_to, is
                   sized as in steps 2 and 3 for TARGET[to], and the source moves from itest to itest_to (a tanh
                   step of 10 us) half a wait after TARGET + EXTRA_UP waits; the loop then runs TARGET -
                   TARGET[to] + EXTRA_DOWN waits more and is judged on the decisions after the move, against
