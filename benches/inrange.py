@@ -199,6 +199,8 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     if temp not in EXTRA:
         raise SystemExit(f"inrange: no wait count for {temp} C (rows run at {sorted(EXTRA)} C)")
+    if to is not None and temp not in EXTRA_UP:
+        raise SystemExit(f"inrange: no wait count for a moving balance at {temp} C (rows run at {sorted(EXTRA_UP)} C)")
     if to is None:
         waits = target + EXTRA[temp]
         test = test_source(itest)
