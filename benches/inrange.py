@@ -22,16 +22,18 @@ judges where it settles.
                   sized as in steps 2 and 3 for TARGET[to], and the source moves from itest to itest_to (a tanh
                   step of 10 us) half a wait after TARGET + EXTRA_UP waits; the loop then runs TARGET -
                   TARGET[to] + EXTRA_DOWN waits more and is judged on the decisions after the move, against
-                  the new balance. EXTRA_UP = EXTRA_DOWN = 8 at 25 C, from runs with 24 each (inrange, tt,
-                  ss_cold and ff_hot at 25 C, 2026-12-23 13:29 to 13:38, on 2e78d33 with this bench): at tt
+                  the new balance. EXTRA_UP = 8 and EXTRA_DOWN = 12 at 25 C, from runs with 24 each (inrange,
+                  tt, ss_cold and ff_hot at 25 C, 2026-12-23 13:29 to 13:38, on 2e78d33 with this bench): at tt
                   and ff_hot the loop toggled at the balance from its first arrival, up (25/26) and down
                   (14/15); at ss_cold it came within 1 code of 26 on the 32nd decision but toggled 24/25 until
                   the 43rd (B's recovery, as in step 4), and after the move it reached 15 on the 11th
-                  decision, toggled 15/16 and then 14/15 from the 17th. With 8 the balance moves once the
-                  loop has reached the upper third's balance at every corner (at ss_cold toggling 24/25), and
-                  the last 4 decisions fall 13 to 16 decisions after the move: within 1 code of the new
-                  balance at every corner. Waiting at ss_cold for the 25/26 toggle before the move would cost
-                  11 waits more at every corner.
+                  decision, toggled 15/16 and then 14/15 from the 17th. With EXTRA_UP = 8 the balance moves
+                  once the loop has reached the upper balance at every corner (at ss_cold toggling 24/25);
+                  waiting there for the 25/26 toggle would cost 11 waits more at every corner. EXTRA_DOWN = 12
+                  keeps the last 4 decisions clear of ss_cold's change from 15/16 to 14/15, whose 4 decisions
+                  together span 2 codes: with 8 they would fall on it. Runs with these counts (follow, 13:53
+                  to 13:59, on dde2bd1): 22 decisions after the move; 14/15 from the 11th at tt and ff_hot,
+                  from the 15th at ss_cold.
 Printed: itest, balance_code, settled (1/0), settled_code (the lower one), settled_toggle, error_codes (the
 settled code farthest from the balance, in codes; over the last 4 decisions if the loop did not settle).
 With to set, the same four figures with the suffix _up judge the decisions before the move against the first
