@@ -47,11 +47,10 @@ REQ eq 0 1k
 set noaskquit
 save v(pw) v(ok)
 * Started with uic (every node at 0 V, the sources on at t = 0: a power-up in no time), with no operating
-* point: at ss_cold the operating point failed (gmin and source stepping, "singular matrix" at the stacks'
-* inner nodes of the sense array, fA at -40 C) and ended in ngspice's transient fallback, and from that start
-* every code read 4.1 to 4.8 mV low (ss_cold, sample 1: err_max_mv 1.97 against 3.90). From uic the codes
-* agree within 0.02 mV with a run at reltol 1e-5 and with one that saved every vector; PW is settled at
-* code 0 well within the first 30 us (doc/failures.md)
+* point: at ss_cold the operating point failed gmin and source stepping ("singular matrix" at the stacks'
+* inner nodes of the sense array, fA at -40 C) and ended in ngspice's transient fallback. PW is settled at
+* code 0 well within the first 30 us; from uic the 30 samples at ss_cold give the fallback's figures within
+* 0.001 mV (0.839 to 6.526 mV, 2026-12-23 14:29, run dacbuf_uic), and sample 1 at reltol 1e-5 within 0.001 mV
 tran 50n $&tstop 0 0.5u uic
 let emax = 0
 let ecode = -1
