@@ -127,6 +127,19 @@ and every level (run ci4; doc/attempts/loop_in_range.md, attempts 10 and 11). Th
 cap_vpp_01p8x01p8_m1m2_noshield as its capacitance alone: the card's ohm resistors on B left the tester bench
 without a start at ss_cold (doc/failures.md, 55 and 56).
 
+**Held-out balances and a balance that moves down.** The in-range bench also puts the balance at codes 10 and
+20, between the thirds (row loop_in_range_levels, tt and ss_cold at 25 C, where B recovers slowest). The bench
+follow runs the same loop with the balance moving in mid-run: the loop walks up to the balance at 26, then the
+test current steps (in 10 us) to the value that puts the balance at 15, and the loop must follow it down (row
+loop_follows_down, every corner, 25 C). With bcomp the loop toggles at the balance at every held-out level
+(9/10, 19/20) and follows the balance down to 14/15 at every corner. At ss, 25 C what B's slow recovery leaves
+shows as the direction of approach: walking up, the loop first toggles one code below the balance (8/9, 18/19,
+24/25) and moves onto it within 5 to 17 decisions; walking down, it first toggles one code above (15/16) and
+reaches 14/15 a few decisions later. B lags as a low pass of about C_B nVt / I_B, some 2 ms at tens of pA (an
+estimate, not measured); bcomp cancels the kick, not this lag. The follow bench's waits: 8 after the walk up
+(ss_cold toggles 24/25 there, within a code) and 12 after the move (at ss_cold 14/15 comes from the 15th to the
+17th decision after it), chosen from runs with 24 of each at every corner.
+
 Tried and dropped: a cascode between A and the singles (and between B and the stacks), gates at B. It makes
 A swing hundreds of millivolts a code, but the .dc sweeps of the whole core then land on false solutions
 near the balance under gmin and source stepping, so trip and balance could not be trusted. Without any
@@ -154,7 +167,8 @@ measured are saved.
 | bench | kind | measures | rows |
 |---|---|---|---|
 | leak_search | command | closed loop from reset until settled, then the 32-code leakage sweep in tester mode on the same run | leak_at_settled, leak_halved_125, whole_circuit_tt |
-| inrange | command | the balance moved into the range by a test current sized at the corner; closed loop from reset; settled codes against the balance | loop_in_range, loop_in_range_settled |
+| inrange | command | the balance moved into the range by a test current sized at the corner; closed loop from reset; settled codes against the balance | loop_in_range, loop_in_range_settled, loop_in_range_levels, loop_in_range_levels_settled |
+| follow | command | benches/inrange.py with the balance moved down in mid-run (26 to 15, the test current stepped half a wait after 34 waits); settled codes after the move against the new balance | loop_follows_down, loop_follows_down_settled |
 | trip | deck | .dc of the core through the 32 codes: trip (first code with the flag high, A free) and balance (A held at V(B)); the closest approach only nominal with no test current | trip_vs_balance; with itest: trip_in_range, trip_in_range_thirds, trip_balance_in_range |
 | settle | deck | full steps 0 -> 31 -> 0 into 200 or 500 pF: settling to 5 mV, and PW's peak after the step down | buffer_settling, settle_pw_peak |
 | pm | deck | the buffer's loop gain, broken for AC, {cload} | buffer_phase_margin |
