@@ -2,7 +2,8 @@ Design review table
 ===================
 
 The faults found in cue-well's reviews, one row each: the design review before any circuit existed (DR1 to
-DR8), a second review of that design (S1, S2) and the review of the first cut (F1 to F8). Each row gives the failing
+DR8), a second review of that design (S1, S2), the review of the first cut (F1 to F8) and the review of the
+drawn core (F9 to F13). Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its status.
 "Run" means the run was made and its output read; the runs are named in the README's results table.
 
@@ -161,3 +162,21 @@ unmeasured; **low** a weakness with no failing case.
        logic_bench: HOLD freezes the code, the next decision a whole wait and the synchroniser's 2 clocks after
        the release; tester mode with CLK stopped); the reset test (row logic_reset)
      - closed
+   * - F12
+     - held-out in-range loops leaned low: at tt, 25 C with the balance between the lower and middle levels
+       and at ss_cold, 25 C between the middle and upper, the loop toggled one and two codes below it
+     - high
+     - F1's: bcomp cancels B's kick by each PW step; no further change
+     - rows loop_in_range_levels (balances 10 and 20, tt and ss_cold, 25 C) and loop_follows_down (balance
+       26 falling to 15 in mid-run, every corner, 25 C), benches inrange and follow
+     - met: toggles at the balance at every held-out level (9/10, 19/20) and follows the balance down to
+       14/15 at every corner (runs of 2026-12-23 13:21 to 13:59; CI_RUN)
+   * - F13
+     - the design notes gave the decision's window as 458 us; EQ's edges are the bridge's 1 us in every
+       bench, where a flop gives nanoseconds (by reading)
+     - low
+     - the notes give 13 clocks, 397 us (doc/design.md, "The monitor where it decides"). One run of the
+       in-range loop with EQ at 5 ns (doc/crossings.md): at ss_cold, 25 C, balance 26 it wanders over 24..26
+       (error 2); a release slowed in the IP met it but costs about 1,500 CPU s in CI and is not in the design
+     - inrange at ss_cold, 25 C, level 3, EQ at 5 ns (run eq5n_ss3, 2026-12-23 13:27)
+     - open: signoff/pending, eq-edges-ns

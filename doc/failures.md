@@ -302,3 +302,25 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     deep-n-well junction leaves out its series resistance (entry 36). With it the tester bench at tt gave 0
     mismatches (11 codes with the flag high, 13 before the caps) and at ff_hot 0 (13): the one mismatching code
     of attempt 10 came with the start from the sources, which the bench no longer needs.
+57. **The same dacbuf deck gave two answers, 2 mV apart, by where it ran** (dacbuf at ss_cold, sample 1,
+    2026-12-23 14:05 to 14:25). Run through `signoff sim` it gave err_max_mv 1.97; the same run.sp run by hand
+    with `ngspice -b` gave 3.90, every code 4.1 to 4.8 mV off, whatever the start (transient fallback or uic) or
+    reltol (1e-4 or 1e-5). Cause: signoff starts ngspice with its own .spiceinit (`set num_threads=1` among
+    others); by hand ngspice read none and evaluated the devices on more threads, and at ss, -40 C this core's
+    PW depends on that by millivolts. Fix: decks are run only through `signoff sim` (its .spiceinit, one
+    thread), as every figure in these documents is; a hand run sets SPICE_USERINIT_DIR to the run's spice
+    folder. The bench itself was mended for another reason: its operating point at ss_cold ended in ngspice's
+    transient fallback, so it now starts with uic, with the fallback's figures within 0.001 mV over the 30
+    samples (run dacbuf_uic, 14:29).
+58. **A row with a parameter of its own, on the in-range bench, multiplied every run of that bench while
+    designing** (2026-12-23 13:46, `signoff sim signoff/cuewell.toml inrange --at level=4`). Cause: `signoff
+    sim` runs a bench at each parameter set of its rows, with `--at` overriding. A row with `to = 2` on bench
+    inrange made every run at level L also run (L, to = 2): twice the CPU, in parallel, and a failure at
+    levels below 3. Fix: the moving balance is a bench of its own, follow, running the same script.
+59. **With EQ's edges at 5 ns the in-range loop missed at ss_cold, 25 C, balance 26** (doc/crossings.md, "The
+    auto-zero's release with a flop's edge"; run eq5n_ss3, 2026-12-23 13:27). The benches' bridge gives EQ
+    1 us edges; a flop gives nanoseconds, and the auto-zero switch's faster turn-off leaves more of its channel
+    charge on A, against 0.9 mV a code there: the loop wandered over 24..26 (error 2, not settled). A weak
+    inverter into 0.8 pF between EQ and the comparator (EQ's fall 0.5 to 1.8 us) met the row (25/26), but the
+    closed-loop runs took 44 to 54 % more CPU (tt, 25 C, level 2: 160 to 171 s against 111 s), about 1,500 CPU
+    s over CI, beyond its budget. Not mended: signoff/pending, eq-edges-ns.
