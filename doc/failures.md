@@ -305,9 +305,11 @@ One entry for each failure met while designing: what was seen, its cause, the fi
 57. **The same dacbuf deck gave two answers, 2 mV apart, by where it ran** (dacbuf at ss_cold, sample 1,
     2026-12-23 14:05 to 14:25). Run through `signoff sim` it gave err_max_mv 1.97; the same run.sp run by hand
     with `ngspice -b` gave 3.90, every code 4.1 to 4.8 mV off, whatever the start (transient fallback or uic) or
-    reltol (1e-4 or 1e-5). Cause: signoff starts ngspice with its own .spiceinit (`set num_threads=1` among
-    others); by hand ngspice read none and evaluated the devices on more threads, and at ss, -40 C this core's
-    PW depends on that by millivolts. Fix: decks are run only through `signoff sim` (its .spiceinit, one
+    reltol (1e-4 or 1e-5), and with OMP_NUM_THREADS=1 too. Cause: signoff starts ngspice with its own
+    .spiceinit (set num_threads=1, ng_nomodcheck, norefvalue, ngbehavior=hsa, xtrtol and the source path); by
+    hand ngspice read none. With SPICE_USERINIT_DIR set to that file's folder the hand run gave 1.97 again
+    (1.9746 from uic, 1.9752 at reltol 1e-5). Which of its settings moves PW by millivolts at ss, -40 C was not
+    found. Fix: decks are run only through `signoff sim` (its .spiceinit, one
     thread), as every figure in these documents is; a hand run sets SPICE_USERINIT_DIR to the run's spice
     folder. The bench itself was mended for another reason: its operating point at ss_cold ended in ngspice's
     transient fallback, so it now starts with uic, with the fallback's figures within 0.001 mV over the 30
