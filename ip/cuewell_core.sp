@@ -39,6 +39,6 @@ xbuf VDD VNEG ibb vdac PW PW bad buffer
 * tester mode: ATEST carries PW
 xlst VDD VSS VNEG TMODE ten tenb lshift
 xtsw VDD VSS VNEG ten PW ATEST tswitch
-* rail detector and PW-to-VSS clamp; bad = NOT OK on VNEG..VDD, for the buffer
-xok VDD VSS VNEG PW OK bad vneg_ok
+* rail and bias detector and PW-to-VSS clamps; bad = NOT OK on VNEG..VDD, for the buffer
+xok VDD VSS VNEG PW IBIAS OK bad vneg_ok
 .ends cuewell_core

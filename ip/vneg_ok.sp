@@ -1,37 +1,83 @@
-* vneg_ok: -1.0 V rail detector with hysteresis, and the p-well clamps. (doc/design.md)
-.subckt vneg_ok VDD VSS VNEG PW OK BAD
+* vneg_ok: -1.0 V rail and bias detector with hysteresis, a release delay, and the p-well clamps. (doc/design.md)
+* OK needs the rail, the bias (IBIAS is the bias block's diode node) and 30 us with both: a missing or late
+* IBIAS clamps PW and forces code 0 as a missing rail does.
+.subckt vneg_ok VDD VSS VNEG PW IBIAS OK BAD
+* bias copy: one unit of the bias block's diode (nine units, 0.125 uA each) into two 5 V PMOS diode units,
+* mirrored to the detector's gate reference and to the release timer. Nil while IBIAS is missing or late,
+* and while VDD is below a 5 V PMOS's Vgs and XMBN's saturation (the buffer's pair and tail are the same
+* 5 V PMOS). An lvt NMOS diode in series, to raise that level, put it at 1.6 to 1.74 V at ss -40 C (half the
+* copy at 1.62 V at best): too near the corner's VDD, so it is not used.
+XMBN ibk IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the bias block's unit: 0.125 uA
+XMBD0 ibk ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit, 62 nA
+XMBD1 ibk ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit, 62 nA
+XMBG gn ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a unit, 31 nA into XMND; 5 V: Vds up to 2.5 V
+XMND gn gn VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gn: Vgs at 31 nA above VNEG; at VNEG with no bias
 * weak pull-up: five long PMOS in series (the kit's longest bin is 20 um), ~50 nA at tt
 XMPU1 pu1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 100 in all: < 0.5 uW at ff
 XMPU2 pu2 VSS pu1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series unit
 XMPU3 pu3 VSS pu2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series unit
 XMPU4 pu4 VSS pu3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series unit
 XMPU5 X VSS pu4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series unit
-* hysteresis pull-up, on while the rail is bad (XB at VNEG)
+* hysteresis pull-up, on while the rail is bad (XI at VNEG)
 XMPH xh VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5x the weak pull-up: ~90 mV of hysteresis
-XMPS X XB xh VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
+XMPS X XI xh VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
 * power-up default: X follows VDD, so OK starts low whatever the pull-up's speed
 XCX VDD X sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ ~0.8 pF: 1.4 nA at a 1 ms ramp, beats XMDET's 0.1 nA off-leakage at ff 125 C
 * detector
 XMDET X VSS xd VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 20, stacked on XMDET2: trips at -0.83 V (ss -40 C) .. -0.5 V (ff 125 C)
-XMDET2 xd VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stack: Vgs = 0 leakage down ~10x (ff 125 C) for slow VDD ramps
-* X -> XB -> BAD, VDD..VNEG inverters (long: little crowbar while X moves)
-XMI1P XB X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on X
-XMI1N XB X VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on X
-XMI2P BAD XB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clamp gates and the buffer's DIS switches
-XMI2N BAD XB VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the clamp gates
+XMDET2 xd VSS xs VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stack: Vgs = 0 leakage down ~10x (ff 125 C) for slow VDD ramps
+XMCS xs gn VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bias gate: 80x XMND, ~2.5 uA, over 5x the pull-ups with hysteresis; off with no bias, so X stays high
+* X -> XI, an inverter for the hysteresis switch XMPS. X -> XB -> Y -> Z -> BAD, VDD..VNEG, with a release
+* delay: with X low, XB climbs from VNEG on the bias copy's 31 nA into XCT, so BAD falls about 30 us after
+* the rail and the bias are both good, and never within a VDD ramp of 10 us: the clamps hold PW until VDD is
+* up and the buffer has its bias (doc/failures.md, sequence at 500 pF). XB's slow ramp meets only XMI2,
+* whose crowbar XMI2S caps at 31 nA; XMFB makes Y snap, and Z and BAD switch in well under 1 us.
+XMHS xis ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 31 nA: caps XI's crowbar while X moves slowly (inside the rail-loss window)
+XMHP XI X xis VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on X; with no bias XI stays low, hysteresis on
+XMHN XI X VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on X
+XMBT tp ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ timer current, 31 nA (also caps XMI1's crowbar while X moves)
+XMVS tq vdgb tp VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the timer runs only while VDD is good (vdgb low)
+XMI1P XB X tq VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while X is low; small load on X
+XMI1N XB X VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets the timer at once when X rises
+XCT XB VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ~0.5 pF: XB from VNEG to XMI2's trip (near VDD - 0.9 V) in ~20 to 40 us at 31 nA
+XMI2P Y XB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls Y up while XB is low
+XMI2N Y XB ys VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls Y down through XMI2S
+XMI2S ys gn VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ = XMND, 31 nA: caps XMI2's crowbar while XB climbs; Y falls in ~1 us
+XMI3S zs ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 62 nA: caps XMI3's crowbar while Y moves; with no bias Z stays low
+XMI3P Z Y zs VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small
+XMFB Y Z VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback: once Z rises, Y snaps to VNEG (else Y sat mid for ~10 us, 0.9 uA of crowbar into VNEG); XMI2P beats it
+XMI3N Z Y VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small
+XMI4P BAD Z VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clamp gates and the buffer's DIS switches
+XMI4N BAD Z VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the clamp gates
+* VDD good: a long 5 V PMOS (gate at VSS) against half a bias unit (62 nA) holds vdg low until VDD passes
+* about |Vtp| + 0.4 V: 1.45 V at ss -40 C, 1.35 V tt, 1.2 V ff 125 C (its current is near 62 nA there). The
+* buffer's 1 uA diode, tail and pair are the same 5 V PMOS: released at 1.17 V (ss -40 C, 1 ms ramp) its
+* starved tail left o1 at VNEG for 30 us while the load lifted PW to +0.43 V (doc/failures.md)
+XMVD vdg VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 62 nA at VDD 1.45 V (ss -40 C) to 1.2 V (ff 125 C); 0.33 uA at 1.98 V
+XMVN vdg IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a bias unit: 62 nA
+XMVIP vdgb vdg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VDD..VSS inverter: vdgb high while VDD is low
+XMVIN vdgb vdg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 * OK = NOT BAD, VDD..VSS (input swings VNEG..VDD: 5 V devices)
 XMOP OK BAD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives bias switches and the logic
 XMON OK BAD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 * active clamp: PW to VSS while OK is low
 XMCL PW BAD VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ R_on < 2 kohm at VDD 1.62 V: 36 uA at < 0.1 V
 * start-up clamp in PW
-XMSU PW GSU VSS PW sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 18 uA at Vgs ~0.6 V, ss -40 C
-XCG VDD GSU sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ ~1.8 pF: GSU follows ~85 % of VDD against XMSU's gate
-XMGD GSU XB VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls GSU to VNEG once the rail is good
+XMSU PW GSU VSS PW sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ w 200 (was 50): PW peaks 0.24 V, not 0.26, at VDD ~0.5 V in a 10 us ramp into 500 pF (ss -40 C)
+XCG VDD GSU sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ ~7 pF: GSU follows about 90 % of VDD against XMSU's ~1 pF gate
+XMGD GSU Z VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls GSU to VNEG at the release (Z high), not while the timer runs: XCG's charge then lands after OK returns
 * wire loads (estimated, not drawn): met1/met2 over field at about 0.1 fF/um with fringe, to the substrate (VSS)
 CWX X VSS 5f $ detector node: pull-up chain, detector and first inverter, about 50 um
 CWXB XB VSS 3f $ local
+CWXI XI VSS 3f $ local
+CWY Y VSS 3f $ local
+CWZ Z VSS 3f $ local
 CWBAD BAD VSS 15f $ to the clamp, the OK inverter and the buffer's DIS switches, about 150 um
 CWOK OK VSS 20f $ to the bias block and the logic, about 200 um
 CWGSU GSU VSS 3f $ local
+CWIBK ibk VSS 3f $ local
+CWVDG vdg VSS 3f $ local
+CWVDGB vdgb VSS 3f $ local
+CWGN gn VSS 5f $ to XMCS and XMI2S, about 50 um
+CWIB IBIAS VSS 30f $ the bias block's diode node to here, about 300 um
 .ends vneg_ok
