@@ -75,9 +75,12 @@ RTM1 vdd tmode {1k/(tm+1e-9)}
 RTM0 tmode 0 {1k/(1-tm+1e-9)}
 RTC1 vdd tc {1k/(tm+1e-9)}
 RTC0 tc 0 {1k/(1-tm+1e-9)}
+* with the junction, 1 pF of wiring stays from PW to VDD
 CPWD pw vdd {jdnw > 0.5 ? 1e-12 : cload/2}
 CPWS pw 0 {cload/2}
 DDNW pw dnw pw2dn_dom area={max(jdnw*418220*cload/2e-10,1e-3)} pj={max(jdnw*2586.8*sqrt(cload/2e-10),1e-3)}
+* RDNW: the deep n-well's taps to VDD, 100 ohm; with the junction straight on VDD the transient stopped at
+* ff_hot ("timestep too small" at VDD's branch, 0.6 us into VNEG's ramp; doc/failures.md)
 RDNW dnw vdd 100
 .model pw2dn_dom d level=3 tlevc=1 area=1e12
 + cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758 cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357

@@ -3,11 +3,13 @@ cue-well settle: the whole analog core, code 0 -> 31 -> 0 into the p-well load {
 * Rows buffer_settling (settle.t_settle_us, at most 20 us at ss_cold, 200 pF) and settle_pw_peak
 * (settle.pw_peak_v, at most 0.3 V, every corner, 200 and 500 pF).
 * The code bits C0..C4 are driven by the bench (0/VDD, 10 ns edges) as the logic would; TMODE = 0 and EQ
-* held low through 1 kohm. Code 31 at 20 us, code 0 at 80 us (the full step down that follows reset, a
-* rail fault or leaving tester mode). For each step, the final value is V(PW) at the end of its window
-* (79 and 119 us), and the settling time is from the code edge to the last time |V(PW) - final| exceeds
-* 5 mV. t_settle_us is the worse of the two directions. pw_peak_v is the highest V(PW) after the step
-* down (80 to 120 us), printed as its magnitude so that a peak just below 0 V is not read as a pass by sign.
+* held low through 1 kohm. Code 31 at 60 us, code 0 at 120 us (the full step down that follows reset, a
+* rail fault or leaving tester mode): 60 us first, so that OK has released (vneg_ok holds it low for 20 to
+* 30 us after the rail, the bias and VDD are good, and at ss -40 C, where the operating point fails, the
+* transient operating point leaves that delay running: OK rose at 19.9 us). For each step, the final value
+* is V(PW) at the end of its window (119 and 159 us), and the settling time is from the code edge to the last
+* time |V(PW) - final| exceeds 5 mV. t_settle_us is the worse of the two directions. pw_peak_v is the highest V(PW) after the step
+* down (120 to 160 us), printed as its magnitude so that a peak just below 0 V is not read as a pass by sign.
 * Bench environment as in doc/design.md (VNEG through 100 ohm, VREFN through 1 kohm, IBIAS 1 uA
 * with 10 Mohm across, PW {cload} to VSS); the sense array, mirror and comparator are in the core.
 .param cload=200p
@@ -22,34 +24,34 @@ CPW pw 0 {cload}
 RAT atest 0 1meg
 VTM tmode 0 0
 REQ eq 0 1k
-VC0 c0 0 pwl(0 0 20u 0 20.01u {vdd} 80u {vdd} 80.01u 0)
-VC1 c1 0 pwl(0 0 20u 0 20.01u {vdd} 80u {vdd} 80.01u 0)
-VC2 c2 0 pwl(0 0 20u 0 20.01u {vdd} 80u {vdd} 80.01u 0)
-VC3 c3 0 pwl(0 0 20u 0 20.01u {vdd} 80u {vdd} 80.01u 0)
-VC4 c4 0 pwl(0 0 20u 0 20.01u {vdd} 80u {vdd} 80.01u 0)
+VC0 c0 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
+VC1 c1 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
+VC2 c2 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
+VC3 c3 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
+VC4 c4 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
 xcore vdd 0 vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq cuewell_core
 .control
 set noaskquit
 save v(pw) v(ok)
-tran 20n 120u
+tran 20n 160u
 * the step's waveform, for the datasheet's plot (doc/plots.py); a few thousand points
 wrdata settle_pw.txt v(pw)
-meas tran okv find v(ok) at=19u
-meas tran fdn find v(pw) at=79u
-meas tran fup find v(pw) at=119u
-meas tran pkup max v(pw) from=80u to=120u
+meas tran okv find v(ok) at=59u
+meas tran fdn find v(pw) at=119u
+meas tran fup find v(pw) at=159u
+meas tran pkup max v(pw) from=120u to=160u
 let edn = abs(v(pw) - fdn)
 let eup = abs(v(pw) - fup)
-meas tran tdn when edn=5m cross=last from=20u to=79u
-meas tran tup when eup=5m cross=last from=80u to=119u
-let tsd = (tdn - 20u)/1u
-let tsu = (tup - 80u)/1u
+meas tran tdn when edn=5m cross=last from=60u to=119u
+meas tran tup when eup=5m cross=last from=120u to=159u
+let tsd = (tdn - 60u)/1u
+let tsu = (tup - 120u)/1u
 let tsw = tsd
 if tsu > tsw
   let tsw = tsu
 end
 let pkv = abs(pkup)
-echo ok_at_19us_v = $&okv
+echo ok_at_59us_v = $&okv
 echo pw_code31_v = $&fdn
 echo pw_code0_v = $&fup
 echo t_settle_down_us = $&tsd

@@ -1,6 +1,6 @@
 * vneg_ok: -1.0 V rail and bias detector with hysteresis, a release delay, and the p-well clamps. (doc/design.md)
-* OK needs the rail, the bias (IBIAS is the bias block's diode node) and 30 us with both: a missing or late
-* IBIAS clamps PW and forces code 0 as a missing rail does.
+* OK needs the rail, the bias (IBIAS is the bias block's diode node), VDD, and 20 to 30 us with all three:
+* a missing or late IBIAS clamps PW and forces code 0 as a missing rail does.
 .subckt vneg_ok VDD VSS VNEG PW IBIAS OK BAD
 * bias copy: one unit of the bias block's diode (nine units, 0.125 uA each) into two 5 V PMOS diode units,
 * mirrored to the detector's gate reference and to the release timer. Nil while IBIAS is missing or late,
@@ -28,8 +28,8 @@ XMDET X VSS xd VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58
 XMDET2 xd VSS xs VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stack: Vgs = 0 leakage down ~10x (ff 125 C) for slow VDD ramps
 XMCS xs gn VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bias gate: 80x XMND, ~2.5 uA, over 5x the pull-ups with hysteresis; off with no bias, so X stays high
 * X -> XI, an inverter for the hysteresis switch XMPS. X -> XB -> Y -> Z -> BAD, VDD..VNEG, with a release
-* delay: with X low, XB climbs from VNEG on the bias copy's 31 nA into XCT, so BAD falls about 30 us after
-* the rail and the bias are both good, and never within a VDD ramp of 10 us: the clamps hold PW until VDD is
+* delay: with X low, XB climbs from VNEG on the bias copy's 31 nA into XCT, so BAD falls 20 to 30 us after
+* the rail, the bias and VDD are good, and never within a VDD ramp of 10 us: the clamps hold PW until VDD is
 * up and the buffer has its bias (doc/failures.md, sequence at 500 pF). XB's slow ramp meets only XMI2,
 * whose crowbar XMI2S caps at 31 nA; XMFB makes Y snap, and Z and BAD switch in well under 1 us.
 XMHS xis ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 31 nA: caps XI's crowbar while X moves slowly (inside the rail-loss window)
