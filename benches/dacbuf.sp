@@ -2,7 +2,9 @@ cue-well dacbuf: buffered p-well voltage against -20 mV x code, all 32 codes, th
 .include ../ip/cuewell_core.sp
 * The code bits C0..C4 are driven by the bench (0/VDD, as the logic would); TMODE = 0.
 * A transient (not .op: at ss -40 C the operating point fails and falls back to an unsettled
-* transient op): 30 us at code 0, then the 32 codes in Gray order, one every 10 us (slot k holds code
+* transient op): 50 us at code 0 (at ss -40 C that transient op leaves vneg_ok's release delay running,
+* OK rises near 20 us, and with 30 us at code 0 the first slot read 3.1 mV, against 1.2 mV before the
+* delay), then the 32 codes in Gray order, one every 10 us (slot k holds code
 * g = k xor k/2: one bit moves at each step, which halves the level shifters' and the tree's edges, the
 * bulk of the run's time points); V(PW) is sampled 0.5 us before each slot's end. Short, so that 90
 * mismatch samples fit CI. Against 25 us slots (ss_cold, samples 1 to 6): codes after the larger Gray
@@ -30,7 +32,7 @@ VTM tmode 0 0
 * max(t - t0 - 2^i tslot, -P/4)/P), P = 2^(i+2) tslot, bit = VDD/2 (1 + tanh(s/tedge)); s equals the time
 * from the nearest edge near each edge, so each edge is a tanh of width tedge, and the bit is 0 or VDD to
 * double precision elsewhere (the brace values are bracketed: ngspice pastes them into a B source as text)
-.param t0=30u tslot=10u tedge=100p
+.param t0=50u tslot=10u tedge=100p
 .csparam t0={t0}
 .csparam tslot={tslot}
 .csparam tstop={t0+32*tslot}
