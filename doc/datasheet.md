@@ -86,7 +86,8 @@ run each corner at 25 and 125 C.
 Every 16 clocks (488 us) the search reads the comparator's flag through a two-flop synchroniser and moves the
 code one step: flag high (the singles' current below the mirrored stacks', A above B) steps down, flag low steps
 up; 0 and 31 are the ends. From reset the loop walks to code 31 in 31 waits (15.1 ms at 32.768 kHz) on these
-cards. A bad rail puts code 0 at once, cuts the buffer's current and clamps PW to VSS: the rail detector
+cards. A bad rail, a missing IBIAS or a low VDD puts code 0 at once, cuts the buffer's current and clamps PW
+to VSS: the rail detector
 releases once VNEG is below about -0.72 V and drops OK when it comes back above about -0.56 V (tt; doc/design.md,
 "vneg_ok").
 HOLD freezes the code; after HOLD falls a full wait passes before the next step. In tester mode the code is
@@ -114,6 +115,11 @@ TCODE, TFLAG is the flag and ATEST carries PW, all without the clock.
 7. **TMODE, HOLD and RST_N come from the VDD domain**, static during use. HOLD and TMODE reach the loop's
    register through two-flop synchronisers (rtl/search.sv), so they may change at any time; the tester's paths
    (CODE = TCODE, TFLAG) take TMODE as it stands.
+8. **IBIAS with the rails.** OK means the rail, the bias and VDD are present: while IBIAS is missing or late, or
+   VDD is below about 1.45 V (ss, -40 C; 1.35 V tt, 1.2 V ff, 125 C), OK stays low, PW is clamped to VSS and
+   CODE reads 0; OK rises 20 to 30 us after all three are present (sequence cases 8 and 9, rows
+   sequence_bias_missing_ok, sequence_bias_missing_code and sequence_bias_late_returns). Bring IBIAS up with
+   VDD; a domain that needs its bias at once must not wait on a late IBIAS.
 
 ## Electrical characteristics
 

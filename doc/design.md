@@ -14,7 +14,7 @@ Technology Generations", ISLPED 2003, Section 3), and moves a 5-bit body-bias co
             |        [sense_array, nfet_01v8_lvt, |                              v
             |         DNW p-well = PW]            |      ib_buf ------------->[buffer: Miller, VDD..VNEG]
             +-- ib_buf -------------------------------------------------------^    | PW (200 pF)
-       [vneg_ok: rail detector, PW clamps; OK cuts ib_buf, BAD holds the buffer's output stage off]
+       [vneg_ok: rail, bias and VDD detector, PW clamps; OK cuts ib_buf, BAD holds the buffer off]
                                                                            [tswitch]-> ATEST
 ```
 
@@ -71,7 +71,7 @@ analog core) and ip/cuewell.sp adds the search through ngspice's d_cosim.
 | bias | mirrors of IBIAS | VDD VSS VNEG IBIAS OK IB_CMP IB_BUF | cuts the buffer's current while OK is low |
 | tswitch | g5v0d10v5 pass gate in a VNEG p-well | VDD VSS VNEG EN PW ATEST | R_on under 0.5 kohm |
 | bcomp | five binary-weighted metal caps (1 to 16 units of 0.78 fF) from the level-shifted code bits to B | D0..D4 B VSS | each code step lifts B by about what PW's step pulls it down |
-| vneg_ok | rail detector with hysteresis, PW clamps | VDD VSS VNEG PW OK BAD | OK low (BAD high) below about -0.7 V; clamps PW to VSS |
+| vneg_ok | rail, bias and VDD detector with hysteresis, release delay, PW clamps | VDD VSS VNEG PW IBIAS OK BAD | OK high 20 to 30 us after the rail (about -0.7 V), IBIAS and VDD (about abs(Vtp) + 0.4 V) are good; clamps PW to VSS |
 
 Top pins (ip/cuewell.sp): VDD VSS VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE[4:0] PW ATEST TFLAG CODE[4:0]
 SNSA SNSB. SNSA and SNSB are the sense nodes A and B themselves, as probe ports.
@@ -175,7 +175,7 @@ measured are saved.
 | dacbuf | deck | all 32 codes: largest abs(V(PW) + 0.02 code) | pwell_error (30 samples at each corner) |
 | tester | deck | tester mode, all codes, CLK running and held low, a test current from SNSB: ATEST against PW, TFLAG against the flag, codes with the flag high | atest_error, tflag_mismatch, tflag_levels |
 | power | deck | the whole IP settled, transient average | quiescent_power |
-| sequence | deck | power-up orders, VNEG late or missing, its collapse, a droop of a weak rail at code 31 | sequence_pw, sequence_vneg, sequence_vneg_current, sequence_ok_returns |
+| sequence | deck | power-up orders, VNEG late or missing, its collapse, a droop of a weak rail at code 31, IBIAS late or missing (no 10 Mohm path, a domain's deep n-well as a junction on PW); p-well load {cload} (50, 200, 500 pF) | sequence_pw, sequence_vneg, sequence_vneg_current, sequence_ok_returns; sequence_pw_loads, sequence_bias_missing_ok, sequence_bias_missing_code, sequence_bias_late_returns |
 | composition | deck (no row) | I_sub, I_j, s, k of single and stack per code; gmin check | design data |
 | model | command | the Verilog-A model fitted from block simulations at the corner; its trip code against the core's by .dc, with no test current and with the balance in each third; the model's PW error | model_trip_agreement, model_in_range, model_pw_error |
 | logic | command, no corners | the search through d_cosim closed around the model: each decision against the flag, the rails, HOLD, tester mode with CLK stopped, vneg_ok, settling at the balance | logic_bench |
@@ -287,19 +287,33 @@ worst over the mismatch samples run (dacbuf, whole core); PW peak after a full s
 
 ### vneg_ok
 
--1.0 V rail detector with hysteresis, and the p-well clamps.
-Detector: XMDET over XMDET2 (gates at VSS, bodies at VNEG) sink current once -VNEG passes their Vgs at
-the pull-up current; a long PMOS pull-up (gate at VSS) sets that current. While the rail is bad, a
-second pull-up (XMPH through XMPS) makes it six times stronger: the rail must reach -0.72 V
-(tt; -0.84 ss -40 C, -0.55 ff 125 C) to release and come back to -0.56 V (-0.66, -0.36) to drop
-OK; 24-73 nA from VDD while the rail is good, nil while bad. X swings VNEG..VDD; XB and BAD are
-VDD..VNEG inverters; OK = NOT BAD on VDD..VSS. OK high = rail good. BAD (high while the rail is bad)
-is a port: it also holds the buffer's output stage off (o1 and o1a to VNEG).
-Active clamp XMCL (5 V NMOS, body at VNEG): PW to VSS while OK is low, gate BAD = VDD.
-Start-up clamp XMSU (nfet_01v8_lvt in the p-well PW itself): its gate GSU is coupled to VDD by
-XCG, so it conducts from VDD ~0.5 V on, before any 5 V device can (fault 1: half the p-well's
-200 pF couples to VDD through the deep n-well). XMGD pulls GSU to VNEG once the rail is good, and
-GSU stays there (off: Vgs <= VNEG - PW = -0.33 V). GSU never exceeds VDD: thin oxide safe.
+Rail, bias and VDD detector with hysteresis, a release delay, and the p-well clamps. Ports VDD VSS VNEG PW
+IBIAS OK BAD; IBIAS is the bias block's diode node. OK means the rail, the bias and VDD are all present.
+- **Bias.** A copy of one bias unit (0.125 uA) feeds two 5 V PMOS diode units, mirrored to XMND, a VNEG diode
+  at 31 nA (node gn). gn gates XMCS (80 times XMND, about 2.5 uA), in series with the detector stack XMDET over
+  XMDET2. With no bias XMCS is off, the detector cannot pull X down, and X stays high: a missing or late IBIAS
+  clamps PW, holds the buffer off and forces code 0, as a missing rail does.
+- **Rail.** XMDET over XMDET2 (gates at VSS, bodies at VNEG) sink current once -VNEG passes their Vgs at the
+  pull-up current; a long PMOS pull-up (gate at VSS) sets it, and while the rail is bad a second pull-up
+  (XMPH through XMPS, now driven by XI) makes it stronger: hysteresis as before.
+- **VDD.** XMVD (5 V PMOS w 0.42 l 20, gate at VSS) against a 62 nA copy passes at 1.45 V (ss -40 C), 1.35 V
+  (tt) and 1.2 V (ff 125 C), tracking the buffer's 5 V PMOS, which have no headroom below that (a release at
+  VDD 1.17 V on a 1 ms ramp lifted PW to +0.43 V: doc/failures.md).
+- **Release delay.** With X low and VDD good, XB climbs from VNEG on 31 nA into XCT (about 0.5 pF), and OK rises
+  20 to 30 us after the rail, the bias and VDD are all good, never within a 10 us VDD ramp; it falls at once
+  when the rail is lost. XB's slow ramp meets only stages starved from the bias copy (31 to 62 nA), and XMFB
+  makes one snap, so that the delay puts no crowbar current into VNEG.
+- **Clamps.** Active clamp XMCL (5 V NMOS, body at VNEG): PW to VSS while OK is low, gate BAD = VDD. Start-up
+  clamp XMSU (nfet_01v8_lvt w 200 l 0.5 in the p-well PW itself): its gate GSU is coupled to VDD by XCG
+  (60 x 60 um, about 7 pF, about 90 % of VDD), so it conducts from VDD about 0.5 V on, before any 5 V device can;
+  PW peaks about 0.24 V at VDD about 0.5 V in a 10 us ramp into 500 pF at ss -40 C. XMGD pulls GSU to VNEG at
+  the release, and GSU stays there. GSU never exceeds VDD: thin oxide safe.
+- Static current about 0.2 uA, about 0.4 uW. VNEG current while OK is low after a weak rail's droop: 0.33,
+  0.56 and 0.77 uA (ss_cold, tt, ff_hot; sequence runs v6 of 5bcf85a, 2026-12-23 15:01 to 15:10).
+Why all three: with the old detector alone the rail counted as good near -0.5 V at ff 125 C, and OK rose with
+VDD from 0 V; the buffer was released with its input stage unable to work, and 250 pF of a 500 pF load coupled
+the 10 us ramp into PW (+0.314 V). A stiff rail shows the depth the buffer needs: PW peaks 0.318 V at -0.45 V,
+0.280 at -0.55 and 0.067 at -0.8 V during that ramp (ff_hot, 500 pF).
 
 ### bias
 

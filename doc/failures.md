@@ -326,3 +326,32 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     inverter into 0.8 pF between EQ and the comparator (EQ's fall 0.5 to 1.8 us) met the row (25/26), but the
     closed-loop runs took 44 to 54 % more CPU (tt, 25 C, level 2: 160 to 171 s against 111 s), about 1,500 CPU
     s over CI, beyond its budget. Not mended: signoff/pending, eq-edges-ns.
+60. **Rail loss at 500 pF lifted PW to +0.314 V (sequence case 7, ff_hot).** Cause: with VDD still at 0 and the
+    weak rail at -0.45 V, the detector had already pulled its node low, so OK rose with VDD from 0 V. The buffer
+    was released while its input stage had no headroom, and 250 pF coupled the 10 us ramp into PW. A stiff rail
+    gives 0.318 V at -0.45 V, 0.28 at -0.55 and 0.067 at -0.8. Fix: OK needs the bias (a copy of the bias
+    diode gates the detector) and VDD (a long 5 V PMOS against 62 nA), then a 20 to 30 us release delay; the
+    clamps hold PW meanwhile. Case 7 now peaks at 0.149 V at ff_hot, 500 pF (sequence run v6 of 5bcf85a,
+    2026-12-23 15:01 to 15:10).
+61. **Released at VDD 1.17 V on a 1 ms ramp, PW reached +0.43 V** (case 4, ss_cold, 200 pF, with the bias gate
+    alone). Cause: the buffer's 5 V PMOS diode and tail leave no headroom at that VDD; its output stage stayed
+    off for 30 us while its load charged PW. An lvt diode in the copy's path put the threshold at 1.6 to 1.74 V
+    at ss_cold, too near its 1.62 V. Fix: a VDD-good check (long 5 V PMOS, w 0.42 l 20, against 62 nA: 1.45,
+    1.35 and 1.2 V at ss_cold, tt and ff_hot). Case 4 now 0.177 V.
+62. **vneg_ok: a new node XH was the hysteresis node xh** (ngspice ignores case in names, as in entry 1); X sat
+    mid-rail and drew 2 to 4 uA. Fix: renamed XI.
+63. **The release delay put up to 0.9 uA into VNEG inside the rail-loss window** (case 7, tt). Causes: crowbar
+    current through the inverters while the detector node moved slowly, and the start-up clamp's gate capacitor
+    emptying into VNEG as the timer ran. Fix: those inverters starved from the bias copy (31 to 62 nA), a
+    feedback device XMFB so that one stage snaps, the start-up clamp's gate pulled down only at the release.
+    Now 0.33, 0.56 and 0.77 uA (ss_cold, tt, ff_hot).
+64. **With the deep n-well as a junction, a fast VDD ramp lifted PW to 0.308 V** (case 8, ss_cold, 500 pF).
+    Cause: at low reverse bias the junction's capacitance is 1.6 times its 1.8 V value, so PW follows about 0.6
+    of VDD until the start-up clamp conducts. Fix: start-up clamp XMSU w 200 (was 50), XCG 60 x 60 um. Case 8
+    now 0.253 V, case 1 0.238 (was 0.262).
+65. **The junction tied straight to VDD stopped the transient at ff_hot** ("timestep too small" at VDD's branch,
+    0.6 us into VNEG's ramp). Fix: 100 ohm of deep-n-well taps to VDD (RDNW), and 1 pF of wiring from PW to VDD.
+66. **settle and dacbuf at ss_cold measured just after OK's release.** Cause: their start at -40 C (ngspice's
+    transient operating point) leaves the release delay running, so OK rose at 19.9 us. settle read 15.7 us
+    (9.95 once OK had long been high); dacbuf 3.1 mV at code 0 (1.18). Fix: settle's steps at 60 and 120 us;
+    dacbuf holds code 0 for 50 us.
