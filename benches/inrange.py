@@ -17,6 +17,7 @@ runs the whole IP (ip/cuewell.sp, the search through d_cosim) from reset and jud
                   codes only as it does (doc/failures.md). EXTRA = 8 at 125 C, where the leakage is about 100
                   times larger and B recovers within a wait: there every corner and level toggled at the
                   balance from its first arrival (clean-clone CI run of 7718d78, 24 waits after the walk)
+                  With ripple (mV, the row's parameter) VDD carries a +-ripple square wave at 1.1 kHz in the loop.
 Printed: itest, balance_code, settled (1/0), settled_code (the lower one), settled_toggle, error_codes (the
 settled code farthest from the balance, in codes; over the last 4 decisions if the loop did not settle).
 Exits non-zero only when a simulation fails.
@@ -33,6 +34,10 @@ from monitor import ENVIRONMENT, TCLK, WAIT, decision_codes, header_and_cells, r
 TARGET = {1: 5, 2: 15, 3: 26}     # lower, middle and upper third of 0..31
 EXTRA = {25: 24, 125: 8}          # waits after the walk to the balance, by temperature (B's recovery)
 T_RESET = 100e-6
+# VDD ripple of the loop deck (row parameter ripple, in mV, 0 when not set): a square wave of +-ripple around {vdd}
+# at 1.1 kHz, not locked to CLK, its edges tanh(318 cos(2 pi f t)): 10 to 90 % in 1 us, on a plateau at t = 0
+RIPPLE_HZ = 1.1e3
+RIPPLE_K = 318
 
 DC_DECK = """inrange: balance sweep of the core (benches/inrange.py)
 {cells}
@@ -104,6 +109,15 @@ def level_from_env():
     raise SystemExit("inrange: no level set (the row sets level = 1, 2 or 3)")
 
 
+def loop_environment():
+    """ENVIRONMENT with VDD carrying the row's ripple (SIGNOFF_RIPPLE, in mV), if any."""
+    ripple = float(os.environ.get("SIGNOFF_RIPPLE", "0"))
+    if not ripple:
+        return ENVIRONMENT
+    source = (f"BVDD VDD 0 V = {{vdd}} + {ripple * 1e-3:.6g}*tanh({RIPPLE_K}*cos(6.283185307179586*{RIPPLE_HZ:g}*time))")
+    return ENVIRONMENT.replace("VDD VDD 0 {vdd}", source, 1)
+
+
 def balance_sweep(folder, name, itest, core):
     deck = DC_DECK.format(cells=header_and_cells(), core=core, env=ENVIRONMENT, test=test_source(itest), name=name)
     (folder / f"{name}.txt").unlink(missing_ok=True)
@@ -146,7 +160,7 @@ def main():
     t_stop = T_RESET + waits * WAIT * TCLK
     deck = LOOP_DECK.format(
         cells=header_and_cells(), core=core, top=with_root(ROOT / "ip" / "cuewell.sp"), tclk=f"{TCLK:.12g}",
-        env=ENVIRONMENT, test=test_source(itest), treset=f"{T_RESET:.9g}", treset_on=f"{T_RESET + 10e-9:.9g}",
+        env=loop_environment(), test=test_source(itest), treset=f"{T_RESET:.9g}", treset_on=f"{T_RESET + 10e-9:.9g}",
         tstop=f"{t_stop:.9g}")
     (folder / "codes.txt").unlink(missing_ok=True)
     run(folder, "loop", deck)
