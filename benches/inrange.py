@@ -11,7 +11,8 @@ runs the whole IP (ip/cuewell.sp, the search through d_cosim) from reset and jud
                   balance sweep of step 3) until the sweep's sign changes between t-1 and t
   3. balance      the same .dc with itest: balance_code = first code where I(P1) >= I(N1), else 32
   4. loop         cuewell from reset (RST_N low to 100 us) for TARGET + EXTRA waits; the code after each
-                  decision is read; settled = the codes after the last 4 decisions span one code at most.
+                  decision is read; settled = the codes after the last 4 decisions span one code at most
+                  (with a ripple, the last 14: one beat of its edges against the decisions).
                   EXTRA = 24 at 25 C: at ss, 25 C the mirror's diode node B, pushed down 1.8 mV by each step
                   of PW while the loop walks up, takes some 20 waits to recover, and the loop creeps the last
                   codes only as it does (doc/failures.md). EXTRA = 8 at 125 C, where the leakage is about 100
@@ -19,7 +20,7 @@ runs the whole IP (ip/cuewell.sp, the search through d_cosim) from reset and jud
                   balance from its first arrival (clean-clone CI run of 7718d78, 24 waits after the walk)
                   With ripple (mV, the row's parameter) VDD carries a +-ripple square wave at 1.1 kHz in the loop.
 Printed: itest, balance_code, settled (1/0), settled_code (the lower one), settled_toggle, error_codes (the
-settled code farthest from the balance, in codes; over the last 4 decisions if the loop did not settle).
+settled code farthest from the balance, in codes; over the judged decisions if the loop did not settle).
 Exits non-zero only when a simulation fails.
 """
 
@@ -109,6 +110,15 @@ def level_from_env():
     raise SystemExit("inrange: no level set (the row sets level = 1, 2 or 3)")
 
 
+def judged_decisions():
+    """4 decisions; with a ripple, one beat of its edges (2 f) against the decisions (CLK / WAIT), so that the
+    figure holds at every phase of the ripple to the waits (14 at 1.1 kHz: 6.6 ms)."""
+    if not float(os.environ.get("SIGNOFF_RIPPLE", "0")):
+        return 4
+    rate = 1 / (WAIT * TCLK)
+    return max(4, int(np.ceil(rate / abs(2 * RIPPLE_HZ - rate))))
+
+
 def loop_environment():
     """ENVIRONMENT with VDD carrying the row's ripple (SIGNOFF_RIPPLE, in mV), if any."""
     ripple = float(os.environ.get("SIGNOFF_RIPPLE", "0"))
@@ -167,7 +177,7 @@ def main():
     t, bits = table(folder / "codes.txt", 5)
     codes = (bits / vdd) @ (2 ** np.arange(5))
     seen = decision_codes(t, codes, t_stop)
-    last = seen[-4:]
+    last = seen[-judged_decisions():]
     settled = max(last) - min(last) <= 1
     print(f"itest = {itest:.4e}")
     print(f"balance_code = {balance_code}")
