@@ -166,7 +166,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     if temp not in EXTRA:
         raise SystemExit(f"inrange: no wait count for {temp} C (rows run at {sorted(EXTRA)} C)")
-    waits = target + EXTRA[temp]
+    waits = target + EXTRA[temp] + judged_decisions() - 4   # a longer window judged ends as late after the walk
     t_stop = T_RESET + waits * WAIT * TCLK
     deck = LOOP_DECK.format(
         cells=header_and_cells(), core=core, top=with_root(ROOT / "ip" / "cuewell.sp"), tclk=f"{TCLK:.12g}",
