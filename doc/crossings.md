@@ -251,3 +251,42 @@ figure, and each stays open until it is mended.
 7. Closest to a limit: sequence_pw at ff_hot_lowv, 0.285 V against 0.3 V (case 7: the weak rail drooping
    at code 31, OK low from 0.673 ms to 1.002 ms), and 0.280 V at ff_rchi_125 (same case); settle's 500 pF
    step at ss_cold_ref takes 20.2 us to 5 mV (buffer_settling is set at 200 pF, where it is 9.9 us).
+
+## Supply movement within a wait
+
+The sign-off's corners hold VDD still. Here VDD steps by 10 mV (1 us edge) inside a wait of the monitor, at the
+corners' process and supply but 25 C, where the restoring currents at A and B are least. Bench vddstep
+(benches/vddstep.sp, design data, no row): the analog core at code 15 with the in-range bench's test current for
+a balance at 15 (itest 31.5 pA at ss_cold, 271 pA at tt, as the inrange runs sized it), its operating point
+taken with EQ high (the auto-zero, B at rest), EQ released at 30.5 us, the decision 13 clocks (396.7 us) later.
+VDD steps tstep after the release; the figure is V(A) - V(B) at the decision with the step less without it.
+Runs: `signoff sim signoff/cuewell.toml vddstep --corner C --at temp=25 --at itest=I --at vstep=-0.01,0.01
+--at tstep=... -j 2`, the drawn cells extracted, 2026-12-23, about 6 CPU s a run.
+
+Before: the design of commit 7a43f47 (runs step1s, 14:19).
+
+| corner, 25 C | step | tstep (us) | shift at the decision (mV) | A, B 5 us after the step (mV) | one code at the balance (mV of A - B) |
+|---|---|---|---|---|---|
+| ss_cold | -10 mV | -20 (during the auto-zero) | -1.0 | | 2.7 |
+| ss_cold | -10 mV | 2, 20, 50 | +3.9, +3.9, +4.0 | -2.3, -7.4 | |
+| ss_cold | -10 mV | 170 | +4.4 (0.44 V/V) | -2.3, -7.4 | |
+| ss_cold | -10 mV | 390 | +5.3 | -2.1, -7.4 | |
+| ss_cold | +10 mV | 170 | -4.1 (the flag at the decision falls from high to low) | +2.0, +7.3 | |
+| tt | -10 mV | -20 | +1.6 | | |
+| tt | -10 mV | 20, 170, 390 | +4.4, +3.6, +6.1 | -2.5, -7.7 at 20 us | |
+| tt | +10 mV | 170 | -3.5 | +2.4, +7.7 | |
+
+B follows 74 to 77 % of a step at once (the mirror's gates, whose sources and n-well are at VDD), A 22 to 25 %
+(its capacitance is the singles' junctions to PW and their gates at VSS). One code at ss_cold is 2.7 mV of A - B
+(codes 14 and 15, vddstep with no step, 15:04, on b4b6c50, the same core), so a 10 mV step is worth about 1.6
+codes there, and each 20 mV edge of a +-10 mV ripple about three.
+
+The closed loop with that ripple (bench inrange, balance 15, `--at ripple=10`, row loop_vdd_ripple, the last 14
+decisions judged; doc/attempts/loop_vdd_ripple.md): tt 14/15, met (run rip1, 14:43, commit 70e6b10, 123 CPU s);
+ss_cold 2 codes, not settled: 13/14 and 14/15 by turns over each beat of the ripple against the waits (run
+rip2, 15:16, commit b4b6c50, 182 CPU s).
+
+After: no change is kept. With the mirror's gates imaged at A (a pfet_01v8 gate load to VDD of six mirror units,
+attempt 1) the shift at 170 us fell to +0.26 mV at ss_cold and +1.0 mV at tt (runs step-m6, 14:51), and with
+three units (attempt 2) to +1.3 and +1.7 mV (runs step-m3, 15:22); the loop at ss_cold still missed by 2 codes
+with either, and the six-unit image lost the plain in-range row at ss_cold, level 2 (the attempts' record).
