@@ -276,9 +276,9 @@ Before: the design of commit 7a43f47 (runs step1s, 14:19).
 | tt | -10 mV | 20, 170, 390 | +4.4, +3.6, +6.1 | -2.5, -7.7 at 20 us | |
 | tt | +10 mV | 170 | -3.5 | +2.4, +7.7 | |
 
-B follows 74 to 77 % of a step at once (the mirror's gates, whose sources and n-well are at VDD), A 22 to 25 %
+B follows 74 to 77 % of a step at once (the mirror's gates, whose sources and n-well are at VDD), A 19 to 25 %
 (its capacitance is the singles' junctions to PW and their gates at VSS). One code at ss_cold is 2.7 mV of A - B
-(codes 14 and 15, vddstep with no step, 15:04, on b4b6c50, the same core), so a 10 mV step is worth about 1.6
+(codes 14 and 15, vddstep with no step, 15:04, commit 70e6b10, the same core), so a 10 mV step is worth about 1.6
 codes there, and each 20 mV edge of a +-10 mV ripple about three.
 
 The closed loop with that ripple (bench inrange, balance 15, `--at ripple=10`, row loop_vdd_ripple, the last 14
