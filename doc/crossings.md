@@ -282,7 +282,7 @@ B follows 74 to 77 % of a step at once (the mirror's gates, whose sources and n-
 codes there, and each 20 mV edge of a +-10 mV ripple about three.
 
 The closed loop with that ripple (bench inrange, balance 15, `--at ripple=10`, row loop_vdd_ripple, the last 14
-decisions judged; doc/attempts/loop_vdd_ripple.md): tt 14/15, met (run rip1, 14:43, commit 70e6b10, 123 CPU s);
+decisions judged; doc/attempts/loop_vdd_ripple.md): tt 14/15, met (run rip3, 15:26, commit 40fc91b, 165 CPU s);
 ss_cold 2 codes, not settled: 13/14 and 14/15 by turns over each beat of the ripple against the waits (run
 rip2, 15:16, commit b4b6c50, 182 CPU s).
 

@@ -15,8 +15,8 @@ build/signoff/NAME`, 2026-12-23, the drawn cells extracted, one run folder each;
 - ss_cold (run rip2, 15:16, 182 CPU s): 2 codes, not settled. Decisions: 0 .. 11 10 11 12 13 14, then 13/14 from
   the 17th to the 31st, 14/15 from the 31st to the 43rd, 13/14 again from the 44th to the 49th. itest 31.5 pA,
   balance 15.
-- tt (run rip1 on 70e6b10, the same loop 10 waits shorter, 14:43, 123 CPU s): 1 code, settled: 14/15 from the
-  16th decision to the 39th.
+- tt (run rip3, 15:26, commit 40fc91b with the same bench and core, 165 CPU s): 1 code, settled: 14/15 from the
+  16th decision to the 49th (run rip1 on 70e6b10, 10 waits shorter, 14:43, 123 CPU s: the same to the 39th).
 
 The mechanism (bench vddstep, doc/crossings.md, "Supply movement within a wait"): a 10 mV fall of VDD 170 us
 into a wait moves V(A) - V(B) at the decision by +4.4 mV at ss_cold, 25 C (0.44 V/V) and by +3.6 mV at tt. B
