@@ -12,7 +12,8 @@ judges where it settles.
                   balance sweep of step 3) until the sweep's sign changes between t-1 and t
   3. balance      the same .dc with itest: balance_code = first code where I(P1) >= I(N1), else 32
   4. loop         cuewell from reset (RST_N low to 100 us) for TARGET + EXTRA waits; the code after each
-                  decision is read; settled = the codes after the last 4 decisions span one code at most.
+                  decision is read; settled = the codes after the last 4 decisions span one code at most
+                  (with a ripple, the last 14: one beat of its edges against the decisions).
                   EXTRA = 24 at 25 C: at ss, 25 C the mirror's diode node B, pushed down 1.8 mV by each step
                   of PW while the loop walks up, takes some 20 waits to recover, and the loop creeps the last
                   codes only as it does (doc/failures.md). EXTRA = 8 at 125 C, where the leakage is about 100
@@ -34,8 +35,10 @@ judges where it settles.
                   together span 2 codes: with 8 they would fall on it. Runs with these counts (follow, 13:53
                   to 13:59, on dde2bd1): 22 decisions after the move; 14/15 from the 11th at tt and ff_hot,
                   from the 15th at ss_cold.
+                  With ripple (mV, the row's parameter) VDD carries a +-ripple square wave at 1.1 kHz in the loop,
+                  and the judged decisions are one beat of its edges against the waits (14), not 4.
 Printed: itest, balance_code, settled (1/0), settled_code (the lower one), settled_toggle, error_codes (the
-settled code farthest from the balance, in codes; over the last 4 decisions if the loop did not settle).
+settled code farthest from the balance, in codes; over the judged decisions if the loop did not settle).
 With to set, the same four figures with the suffix _up judge the decisions before the move against the first
 balance (printed only), then itest_to, balance_code_to, and settled, settled_code, settled_toggle and
 error_codes judge the decisions after the move against the new balance.
@@ -55,6 +58,10 @@ EXTRA = {25: 24, 125: 8}          # waits after the walk to the balance, by temp
 EXTRA_UP = {25: 8}                # the balance moving down (to = level): waits after the walk up, then
 EXTRA_DOWN = {25: 12}             # after the walk down (step 5 of the docstring)
 T_RESET = 100e-6
+# VDD ripple of the loop deck (row parameter ripple, in mV, 0 when not set): a square wave of +-ripple around {vdd}
+# at 1.1 kHz, not locked to CLK, its edges tanh(318 cos(2 pi f t)): 10 to 90 % in 1 us, on a plateau at t = 0
+RIPPLE_HZ = 1.1e3
+RIPPLE_K = 318
 
 DC_DECK = """inrange: balance sweep of the core (benches/inrange.py)
 {cells}
@@ -126,6 +133,24 @@ def level_from_env():
     raise SystemExit(f"inrange: no level set (the rows set level = one of {sorted(TARGET)})")
 
 
+def judged_decisions():
+    """4 decisions; with a ripple, one beat of its edges (2 f) against the decisions (CLK / WAIT), so that the
+    figure holds at every phase of the ripple to the waits (14 at 1.1 kHz: 6.6 ms)."""
+    if not float(os.environ.get("SIGNOFF_RIPPLE", "0")):
+        return 4
+    rate = 1 / (WAIT * TCLK)
+    return max(4, int(np.ceil(rate / abs(2 * RIPPLE_HZ - rate))))
+
+
+def loop_environment():
+    """ENVIRONMENT with VDD carrying the row's ripple (SIGNOFF_RIPPLE, in mV), if any."""
+    ripple = float(os.environ.get("SIGNOFF_RIPPLE", "0"))
+    if not ripple:
+        return ENVIRONMENT
+    source = (f"BVDD VDD 0 V = {{vdd}} + {ripple * 1e-3:.6g}*tanh({RIPPLE_K}*cos(6.283185307179586*{RIPPLE_HZ:g}*time))")
+    return ENVIRONMENT.replace("VDD VDD 0 {vdd}", source, 1)
+
+
 def balance_sweep(folder, name, itest, core):
     deck = DC_DECK.format(cells=header_and_cells(), core=core, env=ENVIRONMENT, test=test_source(itest), name=name)
     (folder / f"{name}.txt").unlink(missing_ok=True)
@@ -175,7 +200,7 @@ def moving_test_source(itest, itest_to, t_move):
 
 
 def report(seen, balance_code, suffix=""):
-    last = seen[-4:]
+    last = seen[-judged_decisions():]
     settled = max(last) - min(last) <= 1
     print(f"settled{suffix} = {int(settled)}")
     print(f"settled_code{suffix} = {min(last)}")
@@ -204,7 +229,7 @@ def main():
     if to is not None and temp not in EXTRA_UP:
         raise SystemExit(f"inrange: no wait count for a moving balance at {temp} C (rows run at {sorted(EXTRA_UP)} C)")
     if to is None:
-        waits = target + EXTRA[temp]
+        waits = target + EXTRA[temp] + judged_decisions() - 4   # a longer judged window ends as late after the walk
         test = test_source(itest)
     else:
         waits_up = target + EXTRA_UP[temp]
@@ -214,7 +239,7 @@ def main():
     t_stop = T_RESET + waits * WAIT * TCLK
     deck = LOOP_DECK.format(
         cells=header_and_cells(), core=core, top=with_root(ROOT / "ip" / "cuewell.sp"), tclk=f"{TCLK:.12g}",
-        env=ENVIRONMENT, test=test, treset=f"{T_RESET:.9g}", treset_on=f"{T_RESET + 10e-9:.9g}",
+        env=loop_environment(), test=test, treset=f"{T_RESET:.9g}", treset_on=f"{T_RESET + 10e-9:.9g}",
         tstop=f"{t_stop:.9g}")
     (folder / "codes.txt").unlink(missing_ok=True)
     run(folder, "loop", deck)
