@@ -19,6 +19,10 @@ judges where it settles.
                   codes only as it does (doc/failures.md). EXTRA = 8 at 125 C, where the leakage is about 100
                   times larger and B recovers within a wait: there every corner and level toggled at the
                   balance from its first arrival (clean-clone CI run of 7718d78, 24 waits after the walk)
+                  EXTRA = 8 at tt and ff at 25 C too, where the leakage is larger than at ss: there every level
+                  toggled at the balance from its first arrival with 24 waits after the walk (levels 1 to 3 in
+                  the clean-clone run ci5 of ce5d7ea; levels 4 and 5 at tt, 2026-12-23 13:21; the ripple row at
+                  tt from the 16th decision, 15:26); 24 stay at ss, 25 C alone (process from SIGNOFF_PROCESS)
   5. moving       with to = a lower level (bench follow sets level = 3, to = 2): a second test current, itest_to, is
                   sized as in steps 2 and 3 for TARGET[to], and the source moves from itest to itest_to (a tanh
                   step of 10 us) half a wait after TARGET + EXTRA_UP waits; the loop then runs TARGET -
@@ -54,7 +58,8 @@ from monitor import ENVIRONMENT, TCLK, WAIT, decision_codes, header_and_cells, r
     with_root, ROOT
 
 TARGET = {1: 5, 2: 15, 3: 26, 4: 10, 5: 20}   # lower, middle and upper third of 0..31; 4 and 5 between them
-EXTRA = {25: 24, 125: 8}          # waits after the walk to the balance, by temperature (B's recovery)
+EXTRA = {25: 24, 125: 8}          # waits after the walk to the balance, by temperature (B's recovery) at ss
+EXTRA_FAST = 8                    # at tt and ff, every temperature (step 4 of the docstring)
 EXTRA_UP = {25: 8}                # the balance moving down (to = level): waits after the walk up, then
 EXTRA_DOWN = {25: 12}             # after the walk down (step 5 of the docstring)
 T_RESET = 100e-6
@@ -229,7 +234,8 @@ def main():
     if to is not None and temp not in EXTRA_UP:
         raise SystemExit(f"inrange: no wait count for a moving balance at {temp} C (rows run at {sorted(EXTRA_UP)} C)")
     if to is None:
-        waits = target + EXTRA[temp] + judged_decisions() - 4   # a longer judged window ends as late after the walk
+        extra = EXTRA[temp] if os.environ.get("SIGNOFF_PROCESS", "ss") == "ss" else EXTRA_FAST
+        waits = target + extra + judged_decisions() - 4   # a longer judged window ends as late after the walk
         test = test_source(itest)
     else:
         waits_up = target + EXTRA_UP[temp]
