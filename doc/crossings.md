@@ -290,3 +290,26 @@ After: no change is kept. With the mirror's gates imaged at A (a pfet_01v8 gate 
 attempt 1) the shift at 170 us fell to +0.26 mV at ss_cold and +1.0 mV at tt (runs step-m6, 14:51), and with
 three units (attempt 2) to +1.3 and +1.7 mV (runs step-m3, 15:22); the loop at ss_cold still missed by 2 codes
 with either, and the six-unit image lost the plain in-range row at ss_cold, level 2 (the attempts' record).
+
+## The auto-zero's release with a flop's edge (EQ at 5 ns)
+
+Every bench drives EQ from the search through an XSPICE bridge whose edges are 1 us (ip/cuewell.sp), where the
+search's flop gives nanoseconds; a faster turn-off of the auto-zero's PMOS switch puts more of its channel charge
+on A. One run of the in-range loop with EQ's edges at 5 ns, at the weakest point (ss_cold, 25 C, the balance at
+26, about 0.9 mV of A - B a code): a copy of the project at 2e78d33 whose ip/cuewell.sp gives EQ a bridge of its
+own with t_rise = t_fall = 5 ns, the rest unchanged (`signoff sim signoff/cuewell.toml inrange --corner ss_cold
+--at temp=25 --at level=3`, 2026-12-23 13:27, drawn cells extracted).
+
+| EQ's edges | decisions (the last 18 of 50) | settled | error | run |
+|---|---|---|---|---|
+| 1 us (the benches') | 24 25 24 25 24 25 24 25 26 25 24 25 26 25 26 25 26 25 | 1 (25/26) | 1 | ci5, clean clone of ce5d7ea |
+| 5 ns | 24 25 24 25 24 25 24 25 24 25 24 25 26 25 24 25 26 25 | 0 (24..26) | 2 | eq5n_ss3, 13:27 |
+| 5 ns, the release slowed in the IP (a weak inverter into 0.8 pF between EQ and the comparator: EQ's fall 0.5 to 1.8 us over the corners) | 24 25 24 25 24 25 24 25 24 25 26 25 26 25 26 25 26 25 | 1 (25/26) | 1 | eqs_ss3, 14:04 |
+
+So the row loop_in_range holds at this point with the bench's 1 us edges and with a slowed release, and not
+with a bare 5 ns edge: at ss, 25 C the loop reaches 25/26 late (from the 42nd to the 44th decision of 50 in the
+runs that settle) and the extra charge on A is enough to keep it wandering over 24..26. The slowed release
+costs CPU: the in-range loop at tt, 25 C, level 2 took 111 CPU s with the 1 us bridge, 130 s with 5 ns edges
+and 160 to 171 s with 5 ns edges and the slowed release (`/usr/bin/time` of `signoff sim`, 14:58 to 15:06, on
+an idle machine), about 1,500 CPU s more over CI's closed-loop runs, which CI's budget does not hold. It is
+not in the design; signoff/pending lists the miss (eq-edges-ns).

@@ -120,6 +120,13 @@ TCODE, TFLAG is the flag and ATEST carries PW, all without the clock.
    CODE reads 0; OK rises 20 to 30 us after all three are present (sequence cases 8 and 9, rows
    sequence_bias_missing_ok, sequence_bias_missing_code and sequence_bias_late_returns). Bring IBIAS up with
    VDD; a domain that needs its bias at once must not wait on a late IBIAS.
+9. **VDD still within a wait.** The auto-zero at the start of each wait (16 clocks, 488 us) cancels where VDD
+   stood, not how it moves during the wait: B follows a VDD step by about three quarters and A by about a fifth,
+   so a 10 mV step within a wait moves the decision by about 4 mV of A - B, 1.6 codes at ss, 25 C with the
+   balance at 15 (doc/crossings.md, "Supply movement within a wait"). With +-10 mV of 1.1 kHz ripple the loop
+   holds within 1 code at tt but wanders over 13..15 at ss_cold, 25 C (row loop_vdd_ripple, signoff/pending).
+   Keep the always-on VDD's ripple and steps well under 10 mV at the IP, or hold the loop (HOLD) while the
+   supply moves.
 
 ## Electrical characteristics
 

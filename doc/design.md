@@ -140,6 +140,13 @@ estimate, not measured); bcomp cancels the kick, not this lag. The follow bench'
 (ss_cold toggles 24/25 there, within a code) and 12 after the move (at ss_cold 14/15 comes from the 15th to the
 17th decision after it), chosen from runs with 24 of each at every corner.
 
+**Supply movement within a wait.** The auto-zero cancels whatever VDD did before a wait, not what it does during
+one. B follows a VDD step by about three quarters (the mirror's gates), A by about a fifth, so at ss, 25 C a
+10 mV step inside a wait is worth about 1.6 codes (doc/crossings.md, "Supply movement within a wait"). The row
+loop_vdd_ripple judges the in-range loop with +-10 mV of 1.1 kHz ripple over 14 decisions, one beat of the
+ripple's edges against the waits. It is met at tt and open at ss_cold (signoff/pending): a gate load at A that
+follows VDD as B does cut the shift but not the miss (doc/attempts/loop_vdd_ripple.md).
+
 Tried and dropped: a cascode between A and the singles (and between B and the stacks), gates at B. It makes
 A swing hundreds of millivolts a code, but the .dc sweeps of the whole core then land on false solutions
 near the balance under gmin and source stepping, so trip and balance could not be trusted. Without any

@@ -355,3 +355,11 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     transient operating point) leaves the release delay running, so OK rose at 19.9 us. settle read 15.7 us
     (9.95 once OK had long been high); dacbuf 3.1 mV at code 0 (1.18). Fix: settle's steps at 60 and 120 us;
     dacbuf holds code 0 for 50 us.
+67. **A VDD ripple inside the waits moves the in-range loop at ss_cold, 25 C** (row loop_vdd_ripple, bench
+    inrange with `ripple = 10`, run rip2, 2026-12-23 15:16). At balance 15 the loop alternates over each beat of
+    the ripple against the waits between 13/14 and 14/15 (2 codes, not settled); tt is met. Cause: B follows a
+    VDD step by 74 % at once (the mirror's gates, sources and n-well at VDD), A by 22 % (junctions to PW, gates
+    at VSS), so a 10 mV step inside a wait moves V(A) - V(B) at the decision by +4.4 mV, about 1.6 codes (bench
+    vddstep, 14:19). The decision at code 14 also sits on an edge: the error behind it is about half a code's
+    current, independent of A's capacitance. A gate load at A that follows VDD as B does cut the shift 17-fold
+    but did not move that edge (doc/attempts/loop_vdd_ripple.md). Not mended (signoff/pending).
