@@ -162,6 +162,37 @@ unmeasured; **low** a weakness with no failing case.
        logic_bench: HOLD freezes the code, the next decision a whole wait and the synchroniser's 2 clocks after
        the release; tester mode with CLK stopped); the reset test (row logic_reset)
      - closed
+   * - F9
+     - rail loss at the largest p-well load: sequence case 7 (weak rail's droop at code 31) at 500 pF peaks
+       at +0.314 V at ff_hot, at the VDD ramp while the weak rail stands at -0.45 V, which the detector counts
+       as good
+     - high
+     - OK needs the rail, the bias and VDD (a VDD-good check against the buffer's 5 V PMOS headroom), then a
+       20 to 30 us release delay; start-up clamp four times wider (ip/vneg_ok.sp, doc/design.md, "vneg_ok")
+     - sequence bench with the load as a parameter: row sequence_pw_loads (50 and 500 pF, every corner); the
+       locked sequence rows at 200 pF
+     - fixed: case 7 at 500 pF 0.149 V at ff_hot; every case at most 0.253 V at 50, 200 and 500 pF (sequence
+       runs v6, 2026-12-23 15:01 to 15:10; CI_RUN)
+   * - F10
+     - supply movement inside a wait: at ss_cold, 25 C a 20 mV fall of VDD 170 us into a wait moves V(A) - V(B)
+       at the decision by +11.6 mV; held-out loops with +-10 mV of ripple wander over three codes
+     - high
+     - none kept: a gate load at A imaging the mirror's gates (six, three and four units) cut the shift of a
+       10 mV step from +4.4 to +0.26 mV but did not hold the loop at ss_cold (doc/attempts/loop_vdd_ripple.md)
+     - row loop_vdd_ripple (balance 15, +-10 mV at 1.1 kHz, tt and ss_cold, 25 C); bench vddstep (the shift,
+       doc/crossings.md, "Supply movement within a wait")
+     - open: met at tt, 2 codes at ss_cold (signoff/pending); integration rule 9 of the datasheet
+   * - F11
+     - IBIAS missing or late with both rails good: OK stays high, the clamp is off and CODE reads as if the
+       loop ran, while the buffer has no bias
+     - high
+     - OK needs the bias: a copy of one bias unit gates the detector, so that a missing bias clamps PW, holds
+       the buffer off and forces code 0 as a missing rail does
+     - sequence cases 8 and 9 (IBIAS late and missing, no 10 Mohm path, a domain's deep n-well as a junction on
+       PW): rows sequence_bias_missing_ok, sequence_bias_missing_code, sequence_bias_late_returns; their PW
+       peaks count in sequence_pw and sequence_pw_loads
+     - fixed: OK low and code 0 while the bias is missing, OK and code 31 back once it comes, at every corner
+       and load (runs v6; CI_RUN)
    * - F12
      - held-out in-range loops leaned low: at tt, 25 C with the balance between the lower and middle levels
        and at ss_cold, 25 C between the middle and upper, the loop toggled one and two codes below it
