@@ -61,6 +61,23 @@ while the auto-zero leaves A at B plus the OTA's offset (about -2.7 mV), which m
 through the singles' and P1's output conductance. The image therefore does not move the edge. On that edge a small
 disturbance decides code 14: the creep while B recovers from the walk (13/14 before the 27th decision with no
 ripple), or the ripple over half of its beat, with the image (attempt 2) as without it. Best figure: 2 codes at
-ss_cold (tt met), for the design as it is and both attempts. Open for a third attempt: A held at B for the
-balance in the loop as in the sweep (an auto-zero that cancels the OTA's offset at the input, not at A), and
-then attempt 1's image, which cut the supply's shift 17 times.
+ss_cold (tt met), for the design as it is and both attempts.
+
+## Attempt 3: four units (not kept)
+
+aimage with 4 x (w 10, l 10) and 4 x (w 20, l 1), between attempts 1 and 2, on a copy of commit 09f9df6 (the
+design of this document's runs plus the rail, bias and VDD detector of vneg_ok): `signoff sim ... inrange
+--corner ss_cold --at temp=25 --at level=2` with and without `--at ripple=10`, 2026-12-23 15:33 to 15:38 (runs
+a3_plain and a3_rip).
+- With the ripple: 2 codes, not settled. Decisions: 13/14 from the 15th to the 31st, 14/15 from the 31st to the
+  44th, 13/14 from the 45th: the pattern of the design as it is.
+- Without the ripple: no figure. The loop's transient aborted ("lengths too small to interpolate") before the
+  first decision; the image's gate load at A left the closed loop with no start at ss_cold, 25 C.
+
+## After three attempts
+
+loop_vdd_ripple stays open at ss_cold, 25 C (signoff/pending), best figure 2 codes, not settled; tt met. The
+image at A cuts the supply's shift at the decision (attempt 1: 17 times) but not the miss, which sits on the
+edge at code 14 described above. What is left untried, and why: A held at B for the balance in the loop as in
+the sweep (an auto-zero that cancels the OTA's offset at its input, not at A), then attempt 1's image. The
+comparator is drawn, so that change is a new drawing and its cell's sign-off as well.
