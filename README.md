@@ -30,7 +30,7 @@ the power bench at ss_cold.
             |        [sense_array, nfet_01v8_lvt, |                              v
             |         DNW p-well = PW]            |      ib_buf ------------->[buffer: Miller, VDD..VNEG]
             +-- ib_buf -------------------------------------------------------^    | PW (200 pF)
-   [vneg_ok: rail detector, PW clamps; OK cuts ib_buf and forces code 0; BAD holds the buffer off] [tswitch]-> ATEST
+   [vneg_ok: rail, IBIAS and VDD detector, PW clamps; OK cuts ib_buf, forces code 0; BAD holds the buffer off] [tswitch]-> ATEST
 ```
 
 ## Key parameters
@@ -135,7 +135,8 @@ in ci4 (936 s and 6,394 in ci5), where ci3's 2,927 s came from a slower machine 
 
 ## Use, on a fresh machine
 
-    make run     # the closed loop at typical: the settled code and the 32-code leakage sweep
+    make run     # the closed loop at typical: the settled code and the 32-code leakage sweep (builds the
+                 # search and the drawn cells first; .ci/run runs it, then make test)
     make layout  # the drawn cells: build/layout/{mirror,comparator,sense_array}.gds
     make model   # the Verilog-A model, model/cuewell.va, compiled by OpenVAF into build/cuewell.osdi
     make test    # what .ci/run calls: the drawn cells, the model, python3 -m pytest -q tests, then signoff
@@ -164,8 +165,9 @@ signoff/pending with its reason.
 - flow/: the search through the stock OpenROAD flow on sky130hd (run.sh, config.mk, constraint.sdc) and the
   script that reads its figures.
 - layout/: one Magic Tcl script a drawn cell (mirror, comparator, sense_array) and their shared helpers.
-- benches/: one deck a row (trip, settle, pm, dacbuf, tester, power, sequence, composition, and the drawn
-  cells' mirror_ratio, comparator_trip, sense_ratio), the command benches leak_search.py, inrange.py and
+- benches/: one deck a row (trip, settle, pm, dacbuf, tester, power, sequence, composition, vddstep, and the
+  drawn cells' mirror_ratio, comparator_trip, sense_ratio), the command benches leak_search.py, inrange.py
+  (also the bench follow: the balance moving down) and
   model.py with their shared monitor.py, the logic's benches logic.py (around the model) and reset.py (Icarus,
   with reset_tb.sv), and the leakage-minimum finder leakmin.py.
 - signoff/: cuewell.toml (the IP, with the locked table cuewell.limits.toml), one configuration a drawn cell,
