@@ -363,3 +363,16 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     vddstep, 14:19). The decision at code 14 also sits on an edge: the error behind it is about half a code's
     current, independent of A's capacitance. A gate load at A that follows VDD as B does cut the shift 17-fold
     but did not move that edge (doc/attempts/loop_vdd_ripple.md). Not mended (signoff/pending).
+68. **vneg_ok's release delay against ngspice's transient operating point** (clean-clone run ci6 of f1f5e4c,
+    2026-12-23 15:44). Three things followed the rail, bias and VDD detector with its 20 to 30 us release delay
+    (entries 60 to 66). (1) The in-range bench's balance sweep at ss_cold, 25 C, level 3 read balance_code 2:
+    its point at code 2 fell back to the transient operating point, which ends while the delay still holds OK
+    low, so PW sat at 0 V and SNSB at 1.22 V (0.95 V at the points beside it); the loop itself toggled 25/26 as
+    before. The follow bench's first balance at ss_cold read 2 the same way (printed only). (2) The closed loop at
+    ss_cold, 25 C, balance 20 aborted ("lengths too small to interpolate") after repeated failed operating
+    points, as the power bench does at ss_cold (entry 54). (3) Every .dc point of the core costs about three
+    times as long (trip, tt, sample 1: 30.6 against 10.1 CPU s, 16:27); with the four starved stages of the
+    delay shorted it took 12.9 s, with no one of them shorted alone below 27 s, and a nodeset of the detector's
+    nodes did not help. CI took 13,830 CPU seconds. Not mended: signoff/pending, loop_in_range,
+    loop_in_range_levels and ci-time. A start that converges for the core's .dc points with the delay (or a
+    delay that the operating point sees as settled) is the next step.

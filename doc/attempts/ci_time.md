@@ -64,3 +64,13 @@ this machine (about 6,200 s) shows. No further cut was made.
 
 **ci5**: the same on a clean clone of ce5d7ea (ci4's design, documents and pending list brought up to date),
 HOME unset, 12:42: 936 s of wall time and 6,394 s of user CPU, green, SIGNOFF PASS for the IP and its three cells.
+
+## Run ci6 (2026-12-23 15:44, clean clone of f1f5e4c, 8 cores)
+
+2,051 s wall and 13,830 CPU seconds (`time`'s user figure), against 936 s and 6,394 in ci5. Per bench (sum of
+each run folder's first to last file time): inrange 4,058 s (24 runs), dacbuf 2,838 (90), trip 2,452 (63),
+sequence 995 (9), leak_search 993 (6), follow 879 (3), model 453 (6), tester 429 (3), settle 187, power 130.
+Two causes: the rows added since ci5 (the held-out levels, the moving balance, the VDD ripple, the sequence at
+50 and 500 pF with two more cases, and `make run`: about 3,000 CPU s), and vneg_ok's bias, VDD and delay stages,
+with which every .dc point of the core takes about three times as long (doc/failures.md, 68). Over the 9,000
+CPU s that a 2-core machine needs: open (signoff/pending, ci-time).
