@@ -65,6 +65,12 @@ the power bench at ss_cold.
 2026-12-23. The extracted core: the sense array, mirror and comparator come from their drawn cells,
 capacitance extracted; the other blocks come from ip/*.sp. The datasheet (doc/datasheet.md) gives the figures
 over the corners with min, typ and max, and its plots. Runs:
+- "ci6": `.ci/run` on a clean clone of commit f1f5e4c (vneg_ok with the rail, bias and VDD gates and a release
+  delay; the sequence bench at 50, 200 and 500 pF with IBIAS late and missing; the held-out levels, the moving
+  balance and the VDD ripple rows), empty HOME, 15:44, the same machine: 2,051 s and 13,830 CPU seconds, red.
+  SIGNOFF PASS for the three cells, the IP's four planted faults caught; the IP failed on three items that were
+  not yet listed, now in signoff/pending (the in-range rows at ss_cold, 25 C with vneg_ok's release delay:
+  doc/failures.md, 68), besides the two listed VDD-ripple items. Its figures are in the second table below.
 - "ci5": `.ci/run` on a clean clone of commit ce5d7ea (ci4's design with these documents), empty HOME, 12:42,
   the same machine: 936 s and 6,394 CPU seconds, green, SIGNOFF PASS for the IP (28 of 28 spec items, 3 of 3
   planted faults caught) and for the three cells.
@@ -119,6 +125,21 @@ over the corners with min, typ and max, and its plots. Runs:
 | sense_array: DRC, LVS, I(A)/I(B) against its units (<= 2 %) | | | DRC 0, LVS match; 0.023 % (tt) | ci3 |
 | planted faults | | | a mirror unit lost (netlist and drawing): caught by trip_balance_in_range; a DAC string segment three units long: caught by model_pw_error; the search's step of the wrong sign: caught by logic_bench; a via left out of the mirror: caught by LVS | ci3 |
 
+Run ci6, the rows that are new or moved (read from its table; the other rows above gave ci5's figures there,
+to the printed digit, except buffer_settling 9.95 us and quiescent_power 95.20 uW):
+
+| row (limit) | extracted core, ci6 |
+|---|---|
+| sequence_pw (<= 0.3 V, 200 pF) | 0.223 (ss_cold), 0.187 (tt), 0.153 V (ff_hot); nine cases, IBIAS late and missing among them |
+| sequence_pw_loads (<= 0.3 V, 50 and 500 pF) | 0.253 V at most (ss_cold, 500 pF); 0.251 (ss_cold, 50 pF), 0.235 (tt, 50 pF), 0.193 (ff_hot, 50 pF) |
+| sequence_vneg (<= 0.05 V) | 9.7 mV at most (ff_hot): the bias copy charging the open rail |
+| sequence_vneg_current (<= 1 uA) | 0.33 (ss_cold) to 0.77 uA (ff_hot) |
+| sequence_bias_missing_ok (0), sequence_bias_missing_code (0), sequence_bias_late_returns (1) | 0, 0, 1 at every corner |
+| loop_in_range (<= 1 code) | 1 code at 17 of 18 points; at ss_cold, 25 C, level 3 the loop toggles 25/26, but the balance sweep read 2 (a false operating point; pending) |
+| loop_in_range_levels (<= 1 code; balance 10 and 20, tt and ss_cold, 25 C) | 1 code, settled, at 3 of 4 points (9/10, 19/20); ss_cold, balance 20: the run aborted (pending) |
+| loop_follows_down (<= 1 code; balance 26 then 15, every corner, 25 C) | 1 code, settled, at every corner (14/15 after the move) |
+| loop_vdd_ripple (<= 1 code; +-10 mV at 1.1 kHz, balance 15, tt and ss_cold, 25 C) | tt 1 code, settled; ss_cold 2 codes, not settled (pending, three attempts) |
+
 **On these cards no corner balances inside 0..31.** Total leakage falls with reverse bias at every corner, so
 the minimum over the 32 codes is code 31 and, without help, the loop rails there: leak_at_settled,
 whole_circuit_tt and leak_halved_125 hold with the loop railed, and trip_vs_balance holds only by the
@@ -129,9 +150,11 @@ range (doc/design.md, "The monitor where it decides").
 Simulation speed: the closed loop of leak_search ran 2.1 to 3.0 ms of circuit time per CPU-minute in ci3
 (1.9 to 2.8 in ci2, before the longer time steps), with eight runs sharing the machine's eight cores (about
 6 ms alone in the first cut, before the extracted cells, the auto-zero and the buffer's larger devices).
-.ci/run prints its own time on its closing lines. The whole run is within the 30 minutes aimed at on 8 cores
-and under the 9,000 CPU seconds that a 2-core machine needs for CI's 120 minutes: 881 s and 5,905 CPU seconds
-in ci4 (936 s and 6,394 in ci5), where ci3's 2,927 s came from a slower machine (doc/attempts/ci_time.md).
+.ci/run prints its own time on its closing lines. ci4 and ci5 were within the 30 minutes aimed at on 8 cores
+and under the 9,000 CPU seconds that a 2-core machine needs for CI's 120 minutes (881 s and 5,905 CPU seconds;
+936 s and 6,394). ci6 is not: 2,051 s and 13,830 CPU seconds, from the rows added since and from vneg_ok's
+delay stages, which make every .dc point of the core about three times slower (signoff/pending, ci-time;
+doc/attempts/ci_time.md).
 
 ## Use, on a fresh machine
 
