@@ -68,7 +68,7 @@ over the corners with min, typ and max, and its plots. Runs:
 - "ci6": `.ci/run` on a clean clone of commit f1f5e4c (vneg_ok with the rail, bias and VDD gates and a release
   delay; the sequence bench at 50, 200 and 500 pF with IBIAS late and missing; the held-out levels, the moving
   balance and the VDD ripple rows), empty HOME, 15:44, the same machine: 2,051 s and 13,830 CPU seconds, red.
-  SIGNOFF PASS for the three cells, the IP's four planted faults caught; the IP failed on three items that were
+  SIGNOFF PASS for the three cells, every planted fault caught (three of the IP, one of the mirror); the IP failed on three items that were
   not yet listed, now in signoff/pending (the in-range rows at ss_cold, 25 C with vneg_ok's release delay:
   doc/failures.md, 68), besides the two listed VDD-ripple items. Its figures are in the second table below.
 - "ci5": `.ci/run` on a clean clone of commit ce5d7ea (ci4's design with these documents), empty HOME, 12:42,
@@ -125,8 +125,9 @@ over the corners with min, typ and max, and its plots. Runs:
 | sense_array: DRC, LVS, I(A)/I(B) against its units (<= 2 %) | | | DRC 0, LVS match; 0.023 % (tt) | ci3 |
 | planted faults | | | a mirror unit lost (netlist and drawing): caught by trip_balance_in_range; a DAC string segment three units long: caught by model_pw_error; the search's step of the wrong sign: caught by logic_bench; a via left out of the mirror: caught by LVS | ci3 |
 
-Run ci6, the rows that are new or moved (read from its table; the other rows above gave ci5's figures there,
-to the printed digit, except buffer_settling 9.95 us and quiescent_power 95.20 uW):
+Run ci6, the rows that are new or moved (read from its table; for the other rows above its table gives the same
+worst, least and greatest figures as the table above, except buffer_settling 9.95 us and quiescent_power
+95.20 uW; trip_in_range's samples were not counted one by one):
 
 | row (limit) | extracted core, ci6 |
 |---|---|
