@@ -374,5 +374,8 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     times as long (trip, tt, sample 1: 30.6 against 10.1 CPU s, 16:27); with the four starved stages of the
     delay shorted it took 12.9 s, with no one of them shorted alone below 27 s, and a nodeset of the detector's
     nodes did not help. CI took 13,830 CPU seconds. Not mended: signoff/pending, loop_in_range,
-    loop_in_range_levels and ci-time. A start that converges for the core's .dc points with the delay (or a
-    delay that the operating point sees as settled) is the next step.
+    loop_in_range_levels and ci-time. ngspice's transient operating point runs 10 us by default; with
+    `optran 1 1 1 1u 200u 0` the same balance sweep's point at code 2 had OK high and PW right (-39.9 mV), but B
+    still 0.24 V off (SNSB 1.20 V), a pA node that 200 us cannot settle (16:35, by hand with signoff's
+    .spiceinit); removing XMFB alone did not make the points faster. A start that converges for the core's .dc
+    points with the delay, without the fallback, is the next step.
