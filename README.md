@@ -65,6 +65,9 @@ the power bench at ss_cold.
 2026-12-23. The extracted core: the sense array, mirror and comparator come from their drawn cells,
 capacitance extracted; the other blocks come from ip/*.sp. The datasheet (doc/datasheet.md) gives the figures
 over the corners with min, typ and max, and its plots. Runs:
+- "ci7": `.ci/run` on a clean clone of commit c39fc94 (ci6's design, with the three in-range items below listed
+  in signoff/pending), empty HOME, 16:30: green in 1,766 s and 11,783 CPU seconds; SIGNOFF OPEN for the IP, every
+  miss listed in signoff/pending; SIGNOFF PASS for the three cells.
 - "ci6": `.ci/run` on a clean clone of commit f1f5e4c (vneg_ok with the rail, bias and VDD gates and a release
   delay; the sequence bench at 50, 200 and 500 pF with IBIAS late and missing; the held-out levels, the moving
   balance and the VDD ripple rows), empty HOME, 15:44, the same machine: 2,051 s and 13,830 CPU seconds, red.
@@ -153,7 +156,7 @@ Simulation speed: the closed loop of leak_search ran 2.1 to 3.0 ms of circuit ti
 6 ms alone in the first cut, before the extracted cells, the auto-zero and the buffer's larger devices).
 .ci/run prints its own time on its closing lines. ci4 and ci5 were within the 30 minutes aimed at on 8 cores
 and under the 9,000 CPU seconds that a 2-core machine needs for CI's 120 minutes (881 s and 5,905 CPU seconds;
-936 s and 6,394). ci6 is not: 2,051 s and 13,830 CPU seconds, from the rows added since and from vneg_ok's
+936 s and 6,394). ci6 and ci7 are not: 2,051 s and 13,830 CPU seconds, 1,766 s and 11,783, from the rows added since and from vneg_ok's
 delay stages, which make every .dc point of the core about three times slower (signoff/pending, ci-time;
 doc/attempts/ci_time.md).
 

@@ -286,7 +286,7 @@ figure); budgets of the first cut (the mirror unit's current, rho k's window, th
 ss_cold); .dc's lost hysteresis; the in-range loop with VDD ripple at ss_cold, 25 C (2 codes); the loop with
 EQ's edges at a flop's 5 ns at ss_cold, 25 C, balance 26 (2 codes); two in-range points at ss_cold, 25 C
 that vneg_ok's release delay left to a false operating point or without a start (doc/failures.md, 68); and
-CI's cost, 13,830 CPU seconds in ci6 against 9,000.
+CI's cost, 13,830 and 11,783 CPU seconds in ci6 and ci7 against 9,000.
 
 ## The runs ds and rec, one by one
 

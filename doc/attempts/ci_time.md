@@ -74,3 +74,10 @@ Two causes: the rows added since ci5 (the held-out levels, the moving balance, t
 50 and 500 pF with two more cases, and `make run`: about 3,000 CPU s), and vneg_ok's bias, VDD and delay stages,
 with which every .dc point of the core takes about three times as long (doc/failures.md, 68). Over the 9,000
 CPU s that a 2-core machine needs: open (signoff/pending, ci-time).
+
+## Run ci7 (2026-12-23 16:30, clean clone of c39fc94, 8 cores)
+
+The design of ci6 with the three in-range items it failed on listed in signoff/pending, and documents. Green:
+SIGNOFF OPEN for the IP (every miss listed), SIGNOFF PASS for the three cells. 1,766 s wall and 11,783 CPU
+seconds. ci6 and ci7 differ by 2,000 CPU s on one design; hand runs of single decks shared the machine with
+part of ci7 (16:27 to 16:36). Both are over 9,000: open.
