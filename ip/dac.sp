@@ -99,66 +99,4 @@ XM3_3 n2_3 D3 n3_1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0
 * level 4: bit D4
 XM4_0 n3_0 D4B OUT VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 XM4_1 n3_1 D4 OUT VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-* wire loads (estimated, not drawn): met1/met2 over field at about 0.1 fF/um with fringe, to the substrate (VSS)
-CWT1 t1 VSS 2f $ tap to its level-0 switch, about 20 um
-CWT2 t2 VSS 2f $ as above
-CWT3 t3 VSS 2f $ as above
-CWT4 t4 VSS 2f $ as above
-CWT5 t5 VSS 2f $ as above
-CWT6 t6 VSS 2f $ as above
-CWT7 t7 VSS 2f $ as above
-CWT8 t8 VSS 2f $ as above
-CWT9 t9 VSS 2f $ as above
-CWT10 t10 VSS 2f $ as above
-CWT11 t11 VSS 2f $ as above
-CWT12 t12 VSS 2f $ as above
-CWT13 t13 VSS 2f $ as above
-CWT14 t14 VSS 2f $ as above
-CWT15 t15 VSS 2f $ as above
-CWT16 t16 VSS 2f $ as above
-CWT17 t17 VSS 2f $ as above
-CWT18 t18 VSS 2f $ as above
-CWT19 t19 VSS 2f $ as above
-CWT20 t20 VSS 2f $ as above
-CWT21 t21 VSS 2f $ as above
-CWT22 t22 VSS 2f $ as above
-CWT23 t23 VSS 2f $ as above
-CWT24 t24 VSS 2f $ as above
-CWT25 t25 VSS 2f $ as above
-CWT26 t26 VSS 2f $ as above
-CWT27 t27 VSS 2f $ as above
-CWT28 t28 VSS 2f $ as above
-CWT29 t29 VSS 2f $ as above
-CWT30 t30 VSS 2f $ as above
-CWN00 n0_0 VSS 1f $ tree node between two levels, about 10 um
-CWN01 n0_1 VSS 1f $ as above
-CWN02 n0_2 VSS 1f $ as above
-CWN03 n0_3 VSS 1f $ as above
-CWN04 n0_4 VSS 1f $ as above
-CWN05 n0_5 VSS 1f $ as above
-CWN06 n0_6 VSS 1f $ as above
-CWN07 n0_7 VSS 1f $ as above
-CWN08 n0_8 VSS 1f $ as above
-CWN09 n0_9 VSS 1f $ as above
-CWN010 n0_10 VSS 1f $ as above
-CWN011 n0_11 VSS 1f $ as above
-CWN012 n0_12 VSS 1f $ as above
-CWN013 n0_13 VSS 1f $ as above
-CWN014 n0_14 VSS 1f $ as above
-CWN015 n0_15 VSS 1f $ as above
-CWN10 n1_0 VSS 1f $ as above
-CWN11 n1_1 VSS 1f $ as above
-CWN12 n1_2 VSS 1f $ as above
-CWN13 n1_3 VSS 1f $ as above
-CWN14 n1_4 VSS 1f $ as above
-CWN15 n1_5 VSS 1f $ as above
-CWN16 n1_6 VSS 1f $ as above
-CWN17 n1_7 VSS 1f $ as above
-CWN20 n2_0 VSS 1f $ as above
-CWN21 n2_1 VSS 1f $ as above
-CWN22 n2_2 VSS 1f $ as above
-CWN23 n2_3 VSS 1f $ as above
-CWN30 n3_0 VSS 1f $ as above
-CWN31 n3_1 VSS 1f $ as above
-CWOUT OUT VSS 5f $ tree root, about 40 um to the cell's edge (the buffer holds the rest)
 .ends dac

@@ -343,6 +343,20 @@ The output feeds only the buffer's PMOS gate, so no DC current flows through the
 on-resistance costs no error; the switches are minimum size to keep their junction leakage
 (into the tap impedance, at most 129 kohm) far below 1 mV at ff 125 C.
 Level k is steered by bit Dk: DkB selects the even child, Dk the odd child.
+Layout (layout/dac.tcl, doc/img/dac.png): the 31 units and a dummy at each end lie along x in one
+orientation, stacked at a 2 um pitch into one array on the substrate inside a p+ ring at VSS; the
+dummies' heads go to that ring (both ends at VSS: LVS drops them), so that units 1 and 31 see the same
+neighbours as the middle ones. The string runs as a serpentine, even taps joining two left heads, odd
+taps two right heads, so tap k lies at the height of its level-0 switch and reaches it on one straight
+m2 line; the even taps' lines run over the gap between their two units, so every unit has exactly one
+such line beside it. Units of one size and orientation, with equal heads and equal neighbours, leave the
+taps' error to random mismatch and to the reference source (1.1 to 1.3 mV at code 31, from the 1 kohm).
+The tree stands right of the string, one column a level, each switch at the height of the node it
+selects, so every node is one straight m2 line from a pair's joined sources to the next column's drain;
+gates reach two m3 buses a level. It sits in a p-well at VNEG (5 V p+ taps) in a deep n-well tied to
+VDD, the highest rail. Cell 86.2 x 75.7 um (6,526 um2). Extracted, unloaded, VREFN through 1 kohm, the
+largest tap error is 1.20 mV at tt, 1.10 at ss_cold and 1.31 at ff_hot (code 31 each time; `signoff run
+signoff/dac.toml`, run dac_r1); the junction leakage into the taps at ff_hot, 125 C adds about 0.001 mV.
 
 ### lshift
 
@@ -392,6 +406,7 @@ capacitance-extracted netlist in the whole core.
 | mirror | ratio error I(A)/(2 I(B)) - 1 at 10 pA and 100 nA a unit, nominal at most 1 % and sigma at most 3 % over 30 samples (mirror_ratio) |
 | comparator | offset at most 5 mV, hysteresis 1 to 10 mV, by slow ramps with EQ low and HEN high (comparator_trip) |
 | sense_array | I(A)/I(B) of the drawn array against the netlist's own units, within 2 %, PW = 0 and -0.62 V, 25 C (sense_ratio) |
+| dac | largest tap error abs(V(OUT) + 20 mV x code) over the 32 codes, unloaded, VREFN through 1 kohm, at most 2 mV (dac_taps) |
 
 ## The search's logic: synchronisers, reset, flow and the logic bench
 
