@@ -1,4 +1,6 @@
 * buffer: unity follower that drives the p-well PW (200 pF nominal, 50 to 500 pF), VDD to VNEG (-1.0 V rail). (doc/design.md)
+* Drawn by layout/buffer.tcl (the pair and the mirror split into equal fingers there, with dummies); its wiring
+* comes from the extracted layout.
 .subckt buffer VDD VNEG IB INP INN OUT DIS
 XMP0 IB IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 1 uA from the bias block; l 2 for matching
 * tail: two units
@@ -87,13 +89,4 @@ XCC2 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as above
 XCC3 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as above
 XCC4 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as above
 XCC5 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as above
-* wire loads (estimated, not drawn): met1/met2 over field at about 0.1 fF/um with fringe, to the
-* substrate (the cell has no VSS pin: taken to VNEG, an AC ground like VSS)
-CWO1 o1 VNEG 20f $ o1 runs along the 28 output units, about 150 um, plus Rz's head
-CWO1A o1a VNEG 5f $ mirror gates and drains, about 40 um
-CWT tail VNEG 5f $ tail to the pair, about 40 um
-CWIN INP VNEG 15f $ from the DAC's tree output, about 120 um
-CWOUT OUT VNEG 30f $ OUT to the p-well's taps and INN, about 300 um (beside the p-well's 200 pF)
-CWIB IB VNEG 10f $ IB to the diode and the tail, about 80 um
-CWIBL ibl VNEG 25f $ ibl across the 28 load units, about 200 um
 .ends buffer

@@ -292,6 +292,25 @@ worst over the mismatch samples run (dacbuf, whole core); PW peak after a full s
 (ss_cold, 500 pF): after a full step o1 climbs back from VNEG on the 2 uA tail through Cc while the
 28 uA load keeps charging PW.
 
+Layout (layout/buffer.tcl, doc/img/buffer.png; 226.8 x 87.3 um, 19,801 um2). Rows, bottom to top: the PMOS
+row (gate contacts below, its gate channel under it), one wide m2 OUT bus, the NMOS row (gate contacts above),
+its gate channel, a p+ tap row, the six res_high_po bodies lying along x, and the MIM row on top. The input
+pair has an n-well of its own tied to the tail; each pair device is four fingers of w 4 l 4 in one orientation,
+D A B B A A B B A D (A = XM1, B = XM2: common centroid, dummies at the tail). The mirror load is two fingers of
+w 4 l 8 a device, D A B B A D (dummies at VNEG). The VDD n-well holds D T P T (tail units either side of the
+IB diode), the 28 load units and D; the NMOS row holds the mirror, the two DIS switches, then D, the 28 output
+units, D, right over the load units, so that every output unit reaches OUT with one short m1 line; five 2 um m3
+straps bring OUT down from the six Miller units' joined bottom plate. The NMOS devices and the resistors
+(body VNEG) sit in one p-well at VNEG (5 V p+ ring) inside a deep n-well tied to VDD, 4.6 um from the PMOS
+wells. Rz lies next to the Miller units; its nz end rises on stacked vias to the m4 bar that joins their top
+plates. Nets seen in more than one channel meet on m3 columns (o1a and IB at the left, o1, ibl and VDD at
+the right); ibl reaches XCL's top plate on m4 from below. The 200 um resistor bodies set the cell's width.
+Extracted (`signoff extract signoff/buffer.toml buffer`, 2026-12-23): o1 carries 106 fF of wiring (27 fF of
+it to OUT, beside Cc's 7.8 pF), nz 363 fF, OUT 546 fF. Measured on the extracted cell alone (benches/
+buffer_alone.sp, `signoff run signoff/buffer.toml`, run buf_final2, 2026-12-23 20:19): systematic offset
+0.029, 0.050 and 0.034 mV (tt, ss_cold, ff_hot; limit 3); phase margin at 500 pF 75.8, 84.0 and 64.5 deg
+(target 60).
+
 ### vneg_ok
 
 Rail, bias and VDD detector with hysteresis, a release delay, and the p-well clamps. Ports VDD VSS VNEG PW

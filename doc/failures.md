@@ -379,3 +379,13 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     still 0.24 V off (SNSB 1.20 V), a pA node that 200 us cannot settle (16:35, by hand with signoff's
     .spiceinit); removing XMFB alone did not make the points faster. A start that converges for the core's .dc
     points with the delay, without the fallback, is the next step.
+69. **buffer layout: DRC found 5 V n+ taps with too little n-well round them (diff/tap.19, 2,298 places) and
+    an m3 island under the minimum area (met3.6)** (first `signoff run signoff/buffer.toml`, 2026-12-23 19:45).
+    Causes: the kit's guard ring paints its n-well only just over its tap, enough for a 1.8 V tap (nsd) but
+    not for a 5 V one (mvnsd needs 0.33 um); the stacked via1-via2-via3 from Rz's head up to the nz bar left
+    an m3 landing of the via's own size. Fix: the ring helper (layout/common.tcl, kinds nv and pv) paints
+    n-well 0.65 um beyond a 5 V n+ ring's centre lines, and the two PMOS wells' rings moved 1 um further apart (n-wells
+    2.7 um apart); the nz landing is an 0.8 um m3 square. The same run's LVS matched at once.
+70. **buffer_alone gave no phase margin** (`signoff sim signoff/buffer.toml buffer_alone --corner tt`, 19:46).
+    Cause: the running minimum was made after the .dc analysis, so it lived in the dc plot and the .ac plots
+    that followed could not see it. Fix: it is made before any analysis (the const plot), as benches/pm.sp does.
