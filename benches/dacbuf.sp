@@ -1,9 +1,11 @@
 cue-well dacbuf: buffered p-well voltage against -20 mV x code, all 32 codes, the whole analog core
 .include ../ip/cuewell_core.sp
 * The code bits C0..C4 are driven by the bench (0/VDD, as the logic would); TMODE = 0.
-* A transient, not .op, which reads the tree's settled levels no better, started with uic (below): 50 us at
-* code 0 (vneg_ok releases OK 20 to 30 us after the rail, the bias and VDD are good, and with 30 us at code 0
-* the first slot read 3.1 mV at ss_cold, against 1.2 mV once OK had long been high), then the 32 codes in Gray
+* A transient, not .op, which reads the tree's settled levels no better, started with uic (below): 80 us at
+* code 0 (vneg_ok releases OK 14 to 50 us after the rail, the bias and VDD are good: bench release; with 50 us
+* at code 0 the first slot read up to 12.8 mV at ss_cold, where OK rose near 48 us and the buffer had not
+* settled from it; with 30 us and a release at 20 us, 3.1 mV against 1.2 mV once OK had long been high), then
+* the 32 codes in Gray
 * order, one every 10 us (slot k holds code
 * g = k xor k/2: one bit moves at each step, which halves the level shifters' and the tree's edges, the
 * bulk of the run's time points); V(PW) is sampled 0.5 us before each slot's end. Short, so that 90
@@ -32,7 +34,7 @@ VTM tmode 0 0
 * max(t - t0 - 2^i tslot, -P/4)/P), P = 2^(i+2) tslot, bit = VDD/2 (1 + tanh(s/tedge)); s equals the time
 * from the nearest edge near each edge, so each edge is a tanh of width tedge, and the bit is 0 or VDD to
 * double precision elsewhere (the brace values are bracketed: ngspice pastes them into a B source as text)
-.param t0=50u tslot=10u tedge=100p
+.param t0=80u tslot=10u tedge=100p
 .csparam t0={t0}
 .csparam tslot={tslot}
 .csparam tstop={t0+32*tslot}

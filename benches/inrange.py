@@ -6,11 +6,14 @@ and temperature so that the balance falls at code TARGET[level] (lower, middle a
 and 20 between them), then runs the whole IP (ip/cuewell.sp, the search through d_cosim) from reset and
 judges where it settles.
 
-  1. calibration  .dc of the core, code 0..31, A held at V(B), no test current: inet0(c) = I(P1) - I(N1)
-  2. the current  itest = |inet0(t-1) inet0(t)|^0.5 / 2 for target t: P1 mirrors twice what B sinks, so the
-                  balance falls near codes t-1 and t; corrected (at most twice, by the same rule on the
-                  balance sweep of step 3) until the sweep's sign changes between t-1 and t
-  3. balance      the same .dc with itest: balance_code = first code where I(P1) >= I(N1), else 32
+  1. calibration  .dc of the core at codes t-1 and t of the target t, A held at V(B), no test current:
+                  inet0(c) = I(P1) - I(N1)
+  2. the current  itest = |inet0(t-1) inet0(t)|^0.5 / 2: P1 mirrors twice what B sinks, so the balance falls
+                  near codes t-1 and t; corrected (at most twice, by the same rule on the same two codes with
+                  itest) until the sign changes between t-1 and t
+  3. balance      the same .dc with itest over all 32 codes: balance_code = first code where I(P1) >= I(N1),
+                  else 32. Every .dc point of the whole core is solved afresh (about 0.5 s), so steps 1 and 2
+                  look at the two codes alone, and only this sweep covers the range.
   4. loop         cuewell from reset (RST_N low to 100 us) for TARGET + EXTRA waits; the code after each
                   decision is read; settled = the codes after the last 4 decisions span one code at most
                   (with a ripple, the last 14: one beat of its edges against the decisions).
@@ -44,7 +47,8 @@ judges where it settles.
 Printed: itest, balance_code, settled (1/0), settled_code (the lower one), settled_toggle, error_codes (the
 settled code farthest from the balance, in codes; over the judged decisions if the loop did not settle).
 With to set, the same four figures with the suffix _up judge the decisions before the move against the first
-balance (printed only), then itest_to, balance_code_to, and settled, settled_code, settled_toggle and
+balance (printed only; that balance_code comes from the two codes of the sizing, step 2, when their sign
+changes), then itest_to, balance_code_to, and settled, settled_code, settled_toggle and
 error_codes judge the decisions after the move against the new balance.
 Exits non-zero only when a simulation fails.
 """
@@ -87,7 +91,7 @@ EHOLD hold 0 SNSB 0 1
 RHOLD hold SNSA 1
 .control
 save i(EHOLD) v(SNSB) v(PW)
-dc VCODE 0 31 1
+dc VCODE {first} {last} 1
 wrdata {name}.txt i(EHOLD) v(SNSB) v(PW)
 .endc
 .end
@@ -156,14 +160,19 @@ def loop_environment():
     return ENVIRONMENT.replace("VDD VDD 0 {vdd}", source, 1)
 
 
-def balance_sweep(folder, name, itest, core):
-    deck = DC_DECK.format(cells=header_and_cells(), core=core, env=ENVIRONMENT, test=test_source(itest), name=name)
+def balance_sweep(folder, name, itest, core, first=0, last=31):
+    """I(P1) - I(N1) with A held at V(B), at codes first..last (i(EHOLD): what A takes from the holder reversed),
+    indexed by code: entries outside first..last are nan."""
+    deck = DC_DECK.format(cells=header_and_cells(), core=core, env=ENVIRONMENT, test=test_source(itest), name=name,
+                          first=first, last=last)
     (folder / f"{name}.txt").unlink(missing_ok=True)
     run(folder, name, deck)
     _, values = table(folder / f"{name}.txt", 3)
-    if len(values) != 32:
-        raise SystemExit(f"inrange: {name} has {len(values)} points, not 32")
-    return values[:, 0]           # i(EHOLD): what A takes from the holder reversed, I(P1) - I(N1)
+    if len(values) != last - first + 1:
+        raise SystemExit(f"inrange: {name} has {len(values)} points, not {last - first + 1}")
+    inet = np.full(32, np.nan)
+    inet[first:last + 1] = values[:, 0]
+    return inet
 
 
 def to_level_from_env():
@@ -177,13 +186,18 @@ def to_level_from_env():
     return None
 
 
-def size_test_current(folder, core, inet0, target, tag=""):
-    """The test current that puts the balance between codes target - 1 and target, and the balance code."""
+def size_test_current(folder, core, inet0, target, tag="", full=True):
+    """The test current that puts the balance between codes target - 1 and target, and the balance code.
+    With full False (a balance that is printed only) and the sign found between the two codes, the balance
+    code is target, from the two codes alone, with no sweep of the range.
+    The sizing looks at those two codes alone; the balance code comes from one sweep of all 32 codes with the
+    current found (each .dc point of the whole core is solved afresh, about 0.5 s: the two-code sweeps keep the
+    sizing to a few points)."""
     if inet0[target - 1] >= 0 or inet0[target] >= 0:
         raise SystemExit(f"inrange: the core balances by itself near code {target}: {inet0[target - 1]:.3e}, "
                          f"{inet0[target]:.3e}; no test current is needed there")
     itest = float(np.sqrt(inet0[target - 1] * inet0[target])) / 2
-    inet = balance_sweep(folder, f"balance{tag}", itest, core)
+    inet = balance_sweep(folder, f"size{tag}", itest, core, target - 1, target)
     # the test current also moves B, and with it the singles' drain voltage: correct it until the balance
     # falls between codes target - 1 and target (two corrections at most)
     for k in range(2):
@@ -192,7 +206,10 @@ def size_test_current(folder, core, inet0, target, tag=""):
             break
         mid = float(np.sqrt(abs(lo * hi)))
         itest += mid / 2 if hi < 0 else -mid / 2
-        inet = balance_sweep(folder, f"balance{tag}{k + 2}", itest, core)
+        inet = balance_sweep(folder, f"size{tag}{k + 2}", itest, core, target - 1, target)
+    if not full and inet[target - 1] < 0 <= inet[target]:
+        return itest, target
+    inet = balance_sweep(folder, f"balance{tag}", itest, core)
     up = np.nonzero(inet >= 0)[0]
     return itest, int(up[0]) if len(up) else 32
 
@@ -221,8 +238,12 @@ def main():
     target = TARGET[level]
     core = with_root(ROOT / "ip" / "cuewell_core.sp")
 
-    inet0 = balance_sweep(folder, "calibration", 0.0, core)
-    itest, balance_code = size_test_current(folder, core, inet0, target)
+    inet0 = balance_sweep(folder, "calibration", 0.0, core, target - 1, target)
+    if to is not None:
+        inet0_to = balance_sweep(folder, "calibration_to", 0.0, core, TARGET[to] - 1, TARGET[to])
+        inet0 = np.where(np.isnan(inet0), inet0_to, inet0)
+    # with the balance moving (to set), the first balance judges nothing (printed only, suffix _up)
+    itest, balance_code = size_test_current(folder, core, inet0, target, full=to is None)
     if to is not None:
         if TARGET[to] >= target:
             raise SystemExit(f"inrange: to = {to} (code {TARGET[to]}) is not below level {level} (code {target})")

@@ -1,5 +1,5 @@
 * vneg_ok: -1.0 V rail and bias detector with hysteresis, a release delay, and the p-well clamps. (doc/design.md)
-* OK needs the rail, the bias (IBIAS is the bias block's diode node), VDD, and 20 to 30 us with all three:
+* OK needs the rail, the bias (IBIAS is the bias block's diode node), VDD, and 14 to 50 us with all three:
 * a missing or late IBIAS clamps PW and forces code 0 as a missing rail does.
 .subckt vneg_ok VDD VSS VNEG PW IBIAS OK BAD
 * bias copy: one unit of the bias block's diode (nine units, 0.125 uA each) into two 5 V PMOS diode units,
@@ -28,10 +28,14 @@ XMDET X VSS xd VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58
 XMDET2 xd VSS xs VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stack: Vgs = 0 leakage down ~10x (ff 125 C) for slow VDD ramps
 XMCS xs gn VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bias gate: 80x XMND, ~2.5 uA, over 5x the pull-ups with hysteresis; off with no bias, so X stays high
 * X -> XI, an inverter for the hysteresis switch XMPS. X -> XB -> Y -> Z -> BAD, VDD..VNEG, with a release
-* delay: with X low, XB climbs from VNEG on the bias copy's 31 nA into XCT, so BAD falls 20 to 30 us after
+* delay: with X low, XB climbs from VNEG on the bias copy's 31 nA into XCT, so BAD falls 14 to 50 us after
 * the rail, the bias and VDD are good, and never within a VDD ramp of 10 us: the clamps hold PW until VDD is
-* up and the buffer has its bias (doc/failures.md, sequence at 500 pF). XB's slow ramp meets only XMI2,
-* whose crowbar XMI2S caps at 31 nA; XMFB makes Y snap, and Z and BAD switch in well under 1 us.
+* up and the buffer has its bias (doc/failures.md, sequence at 500 pF). XB's slow ramp meets only XMI2, whose
+* pull-up leg XMI2S (off once OK is high) caps its crowbar; against that leg's 0.5 uA the full-strength XMI2N
+* pulls Y down within about a microsecond, and Z and BAD follow. Y, Z and BAD are thus held by full-strength
+* devices once OK is high: with XMI2 and XMI3 starved on those legs (the first cut), every .dc point of the
+* core took about twice as many Newton iterations (doc/failures.md, 69). XI keeps its starved pull-up, so that
+* with no bias it stays low.
 XMHS xis ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 31 nA: caps XI's crowbar while X moves slowly (inside the rail-loss window)
 XMHP XI X xis VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on X; with no bias XI stays low, hysteresis on
 XMHN XI X VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on X
@@ -39,13 +43,13 @@ XMBT tp ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=
 XMVS tq vdgb tp VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the timer runs only while VDD is good (vdgb low)
 XMI1P XB X tq VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while X is low; small load on X
 XMI1N XB X VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets the timer at once when X rises
-XCT XB VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ~0.5 pF: XB from VNEG to XMI2's trip (near VDD - 0.9 V) in ~20 to 40 us at 31 nA
-XMI2P Y XB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls Y up while XB is low
-XMI2N Y XB ys VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls Y down through XMI2S
-XMI2S ys gn VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ = XMND, 31 nA: caps XMI2's crowbar while XB climbs; Y falls in ~1 us
-XMI3S zs ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 62 nA: caps XMI3's crowbar while Y moves; with no bias Z stays low
-XMI3P Z Y zs VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small
-XMFB Y Z VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback: once Z rises, Y snaps to VNEG (else Y sat mid for ~10 us, 0.9 uA of crowbar into VNEG); XMI2P beats it
+XCT XB VNEG sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ ~1 pF to VNEG (XB follows the rail as it comes, so XMI2N stays off; the trip is XB - VNEG): XB from VNEG to XMI2's trip (XMI2N's threshold above VNEG, ~0.9 V) in 14 to 50 us at 31 nA (bench release)
+XMI2S ys VNEG yt VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up leg, gate at VNEG: on with or without the bias (Y high while no bias), and at VDD 0 with the rail up (cases 3, 4)
+XMI2T yt VNEG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series unit (l 40 in all): ~0.5 uA at tt; caps the crowbar while XB passes XMI2N's threshold
+XMI2P Y XB ys VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls Y up while XB is low
+XMI2N Y XB VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ full strength: Y low once XB passes its threshold; against XMI2S that trip sits ~0.9 V above VNEG
+XCY Y VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ ~50 fF: Y follows VDD at power-up with no rail (XMI2S off), so Z and BAD start as the clamps need
+XMI3P Z Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small; Y moves fast (XMI2N at full strength), so no starving
 XMI3N Z Y VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small
 XMI4P BAD Z VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clamp gates and the buffer's DIS switches
 XMI4N BAD Z VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the clamp gates
@@ -78,6 +82,6 @@ CWGSU GSU VSS 3f $ local
 CWIBK ibk VSS 3f $ local
 CWVDG vdg VSS 3f $ local
 CWVDGB vdgb VSS 3f $ local
-CWGN gn VSS 5f $ to XMCS and XMI2S, about 50 um
+CWGN gn VSS 5f $ to XMCS, about 50 um
 CWIB IBIAS VSS 30f $ the bias block's diode node to here, about 300 um
 .ends vneg_ok

@@ -117,7 +117,7 @@ TCODE, TFLAG is the flag and ATEST carries PW, all without the clock.
    (CODE = TCODE, TFLAG) take TMODE as it stands.
 8. **IBIAS with the rails.** OK means the rail, the bias and VDD are present: while IBIAS is missing or late, or
    VDD is below about 1.45 V (ss, -40 C; 1.35 V tt, 1.2 V ff, 125 C), OK stays low, PW is clamped to VSS and
-   CODE reads 0; OK rises 20 to 30 us after all three are present (sequence cases 8 and 9, rows
+   CODE reads 0; OK rises 14 to 50 us after all three are present (bench release) (sequence cases 8 and 9, rows
    sequence_bias_missing_ok, sequence_bias_missing_code and sequence_bias_late_returns). Bring IBIAS up with
    VDD; a domain that needs its bias at once must not wait on a late IBIAS.
 9. **VDD still within a wait.** The auto-zero at the start of each wait (16 clocks, 488 us) cancels where VDD

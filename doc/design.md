@@ -71,7 +71,7 @@ analog core) and ip/cuewell.sp adds the search through ngspice's d_cosim.
 | bias | mirrors of IBIAS | VDD VSS VNEG IBIAS OK IB_CMP IB_BUF | cuts the buffer's current while OK is low |
 | tswitch | g5v0d10v5 pass gate in a VNEG p-well | VDD VSS VNEG EN PW ATEST | R_on under 0.5 kohm |
 | bcomp | five binary-weighted metal caps (1 to 16 units of 0.78 fF) from the level-shifted code bits to B | D0..D4 B VSS | each code step lifts B by about what PW's step pulls it down |
-| vneg_ok | rail, bias and VDD detector with hysteresis, release delay, PW clamps | VDD VSS VNEG PW IBIAS OK BAD | OK high 20 to 30 us after the rail (about -0.7 V), IBIAS and VDD (about abs(Vtp) + 0.4 V) are good; clamps PW to VSS |
+| vneg_ok | rail, bias and VDD detector with hysteresis, release delay, PW clamps | VDD VSS VNEG PW IBIAS OK BAD | OK high 14 to 50 us after the rail (about -0.7 V), IBIAS and VDD (about abs(Vtp) + 0.4 V) are good; clamps PW to VSS |
 
 Top pins (ip/cuewell.sp): VDD VSS VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE[4:0] PW ATEST TFLAG CODE[4:0]
 SNSA SNSB. SNSA and SNSB are the sense nodes A and B themselves, as probe ports.
@@ -306,10 +306,17 @@ IBIAS OK BAD; IBIAS is the bias block's diode node. OK means the rail, the bias 
 - **VDD.** XMVD (5 V PMOS w 0.42 l 20, gate at VSS) against a 62 nA copy passes at 1.45 V (ss -40 C), 1.35 V
   (tt) and 1.2 V (ff 125 C), tracking the buffer's 5 V PMOS, which have no headroom below that (a release at
   VDD 1.17 V on a 1 ms ramp lifted PW to +0.43 V: doc/failures.md).
-- **Release delay.** With X low and VDD good, XB climbs from VNEG on 31 nA into XCT (about 0.5 pF), and OK rises
-  20 to 30 us after the rail, the bias and VDD are all good, never within a 10 us VDD ramp; it falls at once
-  when the rail is lost. XB's slow ramp meets only stages starved from the bias copy (31 to 62 nA), and XMFB
-  makes one snap, so that the delay puts no crowbar current into VNEG.
+- **Release delay.** With X low and VDD good, XB climbs from VNEG on 31 nA into XCT (about 1 pF, to VNEG, so
+  that XB follows the rail as it comes and its trip is XB - VNEG), and OK rises once XB passes XMI2N's threshold:
+  14, 27 and 48 us after VDD is at full (ff_hot, tt, ss_cold), 14 to 50 us after the rail is back (bench
+  release, runs rel_ff_hot, rel_tt and rel_ss_cold, 2026-12-23 21:05); never within a 10 us VDD ramp. It falls
+  when X rises: 17, 29 and 62 us after the rail starts to fall (10 us to 0 V) in the same runs, the time that
+  the pull-ups take to lift X. XI's pull-up is starved from the bias copy (31 nA; with no bias XI stays low),
+  XMI2's pull-up by two long 5 V PMOS with their gates at VNEG (about 0.5 uA), so that the delay puts little
+  crowbar current into VNEG, and Y, Z and BAD are held by full-strength devices once OK is high. With XMI2
+  starved on its pull-down and XMI3 on its pull-up from the bias copy (the first cut of this delay), every .dc
+  point of the core took about twice as many Newton iterations (trip, tt, samples 1 and 2: 28,092 and 29,136
+  iterations against 15,793 and 23,294; doc/failures.md, 69).
 - **Clamps.** Active clamp XMCL (5 V NMOS, body at VNEG): PW to VSS while OK is low, gate BAD = VDD. Start-up
   clamp XMSU (nfet_01v8_lvt w 200 l 0.5 in the p-well PW itself): its gate GSU is coupled to VDD by XCG
   (60 x 60 um, about 7 pF, about 90 % of VDD), so it conducts from VDD about 0.5 V on, before any 5 V device can;

@@ -379,3 +379,24 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     still 0.24 V off (SNSB 1.20 V), a pA node that 200 us cannot settle (16:35, by hand with signoff's
     .spiceinit); removing XMFB alone did not make the points faster. A start that converges for the core's .dc
     points with the delay, without the fallback, is the next step.
+69. **vneg_ok's delay stages starved on the wrong legs cost every .dc point of the core** (entry 68, (3)). With
+    XMI2 starved on its pull-down (31 nA from the bias copy) and XMI3 on its pull-up (62 nA), the released state
+    (Y low, Z high) was held by those weak legs, and ngspice's gmin stepping, which every .dc point of the core
+    ends in, took about twice as many Newton iterations: trip at tt, samples 1 and 2, 28,092 and 29,136
+    iterations against 15,793 and 23,294 now, and 12,292 and 13,415 with the detector as it was before the bias,
+    VDD and delay stages (2026-12-23 20:40, scratch copies of one signoff run's decks with signoff's .spiceinit;
+    iteration counts, since the time per iteration moved up to threefold with the machine's load). Changing
+    ngspice's gmin factor (10 to 1000), its number of gmin steps or its solver (KLU: singular matrix at the
+    sense array) did not help in the same way on every sample. Fix: each stage starved on the leg that is off
+    once OK is high. XMI2's pull-up is two long 5 V PMOS with their gates at VNEG (about 0.5 uA, with or
+    without the bias), its pull-down full strength, so its trip is XMI2N's threshold and XCT is now about 1 pF;
+    XMI3 and the feedback XMFB are gone (Y now falls within about a microsecond). Two faults of the first try,
+    found by vneg_ok alone and the sequence bench: (a) XMFB against a weak pull-up latched Y low, so OK never
+    fell with the rail; (b) with XCT to VSS, XB lagged the rail as it came, XMI2N pulled Y down, Z rose, and
+    XMGD emptied the start-up clamp's gate (GSU at -0.59 V before VDD came): PW reached 0.277 V at 200 pF and
+    0.332 V at 500 pF in cases 8 and 9 at ff_hot. XCT now goes to VNEG, so that XB follows the rail; GSU
+    reaches 1.8 V in the ramp as before, and the sequence rows are met at every corner (runs seq2_tt,
+    seq2_ss_cold, seq2_ff_hot, 2026-12-23 20:40). The release delay is now 14, 27 and 48 us at ff_hot, tt and
+    ss_cold (bench release). With the sizing sweeps of the in-range bench cut to the two codes they read, the
+    balance sweep at ss_cold, 25 C, levels 3 and 5 found every point by gmin stepping (no transient operating
+    point), balance 26 and 20, and the loops toggled 25/26 and 19/20 (runs ir_ss3 and ir_ss5, 21:04).
