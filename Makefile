@@ -3,7 +3,7 @@
 #   make run    the closed loop at tt, 25 C: settled code and the 32-code leakage sweep (bench leak_search);
 #               builds the search and the drawn cells first
 #   make test   the drawn cells, the pytest suite, then every sign-off check (the IP, then each drawn cell)
-#   make layout the drawn cells, from scratch: build/layout/{mirror,comparator,sense_array}.gds (Magic)
+#   make layout the drawn cells, from scratch: build/layout/{mirror,comparator,sense_array,dac,buffer}.gds (Magic)
 #   make model  the Verilog-A model, model/cuewell.va, compiled by OpenVAF to build/cuewell.osdi
 #   make plots  the datasheet's plots: runs its benches through signoff sim, writes doc/img/*.png (not CI)
 #   make records the records made with the Verilog-A model (build/cuewell.osdi): doc/records/ (not CI)
@@ -13,7 +13,7 @@ COSIM    := build/search_cosim.so
 VLNGGEN  := build/cosim
 SIGNOFF  := signoff/cuewell.toml
 MODEL    := build/cuewell.osdi
-CELLS_SIGNOFF := signoff/mirror.toml signoff/comparator.toml signoff/sense_array.toml
+CELLS_SIGNOFF := signoff/mirror.toml signoff/comparator.toml signoff/sense_array.toml signoff/dac.toml signoff/buffer.toml
 
 .PHONY: all run test clean layout model plots records
 
@@ -44,7 +44,7 @@ clean:
 
 # Drawn cells: one Magic Tcl script a cell (layout/), from the kit's device generators. Each GDS is
 # written again from scratch; a script that stops with an error leaves no GDS.
-LAYOUT_CELLS := mirror comparator sense_array
+LAYOUT_CELLS := mirror comparator sense_array dac buffer
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))

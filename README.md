@@ -9,12 +9,13 @@ nfet_01v8_lvt singles and stacks in the deep-n-well p-well PW, a cascoded 2:1 PM
 comparator, a tracking search in SystemVerilog, a 5-bit res_high_po string DAC and a Miller buffer that drives
 PW from 0 to -0.62 V in 20 mV steps.
 **What:** hand-written SPICE subcircuits (ip/), the search (rtl/), plain ngspice benches (benches/), the drawn
-core in Magic Tcl (layout/: sense array, mirror, comparator), a Verilog-A model of the monitor, DAC and buffer
+cells in Magic Tcl (layout/: sense array, mirror, comparator, DAC, buffer), a Verilog-A model of the monitor, DAC and buffer
 (model/), the search's run through the stock OpenROAD flow (flow/), and the sign-off configurations
 (signoff/). doc/design.md explains the design; doc/datasheet.md is the datasheet.
 
-Every block is in transistors and meets its rows at every corner on the schematic; the sense array, mirror and
-comparator are drawn, pass DRC and LVS, and the whole core is judged with their extracted netlists. The model is
+Every block is in transistors and meets its rows at every corner on the schematic; the sense array, mirror,
+comparator, DAC and buffer are drawn, pass DRC and LVS, and the whole core is judged with their extracted
+netlists, so that every row of the p-well's path (the DAC, the buffer and PW's load) is judged on layout. The model is
 fitted at each corner from block simulations and judged against the transistors; the search has its
 self-checking bench around the model, a reset test in Icarus and a routed run through the flow. With the balance
 moved into the range by a bench's test current, the closed loop toggles at the balance at every corner, 25 and
@@ -164,11 +165,11 @@ doc/attempts/ci_time.md).
 
     make run     # the closed loop at typical: the settled code and the 32-code leakage sweep (builds the
                  # search and the drawn cells first; .ci/run runs it, then make test)
-    make layout  # the drawn cells: build/layout/{mirror,comparator,sense_array}.gds
+    make layout  # the drawn cells: build/layout/{mirror,comparator,sense_array,dac,buffer}.gds
     make model   # the Verilog-A model, model/cuewell.va, compiled by OpenVAF into build/cuewell.osdi
     make test    # what .ci/run calls: the drawn cells, the model, python3 -m pytest -q tests, then signoff
                  # run on signoff/cuewell.toml, signoff/mirror.toml, signoff/comparator.toml,
-                 # signoff/sense_array.toml
+                 # signoff/sense_array.toml, signoff/dac.toml, signoff/buffer.toml
     make plots   # not CI: the datasheet's plots (doc/img/), from benches run through signoff sim (20 minutes)
     make records # not CI: the records made with the model (doc/records/)
 
@@ -191,9 +192,10 @@ signoff/pending with its reason.
   simulations at a corner).
 - flow/: the search through the stock OpenROAD flow on sky130hd (run.sh, config.mk, constraint.sdc) and the
   script that reads its figures.
-- layout/: one Magic Tcl script a drawn cell (mirror, comparator, sense_array) and their shared helpers.
+- layout/: one Magic Tcl script a drawn cell (mirror, comparator, sense_array, dac, buffer) and their shared
+  helpers.
 - benches/: one deck a row (trip, settle, pm, dacbuf, tester, power, sequence, composition, vddstep, and the
-  drawn cells' mirror_ratio, comparator_trip, sense_ratio), the command benches leak_search.py, inrange.py
+  drawn cells' mirror_ratio, comparator_trip, sense_ratio, dac_taps, buffer_alone), the command benches leak_search.py, inrange.py
   (also the bench follow: the balance moving down) and
   model.py with their shared monitor.py, the logic's benches logic.py (around the model) and reset.py (Icarus,
   with reset_tb.sv), and the leakage-minimum finder leakmin.py.

@@ -2,8 +2,9 @@
 
 - Description: leakage-ratio monitor with adaptive reverse body bias for the NMOS p-well of an always-on domain
 - Kit: SKY130 (sky130A), 1.8 V devices with g5v0d10v5 devices on the -1.0 V rail
-- Views: hand-written SPICE (ip/), the search in SystemVerilog (rtl/), the drawn sense array, mirror and
-  comparator (layout/), a Verilog-A model of the monitor, DAC and buffer (model/cuewell.va)
+- Views: hand-written SPICE (ip/), the search in SystemVerilog (rtl/), the drawn sense array, mirror,
+  comparator, DAC and buffer (layout/, Magic Tcl; GDS by `make layout`), a Verilog-A model of the monitor, DAC
+  and buffer (model/cuewell.va)
 - Design: doc/design.md. Sign-off: `signoff run signoff/cuewell.toml`; open items: signoff/pending.
 
 Laid out in the manner of the kit's analog IP datasheets: the sky130_ef_ip__rdac3v_8bit datasheet (its sections
@@ -11,7 +12,8 @@ Laid out in the manner of the kit's analog IP datasheets: the sky130_ef_ip__rdac
 Summary" of sky130_ef_ip__rdac3v_8bit (a table of min, typ and max against limits, each marked with its netlist
 source, then the plots). Where the summary there names one netlist source for the whole table, each row here
 names its own: **schematic** (ip/*.sp), **extracted** (the sense array, mirror and comparator from their drawn
-cells, capacitance extracted, the rest from ip/*.sp) or **model** (model/cuewell.va).
+cells, capacitance extracted, the rest from ip/*.sp; from run ci9 on, the DAC and the buffer too) or **model**
+(model/cuewell.va).
 
 ## Runs named in this datasheet
 
@@ -232,13 +234,22 @@ signoff/cuewell.toml dacbuf --corner tt --samples 30`, 2026-12-23 02:56 (535 s w
 
 ## Layout
 
-The drawn core: the three cells from layout/ (`make layout`), each passing DRC and LVS in run ci2. Sense array
-(singles and stacks interleaved in one deep-n-well p-well, dummies and a guard ring), mirror (common centroid,
-P1a P2 P1b, MA over MB), comparator (the pair interdigitated with dummies, INP shielded).
+The drawn cells from layout/ (`make layout`), each passing DRC and LVS (the sense array, mirror and comparator
+in run ci2 and every run since; the DAC and the buffer in run ci9). Sense array (singles and stacks interleaved
+in one deep-n-well p-well, dummies and a guard ring), mirror (common centroid, P1a P2 P1b, MA over MB),
+comparator (the pair interdigitated with dummies, INP shielded), DAC (the 31 res_high_po string units alike in
+width, length and orientation in one row with a dummy unit at each end, the NMOS tree beside them in a VNEG
+p-well in deep n-well; 86.2 x 75.7 um) and buffer (the input pair common-centroid ABBA with dummies, the NMOS
+mirror load matched the same way, the output stage's 28 + 28 units, the Miller capacitor's six MIM units, Rz
+and the load's RC; 226.8 x 87.3 um). Each cell's own row (signoff/CELL.toml): the DAC's largest tap error
+against -20 mV a code over the 32 codes, at most 2 mV, 1.20, 1.10 and 1.31 mV at tt, ss_cold and ff_hot; the
+buffer's offset as a follower, 0.029 to 0.050 mV, and its phase margin at 500 pF, 64.5 to 84.0 deg (run ci9).
 
 ![sense array](img/sense_array.png)
 ![mirror](img/mirror.png)
 ![comparator](img/comparator.png)
+![dac](img/dac.png)
+![buffer](img/buffer.png)
 
 ## Model
 

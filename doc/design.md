@@ -422,7 +422,10 @@ card's mismatch term (1.8 percent of a unit) is left out: 0.04 fC on B, a fiftie
 layout/ holds one Magic Tcl script a drawn cell, from the kit's device generators (sky130::*_draw):
 the mirror common-centroid (P1a P2 P1b in a row, MA over MB in each column, dummies at both ends), the
 comparator's pair interdigitated with dummies, the sense array's singles and stacks interleaved in one
-deep-n-well p-well with dummies and a guard ring. `make layout` writes the GDS into build/layout/; the
+deep-n-well p-well with dummies and a guard ring, the DAC's 31 string units alike in one row with a dummy at
+each end and its tree beside them in a VNEG p-well, and the buffer's input pair common-centroid (ABBA) with
+dummies, its mirror load matched the same way, the output stage's 28 + 28 units, the Miller capacitor and the
+load's RC ("dac" and "buffer" above). `make layout` writes the GDS into build/layout/; the
 scripts read each device's nets and sizes from ip/*.sp. Each drawn cell has a configuration of kind analog
 (signoff/CELL.toml: DRC, LVS and rows on the block alone), and signoff/cuewell.toml simulates its
 capacitance-extracted netlist in the whole core.
@@ -433,6 +436,7 @@ capacitance-extracted netlist in the whole core.
 | comparator | offset at most 5 mV, hysteresis 1 to 10 mV, by slow ramps with EQ low and HEN high (comparator_trip) |
 | sense_array | I(A)/I(B) of the drawn array against the netlist's own units, within 2 %, PW = 0 and -0.62 V, 25 C (sense_ratio) |
 | dac | largest tap error abs(V(OUT) + 20 mV x code) over the 32 codes, unloaded, VREFN through 1 kohm, at most 2 mV (dac_taps) |
+| buffer | offset of the drawn follower alone, and its phase margin at 500 pF (buffer_alone) |
 
 ## The search's logic: synchronisers, reset, flow and the logic bench
 
@@ -530,7 +534,7 @@ stack's junction current at B over one single's) follow from the two arrays.
 ### What is fitted, from which simulation
 
 model/fit.py simulates each block alone, as the sign-off gives it ($SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-the sense array, mirror and comparator extracted from their layouts, the other blocks from ip/), at the
+the sense array, mirror, comparator, DAC and buffer extracted from their layouts, the other blocks from ip/), at the
 corner's process and supply:
 
 | parameters | simulation | fit |
@@ -576,12 +580,16 @@ points (doc/failures.md, 53). The bench checks every point anyway. A point with 
 more than 50 mV off the value the held sweep gives it, does not decide. The core's trip is then a range of
 codes, from the last true low point to the first true high one, and the difference takes the range's worse
 end (false_dc_points counts them).
-model_pw_error judges the model's PW: its DAC taps plus the buffer's offset, against -20 mV x code. A
-planted fault, one DAC segment three units long (tests/faults/dac_segment_long.patch), moves it to
-18.3 mV at tt, 25 C and at tt, 125 C (`signoff sim` on a patched copy, ended 02:48 and 02:49), and fails that row.
-The row runs at 125 C, where the runs are cheapest. In the sign-off's own faults check (`signoff run
---only faults`, 2026-12-23, stopped after its fault runs: the clean copy's full spec was not waited for),
-model_pw_error failed at all three corners, 18.34 to 18.37 mV, in 118 s for the three runs.
+model_pw_error judges the model's PW: its DAC taps plus the buffer's offset, against -20 mV x code. The row
+runs at 125 C, where the runs are cheapest. With the DAC drawn, a string unit of another length can no longer
+be planted in ip/dac.sp alone: layout/dac.tcl reads the units' sizes from it and LVS compares them
+(signoff/dac.toml, whose planted fault shorts two taps by metal). The IP's planted fault for this bench is now
+a wiring fault of the core: bit 2's level shifter drives the tree with its outputs exchanged
+(tests/faults/dac_bit2_swapped.patch), so the core's PW is 80 mV off at every code and its trip moves, while
+the model's taps, fitted from the DAC and the level shifters alone, do not. model_pw_error stays met (1.19 mV)
+and model_in_range fails, 4 codes at tt, 125 C (`signoff sim ... model --corner tt --at temp=125` on a patched
+copy, 2026-12-23 23:10); the fault entry names model_in_range. The earlier fault, one segment three units long,
+moved model_pw_error to 18.3 mV (runs of 2026-12-23 02:48 to 02:58 on the schematic DAC).
 
 Runs: `signoff sim signoff/cuewell.toml model --corner C --at temp=T`, 2026-12-23, runs ended 02:56 to 02:58, with
 benches/model.py and the fit as in commit 69e8e38. CPU is the user time of the whole command; up to three runs
