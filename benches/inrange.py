@@ -11,9 +11,11 @@ judges where it settles.
   2. the current  itest = |inet0(t-1) inet0(t)|^0.5 / 2: P1 mirrors twice what B sinks, so the balance falls
                   near codes t-1 and t; corrected (at most twice, by the same rule on the same two codes with
                   itest) until the sign changes between t-1 and t
-  3. balance      the same .dc with itest over all 32 codes: balance_code = first code where I(P1) >= I(N1),
-                  else 32. Every .dc point of the whole core is solved afresh (about 0.5 s), so steps 1 and 2
-                  look at the two codes alone, and only this sweep covers the range.
+  3. balance      the same .dc with itest over codes t-3..t+3: balance_code = the first code there where
+                  I(P1) >= I(N1), when the window's first code is below the balance (or is code 0); else the
+                  same over all 32 codes (32 if none). The codes below the window are not swept: a balance
+                  there would hold the loop below the window and fail its row, not pass it. Every .dc point of
+                  the whole core ends in gmin stepping (about 0.5 s), so steps 1 to 3 look at a few codes.
   4. loop         cuewell from reset (RST_N low to 100 us) for TARGET + EXTRA waits; the code after each
                   decision is read; settled = the codes after the last 4 decisions span one code at most
                   (with a ripple, the last 14: one beat of its edges against the decisions).
@@ -66,6 +68,7 @@ EXTRA = {25: 24, 125: 8}          # waits after the walk to the balance, by temp
 EXTRA_FAST = 8                    # at tt and ff, every temperature (step 4 of the docstring)
 EXTRA_UP = {25: 8}                # the balance moving down (to = level): waits after the walk up, then
 EXTRA_DOWN = {25: 12}             # after the walk down (step 5 of the docstring)
+WINDOW = 3                        # the balance sweep's codes either side of the target (step 3 of the docstring)
 T_RESET = 100e-6
 # VDD ripple of the loop deck (row parameter ripple, in mV, 0 when not set): a square wave of +-ripple around {vdd}
 # at 1.1 kHz, not locked to CLK, its edges tanh(318 cos(2 pi f t)): 10 to 90 % in 1 us, on a plateau at t = 0
@@ -91,6 +94,10 @@ EHOLD hold 0 SNSB 0 1
 RHOLD hold SNSA 1
 .control
 save i(EHOLD) v(SNSB) v(PW)
+* every point of the core ends in gmin stepping (doc/attempts/ci_time.md, attempt 4): go there at once, gmin
+* by 100 a step, as benches/trip.sp and benches/model.py do; a transient fallback runs 1 s (doc/failures.md, 53)
+option noopiter gminfactor=100
+optran 0 1 1 1m 1 0
 dc VCODE {first} {last} 1
 wrdata {name}.txt i(EHOLD) v(SNSB) v(PW)
 .endc
@@ -190,9 +197,9 @@ def size_test_current(folder, core, inet0, target, tag="", full=True):
     """The test current that puts the balance between codes target - 1 and target, and the balance code.
     With full False (a balance that is printed only) and the sign found between the two codes, the balance
     code is target, from the two codes alone, with no sweep of the range.
-    The sizing looks at those two codes alone; the balance code comes from one sweep of all 32 codes with the
-    current found (each .dc point of the whole core is solved afresh, about 0.5 s: the two-code sweeps keep the
-    sizing to a few points)."""
+    The sizing looks at those two codes alone; the balance code comes from a sweep of codes target - 3 to
+    target + 3 with the current found, and of all 32 codes when the sign does not change inside them (each .dc
+    point of the whole core ends in gmin stepping, about 0.5 s: the short sweeps keep the bench to a few points)."""
     if inet0[target - 1] >= 0 or inet0[target] >= 0:
         raise SystemExit(f"inrange: the core balances by itself near code {target}: {inet0[target - 1]:.3e}, "
                          f"{inet0[target]:.3e}; no test current is needed there")
@@ -209,7 +216,14 @@ def size_test_current(folder, core, inet0, target, tag="", full=True):
         inet = balance_sweep(folder, f"size{tag}{k + 2}", itest, core, target - 1, target)
     if not full and inet[target - 1] < 0 <= inet[target]:
         return itest, target
-    inet = balance_sweep(folder, f"balance{tag}", itest, core)
+    # the balance: codes target - 3 to target + 3 with the current found; where the sign changes inside them
+    # (below at the window's first code, or that code is 0), that is the balance; else all 32 codes
+    first, last = max(0, target - WINDOW), min(31, target + WINDOW)
+    inet = balance_sweep(folder, f"balance{tag}", itest, core, first, last)
+    up = np.nonzero(inet >= 0)[0]
+    if len(up) and (first == 0 or inet[first] < 0):
+        return itest, int(up[0])
+    inet = balance_sweep(folder, f"balance_all{tag}", itest, core)
     up = np.nonzero(inet >= 0)[0]
     return itest, int(up[0]) if len(up) else 32
 

@@ -1,16 +1,18 @@
 trip: comparator trip code against the code where the mirrored currents balance (analog core)
 * Row trip_vs_balance (trip.error_codes, max 1, 30 mismatch samples at tt 25 C; each sample is one run).
 * The analog core in the bench environment (doc/design.md, "Bench environment"), tester mode off.
-* 1. .dc of the code up through 0..31 (the code bits from one swept source): trip_code = first code with
-*    FLAG = 1, else 32.
-* 2. .dc again with A held at V(B) (ehold follows SNSB; rhold shorts it onto SNSA): the holder's current
-*    is I(P1) - I(N1), the mirrored current less the singles'; balance_code = first code where it is
-*    >= 0, else 32. error_codes = abs(trip_code - balance_code).
+* 1. .dc of the code up through 0..31 (the code bits from one swept source) with A held at V(B) (ehold
+*    follows SNSB; rhold shorts it onto SNSA): the holder's current is I(P1) - I(N1), the mirrored current
+*    less the singles'; balance_code = first code where it is >= 0, else 32.
+* 2. .dc again with A free, codes 0 to balance_code + 3 (at most 31): trip_code = first code with FLAG = 1,
+*    else 32. error_codes = abs(trip_code - balance_code). A trip above the swept codes is more than 3
+*    codes off and fails the rows (limit 1) as 32 does; with the balance in the middle third the sweep
+*    is about half as long (trip_in_range's 30 samples, balance near 14).
 * 3. Closest approach, a design figure of the nominal cards with no test current (itest = 0 and the
 *    kit's mismatch off: the balance lies outside 0..31): B held at VDD (the mirror off) and A held at a
 *    set voltage, the holder carries the singles' current alone (less P1's drain junction); two sweeps,
-*    at the least and the greatest V(B) of sweep 2, interpolated to each code's V(B). ratio = I(N1) /
-*    I(P1), I(P1) = I(N1) + the holder's current of sweep 2; closest_ratio = its least value over the
+*    at the least and the greatest V(B) of sweep 1, interpolated to each code's V(B). ratio = I(N1) /
+*    I(P1), I(P1) = I(N1) + the holder's current of sweep 1; closest_ratio = its least value over the
 *    codes, closest_code where it is. No row reads these figures: a mismatch sample or a run with a test
 *    current leaves the two sweeps out (half the run's time).
 * Cost: ngspice solves every .dc point afresh from its junction start, not from the point before (a
@@ -65,45 +67,60 @@ rsetb vdd snsb 1e15
 .control
 save v(vdd) v(flag) v(snsa) v(snsb) v(pw) i(ehold) i(vseta) v(ok)
 option noopiter gminfactor=100
-* 1: trip. A floats here (its holder open), so that near the balance it is a high-gain node between P1 and N1,
-* and the mirror's cascode node beside it (P1's inner node) left one point at tt (itest 0.3 nA) to ngspice's
-* transient fallback with "singular matrix". gmin 1e-15 S for this sweep alone gives that point by gmin
-* stepping: about 60 junctions at A carry 1e-15 S x 1 V each, 60 fA against the test current's 300 pA and
-* more; the flag of every point is that of the fallback's run. Sweeps 2 to 4 keep [spice]'s 1e-18 S.
-option gmin=1e-15
-dc vcode 0 31 1
-option gmin=1e-18
-let flagv = v(flag)
-let pwv = v(pw)
-let okv = v(ok)
-* 2: balance, A held at V(B)
+* 1: balance, A held at V(B)
 alter rhold = 1
 dc vcode 0 31 1
 let inet = i(ehold)
 let vbv = v(snsb)
+let pwv = v(pw)
+let okv = v(ok)
 alter rhold = 1e15
-let trip_code = 32
 let balance_code = 32
-let vdd_half = dc1.v(vdd)[0]/2
 let c = 31
 while c >= 0
-  if dc1.flagv[c] > vdd_half
-    let trip_code = c
-  end
   if inet[c] >= 0
     let balance_code = c
+  end
+  let c = c - 1
+end
+* 2: trip, over codes 0 to balance_code + 3 (all 32 from a balance at 28 up): a trip above that is more than 3
+* codes off, so its row fails either way, and trip_code then reads 32. A floats here (its holder open), so
+* that near the balance it is a high-gain node between P1 and N1, and the mirror's cascode node beside it (P1's
+* inner node) left one point at tt (itest 0.3 nA) to ngspice's transient fallback with "singular matrix".
+* gmin 1e-15 S for this sweep alone gives that point by gmin stepping: about 60 junctions at A carry 1e-15 S x
+* 1 V each, 60 fA against the test current's 300 pA and more; the flag of every point is that of the
+* fallback's run. Sweeps 1, 3 and 4 keep [spice]'s 1e-18 S.
+let hi = balance_code + 3
+if hi > 31
+  let hi = 31
+end
+set his = $&hi
+set bals = $&balance_code
+option gmin=1e-15
+dc vcode 0 $his 1
+option gmin=1e-18
+* the plot of this sweep (dc2) is the current one: the balance comes over as a variable
+let balance_code = $bals
+let flagv = v(flag)
+let trip_code = 32
+let vdd_half = dc1.v(vdd)[0]/2
+let c = length(flagv) - 1
+while c >= 0
+  if flagv[c] > vdd_half
+    let trip_code = c
   end
   let c = c - 1
 end
 let error_codes = abs(trip_code - balance_code)
 let ok_low = dc1.okv[0]
 let pw_code31 = dc1.pwv[31]
-let vb_code0 = vbv[0]
-let vb_code31 = vbv[31]
+let vb_code0 = dc1.vbv[0]
+let vb_code31 = dc1.vbv[31]
 print trip_code balance_code error_codes
 print ok_low pw_code31 vb_code0 vb_code31
 if (itest_cs = 0) and (mismatch_cs = 0)
-* 3: the singles alone, B at VDD (the mirror off), A at the lowest and at the highest V(B) of sweep 2;
+  setplot dc1
+* 3: the singles alone, B at VDD (the mirror off), A at the lowest and at the highest V(B) of sweep 1;
 * log(I(N1)) is then interpolated, linearly in V(A), to each code's own V(B) (DIBL is exponential)
   let vlo = vecmin(vbv)
   let vhi = vecmax(vbv) + 0.001
@@ -119,7 +136,7 @@ if (itest_cs = 0) and (mismatch_cs = 0)
   alter vseta dc = $vhis
   dc vcode 0 31 1
   let ihi = -i(vseta)
-  setplot dc2
+  setplot dc1
   let isng = exp(ln(dc3.ilo) + (vbv - vlo)/(vhi - vlo)*(ln(dc4.ihi) - ln(dc3.ilo)))
 * inet = I(P1) - I(N1) flows into ehold; isng = I(N1) flows out of vseta
   let ip1 = inet + isng

@@ -172,9 +172,10 @@ unmeasured; **low** a weakness with no failing case.
      - sequence bench with the load as a parameter: row sequence_pw_loads (50 and 500 pF, every corner); the
        locked sequence rows at 200 pF
      - fixed: case 7 at 500 pF 0.149 V at ff_hot; every case at most 0.253 V at 50, 200 and 500 pF (sequence
-       runs v6, 2026-12-23 15:01 to 15:10; the same in run ci6). The release delay left two in-range points at
-       ss_cold, 25 C to a false operating point or without a start, and slows every .dc point of the core about
-       three times (doc/failures.md, 68; signoff/pending)
+       runs v6, 2026-12-23 15:01 to 15:10; the same in run ci6); at most 0.268 V (ss_cold, 500 pF) in run ci8,
+       after the delay's stages were starved on their off legs (doc/failures.md, 69), which also gave back the two
+       in-range points that the delay had left to a false operating point or without a start (doc/failures.md,
+       68)
    * - F10
      - supply movement inside a wait: at ss_cold, 25 C a 20 mV fall of VDD 170 us into a wait moves V(A) - V(B)
        at the decision by +11.6 mV; held-out loops with +-10 mV of ripple wander over three codes
@@ -194,7 +195,7 @@ unmeasured; **low** a weakness with no failing case.
        PW): rows sequence_bias_missing_ok, sequence_bias_missing_code, sequence_bias_late_returns; their PW
        peaks count in sequence_pw and sequence_pw_loads
      - fixed: OK low and code 0 while the bias is missing, OK and code 31 back once it comes, at every corner
-       and load (runs v6; run ci6)
+       and load (runs v6; runs ci6 and ci8)
    * - F12
      - held-out in-range loops leaned low: at tt, 25 C with the balance between the lower and middle levels
        and at ss_cold, 25 C between the middle and upper, the loop toggled one and two codes below it
@@ -202,9 +203,9 @@ unmeasured; **low** a weakness with no failing case.
      - F1's: bcomp cancels B's kick by each PW step; no further change
      - rows loop_in_range_levels (balances 10 and 20, tt and ss_cold, 25 C) and loop_follows_down (balance
        26 falling to 15 in mid-run, every corner, 25 C), benches inrange and follow
-     - met in the runs of 2026-12-23 13:21 to 13:59 (toggles at every held-out level, 9/10 and 19/20, and
-       follows the balance down to 14/15 at every corner) and in run ci6 except at ss_cold, balance 20, whose run
-       aborted after vneg_ok's release delay came in (signoff/pending; doc/failures.md, 68)
+     - met: toggles at every held-out level, 9/10 and 19/20, and follows the balance down to 14/15 at every
+       corner (runs of 2026-12-23 13:21 to 13:59, and run ci8 at every point, ss_cold, balance 20 included, after
+       the run ci6 had aborted there: doc/failures.md, 68 and 69)
    * - F13
      - the design notes gave the decision's window as 458 us; EQ's edges are the bridge's 1 us in every
        bench, where a flop gives nanoseconds (by reading)

@@ -46,7 +46,8 @@ The array has 78 singles and 30 stacks (rho = 0.769); doc/composition.md gives s
   over the 32 codes is code 31.
 - ngspice's BSIM4 adds gmin x V across each junction; at the default gmin that is a thousand times the real
   junction current at 25 C. Every simulation runs with gmin 1e-18 S, abstol 1e-16 A, chgtol 1e-19 C and
-  reltol 1e-4 (the [spice] options of signoff/cuewell.toml).
+  reltol 1e-4 (the [spice] options of signoff/cuewell.toml); the time step's truncation tolerance, trtol, is
+  50 (5e-3 of each charge, tighter than ngspice's default 7e-3; doc/attempts/ci_time.md, attempt 4).
 - The stack factor is 5.5 to 41 at L = 0.15 um, so rho/s_min = 0.2 (doc/composition.md).
 
 **Consequence.** The mirrored currents never balance inside 0..31 on these cards, so the loop rails at code
@@ -583,13 +584,15 @@ end (false_dc_points counts them).
 model_pw_error judges the model's PW: its DAC taps plus the buffer's offset, against -20 mV x code. The row
 runs at 125 C, where the runs are cheapest. With the DAC drawn, a string unit of another length can no longer
 be planted in ip/dac.sp alone: layout/dac.tcl reads the units' sizes from it and LVS compares them
-(signoff/dac.toml, whose planted fault shorts two taps by metal). The IP's planted fault for this bench is now
-a wiring fault of the core: bit 2's level shifter drives the tree with its outputs exchanged
-(tests/faults/dac_bit2_swapped.patch), so the core's PW is 80 mV off at every code and its trip moves, while
-the model's taps, fitted from the DAC and the level shifters alone, do not. model_pw_error stays met (1.19 mV)
-and model_in_range fails, 4 codes at tt, 125 C (`signoff sim ... model --corner tt --at temp=125` on a patched
-copy, 2026-12-23 23:10); the fault entry names model_in_range. The earlier fault, one segment three units long,
-moved model_pw_error to 18.3 mV (runs of 2026-12-23 02:48 to 02:58 on the schematic DAC).
+(signoff/dac.toml, whose planted fault shorts two taps by metal). The IP's planted fault for this row is the
+level shifter's output ports exchanged in its subcircuit line (tests/faults/lshift_outputs_swapped.patch):
+every code bit reaches the tree inverted, the model's taps, fitted from the DAC and the five level shifters,
+follow, and model_pw_error reads 620.1 mV at tt, 125 C (`signoff sim ... model --corner tt --at temp=125` on a
+patched copy, 2026-12-24 00:27). A first try exchanged bit 2's outputs in the core alone: the model's taps did
+not move, model_pw_error stayed met and model_in_range failed instead (doc/failures.md, 72); rerunning that
+row at its six points cost some 370 CPU s in CI, against about 100 for this one. The earlier fault, one
+segment three units long, moved model_pw_error to 18.3 mV (runs of 2026-12-23 02:48 to 02:58 on the
+schematic DAC).
 
 Runs: `signoff sim signoff/cuewell.toml model --corner C --at temp=T`, 2026-12-23, runs ended 02:56 to 02:58, with
 benches/model.py and the fit as in commit 69e8e38. CPU is the user time of the whole command; up to three runs

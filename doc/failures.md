@@ -410,3 +410,16 @@ One entry for each failure met while designing: what was seen, its cause, the fi
 71. **buffer_alone gave no phase margin** (`signoff sim signoff/buffer.toml buffer_alone --corner tt`, 19:46).
     Cause: the running minimum was made after the .dc analysis, so it lived in the dc plot and the .ac plots
     that followed could not see it. Fix: it is made before any analysis (the const plot), as benches/pm.sp does.
+72. **A planted fault of the DAC's wiring did not fail the row it was written for** (`signoff sim
+    signoff/cuewell.toml model --corner tt --at temp=125` on a patched copy, 2026-12-23 23:10). With the DAC
+    drawn, the earlier fault (one string unit three times as long) can no longer be planted in ip/dac.sp alone, so
+    the new one exchanges bit 2's level-shifter outputs in the core. It was written to fail model_pw_error, which
+    stayed met (1.19 mV). Cause: the model's taps are fitted from the DAC and the level shifters simulated alone,
+    wired as they should be, so a fault in the core's wiring does not reach them. The core's trip moves, and
+    model_in_range failed (4 codes), a row whose rerun at its six points costs some 370 CPU s in CI. Fix: the
+    planted fault exchanges the level shifter's output ports in its subcircuit line, which the fit sees:
+    model_pw_error 620.1 mV at tt, 125 C (2026-12-24 00:27).
+73. **The drawn buffer makes every .dc point of the core dearer** (doc/attempts/ci_time.md, attempt 4): 7 to 79
+    percent more Newton iterations in the trip bench's samples, and about a fifth more CPU in the in-range loops
+    at ss_cold, 25 C. Cause not found (not the devices' source and drain order, the dummies, the parasitic
+    capacitors or the load resistors' model). Not mended; the time step's tolerance (trtol 50, kept) pays for it.

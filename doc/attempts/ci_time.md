@@ -81,3 +81,61 @@ The design of ci6 with the three in-range items it failed on listed in signoff/p
 SIGNOFF OPEN for the IP (every miss listed), SIGNOFF PASS for the three cells. 1,766 s wall and 11,783 CPU
 seconds. ci6 and ci7 differ by 2,000 CPU s on one design; hand runs of single decks shared the machine with
 part of ci7 (16:27 to 16:36). Both are over 9,000: open.
+
+## Run ci8 (2026-12-23 22:15, clean clone of 284b843, 8 cores)
+
+vneg_ok's delay stages starved on their off legs (every .dc point of the core about half the Newton iterations of
+ci6's) and the in-range bench's sizing sweeps on two codes. Green: SIGNOFF OPEN for the IP (the two VDD-ripple
+items, listed), SIGNOFF PASS for the three cells. 1,646 s wall and 10,555 CPU seconds (`time`'s user figure).
+Per bench (sum of each run folder's first to last file time, eight runs at once on eight cores, so close to
+their CPU): inrange 2,681 s (24 runs; the loops 2,221, the sweeps 460), dacbuf 2,502 (90), trip 1,497 (63),
+leak_search 1,155 (6), sequence 1,093 (9), follow 682 (3), tester 302, model 253, settle 211, power 110,
+flow 76, pm 8; `make run`'s own leak_search besides. Over 9,000: open.
+
+## Attempt 4: where a run's time goes, and the time step's tolerance (2026-12-23, 22:40 to 23:38)
+
+Scratch copies of ci8's decks, run by hand with signoff's .spiceinit (SPICE_USERINIT_DIR), one at a time or a
+few at once on the quiet machine; iteration counts from ngspice's `rusage`.
+- **The closed loop.** 3 ms of the in-range loop at tt, 25 C, balance 15: 3,157 time points, 16.1 CPU s
+  (about 5 ms a point, 3.4 Newton iterations a point, 21 % of the steps rejected). A quiet clock period takes 3
+  points; the two periods of each decision take 200 to 430 points each: EQ's rise with the code's step (the
+  level shifter's flip, the comparator's EQ inverter, A's kick) and EQ's fall (the auto-zero's release). About
+  550 points a wait, so the loop's cost goes with its number of waits. ngspice's KLU solver (its default) and
+  Sparse 1.3 cost the same; code bits with 10 ns edges in place of the bridge's 1 us cost 11 % more.
+- **dacbuf.** ss_cold, sample 1: 5,501 points in 27 s; 1,120 in the first 80 us (the start from uic), about 105
+  in the first 0.5 us of each code's slot (the bit's edge), 20 in the rest of it. A start from an operating
+  point at tt gave the same 1.9419 mV for 15 % less CPU, but the operating point fails at ss_cold; not kept.
+- **The .dc points.** Each point of the core's .dc ends in gmin stepping, even a point repeated at the same
+  code (trip, tt, sample 1: 9 points of codes 0 to 2, 1,678 iterations with the bench's options); direct Newton
+  from the point before runs out of iterations, and itl2 = 500 only spends more. With the buffer replaced by an
+  ideal follower the same points took 166 iterations, and with its 28 load PMOS replaced by an ideal 28 uA
+  source 379, so the direct solve fails in the buffer's loop with the core around it (the buffer alone
+  converges at most points). vntol, abstol, reltol 1e-3, pivrel, pivtol, rshunt, source stepping in place of
+  gmin stepping, true gmin stepping with 3 to 9 steps and gmin factors of 10 to 1000 did not help; source
+  and true gmin stepping failed to transient operating points. Not mended: the .dc benches (trip, the in-range
+  sweeps, model) keep their cost.
+- **The drawn DAC and buffer.** Extracted in place of their schematics, the core's .dc points take 7 to 79 %
+  more iterations (trip at tt, itest 0.6 and 0.3 nA and samples 1 and 2: 25,547 against 19,042, 27,873 against
+  21,618, 25,113 against 14,004, 22,769 against 21,304); in sample 1 the buffer's layout is the cause (23,101
+  with the buffer alone extracted, 15,910 with the DAC alone), and the
+  in-range loops at ss_cold, 25 C (six runs) took 1,176 CPU s (run x7) against about 980 in ci8. Neither the
+  devices' source and drain order, the dummies, the parasitic capacitors nor the load resistors' model
+  explained the extra iterations; the fingers of the pair and the mirror (eight and four devices in place of
+  two and two) were not tried apart.
+- **The time step's tolerance.** trtol multiplies the truncation error that a step may leave (ngspice's
+  default 7; with reltol 1e-4 the error is 7e-4 of each charge, ten times tighter than ngspice's default of
+  reltol 1e-3). On the 3 ms loop: trtol 20 took 2,130 points (12.9 s), 50 took 1,400 (10.2 s), against 3,157
+  (16.1 s); chgtol 1e-18 or 1e-17 took 2,637 and 2,199. V(A) - V(B) before each clock edge moved by about a
+  millivolt between settings (median 0.7 to 1.9 mV against a run at reltol 1e-5 and chgtol 1e-20), as much as
+  between reltol 1e-5 and 1e-4 themselves, so these trajectories do not rank the settings: the decisions do.
+  With the drawn DAC and buffer extracted (`signoff sim`, runs x7 at trtol 7 and x50 at trtol 50):
+  - inrange at ss_cold, 25 C, levels 1 to 5 and the VDD ripple: the same decisions at five points, one decision
+    of 50 different at balance 26 (24 in place of 26 on the 43rd; 25/26 settled either way); 689 CPU s against
+    1,176. At trtol 20: the same decisions at all six, 1,039 s.
+  - dacbuf at tt, samples 1 and 2: 1.0865 and 2.8417 mV against 1.0863 and 2.8417; 46 CPU s against 112 (72 at
+    trtol 20).
+  - settle: 9.9242 us and 0.192616 V against 9.9242 and 0.192614; power at tt 95.234 against 95.208 uW; the
+    sequence at ss_cold and ff_hot and the tester at tt met, within 5 % of ci8's figures (schematic DAC and
+    buffer, trtol 7).
+  Kept: trtol 50 (xtrtol 50 for the decks with the search), 5e-3 of each charge, still tighter than ngspice's
+  default 7e-3; Newton's tolerances unchanged. The whole run with it: run ci9 below.
