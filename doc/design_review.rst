@@ -175,7 +175,7 @@ unmeasured; **low** a weakness with no failing case.
        runs v6, 2026-12-23 15:01 to 15:10; the same in run ci6); at most 0.268 V (ss_cold, 500 pF) in run ci8,
        after the delay's stages were starved on their off legs (doc/failures.md, 69), which also gave back the two
        in-range points that the delay had left to a false operating point or without a start (doc/failures.md,
-       68)
+       68); at most 0.266 V in run ci10, with the DAC and buffer drawn and extracted
    * - F10
      - supply movement inside a wait: at ss_cold, 25 C a 20 mV fall of VDD 170 us into a wait moves V(A) - V(B)
        at the decision by +11.6 mV; held-out loops with +-10 mV of ripple wander over three codes
@@ -195,7 +195,7 @@ unmeasured; **low** a weakness with no failing case.
        PW): rows sequence_bias_missing_ok, sequence_bias_missing_code, sequence_bias_late_returns; their PW
        peaks count in sequence_pw and sequence_pw_loads
      - fixed: OK low and code 0 while the bias is missing, OK and code 31 back once it comes, at every corner
-       and load (runs v6; runs ci6 and ci8)
+       and load (runs v6; runs ci6, ci8 and ci10)
    * - F12
      - held-out in-range loops leaned low: at tt, 25 C with the balance between the lower and middle levels
        and at ss_cold, 25 C between the middle and upper, the loop toggled one and two codes below it
@@ -204,7 +204,7 @@ unmeasured; **low** a weakness with no failing case.
      - rows loop_in_range_levels (balances 10 and 20, tt and ss_cold, 25 C) and loop_follows_down (balance
        26 falling to 15 in mid-run, every corner, 25 C), benches inrange and follow
      - met: toggles at every held-out level, 9/10 and 19/20, and follows the balance down to 14/15 at every
-       corner (runs of 2026-12-23 13:21 to 13:59, and run ci8 at every point, ss_cold, balance 20 included, after
+       corner (runs of 2026-12-23 13:21 to 13:59, and runs ci8 and ci10 at every point, ss_cold, balance 20 included, after
        the run ci6 had aborted there: doc/failures.md, 68 and 69)
    * - F13
      - the design notes gave the decision's window as 458 us; EQ's edges are the bridge's 1 us in every

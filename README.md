@@ -19,8 +19,8 @@ netlists, so that every row of the p-well's path (the DAC, the buffer and PW's l
 fitted at each corner from block simulations and judged against the transistors; the search has its
 self-checking bench around the model, a reset test in Icarus and a routed run through the flow. With the balance
 moved into the range by a bench's test current, the closed loop toggles at the balance at every corner, 25 and
-125 C. What is still open is listed in signoff/pending, each row with its reason: chiefly TFLAG's levels and
-the power bench at ss_cold.
+125 C. What is still open is listed in signoff/pending, each row with its reason: chiefly the loop with VDD
+ripple at ss_cold, 25 C, TFLAG's levels and the power bench at ss_cold.
 
 ```
  IBIAS ->[bias]-- ib_cmp -->[comparator]-- flag --+-->[search.sv, d_cosim]-- code[4:0] -->[lshift x5]
@@ -63,103 +63,81 @@ the power bench at ss_cold.
 
 ## Results
 
-2026-12-23. The extracted core: the sense array, mirror and comparator come from their drawn cells,
-capacitance extracted; the other blocks come from ip/*.sp. The datasheet (doc/datasheet.md) gives the figures
-over the corners with min, typ and max, and its plots. Runs:
-- "ci7": `.ci/run` on a clean clone of commit c39fc94 (ci6's design, with the three in-range items below listed
-  in signoff/pending), empty HOME, 16:30: green in 1,766 s and 11,783 CPU seconds; SIGNOFF OPEN for the IP, every
-  miss listed in signoff/pending; SIGNOFF PASS for the three cells.
-- "ci6": `.ci/run` on a clean clone of commit f1f5e4c (vneg_ok with the rail, bias and VDD gates and a release
-  delay; the sequence bench at 50, 200 and 500 pF with IBIAS late and missing; the held-out levels, the moving
-  balance and the VDD ripple rows), empty HOME, 15:44, the same machine: 2,051 s and 13,830 CPU seconds, red.
-  SIGNOFF PASS for the three cells, every planted fault caught (three of the IP, one of the mirror); the IP failed on three items that were
-  not yet listed, now in signoff/pending (the in-range rows at ss_cold, 25 C with vneg_ok's release delay:
-  doc/failures.md, 68), besides the two listed VDD-ripple items. Its figures are in the second table below.
-- "ci5": `.ci/run` on a clean clone of commit ce5d7ea (ci4's design with these documents), empty HOME, 12:42,
-  the same machine: 936 s and 6,394 CPU seconds, green, SIGNOFF PASS for the IP (28 of 28 spec items, 3 of 3
-  planted faults caught) and for the three cells.
-- "ci4": `.ci/run` on a clean clone of commit 8b8f837 (B's charge compensation, ip/bcomp.sp, added to the
-  design of ci3), with an empty HOME, started at 11:45 on an 8-core machine faster than ci3's. It took 881 s
-  (14.7 minutes) and 5,905 CPU seconds (`time`'s user figure for the whole run). Every row of the IP was met,
-  loop_in_range at all 18 points; the run ended red only because signoff/pending still listed loop_in_range,
-  under which nothing failed (that row is gone). The three cells got SIGNOFF PASS and every planted fault was
-  caught. Its figures were read against ci3's in the table below: the same to the printed digit except where
-  a row names ci4.
-- "ci3": `.ci/run` on a clean clone of commit 6bfd382, with an empty HOME, started at 03:28. It took 2927 s
-  (48.8 minutes) and ended green: SIGNOFF OPEN for the IP (27 of 28 spec items met; the miss is
-  loop_in_range at ss_cold, 25 C, which signoff/pending lists) and SIGNOFF PASS for the three cells; the three
-  planted faults of the IP were caught. The figures below are read from its run folders.
-- "ci2": the same on commit 7718d78 (2026-12-22 23:06, 3513 s), before the model, the logic's benches and
-  the closed loops' longer time steps.
-- "first cut", "hb", "sch-trip", "sch-tester", "hd": earlier schematic runs (2026-12-22): the first cut's
-  benches (11:35 to 11:54), the buffer's (15:20 to 16:43), the trip with a test current (15:25, 16:16),
-  tester at every corner (15:33), the crossings (doc/crossings.md).
-- "ds", "rec": the datasheet's plots and the records made with the model (doc/datasheet.md, its run table).
+Every row is judged on the extracted netlists of the five drawn cells (sense array, mirror, comparator, DAC and
+buffer, capacitance extracted); the other blocks come from ip/*.sp. The datasheet (doc/datasheet.md) gives
+the figures over the corners with min, typ and max, and its plots. Runs (2026-12-23 and 24, this machine, 8
+cores, `.ci/run` on a clean clone with an empty HOME; CPU is `time`'s user figure for the whole run):
+- "ci10": commit 8a65adf, 00:18: green in 1,245 s (20.8 minutes) and 7,590 CPU seconds. SIGNOFF OPEN for the IP:
+  36 of 38 spec items met, the two missed are the VDD-ripple items that signoff/pending lists; 3 of 3 planted
+  faults caught. SIGNOFF PASS for the five cells (DRC 0, LVS match, each cell's own rows, the DAC's, buffer's
+  and mirror's planted faults caught).
+- "ci9": commit 4470a0f (the DAC and buffer drawn and extracted, trtol 50), 23:39: green in 1,755 s and 10,316
+  CPU seconds, with the same verdicts; each of its 294 values equals ci10's within one part in 10^4 (ci10
+  changed only how the trip and in-range benches sweep their .dc points, and a planted fault).
+- "ci8": commit 284b843 (the DAC and buffer from their schematics with estimated wire loads, trtol 7), 22:15:
+  green in 1,646 s and 10,555 CPU seconds; SIGNOFF OPEN (the same two items), the three drawn cells PASS.
+- "x7", "x50": `signoff sim` of single benches on the design of ci9 at trtol 7 and 50, 2026-12-23 23:01 to 23:38
+  (doc/attempts/ci_time.md, attempt 4).
+- Earlier: "ci7" (c39fc94, 16:30, 1,766 s, 11,783 CPU s), "ci6" (f1f5e4c, 15:44, 2,051 s, 13,830 CPU s, red:
+  three in-range items not yet listed), "ci5" (ce5d7ea, 12:42, 936 s, 6,394 CPU s), "ci4" (8b8f837, 11:45, 881
+  s, 5,905 CPU s, before the rail, bias and VDD gates of vneg_ok), "ci3" (6bfd382, 03:28, 2,927 s on a slower
+  machine), "ci2" (7718d78, 2026-12-22 23:06, 3,513 s); "first cut", "hb", "sch-trip", "sch-tester", "hd":
+  schematic runs of 2026-12-22 (doc/crossings.md); "ds", "rec": the datasheet's plots and the model's records.
 
-| row (limit) | schematic | run | extracted core | run |
-|---|---|---|---|---|
-| leak_at_settled (<= 15 %) | 0 % at every corner, 25 and 125 C (settled at 31, the minimum) | first cut | 0 % at every corner, 25 and 125 C (settled at 31) | ci3 |
-| whole_circuit_tt (<= 15 %) | 0 % | first cut | 0 % (code 31; ratio to zero bias 0.105) | ci3 |
-| leak_halved_125 (stretch, <= 0.5) | 0.242 (ff_hot), 0.208 (tt), 0.202 (ss_cold) | first cut | 0.242 (ff_hot), 0.208 (tt), 0.201 (ss_cold) | ci3 |
-| trip_vs_balance (<= 1 code, 30 samples) | 32 = 32, 0 codes (nominal) | sch-trip | 0 codes in 30 of 30 samples, trip 32 = balance 32: holds only by the code-32 convention | ci3 |
-| buffer_settling (<= 20 us, ss_cold) | 9.89 us | hb | 9.92 us | ci3 |
-| buffer_phase_margin (>= 55 deg, 50 to 500 pF) | 63.5 deg at a crossing (ff, 1.62 V, 125 C, 500 pF; doc/crossings.md) | hd | 64.7 deg (ff_hot, 500 pF); 68.5 (ss_cold, 50 pF); 75.6 (tt, 500 pF) | ci3 |
-| pwell_error (<= 15 mV, 30 samples at each corner) | 1.53 mV at a crossing, nominal (doc/crossings.md) | hd | 6.55 mV at most over all 90 samples (ff_hot); median 2.46, least 0.66 mV | ci3 |
-| atest_error (<= 10 mV) | 0.176 mV (ff_hot) | sch-tester | 0.176 (ff_hot), 0.144 (tt), 0.130 mV (ss_cold) | ci3 |
-| tflag_mismatch (0) | 0 codes at every corner, CLK running and held low | sch-tester | 0 codes at every corner | ci3 |
-| quiescent_power (<= 160 uW, tt) | 94.4 uW | hb (sch) | 94.73 uW | ci3 |
-| sequence_pw (<= 0.3 V, every corner) | 0.285 V at a crossing (ff, 1.62 V, 125 C; weak-rail droop) | hd | 0.214 (tt), 0.246 (ss_cold), 0.261 V (ff_hot) | ci3 |
-| sequence_vneg (<= 0.05 V) | | | 2.8e-6 (tt), 2.1e-6 (ss_cold), 2.5e-4 V (ff_hot) | ci3 |
-| model_trip_agreement (<= 1 code, every corner, 25 and 125 C) | | | 0 codes at all six points: model 32 = core 32, holds only by the code-32 convention (model_in_range below shows both deciding) | ci3 |
-| logic_bench (0 failed checks) | | | 0 of 168 checks (the model's typical fit, balance 14) | ci3 |
-| logic_reset (0 unknown outputs) | | | 0 of 7014 sampled output bits | ci3 |
-| flow_violations (0), flow_setup_slack, flow_hold_slack (>= 0 ns) | | | 0 violations; setup 897.75 ns (slow, against the 1 us bounds of the asynchronous inputs), hold 0.111 ns (fast); the logic's power 0.054 uW at tt (0.041 slow, 1.36 fast) | ci3 |
-| trip_in_range (<= 1 code, 30 samples, 0.3 nA) | 0 codes nominal (trip 14 = balance 14) | sch-trip | 0 codes in 28 samples, 1 code in 2 | ci3 |
-| trip_in_range_thirds, trip_balance_in_range (0.6, 0.14 nA) | 0 codes; balances 5 and 26 | sch-trip | 0 codes; balances 5, 14 and 26 | ci3 |
-| loop_in_range (<= 1 code; balance at 5, 15, 26; every corner, 25 and 125 C) | not run on the mended comparator | | met at all 18 points: a one-code toggle at the balance (4/5, 14/15, 25/26) at every corner, 25 and 125 C, all settled | ci4 |
-| loop_in_range before the caps of ip/bcomp.sp | | | met at 15 of 18 points; missed at ss_cold, 25 C at every level: 3/4, 13/14, 24/25 (2 codes; doc/attempts/loop_in_range.md) | ci3 |
-| loop_in_range_settled (1) | not run on the mended comparator | | settled at all 18 points | ci3, ci4 |
-| model_in_range (<= 1 code, balance in each third, every corner, 25 and 125 C) | | | 0 codes at all six points (model and core trip at 5, 15, 26; at ff_hot both at 6, 16, 27) | ci3 |
-| model_pw_error (<= 15 mV, 125 C) | | | 1.35 (ff_hot), 1.21 (tt), 1.15 mV (ss_cold) | ci3 |
-| tflag_levels (1..31 codes, tt and ff_hot) | 17 (tt), 13 (ff_hot); 0 at ss_cold (pending) | sch-tester | 11 (tt), 13 (ff_hot); 0 at ss_cold (pending); 13 at tt before the caps (ci3) | ci4 |
-| settle_pw_peak (<= 0.3 V, 200 and 500 pF) | | | 0.189 V (ss_cold, 500 pF), 0.167 (tt), 0.144 (ff_hot) | ci3 |
-| sequence_vneg_current (<= 1 uA), sequence_ok_returns (1) | | | 0.39 uA (ff_hot), 0.32 (tt), 0.19 (ss_cold); OK returns at every corner | ci3 |
-| mirror: DRC, LVS, ratio error (nominal <= 1 %, sigma <= 3 %) | | | DRC 0, LVS match; 0.0002 % nominal; sigma 2.79 % at 10 pA, 1.64 % at 100 nA (30 samples, tt) | ci3 |
-| comparator: DRC, LVS, offset (<= 5 mV), hysteresis (1 to 10 mV) | | | DRC 0, LVS match; offset 4.01 mV (ff_hot); hysteresis 3.26 to 6.06 mV (HEN high) | ci3 |
-| sense_array: DRC, LVS, I(A)/I(B) against its units (<= 2 %) | | | DRC 0, LVS match; 0.023 % (tt) | ci3 |
-| planted faults | | | a mirror unit lost (netlist and drawing): caught by trip_balance_in_range; a DAC string segment three units long: caught by model_pw_error; the search's step of the wrong sign: caught by logic_bench; a via left out of the mirror: caught by LVS | ci3 |
+The locked rows, with the DAC and buffer from their schematics (ci8) and drawn and extracted (ci10), and the
+margin left in ci10:
 
-Run ci6, the rows that are new or moved (read from its table; for the other rows above its table gives the same
-worst, least and greatest figures as the table above, except buffer_settling 9.95 us and quiescent_power
-95.20 uW; trip_in_range's samples were not counted one by one):
+| row (limit) | DAC, buffer schematic: ci8 | DAC, buffer extracted: ci10 | margin |
+|---|---|---|---|
+| leak_at_settled (<= 15 %, every corner, 25 and 125 C) | 0 % (settled at 31, the minimum) | 0 % (settled at 31) | 15 % |
+| trip_vs_balance (<= 1 code, 30 samples) | 0 codes: trip 32 = balance 32 (the code-32 convention) | 0 codes, the same | 1 code |
+| buffer_settling (<= 20 us, ss_cold) | 9.952 us | 9.924 us | 10.08 us |
+| buffer_phase_margin (>= 55 deg, 50 to 500 pF) | 64.73 deg (ff_hot, 500 pF) | 63.10 deg (ss_cold, 50 pF); 65.33 at ff_hot, 500 pF | 8.10 deg |
+| pwell_error (<= 15 mV, 30 samples at each corner) | 6.554 mV (ff_hot; least 0.664) | 6.213 mV (ff_hot; least 0.664) | 8.79 mV |
+| atest_error (<= 10 mV) | 0.1759 mV (ff_hot) | 0.1759 mV (ff_hot) | 9.82 mV |
+| tflag_mismatch (0) | 0 codes | 0 codes | met |
+| quiescent_power (<= 160 uW, tt) | 95.22 uW | 95.23 uW | 64.8 uW |
+| leak_halved_125 (stretch, <= 0.5) | 0.2417 (ff_hot) | 0.2417 (ff_hot) | 0.258 |
+| model_trip_agreement (<= 1 code) | 0 codes (model 32 = core 32) | 0 codes | 1 code |
+| whole_circuit_tt (<= 15 %) | 0 % | 0 % | 15 % |
+| sequence_pw (<= 0.3 V, 200 pF) | 0.2231 V (ss_cold) | 0.2227 V (ss_cold) | 0.077 V |
+| sequence_vneg (<= 0.05 V) | 9.67 mV (ff_hot) | 9.69 mV (ff_hot) | 40.3 mV |
+| logic_bench, logic_reset, flow_violations (0) | 0, 0, 0 | 0, 0, 0 (168 checks; 7014 bits) | met |
+| flow_setup_slack, flow_hold_slack (>= 0 ns) | 897.75, 0.111 ns | 897.75, 0.111 ns | 897.75, 0.111 ns |
 
-| row (limit) | extracted core, ci6 |
-|---|---|
-| sequence_pw (<= 0.3 V, 200 pF) | 0.223 (ss_cold), 0.187 (tt), 0.153 V (ff_hot); nine cases, IBIAS late and missing among them |
-| sequence_pw_loads (<= 0.3 V, 50 and 500 pF) | 0.253 V at most (ss_cold, 500 pF); 0.251 (ss_cold, 50 pF), 0.235 (tt, 50 pF), 0.193 (ff_hot, 50 pF) |
-| sequence_vneg (<= 0.05 V) | 9.7 mV at most (ff_hot): the bias copy charging the open rail |
-| sequence_vneg_current (<= 1 uA) | 0.33 (ss_cold) to 0.77 uA (ff_hot) |
-| sequence_bias_missing_ok (0), sequence_bias_missing_code (0), sequence_bias_late_returns (1) | 0, 0, 1 at every corner |
-| loop_in_range (<= 1 code) | 1 code at 17 of 18 points; at ss_cold, 25 C, level 3 the loop toggles 25/26, but the balance sweep read 2 (a false operating point; pending) |
-| loop_in_range_levels (<= 1 code; balance 10 and 20, tt and ss_cold, 25 C) | 1 code, settled, at 3 of 4 points (9/10, 19/20); ss_cold, balance 20: the run aborted (pending) |
-| loop_follows_down (<= 1 code; balance 26 then 15, every corner, 25 C) | 1 code, settled, at every corner (14/15 after the move) |
-| loop_vdd_ripple (<= 1 code; +-10 mV at 1.1 kHz, balance 15, tt and ss_cold, 25 C) | tt 1 code, settled; ss_cold 2 codes, not settled (pending, three attempts) |
+The project's rows (limits of its own, or the locked rows' conditions widened):
+
+| row (limit) | ci8 | ci10 |
+|---|---|---|
+| trip_in_range (<= 1 code, 30 samples, 0.3 nA) | 1 code at most (0 in 28 samples, 1 in 2) | 0 codes in all 30 |
+| trip_in_range_thirds, trip_balance_in_range (0.6, 0.14 nA) | 0 codes; balances 5 and 26 | 0 codes; balances 5 and 26 |
+| loop_in_range (<= 1 code; balance 5, 15, 26; every corner, 25 and 125 C) | 1 code, settled, at all 18 points | 1 code, settled, at all 18 points |
+| loop_in_range_levels (<= 1 code; balance 10 and 20, tt and ss_cold, 25 C) | 1 code, settled, at 4 of 4 (9/10, 19/20) | the same |
+| loop_follows_down (<= 1 code; 26 falling to 15, every corner, 25 C) | 1 code, settled (14/15) | the same |
+| loop_vdd_ripple (<= 1 code; +-10 mV at 1.1 kHz, balance 15, tt and ss_cold) | tt 1, settled; ss_cold 2, not settled | the same (pending) |
+| tflag_levels (1..31 codes, tt and ff_hot) | 11 (tt), 13 (ff_hot) | 11, 13; ss_cold 0 (pending) |
+| settle_pw_peak (<= 0.3 V, 200 and 500 pF) | 0.1887 V (ss_cold, 500 pF) | 0.1926 V (ss_cold, 500 pF) |
+| sequence_pw_loads (<= 0.3 V, 50 and 500 pF) | 0.2678 V (ss_cold, 500 pF) | 0.2657 V (ss_cold, 500 pF) |
+| sequence_vneg_current (<= 1 uA), sequence_ok_returns (1) | 0.784 uA (ff_hot); 1 | 0.774 uA (ff_hot); 1 |
+| sequence_bias_missing_ok, _code (0), sequence_bias_late_returns (1) | 0, 0, 1 at every corner | the same |
+| model_in_range (<= 1 code) | 0 codes at all six points | the same |
+| model_pw_error (<= 15 mV, 125 C) | 1.346 mV (ff_hot) | 1.332 mV (ff_hot) |
+| dac alone: largest tap error (<= 2 mV) | (not drawn) | 1.312 mV (ff_hot), 1.098 least |
+| buffer alone: offset (<= 3 mV); phase margin at 500 pF (>= 60 deg) | (not drawn) | 0.050 mV (ss_cold); 64.50 deg (ff_hot) |
+| mirror, comparator, sense array alone | ratio 0.0002 %, sigma 2.79 / 1.64 %; offset 4.01 mV, hysteresis 3.26 to 6.06 mV; I(A)/I(B) 0.023 % | the same |
+| planted faults | a mirror unit lost, a DAC segment three units long, the search's step of the wrong sign: caught | a mirror unit lost (trip_balance_in_range), the level shifter's outputs exchanged (model_pw_error), the search's step of the wrong sign (logic_bench); the cells' layout faults (a mirror via, two DAC taps shorted, a buffer pair finger open: LVS): caught |
 
 **On these cards no corner balances inside 0..31.** Total leakage falls with reverse bias at every corner, so
 the minimum over the 32 codes is code 31 and, without help, the loop rails there: leak_at_settled,
 whole_circuit_tt and leak_halved_125 hold with the loop railed, and trip_vs_balance holds only by the
-convention "no trip (no balance) in 0..31 = code 32". The rows below the locked ones show the monitor
-deciding: a bench-only test current from SNSB puts the balance in the lower, middle and upper third of the
-range (doc/design.md, "The monitor where it decides").
+convention "no trip (no balance) in 0..31 = code 32". The project's rows show the monitor deciding: a
+bench-only test current from SNSB puts the balance in the lower, middle and upper third of the range and at
+10 and 20 (doc/design.md, "The monitor where it decides").
 
-Simulation speed: the closed loop of leak_search ran 2.1 to 3.0 ms of circuit time per CPU-minute in ci3
-(1.9 to 2.8 in ci2, before the longer time steps), with eight runs sharing the machine's eight cores (about
-6 ms alone in the first cut, before the extracted cells, the auto-zero and the buffer's larger devices).
-.ci/run prints its own time on its closing lines. ci4 and ci5 were within the 30 minutes aimed at on 8 cores
-and under the 9,000 CPU seconds that a 2-core machine needs for CI's 120 minutes (881 s and 5,905 CPU seconds;
-936 s and 6,394). ci6 and ci7 are not: 2,051 s and 13,830 CPU seconds, 1,766 s and 11,783, from the rows added since and from vneg_ok's
-delay stages, which make every .dc point of the core about three times slower (signoff/pending, ci-time;
-doc/attempts/ci_time.md).
+CI's cost: ci10 took 20.8 minutes and 7,590 CPU seconds on 8 cores, under the 30 minutes and 9,000 CPU seconds
+that let a 2-core machine finish within CI's 120 minutes. Per bench (run folders' times, eight runs at once):
+trip 1,882 s, inrange 1,540, dacbuf 1,402, sequence 682, leak_search 684, follow 398, model 304, settle 214,
+tester 167, power 64 (doc/attempts/ci_time.md).
 
 ## Use, on a fresh machine
 

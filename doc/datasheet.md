@@ -12,7 +12,7 @@ Laid out in the manner of the kit's analog IP datasheets: the sky130_ef_ip__rdac
 Summary" of sky130_ef_ip__rdac3v_8bit (a table of min, typ and max against limits, each marked with its netlist
 source, then the plots). Where the summary there names one netlist source for the whole table, each row here
 names its own: **schematic** (ip/*.sp), **extracted** (the sense array, mirror and comparator from their drawn
-cells, capacitance extracted, the rest from ip/*.sp; from run ci9 on, the DAC and the buffer too) or **model**
+cells, capacitance extracted, the rest from ip/*.sp; from runs ci9 and ci10 on, the DAC and the buffer too) or **model**
 (model/cuewell.va).
 
 ## Runs named in this datasheet
@@ -26,6 +26,8 @@ Every figure names the run that made it.
 | ci4 | the same on a clean clone of commit 8b8f837, with B's charge compensation (ip/bcomp.sp), on a faster machine (README.md, "Results") | 2026-12-23 11:45, 881 s, 5,905 CPU s |
 | ds | this datasheet's runs: doc/plots.py (`make plots`), each bench through `signoff sim signoff/cuewell.toml BENCH ... --out build/plots/NAME`, one thread a run, at most two runs at once on the machine's share; the drawn cells as `make layout` writes them at commit 8322a4b (the cells are unchanged since); listed with their commands, wall and CPU seconds at the end. The plots come from the whole `make plots` of 02:54 to 03:15; the same benches run one by one from 02:11 gave the same figures to the printed digit | 2026-12-23 02:11 to 03:15 |
 | rec | this datasheet's records with the model (doc/records.py, `make records`; doc/records/) | 2026-12-23, see each record |
+| ci8 | the whole sign-off on a clean clone of commit 284b843: the DAC and buffer from their schematics, vneg_ok with its rail, bias and VDD gates and its release delay (README.md, "Results") | 2026-12-23 22:15, 1,646 s, 10,555 CPU s |
+| ci10 | the same on a clean clone of commit 8a65adf: all five drawn cells extracted, trtol 50 (README.md, "Results"); ci9 (4470a0f, 23:39) gave the same 294 values within one part in 10^4 | 2026-12-24 00:18, 1,245 s, 7,590 CPU s |
 
 ## On these cards the monitor does not decide by itself
 
@@ -142,44 +144,48 @@ netlist simulated; "run" names the run (above). Rows of the locked specification
 | the same at tt alone (whole_circuit_tt) | tt, 25 C | | 0 | | % | <= 15 | extracted | ci2; code 31 |
 | leakage at the settled code over that at zero bias (leak_halved_125, stretch) | 125 C | 0.201 (ss_cold) | 0.208 | 0.242 (ff_hot) | | <= 0.5 | extracted | ci2 |
 | trip code minus balance code, untrimmed (trip_vs_balance) | tt, 25 C, nominal and 30 mismatch samples | 0 | 0 | 0 | codes | <= 1 | extracted | ci2; **convention**: trip 32 = balance 32 in every run |
-| trip minus balance with 0.3 nA from SNSB (trip_in_range) | tt, 25 C, nominal and 30 samples | 0 | 0 | 1 | codes | <= 1 | extracted | ci2; trips at 13 to 15, 1 code in 2 of 31 runs |
+| trip minus balance with 0.3 nA from SNSB (trip_in_range) | tt, 25 C, nominal and 30 samples | 0 | 0 | 0 | codes | <= 1 | extracted (DAC and buffer too) | ci10: 0 codes in every run (ci8, the DAC and buffer from their schematics: 1 code in 2 of 30 samples) |
 | the same with 0.6 and 0.14 nA (trip_in_range_thirds) | tt, 25 C, nominal | 0 | 0 | 0 | codes | <= 1 | extracted | ci2; balances 5 and 26 |
-| loop's settled codes minus the balance, test current (loop_in_range) | balance at 5, 15, 26; every corner, 25 and 125 C | 1 | 1 | 1 | codes | <= 1 | extracted | ci4; a one-code toggle at the balance (4/5, 14/15, 25/26) at all 18 points, all settled (ci2 and ci3, before the caps of ip/bcomp.sp: 2 codes at ss_cold, 25 C) |
+| loop's settled codes minus the balance, test current (loop_in_range) | balance at 5, 15, 26; every corner, 25 and 125 C | 1 | 1 | 1 | codes | <= 1 | extracted (DAC and buffer too) | ci10: a one-code toggle at the balance (4/5, 14/15, 25/26) at all 18 points, all settled (ci4 and ci8 the same; ci2 and ci3, before the caps of ip/bcomp.sp: 2 codes at ss_cold, 25 C) |
 | the same at tt, 25 C | balance at 5, 15, 26 (test current 0.596, 0.271, 0.138 nA) | 1 | 1 | 1 | codes | <= 1 | extracted | ds: toggles 4/5, 14/15 and 25/26, settled |
 | PW against code, ideal | code 0..31 | -0.62 (code 31) | -0.02 x code | 0 (code 0) | V | | design (ip/dac.sp) | no run: the measured errors follow |
-| PW error, untrimmed, worst of 32 codes (pwell_error) | every corner, 30 samples each | 6.52 (tt) | 6.52 | 6.55 (ff_hot) | mV | <= 15 | extracted | ci2; medians 2.45 to 2.52 mV |
+| PW error, untrimmed, worst of 32 codes (pwell_error) | every corner, 30 samples each | 6.12 (tt) | 6.12 | 6.21 (ff_hot) | mV | <= 15 | extracted (DAC and buffer too) | ci10; least 0.66; ci2 before the DAC and buffer were drawn: 6.52 to 6.55 |
 | PW error, worst of 32 codes, nominal and 30 samples | tt, 25 C | 0.66 (best sample) | 1.25 (nominal); median of the samples 2.44 | 6.52 (worst sample) | mV | <= 15 | extracted | ds (the same seeds as ci2: the same 6.52) |
-| settling to 5 mV after a 0.62 V step, 200 pF, worse direction (buffer_settling) | ss_cold | | | 9.92 | us | <= 20 | extracted | ci2 |
+| settling to 5 mV after a 0.62 V step, 200 pF, worse direction (buffer_settling) | ss_cold | | | 9.92 | us | <= 20 | extracted (DAC and buffer too) | ci10 (9.95 in ci8, their schematics) |
 | the same at every corner | 200 pF | 9.11 (ff_hot) | 9.86 | 9.92 (ss_cold) | us | | extracted | ds |
-| PW's peak after a full step down (settle_pw_peak) | 200 and 500 pF, the worse | 0.144 (ff_hot) | 0.167 | 0.189 (ss_cold, 500 pF) | V | <= 0.3 | extracted | ci2 |
+| PW's peak after a full step down (settle_pw_peak) | 200 and 500 pF, the worse | 0.147 (ff_hot) | 0.171 | 0.193 (ss_cold, 500 pF) | V | <= 0.3 | extracted (DAC and buffer too) | ci10 |
 | the same at 200 pF | | 0.071 (ss_cold) | 0.113 | 0.132 (ff_hot) | V | | extracted | ds |
-| buffer phase margin (buffer_phase_margin) | 50 to 500 pF, code 0 and 31, the worse | 64.7 (ff_hot, 500 pF) | 93.2 (200 pF) | 102.1 (ff_hot, 50 pF) | deg | >= 55 | schematic (buffer and bias) | ds; ci2 gives the same worst, 64.7 |
+| buffer phase margin (buffer_phase_margin) | 50 to 500 pF, code 0 and 31, the worse | 63.1 (ss_cold, 50 pF) | 75.8 (500 pF) | 99.3 (ff_hot, 100 pF) | deg | >= 55 | extracted (DAC and buffer too) | ci10; 65.3 at ff_hot, 500 pF; 64.7 (ff_hot, 500 pF) in ci8 with the schematic buffer |
 | buffer unity-gain frequency | 200 pF | 303 (ff_hot) | 435 | 599 (ss_cold) | kHz | | schematic | ds |
 | ATEST minus PW, 1 Mohm (atest_error) | tester mode, 64 codes | 0.130 (ss_cold) | 0.144 | 0.176 (ff_hot) | mV | <= 10 | extracted | ci2 |
 | TFLAG against the flag (tflag_mismatch) | tester mode, CLK running and held low | 0 | 0 | 0 | codes | 0 | extracted | ci2 |
 | codes with TFLAG high, test current from SNSB (tflag_levels) | tt, ff_hot | 11 (tt) | 11 | 13 (ff_hot) | codes | 1 to 31 | extracted | ci4 (13 at tt in ci2 and ci3, before the caps); **0 at ss_cold (signoff/pending)** |
-| quiescent power, VDD and VNEG (quiescent_power) | loop settled at code 31 | | 94.7 (tt) | 112.5 (ff_hot) | uW | <= 160 (tt) | extracted | ci2 (tt); ds (ff_hot; VREFN's 0.81 uW apart); **ss_cold: the run failed** (no operating point, doc/failures.md, 54) |
+| quiescent power, VDD and VNEG (quiescent_power) | loop settled at code 31 | | 95.2 (tt) | 112.5 (ff_hot) | uW | <= 160 (tt) | extracted | ci10 (tt, DAC and buffer extracted); ds (ff_hot; VREFN's 0.81 uW apart); **ss_cold: the run failed** (no operating point, doc/failures.md, 54) |
 | PW's highest value over the power-up orders (sequence_pw) | every corner | 0.214 (tt) | 0.214 | 0.261 (ff_hot) | V | <= 0.3 | extracted | ci2 |
 | VNEG's highest value while missing or open (sequence_vneg) | every corner | 2.1e-6 (ss_cold) | 2.8e-6 | 2.5e-4 (ff_hot) | V | <= 0.05 | extracted | ci2 |
 | current into VNEG while OK is low (sequence_vneg_current) | weak rail's droop at code 31 | 0.20 (ss_cold) | 0.31 | 0.42 (ff_hot) | uA | <= 1 | extracted | ci2 |
-| PW's highest value over the sequence cases, with the rail, bias and VDD detector (sequence_pw) | 200 pF, nine cases (IBIAS late and missing among them) | 0.153 (ff_hot) | 0.187 | 0.223 (ss_cold) | V | <= 0.3 | extracted | ci6 (the ci2 rows above are of the detector before) |
-| the same at 50 and 500 pF (sequence_pw_loads) | every corner | 0.181 (ff_hot, 500 pF) | 0.235 (50 pF) | 0.253 (ss_cold, 500 pF) | V | <= 0.3 | extracted | ci6 |
-| VNEG's highest value while missing or open, and the current into VNEG while OK is low | every corner | 7.0 mV; 0.33 uA (ss_cold) | 8.4 mV; 0.56 uA | 9.7 mV; 0.77 uA (ff_hot) | | <= 0.05 V; <= 1 uA | extracted | ci6 |
-| OK while IBIAS is missing; the code then; OK and the code once it comes | sequence cases 8 and 9, every corner and load | | 0; 0; back | | | 0; 0; 1 | extracted | ci6 |
-| loop's settled codes minus the balance, held-out balances (loop_in_range_levels) | balance 10 and 20, tt and ss_cold, 25 C | 1 | 1 | 1 | codes | <= 1 | extracted | ci6: 9/10 and 19/20; **ss_cold, balance 20: no figure (the run aborted; signoff/pending)** |
-| the same with the balance moving down (loop_follows_down) | 26, then 15 in mid-run; every corner, 25 C | 1 | 1 | 1 | codes | <= 1 | extracted | ci6: 14/15 after the move, settled |
-| the same with +-10 mV of VDD ripple, 1.1 kHz (loop_vdd_ripple) | balance 15, tt and ss_cold, 25 C | 1 (tt) | 1 | **2 (ss_cold, not settled)** | codes | <= 1 | extracted | ci6 (signoff/pending; integration rule 9) |
+| PW's highest value over the sequence cases, with the rail, bias and VDD detector (sequence_pw) | 200 pF, nine cases (IBIAS late and missing among them) | 0.152 (ff_hot) | 0.187 | 0.223 (ss_cold) | V | <= 0.3 | extracted (DAC and buffer too) | ci10 (the ci2 rows above are of the detector before) |
+| the same at 50 and 500 pF (sequence_pw_loads) | every corner | 0.180 (ff_hot, 500 pF) | 0.239 (tt, 50 pF) | 0.266 (ss_cold, 500 pF) | V | <= 0.3 | extracted (DAC and buffer too) | ci10 |
+| VNEG's highest value while missing or open, and the current into VNEG while OK is low | every corner | 7.0 mV; 0.32 uA (ss_cold) | 8.4 mV; 0.57 uA | 9.7 mV; 0.77 uA (ff_hot) | | <= 0.05 V; <= 1 uA | extracted (DAC and buffer too) | ci10 |
+| OK while IBIAS is missing; the code then; OK and the code once it comes | sequence cases 8 and 9, every corner and load | | 0; 0; back | | | 0; 0; 1 | extracted (DAC and buffer too) | ci10 |
+| loop's settled codes minus the balance, held-out balances (loop_in_range_levels) | balance 10 and 20, tt and ss_cold, 25 C | 1 | 1 | 1 | codes | <= 1 | extracted (DAC and buffer too) | ci10: 9/10 and 19/20, settled, at all four points (ci8: the same) |
+| the same with the balance moving down (loop_follows_down) | 26, then 15 in mid-run; every corner, 25 C | 1 | 1 | 1 | codes | <= 1 | extracted (DAC and buffer too) | ci10: 14/15 after the move, settled |
+| the same with +-10 mV of VDD ripple, 1.1 kHz (loop_vdd_ripple) | balance 15, tt and ss_cold, 25 C | 1 (tt) | 1 | **2 (ss_cold, not settled)** | codes | <= 1 | extracted (DAC and buffer too) | ci10, as ci6 and ci8 (signoff/pending; integration rule 9) |
 | comparator offset (drawn cell alone, HEN high) | every corner | | | 4.01 (ff_hot) | mV | <= 5 | extracted | ci2 |
 | comparator hysteresis (tester mode only) | every corner | 3.26 | | 6.06 | mV | 1 to 10 | extracted | ci2 |
 | mirror ratio sigma, 2:1 (drawn cell alone) | tt, 30 samples, 10 pA and 100 nA a unit | 1.64 (100 nA) | | 2.79 (10 pA) | % | <= 3 | extracted | ci2 |
 | model's trip code minus the transistors' (model_trip_agreement) | every corner, 25 and 125 C, no test current | 0 | 0 | 0 | codes | <= 1 | model against extracted | ci3; **convention**: model 32 = core 32 at every point |
 | the same with the balance in each third (model_in_range) | every corner, 25 and 125 C, a test current sized at the point | 0 | 0 | 0 | codes | <= 1 | model against extracted | ci3; both trip at 5, 15, 26 (tt, ss_cold) and 6, 16, 27 (ff_hot) |
-| the model's PW error, worst of 32 codes (model_pw_error) | 125 C, the model fitted at the corner | 1.15 (ss_cold) | 1.21 | 1.35 (ff_hot) | mV | <= 15 | model | ci3 |
+| the model's PW error, worst of 32 codes (model_pw_error) | 125 C, the model fitted at the corner | 1.12 (ss_cold) | 1.19 | 1.33 (ff_hot) | mV | <= 15 | model | ci10 (fitted from the extracted DAC) |
 | the search's self-checking bench around the model (logic_bench) | the model's typical fit, balance 14 | | 0 | | failed checks | 0 | model and RTL | ci3; 168 checks |
 | output bits X or Z after reset and after vneg_ok falls (logic_reset) | Icarus, three power-up orders | | 0 | | bits | 0 | RTL | ci3; 7014 sampled bits |
 | the routed search: violations; worst setup and hold slack (flow_*) | stock OpenROAD flow, sky130hd, slow and fast, 5 % derate | | 0; 897.75; 0.111 | | -; ns; ns | 0; >= 0; >= 0 | routed | ci3 |
 | the search's power | routed, 0.1 toggles a clock on the inputs | 0.041 (slow) | 0.054 (tt) | 1.36 (fast, 100 C) | uW | | routed | ci3 |
 
+Every locked row is met in ci10, with the five drawn cells extracted (README.md, "Results", gives each
+locked row's margin and its figure with the DAC and buffer from their schematics, run ci8); rows of the table
+above that still name an earlier run keep that run's figure, and ci10's figure for each locked row is in the
+README's table.
 Every locked row is met in ci3 and in ci4, and in ci4 the project's row loop_in_range is met too, at all 18
 points. ci4 added B's charge compensation (ip/bcomp.sp) and reran every row. Its figures were read against the
 ci2 and ci3 figures of the IP's rows in this table (the drawn cells' own rows were not compared; their cells did
@@ -235,7 +241,7 @@ signoff/cuewell.toml dacbuf --corner tt --samples 30`, 2026-12-23 02:56 (535 s w
 ## Layout
 
 The drawn cells from layout/ (`make layout`), each passing DRC and LVS (the sense array, mirror and comparator
-in run ci2 and every run since; the DAC and the buffer in run ci9). Sense array (singles and stacks interleaved
+in run ci2 and every run since; the DAC and the buffer in runs ci9 and ci10). Sense array (singles and stacks interleaved
 in one deep-n-well p-well, dummies and a guard ring), mirror (common centroid, P1a P2 P1b, MA over MB),
 comparator (the pair interdigitated with dummies, INP shielded), DAC (the 31 res_high_po string units alike in
 width, length and orientation in one row with a dummy unit at each end, the NMOS tree beside them in a VNEG
@@ -243,7 +249,7 @@ p-well in deep n-well; 86.2 x 75.7 um) and buffer (the input pair common-centroi
 mirror load matched the same way, the output stage's 28 + 28 units, the Miller capacitor's six MIM units, Rz
 and the load's RC; 226.8 x 87.3 um). Each cell's own row (signoff/CELL.toml): the DAC's largest tap error
 against -20 mV a code over the 32 codes, at most 2 mV, 1.20, 1.10 and 1.31 mV at tt, ss_cold and ff_hot; the
-buffer's offset as a follower, 0.029 to 0.050 mV, and its phase margin at 500 pF, 64.5 to 84.0 deg (run ci9).
+buffer's offset as a follower, 0.029 to 0.050 mV, and its phase margin at 500 pF, 64.5 to 84.0 deg (run ci10).
 
 ![sense array](img/sense_array.png)
 ![mirror](img/mirror.png)
@@ -294,10 +300,9 @@ Generated by doc/records.py from the run rec (model with sampled vos and rho).
 
 As signoff/pending lists them, with their reasons: TFLAG's levels at ss_cold; the power bench at ss_cold (no
 figure); budgets of the first cut (the mirror unit's current, rho k's window, the buffer's current spread at
-ss_cold); .dc's lost hysteresis; the in-range loop with VDD ripple at ss_cold, 25 C (2 codes); the loop with
-EQ's edges at a flop's 5 ns at ss_cold, 25 C, balance 26 (2 codes); two in-range points at ss_cold, 25 C
-that vneg_ok's release delay left to a false operating point or without a start (doc/failures.md, 68); and
-CI's cost, 13,830 and 11,783 CPU seconds in ci6 and ci7 against 9,000.
+ss_cold); .dc's lost hysteresis; the in-range loop with VDD ripple at ss_cold, 25 C (2 codes, three attempts);
+the loop with EQ's edges at a flop's 5 ns at ss_cold, 25 C, balance 26 (2 codes); and CI's cost while it
+stays over 9,000 CPU seconds (README.md, "Results").
 
 ## The runs ds and rec, one by one
 

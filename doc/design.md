@@ -175,9 +175,9 @@ measured are saved.
 | bench | kind | measures | rows |
 |---|---|---|---|
 | leak_search | command | closed loop from reset until settled, then the 32-code leakage sweep in tester mode on the same run | leak_at_settled, leak_halved_125, whole_circuit_tt |
-| inrange | command | the balance moved into the range by a test current sized at the corner; closed loop from reset; settled codes against the balance | loop_in_range, loop_in_range_settled, loop_in_range_levels, loop_in_range_levels_settled |
+| inrange | command | the balance moved into the range by a test current sized at the corner on the two codes beside the target, the balance read on the seven codes around it (all 32 if it is not among them); closed loop from reset; settled codes against the balance | loop_in_range, loop_in_range_settled, loop_in_range_levels, loop_in_range_levels_settled |
 | follow | command | benches/inrange.py with the balance moved down in mid-run (26 to 15, the test current stepped half a wait after 34 waits); settled codes after the move against the new balance | loop_follows_down, loop_follows_down_settled |
-| trip | deck | .dc of the core through the 32 codes: trip (first code with the flag high, A free) and balance (A held at V(B)); the closest approach only nominal with no test current | trip_vs_balance; with itest: trip_in_range, trip_in_range_thirds, trip_balance_in_range |
+| trip | deck | .dc of the core: balance through the 32 codes (A held at V(B)), then trip (first code with the flag high, A free) through codes 0 to balance + 3 (a trip above them fails the rows either way); the closest approach only nominal with no test current | trip_vs_balance; with itest: trip_in_range, trip_in_range_thirds, trip_balance_in_range |
 | settle | deck | full steps 0 -> 31 -> 0 into 200 or 500 pF: settling to 5 mV, and PW's peak after the step down | buffer_settling, settle_pw_peak |
 | pm | deck | the buffer's loop gain, broken for AC, {cload} | buffer_phase_margin |
 | dacbuf | deck | all 32 codes: largest abs(V(PW) + 0.02 code) | pwell_error (30 samples at each corner) |
@@ -199,10 +199,10 @@ measured are saved.
 - Trip: the comparator's offset and hysteresis, referred to A's integrated current difference, are a few
   percent of one code's step; the mirror's ratio error (sigma under 3 %) is inside the mirrored currents.
 - Settling: slew about 6 us plus linear settling about 8 us of 20.
-- CI: the whole `make test`, faults included, within 30 minutes on 8 cores and under about 9,000 CPU seconds:
-  met, 881 s and 5,905 CPU seconds in the clean-clone run ci4 of 8b8f837 (2026-12-23 11:45, README.md,
-  "Results"); on the earlier machine the design before the caps took 48.8 minutes in the
-  clean-clone run of 6bfd382 (2026-12-23 03:28; doc/attempts/ci_time.md).
+- CI: the whole `.ci/run`, faults included, within 30 minutes on 8 cores and under about 9,000 CPU seconds:
+  met, 1,245 s and 7,590 CPU seconds in the clean-clone run ci10 of 8a65adf (2026-12-24 00:18, README.md,
+  "Results"), with the five drawn cells extracted; ci6 to ci9 were over it (10,316 to 13,830 CPU seconds) until
+  the time step's tolerance and the .dc sweeps were cut (doc/attempts/ci_time.md, attempts 4 and 5).
 
 ## Block notes
 

@@ -2,8 +2,9 @@
 
 The aim: `.ci/run` on a clean clone, faults included, within 30 minutes on the machine's 8 cores, so that it
 would also fit 120 minutes on 2 cores (doc/design.md, "Budgets"), and its simulation CPU under about 9,000 s.
-It is met on the machine of 2026-12-23's later runs (run ci4 below); the runs before were made on another
-machine, whose wall times were about three times longer for the same work.
+It was met on the machine of 2026-12-23's later runs (run ci4 below; the runs before were made on another
+machine, whose wall times were about three times longer for the same work), lost with the rows and the
+detector's stages added in ci6 to ci9, and met again in run ci10 (2026-12-24, the last section).
 The runs that measured each attempt are named in it; "alone" means one run on an otherwise quiet machine,
 "in CI" means inside a whole run, eight simulations sharing the eight cores.
 
@@ -139,3 +140,40 @@ few at once on the quiet machine; iteration counts from ngspice's `rusage`.
     buffer, trtol 7).
   Kept: trtol 50 (xtrtol 50 for the decks with the search), 5e-3 of each charge, still tighter than ngspice's
   default 7e-3; Newton's tolerances unchanged. The whole run with it: run ci9 below.
+
+## Run ci9 (2026-12-23 23:39, clean clone of 4470a0f, 8 cores)
+
+The DAC and the buffer drawn and extracted in every bench of the IP, trtol 50, the DAC's planted fault moved to
+model_in_range. Green: SIGNOFF OPEN for the IP (the two VDD-ripple items, listed), SIGNOFF PASS for the five cells.
+1,755 s wall and 10,316 CPU seconds. Per bench (folder times as above): inrange 2,524 (the loops 1,770, the
+sweeps 730), trip 2,468 (63 runs, against 1,497 in ci8: the extracted buffer's .dc points), dacbuf 1,624 (against
+2,502), sequence 838, leak_search 673 (against 1,155), follow 610, model 373, settle 295, tester 229, power 89;
+the faults check 283 s of wall time (six model runs for the DAC's fault). The time step's tolerance took about
+2,000 s off the transients and the drawn buffer put about 1,000 s onto the .dc benches. Over 9,000: open.
+
+## Attempt 5: fewer .dc points (2026-12-24, 00:00 to 00:17)
+
+- **The in-range bench's sweeps** go straight to gmin stepping, 100 a step, as trip and model do (the same
+  operating points there), with a transient fallback of 1 s; and the balance is read on codes t-3..t+3, all 32
+  only when the sign does not change inside them (a balance below the window would hold the loop there and
+  fail the row, so the window cannot pass a loop that should fail). inrange at tt, 25 C, six points: the same
+  test currents (to 4 digits), balances and decisions as ci9, 406 CPU s against about 634; follow at ss_cold:
+  the same decisions, 153 s.
+- **trip** sweeps the balance first and the flag only through codes 0 to balance + 3: a trip above those is
+  more than 3 codes off, and fails the rows (limit 1) as the trip code 32 it then reads does. The trip_vs_balance
+  samples (balance 32) still sweep all 32 codes; trip_in_range's (balance near 14) sweep 18. Seven runs at tt
+  (nominal, thirds and two samples of each row): the same trip and balance codes as ci9, 245 CPU s against
+  about 304. The closest approach (nominal, no test current, by hand) still runs.
+- **The DAC's planted fault** moved from model_in_range (six model runs, some 370 CPU s) to model_pw_error at
+  125 C (three runs) with a fault that the model's fit sees (doc/failures.md, 72).
+The whole run with them: run ci10 below.
+
+## Run ci10 (2026-12-24 00:18, clean clone of 8a65adf, 8 cores): met
+
+The design of ci9 with attempt 5. Green: SIGNOFF OPEN for the IP (36 of 38 spec items; the two VDD-ripple
+items, listed; 3 of 3 planted faults caught, 101 s), SIGNOFF PASS for the five cells. **1,245 s wall (20.8
+minutes) and 7,590 CPU seconds**, under the 30 minutes and the 9,000 CPU seconds. Each of its 294 values equals
+ci9's within one part in 10^4. Per bench (folder times): trip 1,882 s (against 2,468), inrange 1,540 (2,524),
+dacbuf 1,402, leak_search 684, sequence 682, follow 398 (610), model 304, settle 214, tester 167, power 64,
+flow 77; together 7,423 s of folder time against the run's 7,590 CPU seconds, which also hold `make run`, the
+layouts, the cells' checks, the faults and the tests.
