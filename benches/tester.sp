@@ -56,6 +56,10 @@ XTL SNSB 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 m=13 ad=2.03 as=2.03 pd=14
 .control
 save v(PW) v(ATEST) v(TFLAG) v(xdut.flag)
 * largest step 2 us (0.5 us before: the same figures at tt, 9 percent more CPU, 2026-12-23)
+* at ss_cold (-40 C) the operating point fails gmin and source stepping (near-singular rows at a stack's middle
+* node of the drawn sense array and at the mirror's cascode node, fA there) and falls back to a transient
+* operating point: 1 s in 1 ms steps, so that A settles there (doc/failures.md, 53 and 74)
+optran 0 1 1 1m 1 0
 tran 0.2u 3.4m 0 2u
 * onto a uniform 0.2 us grid, so that a sample is an index (no .meas: a figure only per name)
 linearize v(PW) v(ATEST) v(TFLAG) v(xdut.flag)

@@ -67,6 +67,10 @@ rsetb vdd snsb 1e15
 .control
 save v(vdd) v(flag) v(snsa) v(snsb) v(pw) i(ehold) i(vseta) v(ok)
 option noopiter gminfactor=100
+* a point that gmin and source stepping miss falls back to a transient operating point: 1 s in 1 ms steps, so
+* that A (picoamperes on about 0.85 pF) settles there (doc/failures.md, 53); with the drawn buffer one point
+* of the 63 runs in CI (trip_in_range's sample 11, code 13 of the flag's sweep) takes it
+optran 0 1 1 1m 1 0
 * 1: balance, A held at V(B)
 alter rhold = 1
 dc vcode 0 31 1

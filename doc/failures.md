@@ -423,3 +423,15 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     percent more Newton iterations in the trip bench's samples, and about a fifth more CPU in the in-range loops
     at ss_cold, 25 C. Cause not found (not the devices' source and drain order, the dummies, the parasitic
     capacitors or the load resistors' model). Not mended; the time step's tolerance (trtol 50, kept) pays for it.
+74. **With the drawn buffer two operating points fell back to ngspice's transient operating point** (signoff's
+    note in runs ci9 and ci10: "converged only by ngspice's transient fallback, so a node may float or be
+    unsettled"). Which: trip_in_range's sample 11, code 13 of the flag's sweep (A free, next to the balance at
+    14); and the tester bench's start at ss_cold, -40 C, where the singular-matrix warnings name a stack's middle
+    node of the drawn sense array (net_13_46_n3_5) and the mirror's cascode node (net_6_71_n26_995), nodes
+    that carry femtoamperes there and have no other DC path: one cannot be added without adding to the leakage
+    that the array measures. In ci8, with the buffer's schematic, neither point fell back. Fix: a start that
+    converges. Both decks set `optran 0 1 1 1m 1 0`, as the model and in-range benches do, so that the fallback
+    runs 1 s in 1 ms steps and A settles (entry 53). The figures hold: the tester at ss_cold 0.130465 mV, 0
+    mismatches, 0 codes with TFLAG high (0.130471, 0, 0 in ci10 with ngspice's 10 us fallback, 0.13046 in ci8);
+    sample 11 trips at 14 = its balance, as in ci8 and ci10 (`signoff sim` runs opt_te and opt_tr, 2026-12-24
+    00:46). signoff still notes the fallback, which the decks now make 1 s long.
