@@ -67,14 +67,17 @@ Every row is judged on the extracted netlists of the five drawn cells (sense arr
 buffer, capacitance extracted); the other blocks come from ip/*.sp. The datasheet (doc/datasheet.md) gives
 the figures over the corners with min, typ and max, and its plots. Runs (2026-12-23 and 24, this machine, 8
 cores, `.ci/run` on a clean clone with an empty HOME; CPU is `time`'s user figure for the whole run):
-- "ci10": commit 8a65adf, 00:18: green in 1,245 s (20.8 minutes) and 7,590 CPU seconds. SIGNOFF OPEN for the IP:
+- "ci11": commit 1bd3cb0 (trip and tester give a failed operating point's transient fallback 1 s, and the
+  pending list restated), 2026-12-24 00:51: green in 1,243 s (20.7 minutes) and 7,791 CPU seconds, the same
+  verdicts as ci10; each of its 294 values equals ci10's within one part in 10^4.
+- "ci10": commit 8a65adf, 2026-12-24 00:18: green in 1,245 s (20.8 minutes) and 7,590 CPU seconds. SIGNOFF OPEN for the IP:
   36 of 38 spec items met, the two missed are the VDD-ripple items that signoff/pending lists; 3 of 3 planted
   faults caught. SIGNOFF PASS for the five cells (DRC 0, LVS match, each cell's own rows, the DAC's, buffer's
   and mirror's planted faults caught).
-- "ci9": commit 4470a0f (the DAC and buffer drawn and extracted, trtol 50), 23:39: green in 1,755 s and 10,316
+- "ci9": commit 4470a0f (the DAC and buffer drawn and extracted, trtol 50), 2026-12-23 23:39: green in 1,755 s and 10,316
   CPU seconds, with the same verdicts; each of its 294 values equals ci10's within one part in 10^4 (ci10
   changed only how the trip and in-range benches sweep their .dc points, and a planted fault).
-- "ci8": commit 284b843 (the DAC and buffer from their schematics with estimated wire loads, trtol 7), 22:15:
+- "ci8": commit 284b843 (the DAC and buffer from their schematics with estimated wire loads, trtol 7), 2026-12-23 22:15:
   green in 1,646 s and 10,555 CPU seconds; SIGNOFF OPEN (the same two items), the three drawn cells PASS.
 - "x7", "x50": `signoff sim` of single benches on the design of ci9 at trtol 7 and 50, 2026-12-23 23:01 to 23:38
   (doc/attempts/ci_time.md, attempt 4).
@@ -134,8 +137,9 @@ convention "no trip (no balance) in 0..31 = code 32". The project's rows show th
 bench-only test current from SNSB puts the balance in the lower, middle and upper third of the range and at
 10 and 20 (doc/design.md, "The monitor where it decides").
 
-CI's cost: ci10 took 20.8 minutes and 7,590 CPU seconds on 8 cores, under the 30 minutes and 9,000 CPU seconds
-that let a 2-core machine finish within CI's 120 minutes. Per bench (run folders' times, eight runs at once):
+CI's cost: ci11 took 20.7 minutes and 7,791 CPU seconds on 8 cores (ci10: 20.8 minutes, 7,590), under the 30
+minutes and 9,000 CPU seconds that let a 2-core machine finish within CI's 120 minutes. Per bench in ci10 (run
+folders' times, eight runs at once):
 trip 1,882 s, inrange 1,540, dacbuf 1,402, sequence 682, leak_search 684, follow 398, model 304, settle 214,
 tester 167, power 64 (doc/attempts/ci_time.md).
 

@@ -201,7 +201,7 @@ measured are saved.
 - Settling: slew about 6 us plus linear settling about 8 us of 20.
 - CI: the whole `.ci/run`, faults included, within 30 minutes on 8 cores and under about 9,000 CPU seconds:
   met, 1,245 s and 7,590 CPU seconds in the clean-clone run ci10 of 8a65adf (2026-12-24 00:18, README.md,
-  "Results"), with the five drawn cells extracted; ci6 to ci9 were over it (10,316 to 13,830 CPU seconds) until
+  "Results") and 1,243 s and 7,791 in ci11 of 1bd3cb0 (00:51), with the five drawn cells extracted; ci6 to ci9 were over it (10,316 to 13,830 CPU seconds) until
   the time step's tolerance and the .dc sweeps were cut (doc/attempts/ci_time.md, attempts 4 and 5).
 
 ## Block notes

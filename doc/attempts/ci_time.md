@@ -177,3 +177,9 @@ ci9's within one part in 10^4. Per bench (folder times): trip 1,882 s (against 2
 dacbuf 1,402, leak_search 684, sequence 682, follow 398 (610), model 304, settle 214, tester 167, power 64,
 flow 77; together 7,423 s of folder time against the run's 7,590 CPU seconds, which also hold `make run`, the
 layouts, the cells' checks, the faults and the tests.
+
+## Run ci11 (2026-12-24 00:51, clean clone of 1bd3cb0, 8 cores)
+
+ci10's design with a 1 s transient operating point in trip and tester (doc/failures.md, 74) and the pending list
+restated. Green, the same verdicts; 1,243 s wall and 7,791 CPU seconds; its 294 values equal ci10's within one
+part in 10^4.
