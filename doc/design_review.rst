@@ -213,5 +213,6 @@ unmeasured; **low** a weakness with no failing case.
      - the notes give 13 clocks, 397 us (doc/design.md, "The monitor where it decides"). One run of the
        in-range loop with EQ at 5 ns (doc/crossings.md): at ss_cold, 25 C, balance 26 it wanders over 24..26
        (error 2); a release slowed in the IP met it but costs about 1,500 CPU s in CI and is not in the design
-     - inrange at ss_cold, 25 C, level 3, EQ at 5 ns (run eq5n_ss3, 2026-12-23 13:27)
+     - inrange at ss_cold, 25 C, level 3, EQ at 5 ns (run eq5n_ss3, 2026-12-23 13:27; again on the drawn DAC and
+       buffer, run eq5n_1bd, 2026-12-24 01:13: 24..26, error 2)
      - open: signoff/pending, eq-edges-ns

@@ -305,6 +305,7 @@ own with t_rise = t_fall = 5 ns, the rest unchanged (`signoff sim signoff/cuewel
 | 1 us (the benches') | 24 25 24 25 24 25 24 25 26 25 24 25 26 25 26 25 26 25 | 1 (25/26) | 1 | ci5, clean clone of ce5d7ea |
 | 5 ns | 24 25 24 25 24 25 24 25 24 25 24 25 26 25 24 25 26 25 | 0 (24..26) | 2 | eq5n_ss3, 13:27 |
 | 5 ns, the release slowed in the IP (a weak inverter into 0.8 pF between EQ and the comparator: EQ's fall 0.5 to 1.8 us over the corners) | 24 25 24 25 24 25 24 25 24 25 26 25 26 25 26 25 26 25 | 1 (25/26) | 1 | eqs_ss3, 14:04 |
+| 5 ns, on 1bd3cb0 (the DAC and buffer drawn and extracted, trtol 50) | 24 25 24 25 24 25 24 25 24 25 24 25 26 25 24 25 26 25 | 0 (24..26) | 2 | eq5n_1bd, 2026-12-24 01:13 |
 
 So the row loop_in_range holds at this point with the bench's 1 us edges and with a slowed release, and not
 with a bare 5 ns edge: at ss, 25 C the loop reaches 25/26 late (from the 42nd to the 44th decision of 50 in the
