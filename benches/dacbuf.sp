@@ -46,8 +46,9 @@ BC4 c4 0 v={vdd}/2*(1 + tanh(sin(6.283185307179586*max(time - ({t0+16*tslot}), -
 * The whole analog core (ip/cuewell_core.sp): the sense array on PW, the mirror and the comparator load
 * the p-well and the supplies as in the IP. EQ is held low through 1 kohm, as a logic output holds it (the
 * bench drives the code bits itself; a 0 V source there stopped a run with "timestep too small" at veq).
-xcore vdd 0 vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq cuewell_core
+xcore vdd 0 vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq boost cuewell_core
 REQ eq 0 1k
+RBST boost vdd 1k
 .control
 set noaskquit
 save v(pw) v(ok)

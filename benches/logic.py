@@ -22,6 +22,9 @@ Four runs, each its own ngspice transient (a test current is a parameter of the 
 In every run each decision (a rising edge of eq, which is high for the one clock after each decision, also
 at the rails) is checked against the model's flag as the synchroniser took it, 2 clocks before: flag high,
 one code down (none below 0); flag low, one code up (none above 31). The flag must then be a clean level.
+boost (the buffer's full bias) is checked with it: high for the BOOST clocks after a decision that moved the
+code and low after them, low after a decision at a rail; high in reset and through the release, high while
+vneg_ok is low, low in the middle of every wait, high throughout tester mode and after it while CLK is stopped.
 
 Printed: each failed check ("FAILED NAME: detail"), balance_code, checks (the number made) and failures
 (the number failed). A run that decides less often than it should fails its count check (NAME_decided).
@@ -45,6 +48,7 @@ ITEST_RAIL0 = 2e-8       # far above the singles' current at every code: the fla
 T_RESET = 100e-6         # RST_N low until then
 SLOT = 40e-6             # tester mode: one code each slot (PW settles in a few us)
 SETTLE = 10              # waits after the walk to the balance
+BOOST = 1                # clocks of full bias after a change of the code (rtl/search_cosim.sv)
 COSIM = ROOT / "build" / "search_cosim.so"
 OSDI = ROOT / "build" / "cuewell.osdi"
 SOURCES = {COSIM: [ROOT / "rtl" / "search.sv", ROOT / "rtl" / "search_cosim.sv"], OSDI: [ROOT / "model" / "cuewell.va"]}
@@ -64,12 +68,13 @@ VTC1 tc1 0 {tc1}
 VTC2 tc2 0 {tc2}
 VTC3 tc3 0 {tc3}
 VTC4 tc4 0 {tc4}
-* the search as in ip/cuewell.sp: in = {{clk, rst_n, hold, tmode, vneg_ok, tcode4..0, flag}}, out = {{eq, tflag, code4..0}}
+* the search as in ip/cuewell.sp: in = {{clk, rst_n, hold, tmode, vneg_ok, tcode4..0, flag}},
+* out = {{boost, eq, tflag, code4..0}}
 ain [clk rst_n hold tmode ok tc4 tc3 tc2 tc1 tc0 flag] [dclk drst dhold dtm dok dt4 dt3 dt2 dt1 dt0 dflag] adc
 .model adc adc_bridge in_low={half} in_high={half}
-asearch [dclk drst dhold dtm dok dt4 dt3 dt2 dt1 dt0 dflag] [deq dtf dc4 dc3 dc2 dc1 dc0] null srch
+asearch [dclk drst dhold dtm dok dt4 dt3 dt2 dt1 dt0 dflag] [dbst deq dtf dc4 dc3 dc2 dc1 dc0] null srch
 .model srch d_cosim simulation="{cosim}"
-aout [deq dtf dc4 dc3 dc2 dc1 dc0] [eqn tflag c4 c3 c2 c1 c0] dac
+aout [dbst deq dtf dc4 dc3 dc2 dc1 dc0] [boost eqn tflag c4 c3 c2 c1 c0] dac
 .model dac dac_bridge out_low=0 out_high={vdd} t_rise=1u t_fall=1u
 * the model of the analog core: code bits in, PW and the flag out
 NMON c0 c1 c2 c3 c4 pw flag tdie vdd 0 monitor
@@ -77,9 +82,9 @@ NMON c0 c1 c2 c3 c4 pw flag tdie vdd 0 monitor
 .control
 pre_osdi {osdi}
 set num_threads=1
-save v(c0) v(c1) v(c2) v(c3) v(c4) v(flag) v(tflag) v(eqn) v(pw)
+save v(c0) v(c1) v(c2) v(c3) v(c4) v(flag) v(tflag) v(eqn) v(pw) v(boost)
 tran 1u {tstop:.9g} 0 2u
-wrdata {name}.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(flag) v(tflag) v(eqn) v(pw)
+wrdata {name}.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(flag) v(tflag) v(eqn) v(pw) v(boost)
 .endc
 .end
 """
@@ -122,8 +127,9 @@ class Waves:
     """The saved vectors of one run, read at any time."""
 
     def __init__(self, path):
-        self.t, v = table(path, 9)
+        self.t, v = table(path, 10)
         self.bits, self.flag, self.tflag, self.eq, self.pw = v[:, :5], v[:, 5], v[:, 6], v[:, 7], v[:, 8]
+        self.boost = v[:, 9]
 
     def code(self, t):
         bits = [np.interp(t, self.t, self.bits[:, b]) for b in range(5)]
@@ -156,6 +162,12 @@ def check_decisions(w, check, run_name, t0=0.0, t1=np.inf):
         want = max(before_code - 1, 0) if f0 else min(before_code + 1, 31)
         check(name, after_code == want, f"flag {f0}: code {before_code} -> {after_code}, expected {want}")
         after.append(after_code)
+        # boost: high for the BOOST clock after a decision that moved the code, low after it (and at a rail)
+        b_in = w.level(w.boost, edge(k) + 0.5 * TCLK)
+        b_out = w.level(w.boost, edge(k + BOOST) + 0.5 * TCLK)
+        moved = after_code != before_code
+        check(name + "_boost", b_in == int(moved) and b_out == 0,
+              f"code {before_code} -> {after_code}: boost {b_in} in the clock after, {b_out} {BOOST} clocks on")
     return after
 
 
@@ -203,6 +215,11 @@ def run_tester(folder, check):
     during = (w.t > t_tm + 5e-6) & (w.t < t_out)
     check("tester_eq_low", bool(during.any()) and float(w.eq[during].max()) < 0.1 * VDD,
           f"eq up to {float(w.eq[during].max()) if during.any() else float('nan'):.3g} V in tester mode")
+    check("tester_boost_high", bool(during.any()) and float(w.boost[during].min()) > 0.9 * VDD,
+          f"boost down to {float(w.boost[during].min()) if during.any() else float('nan'):.3g} V in tester mode")
+    after = (w.t > t_out + 5e-6) & (w.t < t_tm2)
+    check("boost_after_tester_no_clock", bool(after.any()) and float(w.boost[after].min()) > 0.9 * VDD,
+          "boost fell after tester mode with CLK stopped (the window after it needs clock edges)")
     high = [c for c, f in enumerate(flags) if f == 1]
     balance = high[0] if high else 32
     check("balance_in_range", 2 <= balance <= 29,
@@ -241,6 +258,14 @@ def run_loop(folder, check, balance):
 
     check("tflag_low_out_of_tester", float(w.tflag.max()) < 0.1 * VDD,
           f"TFLAG up to {float(w.tflag.max()):.3g} V with TMODE low")
+    check("boost_in_reset", w.level(w.boost, 0.5 * T_RESET) == 1, "boost not high while RST_N is low")
+    # the release synchroniser's two clocks reload the window, which then runs BOOST clocks more
+    check("boost_through_release", w.level(w.boost, edge(k_rel + BOOST) + 0.5 * TCLK) == 1,
+          "boost not high through the release synchroniser")
+    check("boost_keep_first_wait", w.level(w.boost, edge(k_rel + 1 + BOOST) + 0.5 * TCLK) == 0,
+          "boost not low in the first wait after the release")
+    mid = [w.level(w.boost, edge(k) - 0.5 * WAIT * TCLK) for k in w.decisions(0, edge(k_hold))]
+    check("boost_low_mid_wait", bool(mid) and set(mid) == {0}, f"boost mid-wait {mid}")
     ks = w.decisions()
     check("first_decision_after_wait", bool(ks) and ks[0] == first,
           f"first decision at edge {ks[0] if ks else None}, expected {first} (2 release clocks and a wait)")
@@ -263,6 +288,8 @@ def run_loop(folder, check, balance):
     check("vneg_ok_forces_0", got == 0, f"code {got} 5 us after vneg_ok fell")
     during = {int(w.code(edge(k) + 0.5 * TCLK)) for k in range(k_bad, k_ok)}
     check("vneg_ok_holds_0", during == {0}, f"codes {sorted(during)} while vneg_ok is low")
+    low_ok = {w.level(w.boost, edge(k) + 0.5 * TCLK) for k in range(k_bad, k_ok)}
+    check("vneg_ok_boost", low_ok == {1}, f"boost levels {sorted(low_ok, key=str)} while vneg_ok is low")
     bad = w.decisions(quiet(k_bad), quiet(k_ok))
     check("vneg_ok_no_decision", not bad, f"decisions at edges {bad} while vneg_ok is low")
     again = check_decisions(w, check, "loop_after_vneg_ok", quiet(k_ok), t_stop)

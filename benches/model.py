@@ -53,9 +53,10 @@ VION ion 0 0
 BTEST SNSB 0 I = v(itn)*(1 - exp(-max(v(SNSB), 0)/0.1)) + 1e-12*v(ion)*v(SNSB)
 VTMODE TMODE 0 0
 VEQ EQ 0 0
+VBOOST BOOST 0 0
 VCODE code 0 0
 {bits}
-xcore VDD 0 VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ cuewell_core
+xcore VDD 0 VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ BOOST cuewell_core
 * A held at V(B) for the calibration (1 ohm), open otherwise (1e15 ohm)
 EHOLD hold 0 SNSB 0 1
 RHOLD hold SNSA {rhold}

@@ -12,7 +12,10 @@ RVNEG vnegs vneg 100
 IIB vdd ibias 1u
 RIB vdd ibias 10meg
 VOK ok 0 {vdd}
-xbias vdd 0 vneg ibias ok ibc ibb bias
+* BOOST: 1 for the full bias, 0 for the keep bias
+.param boost=1
+VBST bst 0 {boost*vdd}
+xbias vdd 0 vneg ibias ok bst ibc ibb bias
 * the comparator's IB pin: an NMOS diode, as the comparator holds it
 XMCD ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VIN inp 0 {vin}

@@ -2,7 +2,7 @@
 // Three instances see three power-up orders; every input of each is defined from time 0, and every flop
 // starts unknown, as at power-up. The inputs get their first values by nonblocking assignment at time 0,
 // once every process waits on its events: a pin held low from power-up then reaches an asynchronous clear
-// as the edge from unknown to 0 that it is, and not in a race with the start of the flops' processes. Each output bit (code[4:0], tflag, eq) is sampled after reset and after
+// as the edge from unknown to 0 that it is, and not in a race with the start of the flops' processes. Each output bit (code[4:0], tflag, eq, boost) is sampled after reset and after
 // vneg_ok falls, with the clock stopped and at every clock; an X or Z prints
 //   unknown ORDER PHASE OUTPUT at TIME
 // and the end prints "samples N" and "unknown N" (the count of unknown output bits over all samples).
@@ -16,7 +16,7 @@ module reset_tb;
     logic [2:0] rst_n, vneg_ok;              // bit k: order k
     logic [4:0] tcode;
     logic [14:0] code_all;                   // order k: bits 5k .. 5k+4
-    logic [2:0] tflag, eq;
+    logic [2:0] tflag, eq, boost;
     int         samples = 0, unknown = 0;
     logic       after_reset = 0;             // sampling starts once each order's reset or bad rail is in
     string      phase = "power-up";
@@ -24,7 +24,8 @@ module reset_tb;
     for (genvar k = 0; k < 3; k++) begin : order
         search #(.WAIT(16)) dut (
             .clk(clk), .rst_n(rst_n[k]), .hold(hold), .tmode(tmode), .vneg_ok(vneg_ok[k]),
-            .tcode(tcode), .flag(flag), .code(code_all[5*k +: 5]), .tflag(tflag[k]), .eq(eq[k]));
+            .tcode(tcode), .flag(flag), .code(code_all[5*k +: 5]), .tflag(tflag[k]), .eq(eq[k]),
+            .boost(boost[k]));
     end
 
     // 1 for X or Z. A plain four-state compare: Icarus 13's $isunknown misreads a bit selected by a variable.
@@ -35,13 +36,13 @@ module reset_tb;
     task automatic sample();
         string name;
         for (int k = 0; k < 3; k++) begin
-            for (int b = 0; b < 7; b++) begin
+            for (int b = 0; b < 8; b++) begin
                 logic v;
-                v    = b < 5 ? code_all[5 * k + b] : (b == 5 ? tflag[k] : eq[k]);
+                v    = b < 5 ? code_all[5 * k + b] : (b == 5 ? tflag[k] : (b == 6 ? eq[k] : boost[k]));
                 if (b < 5)
                     name = $sformatf("code[%0d]", b);
                 else
-                    name = b == 5 ? "tflag" : "eq";
+                    name = b == 5 ? "tflag" : (b == 6 ? "eq" : "boost");
                 samples++;
                 if (unknown_bit(v)) begin
                     unknown++;

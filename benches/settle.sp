@@ -24,12 +24,14 @@ CPW pw 0 {cload}
 RAT atest 0 1meg
 VTM tmode 0 0
 REQ eq 0 1k
+* BOOST as the search drives it: high for one clock (30.52 us) from each change of the code, 1 us edges
+VBST boost 0 pwl(0 0 60u 0 61u {vdd} 90.52u {vdd} 91.52u 0 120u 0 121u {vdd} 150.52u {vdd} 151.52u 0)
 VC0 c0 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
 VC1 c1 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
 VC2 c2 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
 VC3 c3 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
 VC4 c4 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
-xcore vdd 0 vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq cuewell_core
+xcore vdd 0 vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq boost cuewell_core
 .control
 set noaskquit
 save v(pw) v(ok)

@@ -43,6 +43,8 @@ cpw pw 0 200p
 ratest atest 0 1meg
 vtmode tmode 0 0
 veq eq 0 0
+* BOOST low: the buffer's keep bias, the state in which the loop decides
+vboost boost 0 0
 btest snsb 0 I = itest*(1 - exp(-max(v(snsb), 0)/0.1)) + 1e-12*sgn(itest)*v(snsb)
 
 * the code, swept; bit k = vdd x (floor(code/2^k) mod 2)
@@ -53,7 +55,7 @@ bc2 c2 0 v={vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
 bc3 c3 0 v={vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
 bc4 c4 0 v={vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 
-xcore vdd vss vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq cuewell_core
+xcore vdd vss vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq boost cuewell_core
 
 * holders, open (1e15 ohm, 1.2 fA at most) unless a sweep closes them (1 ohm)
 * A at V(B), for the balance

@@ -40,6 +40,8 @@ btest snsb 0 I = itest*(1 - exp(-max(v(snsb), 0)/0.1)) + 1e-12*sgn(itest)*v(snsb
 
 * EQ high through the operating point, released at teq with a 1 us edge
 veq eq 0 pwl(0 {vdd} {teq - 0.5u} {vdd} {teq + 0.5u} 0)
+* BOOST low: the buffer's keep bias, as between the loop's steps
+vboost boost 0 0
 
 * the code, fixed: bit k = vdd x (floor(code/2^k) mod 2)
 vc0 c0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
@@ -48,7 +50,7 @@ vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vc3 c3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vc4 c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 
-xcore vdd vss vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq cuewell_core
+xcore vdd vss vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq boost cuewell_core
 
 .control
 save v(snsa) v(snsb) v(flag)

@@ -92,9 +92,9 @@ VOK OK 0 {vdd}
 VTC TC 0 0
 ain [CLK RST_N HOLD TMODE OK TC TC TC TC TC flag] [dclk drst_n dhold dtmode dok dtc4 dtc3 dtc2 dtc1 dtc0 dflag] adc
 .model adc adc_bridge in_low={vth} in_high={vth}
-asearch [dclk drst_n dhold dtmode dok dtc4 dtc3 dtc2 dtc1 dtc0 dflag] [deq dtflag dc4 dc3 dc2 dc1 dc0] null search
+asearch [dclk drst_n dhold dtmode dok dtc4 dtc3 dtc2 dtc1 dtc0 dflag] [dboost deq dtflag dc4 dc3 dc2 dc1 dc0] null search
 .model search d_cosim simulation="{cosim}"
-aout [deq dtflag dc4 dc3 dc2 dc1 dc0] [eq TFLAG c4 c3 c2 c1 c0] dac
+aout [dboost deq dtflag dc4 dc3 dc2 dc1 dc0] [boost eq TFLAG c4 c3 c2 c1 c0] dac
 .model dac dac_bridge out_low=0 out_high={vdd} t_rise=1u t_fall=1u
 NM c0 c1 c2 c3 c4 PW flag tdie VDD 0 cw
 .model cw cuewell_model itest={itest}

@@ -1,5 +1,5 @@
 * cuewell_core: the analog core, every leaf block wired (doc/design.md); the benches .include it.
-.subckt cuewell_core VDD VSS VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ
+.subckt cuewell_core VDD VSS VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ BOOST
 * sense: singles at A, stacks at B, all in the deep-n-well p-well PW (DNW tied to VDD)
 xsense SNSA SNSB PW VSS VDD sense_array
 * p-well to deep-n-well junction, here and not in the cell, so that the drawn cell's extracted netlist
@@ -23,8 +23,8 @@ xmir VDD SNSA SNSB mirror
 * flag = 1 when V(A) > V(B); while EQ is high the comparator sets A to B (auto-zero); its hysteresis is on
 * in tester mode only (HEN = TMODE)
 xcmp VDD VSS SNSA SNSB ibc EQ TMODE FLAG comparator
-* bias currents from IBIAS; the buffer's current is cut while OK is low
-xbias VDD VSS VNEG IBIAS OK ibc ibb bias
+* bias currents from IBIAS; the buffer's current is cut while OK is low, and is the keep bias while BOOST is low
+xbias VDD VSS VNEG IBIAS OK BOOST ibc ibb bias
 * code bits shifted to VNEG..VDD for the DAC's tree in its VNEG p-well
 xls0 VDD VSS VNEG C0 d0 d0b lshift
 xls1 VDD VSS VNEG C1 d1 d1b lshift

@@ -377,7 +377,8 @@ wrdata dac.txt v(vdac)
 iibias VDD ibias 1u
 ribias VDD ibias 10meg
 vok ok 0 {vdd}
-xbias VDD 0 VNEG ibias ok ibc ibb bias
+vbst bst 0 {vdd}
+xbias VDD 0 VNEG ibias ok bst ibc ibb bias
 * the comparator's IB pin: an NMOS diode, as the comparator holds it (benches/pm.sp)
 xmcd ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vin in1 0 dc 0 ac 1

@@ -2,10 +2,10 @@
 // vlnggen (the Verilator build for ngspice) reorders separate ports, so the SPICE instance
 // sees the vectors bit by bit, MSB first:
 //   in  = {clk, rst_n, hold, tmode, vneg_ok, tcode[4:0], flag}  (d_cosim inputs 0..10)
-//   out = {eq, tflag, code[4:0]}                                 (d_cosim outputs 0..6)
+//   out = {boost, eq, tflag, code[4:0]}                          (d_cosim outputs 0..7)
 module search_cosim (
     input  logic [10:0] in,
-    output logic [6:0]  out
+    output logic [7:0]  out
 );
     search #(.WAIT(16)) u_search (
         .clk    (in[10]),
@@ -17,6 +17,7 @@ module search_cosim (
         .flag   (in[0]),
         .code   (out[4:0]),
         .tflag  (out[5]),
-        .eq     (out[6])
+        .eq     (out[6]),
+        .boost  (out[7])
     );
 endmodule

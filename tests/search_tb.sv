@@ -7,10 +7,11 @@ module search_tb;
 
     logic       clk = 0, rst_n = 0, hold = 0, tmode = 0, vneg_ok = 1, flag = 0;
     logic [4:0] tcode = '0;
-    logic [6:0] out;
+    logic [7:0] out;
     wire  [4:0] code  = out[4:0];
     wire        tflag = out[5];
     wire        eq    = out[6];
+    wire        boost = out[7];
     int         passed = 0, failed = 0;
 
     search_cosim dut (.in({clk, rst_n, hold, tmode, vneg_ok, tcode, flag}), .out(out));
@@ -52,14 +53,21 @@ module search_tb;
         check("reset_code_0", code == 0, $sformatf("code %0d", code));
         clocks(40);
         check("reset_holds_0", code == 0, $sformatf("code %0d", code));
+        check("boost_in_reset", boost == 1, $sformatf("boost %b", boost));
 
         // Release: the first step comes after the 2-clock release synchroniser and one whole wait.
         rst_n = 1;
         clocks_to_change(3 * WAIT, n);
         check("first_step_after_wait", n == WAIT + 2 && code == 1, $sformatf("%0d clocks, code %0d", n, code));
+        // boost: on for the one clock after a change of the code, off for the rest of the wait
+        check("boost_after_change", boost == 1, $sformatf("boost %b", boost));
+        clocks(1);
+        check("boost_one_clock", boost == 0, $sformatf("boost %b", boost));
+        clocks_to_change(2 * WAIT, n);
+        check("second_step_after_wait", n == WAIT - 1 && code == 2, $sformatf("%0d clocks, code %0d", n + 1, code));
 
         // flag 0: up by one every WAIT clocks, to 31, and no further.
-        steps = 1;
+        steps = 2;
         bad = 0;
         while (code != 31 && steps < 40) begin
             seen = code;
@@ -70,8 +78,13 @@ module search_tb;
         end
         check("up_one_per_wait", bad == 0, $sformatf("%0d steps not one code in WAIT clocks", bad));
         check("up_to_31_in_31_steps", code == 31 && steps == 31, $sformatf("code %0d after %0d steps", code, steps));
-        clocks(5 * WAIT);
+        steps = 0;
+        for (int k = 0; k < 5 * WAIT; k++) begin
+            clocks(1);
+            steps += boost;
+        end
         check("saturates_at_31", code == 31, $sformatf("code %0d", code));
+        check("no_boost_at_rail", steps == 0, $sformatf("boost high for %0d clocks at code 31", steps));
 
         // eq: high for the one clock after each decision (also at the rails), low for the rest of the wait.
         clocks_to_change(2 * WAIT, n);           // no change at 31: n runs out, ending just after some edge
@@ -148,12 +161,16 @@ module search_tb;
         end
         check("tester_no_clock", bad == 0, $sformatf("%0d of 32 codes wrong", bad));
         check("eq_low_in_tester", eq == 0, $sformatf("eq %b", eq));
+        check("boost_in_tester", boost == 1, $sformatf("boost %b", boost));
         // The loop's own code is frozen meanwhile and comes back when tester mode ends.
         clocks(3 * WAIT);
         tmode = 0;
         #10;
         check("tester_leaves_loop_code", code == 1, $sformatf("code %0d", code));
         check("tflag_0_out_of_tester", tflag == 0, $sformatf("tflag %b", tflag));
+        check("boost_after_tester", boost == 1, $sformatf("boost %b with no clock edge since", boost));
+        clocks(3);
+        check("boost_after_tester_ends", boost == 0, $sformatf("boost %b 3 clocks after tester mode", boost));
         flag = 0;
         clocks(3 * WAIT + 4);
         seen = code;
@@ -162,6 +179,7 @@ module search_tb;
         vneg_ok = 0;
         #10;
         check("vneg_ok_forces_0", code == 0, $sformatf("code %0d (loop was %0d)", code, seen));
+        check("vneg_ok_boost", boost == 1, $sformatf("boost %b", boost));
         tmode = 1;
         tcode = 5'd17;
         #10;

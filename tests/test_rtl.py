@@ -37,13 +37,13 @@ def test_lint(tmp_path, wait):
 
 
 def test_synthesis(tmp_path):
-    """Yosys maps it to gates and flops: no latch; 4 x 2 synchroniser (vneg_ok, flag, HOLD, TMODE), 4 wait, 5 code and 1 eq."""
+    """Yosys maps it to gates and flops: no latch; 4 x 2 synchroniser (vneg_ok, flag, HOLD, TMODE), 4 wait, 5 code, 1 eq and 1 boost."""
     out = run(["yosys", "-p", f"read_slang {RTL[0]} {RTL[1]} --top search_cosim; synth -top search_cosim; stat"],
               tmp_path)
     stats = out[out.rindex("Printing statistics"):]
     assert "LATCH" not in stats.upper()
     flops = sum(int(n) for n, _ in re.findall(r"^\s*(\d+)\s+\$_(S?DFF\w*)_\s*$", stats, re.M))
-    assert flops == 18, stats
+    assert flops == 19, stats
 
 
 def test_cosim_in_ngspice(tmp_path):

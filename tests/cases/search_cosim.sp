@@ -16,9 +16,9 @@ vtc0 tc0 0 pwl(0 1.8 12m 1.8 12.001m 0)
 vflag flag 0 pwl(0 0 5m 0 5.001m 1.8 12.5m 1.8 12.501m 0)
 ain [clk rst_n hold tmode ok tc4 tc3 tc2 tc1 tc0 flag] [dclk drst dhold dtm dok dt4 dt3 dt2 dt1 dt0 dflag] adc
 .model adc adc_bridge in_low=0.9 in_high=0.9
-asearch [dclk drst dhold dtm dok dt4 dt3 dt2 dt1 dt0 dflag] [deq dtf dc4 dc3 dc2 dc1 dc0] null srch
+asearch [dclk drst dhold dtm dok dt4 dt3 dt2 dt1 dt0 dflag] [dbst deq dtf dc4 dc3 dc2 dc1 dc0] null srch
 .model srch d_cosim simulation="$ROOT/build/search_cosim.so"
-aout [deq dtf dc4 dc3 dc2 dc1 dc0] [eq tflag c4 c3 c2 c1 c0] dac
+aout [dbst deq dtf dc4 dc3 dc2 dc1 dc0] [boost eq tflag c4 c3 c2 c1 c0] dac
 .model dac dac_bridge out_low=0 out_high=1.8
 .control
 tran 2u 14.5m
