@@ -1,58 +1,10 @@
-"""inrange: the closed loop where the monitor decides, with a test current that puts the balance inside 0..31.
+"""inrange: the closed loop where the monitor decides. A bench-only test current from SNSB, sized at the corner,
+puts the balance at code TARGET[level]; the whole IP (ip/cuewell.sp) runs from reset and its settled codes are
+judged against the balance (with `to` set, the balance moves down in mid-run: bench follow).
 
-On these cards the mirrored currents never balance inside 0..31, so without help the loop rails at code 31.
-This bench sinks a test current from SNSB (monitor.TEST_SOURCE, never part of the IP) sized at this corner
-and temperature so that the balance falls at code TARGET[level] (lower, middle and upper third, and codes 10
-and 20 between them), then runs the whole IP (ip/cuewell.sp, the search through d_cosim) from reset and
-judges where it settles.
-
-  1. calibration  .dc of the core at codes t-1 and t of the target t, A held at V(B), no test current:
-                  inet0(c) = I(P1) - I(N1)
-  2. the current  itest = |inet0(t-1) inet0(t)|^0.5 / 2: P1 mirrors twice what B sinks, so the balance falls
-                  near codes t-1 and t; corrected (at most twice, by the same rule on the same two codes with
-                  itest) until the sign changes between t-1 and t
-  3. balance      the same .dc with itest over codes t-3..t+3: balance_code = the first code there where
-                  I(P1) >= I(N1), when the window's first code is below the balance (or is code 0); else the
-                  same over all 32 codes (32 if none). The codes below the window are not swept: a balance
-                  there would hold the loop below the window and fail its row, not pass it. Every .dc point of
-                  the whole core ends in gmin stepping (about 0.5 s), so steps 1 to 3 look at a few codes.
-  4. loop         cuewell from reset (RST_N low to 100 us) for TARGET + EXTRA waits; the code after each
-                  decision is read; settled = the codes after the last 4 decisions span one code at most
-                  (with a ripple, the last 14: one beat of its edges against the decisions).
-                  EXTRA = 24 at 25 C: at ss, 25 C the mirror's diode node B, pushed down 1.8 mV by each step
-                  of PW while the loop walks up, takes some 20 waits to recover, and the loop creeps the last
-                  codes only as it does (doc/failures.md). EXTRA = 8 at 125 C, where the leakage is about 100
-                  times larger and B recovers within a wait: there every corner and level toggled at the
-                  balance from its first arrival (clean-clone CI run of 7718d78, 24 waits after the walk)
-                  EXTRA = 8 at tt and ff at 25 C too, where the leakage is larger than at ss: there every level
-                  toggled at the balance from its first arrival with 24 waits after the walk (levels 1 to 3 in
-                  the clean-clone run ci5 of ce5d7ea; levels 4 and 5 at tt, 2026-12-23 13:21; the ripple row at
-                  tt from the 16th decision, 15:26); 24 stay at ss, 25 C alone (process from SIGNOFF_PROCESS)
-  5. moving       with to = a lower level (bench follow sets level = 3, to = 2): a second test current, itest_to, is
-                  sized as in steps 2 and 3 for TARGET[to], and the source moves from itest to itest_to (a tanh
-                  step of 10 us) half a wait after TARGET + EXTRA_UP waits; the loop then runs TARGET -
-                  TARGET[to] + EXTRA_DOWN waits more and is judged on the decisions after the move, against
-                  the new balance. EXTRA_UP = 8 and EXTRA_DOWN = 12 at 25 C, from runs with 24 each (inrange,
-                  tt, ss_cold and ff_hot at 25 C, 2026-12-23 13:29 to 13:38, on 2e78d33 with this bench): at tt
-                  and ff_hot the loop toggled at the balance from its first arrival, up (25/26) and down
-                  (14/15); at ss_cold it came within 1 code of 26 on the 32nd decision but toggled 24/25 until
-                  the 43rd (B's recovery, as in step 4), and after the move it reached 15 on the 11th
-                  decision, toggled 15/16 and then 14/15 from the 17th. With EXTRA_UP = 8 the balance moves
-                  once the loop has reached the upper balance at every corner (at ss_cold toggling 24/25);
-                  waiting there for the 25/26 toggle would cost 11 waits more at every corner. EXTRA_DOWN = 12
-                  keeps the last 4 decisions clear of ss_cold's change from 15/16 to 14/15, whose 4 decisions
-                  together span 2 codes: with 8 they would fall on it. Runs with these counts (follow, 13:53
-                  to 13:59, on dde2bd1): 22 decisions after the move; 14/15 from the 11th at tt and ff_hot,
-                  from the 15th at ss_cold.
-                  With ripple (mV, the row's parameter) VDD carries a +-ripple square wave at 1.1 kHz in the loop,
-                  and the judged decisions are one beat of its edges against the waits (14), not 4.
-Printed: itest, balance_code, settled (1/0), settled_code (the lower one), settled_toggle, error_codes (the
-settled code farthest from the balance, in codes; over the judged decisions if the loop did not settle).
-With to set, the same four figures with the suffix _up judge the decisions before the move against the first
-balance (printed only; that balance_code comes from the two codes of the sizing, step 2, when their sign
-changes), then itest_to, balance_code_to, and settled, settled_code, settled_toggle and
-error_codes judge the decisions after the move against the new balance.
-Exits non-zero only when a simulation fails.
+Printed: itest, balance_code, settled (1/0), settled_code, settled_toggle, error_codes; with `to`, the same with
+_up before the move, then itest_to and balance_code_to. The method, and the runs behind its wait counts, are in
+doc/attempts/loop_in_range.md ("The bench"). Exits non-zero only when a simulation fails.
 """
 
 import os

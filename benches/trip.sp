@@ -1,29 +1,8 @@
 trip: comparator trip code against the code where the mirrored currents balance (analog core)
-* Row trip_vs_balance (trip.error_codes, max 1, 30 mismatch samples at tt 25 C; each sample is one run).
-* The analog core in the bench environment (doc/design.md, "Bench environment"), tester mode off.
-* 1. .dc of the code up through 0..31 (the code bits from one swept source) with A held at V(B) (ehold
-*    follows SNSB; rhold shorts it onto SNSA): the holder's current is I(P1) - I(N1), the mirrored current
-*    less the singles'; balance_code = first code where it is >= 0, else 32.
-* 2. .dc again with A free, codes 0 to balance_code + 3 (at most 31): trip_code = first code with FLAG = 1,
-*    else 32. error_codes = abs(trip_code - balance_code). A trip above the swept codes is more than 3
-*    codes off and fails the rows (limit 1) as 32 does; with the balance in the middle third the sweep
-*    is about half as long (trip_in_range's 30 samples, balance near 14).
-* 3. Closest approach, a design figure of the nominal cards with no test current (itest = 0 and the
-*    kit's mismatch off: the balance lies outside 0..31): B held at VDD (the mirror off) and A held at a
-*    set voltage, the holder carries the singles' current alone (less P1's drain junction); two sweeps,
-*    at the least and the greatest V(B) of sweep 1, interpolated to each code's V(B). ratio = I(N1) /
-*    I(P1), I(P1) = I(N1) + the holder's current of sweep 1; closest_ratio = its least value over the
-*    codes, closest_code where it is. No row reads these figures: a mismatch sample or a run with a test
-*    current leaves the two sweeps out (half the run's time).
-* Cost: ngspice solves every .dc point afresh from its junction start, not from the point before (a
-*    point repeated costs as much as the first), and on the whole core the direct Newton solve always
-*    fails and ends in gmin stepping. So the solve goes straight to gmin stepping (noopiter) and steps
-*    gmin by 100 a step in place of 10: about 200 Newton iterations a point in place of 380, the same
-*    operating point (V(A) within 40 uV, every flag and holder sign the same), tolerances as [spice].
-* No figure rests on a measure that can fail: the codes are found by loops over the swept vectors.
-* itest > 0: the bench's test current (never part of the IP), sunk from SNSB by a sink with 0.1 V of
-* compliance and 1 Tohm across, moves the balance into 0..31 so that the comparator decides.
-
+* Rows trip_vs_balance (30 mismatch samples at tt, 25 C) and, with the test current itest from SNSB (never part
+* of the IP), trip_in_range, trip_in_range_thirds and trip_balance_in_range. Three .dc sweeps of the code: the
+* balance (A held at V(B)), the trip (A free), and with no test current on the nominal cards the closest approach.
+* Printed: trip_code, balance_code, error_codes (32 = none in 0..31), and the closest approach.
 .include ../ip/cuewell_core.sp
 .param vdd=1.8 vneg=-1.0
 .param itest=0
@@ -68,12 +47,18 @@ rsetb vdd snsb 1e15
 
 .control
 save v(vdd) v(flag) v(snsa) v(snsb) v(pw) i(ehold) i(vseta) v(ok)
+* ngspice solves every .dc point afresh from its junction start, not from the point before, and on the whole
+* core the direct Newton solve always fails and ends in gmin stepping: so the solve goes straight to gmin
+* stepping (noopiter), gmin by 100 a step in place of 10 (about 200 Newton iterations a point in place of 380,
+* the same operating point: V(A) within 40 uV, every flag and holder sign the same). No figure rests on a
+* measure that can fail: the codes are found by loops over the swept vectors.
 option noopiter gminfactor=100
 * a point that gmin and source stepping miss falls back to a transient operating point: 1 s in 1 ms steps, so
 * that A (picoamperes on about 0.85 pF) settles there (doc/failures.md, 53); with the drawn buffer one point
 * of the 63 runs in CI (trip_in_range's sample 11, code 13 of the flag's sweep) takes it
 optran 0 1 1 1m 1 0
-* 1: balance, A held at V(B)
+* 1: balance, A held at V(B) (ehold follows SNSB, rhold shorts it onto SNSA): the holder's current is
+* I(P1) - I(N1), the mirrored current less the singles'; balance_code = the first code where it is >= 0, else 32
 alter rhold = 1
 dc vcode 0 31 1
 let inet = i(ehold)
@@ -89,7 +74,8 @@ while c >= 0
   end
   let c = c - 1
 end
-* 2: trip, over codes 0 to balance_code + 3 (all 32 from a balance at 28 up): a trip above that is more than 3
+* 2: trip, A free: trip_code = the first code with FLAG = 1, else 32; error_codes = abs(trip_code - balance_code).
+* Over codes 0 to balance_code + 3 (all 32 from a balance at 28 up): a trip above that is more than 3
 * codes off, so its row fails either way, and trip_code then reads 32. A floats here (its holder open), so
 * that near the balance it is a high-gain node between P1 and N1, and the mirror's cascode node beside it (P1's
 * inner node) left one point at tt (itest 0.3 nA) to ngspice's transient fallback with "singular matrix".
@@ -124,6 +110,8 @@ let vb_code0 = dc1.vbv[0]
 let vb_code31 = dc1.vbv[31]
 print trip_code balance_code error_codes
 print ok_low pw_code31 vb_code0 vb_code31
+* 3: closest approach, a design figure of the nominal cards with no test current (no row reads it; a mismatch
+* sample or a test current leaves these two sweeps out): ratio = I(N1) / I(P1) at each code, its least value
 if (itest_cs = 0) and (mismatch_cs = 0)
   setplot dc1
 * 3: the singles alone, B at VDD (the mirror off), A at the lowest and at the highest V(B) of sweep 1;
