@@ -12,6 +12,7 @@ domain_leak: the logic's off NMOS per um of W at every code, nfet_01v8 and nfet_
 *   isub   the channel's current (BSIM4's id), A/um
 *   ijd    the drain junction's (-ibd), A/um
 *   iwell  both junctions' current into PW (-(ibd + ibs)), which the p-well's driver carries to VNEG, A/um
+* and temp_c, vdd_v, vneg_v: the point's temperature, VDD and VNEG (the corner's).
 * Checks: lk_split_err_pct, the largest of abs((isub + ijd)/ilk - 1) over devices and codes (the split is exact
 * on these cards: agidl = 0, no gate current); gmin_shift_pct, the largest move of any ilk when gmin drops from
 * the options' 1e-18 to 1e-21 S.
@@ -25,7 +26,7 @@ domain_leak: the logic's off NMOS per um of W at every code, nfet_01v8 and nfet_
 .param ado=2.03 pdo=14.58
 .param ad65=0.1885 pd65=1.88
 .param ad42=0.1218 pd42=1.42
-.param vdd=1.8
+.param vdd=1.8 vneg=-1.0
 
 vpw pw 0 0
 vd d 0 {vdd}
@@ -42,15 +43,18 @@ vs42 d ds42 0
 xs42 ds42 0 0 pw sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={ad42} as={ad42} pd={pd42} ps={pd42} m=1000
 vl42 d dl42 0
 xl42 dl42 0 0 pw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad={ad42} as={ad42} pd={pd42} ps={pd42} m=1000
-* the simulator's temperature and VDD as nodes, for the control section
+* the simulator's temperature, VDD and the corner's VNEG (the rail that carries iwell) as nodes, for the control
+* section
 btemp tc 0 v=temper
 rtemp tc 0 1meg
 bvd nvd 0 v={vdd}
 rvd nvd 0 1meg
+bvn nvn 0 v={vneg}
+rvn nvn 0 1meg
 
 .control
 set noaskquit
-save v(pw) v(tc) v(nvd) i(vs7) i(vl7) i(vs65) i(vl65) i(vs42) i(vl42)
+save v(pw) v(tc) v(nvd) v(nvn) i(vs7) i(vl7) i(vs65) i(vl65) i(vs42) i(vl42)
 save @m.xs7.msky130_fd_pr__nfet_01v8[id] @m.xs7.msky130_fd_pr__nfet_01v8[ibd] @m.xs7.msky130_fd_pr__nfet_01v8[ibs]
 save @m.xl7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xl7.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xl7.msky130_fd_pr__nfet_01v8_lvt[ibs]
 save @m.xs65.msky130_fd_pr__nfet_01v8[id] @m.xs65.msky130_fd_pr__nfet_01v8[ibd] @m.xs65.msky130_fd_pr__nfet_01v8[ibs]
@@ -112,6 +116,7 @@ let gmin_shift_pct = max(gmin_shift_pct, 100*vecmax(abs(dc2.i(vs42)/i(vs42) - 1)
 let gmin_shift_pct = max(gmin_shift_pct, 100*vecmax(abs(dc2.i(vl42)/i(vl42) - 1)))
 let temp_c = v(tc)[0]
 let vdd_v = v(nvd)[0]
+let vneg_v = v(nvn)[0]
 let c = 0
 while c < 32
   let ilk_s7_c$&c = ilk_s7[c]
@@ -166,5 +171,5 @@ let ijd_l42_c31 = ijd_l42[31]
 let iwell_l42_c0 = iwell_l42[0]
 let iwell_l42_c31 = iwell_l42[31]
 print isub_l42_c0 isub_l42_c31 ijd_l42_c0 ijd_l42_c31 iwell_l42_c0 iwell_l42_c31
-print temp_c vdd_v lk_split_err_pct gmin_shift_pct
+print temp_c vdd_v vneg_v lk_split_err_pct gmin_shift_pct
 .endc
