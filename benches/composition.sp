@@ -56,7 +56,8 @@ brho nrho 0 v={rho}
 rrho nrho 0 1meg
 
 .control
-save i(va) i(vb) i(vbc) i(vj) v(tc) v(nwn) v(nrho) v(m) v(mc)
+set noaskquit
+save v(pw) i(va) i(vb) i(vbc) i(vj) v(tc) v(nwn) v(nrho) v(m) v(mc)
 save @m.xn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xn1.msky130_fd_pr__nfet_01v8_lvt[ibd]
 save @m.xn1.msky130_fd_pr__nfet_01v8_lvt[weff] @m.xn2c.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xn2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xn2.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xn2.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xn2.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xn2.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.xn3.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xn3.msky130_fd_pr__nfet_01v8_lvt[gds]
@@ -65,6 +66,16 @@ dc vpw 0 -0.62 -0.02
 option gmin=1e-21
 dc vpw 0 -0.62 -0.02
 setplot dc1
+* both sweeps whole, or no figure: a sweep that ngspice abandons leaves fewer than 32 codes, and an index past
+* its end reads the last code's value (doc/failures.md, 75)
+if length(dc1.v(pw)) < 32
+  echo ERROR: the first .dc sweep ended short of code 31
+  quit 3
+end
+if length(dc2.v(pw)) < 32
+  echo ERROR: the second .dc sweep ended short of code 31
+  quit 3
+end
 let isub1 = @m.xn1.msky130_fd_pr__nfet_01v8_lvt[id]
 let ij1 = -@m.xn1.msky130_fd_pr__nfet_01v8_lvt[ibd]
 let isub2 = @m.xn2c.msky130_fd_pr__nfet_01v8_lvt[id]

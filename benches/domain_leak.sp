@@ -66,7 +66,8 @@ dc vpw 0 -0.62 -0.02
 option gmin=1e-21
 dc vpw 0 -0.62 -0.02
 setplot dc1
-* both sweeps whole, or no figure
+* both sweeps whole, or no figure: a sweep that ngspice abandons leaves fewer than 32 codes, and an index past
+* its end reads the last code's value (doc/failures.md, 75)
 if length(dc1.v(pw)) < 32
   echo ERROR: the first .dc sweep ended short of code 31
   quit 3

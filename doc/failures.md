@@ -435,3 +435,20 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     mismatches, 0 codes with TFLAG high (0.130471, 0, 0 in ci10 with ngspice's 10 us fallback, 0.13046 in ci8);
     sample 11 trips at 14 = its balance, as in ci8 and ci10 (`signoff sim` runs opt_te and opt_tr, 2026-12-24
     00:46). signoff still notes the fallback, which the decks now make 1 s long.
+75. **The standard-Vt composition: figures apart by several times from run to run, and sweeps abandoned at 25 C**
+    (benches/composition_std.sp and domain_leak.sp in their first form, `signoff sim ... --corner
+    tt,ss_cold,ff_hot --at temp=25,125`, 2026-12-24 03:00 to 03:20). With one device a unit, the single's junction
+    current read 104 % off its gate-at-minus-1-V twin and the channel-plus-junction split 593 % off the ammeter at
+    ss, 25 C, and the same deck gave other figures on the next run. With 1000 in parallel, the .dc sweeps at tt
+    and ss, 25 C failed gmin and source stepping, fell back to ngspice's transient operating point and were
+    abandoned at PW -0.5 and -0.2 V ("trouble with node mc"), leaving 25 and 10 of 32 codes; the per-code prints
+    then repeated the last code's value with no error. Causes: (1) a standard-Vt unit carries fractions of a fA at
+    25 C, a few times abstol (1e-16 A), where Newton's current test passes loosely; (2) the stack's copy whose
+    middle junction's current a controlled source puts back (benches/composition.sp's method) leaves that node
+    with femtoamperes of channel current and a source whose derivative cancels the junction's, and Newton did
+    not solve it with these units. Fix: every device 1000 in parallel and the currents divided back; the copy's
+    middle diffusion given 1e-6 um2 and no perimeter in place of the put-back current (the same circuit at DC:
+    on the lvt units the two give isub2 within 0.0003 %; zero area and perimeter would not do, since BSIM4 then
+    takes 1e-14 A as the junction's saturation current); and every composition deck, benches/composition.sp
+    too, quits with code 3 and prints nothing when a sweep ends short of 32 codes. The runs cstd and dleak then
+    converge at every point with no transient operating point and repeat to every printed digit.
