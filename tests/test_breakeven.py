@@ -77,7 +77,7 @@ def test_the_new_designs_column(tmp_path):
     assert all(r["new"][3] == pytest.approx(0.125) for r in tt)
     assert all(r["new"] is None for r in rows if r["corner"] != "tt")
     text = breakeven.table(rows, True)
-    assert "to come" in text and "0.125" in text
+    assert "to come" in text and "0.1 / 0.125" in text
 
 
 def test_a_missing_figure_fails(tmp_path):

@@ -71,8 +71,8 @@ held at every corner; it stays open in signoff/pending.
 ## Standard Vt (nfet_01v8)
 
 Run cstd: `signoff sim signoff/cuewell.toml composition_std --corner tt,ss_cold,ff_hot --at temp=25,125 -j 1`
-(bench benches/composition_std.sp, commit dbd4dff, schematic devices of the kit, 2026-12-24 03:24 UTC; 2.6 s wall,
-2.8 CPU s for the six points). The same units, sizes, drawn junctions, drain voltage (VDD - 0.5 V) and method
+(bench benches/composition_std.sp, commit b91da3d, schematic devices of the kit, 2026-12-24 03:27:58 UTC; 3.0 s
+wall, 3.0 CPU s for the six points). The same units, sizes, drawn junctions, drain voltage (VDD - 0.5 V) and method
 as the lvt figures above, with nfet_01v8 in place of nfet_01v8_lvt; two differences, both in the deck's header:
 each device is 1000 in parallel and the currents are divided back to one unit (a standard-Vt stack carries
 fractions of a fA at ss, 25 C, a few times abstol; doc/failures.md, 75), and the stack's junction-free copy has
@@ -96,12 +96,12 @@ the ammeters" takes the units' whole currents at A and B, with no split.
 
 What follows:
 - The single's subthreshold is 21 (ss) to 6,100 (ff) times below the lvt unit's at 25 C and 9.6 to 590 times
-  at 125 C, over the codes (runs cstd and comp_dbd, the lvt bench rerun at 03:24 with the figures of the tables
-  above); its drain junction is the lvt card's to 0.3 % (the same jss, jsws, njs and xtis). At 25 C
-  subthreshold still leads the junction at every code (2.5 to 40 fA/um against 0.78 fA/um at tt); at 125 C the
-  junction leads from code 2 (ss), 3 (ff) and 4 (tt).
+  at 125 C, over the codes (runs cstd and comp_b91, the lvt bench rerun on b91da3d at 03:27:56 with the
+  figures of the tables above); its drain junction is the lvt card's to 0.3 % (the same jss, jsws, njs and
+  xtis). At 25 C subthreshold still leads the junction at every code (2.5 to 40 fA/um against 0.78 fA/um at
+  tt); at 125 C the junction leads from code 2 (ss), 3 (ff) and 4 (tt).
 - The mirrored currents come within 1 % to 10 % of balancing at 125 C (closest 0.99 to 1.10). At ss, 125 C the
-  split's sum crosses 1 at code 30 (balance code 30), the ammeters' currents come to 1.02 and do not: the
+  split's sum crosses 1 at code 30 (balance code 30), while the ammeters' currents come to 1.02 and do not: the
   margin is inside the split's 3.1 % error, so a standard-Vt array would sit at its balance's edge there and
   would still rail at code 31 elsewhere. rho k falls to 0.91 at ss, 125 C, code 0. The array stays lvt.
 - DR1 holds for these units too: junction current within 0.5 % of the card's equation, gmin 1e-18 to 1e-21 S
@@ -150,8 +150,8 @@ The single's subthreshold per um of W (isub1 / 7 um, fA/um), drain at VDD - 0.5 
 The break-even table (doc/datasheet.md, "Break-even"; doc/breakeven.py) needs the leakage that the bias
 saves in the domain, not in the sense units: one off NMOS as an inverter's with its input low, drain at VDD
 (the sense units' drains sit at VDD - 0.5 V). Run dleak: `signoff sim signoff/cuewell.toml domain_leak --corner
-tt,ss_cold,ff_hot --at temp=25,125 -j 1` (bench benches/domain_leak.sp, commit dbd4dff, schematic devices of
-the kit, 2026-12-24 03:24 UTC; 2.9 s wall, 3.1 CPU s for the six points; every code is in its log).
+tt,ss_cold,ff_hot --at temp=25,125 -j 1` (bench benches/domain_leak.sp, commit b91da3d, schematic devices of
+the kit, 2026-12-24 03:28:01 UTC; 2.8 s wall, 2.7 CPU s for the six points; every code is in its log).
 
 What a logic domain's NMOS looks like: the kit's sky130_fd_sc_hd netlist (libs.ref/sky130_fd_sc_hd/spice,
 437 cells) draws its NMOS as nfet_01v8 (3,973 devices) and special_nfet_01v8 (209), with no nfet_01v8_lvt, all
@@ -185,7 +185,7 @@ current from VDD, I_sub the channel's, I_jd the drain junction's, I_well both ju
 | | I_well code 31 | 0.00156 | 21.9 | 0.00156 | 21.9 | 0.00156 | 21.9 |
 
 Checks: channel plus drain junction equals the ammeter's current within 0.49 %, and gmin 1e-18 to 1e-21 S moves
-no current by more than 0.52 % (ss, 25 C, where the 0.42 um standard-Vt device carries about 1 fA).
+no current by more than 0.52 % (ss, 25 C, where the 0.42 um standard-Vt device carries about 0.5 fA at code 31).
 
 What follows:
 - The drain at VDD, not VDD - 0.5 V, raises the lvt unit's leakage by DIBL: 14.6 against 6.2 pA/um at tt, 25 C,
