@@ -87,6 +87,14 @@ TCODE and TFLAG is the flag, both combinational, so that a tester needs no 32 kH
 PW. eq is high for the one clock after each decision (never in tester mode). It drives the core's EQ: the
 comparator's auto-zero then sets A to B, so every wait starts with A at B.
 
+boost is high for one clock (BOOST = 1, 30.5 us) after each decision that moves the code, and drives the core's
+BOOST: the p-well's buffer runs on its full bias while PW steps, and on its keep bias between steps, where the
+loop decides (a decision at a rail moves nothing and brings no boost, so a railed loop stays in keep). boost is
+also high while reset or a bad rail clear the loop and through the release synchroniser's two clocks and the
+window after them, and in tester mode: the tester steps the code at will and reads ATEST at once. Cleared or in
+tester mode it is loaded asynchronously, so that with CLK stopped it stays on after tester mode until clocks
+come, and through TMODE's synchroniser and the window after it when they do.
+
 ## The monitor where it decides
 
 The first cut's loop, with the balance moved into the range by a test current, cycled over three to seven
@@ -443,7 +451,7 @@ capacitance-extracted netlist in the whole core.
 
 **Synchronisers.** HOLD comes from the microcontroller's domain and TMODE from a tester; neither has a phase
 to CLK. Each reaches the loop's register through two flops (hold_sync, tmode_sync), as the flag does
-(flag_sync) and vneg_ok's release does (ok_sync): 18 flops in all (4 x 2 synchroniser, 4 wait, 5 code, 1 eq).
+(flag_sync) and vneg_ok's release does (ok_sync): 19 flops in all (4 x 2 synchroniser, 4 wait, 5 code, 1 eq, 1 boost).
 A level that changes one clock before a decision is not yet seen by it, and a whole wait plus the two
 synchroniser clocks follows every release of HOLD or TMODE. The tester's paths stay combinational and take
 TMODE as it stands (code = TMODE ? TCODE : code_q, TFLAG = TMODE & flag, eq off in tester mode), so that a
