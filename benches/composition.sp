@@ -1,20 +1,5 @@
 composition: leakage composition of the sense units (single N1, stack N2 over N3) at every code
 * Design data, no locked row (doc/design.md, "What the kit's cards give"; doc/design_review.rst, DR1 to DR3).
-* The units are the kit's devices at the sizes and drawn junctions of ip/sense_array.sp (keep them equal).
-* Per code (PW = -20 mV x code): the single's subthreshold isub1 and drain-junction current ij1 at A;
-* the stack's subthreshold isub2 and its whole junction current ij2 at B (N2's drain plus the part of the
-* middle node's junction current that N2 carries); s = isub1/isub2, k = ij2/ij1.
-* Method: BSIM4's operating-point outputs split each device's terminal current into its channel current
-* (id) and its junction currents (ibd, ibs), exactly, since these cards have agidl = 0 and no gate
-* current. The single: isub1 = id, ij1 = -ibd. The stack: a second copy of it has its middle node's
-* junction current put back by a current source that copies, at every point, the junction current of
-* a replica of the middle diffusion held at the same voltage (a kit device with source and drain both on
-* that node: no channel current). In that copy N2's channel carries only what N3's does, as with no
-* middle junction: isub2 = id of its N2. The rest of the real stack's current at B is the stack's
-* junction current as B sees it, N2's share of the middle node included (DR2): ij2 = I(B) - isub2.
-* sizes: as ip/sense_array.sp
-* sizes as numbers on the device lines: W = 7 um lies on a bin edge of the card, and an expression
-* selects the other bin than the netlist's number (doc/failures.md)
 .param wsen=7 lsen=0.15
 .param m1=78 m2=30
 .param rho={2*m2/m1}
@@ -55,6 +40,22 @@ rwn nwn 0 1meg
 brho nrho 0 v={rho}
 rrho nrho 0 1meg
 
+* How the figures are made:
+* The units are the kit's devices at the sizes and drawn junctions of ip/sense_array.sp (keep them equal).
+* Per code (PW = -20 mV x code): the single's subthreshold isub1 and drain-junction current ij1 at A;
+* the stack's subthreshold isub2 and its whole junction current ij2 at B (N2's drain plus the part of the
+* middle node's junction current that N2 carries); s = isub1/isub2, k = ij2/ij1.
+* Method: BSIM4's operating-point outputs split each device's terminal current into its channel current
+* (id) and its junction currents (ibd, ibs), exactly, since these cards have agidl = 0 and no gate
+* current. The single: isub1 = id, ij1 = -ibd. The stack: a second copy of it has its middle node's
+* junction current put back by a current source that copies, at every point, the junction current of
+* a replica of the middle diffusion held at the same voltage (a kit device with source and drain both on
+* that node: no channel current). In that copy N2's channel carries only what N3's does, as with no
+* middle junction: isub2 = id of its N2. The rest of the real stack's current at B is the stack's
+* junction current as B sees it, N2's share of the middle node included (DR2): ij2 = I(B) - isub2.
+* sizes: as ip/sense_array.sp
+* sizes as numbers on the device lines: W = 7 um lies on a bin edge of the card, and an expression
+* selects the other bin than the netlist's number (doc/failures.md)
 .control
 set noaskquit
 save v(pw) i(va) i(vb) i(vbc) i(vj) v(tc) v(nwn) v(nrho) v(m) v(mc)

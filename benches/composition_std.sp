@@ -1,27 +1,5 @@
 composition_std: leakage composition of the sense units in standard-Vt nfet_01v8 at every code
-* Design data, no row (doc/composition.md, "Standard Vt"). benches/composition.sp with its devices in
-* sky130_fd_pr__nfet_01v8 in place of sky130_fd_pr__nfet_01v8_lvt: the sizes and drawn junctions of
-* ip/sense_array.sp, the drains at vdd - 0.5 V, the split of each terminal current into channel and junction
-* currents (this card too has agidl = 0, no gate current, and the lvt card's jss, jsws, njs and xtis), the
-* junction equation's check and the gmin check. It shows what the array would see were its units standard Vt.
-* Per code (PW = -20 mV x code): the single's subthreshold isub1 and drain-junction current ij1 at A; the
-* stack's subthreshold isub2 and its whole junction current at B ij2 (N2's drain plus N2's share of the middle
-* node's); s = isub1/isub2, k = ij2/ij1, ratio = I_N1/(rho I_N2) with the array's rho.
-* Two differences from benches/composition.sp:
-* - The stack's copy that gives its junction-free subthreshold isub2 has no middle junction, where
-*   benches/composition.sp's copy has one with its current put back by a controlled source. At DC the two are
-*   the same circuit; with standard-Vt units the put-back copy failed Newton at 25 C (gmin and source stepping
-*   failed and ngspice's transient operating point took over, at tt, ss and ff; doc/failures.md). The copy's
-*   middle diffusion has 1e-6 um2 and no perimeter: BSIM4 then takes the junction's saturation current from that
-*   area (about 3e-21 A), where zero area and perimeter would make it 1e-14 A. The channel is the card's at the
-*   same sizes. stack_kcl_err_pct compares the real stack's current at B with isub2 + ij2.
-* - Every device is 1000 in parallel (m=1000; no mismatch here, so the copies are alike) and every current is
-*   divided back to one unit: a standard-Vt stack leaks fractions of a fA at ss, 25 C, a few times abstol
-*   (1e-16 A), and with one device a unit the same deck gave figures apart by several times from run to run.
-* The options stay the sign-off's. The deck quits with code 3, printing no figure, if either .dc sweep ends
-* short of its 32 codes.
-* sizes as numbers on the device lines: W = 7 um lies on a bin edge of the card, and an expression
-* selects the other bin than the netlist's number (doc/failures.md)
+* Design data, no row (doc/composition.md, "Standard Vt").
 .param wsen=7 lsen=0.15
 .param m1=78 m2=30
 .param rho={2*m2/m1}
@@ -58,6 +36,30 @@ rwn nwn 0 1meg
 brho nrho 0 v={rho}
 rrho nrho 0 1meg
 
+* How the figures are made:
+* benches/composition.sp with its devices in
+* sky130_fd_pr__nfet_01v8 in place of sky130_fd_pr__nfet_01v8_lvt: the sizes and drawn junctions of
+* ip/sense_array.sp, the drains at vdd - 0.5 V, the split of each terminal current into channel and junction
+* currents (this card too has agidl = 0, no gate current, and the lvt card's jss, jsws, njs and xtis), the
+* junction equation's check and the gmin check. It shows what the array would see were its units standard Vt.
+* Per code (PW = -20 mV x code): the single's subthreshold isub1 and drain-junction current ij1 at A; the
+* stack's subthreshold isub2 and its whole junction current at B ij2 (N2's drain plus N2's share of the middle
+* node's); s = isub1/isub2, k = ij2/ij1, ratio = I_N1/(rho I_N2) with the array's rho.
+* Two differences from benches/composition.sp:
+* - The stack's copy that gives its junction-free subthreshold isub2 has no middle junction, where
+*   benches/composition.sp's copy has one with its current put back by a controlled source. At DC the two are
+*   the same circuit; with standard-Vt units the put-back copy failed Newton at 25 C (gmin and source stepping
+*   failed and ngspice's transient operating point took over, at tt, ss and ff; doc/failures.md). The copy's
+*   middle diffusion has 1e-6 um2 and no perimeter: BSIM4 then takes the junction's saturation current from that
+*   area (about 3e-21 A), where zero area and perimeter would make it 1e-14 A. The channel is the card's at the
+*   same sizes. stack_kcl_err_pct compares the real stack's current at B with isub2 + ij2.
+* - Every device is 1000 in parallel (m=1000; no mismatch here, so the copies are alike) and every current is
+*   divided back to one unit: a standard-Vt stack leaks fractions of a fA at ss, 25 C, a few times abstol
+*   (1e-16 A), and with one device a unit the same deck gave figures apart by several times from run to run.
+* The options stay the sign-off's. The deck quits with code 3, printing no figure, if either .dc sweep ends
+* short of its 32 codes.
+* sizes as numbers on the device lines: W = 7 um lies on a bin edge of the card, and an expression
+* selects the other bin than the netlist's number (doc/failures.md)
 .control
 set noaskquit
 save v(pw) i(va) i(vb) i(vbc) i(vj) v(tc) v(nwn) v(nrho) v(m) v(mc)

@@ -1,11 +1,5 @@
 dac_taps: tap error of the DAC alone over the 32 codes, VREFN through the 1 kohm reference source
-* Row dac_tap_error of signoff/dac.toml. The DAC is the cell as signoff gives it (extracted from
-* layout/dac.tcl). The code's bits are sources swinging VNEG..VDD, as the level shifters drive them (Dk at
-* VDD for a 1, DkB its complement), set from one swept source: bit k of code c is floor(c / 2^k) mod 2,
-* read at the nearest integer. OUT is unloaded: it feeds only the buffer's gate in the IP, so no current
-* flows through the tree and what is measured is the string's tap, the reference source's drop and the
-* leakage of the tree's junctions into the taps. err = abs(V(OUT) + 20 mV x code), in mV.
-* Bench environment as in doc/design.md: VNEG through 100 ohm, VREFN -0.62 V through 1 kohm.
+* Row dac_tap_error of signoff/dac.toml.
 VDD vdd 0 {vdd}
 VNEGS vnegs 0 {vneg}
 RVNEG vnegs vneg 100
@@ -25,6 +19,14 @@ BD3B d3b 0 v=({vdd}) + ({vneg}) - v(d3)
 BD4B d4b 0 v=({vdd}) + ({vneg}) - v(d4)
 xdac vdd 0 vneg vrefn d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b out dac
 
+* How the figures are made:
+* The DAC is the cell as signoff gives it (extracted from
+* layout/dac.tcl). The code's bits are sources swinging VNEG..VDD, as the level shifters drive them (Dk at
+* VDD for a 1, DkB its complement), set from one swept source: bit k of code c is floor(c / 2^k) mod 2,
+* read at the nearest integer. OUT is unloaded: it feeds only the buffer's gate in the IP, so no current
+* flows through the tree and what is measured is the string's tap, the reference source's drop and the
+* leakage of the tree's junctions into the taps. err = abs(V(OUT) + 20 mV x code), in mV.
+* Bench environment as in doc/design.md: VNEG through 100 ohm, VREFN -0.62 V through 1 kohm.
 .control
 set noaskquit
 save v(out) v(code) v(vrefn)

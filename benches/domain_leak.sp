@@ -1,28 +1,6 @@
 domain_leak: the logic's off NMOS per um of W at every code, nfet_01v8 and nfet_01v8_lvt
 * Design data, no row: the leakage that the p-well's bias saves in the domain, the break-even table's input
 * (doc/breakeven.py; doc/datasheet.md, "Break-even"; doc/composition.md, "The logic's off NMOS").
-* One off NMOS as an inverter's with its input low: gate and source at VSS, body at PW, drain at the corner's
-* VDD. Both flavours, at W = 7 um (the sense array's) and at W = 0.65 and 0.42 um (the two widths of nearly every
-* NMOS in sky130_fd_sc_hd), L = 0.15 um throughout. Junctions by the sense array's rule for a contacted outer
-* diffusion: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
-* Per um of W and per code (PW = -20 mV x code), names ending _<flavour><width>_c<code> with flavour s
-* (nfet_01v8) or l (nfet_01v8_lvt) and width 7, 65 or 42 (7, 0.65, 0.42 um):
-*   ilk    the whole drain current from VDD (the ammeter's): channel plus drain junction, A/um
-* and at codes 0 and 31 its parts:
-*   isub   the channel's current (BSIM4's id), A/um
-*   ijd    the drain junction's (-ibd), A/um
-*   iwell  both junctions' current into PW (-(ibd + ibs)), which the p-well's driver carries to VNEG, A/um
-* and temp_c, vdd_v, vneg_v: the point's temperature, VDD and VNEG (the corner's).
-* Checks: lk_split_err_pct, the largest of abs((isub + ijd)/ilk - 1) over devices and codes (the split is exact
-* on these cards: agidl = 0, no gate current); gmin_shift_pct, the largest move of any ilk when gmin drops from
-* the options' 1e-18 to 1e-21 S.
-* Every device is 1000 in parallel (m=1000; no mismatch here, so the copies are alike) and every figure is
-* divided back to one device: a standard-Vt device of 0.42 um leaks about a fA at ss, 25 C, within a few times
-* abstol (1e-16 A) (doc/failures.md). The options stay the sign-off's. The deck quits with code 3, printing no
-* figure, if either .dc sweep ends short of its 32 codes.
-* Sizes as numbers on the device lines (W = 7 and 0.42 um lie on bin edges of the cards; an expression can pick
-* the other bin than a netlist's number: doc/failures.md). The junctions of 0.65 and 0.42 um: 0.29 W and
-* 2 (W + 0.29), written out.
 .param ado=2.03 pdo=14.58
 .param ad65=0.1885 pd65=1.88
 .param ad42=0.1218 pd42=1.42
@@ -52,6 +30,29 @@ rvd nvd 0 1meg
 bvn nvn 0 v={vneg}
 rvn nvn 0 1meg
 
+* How the figures are made:
+* One off NMOS as an inverter's with its input low: gate and source at VSS, body at PW, drain at the corner's
+* VDD. Both flavours, at W = 7 um (the sense array's) and at W = 0.65 and 0.42 um (the two widths of nearly every
+* NMOS in sky130_fd_sc_hd), L = 0.15 um throughout. Junctions by the sense array's rule for a contacted outer
+* diffusion: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+* Per um of W and per code (PW = -20 mV x code), names ending _<flavour><width>_c<code> with flavour s
+* (nfet_01v8) or l (nfet_01v8_lvt) and width 7, 65 or 42 (7, 0.65, 0.42 um):
+*   ilk    the whole drain current from VDD (the ammeter's): channel plus drain junction, A/um
+* and at codes 0 and 31 its parts:
+*   isub   the channel's current (BSIM4's id), A/um
+*   ijd    the drain junction's (-ibd), A/um
+*   iwell  both junctions' current into PW (-(ibd + ibs)), which the p-well's driver carries to VNEG, A/um
+* and temp_c, vdd_v, vneg_v: the point's temperature, VDD and VNEG (the corner's).
+* Checks: lk_split_err_pct, the largest of abs((isub + ijd)/ilk - 1) over devices and codes (the split is exact
+* on these cards: agidl = 0, no gate current); gmin_shift_pct, the largest move of any ilk when gmin drops from
+* the options' 1e-18 to 1e-21 S.
+* Every device is 1000 in parallel (m=1000; no mismatch here, so the copies are alike) and every figure is
+* divided back to one device: a standard-Vt device of 0.42 um leaks about a fA at ss, 25 C, within a few times
+* abstol (1e-16 A) (doc/failures.md). The options stay the sign-off's. The deck quits with code 3, printing no
+* figure, if either .dc sweep ends short of its 32 codes.
+* Sizes as numbers on the device lines (W = 7 and 0.42 um lie on bin edges of the cards; an expression can pick
+* the other bin than a netlist's number: doc/failures.md). The junctions of 0.65 and 0.42 um: 0.29 W and
+* 2 (W + 0.29), written out.
 .control
 set noaskquit
 save v(pw) v(tc) v(nvd) v(nvn) i(vs7) i(vl7) i(vs65) i(vl65) i(vs42) i(vl42)

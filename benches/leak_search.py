@@ -2,22 +2,6 @@
 
 Rows leak_at_settled (leak_search.excess_pct, max 15 %, 25 and 125 C) and leak_halved_125
 (leak_search.ratio_zero_bias, max 0.5 at 125 C, stretch); doc/design.md, "Benches and rows".
-
-One transient of cuewell (ip/cuewell.sp, the search through d_cosim) in the bench environment:
-  loop    RST_N low to 100 us, then the loop runs LOOP_WAITS waits (31 steps from code 0 to code 31, 4
-          decisions to judge, one wait of start-up). CODE0..4 are read after every decision; the loop has
-          settled when the codes after the last 4 decisions are within one code of each other, and
-          those codes (1 or 2) are the settled codes. A loop that has not settled fails the bench.
-  sweep   then TMODE = 1, TCODE = 0..31, one code each SLOT, and SNSA and SNSB switched to sources at
-          VDD: P1's output then has no voltage across it, so the source holding SNSA carries the
-          singles' drain current alone. I_leak(code) = its mean over the last quarter of the slot.
-The finder (benches/leakmin.py) turns the settled codes and the sweep into excess_pct and
-ratio_zero_bias. Printed: settled_code (the lower one if the loop toggles) and settled_toggle (0 or 1),
-excess_pct, ratio_zero_bias, min_code, ileak_c00 .. ileak_c31 (A), and the simulation speed
-sim_ms_per_cpu_min (ms of circuit time per CPU-minute of ngspice, for the README, DR5).
-
-Run by signoff with $SIGNOFF_HEADER (models, options, .temp, .param vdd and vneg) and $SIGNOFF_NETLIST
-(the leaf cells), in $SIGNOFF_DIR. Exits non-zero when the simulation fails or the loop did not settle.
 """
 
 import os
@@ -34,6 +18,23 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 from leakmin import LeakSweepError, settle_excess  # noqa: E402
 from monitor import TCLK, WAIT, decision_codes  # noqa: E402
+
+# How the figures are made:
+# One transient of cuewell (ip/cuewell.sp, the search through d_cosim) in the bench environment:
+#   loop    RST_N low to 100 us, then the loop runs LOOP_WAITS waits (31 steps from code 0 to code 31, 4
+#           decisions to judge, one wait of start-up). CODE0..4 are read after every decision; the loop has
+#           settled when the codes after the last 4 decisions are within one code of each other, and
+#           those codes (1 or 2) are the settled codes. A loop that has not settled fails the bench.
+#   sweep   then TMODE = 1, TCODE = 0..31, one code each SLOT, and SNSA and SNSB switched to sources at
+#           VDD: P1's output then has no voltage across it, so the source holding SNSA carries the
+#           singles' drain current alone. I_leak(code) = its mean over the last quarter of the slot.
+# The finder (benches/leakmin.py) turns the settled codes and the sweep into excess_pct and
+# ratio_zero_bias. Printed: settled_code (the lower one if the loop toggles) and settled_toggle (0 or 1),
+# excess_pct, ratio_zero_bias, min_code, ileak_c00 .. ileak_c31 (A), and the simulation speed
+# sim_ms_per_cpu_min (ms of circuit time per CPU-minute of ngspice, for the README, DR5).
+#
+# Run by signoff with $SIGNOFF_HEADER (models, options, .temp, .param vdd and vneg) and $SIGNOFF_NETLIST
+# (the leaf cells), in $SIGNOFF_DIR. Exits non-zero when the simulation fails or the loop did not settle.
 
 T_RESET = 100e-6          # RST_N low until then
 LOOP_WAITS = 36           # 31 steps + 4 decisions to judge + 1 of start-up

@@ -1,34 +1,4 @@
 """logic: the search's self-checking bench, closed around the Verilog-A model of the monitor.
-
-The search runs as in the IP: build/search_cosim.so (made by `make` from rtl/) through ngspice's d_cosim,
-its code bits into the model cuewell_model (model/cuewell.va, build/cuewell.osdi from `make model`) and the
-model's flag back into the search. The model stands in for the analog core: the DAC's tap and the buffer
-drive PW, and the flag answers the mirrored currents at PW. No transistor is simulated, so no corner bears
-on this bench (row logic_bench at tt; the model's defaults are its typical fit).
-
-Four runs, each its own ngspice transient (a test current is a parameter of the model):
-  tester   ITEST (the balance inside the range): RST_N low to 100 us, the loop runs 3 waits, then CLK stops
-           and tester mode sweeps TCODE 0..31, one SLOT a code: code = TCODE and TFLAG = flag at every code;
-           the model's balance is the first code with the flag high (hysteresis off, hen = 0); eq stays low.
-           Out of tester mode the loop's code is back, with no clock; then tester mode with TCODE 17 and
-           vneg_ok falling: code 0 at once, in tester mode and out of it.
-  loop     ITEST: from reset the loop walks to the balance and runs SETTLE more waits: the codes after the
-           last 4 decisions lie within 1 code of the balance. Then HOLD for 4 waits (no decision, the code
-           frozen; the next decision a whole wait plus the synchroniser's 2 clocks after the release), then
-           vneg_ok low for 2 waits with CLK running (code 0 at once and no decision), and back: the loop
-           starts again from code 0. TFLAG stays low throughout (TMODE low).
-  rail31   no test current: the flag stays low, the loop walks to 31 and stays there.
-  rail0    a test current far above the singles' current: the flag stays high, and the code stays at 0.
-In every run each decision (a rising edge of eq, which is high for the one clock after each decision, also
-at the rails) is checked against the model's flag as the synchroniser took it, 2 clocks before: flag high,
-one code down (none below 0); flag low, one code up (none above 31). The flag must then be a clean level.
-boost (the buffer's full bias) is checked with it: high for the BOOST clocks after a decision that moved the
-code and low after them, low after a decision at a rail; high in reset and through the release, high while
-vneg_ok is low, low in the middle of every wait, high throughout tester mode and after it while CLK is stopped.
-
-Printed: each failed check ("FAILED NAME: detail"), balance_code, checks (the number made) and failures
-(the number failed). A run that decides less often than it should fails its count check (NAME_decided).
-Exits non-zero when a simulation fails, or a built library is missing or older than its sources.
 """
 
 import os
@@ -41,6 +11,37 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 from monitor import TCLK, WAIT, pwl, run, table  # noqa: E402
+
+# How the figures are made:
+# The search runs as in the IP: build/search_cosim.so (made by `make` from rtl/) through ngspice's d_cosim,
+# its code bits into the model cuewell_model (model/cuewell.va, build/cuewell.osdi from `make model`) and the
+# model's flag back into the search. The model stands in for the analog core: the DAC's tap and the buffer
+# drive PW, and the flag answers the mirrored currents at PW. No transistor is simulated, so no corner bears
+# on this bench (row logic_bench at tt; the model's defaults are its typical fit).
+#
+# Four runs, each its own ngspice transient (a test current is a parameter of the model):
+#   tester   ITEST (the balance inside the range): RST_N low to 100 us, the loop runs 3 waits, then CLK stops
+#            and tester mode sweeps TCODE 0..31, one SLOT a code: code = TCODE and TFLAG = flag at every code;
+#            the model's balance is the first code with the flag high (hysteresis off, hen = 0); eq stays low.
+#            Out of tester mode the loop's code is back, with no clock; then tester mode with TCODE 17 and
+#            vneg_ok falling: code 0 at once, in tester mode and out of it.
+#   loop     ITEST: from reset the loop walks to the balance and runs SETTLE more waits: the codes after the
+#            last 4 decisions lie within 1 code of the balance. Then HOLD for 4 waits (no decision, the code
+#            frozen; the next decision a whole wait plus the synchroniser's 2 clocks after the release), then
+#            vneg_ok low for 2 waits with CLK running (code 0 at once and no decision), and back: the loop
+#            starts again from code 0. TFLAG stays low throughout (TMODE low).
+#   rail31   no test current: the flag stays low, the loop walks to 31 and stays there.
+#   rail0    a test current far above the singles' current: the flag stays high, and the code stays at 0.
+# In every run each decision (a rising edge of eq, which is high for the one clock after each decision, also
+# at the rails) is checked against the model's flag as the synchroniser took it, 2 clocks before: flag high,
+# one code down (none below 0); flag low, one code up (none above 31). The flag must then be a clean level.
+# boost (the buffer's full bias) is checked with it: high for the BOOST clocks after a decision that moved the
+# code and low after them, low after a decision at a rail; high in reset and through the release, high while
+# vneg_ok is low, low in the middle of every wait, high throughout tester mode and after it while CLK is stopped.
+#
+# Printed: each failed check ("FAILED NAME: detail"), balance_code, checks (the number made) and failures
+# (the number failed). A run that decides less often than it should fails its count check (NAME_decided).
+# Exits non-zero when a simulation fails, or a built library is missing or older than its sources.
 
 VDD = 1.8
 ITEST = 3e-10            # the trip rows' middle-third test current (0.3 nA from B)

@@ -2,8 +2,6 @@ mirror_ratio: ratio error of the 2:1 mirror alone, from 10 pA to 100 nA a unit
 * Rows mirror_ratio_error (nominal, every corner) and mirror_ratio_sigma (30 mismatch samples, tt) of
 * signoff/mirror.toml. The mirror is the cell as signoff gives it (extracted from layout/mirror.tcl).
 * I_B is sunk from B (the diode side, as the stacks do); A is held at V(B) by a follower with an
-* ammeter, as at the balance where the comparator decides. I_B is swept over decades by .dc of its
-* exponent. err = I_A / (2 I_B) - 1, in %; printed signed (ratio_pct_*) and as abs (err_pct_*).
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
@@ -15,6 +13,9 @@ bib b 0 i=pow(10, v(lg))
 ehold ah 0 b 0 1
 vam ah a 0
 
+* How the figures are made:
+* ammeter, as at the balance where the comparator decides. I_B is swept over decades by .dc of its
+* exponent. err = I_A / (2 I_B) - 1, in %; printed signed (ratio_pct_*) and as abs (err_pct_*).
 .control
 save i(vam) v(b) v(lg)
 dc vlg -11 -7 1

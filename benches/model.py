@@ -1,26 +1,4 @@
 """model: the Verilog-A model's trip code against the transistors', at this corner and temperature.
-
-  1. fit        model/fit.py: the blocks simulated alone at this corner (sense array and mirror at 25 and
-                125 C, comparator, DAC and buffer at this temperature) and the model's parameters fitted
-  2. calibrate  .dc of the whole core (ip/cuewell_core.sp) at codes t - 1 and t of each target t, A held at
-                V(B), no test current: inet0(c) = I(P1) - I(N1); the test currents that put the balance in the lower,
-                middle and upper third, itest = |inet0(t-1) inet0(t)|^0.5 / 2 for t = 5, 15, 26 (the first
-                estimate of benches/inrange.py), then corrected once from the same .dc at codes t - 1 and t
-                with that current: itest - (inet(t-1) + inet(t)) / 4
-  3. trip       .dc of the whole core, A free, tester mode off: over the 32 codes with no test current, and
-                with each of the three over codes t - 3 to t + 3 around its target t (all 32 again if the flag
-                does not rise from low inside that window): trip code = first code with FLAG high, else 32
-                (as benches/trip.sp). Points that are false operating points (A below ground, or B more than
-                50 mV off its held value) do not decide: the trip is then a range of codes, and the
-                differences below take its worse end
-  4. model      the compiled model (build/cuewell.osdi, the fitted parameters) in a .dc over the 32 codes,
-                the same four test currents (each as the test source sinks it at the core's V(B) at its
-                trip, 1 pA a volt of its 1 Tohm included); its trip codes the same way, and its PW at each code
-Printed: trip_diff_codes = abs(model - transistors) with no test current (on these cards both are 32, no
-balance in 0..31); in_range_diff_codes = the largest abs(model - transistors) of the three test currents;
-pw_err_max_mv = the model's worst abs(PW + 20 mV x code) over the 32 codes; the trip codes themselves, the
-fit's figures and, as comment lines, every fitted parameter and where each figure comes from. Exits non-zero
-when a simulation fails or the model is not built (make model).
 """
 
 import math
@@ -36,6 +14,29 @@ from monitor import ENVIRONMENT, ROOT, header_and_cells, with_root
 
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
+
+# How the figures are made:
+#   1. fit        model/fit.py: the blocks simulated alone at this corner (sense array and mirror at 25 and
+#                 125 C, comparator, DAC and buffer at this temperature) and the model's parameters fitted
+#   2. calibrate  .dc of the whole core (ip/cuewell_core.sp) at codes t - 1 and t of each target t, A held at
+#                 V(B), no test current: inet0(c) = I(P1) - I(N1); the test currents that put the balance in the lower,
+#                 middle and upper third, itest = |inet0(t-1) inet0(t)|^0.5 / 2 for t = 5, 15, 26 (the first
+#                 estimate of benches/inrange.py), then corrected once from the same .dc at codes t - 1 and t
+#                 with that current: itest - (inet(t-1) + inet(t)) / 4
+#   3. trip       .dc of the whole core, A free, tester mode off: over the 32 codes with no test current, and
+#                 with each of the three over codes t - 3 to t + 3 around its target t (all 32 again if the flag
+#                 does not rise from low inside that window): trip code = first code with FLAG high, else 32
+#                 (as benches/trip.sp). Points that are false operating points (A below ground, or B more than
+#                 50 mV off its held value) do not decide: the trip is then a range of codes, and the
+#                 differences below take its worse end
+#   4. model      the compiled model (build/cuewell.osdi, the fitted parameters) in a .dc over the 32 codes,
+#                 the same four test currents (each as the test source sinks it at the core's V(B) at its
+#                 trip, 1 pA a volt of its 1 Tohm included); its trip codes the same way, and its PW at each code
+# Printed: trip_diff_codes = abs(model - transistors) with no test current (on these cards both are 32, no
+# balance in 0..31); in_range_diff_codes = the largest abs(model - transistors) of the three test currents;
+# pw_err_max_mv = the model's worst abs(PW + 20 mV x code) over the 32 codes; the trip codes themselves, the
+# fit's figures and, as comment lines, every fitted parameter and where each figure comes from. Exits non-zero
+# when a simulation fails or the model is not built (make model).
 
 TARGET = (5, 15, 26)          # lower, middle and upper third, as benches/inrange.py
 OSDI = ROOT / "build" / "cuewell.osdi"

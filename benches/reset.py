@@ -1,18 +1,19 @@
 """reset: the search from power-up in Icarus (four-state), with its inputs defined.
-
-benches/reset_tb.sv runs three power-up orders (reset and a bad rail together, reset alone, the rail late
-after an early release), the loop running, HOLD, tester mode, vneg_ok falling with the clock running and
-with it stopped, and an asynchronous reset with no clock. Every output bit (code[4:0], tflag, eq) of each
-order is sampled after reset and after vneg_ok falls, with the clock stopped and around every clock edge.
-
-Printed: unknown_outputs (output bits found X or Z, over all samples; each one is listed), samples.
-Exits non-zero when Icarus fails to build or run the bench, or the bench does not reach its end.
 """
 
 import os
 import pathlib
 import re
 import subprocess
+
+# How the figures are made:
+# benches/reset_tb.sv runs three power-up orders (reset and a bad rail together, reset alone, the rail late
+# after an early release), the loop running, HOLD, tester mode, vneg_ok falling with the clock running and
+# with it stopped, and an asynchronous reset with no clock. Every output bit (code[4:0], tflag, eq, boost) of each
+# order is sampled after reset and after vneg_ok falls, with the clock stopped and around every clock edge.
+#
+# Printed: unknown_outputs (output bits found X or Z, over all samples; each one is listed), samples.
+# Exits non-zero when Icarus fails to build or run the bench, or the bench does not reach its end.
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 

@@ -1,11 +1,5 @@
 sense_ratio: the sense array alone, singles' leakage against the stacks', A and B held
-* Row sense_ratio_error of signoff/sense_array.toml. The array is the cell as signoff gives it (extracted
-* from layout/sense_array.tcl); A and B are held at vdd - 0.6 V (about where the mirror's diode holds B),
-* PW at 0 and at -0.62 V (codes 0 and 31). I_A / I_B is the drawn array's. The reference is the
-* schematic's own units, one single and one stack with the ad/as/pd/ps of ip/sense_array.sp (keep them
-* equal), their drains held with A and B, scaled by the counts m1 and m2:
-* I_A,ref / I_B,ref = m1 I(single) / (m2 I(stack)). err_pct = abs(ratio / ratio_ref - 1) in %, the worse
-* of the two PW levels: it checks the drawn counts and junctions (the stacks' middle diffusion, DR2).
+* Row sense_ratio_error of signoff/sense_array.toml.
 .param m1=78 m2=30
 * The units' sizes are written as numbers, as in the netlist and the extraction: W = 7 um lies on a bin
 * edge of nfet_01v8_lvt (wmin = 7e-6 of one bin, wmax of the next), and with ngbehavior=hsa a size given
@@ -31,6 +25,14 @@ rm1 nm1 0 1meg
 bm2 nm2 0 v={m2}
 rm2 nm2 0 1meg
 
+* How the figures are made:
+* The array is the cell as signoff gives it (extracted
+* from layout/sense_array.tcl); A and B are held at vdd - 0.6 V (about where the mirror's diode holds B),
+* PW at 0 and at -0.62 V (codes 0 and 31). I_A / I_B is the drawn array's. The reference is the
+* schematic's own units, one single and one stack with the ad/as/pd/ps of ip/sense_array.sp (keep them
+* equal), their drains held with A and B, scaled by the counts m1 and m2:
+* I_A,ref / I_B,ref = m1 I(single) / (m2 I(stack)). err_pct = abs(ratio / ratio_ref - 1) in %, the worse
+* of the two PW levels: it checks the drawn counts and junctions (the stacks' middle diffusion, DR2).
 .control
 save i(va) i(vb) i(vra) i(vrb) v(nm1) v(nm2)
 dc vpw 0 -0.62 -0.62

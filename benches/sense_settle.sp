@@ -2,23 +2,6 @@ sense_settle: how far A and B are from settled half a wait after the code steps 
 * Design data, no row: the sense array's budget (doc/design.md, "Budgets"): A and B settle to 10 mV within half
 * the wait (244 us) at 25 C, code 31, ss. Run it with `--corner ss_cold --at temp=25` (ss, 1.62 V, VNEG -0.95 V).
 * The analog core with the drawn cells as signoff extracts them, no test current, tester mode off. The loop's
-* step is made as the search makes it (rtl/search.sv): at a decision the code moves and EQ (the auto-zero) and
-* BOOST (the buffer's full bias) are high for the one clock after it, through the output bridge's 1 us edges.
-* Two transients with the same EQ and BOOST waveforms and no mismatch (one run is one sample):
-*   step  the operating point at code 30 with EQ high; EQ falls at teq; a wait at code 30; at the decision tdec
-*         (teq + 15 clocks) the code steps to 31, EQ and BOOST are high for a clock; on to the next decision
-*   held  the same at code 31 throughout, from the operating point at code 31: A and B as if the code had
-*         always been 31
-* What is left of code 30 is the difference of the two: at thalf = tdec + 244 us,
-*   a_err_mv, b_err_mv   abs(V(A) step - V(A) held) and the same for B, mV (the budget: 10 mV)
-* and where the next decision reads the flag (the synchroniser's first flop, two clocks before the decision:
-* tdec + 14 clocks),
-*   ab_err_mv            abs of the difference of V(A) - V(B) between the runs, mV
-*   ab_step_mv, ab_held_mv  V(A) - V(B) there in each run, mV (the comparator's input)
-*   a_eq_err_mv, b_eq_err_mv  abs of the differences of A and of B as EQ falls after the step, mV
-* pw_err_mv: abs(V(PW) step - V(PW) held) at thalf, mV; a_dc_mv, b_dc_mv: the operating points' A and B at
-* code 30 less those at code 31 (what the step has to move B by, and A with EQ high), mV. The deck quits with code 3, printing no figure, if
-* either transient ends short of its stop time.
 
 .include ../ip/cuewell_core.sp
 .param vdd=1.8 vneg=-1.0
@@ -58,6 +41,24 @@ vc4 c4 0 {vdd}
 
 xcore vdd vss vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq boost cuewell_core
 
+* How the figures are made:
+* step is made as the search makes it (rtl/search.sv): at a decision the code moves and EQ (the auto-zero) and
+* BOOST (the buffer's full bias) are high for the one clock after it, through the output bridge's 1 us edges.
+* Two transients with the same EQ and BOOST waveforms and no mismatch (one run is one sample):
+*   step  the operating point at code 30 with EQ high; EQ falls at teq; a wait at code 30; at the decision tdec
+*         (teq + 15 clocks) the code steps to 31, EQ and BOOST are high for a clock; on to the next decision
+*   held  the same at code 31 throughout, from the operating point at code 31: A and B as if the code had
+*         always been 31
+* What is left of code 30 is the difference of the two: at thalf = tdec + 244 us,
+*   a_err_mv, b_err_mv   abs(V(A) step - V(A) held) and the same for B, mV (the budget: 10 mV)
+* and where the next decision reads the flag (the synchroniser's first flop, two clocks before the decision:
+* tdec + 14 clocks),
+*   ab_err_mv            abs of the difference of V(A) - V(B) between the runs, mV
+*   ab_step_mv, ab_held_mv  V(A) - V(B) there in each run, mV (the comparator's input)
+*   a_eq_err_mv, b_eq_err_mv  abs of the differences of A and of B as EQ falls after the step, mV
+* pw_err_mv: abs(V(PW) step - V(PW) held) at thalf, mV; a_dc_mv, b_dc_mv: the operating points' A and B at
+* code 30 less those at code 31 (what the step has to move B by, and A with EQ high), mV. The deck quits with code 3, printing no figure, if
+* either transient ends short of its stop time.
 .control
 set noaskquit
 save v(snsa) v(snsb) v(pw)

@@ -1,18 +1,6 @@
 tester: cuewell in tester mode, all 32 codes through TCODE, with CLK running and with CLK held low
 * Rows atest_error (tester.atest_err_mv, max 10 mV) and tflag_mismatch (tester.flag_mismatches, max 0),
 * every corner (specification, requirement 3; design review DR7, DR8).
-* TMODE = 1 throughout. TCODE counts 0..31, one code each 50 us (TCODE0..4 are the bits of a binary counter
-* of square waves), twice: the first sweep with CLK at 32.768 kHz, the second with CLK held low (DR8: the
-* tester paths are combinational, wafer sort has no 32 kHz crystal). 200 us first for the -1.0 V rail's
-* detector to release (vneg_ok releases within 100 us).
-* In each code's slot, at 40, 70 and 95% of it: TFLAG against the comparator's own flag (the core's FLAG
-* node), both read at vdd/2; a code counts once if any of its samples differ. At 95% (PW settled, 20 us
-* at most): abs(V(ATEST) - V(PW)), the worst of the 64 codes in mV.
-* ATEST: 1 Mohm to VSS and the pad's ESD diodes to VNEG and VDD, never to VSS (DR7).
-* A test current from SNSB (bench only) puts the balance inside 0..31, so that the flag takes both levels:
-* off nfet_01v8_lvt like the singles (13 of them, body at VSS), whose leakage follows process and temperature
-* as the singles' does; flag_high_codes counts the codes of the first sweep with TFLAG high (1..31 when the
-* monitor decides inside the range).
 .include ../ip/cuewell_core.sp
 .include ../ip/cuewell.sp
 .param tslot=50u t0=200u
@@ -53,6 +41,19 @@ XDESDP ATEST VDD sky130_fd_pr__diode_pd2nw_05v5_esd area=400 perim=200
 * the test current: 13 singles' worth of leakage at zero body bias (the singles' is 78 at PW = -20 mV x code)
 XTL SNSB 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 m=13 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
+* How the figures are made:
+* TMODE = 1 throughout. TCODE counts 0..31, one code each 50 us (TCODE0..4 are the bits of a binary counter
+* of square waves), twice: the first sweep with CLK at 32.768 kHz, the second with CLK held low (DR8: the
+* tester paths are combinational, wafer sort has no 32 kHz crystal). 200 us first for the -1.0 V rail's
+* detector to release (vneg_ok releases within 100 us).
+* In each code's slot, at 40, 70 and 95% of it: TFLAG against the comparator's own flag (the core's FLAG
+* node), both read at vdd/2; a code counts once if any of its samples differ. At 95% (PW settled, 20 us
+* at most): abs(V(ATEST) - V(PW)), the worst of the 64 codes in mV.
+* ATEST: 1 Mohm to VSS and the pad's ESD diodes to VNEG and VDD, never to VSS (DR7).
+* A test current from SNSB (bench only) puts the balance inside 0..31, so that the flag takes both levels:
+* off nfet_01v8_lvt like the singles (13 of them, body at VSS), whose leakage follows process and temperature
+* as the singles' does; flag_high_codes counts the codes of the first sweep with TFLAG high (1..31 when the
+* monitor decides inside the range).
 .control
 save v(PW) v(ATEST) v(TFLAG) v(xdut.flag)
 * largest step 2 us (0.5 us before: the same figures at tt, 9 percent more CPU, 2026-12-23)

@@ -1,17 +1,6 @@
 vddstep: V(A) - V(B) at the decision after a step of VDD within a wait (analog core)
 * Design data, no row: how much of a supply step inside a wait the comparator reads as leakage
 * (doc/crossings.md, "Supply movement within a wait").
-* The analog core at a fixed code (the balance's, with the bench's test current itest sunk from SNSB as the
-* inrange bench sizes it), tester mode off. The operating point is taken with EQ high, so every wait starts
-* from the auto-zero with B settled; EQ falls at teq (one clock, 1 us edges, as the search's output bridge
-* gives it), and the decision reads the flag 13 clocks later (two-flop synchroniser: tdec = teq + 396.7 us).
-* VDD steps by vstep (1 us edge) tstep after EQ falls. Two transients, vstep = 0 and vstep as set:
-*   ab_mv       V(A) - V(B) at the decision without the step, mV
-*   ab_step_mv  the same with the step
-*   shift_mv    their difference, and gain = shift_mv / vstep (V/V)
-*   ja_mv, jb_mv  how far A and B follow the step 5 us after it (step run minus plain run), mV
-*   f0, f1      the flag at the decision, plain and with the step (V)
-* A run is one sample: the two transients share the mismatch draw.
 
 .include ../ip/cuewell_core.sp
 .param vdd=1.8 vneg=-1.0
@@ -52,6 +41,18 @@ vc4 c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 
 xcore vdd vss vneg vrefn ibias pw atest snsa snsb c0 c1 c2 c3 c4 flag tmode ok eq boost cuewell_core
 
+* How the figures are made:
+* The analog core at a fixed code (the balance's, with the bench's test current itest sunk from SNSB as the
+* inrange bench sizes it), tester mode off. The operating point is taken with EQ high, so every wait starts
+* from the auto-zero with B settled; EQ falls at teq (one clock, 1 us edges, as the search's output bridge
+* gives it), and the decision reads the flag 13 clocks later (two-flop synchroniser: tdec = teq + 396.7 us).
+* VDD steps by vstep (1 us edge) tstep after EQ falls. Two transients, vstep = 0 and vstep as set:
+*   ab_mv       V(A) - V(B) at the decision without the step, mV
+*   ab_step_mv  the same with the step
+*   shift_mv    their difference, and gain = shift_mv / vstep (V/V)
+*   ja_mv, jb_mv  how far A and B follow the step 5 us after it (step run minus plain run), mV
+*   f0, f1      the flag at the decision, plain and with the step (V)
+* A run is one sample: the two transients share the mismatch draw.
 .control
 save v(snsa) v(snsb) v(flag)
 let tj = tstep_cs + 5u
