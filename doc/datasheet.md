@@ -21,13 +21,23 @@ Every figure names the run that made it.
 
 | run | what | when (UTC) |
 |---|---|---|
-| ci2 | the whole sign-off, `.ci/run` on a clean clone of commit 7718d78 (README.md, "Results"): every row, extracted core | 2026-12-22 23:06, 3513 s |
-| ci3 | the same on a clean clone of commit 6bfd382, with the model, logic, reset and flow benches (README.md, "Results") | 2026-12-23 03:28, 2927 s |
-| ci4 | the same on a clean clone of commit 8b8f837, with B's charge compensation (ip/bcomp.sp), on a faster machine (README.md, "Results") | 2026-12-23 11:45, 881 s, 5,905 CPU s |
+| ci2 | the whole sign-off, `.ci/run` on a clean clone of commit 7718d78 every row, extracted core | 2026-12-22 23:06, 3513 s |
+| ci3 | the same on a clean clone of commit 6bfd382, with the model, logic, reset and flow benches | 2026-12-23 03:28, 2927 s |
+| ci4 | the same on a clean clone of commit 8b8f837, with B's charge compensation (ip/bcomp.sp), on a faster machine | 2026-12-23 11:45, 881 s, 5,905 CPU s |
 | ds | this datasheet's runs: doc/plots.py (`make plots`), each bench through `signoff sim signoff/cuewell.toml BENCH ... --out build/plots/NAME`, one thread a run, at most two runs at once on the machine's share; the drawn cells as `make layout` writes them at commit 8322a4b (the cells are unchanged since); listed with their commands, wall and CPU seconds at the end. The plots come from the whole `make plots` of 02:54 to 03:15; the same benches run one by one from 02:11 gave the same figures to the printed digit | 2026-12-23 02:11 to 03:15 |
 | rec | this datasheet's records with the model (doc/records.py, `make records`; doc/records/) | 2026-12-23, see each record |
-| ci8 | the whole sign-off on a clean clone of commit 284b843: the DAC and buffer from their schematics, vneg_ok with its rail, bias and VDD gates and its release delay (README.md, "Results") | 2026-12-23 22:15, 1,646 s, 10,555 CPU s |
-| ci10 | the same on a clean clone of commit 8a65adf: all five drawn cells extracted, trtol 50 (README.md, "Results"); ci9 (4470a0f, 23:39) gave the same 294 values within one part in 10^4 | 2026-12-24 00:18, 1,245 s, 7,590 CPU s |
+| ci8 | the whole sign-off on a clean clone of commit 284b843: the DAC and buffer from their schematics, vneg_ok with its rail, bias and VDD gates and its release delay | 2026-12-23 22:15, 1,646 s, 10,555 CPU s |
+| ci5 | the same on a clean clone of commit ce5d7ea (B's charge compensation and vneg_ok's first rail detector) | 2026-12-23 12:42, 936 s, 6,394 CPU s |
+| ci6 | the same on a clean clone of commit f1f5e4c (vneg_ok's bias and VDD gates): red, three in-range items not yet listed | 2026-12-23 15:44, 2,051 s, 13,830 CPU s |
+| ci7 | the same on a clean clone of commit c39fc94 | 2026-12-23 16:30, 1,766 s, 11,783 CPU s |
+| ci9 | the same on a clean clone of commit 4470a0f: the DAC and buffer drawn and extracted, trtol 50 | 2026-12-23 23:39, 1,755 s, 10,316 CPU s |
+| ci10 | the same on a clean clone of commit 8a65adf: all five drawn cells extracted, trtol 50; ci9 gave the same 294 values within one part in 10^4. SIGNOFF OPEN for the IP, 36 of 38 items met (the two VDD-ripple items pending), 3 of 3 planted faults caught; SIGNOFF PASS for the five cells | 2026-12-24 00:18, 1,245 s, 7,590 CPU s |
+| ci11 | the same on a clean clone of commit 1bd3cb0 (trip and tester give a failed operating point's transient fallback 1 s): the same verdicts as ci10, each of its 294 values within one part in 10^4 of ci10's; trip 1,882 s, inrange 1,540, dacbuf 1,402, sequence 682, leak_search 684, follow 398, model 304, settle 214, tester 167, power 64 CPU s (ci10's run folders) | 2026-12-24 00:51, 1,243 s, 7,791 CPU s |
+| x7, x50 | `signoff sim` of single benches on the design of ci9 at trtol 7 and 50 (doc/attempts/ci_time.md, attempt 4) | 2026-12-23 23:01 to 23:38 |
+| first cut, hb, sch-trip, sch-tester, hd | schematic runs of the first cut (doc/crossings.md) | 2026-12-22 |
+
+Every ci run is `.ci/run` on a clean clone with an empty HOME on this machine (8 cores); its time is the wall
+time of the whole run and its CPU seconds `time`'s user figure.
 
 ## On these cards the monitor does not decide by itself
 
