@@ -1,6 +1,6 @@
 comparator_trip: offset and hysteresis of the comparator alone, by slow ramps
 * Rows comparator_offset and comparator_hysteresis of signoff/comparator.toml. The comparator is the cell
-* as signoff gives it (extracted from layout/comparator.tcl). IB: 0.25 uA into IB, as the bias block
+* as signoff gives it (extracted from layout/comparator.tcl). IB: 65 nA into IB, as the bias block
 * sources it; EQ held low (veq): the auto-zero switch (Y onto INP) open, the comparator's deciding state.
 * INN is held at vdd - 0.6 V (about where the mirror's diode holds B); INP ramps from 30 mV below INN to
 * 30 mV above in 2 ms and back in 2 ms (30 uV/us: the comparator's delay adds well under 1 mV).
@@ -12,7 +12,7 @@ comparator_trip: offset and hysteresis of the comparator alone, by slow ramps
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd ib 0.25u
+ibias vdd ib 65n
 veq eq 0 0
 vinn inn 0 {vcm}
 vinp inp 0 pwl(0 {vcm-vsw} 0.2m {vcm-vsw} {0.2m+tr} {vcm+vsw} {0.2m+2*tr} {vcm-vsw})

@@ -10,10 +10,11 @@ XMD5 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 XMD6 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 XMD7 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 XMD8 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
-* comparator branch: two units -> 0.25 uA into a PMOS diode, copied 1:1 to IB_CMP
-XMC0 pc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2/9 of IBIAS
-XMC1 pc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2/9 of IBIAS
-XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS diode, 0.25 uA; l 4 for matching
+* comparator branch: 0.42 of a unit (52 nA) into a PMOS diode, copied 1:1 to IB_CMP; the comparator's tail doubles
+* it (doc/design.md, comparator): 0.1 uA from VDD here, 0.5 uA before. l 4 throughout, as the diode's units: a
+* copy of l 8 (31 nA meant) gave 20 to 50 nA from -40 to 125 C against the units' l 4
+XMC0 pc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.105 against the unit's 0.25: 52 nA
+XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS diode, 52 nA; l 4 for matching
 XMPO IB_CMP pc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy; Vds >= 0.9 V at ss with the comparator's diode at 0.7 V
 * buffer branch: one unit (keep bias, 0.125 uA) always, seven more (boost, 1 uA in all) while BOOST is high,
 * all through a switch opened while OK is low
