@@ -1,6 +1,7 @@
 * vneg_ok: -1.0 V rail and bias detector with hysteresis, a release delay, and the p-well clamps. (doc/design.md)
 * OK needs the rail, the bias (IBIAS is the bias block's diode node), VDD, and 14 to 50 us with all three:
-* a missing or late IBIAS clamps PW and forces code 0 as a missing rail does.
+* a missing or late IBIAS clamps PW and forces code 0 as a missing rail does. VDD below its gate, down to 0 V
+* with the rail kept, starts the release delay again and gives the clamps back (BAD high, GSU back with VDD).
 .subckt vneg_ok VDD VSS VNEG PW IBIAS OK BAD
 * bias copy: one unit of the bias block's diode (nine units, 0.125 uA each) into two 5 V PMOS diode units,
 * mirrored to the detector's gate reference and to the release timer. Nil while IBIAS is missing or late,
@@ -53,14 +54,25 @@ XMI3P Z Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 XMI3N Z Y VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small
 XMI4P BAD Z VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clamp gates and the buffer's DIS switches
 XMI4N BAD Z VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the clamp gates
-* VDD good: a long 5 V PMOS (gate at VSS) against half a bias unit (62 nA) holds vdg low until VDD passes
-* about |Vtp| + 0.4 V: 1.45 V at ss -40 C, 1.35 V tt, 1.2 V ff 125 C (its current is near 62 nA there). The
-* buffer's 1 uA diode, tail and pair are the same 5 V PMOS: released at 1.17 V (ss -40 C, 1 ms ramp) its
-* starved tail left o1 at VNEG for 30 us while the load lifted PW to +0.43 V (doc/failures.md)
-XMVD vdg VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 62 nA at VDD 1.45 V (ss -40 C) to 1.2 V (ff 125 C); 0.33 uA at 1.98 V
-XMVN vdg IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a bias unit: 62 nA
-XMVIP vdgb vdg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VDD..VSS inverter: vdgb high while VDD is low
-XMVIN vdgb vdg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+* VDD good: a long 5 V PMOS (gate at VSS) against a 62 nA sink holds vdg low until VDD passes about |Vtp| + 0.4 V:
+* 1.37 V at ss -40 C, 1.28 V tt, 1.14 V ff 125 C (slow ramps, bench-free .dc of vneg_ok alone; its current is near
+* 62 nA there). The buffer's 1 uA diode, tail and
+* pair are the same 5 V PMOS: released at 1.17 V (ss -40 C, 1 ms ramp) its starved tail left o1 at VNEG for 30 us
+* while the load lifted PW to +0.43 V (doc/failures.md). vdg and vdgb swing VNEG..VDD, so that they still hold
+* at VDD = 0 with the rail kept: vdg at VNEG, vdgb at VSS, 1 V above VNEG, which keeps XMRS on and XB reset.
+XMVD vdg VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 62 nA at the gate; 0.33 uA at 1.98 V
+XMVN vdg gn VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice XMND: 62 nA to VNEG (a copy of IBIAS to VSS before); nil with no bias (then X is high anyway). Half of it, under two PMOS in series, made the core's .dc points half as dear again
+* hold: with no bias and no VDD, a sink of picoamperes keeps vdg at VNEG (XMVIP then holds vdgb at VSS): XMVH's
+* source sits a diode above VNEG, so that both share -VNEG in weak inversion: 4 fA at ss -40 C to 0.3 nA at ff
+* 125 C, above the leakage into vdg there and far below XMVN. A hold switched on by vdgb (2 to 36 nA, positive
+* feedback) made the core's .dc points dear and, at one size, six times as dear (doc/failures.md)
+XMVH vdg VSS vh1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate at VSS: Vgs at most -VNEG, whatever VDD does
+XMVHD vh1 vh1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode: XMVH's source about 0.3 V above VNEG
+XMVIP vdgb vdg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VNEG..VDD inverter: vdgb high while VDD is low; at VDD = 0 its gate at VNEG holds vdgb at VSS
+XMVIN vdgb vdg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above (a PMOS of w 2 and an NMOS of l 4, to flip sooner, cost every .dc point of the core three times the Newton iterations)
+* VDD below its gate: the release delay starts again, and the start-up clamp's gate goes back with VDD
+XMRS XB vdgb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets XB while vdgb is high: Vgs = VDD - VNEG, and -VNEG at VDD = 0
+XMGU GSU vdg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ GSU from VNEG back to VDD while VDD is below its gate; GSU then follows VDD down to about 0 V, and XCG couples it up again on the next ramp
 * OK = NOT BAD, VDD..VSS (input swings VNEG..VDD: 5 V devices)
 XMOP OK BAD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives bias switches and the logic
 XMON OK BAD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
@@ -80,7 +92,8 @@ CWBAD BAD VSS 15f $ to the clamp, the OK inverter and the buffer's DIS switches,
 CWOK OK VSS 20f $ to the bias block and the logic, about 200 um
 CWGSU GSU VSS 3f $ local
 CWIBK ibk VSS 3f $ local
-CWVDG vdg VSS 3f $ local
+CWVDG vdg VSS 5f $ to XMGU, about 50 um
+CWVH1 vh1 VSS 1f $ local
 CWVDGB vdgb VSS 3f $ local
 CWGN gn VSS 5f $ to XMCS, about 50 um
 CWIB IBIAS VSS 30f $ the bias block's diode node to here, about 300 um
