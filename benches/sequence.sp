@@ -1,10 +1,10 @@
-cue-well sequence: power-up and power-down orders, VNEG late or missing, VNEG collapse, a droop of a weak rail, IBIAS late or missing
+cue-well sequence: power-up and power-down orders, VNEG late or missing, VNEG collapse, VDD drooped and cycled with the rail kept, a droop of a weak rail, IBIAS late or missing
 .include ../ip/cuewell_core.sp
 .include ../ip/cuewell.sp
 * Rows sequence_pw (pw_max, at most 0.3 V), sequence_vneg (vneg_max, at most 0.05 V),
-* sequence_vneg_current (vneg_current_ua, at most 1 uA) and sequence_ok_returns (ok_returns, at least 1),
-* every corner. The whole IP: ip/cuewell.sp, with the search (rtl/search.sv) through d_cosim, so that the
-* code is the logic's own (code 0 while OK is low, whatever TMODE says).
+* sequence_vneg_current (vneg_current_ua, at most 1 uA), sequence_ok_returns (ok_returns, at least 1) and
+* sequence_ok_early (ok_early, 0), every corner. The whole IP: ip/cuewell.sp, with the search (rtl/search.sv)
+* through d_cosim, so that the code is the logic's own (code 0 while OK is low, whatever TMODE says).
 * The p-well's load, cload (200 pF unless set), is split: half (its deep n-well share) to VDD, half to VSS;
 * in cases 8 and 9 the VDD half is the kit's p-well to deep-n-well junction (DDNW, below). The rail node has
 * 100 nF and is driven from {vneg} through rneg (100 ohm, or 1.5 kohm for the weak rail) and a switch;
@@ -21,7 +21,19 @@ cue-well sequence: power-up and power-down orders, VNEG late or missing, VNEG co
 *  2 VDD 1 ms ramp, VNEG undriven for 2 ms, then driven
 *  3 VNEG first, then VDD 10 us ramp
 *  4 VNEG first, then VDD 1 ms ramp
-*  5 VNEG collapse: all up at code 31 (tester mode), then the rail's drive opens
+*  5 VNEG collapse: all up at code 31 (tester mode), then the rail's drive opens. Before it, from the released
+*    state and with the rail kept: a VDD droop to {vdroop} (1.0 V, below the VDD gate at every corner) at
+*    tdip (250 us; 10 us down, 20 us there, 10 us up), and VDD cycled at tcyc (400 us; 10 us down, 210 us at
+*    0 V, 10 us up). While VDD is at 0 V the bench closes a 10 kohm switch from PW to VSS (from 20 us after VDD
+*    reaches 0 V to 20 us before it rises): PW back at 0 V, as after an off time of seconds, where the well's
+*    junctions bring it back (the ramp down leaves PW near -0.4 V, and a ramp from there lifts PW less).
+*    Printed for case 5: ok_early, 1 if OK rose above VDD/2 + 10 mV at any time from 3 us after VDD fell
+*    below 1.05 V until 14 us after VDD rose back above 1.2 V, in the droop or the cycle. 1.05 V lies below
+*    the VDD gate's way down at every corner and 1.2 V below its way up (1.08 to 1.34 V and 1.25 to 1.37 V,
+*    ss -40 C to ff 125 C, slow ramps); the 3 us is the gate's response to a 10 us ramp (about 1.5 us at
+*    ff_hot); 14 us is the release delay's least. Also the release after each (t_ok_droop_us,
+*    t_ok_cycle_us: OK's rise after VDD is back above 1.2 V) and the start-up clamp's gate GSU at the
+*    cycle's second ramp (gsu_cycle_max_v).
 *  6 reverse order down: VDD ramps down (10 us) with VNEG driven, then VNEG's drive opens
 *  7 weak rail: {vneg} behind 1.5 kohm, code 31 (tester mode); 600 uA drawn from the rail for 400 us
 *    pulls it to -0.15 to -0.2 V (OK falls), then it recovers. Printed: vneg_current_ua, the largest
@@ -44,9 +56,19 @@ cue-well sequence: power-up and power-down orders, VNEG late or missing, VNEG co
 * against its 0.3 uA, and the locked rows keep the load that the datasheet states, 100 pF to VDD as capacitance.
 .param cload=200p jdnw=0 tib=0 rib=10meg
 .param tvdd=10u trv=10u tvoff=1 tneg=20m tnoff=1 tdr=1 idr=0 rneg=100 tm=0 tstop=20.2m
+.param tdip=1 tcyc=2 vdroop=1.0
 .param tclk={1/32768}
 .csparam vth={vdd/2}
-VDD vdd 0 pwl(0 0 {tvdd} 0 {tvdd+trv} {vdd} {tvoff} {vdd} {tvoff+trv} 0)
+* VDD: the case's ramps (vddb) less the droop and the cycle of case 5 (vdipn; tdip and tcyc past the end
+* elsewhere)
+VDDB vddb 0 pwl(0 0 {tvdd} 0 {tvdd+trv} {vdd} {tvoff} {vdd} {tvoff+trv} 0)
+VDIP vdipn 0 pwl(0 0 {tdip} 0 {tdip+10u} {vdd-vdroop} {tdip+30u} {vdd-vdroop} {tdip+40u} 0 {tcyc} 0 {tcyc+10u} {vdd}
++ {tcyc+220u} {vdd} {tcyc+230u} 0)
+BVDD vdd 0 V = v(vddb) - v(vdipn)
+* PW to VSS through 10 kohm while VDD is off in the cycle (case 5): the end of an off time of seconds
+VPWS pwsc 0 pwl(0 0 {tcyc+30u} 0 {tcyc+31u} 1 {tcyc+199u} 1 {tcyc+200u} 0)
+APWS pwsc %gd(pw 0) pwoff
+.model pwoff aswitch(cntl_off=0 cntl_on=1 r_off=1e15 r_on=10k log=TRUE)
 VEN en 0 pwl(0 0 {tneg} 0 {tneg+1u} 1 {tnoff} 1 {tnoff+1u} 0)
 VNEGS vnegs 0 pwl(0 0 {tneg} 0 {tneg+10u} {vneg})
 RVNEG vnegs vnegd {rneg}
@@ -93,7 +115,7 @@ xdut vdd 0 vneg vrefn ibias clk rst_n hold tmode tc tc tc tc tc
 + pw atest tflag code0 code1 code2 code3 code4 snsa snsb cuewell
 .control
 set noaskquit
-save v(pw) v(vneg) v(ok) v(vdd) i(vam) v(xdut.ok) v(code0) v(code1) v(code2) v(code3) v(code4)
+save v(pw) v(vneg) v(ok) v(vdd) i(vam) v(xdut.ok) v(xdut.xcore.xok.gsu) v(code0) v(code1) v(code2) v(code3) v(code4)
 let pwmax = -10
 let vnmax = -10
 let inmax = 0
@@ -101,6 +123,7 @@ let okret = 1
 let nbok = 0
 let nbcode = 0
 let blate = 0
+let okearly = 0
 * case:                    1     2     3     4     5     6     7     8     9
 compose c_tvdd values    10u   10u  100u  100u  100u  100u  100u  100u  100u
 compose c_trv values     10u    1m   10u    1m   10u   10u   10u   10u   10u
@@ -115,6 +138,8 @@ compose c_tib values       0     0     0     0     0     0     0  300u     1
 compose c_rib values     10meg 10meg 10meg 10meg 10meg 10meg 10meg 1e15 1e15
 compose c_jdnw values      0     0     0     0     0     0     0     1     1
 compose c_tstp values  20.2m  2.2m  300u  1.3m    8m    4m  1.6m  400u  300u
+compose c_tdip values      1     1     1     1  250u     1     1     1     1
+compose c_tcyc values      2     2     2     2  400u     2     2     2     2
 let k = 0
 while k < 9
   setplot const
@@ -143,10 +168,16 @@ while k < 9
   alterparam rib = $&t
   let t = c_jdnw[k]
   alterparam jdnw = $&t
+  let t = c_tdip[k]
+  alterparam tdip = $&t
+  let t = c_tcyc[k]
+  alterparam tcyc = $&t
   let ts = c_tstp[k]
   let tdrk = c_tdr[k]
   let tibk = c_tib[k]
   let tvk = c_tvdd[k]
+  let tdk = c_tdip[k]
+  let tck = c_tcyc[k]
   reset
 * largest step 10 us (2 us before; at tt pw_max 0.21385 against 0.21397 V, vneg_max equal, the VNEG current
 * while OK is low 0.315 against 0.308 uA, OK returns in both: 2026-12-23 against the clean-clone CI run of 7718d78)
@@ -171,6 +202,25 @@ while k < 9
     echo case $&n: ok_fell_at_s=$&tf ok_back_at_s=$&tr vneg_current_ua=$&inm ok_back=$&okr
     set inv = "$&inm"
     set okrv = "$&okr"
+  end
+  if k eq 4
+* VDD's droop and cycle with the rail kept: OK low from 3 us after VDD is below 1.05 V until 14 us after it is
+* back above 1.2 V (the first time below 1.05 V and the last time below 1.2 V of each event)
+    let vv = v(vdd)
+    let ind = (time gt tdk) * (time lt (tdk + 60u))
+    let inc = (time gt tck) * (time lt (tck + 260u))
+    let td1 = vecmin(time + 1e3*(1 - (vv lt 1.05)*ind))
+    let tu1 = vecmax(time*(vv lt 1.2)*ind)
+    let tc1 = vecmin(time + 1e3*(1 - (vv lt 1.05)*inc))
+    let tc2 = vecmax(time*(vv lt 1.2)*inc)
+    let wok = (time gt (td1 + 3u))*(time lt (tu1 + 14u)) + (time gt (tc1 + 3u))*(time lt (tc2 + 14u))
+    let okx = vecmax((okv - vv/2)*wok - 10*(1 - wok))
+    let oke = okx gt 0.01
+    let trd = (vecmin(time + 1e3*(1 - (okv gt vv/2)*(time gt tu1))) - tu1)*1e6
+    let trc = (vecmin(time + 1e3*(1 - (okv gt vv/2)*(time gt tc2))) - tc2)*1e6
+    let gsm = vecmax(v(xdut.xcore.xok.gsu)*(time gt (tck + 200u))*(time lt (tck + 260u)))
+    echo case $&n: ok_early=$&oke ok_over_half_v=$&okx t_ok_droop_us=$&trd t_ok_cycle_us=$&trc gsu_cycle_max_v=$&gsm
+    set okev = "$&oke"
   end
   if k > 6
 * the bias missing: from VDD's ramp until IBIAS comes (or the end); OK and the code on the CODE pins
@@ -209,6 +259,9 @@ while k < 9
       let blate = $bretv
     end
   end
+  if k eq 4
+    let okearly = $okev
+  end
   let k = k + 1
 end
 setplot const
@@ -221,5 +274,6 @@ echo ok_returns = $&okret
 echo nobias_ok_high = $&nbok
 echo nobias_code_max = $&nbcode
 echo bias_late_returns = $&blate
+echo ok_early = $&okearly
 .endc
 .end

@@ -61,7 +61,8 @@ XMI4N BAD Z VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1
 * while the load lifted PW to +0.43 V (doc/failures.md). vdg and vdgb swing VNEG..VDD, so that they still hold
 * at VDD = 0 with the rail kept: vdg at VNEG, vdgb at VSS, 1 V above VNEG, which keeps XMRS on and XB reset.
 XMVD vdg VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 62 nA at the gate; 0.33 uA at 1.98 V
-XMVN vdg gn VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice XMND: 62 nA to VNEG (a copy of IBIAS to VSS before); nil with no bias (then X is high anyway). Half of it, under two PMOS in series, made the core's .dc points half as dear again
+XMVN vdg gn vn1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice XMND: 62 nA to VNEG (a copy of IBIAS to VSS before); nil with no bias (then X is high anyway). Half of it, under two PMOS in series, made the core's .dc points half as dear again
+XMVG vn1 XI VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ XMVN only while the rail and the bias are good (XI high): with the rail missing its 62 nA charged the floating rail (12 mV in 20 ms into 100 nF)
 * hold: with no bias and no VDD, a sink of picoamperes keeps vdg at VNEG (XMVIP then holds vdgb at VSS): XMVH's
 * source sits a diode above VNEG, so that both share -VNEG in weak inversion: 4 fA at ss -40 C to 0.3 nA at ff
 * 125 C, above the leakage into vdg there and far below XMVN. A hold switched on by vdgb (2 to 36 nA, positive
@@ -94,6 +95,7 @@ CWGSU GSU VSS 3f $ local
 CWIBK ibk VSS 3f $ local
 CWVDG vdg VSS 5f $ to XMGU, about 50 um
 CWVH1 vh1 VSS 1f $ local
+CWVN1 vn1 VSS 1f $ local
 CWVDGB vdgb VSS 3f $ local
 CWGN gn VSS 5f $ to XMCS, about 50 um
 CWIB IBIAS VSS 30f $ the bias block's diode node to here, about 300 um

@@ -183,7 +183,7 @@ measured are saved.
 | dacbuf | deck | all 32 codes: largest abs(V(PW) + 0.02 code) | pwell_error (30 samples at each corner) |
 | tester | deck | tester mode, all codes, CLK running and held low, a test current from SNSB: ATEST against PW, TFLAG against the flag, codes with the flag high | atest_error, tflag_mismatch, tflag_levels |
 | power | deck | the whole IP settled, transient average | quiescent_power |
-| sequence | deck | power-up orders, VNEG late or missing, its collapse, a droop of a weak rail at code 31, IBIAS late or missing (no 10 Mohm path, a domain's deep n-well as a junction on PW); p-well load {cload} (50, 200, 500 pF) | sequence_pw, sequence_vneg, sequence_vneg_current, sequence_ok_returns; sequence_pw_loads, sequence_bias_missing_ok, sequence_bias_missing_code, sequence_bias_late_returns |
+| sequence | deck | power-up orders, VNEG late or missing, its collapse, a droop of a weak rail at code 31, IBIAS late or missing (no 10 Mohm path, a domain's deep n-well as a junction on PW), VDD drooped below its gate and cycled to 0 V with the rail kept, from the released state; p-well load {cload} (50, 200, 500 pF) | sequence_pw, sequence_vneg, sequence_vneg_current, sequence_ok_returns, sequence_ok_early; sequence_pw_loads, sequence_bias_missing_ok, sequence_bias_missing_code, sequence_bias_late_returns, sequence_ok_early_loads |
 | composition | deck (no row) | I_sub, I_j, s, k of single and stack per code; gmin check | design data |
 | model | command | the Verilog-A model fitted from block simulations at the corner; its trip code against the core's by .dc, with no test current and with the balance in each third; the model's PW error | model_trip_agreement, model_in_range, model_pw_error |
 | logic | command, no corners | the search through d_cosim closed around the model: each decision against the flag, the rails, HOLD, tester mode with CLK stopped, vneg_ok, settling at the balance | logic_bench |
@@ -246,21 +246,31 @@ ends: A's two units straddle B's.
 
 ### comparator
 
-input pair, pfet_01v8 mirror load), an inverter, and hysteresis by current steering.
-OUT = VDD when V(INP) > V(INN) (INP = A, INN = B in the core). IB: 0.25 uA from the bias block, taken by
-the diode MN0 and mirrored 1:1 into the tail.
+5T OTA (nfet_01v8 input pair, pfet_01v8 mirror load), a current-limited output stage, and hysteresis by current
+steering. OUT = VDD when V(INP) > V(INN) (INP = A, INN = B in the core). IB: 65 nA from the bias block (52 nA
+meant; 51 to 76 nA over the corners, -40 to 125 C), taken by the diode MN0 and mirrored 1:2 into the tail (MT
+twice MN0's width): 0.13 uA, half the first cut's 0.25 uA. The tail still slews A (0.85 pF) at 0.12 V/us in the
+auto-zero and settles it with a time constant under a microsecond, against the clock's 30.5 us.
 Orientation: INN's device feeds the diode load M3, INP's device drives the output node Y, so Y falls
 when INP rises. With INP far above INN, INP's device can carry no more than M4 mirrors from INN's, so
 both carry It/2 and Y rests just above the tail node, at V(INN) - Vgs(It/2) (0.3 to 0.95 V over the
-corners). The inverter's threshold is set high (PMOS 8/0.15, NMOS 0.42/8): near V(B) at 25 C (0.965 V at
-ss, 1.16 V at tt), which is where the auto-zero leaves Y. That reads Y's low rest as a low, and starts every
-wait at the trip point. Y at the threshold costs the inverter about 1 uA at ss (one clock of sixteen).
-Hysteresis, while HEN is high (tester mode; MHE switches it): MH sinks Ih = 0.028 It (W/L ratio 0.0525 :
-1.875), steered into Y while OUT is high (holds Y
+corners).
+Output stage: a PMOS common source MPI (0.42/0.25) into a sink MNI, a copy of IB (W/L 0.21 against MN0's
+0.9375, l 4 as MN0: 12 nA at tt). Its threshold is set high: near V(B) at 25 C, which is where the auto-zero
+leaves Y. That reads Y's low rest as a low, and starts every wait at the trip point. The first cut's inverter
+(PMOS 8/0.15 against NMOS 0.42/8) did the same with its NMOS in strong inversion: about 1 uA at ss with Y at
+its threshold, and Y sits near it for much of every wait while the loop decides in range. The sink bounds that
+at 12 nA. MPI's size puts the new threshold within 2 mV (tt), 9 mV (ss) and 51 mV (ff) of the inverter's at
+25 C, within 60 mV at 125 C and 78 mV at -40 C (a .dc of the stage and the inverter side by side, the sink fed
+the bias block's IB_CMP at each corner and temperature, 2026-12-24): 1.19 V at tt, 0.99 V at ss, 1.39 V at ff,
+25 C. Referred to the input through the OTA's gain of about 100, 51 mV is half a millivolt, against A's 7 to 19
+mV a code at tt and more at ff.
+Hysteresis, while HEN is high (tester mode; MHE switches it): MH sinks Ih = 0.028 It (W/L 0.0525 against MN0's
+0.9375, MT's 1.875), steered into Y while OUT is high (holds Y
 low) or into X while Y is high, i.e. OUT low (raises M4's current, holds Y high). Both switches are NMOS:
 a PMOS switch from X (VDD - 0.8 V at ss) would not turn on at ss. Flipping then needs I1 - I2 = +-Ih, i.e.
-V(INP) - V(INN) = +-2 n Ut atanh(0.028), about +-2 mV at 25 C in weak inversion: a few mV wide (3.3 to
-6.1 mV extracted), a clean flag for the tester's slow sweep. In the loop (HEN low) it is off: started at its
+V(INP) - V(INN) = +-2 n Ut atanh(0.028), about +-2 mV at 25 C in weak inversion: a few mV wide (3.5 to
+7.7 mV extracted), a clean flag for the tester's slow sweep. In the loop (HEN low) it is off: started at its
 trip point by the auto-zero, a comparator with hysteresis would latch on the release (doc/failures.md, 45).
 Layout: INP (A) runs between quiet tracks (IB and X; VDD and X), away from OUT and EQB (doc/failures.md, 43).
 Auto-zero: while EQ is high (one clock after each decision) a PMOS switch closes the OTA's output Y onto
@@ -268,7 +278,15 @@ INP, so the OTA follows INN: the sense node A is set to B plus the OTA's own off
 the new code's current difference; the offset is cancelled in the next decision. The charge comes from the
 OTA, not from B: a short from A to B takes it from the mirror's diode node, which P2 then makes good and
 P1 mirrors twice into A (doc/failures.md). Off, the switch's gate sits at VDD, above Y and INP.
-Budget at tt: IB 0.25 uA + tail 0.25 uA + Ih 7 nA, about 0.9 uW, and the inverter off in either rest.
+Budget at tt: IB 65 nA (the bias block's copy) + tail 0.13 uA + the output stage's 12 nA at most + Ih 4 nA in
+tester mode; with the bias block's comparator branch, 0.15 uA from VDD railed, 0.28 uW (ammeters per block in
+a scratch copy of the power bench, tt, 2026-12-24: 80 nA in the comparator, 74 nA in the bias block; the first
+cut's 0.92 uA, 1.7 uW).
+Measured, the drawn comparator alone (benches/comparator_trip.sp with IB 65 nA, `signoff run
+signoff/comparator.toml`, 2026-12-24 03:52): offset 2.81 to 4.11 mV (ff_hot; limit 5), hysteresis 3.48 to 7.70
+mV (ff_hot; limit 1 to 10); the first cut gave 3.23 to 4.01 and 3.26 to 6.06. In the loop, the in-range bench
+at level 2 (balance 15, 25 C) settled 14/15 at tt and ss_cold, the same decisions as the first cut at tt (runs
+ir2_tt, ir2_ss_cold, `signoff sim signoff/cuewell.toml inrange --corner tt --at temp=25 --at level=2`, 03:58).
 
 ### buffer
 
@@ -323,13 +341,31 @@ IBIAS OK BAD; IBIAS is the bias block's diode node. OK means the rail, the bias 
 - **Rail.** XMDET over XMDET2 (gates at VSS, bodies at VNEG) sink current once -VNEG passes their Vgs at the
   pull-up current; a long PMOS pull-up (gate at VSS) sets it, and while the rail is bad a second pull-up
   (XMPH through XMPS, now driven by XI) makes it stronger: hysteresis as before.
-- **VDD.** XMVD (5 V PMOS w 0.42 l 20, gate at VSS) against a 62 nA copy passes at 1.45 V (ss -40 C), 1.35 V
-  (tt) and 1.2 V (ff 125 C), tracking the buffer's 5 V PMOS, which have no headroom below that (a release at
-  VDD 1.17 V on a 1 ms ramp lifted PW to +0.43 V: doc/failures.md).
+- **VDD.** XMVD (5 V PMOS w 0.42 l 20, gate at VSS) against XMVN, 62 nA from gn to VNEG (twice XMND), tracking
+  the buffer's 5 V PMOS, which have no headroom below that (a release at VDD 1.17 V on a 1 ms ramp lifted PW to
+  +0.43 V: doc/failures.md). vdg and its inverter's output vdgb (XMVIP, XMVIN, 5 V) swing VNEG..VDD. The gate,
+  vdgb at mid-swing on a 1 ms ramp of vneg_ok alone: 1.37 V up and 1.35 V down at ss -40 C, 1.28 and 1.26 V at
+  tt, 25 C, 1.14 and 1.12 V at ff 125 C (the first cut's copy of IBIAS to VSS: 1.35, 1.27 and 1.14 V; scratch
+  runs of 2026-12-24). With the rail kept and VDD at 0 V, vdg stays at VNEG: XMVH, its source a diode (XMVHD)
+  above VNEG, sinks 4 fA at ss -40 C to 0.3 nA at ff 125 C, above the leakage into vdg there, and XMVIP, its gate
+  at VNEG and its source at VDD = 0, holds vdgb at VSS, 1 V above VNEG.
+- **VDD below its gate, the rail kept or not.** vdgb high turns XMRS on (5 V NMOS from XB to VNEG): the release
+  delay starts again when VDD is back, and Y, Z and BAD follow at once: BAD high (the active clamp and the
+  buffer's DIS), OK low, XMGD off. XMGU (5 V PMOS from VDD, gate vdg) takes GSU back from VNEG to VDD, and GSU
+  then follows VDD down to about 0 V, so that XCG couples it up again on the next ramp. At VDD = 0, vdgb at VSS
+  keeps XMRS on (Vgs = -VNEG). On a 10 us ramp down OK falls 4.1, 2.7 and 5.3 us after the ramp starts (tt,
+  ss_cold, ff_hot: VDD 1.06, 1.18 and 0.93 V), in a droop to 1.0 V 8.0, 5.8 and 10.0 us after it starts; after
+  200 us at 0 V, XB sits at VNEG and GSU within 6 uV of VSS (bench release, run rel_f, 2026-12-24 04:39). The
+  first cut kept XB's charge on XCT with the rail good, and X stayed low: OK followed VDD on the next ramp, BAD
+  and GSU stayed at VNEG, no clamp acted, and on the way down OK equalled VDD to 0 V (doc/failures.md, 75).
 - **Release delay.** With X low and VDD good, XB climbs from VNEG on 31 nA into XCT (about 1 pF, to VNEG, so
   that XB follows the rail as it comes and its trip is XB - VNEG), and OK rises once XB passes XMI2N's threshold:
-  14, 27 and 48 us after VDD is at full (ff_hot, tt, ss_cold), 14 to 50 us after the rail is back (bench
-  release, runs rel_ff_hot, rel_tt and rel_ss_cold, 2026-12-23 21:05); never within a 10 us VDD ramp. It falls
+  13.5, 25.2 and 47.2 us after VDD is at full (ff_hot, tt, ss_cold; 17.8, 28.1 and 48.8 us after VDD passes its
+  gate), 14.0, 27.2 and 48.5 us after the rail is back, 13.8, 26.1 and 46.9 us after VDD is back at full from
+  200 us at 0 V with the rail kept, and 10.1, 22.9 and 44.7 us after it is back at full from a droop to 1.0 V
+  (18.0 us at ff_hot after it passes 1.2 V) (bench release, run rel_f, 2026-12-24 04:39; the bench's IBIAS
+  follows VDD below 1.5 V); never within a 10 us VDD ramp. The first cut in the same bench: 48.3 us after VDD at
+  ss_cold, and after the cycle OK was already high before VDD reached full (run rel_o). It falls
   when X rises: 17, 29 and 62 us after the rail starts to fall (10 us to 0 V) in the same runs, the time that
   the pull-ups take to lift X. XI's pull-up is starved from the bias copy (31 nA; with no bias XI stays low),
   XMI2's pull-up by two long 5 V PMOS with their gates at VNEG (about 0.5 uA), so that the delay puts little
@@ -341,9 +377,16 @@ IBIAS OK BAD; IBIAS is the bias block's diode node. OK means the rail, the bias 
   clamp XMSU (nfet_01v8_lvt w 200 l 0.5 in the p-well PW itself): its gate GSU is coupled to VDD by XCG
   (60 x 60 um, about 7 pF, about 90 % of VDD), so it conducts from VDD about 0.5 V on, before any 5 V device can;
   PW peaks about 0.24 V at VDD about 0.5 V in a 10 us ramp into 500 pF at ss -40 C. XMGD pulls GSU to VNEG at
-  the release, and GSU stays there. GSU never exceeds VDD: thin oxide safe.
-- Static current about 0.2 uA, about 0.4 uW. VNEG current while OK is low after a weak rail's droop: 0.33,
-  0.56 and 0.77 uA (ss_cold, tt, ff_hot; sequence runs v6 of 5bcf85a, 2026-12-23 15:01 to 15:10).
+  the release, and GSU stays there until VDD falls below its gate, when XMGU takes it back to VDD. GSU never
+  exceeds VDD: thin oxide safe. On the second ramp of a VDD cycle GSU peaks 1.77, 1.61 and 1.91 V (tt, ss_cold,
+  ff_hot), as on a first power-up (sequence case 5, runs seq1_tt, seq1_ss_cold, seq1_ff_hot, 2026-12-24 04:26
+  to 04:33).
+- Static current, released (a scratch deck of vneg_ok alone in the release bench's circuit): 0.22 uA from VDD and
+  0.13 uA from VNEG at tt, 0.53 uW (the first cut: 0.22 and 0.08 uA, 0.48 uW): XMVN's 62 nA now runs to VNEG, across 2.8 V, so that the gate
+  holds at VDD = 0. Half of it, under two PMOS in series, or a hold switched on by vdgb made every .dc point of
+  the core dearer (doc/failures.md, 76); as it is, the trip bench's sweeps at tt, 0.14 nA take 19,589 Newton
+  iterations against 18,037 with the first cut's vneg_ok. VNEG current while OK is low after a weak rail's
+  droop: 0.36, 0.55 and 0.86 uA (ss_cold, tt, ff_hot, 200 pF; runs seq1_*; 0.33, 0.56 and 0.77 uA before).
 Why all three: with the old detector alone the rail counted as good near -0.5 V at ff 125 C, and OK rose with
 VDD from 0 V; the buffer was released with its input stage unable to work, and 250 pF of a 500 pF load coupled
 the 10 us ramp into PW (+0.314 V). A stiff rail shows the depth the buffer needs: PW peaks 0.318 V at -0.45 V,
@@ -353,8 +396,11 @@ the 10 us ramp into PW (+0.314 V). A stiff rail shows the depth the buffer needs
 
 mirrors of the bench's IBIAS (1 uA from VDD, 10 Mohm across: about 1.12 uA reaches the diode).
 Unit nfet_01v8 w 1 l 4 at 0.125 uA (long: low Vds sensitivity, sigma(dVt) ~2 mV); nine units in the
-diode. IB_CMP: two units sink 0.25 uA from a PMOS diode, mirrored 1:1 and sourced into the
-comparator's NMOS diode. IB_BUF: eight units SINK 1 uA from the buffer's PMOS diode (the buffer
+diode. IB_CMP: one device of 0.42 unit (w 0.42 l 4) sinks 52 nA from a PMOS diode (w 1 l 4), mirrored 1:1
+and sourced into the comparator's NMOS diode: 65 nA at tt, 51 to 76 nA over the corners from -40 to 125 C
+(.op of the bias block and the comparator, 2026-12-24), and 0.1 uA from VDD in the branch, where two units
+took 0.5 uA. The copy keeps the units' l 4: one of w 0.5 l 8, a sixteenth of a unit's W/L, gave 20 nA at -40 C
+and 50 nA at 125 C against the units' 31 nA (short and long devices differ in threshold and its drift). IB_BUF: eight units SINK 1 uA from the buffer's PMOS diode (the buffer
 mirrors it up from VDD); while OK is low the sink is opened and IB_BUF is pulled to VDD, so every
 PMOS source in the buffer is off and the buffer draws nothing into VNEG. All devices sit between
 VDD and VSS (<= 1.98 V): 1.8 V devices. VNEG is not used here.

@@ -435,3 +435,36 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     mismatches, 0 codes with TFLAG high (0.130471, 0, 0 in ci10 with ngspice's 10 us fallback, 0.13046 in ci8);
     sample 11 trips at 14 = its balance, as in ci8 and ci10 (`signoff sim` runs opt_te and opt_tr, 2026-12-24
     00:46). signoff still notes the fallback, which the decks now make 1 s long.
+75. **vneg_ok stayed released through a VDD cycle with the rail kept.** VNEG driven throughout, VDD down in 10 us,
+    off, up again in 10 us: the release timer's node XB kept its charge on XCT (to VNEG), and X stayed low since
+    the rail was good, so nothing reset it. On the second ramp OK followed VDD, BAD and the start-up clamp's
+    gate GSU stayed at VNEG, so no clamp acted and the buffer was released below its headroom; on the way down
+    OK equalled VDD to 0 V, so a VDD droop never clamped PW. Seen in the sequence bench's case 5 with the first
+    cut's vneg_ok (VDD drooped to 1.0 V and cycled through 210 us at 0 V from the released state, tt, 200 pF:
+    OK 0.90 V above VDD/2 inside the window, GSU at VNEG through the second ramp; scratch copy of run seq1_tt,
+    2026-12-24 04:35) and in bench release (run rel_o: XB 1.70 V above VNEG after 200 us at VDD = 0 at ss_cold,
+    OK high before VDD was back at full; at tt and ff_hot OK never fell in the droop). The sequence bench started
+    every case from uic and never cycled VDD. Fix: the VDD gate's sink runs to VNEG, so that vdg and vdgb swing
+    VNEG..VDD and hold at VDD = 0 (vdgb at VSS, 1 V above VNEG); vdgb high resets XB through XMRS, and XMGU takes
+    GSU back to VDD, so that it rides VDD down to 0 V and is coupled up again on the next ramp (doc/design.md,
+    vneg_ok).
+76. **The first VDD gate referenced to VNEG made every .dc point of the core dearer** (trip bench, tt, 0.14 nA,
+    both sweeps of one run, scratch copies with signoff's .spiceinit, 2026-12-24 04:00 to 04:30; Newton
+    iterations). With the first cut's vneg_ok: 18,037. With a hold switched on by vdgb (a sink of 2 to 36 nA from
+    vdg to VNEG, positive feedback that snapped vdg down): 28,458, and one point of the balance sweep fell to the
+    transient operating point and read 1.15 nA at code 24, so the balance read 24 and trip_in_range_thirds
+    missed by 2 codes (run trip2); with the same hold of two series devices in place of three, 123,207. With
+    the bias copy at a fifth of a unit (w 0.42 l 8, 26 nA), or XMVIP of w 2 and XMVIN of l 4 (to flip sooner),
+    or XMVN at 31 nA under two PMOS in series, the counts rose again (the gate's nodes then move only late in gmin
+    stepping, where gmin x V falls under their currents). Fix: no positive feedback on vdg (its hold at VDD = 0
+    is a diode-raised sink of femto- to picoamperes), the bias copy and the inverter as in the first cut, XMVN
+    at 62 nA: 19,589. The .dc points cost 8.6 % more than with the first cut's vneg_ok.
+77. **A long XMVIN left XB charged after a fast VDD fall at ss_cold** (bench release, 2026-12-24 03:47). XMVIN of
+    l 20 (weak, so that vdgb rose sooner) put 25 fF of gate on vdg; on a 10 us ramp down vdg was still at 0.2 V
+    when VDD reached 1.0 V and the bias, which follows VDD, had faded, and XMVIP, whose |Vt| is 1.1 V at -40 C,
+    never pulled vdgb up: XB stayed 1.55 V above VNEG through 200 us at VDD = 0. Fix: XMVIN back to l 1; vdg
+    then reaches VNEG before the bias fades at every corner (XB at VNEG after the cycle: run rel_f).
+78. **The comparator's bias copy of l 8 gave 20 to 50 nA from -40 to 125 C** (.op of the bias block and the
+    comparator, 2026-12-24 03:40; 31 nA meant). Cause: a device of l 8 against the diode's units of l 4 differs
+    in threshold and in its drift with temperature. Fix: the copy keeps l 4 (w 0.42, 52 nA meant; 51 to 76 nA
+    over the corners, -40 to 125 C), mirrored 1:1 (doc/design.md, bias).
