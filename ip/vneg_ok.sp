@@ -3,14 +3,14 @@
 * a missing or late IBIAS clamps PW and forces code 0 as a missing rail does. VDD below its gate, down to 0 V
 * with the rail kept, starts the release delay again and gives the clamps back (BAD high, GSU back with VDD).
 .subckt vneg_ok VDD VSS VNEG PW IBIAS OK BAD
-* bias copy: one unit of the bias block's diode (nine units, 0.125 uA each) into two 5 V PMOS diode units,
+* bias copy: two units of the bias block's diode (nine units, 0.125 uA each) in series into a 5 V PMOS diode unit,
 * mirrored to the detector's gate reference and to the release timer. Nil while IBIAS is missing or late,
 * and while VDD is below a 5 V PMOS's Vgs and XMBN's saturation (the buffer's pair and tail are the same
 * 5 V PMOS). An lvt NMOS diode in series, to raise that level, put it at 1.6 to 1.74 V at ss -40 C (half the
 * copy at 1.62 V at best): too near the corner's VDD, so it is not used.
-XMBN ibk IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the bias block's unit: 0.125 uA
-XMBD0 ibk ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit, 62 nA
-XMBD1 ibk ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit, 62 nA
+XMBN ibk IBIAS bn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the bias block's unit, two in series: 62 nA (a single unit's 0.125 uA before)
+XMBN2 bn1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
+XMBD0 ibk ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit, 62 nA (two units at 0.125 uA before: the same Vgs)
 XMBG gn ibk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a unit, 31 nA into XMND; 5 V: Vds up to 2.5 V
 XMND gn gn VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gn: Vgs at 31 nA above VNEG; at VNEG with no bias
 * weak pull-up: five long PMOS in series (the kit's longest bin is 20 um), ~50 nA at tt
@@ -93,6 +93,7 @@ CWBAD BAD VSS 15f $ to the clamp, the OK inverter and the buffer's DIS switches,
 CWOK OK VSS 20f $ to the bias block and the logic, about 200 um
 CWGSU GSU VSS 3f $ local
 CWIBK ibk VSS 3f $ local
+CWBN1 bn1 VSS 1f $ local
 CWVDG vdg VSS 5f $ to XMGU, about 50 um
 CWVH1 vh1 VSS 1f $ local
 CWVN1 vn1 VSS 1f $ local

@@ -334,14 +334,17 @@ buffer_alone.sp, `signoff run signoff/buffer.toml`, run buf_final2, 2026-12-23 2
 
 Rail, bias and VDD detector with hysteresis, a release delay, and the p-well clamps. Ports VDD VSS VNEG PW
 IBIAS OK BAD; IBIAS is the bias block's diode node. OK means the rail, the bias and VDD are all present.
-- **Bias.** A copy of one bias unit (0.125 uA) feeds two 5 V PMOS diode units, mirrored to XMND, a VNEG diode
-  at 31 nA (node gn). gn gates XMCS (80 times XMND, about 2.5 uA), in series with the detector stack XMDET over
+- **Bias.** A copy of the bias block's unit, two units in series (XMBN, XMBN2: 62 nA), feeds one 5 V PMOS diode
+  unit, mirrored to XMND, a VNEG diode at 31 nA (node gn). The first cut copied one unit (0.125 uA) into two
+  diode units: the same diode voltage and the same copies, at twice the current from VDD. gn gates XMCS (80 times XMND, about 2.5 uA), in series with the detector stack XMDET over
   XMDET2. With no bias XMCS is off, the detector cannot pull X down, and X stays high: a missing or late IBIAS
   clamps PW, holds the buffer off and forces code 0, as a missing rail does.
 - **Rail.** XMDET over XMDET2 (gates at VSS, bodies at VNEG) sink current once -VNEG passes their Vgs at the
   pull-up current; a long PMOS pull-up (gate at VSS) sets it, and while the rail is bad a second pull-up
   (XMPH through XMPS, now driven by XI) makes it stronger: hysteresis as before.
-- **VDD.** XMVD (5 V PMOS w 0.42 l 20, gate at VSS) against XMVN, 62 nA from gn to VNEG (twice XMND), tracking
+- **VDD.** XMVD (5 V PMOS w 0.42 l 20, gate at VSS) against XMVN, 62 nA from gn to VNEG (twice XMND; through
+  XMVG, on only while XI is high, i.e. the rail and the bias are good, so that with the rail missing the sink
+  does not charge the floating rail: 12 mV in 20 ms into 100 nF without it), tracking
   the buffer's 5 V PMOS, which have no headroom below that (a release at VDD 1.17 V on a 1 ms ramp lifted PW to
   +0.43 V: doc/failures.md). vdg and its inverter's output vdgb (XMVIP, XMVIN, 5 V) swing VNEG..VDD. The gate,
   vdgb at mid-swing on a 1 ms ramp of vneg_ok alone: 1.37 V up and 1.35 V down at ss -40 C, 1.28 and 1.26 V at
@@ -354,19 +357,21 @@ IBIAS OK BAD; IBIAS is the bias block's diode node. OK means the rail, the bias 
   buffer's DIS), OK low, XMGD off. XMGU (5 V PMOS from VDD, gate vdg) takes GSU back from VNEG to VDD, and GSU
   then follows VDD down to about 0 V, so that XCG couples it up again on the next ramp. At VDD = 0, vdgb at VSS
   keeps XMRS on (Vgs = -VNEG). On a 10 us ramp down OK falls 4.1, 2.7 and 5.3 us after the ramp starts (tt,
-  ss_cold, ff_hot: VDD 1.06, 1.18 and 0.93 V), in a droop to 1.0 V 8.0, 5.8 and 10.0 us after it starts; after
-  200 us at 0 V, XB sits at VNEG and GSU within 6 uV of VSS (bench release, run rel_f, 2026-12-24 04:39). The
+  ss_cold, ff_hot: VDD 1.06, 1.18 and 0.93 V), in a droop to 1.0 V 8.0, 6.0 and 9.8 us after it starts; after
+  200 us at 0 V, XB sits at VNEG and GSU within 6 uV of VSS (bench release, run rel_b, 2026-12-24 05:19). The
   first cut kept XB's charge on XCT with the rail good, and X stayed low: OK followed VDD on the next ramp, BAD
   and GSU stayed at VNEG, no clamp acted, and on the way down OK equalled VDD to 0 V (doc/failures.md, 75).
 - **Release delay.** With X low and VDD good, XB climbs from VNEG on 31 nA into XCT (about 1 pF, to VNEG, so
   that XB follows the rail as it comes and its trip is XB - VNEG), and OK rises once XB passes XMI2N's threshold:
-  13.5, 25.2 and 47.2 us after VDD is at full (ff_hot, tt, ss_cold; 17.8, 28.1 and 48.8 us after VDD passes its
-  gate), 14.0, 27.2 and 48.5 us after the rail is back, 13.8, 26.1 and 46.9 us after VDD is back at full from
-  200 us at 0 V with the rail kept, and 10.1, 22.9 and 44.7 us after it is back at full from a droop to 1.0 V
-  (18.0 us at ff_hot after it passes 1.2 V) (bench release, run rel_f, 2026-12-24 04:39; the bench's IBIAS
-  follows VDD below 1.5 V); never within a 10 us VDD ramp. The first cut in the same bench: 48.3 us after VDD at
+  12.6, 25.3 and 46.8 us after VDD is at full (ff_hot, tt, ss_cold), 13.9, 27.4 and 48.1 us after the rail is
+  back, 13.6, 26.2 and 45.5 us after VDD is back at full from 200 us at 0 V with the rail kept, and 10.0, 23.3
+  and 44.4 us after it is back at full from a droop to 1.0 V (18 us at ff_hot after it passes 1.2 V) (bench
+  release, run rel_b, 2026-12-24 05:19; the bench's IBIAS follows VDD below 1.5 V); never within a 10 us VDD
+  ramp. In the whole IP (sequence case 5, the rail kept, tester mode at code 31) OK rises 16.1, 25.0 and 36.8 us
+  after VDD is back above 1.2 V from the droop and 15.6, 22.6 and 33.5 us from the cycle (ff_hot, tt, ss_cold,
+  200 pF; run sq2, 2026-12-24 05:09 to 05:16). The first cut in the same bench: 48.3 us after VDD at
   ss_cold, and after the cycle OK was already high before VDD reached full (run rel_o). It falls
-  when X rises: 17, 29 and 62 us after the rail starts to fall (10 us to 0 V) in the same runs, the time that
+  when X rises: 17, 29 and 63 us after the rail starts to fall (10 us to 0 V) in the same runs, the time that
   the pull-ups take to lift X. XI's pull-up is starved from the bias copy (31 nA; with no bias XI stays low),
   XMI2's pull-up by two long 5 V PMOS with their gates at VNEG (about 0.5 uA), so that the delay puts little
   crowbar current into VNEG, and Y, Z and BAD are held by full-strength devices once OK is high. With XMI2
@@ -378,15 +383,17 @@ IBIAS OK BAD; IBIAS is the bias block's diode node. OK means the rail, the bias 
   (60 x 60 um, about 7 pF, about 90 % of VDD), so it conducts from VDD about 0.5 V on, before any 5 V device can;
   PW peaks about 0.24 V at VDD about 0.5 V in a 10 us ramp into 500 pF at ss -40 C. XMGD pulls GSU to VNEG at
   the release, and GSU stays there until VDD falls below its gate, when XMGU takes it back to VDD. GSU never
-  exceeds VDD: thin oxide safe. On the second ramp of a VDD cycle GSU peaks 1.77, 1.61 and 1.91 V (tt, ss_cold,
-  ff_hot), as on a first power-up (sequence case 5, runs seq1_tt, seq1_ss_cold, seq1_ff_hot, 2026-12-24 04:26
-  to 04:33).
-- Static current, released (a scratch deck of vneg_ok alone in the release bench's circuit): 0.22 uA from VDD and
-  0.13 uA from VNEG at tt, 0.53 uW (the first cut: 0.22 and 0.08 uA, 0.48 uW): XMVN's 62 nA now runs to VNEG, across 2.8 V, so that the gate
-  holds at VDD = 0. Half of it, under two PMOS in series, or a hold switched on by vdgb made every .dc point of
-  the core dearer (doc/failures.md, 76); as it is, the trip bench's sweeps at tt, 0.14 nA take 19,589 Newton
-  iterations against 18,037 with the first cut's vneg_ok. VNEG current while OK is low after a weak rail's
-  droop: 0.36, 0.55 and 0.86 uA (ss_cold, tt, ff_hot, 200 pF; runs seq1_*; 0.33, 0.56 and 0.77 uA before).
+  exceeds VDD: thin oxide safe. On the second ramp of a VDD cycle GSU peaks 1.76, 1.61 and 1.91 V (tt, ss_cold,
+  ff_hot), as on a first power-up (sequence case 5, run sq2, 2026-12-24 05:09 to 05:16).
+- Static current, released (a scratch deck of the bias block, the comparator's schematic and vneg_ok in the
+  release bench's circuit, an ammeter on each block's supplies, mean over 250 to 300 us, 2026-12-24): 223 nA from
+  VDD and 162 nA into VNEG at tt, 0.56 uW; 194 and 134 nA at ss_cold (-40 C), 256 and 193 nA at ff_hot (125 C).
+  The branches at tt: the bias copy XMBN 63 nA (VDD to VSS), XMVN 73 nA, the pull-up chain into the detector
+  47 nA and XMBG into XMND 43 nA (each VDD to VNEG). Before the copy was halved: 291 and 164 nA at tt, 0.69 uW.
+  XMVN's sink runs to VNEG, across 2.8 V, so that the gate holds at VDD = 0. Half of it, under two PMOS in
+  series, or a hold switched on by vdgb made every .dc point of the core dearer (doc/failures.md, 76); the
+  pull-up chain sets the rail's trip and its hysteresis, and XMBG the detector's gate reference. VNEG current
+  while OK is low after a weak rail's droop: 0.36, 0.56 and 0.80 uA (ss_cold, tt, ff_hot, 200 pF; run sq2).
 Why all three: with the old detector alone the rail counted as good near -0.5 V at ff 125 C, and OK rose with
 VDD from 0 V; the buffer was released with its input stage unable to work, and 250 pF of a 500 pF load coupled
 the 10 us ramp into PW (+0.314 V). A stiff rail shows the depth the buffer needs: PW peaks 0.318 V at -0.45 V,
@@ -396,11 +403,18 @@ the 10 us ramp into PW (+0.314 V). A stiff rail shows the depth the buffer needs
 
 mirrors of the bench's IBIAS (1 uA from VDD, 10 Mohm across: about 1.12 uA reaches the diode).
 Unit nfet_01v8 w 1 l 4 at 0.125 uA (long: low Vds sensitivity, sigma(dVt) ~2 mV); nine units in the
-diode. IB_CMP: one device of 0.42 unit (w 0.42 l 4) sinks 52 nA from a PMOS diode (w 1 l 4), mirrored 1:1
-and sourced into the comparator's NMOS diode: 65 nA at tt, 51 to 76 nA over the corners from -40 to 125 C
-(.op of the bias block and the comparator, 2026-12-24), and 0.1 uA from VDD in the branch, where two units
-took 0.5 uA. The copy keeps the units' l 4: one of w 0.5 l 8, a sixteenth of a unit's W/L, gave 20 nA at -40 C
-and 50 nA at 125 C against the units' 31 nA (short and long devices differ in threshold and its drift). IB_BUF: eight units SINK 1 uA from the buffer's PMOS diode (the buffer
+diode. IB_CMP: four devices of 0.42 unit (w 0.42 l 4) in series sink 13 nA from a PMOS diode (w 1 l 4), copied
+1:4 (four units) and sourced into the comparator's NMOS diode: 62 nA at tt, 25 C, 49 to 73 nA over the three
+corners at -40, 25 and 125 C, and 77 nA from VDD in the branch at tt (61 to 91 nA over the same), where the
+first cut's 1:1 copy of one device sank 52 nA and took 130 nA (65 nA into the comparator, 51 to 76 nA) and two
+units took 0.5 uA before that (a scratch deck of the bias block, the comparator's schematic and vneg_ok in the
+release bench's circuit, an ammeter on each block's supplies, mean over 250 to 300 us, each corner's supplies
+at the three temperatures, 2026-12-24). The copy keeps the units' l 4: the stack is one device of l 16 in effect
+with the units' threshold and drift, where one of w 0.5 l 8, a sixteenth of a unit's W/L, gave 20 nA at -40 C
+and 50 nA at 125 C against the units' 31 nA (short and long devices differ in threshold and its drift). A 1:8
+copy from a stack of eight would save 8 nA more. The diode takes what the IBIAS pin gives (1.12 uA from VDD in
+the benches, 2.0 uW at tt, which the power bench counts since its source hangs from VDD).
+IB_BUF: eight units SINK 1 uA from the buffer's PMOS diode (the buffer
 mirrors it up from VDD); while OK is low the sink is opened and IB_BUF is pulled to VDD, so every
 PMOS source in the buffer is off and the buffer draws nothing into VNEG. All devices sit between
 VDD and VSS (<= 1.98 V): 1.8 V devices. VNEG is not used here.
