@@ -46,7 +46,8 @@ judges where it settles.
                   from the 15th at ss_cold.
                   With ripple (mV, the row's parameter) VDD carries a +-ripple square wave at 1.1 kHz in the loop,
                   and the judged decisions are one beat of its edges against the waits (14), not 4.
-Printed: itest, balance_code, settled (1/0), settled_code (the lower one), settled_toggle, error_codes (the
+Printed: itest, balance_code, p_uw, i_vdd_ua and i_vneg_ua (the mean power from VDD and the rail and their currents
+over the last four waits, as bench power counts them; not with a ripple), settled (1/0), settled_code (the lower one), settled_toggle, error_codes (the
 settled code farthest from the balance, in codes; over the judged decisions if the loop did not settle).
 With to set, the same four figures with the suffix _up judge the decisions before the move against the first
 balance (printed only; that balance_code comes from the two codes of the sizing, step 2, when their sign
@@ -57,6 +58,7 @@ Exits non-zero only when a simulation fails.
 
 import os
 import pathlib
+import re
 
 import numpy as np
 
@@ -130,9 +132,11 @@ xdut VDD 0 VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCO
 + PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB cuewell
 .control
 save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
+{{power_save}}
 * largest step 10 us: CLK reaches no transistor, only the search's input bridge; a largest step of
 * 2 us cost 1.2 times the CPU for the same decisions (inrange, tt, 125 C, level 1, 2026-12-23)
 tran 1u {tstop} 0 10u
+{{power}}
 linearize v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 wrdata codes.txt v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 .endc
@@ -236,6 +240,35 @@ def moving_test_source(itest, itest_to, t_move):
             f"*(1 - exp(-max(v(SNSB), 0)/0.1)) + 1e-12*v(SNSB)")
 
 
+def power_lines(t_stop):
+    """Control lines (a save before the transient, the rest after it) for the mean power from VDD and the rail over
+    the last four waits, counted as bench power counts it: IBIAS's source hangs from VDD, so it is in VDD's current;
+    VREFN is not a supply. Four whole waits hold four decisions (and, toggling, four clocks of the buffer's boost)
+    wherever they start. None with a VDD ripple (no row reads the power there)."""
+    if float(os.environ.get("SIGNOFF_RIPPLE", "0")):
+        return "", ""
+    window = f"from={t_stop - 4 * WAIT * TCLK:.9g} to={t_stop:.9g}"
+    return "save i(VDD) i(VNEGS) v(VDD) v(vnegs)", "\n".join([
+        "let p_supplies = -(v(VDD)*i(VDD) + v(vnegs)*i(VNEGS))",
+        f"meas tran p_mean avg p_supplies {window}",
+        f"meas tran i_vdd_mean avg i(VDD) {window}",
+        f"meas tran i_vneg_mean avg i(VNEGS) {window}",
+        "echo power_uw = $&p_mean $&i_vdd_mean $&i_vneg_mean"])
+
+
+def print_power(log):
+    """p_uw (the mean power of power_lines, in uW), i_vdd_ua and i_vneg_ua (drawn from VDD and from the rail)."""
+    if float(os.environ.get("SIGNOFF_RIPPLE", "0")):
+        return
+    found = re.findall(r"^power_uw = (\S+) (\S+) (\S+)", log, re.M)
+    if not found:
+        raise SystemExit("inrange: the loop printed no power")
+    p, i_vdd, i_vneg = (float(v) for v in found[-1])
+    print(f"p_uw = {p * 1e6:.4f}")
+    print(f"i_vdd_ua = {-i_vdd * 1e6:.4f}")
+    print(f"i_vneg_ua = {i_vneg * 1e6:.4f}")
+
+
 def report(seen, balance_code, suffix=""):
     last = seen[-judged_decisions():]
     settled = max(last) - min(last) <= 1
@@ -283,12 +316,15 @@ def main():
         cells=header_and_cells(), core=core, top=with_root(ROOT / "ip" / "cuewell.sp"), tclk=f"{TCLK:.12g}",
         env=loop_environment(), test=test, treset=f"{T_RESET:.9g}", treset_on=f"{T_RESET + 10e-9:.9g}",
         tstop=f"{t_stop:.9g}")
+    power_save, power = power_lines(t_stop)
+    deck = deck.replace("{power_save}", power_save, 1).replace("{power}", power, 1)
     (folder / "codes.txt").unlink(missing_ok=True)
-    run(folder, "loop", deck)
+    log = run(folder, "loop", deck)
     t, bits = table(folder / "codes.txt", 5)
     codes = (bits / vdd) @ (2 ** np.arange(5))
     print(f"itest = {itest:.4e}")
     print(f"balance_code = {balance_code}")
+    print_power(log)
     if to is None:
         seen = decision_codes(t, codes, t_stop)
         report(seen, balance_code)

@@ -175,14 +175,14 @@ measured are saved.
 | bench | kind | measures | rows |
 |---|---|---|---|
 | leak_search | command | closed loop from reset until settled, then the 32-code leakage sweep in tester mode on the same run | leak_at_settled, leak_halved_125, whole_circuit_tt |
-| inrange | command | the balance moved into the range by a test current sized at the corner on the two codes beside the target, the balance read on the seven codes around it (all 32 if it is not among them); closed loop from reset; settled codes against the balance | loop_in_range, loop_in_range_settled, loop_in_range_levels, loop_in_range_levels_settled |
+| inrange | command | the balance moved into the range by a test current sized at the corner on the two codes beside the target, the balance read on the seven codes around it (all 32 if it is not among them); closed loop from reset; settled codes against the balance; the mean power from VDD and the rail over the last four waits, as bench power counts it | loop_in_range, loop_in_range_settled, loop_in_range_levels, loop_in_range_levels_settled; quiescent_power_toggling (level 2, tt, 25 C) |
 | follow | command | benches/inrange.py with the balance moved down in mid-run (26 to 15, the test current stepped half a wait after 34 waits); settled codes after the move against the new balance | loop_follows_down, loop_follows_down_settled |
 | trip | deck | .dc of the core: balance through the 32 codes (A held at V(B)), then trip (first code with the flag high, A free) through codes 0 to balance + 3 (a trip above them fails the rows either way); the closest approach only nominal with no test current | trip_vs_balance; with itest: trip_in_range, trip_in_range_thirds, trip_balance_in_range |
 | settle | deck | full steps 0 -> 31 -> 0 into 200 or 500 pF: settling to 5 mV, and PW's peak after the step down | buffer_settling, settle_pw_peak |
 | pm | deck | the buffer's loop gain, broken for AC, {cload} | buffer_phase_margin |
 | dacbuf | deck | all 32 codes: largest abs(V(PW) + 0.02 code) | pwell_error (30 samples at each corner) |
 | tester | deck | tester mode, all codes, CLK running and held low, a test current from SNSB: ATEST against PW, TFLAG against the flag, codes with the flag high | atest_error, tflag_mismatch, tflag_levels |
-| power | deck | the whole IP settled, transient average | quiescent_power |
+| power | deck | the whole IP from reset, railed at code 31 after the walk (no test current), average over four waits; the currents from VDD and the rail | quiescent_power, quiescent_power_low |
 | sequence | deck | power-up orders, VNEG late or missing, its collapse, a droop of a weak rail at code 31, IBIAS late or missing (no 10 Mohm path, a domain's deep n-well as a junction on PW), VDD drooped below its gate and cycled to 0 V with the rail kept, from the released state; p-well load {cload} (50, 200, 500 pF) | sequence_pw, sequence_vneg, sequence_vneg_current, sequence_ok_returns, sequence_ok_early; sequence_pw_loads, sequence_bias_missing_ok, sequence_bias_missing_code, sequence_bias_late_returns, sequence_ok_early_loads |
 | composition | deck (no row) | I_sub, I_j, s, k of single and stack per code; gmin check | design data |
 | model | command | the Verilog-A model fitted from block simulations at the corner; its trip code against the core's by .dc, with no test current and with the balance in each third; the model's PW error | model_trip_agreement, model_in_range, model_pw_error |
@@ -192,7 +192,17 @@ measured are saved.
 
 ## Budgets
 
-- Power at tt: buffer about 90 uW, bias 6, comparator 1, the rest under 2: about 100 uW of 160.
+- Power, from VDD and the rail (VREFN is not counted; IBIAS's source hangs from VDD, so it is): the loop railed
+  at code 31 (bench power, average over four waits after the walk) 15.17 uW at tt (5.96 uA from VDD, 4.43 uA
+  into the rail), 13.42 uW at ss_cold (5.76 and 4.31 uA) and 19.19 uW at ff_hot (7.16 and 4.78 uA) (run pw2,
+  `signoff sim signoff/cuewell.toml power --corner tt,ss_cold,ff_hot`, 2026-12-24 05:15 to 05:22); the loop
+  toggling 14/15 at the balance (bench inrange, level 2, tt, 25 C, its last four waits) 19.53 uW (7.54 and
+  5.95 uA; run ir2, 05:15): each decision boosts the buffer for one clock in sixteen. The project's rows
+  quiescent_power_low and quiescent_power_toggling ask at most 10 uW at tt; the locked quiescent_power, 160.
+  By block, railed at tt (an ammeter on each block's supplies in a scratch copy of run pw2's deck, the same
+  window): buffer 4.40 uA from VDD and 4.27 uA into the rail, 12.19 uW (its keep bias); IBIAS 1.12 uA, 2.01 uW;
+  vneg_ok 0.22 and 0.16 uA, 0.56 uW; comparator 0.14 uA, 0.25 uW; the bias block's comparator branch 77 nA,
+  0.14 uW; the level shifters 1 nA; the sense array, mirror, DAC, test switch under 0.1 nA each.
   The search's logic: 0.054 uW at tt (routed, bench flow, signoff sim, 2026-12-23 02:23).
 - PW error: reference source 1.2 mV, string and tree 2, buffer offset (untrimmed, 64 um2 devices) and gain
   about 4, leakage 1.

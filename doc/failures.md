@@ -468,3 +468,17 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     comparator, 2026-12-24 03:40; 31 nA meant). Cause: a device of l 8 against the diode's units of l 4 differs
     in threshold and in its drift with temperature. Fix: the copy keeps l 4 (w 0.42, 52 nA meant; 51 to 76 nA
     over the corners, -40 to 125 C), mirrored 1:1 (doc/design.md, bias).
+79. **The power bench at ss_cold (entry 54) mended.** The deck now starts with uic (every node at 0 V, the
+    sources on at t = 0), as dacbuf does, and skips the operating point that failed: 13.42 uW at ss_cold,
+    railed (`signoff sim signoff/cuewell.toml power --corner tt,ss_cold,ff_hot`, run pw2, 2026-12-24 05:15 to
+    05:22; 13.25 uW in an earlier run before the bias block's comparator branch and vneg_ok's copy were cut),
+    where every run since 2026-12-23 02:30 had aborted.
+80. **The sequence bench's case 3 read 0.2997 V once, and never again.** In the first `signoff sim
+    signoff/cuewell.toml sequence --corner tt` of vneg_ok with XMVG (run sq_tt, 2026-12-24 04:59, 200 pF), case 3
+    (the rail first, then VDD in 10 us, 300 us long) peaked PW at 0.2997 V, 0.3 mV under sequence_pw's bar, where
+    case 6 of the same run, whose first millisecond is the same power-up, read 0.149 V. The same run.sp and
+    cells.spice, rerun in scratch folders with signoff's .spiceinit (cases 1 to 3, and all nine), read 0.148999 V
+    each time (three runs), and the design as it stands read 0.1518 V for both cases (run sq2, 05:09). Cause not
+    found: no rerun repeated it; the search's d_cosim model is the one part of the deck whose state is not
+    rebuilt by ngspice's reset between cases. Open: in CI's logs, a case 3 whose PW peak differs from case 6's is
+    the sign to look for.
