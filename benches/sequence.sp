@@ -29,11 +29,12 @@ cue-well sequence: power-up and power-down orders, VNEG late or missing, VNEG co
 *    junctions bring it back (the ramp down leaves PW near -0.4 V, and a ramp from there lifts PW less).
 *    Printed for case 5: ok_early, 1 if OK rose above VDD/2 + 10 mV at any time from 3 us after VDD fell
 *    below 1.05 V until 14 us after VDD rose back above 1.2 V, in the droop or the cycle. 1.05 V lies below
-*    the VDD gate's way down at every corner and 1.2 V below its way up (1.08 to 1.34 V and 1.25 to 1.37 V,
-*    ss -40 C to ff 125 C, slow ramps); the 3 us is the gate's response to a 10 us ramp (about 1.5 us at
-*    ff_hot); 14 us is the release delay's least. Also the release after each (t_ok_droop_us,
-*    t_ok_cycle_us: OK's rise after VDD is back above 1.2 V) and the start-up clamp's gate GSU at the
-*    cycle's second ramp (gsu_cycle_max_v).
+*    the VDD gate's way down at every corner (1.12 V at ff 125 C to 1.35 V at ss -40 C, slow ramps) and 1.2 V
+*    near its way up, where the release timer starts (1.14 to 1.37 V: 0.3 us of a 10 us ramp before 1.2 V at
+*    ff 125 C); the 3 us is the gate's response to a 10 us ramp (about 1.5 us at ff_hot); 14 us lies under the
+*    release delay's least (16 to 17 us from the timer's start at ff_hot). Also the release after each
+*    (t_ok_droop_us, t_ok_cycle_us: OK's rise after VDD is back above 1.2 V) and the start-up clamp's gate GSU
+*    at the cycle's second ramp (gsu_cycle_max_v).
 *  6 reverse order down: VDD ramps down (10 us) with VNEG driven, then VNEG's drive opens
 *  7 weak rail: {vneg} behind 1.5 kohm, code 31 (tester mode); 600 uA drawn from the rail for 400 us
 *    pulls it to -0.15 to -0.2 V (OK falls), then it recovers. Printed: vneg_current_ua, the largest

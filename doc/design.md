@@ -401,7 +401,9 @@ IBIAS OK BAD; IBIAS is the bias block's diode node. OK means the rail, the bias 
   The branches at tt: the bias copy XMBN 63 nA (VDD to VSS), XMVN 73 nA, the pull-up chain into the detector
   47 nA and XMBG into XMND 43 nA (each VDD to VNEG). Before the copy was halved: 291 and 164 nA at tt, 0.69 uW.
   XMVN's sink runs to VNEG, across 2.8 V, so that the gate holds at VDD = 0. Half of it, under two PMOS in
-  series, or a hold switched on by vdgb made every .dc point of the core dearer (doc/failures.md, 76); the
+  series, or a hold switched on by vdgb made every .dc point of the core dearer (doc/failures.md, 76). With the
+  copy halved and the bias block's stack, the trip bench's deck at tt, 0.14 nA takes 18,634 Newton iterations
+  against 19,880 before (ngspice's rusage, scratch reruns of runs trip_new2 and trip_base2, 2026-12-24 05:31); the
   pull-up chain sets the rail's trip and its hysteresis, and XMBG the detector's gate reference. VNEG current
   while OK is low after a weak rail's droop: 0.36, 0.56 and 0.80 uA (ss_cold, tt, ff_hot, 200 pF; run sq2).
 Why all three: with the old detector alone the rail counted as good near -0.5 V at ff 125 C, and OK rose with
