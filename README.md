@@ -20,7 +20,7 @@ fitted at each corner from block simulations and judged against the transistors;
 self-checking bench around the model, a reset test in Icarus and a routed run through the flow. With the balance
 moved into the range by a bench's test current, the closed loop toggles at the balance at every corner, 25 and
 125 C. What is still open is listed in signoff/pending, each row with its reason: chiefly the loop with VDD
-ripple at ss_cold, 25 C, TFLAG's levels and the power bench at ss_cold.
+ripple at ss_cold, 25 C, TFLAG's levels and the quiescent power against its 10 uW target at tt.
 
 ```
  IBIAS ->[bias]-- ib_cmp -->[comparator]-- flag --+-->[search.sv, d_cosim]-- code[4:0] -->[lshift x5]

@@ -28,6 +28,9 @@ Every figure names the run that made it.
 | rec | this datasheet's records with the model (doc/records.py, `make records`; doc/records/) | 2026-12-23, see each record |
 | ci8 | the whole sign-off on a clean clone of commit 284b843: the DAC and buffer from their schematics, vneg_ok with its rail, bias and VDD gates and its release delay (README.md, "Results") | 2026-12-23 22:15, 1,646 s, 10,555 CPU s |
 | ci10 | the same on a clean clone of commit 8a65adf: all five drawn cells extracted, trtol 50 (README.md, "Results"); ci9 (4470a0f, 23:39) gave the same 294 values within one part in 10^4 | 2026-12-24 00:18, 1,245 s, 7,590 CPU s |
+| pw2 | bench power, `signoff sim signoff/cuewell.toml power --corner tt,ss_cold,ff_hot` on commit a78f44d's tree (the sense array, mirror, comparator, DAC and buffer extracted), one thread | 2026-12-24 05:15 to 05:22 |
+| ir2, ir_ss | bench inrange at level 2, 25 C, `signoff sim signoff/cuewell.toml inrange --corner tt` (ir2) and `--corner ss_cold` (ir_ss) `--at temp=25 --at level=2`, the same tree | 2026-12-24 05:15 and 05:37 |
+| sq2 | bench sequence, `signoff sim signoff/cuewell.toml sequence --corner tt,ss_cold,ff_hot`, 50, 200 and 500 pF, the same design (commit 1a40cfb's circuits) | 2026-12-24 05:09 to 05:16 |
 
 ## On these cards the monitor does not decide by itself
 
@@ -160,10 +163,12 @@ netlist simulated; "run" names the run (above). Rows of the locked specification
 | ATEST minus PW, 1 Mohm (atest_error) | tester mode, 64 codes | 0.130 (ss_cold) | 0.144 | 0.176 (ff_hot) | mV | <= 10 | extracted | ci2 |
 | TFLAG against the flag (tflag_mismatch) | tester mode, CLK running and held low | 0 | 0 | 0 | codes | 0 | extracted | ci2 |
 | codes with TFLAG high, test current from SNSB (tflag_levels) | tt, ff_hot | 11 (tt) | 11 | 13 (ff_hot) | codes | 1 to 31 | extracted | ci4 (13 at tt in ci2 and ci3, before the caps); **0 at ss_cold (signoff/pending)** |
-| quiescent power, VDD and VNEG (quiescent_power) | loop settled at code 31 | | 95.2 (tt) | 112.5 (ff_hot) | uW | <= 160 (tt) | extracted | ci10 (tt, DAC and buffer extracted); ds (ff_hot; VREFN's 0.81 uW apart); **ss_cold: the run failed** (no operating point, doc/failures.md, 54) |
+| quiescent power, VDD and VNEG (quiescent_power, quiescent_power_low) | loop railed at code 31, four waits | 13.42 (ss_cold) | 15.17 | 19.19 (ff_hot) | uW | <= 160 (tt); <= 10 (tt, the project's row: **not met**, signoff/pending) | extracted | pw2; VREFN's 0.68 to 0.81 uW apart; 95.2 uW at tt in ci10, before the buffer's keep bias |
+| the same, loop toggling at the balance (quiescent_power_toggling) | test current, balance at code 15, 25 C, the last four waits | 17.11 (ss_cold, 25 C) | 19.53 | | uW | <= 10 (tt, **not met**, signoff/pending) | extracted | ir2, ir_ss |
 | PW's highest value over the power-up orders (sequence_pw) | every corner | 0.214 (tt) | 0.214 | 0.261 (ff_hot) | V | <= 0.3 | extracted | ci2 |
 | VNEG's highest value while missing or open (sequence_vneg) | every corner | 2.1e-6 (ss_cold) | 2.8e-6 | 2.5e-4 (ff_hot) | V | <= 0.05 | extracted | ci2 |
 | current into VNEG while OK is low (sequence_vneg_current) | weak rail's droop at code 31 | 0.20 (ss_cold) | 0.31 | 0.42 (ff_hot) | uA | <= 1 | extracted | ci2 |
+| OK's rise after VDD is back above 1.2 V, the rail kept (sequence_ok_early: never within 14 us) | VDD drooped to 1.0 V, and cycled through 210 us at 0 V, from the released state, 200 pF | 15.6 (ff_hot, cycle) | 22.6 (cycle), 25.0 (droop) | 36.8 (ss_cold, droop) | us | OK early: 0 cases | schematic vneg_ok, extracted core | sq2; 0 cases at 50 and 500 pF too |
 | PW's highest value over the sequence cases, with the rail, bias and VDD detector (sequence_pw) | 200 pF, nine cases (IBIAS late and missing among them) | 0.152 (ff_hot) | 0.187 | 0.223 (ss_cold) | V | <= 0.3 | extracted (DAC and buffer too) | ci10 (the ci2 rows above are of the detector before) |
 | the same at 50 and 500 pF (sequence_pw_loads) | every corner | 0.180 (ff_hot, 500 pF) | 0.239 (tt, 50 pF) | 0.266 (ss_cold, 500 pF) | V | <= 0.3 | extracted (DAC and buffer too) | ci10 |
 | VNEG's highest value while missing or open, and the current into VNEG while OK is low | every corner | 7.0 mV; 0.32 uA (ss_cold) | 8.4 mV; 0.57 uA | 9.7 mV; 0.77 uA (ff_hot) | | <= 0.05 V; <= 1 uA | extracted (DAC and buffer too) | ci10 |
