@@ -1,7 +1,8 @@
 * vneg_ok: -1.0 V rail and bias detector with hysteresis, a release delay, and the p-well clamps. (doc/design.md)
 * OK needs the rail, the bias (IBIAS is the bias block's diode node), VDD, and 14 to 50 us with all three:
 * a missing or late IBIAS clamps PW and forces code 0 as a missing rail does. VDD below its gate, down to 0 V
-* with the rail kept, starts the release delay again and gives the clamps back (BAD high, GSU back with VDD).
+* with the rail kept, starts the release delay again and gives the clamps back (BAD high, GSU back with VDD);
+* with the rail or the bias bad, GSU is held at VDD, so that it too rides VDD down and is coupled up again.
 .subckt vneg_ok VDD VSS VNEG PW IBIAS OK BAD
 * bias copy: two units of the bias block's diode (nine units, 0.125 uA each) in series into a 5 V PMOS diode unit,
 * mirrored to the detector's gate reference and to the release timer. Nil while IBIAS is missing or late,
@@ -74,6 +75,7 @@ XMVIN vdgb vdg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.
 * VDD below its gate: the release delay starts again, and the start-up clamp's gate goes back with VDD
 XMRS XB vdgb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets XB while vdgb is high: Vgs = VDD - VNEG, and -VNEG at VDD = 0
 XMGU GSU vdg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ GSU from VNEG back to VDD while VDD is below its gate; GSU then follows VDD down to about 0 V, and XCG couples it up again on the next ramp
+XMGU2 GSU XI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ GSU to VDD while the rail or the bias is bad (XI low): with the rail lost XMGU's gate has no VNEG below VSS, and GSU, left at 0 V by the rail, was coupled to -0.4 to -0.5 V by VDD's fall and held the start-up clamp off on the next ramp
 * OK = NOT BAD, VDD..VSS (input swings VNEG..VDD: 5 V devices)
 XMOP OK BAD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives bias switches and the logic
 XMON OK BAD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
