@@ -183,15 +183,15 @@ measured are saved.
 | bench | kind | measures | rows |
 |---|---|---|---|
 | leak_search | command | closed loop from reset until settled, then the 32-code leakage sweep in tester mode on the same run | leak_at_settled, leak_halved_125, whole_circuit_tt |
-| inrange | command | the balance moved into the range by a test current sized at the corner on the two codes beside the target, the balance read on the seven codes around it (all 32 if it is not among them); closed loop from reset; settled codes against the balance | loop_in_range, loop_in_range_settled, loop_in_range_levels, loop_in_range_levels_settled |
+| inrange | command | the balance moved into the range by a test current sized at the corner on the two codes beside the target, the balance read on the seven codes around it (all 32 if it is not among them); closed loop from reset; settled codes against the balance; the mean power from VDD and the rail over the last four waits, as bench power counts it | loop_in_range, loop_in_range_settled, loop_in_range_levels, loop_in_range_levels_settled; quiescent_power_toggling (level 2, tt, 25 C) |
 | follow | command | benches/inrange.py with the balance moved down in mid-run (26 to 15, the test current stepped half a wait after 34 waits); settled codes after the move against the new balance | loop_follows_down, loop_follows_down_settled |
 | trip | deck | .dc of the core: balance through the 32 codes (A held at V(B)), then trip (first code with the flag high, A free) through codes 0 to balance + 3 (a trip above them fails the rows either way); the closest approach only nominal with no test current | trip_vs_balance; with itest: trip_in_range, trip_in_range_thirds, trip_balance_in_range |
 | settle | deck | full steps 0 -> 31 -> 0 into 200 or 500 pF: settling to 5 mV, and PW's peak after the step down | buffer_settling, settle_pw_peak |
 | pm | deck | the buffer's loop gain, broken for AC, {cload} | buffer_phase_margin |
 | dacbuf | deck | all 32 codes: largest abs(V(PW) + 0.02 code) | pwell_error (30 samples at each corner) |
 | tester | deck | tester mode, all codes, CLK running and held low, a test current from SNSB: ATEST against PW, TFLAG against the flag, codes with the flag high | atest_error, tflag_mismatch, tflag_levels |
-| power | deck | the whole IP settled, transient average | quiescent_power |
-| sequence | deck | power-up orders, VNEG late or missing, its collapse, a droop of a weak rail at code 31, IBIAS late or missing (no 10 Mohm path, a domain's deep n-well as a junction on PW); p-well load {cload} (50, 200, 500 pF) | sequence_pw, sequence_vneg, sequence_vneg_current, sequence_ok_returns; sequence_pw_loads, sequence_bias_missing_ok, sequence_bias_missing_code, sequence_bias_late_returns |
+| power | deck | the whole IP from reset, railed at code 31 after the walk (no test current), average over four waits; the currents from VDD and the rail | quiescent_power, quiescent_power_low |
+| sequence | deck | power-up orders, VNEG late or missing, its collapse, a droop of a weak rail at code 31, IBIAS late or missing (no 10 Mohm path, a domain's deep n-well as a junction on PW), VDD drooped below its gate and cycled to 0 V with the rail kept, from the released state; p-well load {cload} (50, 200, 500 pF) | sequence_pw, sequence_vneg, sequence_vneg_current, sequence_ok_returns, sequence_ok_early; sequence_pw_loads, sequence_bias_missing_ok, sequence_bias_missing_code, sequence_bias_late_returns, sequence_ok_early_loads |
 | composition | deck (no row) | I_sub, I_j, s, k of single and stack per code; gmin check | design data |
 | model | command | the Verilog-A model fitted from block simulations at the corner; its trip code against the core's by .dc, with no test current and with the balance in each third; the model's PW error | model_trip_agreement, model_in_range, model_pw_error |
 | logic | command, no corners | the search through d_cosim closed around the model: each decision against the flag, the rails, HOLD, tester mode with CLK stopped, vneg_ok, settling at the balance | logic_bench |
@@ -200,7 +200,17 @@ measured are saved.
 
 ## Budgets
 
-- Power at tt: buffer about 90 uW, bias 6, comparator 1, the rest under 2: about 100 uW of 160.
+- Power, from VDD and the rail (VREFN is not counted; IBIAS's source hangs from VDD, so it is): the loop railed
+  at code 31 (bench power, average over four waits after the walk) 15.17 uW at tt (5.96 uA from VDD, 4.43 uA
+  into the rail), 13.42 uW at ss_cold (5.76 and 4.31 uA) and 19.19 uW at ff_hot (7.16 and 4.78 uA) (run pw2,
+  `signoff sim signoff/cuewell.toml power --corner tt,ss_cold,ff_hot`, 2026-12-24 05:15 to 05:22); the loop
+  toggling 14/15 at the balance (bench inrange, level 2, tt, 25 C, its last four waits) 19.53 uW (7.54 and
+  5.95 uA; run ir2, 05:15): each decision boosts the buffer for one clock in sixteen. The project's rows
+  quiescent_power_low and quiescent_power_toggling ask at most 10 uW at tt; the locked quiescent_power, 160.
+  By block, railed at tt (an ammeter on each block's supplies in a scratch copy of run pw2's deck, the same
+  window): buffer 4.40 uA from VDD and 4.27 uA into the rail, 12.19 uW (its keep bias); IBIAS 1.12 uA, 2.01 uW;
+  vneg_ok 0.22 and 0.16 uA, 0.56 uW; comparator 0.14 uA, 0.25 uW; the bias block's comparator branch 77 nA,
+  0.14 uW; the level shifters 1 nA; the sense array, mirror, DAC, test switch under 0.1 nA each.
   The search's logic: 0.054 uW at tt (routed, bench flow, signoff sim, 2026-12-23 02:23).
 - PW error: reference source 1.2 mV, string and tree 2, buffer offset (untrimmed, 64 um2 devices) and gain
   about 4, leakage 1.
@@ -254,21 +264,31 @@ ends: A's two units straddle B's.
 
 ### comparator
 
-input pair, pfet_01v8 mirror load), an inverter, and hysteresis by current steering.
-OUT = VDD when V(INP) > V(INN) (INP = A, INN = B in the core). IB: 0.25 uA from the bias block, taken by
-the diode MN0 and mirrored 1:1 into the tail.
+5T OTA (nfet_01v8 input pair, pfet_01v8 mirror load), a current-limited output stage, and hysteresis by current
+steering. OUT = VDD when V(INP) > V(INN) (INP = A, INN = B in the core). IB: 65 nA from the bias block (52 nA
+meant; 51 to 76 nA over the corners, -40 to 125 C), taken by the diode MN0 and mirrored 1:2 into the tail (MT
+twice MN0's width): 0.13 uA, half the first cut's 0.25 uA. The tail still slews A (0.85 pF) at 0.12 V/us in the
+auto-zero and settles it with a time constant under a microsecond, against the clock's 30.5 us.
 Orientation: INN's device feeds the diode load M3, INP's device drives the output node Y, so Y falls
 when INP rises. With INP far above INN, INP's device can carry no more than M4 mirrors from INN's, so
 both carry It/2 and Y rests just above the tail node, at V(INN) - Vgs(It/2) (0.3 to 0.95 V over the
-corners). The inverter's threshold is set high (PMOS 8/0.15, NMOS 0.42/8): near V(B) at 25 C (0.965 V at
-ss, 1.16 V at tt), which is where the auto-zero leaves Y. That reads Y's low rest as a low, and starts every
-wait at the trip point. Y at the threshold costs the inverter about 1 uA at ss (one clock of sixteen).
-Hysteresis, while HEN is high (tester mode; MHE switches it): MH sinks Ih = 0.028 It (W/L ratio 0.0525 :
-1.875), steered into Y while OUT is high (holds Y
+corners).
+Output stage: a PMOS common source MPI (0.42/0.25) into a sink MNI, a copy of IB (W/L 0.21 against MN0's
+0.9375, l 4 as MN0: 12 nA at tt). Its threshold is set high: near V(B) at 25 C, which is where the auto-zero
+leaves Y. That reads Y's low rest as a low, and starts every wait at the trip point. The first cut's inverter
+(PMOS 8/0.15 against NMOS 0.42/8) did the same with its NMOS in strong inversion: about 1 uA at ss with Y at
+its threshold, and Y sits near it for much of every wait while the loop decides in range. The sink bounds that
+at 12 nA. MPI's size puts the new threshold within 2 mV (tt), 9 mV (ss) and 51 mV (ff) of the inverter's at
+25 C, within 60 mV at 125 C and 78 mV at -40 C (a .dc of the stage and the inverter side by side, the sink fed
+the bias block's IB_CMP at each corner and temperature, 2026-12-24): 1.19 V at tt, 0.99 V at ss, 1.39 V at ff,
+25 C. Referred to the input through the OTA's gain of about 100, 51 mV is half a millivolt, against A's 7 to 19
+mV a code at tt and more at ff.
+Hysteresis, while HEN is high (tester mode; MHE switches it): MH sinks Ih = 0.028 It (W/L 0.0525 against MN0's
+0.9375, MT's 1.875), steered into Y while OUT is high (holds Y
 low) or into X while Y is high, i.e. OUT low (raises M4's current, holds Y high). Both switches are NMOS:
 a PMOS switch from X (VDD - 0.8 V at ss) would not turn on at ss. Flipping then needs I1 - I2 = +-Ih, i.e.
-V(INP) - V(INN) = +-2 n Ut atanh(0.028), about +-2 mV at 25 C in weak inversion: a few mV wide (3.3 to
-6.1 mV extracted), a clean flag for the tester's slow sweep. In the loop (HEN low) it is off: started at its
+V(INP) - V(INN) = +-2 n Ut atanh(0.028), about +-2 mV at 25 C in weak inversion: a few mV wide (3.5 to
+7.7 mV extracted), a clean flag for the tester's slow sweep. In the loop (HEN low) it is off: started at its
 trip point by the auto-zero, a comparator with hysteresis would latch on the release (doc/failures.md, 45).
 Layout: INP (A) runs between quiet tracks (IB and X; VDD and X), away from OUT and EQB (doc/failures.md, 43).
 Auto-zero: while EQ is high (one clock after each decision) a PMOS switch closes the OTA's output Y onto
@@ -276,7 +296,15 @@ INP, so the OTA follows INN: the sense node A is set to B plus the OTA's own off
 the new code's current difference; the offset is cancelled in the next decision. The charge comes from the
 OTA, not from B: a short from A to B takes it from the mirror's diode node, which P2 then makes good and
 P1 mirrors twice into A (doc/failures.md). Off, the switch's gate sits at VDD, above Y and INP.
-Budget at tt: IB 0.25 uA + tail 0.25 uA + Ih 7 nA, about 0.9 uW, and the inverter off in either rest.
+Budget at tt: IB 65 nA (the bias block's copy) + tail 0.13 uA + the output stage's 12 nA at most + Ih 4 nA in
+tester mode; with the bias block's comparator branch, 0.15 uA from VDD railed, 0.28 uW (ammeters per block in
+a scratch copy of the power bench, tt, 2026-12-24: 80 nA in the comparator, 74 nA in the bias block; the first
+cut's 0.92 uA, 1.7 uW).
+Measured, the drawn comparator alone (benches/comparator_trip.sp with IB 65 nA, `signoff run
+signoff/comparator.toml`, 2026-12-24 03:52): offset 2.81 to 4.11 mV (ff_hot; limit 5), hysteresis 3.48 to 7.70
+mV (ff_hot; limit 1 to 10); the first cut gave 3.23 to 4.01 and 3.26 to 6.06. In the loop, the in-range bench
+at level 2 (balance 15, 25 C) settled 14/15 at tt and ss_cold, the same decisions as the first cut at tt (runs
+ir2_tt, ir2_ss_cold, `signoff sim signoff/cuewell.toml inrange --corner tt --at temp=25 --at level=2`, 03:58).
 
 ### buffer
 
@@ -324,21 +352,44 @@ buffer_alone.sp, `signoff run signoff/buffer.toml`, run buf_final2, 2026-12-23 2
 
 Rail, bias and VDD detector with hysteresis, a release delay, and the p-well clamps. Ports VDD VSS VNEG PW
 IBIAS OK BAD; IBIAS is the bias block's diode node. OK means the rail, the bias and VDD are all present.
-- **Bias.** A copy of one bias unit (0.125 uA) feeds two 5 V PMOS diode units, mirrored to XMND, a VNEG diode
-  at 31 nA (node gn). gn gates XMCS (80 times XMND, about 2.5 uA), in series with the detector stack XMDET over
+- **Bias.** A copy of the bias block's unit, two units in series (XMBN, XMBN2: 62 nA), feeds one 5 V PMOS diode
+  unit, mirrored to XMND, a VNEG diode at 31 nA (node gn). The first cut copied one unit (0.125 uA) into two
+  diode units: the same diode voltage and the same copies, at twice the current from VDD. gn gates XMCS (80 times XMND, about 2.5 uA), in series with the detector stack XMDET over
   XMDET2. With no bias XMCS is off, the detector cannot pull X down, and X stays high: a missing or late IBIAS
   clamps PW, holds the buffer off and forces code 0, as a missing rail does.
 - **Rail.** XMDET over XMDET2 (gates at VSS, bodies at VNEG) sink current once -VNEG passes their Vgs at the
   pull-up current; a long PMOS pull-up (gate at VSS) sets it, and while the rail is bad a second pull-up
   (XMPH through XMPS, now driven by XI) makes it stronger: hysteresis as before.
-- **VDD.** XMVD (5 V PMOS w 0.42 l 20, gate at VSS) against a 62 nA copy passes at 1.45 V (ss -40 C), 1.35 V
-  (tt) and 1.2 V (ff 125 C), tracking the buffer's 5 V PMOS, which have no headroom below that (a release at
-  VDD 1.17 V on a 1 ms ramp lifted PW to +0.43 V: doc/failures.md).
+- **VDD.** XMVD (5 V PMOS w 0.42 l 20, gate at VSS) against XMVN, 62 nA from gn to VNEG (twice XMND; through
+  XMVG, on only while XI is high, i.e. the rail and the bias are good, so that with the rail missing the sink
+  does not charge the floating rail: 12 mV in 20 ms into 100 nF without it), tracking
+  the buffer's 5 V PMOS, which have no headroom below that (a release at VDD 1.17 V on a 1 ms ramp lifted PW to
+  +0.43 V: doc/failures.md). vdg and its inverter's output vdgb (XMVIP, XMVIN, 5 V) swing VNEG..VDD. The gate,
+  vdgb at mid-swing on a 1 ms ramp of vneg_ok alone: 1.37 V up and 1.35 V down at ss -40 C, 1.28 and 1.26 V at
+  tt, 25 C, 1.14 and 1.12 V at ff 125 C (the first cut's copy of IBIAS to VSS: 1.35, 1.27 and 1.14 V; scratch
+  runs of 2026-12-24). With the rail kept and VDD at 0 V, vdg stays at VNEG: XMVH, its source a diode (XMVHD)
+  above VNEG, sinks 4 fA at ss -40 C to 0.3 nA at ff 125 C, above the leakage into vdg there, and XMVIP, its gate
+  at VNEG and its source at VDD = 0, holds vdgb at VSS, 1 V above VNEG.
+- **VDD below its gate, the rail kept or not.** vdgb high turns XMRS on (5 V NMOS from XB to VNEG): the release
+  delay starts again when VDD is back, and Y, Z and BAD follow at once: BAD high (the active clamp and the
+  buffer's DIS), OK low, XMGD off. XMGU (5 V PMOS from VDD, gate vdg) takes GSU back from VNEG to VDD, and GSU
+  then follows VDD down to about 0 V, so that XCG couples it up again on the next ramp. At VDD = 0, vdgb at VSS
+  keeps XMRS on (Vgs = -VNEG). On a 10 us ramp down OK falls 4.1, 2.7 and 5.3 us after the ramp starts (tt,
+  ss_cold, ff_hot: VDD 1.06, 1.18 and 0.93 V), in a droop to 1.0 V 8.0, 6.0 and 9.8 us after it starts; after
+  200 us at 0 V, XB sits at VNEG and GSU within 6 uV of VSS (bench release, run rel_b, 2026-12-24 05:19). The
+  first cut kept XB's charge on XCT with the rail good, and X stayed low: OK followed VDD on the next ramp, BAD
+  and GSU stayed at VNEG, no clamp acted, and on the way down OK equalled VDD to 0 V (doc/failures.md, 76).
 - **Release delay.** With X low and VDD good, XB climbs from VNEG on 31 nA into XCT (about 1 pF, to VNEG, so
   that XB follows the rail as it comes and its trip is XB - VNEG), and OK rises once XB passes XMI2N's threshold:
-  14, 27 and 48 us after VDD is at full (ff_hot, tt, ss_cold), 14 to 50 us after the rail is back (bench
-  release, runs rel_ff_hot, rel_tt and rel_ss_cold, 2026-12-23 21:05); never within a 10 us VDD ramp. It falls
-  when X rises: 17, 29 and 62 us after the rail starts to fall (10 us to 0 V) in the same runs, the time that
+  12.6, 25.3 and 46.8 us after VDD is at full (ff_hot, tt, ss_cold), 13.9, 27.4 and 48.1 us after the rail is
+  back, 13.6, 26.2 and 45.5 us after VDD is back at full from 200 us at 0 V with the rail kept, and 10.0, 23.3
+  and 44.4 us after it is back at full from a droop to 1.0 V (18 us at ff_hot after it passes 1.2 V) (bench
+  release, run rel_b, 2026-12-24 05:19; the bench's IBIAS follows VDD below 1.5 V); never within a 10 us VDD
+  ramp. In the whole IP (sequence case 5, the rail kept, tester mode at code 31) OK rises 16.1, 25.0 and 36.8 us
+  after VDD is back above 1.2 V from the droop and 15.6, 22.6 and 33.5 us from the cycle (ff_hot, tt, ss_cold,
+  200 pF; run sq2, 2026-12-24 05:09 to 05:16). The first cut in the same bench: 48.3 us after VDD at
+  ss_cold, and after the cycle OK was already high before VDD reached full (run rel_o). It falls
+  when X rises: 17, 29 and 63 us after the rail starts to fall (10 us to 0 V) in the same runs, the time that
   the pull-ups take to lift X. XI's pull-up is starved from the bias copy (31 nA; with no bias XI stays low),
   XMI2's pull-up by two long 5 V PMOS with their gates at VNEG (about 0.5 uA), so that the delay puts little
   crowbar current into VNEG, and Y, Z and BAD are held by full-strength devices once OK is high. With XMI2
@@ -349,9 +400,20 @@ IBIAS OK BAD; IBIAS is the bias block's diode node. OK means the rail, the bias 
   clamp XMSU (nfet_01v8_lvt w 200 l 0.5 in the p-well PW itself): its gate GSU is coupled to VDD by XCG
   (60 x 60 um, about 7 pF, about 90 % of VDD), so it conducts from VDD about 0.5 V on, before any 5 V device can;
   PW peaks about 0.24 V at VDD about 0.5 V in a 10 us ramp into 500 pF at ss -40 C. XMGD pulls GSU to VNEG at
-  the release, and GSU stays there. GSU never exceeds VDD: thin oxide safe.
-- Static current about 0.2 uA, about 0.4 uW. VNEG current while OK is low after a weak rail's droop: 0.33,
-  0.56 and 0.77 uA (ss_cold, tt, ff_hot; sequence runs v6 of 5bcf85a, 2026-12-23 15:01 to 15:10).
+  the release, and GSU stays there until VDD falls below its gate, when XMGU takes it back to VDD. GSU never
+  exceeds VDD: thin oxide safe. On the second ramp of a VDD cycle GSU peaks 1.76, 1.61 and 1.91 V (tt, ss_cold,
+  ff_hot), as on a first power-up (sequence case 5, run sq2, 2026-12-24 05:09 to 05:16).
+- Static current, released (a scratch deck of the bias block, the comparator's schematic and vneg_ok in the
+  release bench's circuit, an ammeter on each block's supplies, mean over 250 to 300 us, 2026-12-24): 223 nA from
+  VDD and 162 nA into VNEG at tt, 0.56 uW; 194 and 134 nA at ss_cold (-40 C), 256 and 193 nA at ff_hot (125 C).
+  The branches at tt: the bias copy XMBN 63 nA (VDD to VSS), XMVN 73 nA, the pull-up chain into the detector
+  47 nA and XMBG into XMND 43 nA (each VDD to VNEG). Before the copy was halved: 291 and 164 nA at tt, 0.69 uW.
+  XMVN's sink runs to VNEG, across 2.8 V, so that the gate holds at VDD = 0. Half of it, under two PMOS in
+  series, or a hold switched on by vdgb made every .dc point of the core dearer (doc/failures.md, 77). With the
+  copy halved and the bias block's stack, the trip bench's deck at tt, 0.14 nA takes 18,634 Newton iterations
+  against 19,880 before (ngspice's rusage, scratch reruns of runs trip_new2 and trip_base2, 2026-12-24 05:31); the
+  pull-up chain sets the rail's trip and its hysteresis, and XMBG the detector's gate reference. VNEG current
+  while OK is low after a weak rail's droop: 0.36, 0.56 and 0.80 uA (ss_cold, tt, ff_hot, 200 pF; run sq2).
 Why all three: with the old detector alone the rail counted as good near -0.5 V at ff 125 C, and OK rose with
 VDD from 0 V; the buffer was released with its input stage unable to work, and 250 pF of a 500 pF load coupled
 the 10 us ramp into PW (+0.314 V). A stiff rail shows the depth the buffer needs: PW peaks 0.318 V at -0.45 V,
@@ -361,8 +423,18 @@ the 10 us ramp into PW (+0.314 V). A stiff rail shows the depth the buffer needs
 
 mirrors of the bench's IBIAS (1 uA from VDD, 10 Mohm across: about 1.12 uA reaches the diode).
 Unit nfet_01v8 w 1 l 4 at 0.125 uA (long: low Vds sensitivity, sigma(dVt) ~2 mV); nine units in the
-diode. IB_CMP: two units sink 0.25 uA from a PMOS diode, mirrored 1:1 and sourced into the
-comparator's NMOS diode. IB_BUF: eight units SINK 1 uA from the buffer's PMOS diode (the buffer
+diode. IB_CMP: four devices of 0.42 unit (w 0.42 l 4) in series sink 13 nA from a PMOS diode (w 1 l 4), copied
+1:4 (four units) and sourced into the comparator's NMOS diode: 62 nA at tt, 25 C, 49 to 73 nA over the three
+corners at -40, 25 and 125 C, and 77 nA from VDD in the branch at tt (61 to 91 nA over the same), where the
+first cut's 1:1 copy of one device sank 52 nA and took 130 nA (65 nA into the comparator, 51 to 76 nA) and two
+units took 0.5 uA before that (a scratch deck of the bias block, the comparator's schematic and vneg_ok in the
+release bench's circuit, an ammeter on each block's supplies, mean over 250 to 300 us, each corner's supplies
+at the three temperatures, 2026-12-24). The copy keeps the units' l 4: the stack is one device of l 16 in effect
+with the units' threshold and drift, where one of w 0.5 l 8, a sixteenth of a unit's W/L, gave 20 nA at -40 C
+and 50 nA at 125 C against the units' 31 nA (short and long devices differ in threshold and its drift). A 1:8
+copy from a stack of eight would save 8 nA more. The diode takes what the IBIAS pin gives (1.12 uA from VDD in
+the benches, 2.0 uW at tt, which the power bench counts since its source hangs from VDD).
+IB_BUF: eight units SINK 1 uA from the buffer's PMOS diode (the buffer
 mirrors it up from VDD); while OK is low the sink is opened and IB_BUF is pulled to VDD, so every
 PMOS source in the buffer is off and the buffer draws nothing into VNEG. All devices sit between
 VDD and VSS (<= 1.98 V): 1.8 V devices. VNEG is not used here.
