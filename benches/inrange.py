@@ -104,6 +104,30 @@ wrdata {name}.txt i(EHOLD) v(SNSB) v(PW)
 .end
 """
 
+FLAG_DECK = """inrange: the comparator's flag over codes, A free (benches/inrange.py)
+{cells}
+{core}
+{env}
+{test}
+VTMODE TMODE 0 0
+VEQ EQ 0 0
+VCODE code 0 0
+BC0 C0 0 V={{vdd}}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+BC1 C1 0 V={{vdd}}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+BC2 C2 0 V={{vdd}}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+BC3 C3 0 V={{vdd}}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+BC4 C4 0 V={{vdd}}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+xcore VDD 0 VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ cuewell_core
+.control
+save v(FLAG) v(SNSA) v(SNSB)
+option noopiter gminfactor=100 gmin=1e-15
+optran 0 1 1 1m 1 0
+dc VCODE {first} {last} 1
+wrdata {name}.txt v(FLAG) v(SNSA) v(SNSB)
+.endc
+.end
+"""
+
 LOOP_DECK = """inrange: the closed loop from reset with the balance inside the range (benches/inrange.py)
 {cells}
 {core}
@@ -128,10 +152,10 @@ RTC4 TCODE4 0 1k
 xdut VDD 0 VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
 + PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB cuewell
 .control
-save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
+save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4){probe_save}
 * largest step 10 us: CLK reaches no transistor, only the search's input bridge; a largest step of
 * 2 us cost 1.2 times the CPU for the same decisions (inrange, tt, 125 C, level 1, 2026-12-23)
-tran 1u {tstop} 0 10u
+tran 1u {tstop} 0 10u{probe_wr}
 linearize v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 wrdata codes.txt v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 .endc
@@ -235,6 +259,35 @@ def moving_test_source(itest, itest_to, t_move):
             f"*(1 - exp(-max(v(SNSB), 0)/0.1)) + 1e-12*v(SNSB)")
 
 
+def probe_report(folder, core, itest, target, t, codes, t_stop):
+    """V(A) - V(B) where the synchroniser takes the flag (2 clocks before each decision), against the flag's
+    static trip: a .dc of the core with A free over codes target - 4 .. target + 4."""
+    first, last = max(0, target - 4), min(31, target + 4)
+    deck = FLAG_DECK.format(cells=header_and_cells(), core=core, env=ENVIRONMENT, test=test_source(itest),
+                            name="flags", first=first, last=last)
+    (folder / "flags.txt").unlink(missing_ok=True)
+    run(folder, "flags", deck)
+    _, fv = table(folder / "flags.txt", 3)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    static = {first + i: int(fv[i, 0] > vdd / 2) for i in range(len(fv))}
+    up = [c for c in sorted(static) if static[c]]
+    print(f"static_trip = {up[0] if up else 'none'} (flags " +
+          " ".join(f"{c}:{static[c]}" for c in sorted(static)) + ")")
+    tp, pv = table(folder / "probe.txt", 4)
+    k = np.arange(int(t_stop / TCLK))
+    held = np.rint(np.interp((k + 0.5) * TCLK, t, codes)).astype(int)
+    changed = np.nonzero(held[1:] != held[:-1])[0] + 1
+    phase = changed[-1] % WAIT
+    for e in range(phase, len(held), WAIT):
+        ts = (e - 2) * TCLK                 # the synchroniser's first flop takes the flag here
+        c_wait = int(held[e - 1])           # the code during the wait that this decision judges
+        amb = 1e3 * (np.interp(ts, tp, pv[:, 0]) - np.interp(ts, tp, pv[:, 1]))
+        fl = int(np.interp(ts, tp, pv[:, 3]) > vdd / 2)
+        st = static.get(c_wait, "-")
+        print(f"decision at {e * TCLK * 1e3:.3f} ms: code {c_wait}, A-B {amb:+.3f} mV, flag {fl}, static {st}"
+              f"{'  LEAN' if st != '-' and fl != st else ''}")
+
+
 def report(seen, balance_code, suffix=""):
     last = seen[-judged_decisions():]
     settled = max(last) - min(last) <= 1
@@ -249,7 +302,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     level = level_from_env()
     to = to_level_from_env()
-    target = TARGET[level]
+    target = int(float(os.environ.get("SIGNOFF_TARGET", TARGET[level])))
     core = with_root(ROOT / "ip" / "cuewell_core.sp")
 
     inet0 = balance_sweep(folder, "calibration", 0.0, core, target - 1, target)
@@ -278,10 +331,12 @@ def main():
         waits = waits_up + (target - TARGET[to]) + EXTRA_DOWN[temp]
         test = moving_test_source(itest, itest_to, t_move)
     t_stop = T_RESET + waits * WAIT * TCLK
+    probe = bool(float(os.environ.get("SIGNOFF_PROBE", "0")))
     deck = LOOP_DECK.format(
         cells=header_and_cells(), core=core, top=with_root(ROOT / "ip" / "cuewell.sp"), tclk=f"{TCLK:.12g}",
         env=loop_environment(), test=test, treset=f"{T_RESET:.9g}", treset_on=f"{T_RESET + 10e-9:.9g}",
-        tstop=f"{t_stop:.9g}")
+        tstop=f"{t_stop:.9g}", probe_save=" v(SNSA) v(SNSB) v(PW) v(xdut.flag)" if probe else "",
+        probe_wr="\nwrdata probe.txt v(SNSA) v(SNSB) v(PW) v(xdut.flag)" if probe else "")
     (folder / "codes.txt").unlink(missing_ok=True)
     run(folder, "loop", deck)
     t, bits = table(folder / "codes.txt", 5)
@@ -292,6 +347,8 @@ def main():
         seen = decision_codes(t, codes, t_stop)
         report(seen, balance_code)
         print("decisions: " + " ".join(map(str, seen)))
+        if probe:
+            probe_report(folder, core, itest, target, t, codes, t_stop)
         return
     # the balance moved: the figures without a suffix judge the loop against the new balance; _up says where
     # it stood when the balance moved
