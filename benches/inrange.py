@@ -52,6 +52,10 @@ With to set, the same four figures with the suffix _up judge the decisions befor
 balance (printed only; that balance_code comes from the two codes of the sizing, step 2, when their sign
 changes), then itest_to, balance_code_to, and settled, settled_code, settled_toggle and
 error_codes judge the decisions after the move against the new balance.
+Study parameters (no row sets them): target (any balance code), itest (the test current in amperes, in place
+of the sizing of step 2: a balance anywhere in a code's step, such as just above a boundary) and probe (1: V(A) -
+V(B) where the synchroniser's first flop takes the flag, 2 clocks before each decision, the flag there, and the
+static flag at that code from a .dc of the core with A free).
 Exits non-zero only when a simulation fails.
 """
 
@@ -240,16 +244,20 @@ def size_test_current(folder, core, inet0, target, tag="", full=True):
         inet = balance_sweep(folder, f"size{tag}{k + 2}", itest, core, target - 1, target)
     if not full and inet[target - 1] < 0 <= inet[target]:
         return itest, target
-    # the balance: codes target - 3 to target + 3 with the current found; where the sign changes inside them
-    # (below at the window's first code, or that code is 0), that is the balance; else all 32 codes
+    return itest, balance_near(folder, core, itest, target, tag)
+
+
+def balance_near(folder, core, itest, target, tag=""):
+    """The balance with the test current itest: codes target - 3 to target + 3; where the sign changes inside
+    them (below at the window's first code, or that code is 0), that is the balance; else all 32 codes."""
     first, last = max(0, target - WINDOW), min(31, target + WINDOW)
     inet = balance_sweep(folder, f"balance{tag}", itest, core, first, last)
     up = np.nonzero(inet >= 0)[0]
     if len(up) and (first == 0 or inet[first] < 0):
-        return itest, int(up[0])
+        return int(up[0])
     inet = balance_sweep(folder, f"balance_all{tag}", itest, core)
     up = np.nonzero(inet >= 0)[0]
-    return itest, int(up[0]) if len(up) else 32
+    return int(up[0]) if len(up) else 32
 
 
 def moving_test_source(itest, itest_to, t_move):
@@ -305,12 +313,21 @@ def main():
     target = int(float(os.environ.get("SIGNOFF_TARGET", TARGET[level])))
     core = with_root(ROOT / "ip" / "cuewell_core.sp")
 
-    inet0 = balance_sweep(folder, "calibration", 0.0, core, target - 1, target)
+    # a study run may set the test current itself (itest, amperes: a balance anywhere in a code's step, such as
+    # just above a boundary); no row sets it
+    itest_set = os.environ.get("SIGNOFF_ITEST")
+    if itest_set is not None and to is None:
+        itest = float(itest_set)
+        balance_code = balance_near(folder, core, itest, target)
+    else:
+        itest_set = None
+    inet0 = balance_sweep(folder, "calibration", 0.0, core, target - 1, target) if itest_set is None else None
     if to is not None:
         inet0_to = balance_sweep(folder, "calibration_to", 0.0, core, TARGET[to] - 1, TARGET[to])
         inet0 = np.where(np.isnan(inet0), inet0_to, inet0)
     # with the balance moving (to set), the first balance judges nothing (printed only, suffix _up)
-    itest, balance_code = size_test_current(folder, core, inet0, target, full=to is None)
+    if itest_set is None:
+        itest, balance_code = size_test_current(folder, core, inet0, target, full=to is None)
     if to is not None:
         if TARGET[to] >= target:
             raise SystemExit(f"inrange: to = {to} (code {TARGET[to]}) is not below level {level} (code {target})")
