@@ -67,13 +67,14 @@ VIT itc 0 0
 {test}
 VTMODE TMODE 0 0
 VEQ EQ 0 0
+VBOOST BOOST 0 0
 VCODE code 0 0
 BC0 C0 0 V={{vdd}}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
 BC1 C1 0 V={{vdd}}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
 BC2 C2 0 V={{vdd}}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
 BC3 C3 0 V={{vdd}}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
 BC4 C4 0 V={{vdd}}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
-xcore VDD 0 VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ cuewell_core
+xcore VDD 0 VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ BOOST cuewell_core
 * A held at V(B) + v(VOFF) when RHOLD is 1 ohm (1e15 ohm: open): i(EHOLD) = I(P1) - I(N1)
 EHOLD hold 0 SNSB 0 1
 VOFF hold2 hold 0
@@ -97,8 +98,9 @@ TRAN_DECK = """lean: steps of the code and waits of the core (benches/lean.py)
 {test}
 VTMODE TMODE 0 0
 VEQ EQ 0 {eq}
+VBOOST BOOST 0 {boost}
 {bits}
-xcore VDD 0 VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ cuewell_core
+xcore VDD 0 VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ BOOST cuewell_core
 {extra}
 .control
 save v(SNSA) v(SNSB) v(FLAG)
@@ -195,10 +197,12 @@ def dc(folder, name, core, cells, kb, control, columns):
 
 
 def schedule(codes, vdd):
-    """The code bits and EQ as the search makes them: the operating point at codes[0] with EQ high, then each
-    wait w (from T0 + w WAIT) starts with the step to codes[w + 1] and EQ high for one clock."""
+    """The code bits, EQ and BOOST as the search makes them: the operating point at codes[0] with EQ high, then
+    each wait w (from T0 + w WAIT) starts with the step to codes[w + 1], EQ high for one clock, and BOOST high
+    for that clock when the code moves."""
     pts = [[(0.0, vdd * ((codes[0] >> b) & 1))] for b in range(5)]
     eq = [(0.0, vdd)]
+    boost = [(0.0, 0.0)]
     for w, code in enumerate(codes[1:]):
         t = T0 + w * WAIT_T
         for b in range(5):
@@ -207,20 +211,23 @@ def schedule(codes, vdd):
         if w:
             eq += [(t, 0.0), (t + EDGE, vdd)]
         eq += [(t + TCLK, vdd), (t + TCLK + EDGE, 0.0)]
+        if code != codes[w]:
+            # BOOST: the buffer's full bias for the clock after a decision that moves the code (rtl/search.sv)
+            boost += [(t, 0.0), (t + EDGE, vdd), (t + TCLK, vdd), (t + TCLK + EDGE, 0.0)]
     text = lambda p: "pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in p) + ")"
-    return "\n".join(f"VC{b} C{b} 0 {text(pts[b])}" for b in range(5)), text(eq)
+    return "\n".join(f"VC{b} C{b} 0 {text(pts[b])}" for b in range(5)), text(eq), text(boost)
 
 
 def transient(folder, name, core, cells, kb, codes, itest, vdd, a0):
     """Waits at codes[1:] after the operating point at codes[0]: for each wait, A - B 1 us before its step, at
     EQ's end, after EQ's release and at the sample (SAMPLE clocks after its step); B at those times; the flag at
     the sample."""
-    bits_text, eq_text = schedule(codes, vdd)
+    bits_text, eq_text, boost_text = schedule(codes, vdd)
     n = len(codes) - 1
     t_end = T0 + (n - 1) * WAIT_T + SAMPLE * TCLK
     deck = TRAN_DECK.format(cells=cells, core=core, env=ENVIRONMENT, kb=kb,
                             test=f"BTEST SNSB 0 I = {itest:.6g}*(1 - exp(-max(v(SNSB), 0)/0.1)) + 1e-12*v(SNSB)",
-                            eq=eq_text, bits=bits_text, extra=A0.format(vdd=vdd) if a0 else "",
+                            eq=eq_text, boost=boost_text, bits=bits_text, extra=A0.format(vdd=vdd) if a0 else "",
                             tstop=f"{t_end + 5e-6:.9g}", name=name)
     (folder / f"{name}.txt").unlink(missing_ok=True)
     run(folder, name, deck)

@@ -3,7 +3,9 @@
 #   NMOS row (substrate, p+ ring at VSS), diffusions aligned at the top, gate contacts on top;
 #   PMOS row (n-well, n+ ring at VDD), diffusions aligned at the bottom, gate contacts at the bottom.
 # Matching: the input pair M1/M2 as two fingers each, ABBA, a dummy at each end; the load M3/M4 the same
-# (M3 M4 M4 M3); the bias pair MN0/MT side by side. Dummies have every terminal on their rail.
+# (M3 M4 M4 M3); IB's copies beside their diode MN0, in its orientation and length (l 4): the tail MT on one
+# side, the output stage's 12 nA sink MNI on the other (a copy within a few percent moves the stage's threshold
+# on Y by a few mV, microvolts at the input). Dummies have every terminal on their rail.
 # Wiring: each net has one m2 track in each channel that needs it: the gate channel between the rows
 # (NMOS-only gate nets low, shared ones in the middle, PMOS-only high), the NMOS source/drain channel
 # under the NMOS row and the PMOS one over the PMOS row. Each terminal reaches its track by a straight
@@ -22,7 +24,7 @@ foreach line [split $text "\n"] {
 }
 
 # ---- rows, listed explicitly: NAME, NAME/2 (one of two fingers), DUMMY:NAME/2 (a dummy the size of that finger)
-set nrow {MN0 MT DUMMY:M1/2 M1/2 M2/2 M2/2 M1/2 DUMMY:M1/2 MH MHE MSY MSX MNI MEN}
+set nrow {MNI MN0 MT DUMMY:M1/2 M1/2 M2/2 M2/2 M1/2 DUMMY:M1/2 MH MHE MSY MSX MEN}
 set prow {DUMMY:M3/2 M3/2 M4/2 M4/2 M3/2 DUMMY:M3/2 MPI MEP MEQ}
 # gate-channel track order, bottom to top (HEN, static in the loop, at the edge). INP (the sense node A, about 1 pF, the signal a few mV a wait)
 # lies between quiet tracks: IB (a bias) and X (the load's diode). OUT and EQB beside INP coupled 2.3 and
@@ -149,9 +151,11 @@ set xr 0
 foreach u [concat $nl $pl] { set xr [expr {max($xr, [lindex $u 0] + [lindex $u 5]/2.0 + 0.29)}] }
 set xcol [expr {$xr + 3.0}]
 set cols [dict create]
-# INP's column first, then IB's (quiet): OUT's column beside INP's coupled 1.2 fF into A
+# INP's column first, then IB's (quiet): OUT's column beside INP's coupled 1.2 fF into A. OUT and EQB (full
+# swings) take the last columns, whatever the order of first use (MNI, first in the NMOS row, reaches OUT early)
 set order {INP IB}
-foreach net [dict keys $ends] { if {[lsearch $order $net] < 0} { lappend order $net } }
+foreach net [dict keys $ends] { if {[lsearch {INP IB OUT EQB} $net] < 0} { lappend order $net } }
+lappend order OUT EQB
 foreach net $order {
     set chans [dict get $ends $net]
     set xend [expr {$xr + 1.5}]
