@@ -33,7 +33,7 @@ Printed, for each code c (suffix _c): step_pa (one code's step of inet), vaz_mv 
 vtrip_mv (the static trip), static (the static threshold), free_lo and free_hi (the flag with A free 0.25 step
 either side of it), and for each case: thr_CASE (the threshold), kick_CASE_mv, jump_CASE_mv, bdrift_CASE_mv; and
 thr_up - static, thr_down - static (lean_up, lean_down). Thresholds in fractions of a step.
-Row parameters: codes (one code, else 8, 15 and 22), cases (a comma list, else all), kb (bcomp's scale for every
+Row parameters: codes (one code or a list joined by +, else 8, 15 and 22), cases (a list joined by +, else up to a0), kb (bcomp's scale for every
 case, 1 when not set: the mend's studies).
 Exits non-zero when a simulation fails.
 """
@@ -47,7 +47,7 @@ import numpy as np
 from monitor import ENVIRONMENT, TCLK, header_and_cells, run, table, with_root, ROOT
 
 CODES = (8, 15, 22)
-CASES = ("up", "down", "az", "kb0", "kb2", "a0")
+CASES = ("up", "down", "az", "kb0", "kb2", "a0")     # the default; CASE below has more
 T0 = 10e-6                 # the code's step and EQ's rise (EQ already high at the operating point)
 EDGE = 1e-6                # the search's output bridge (ip/cuewell.sp)
 SAMPLE = 14                # clocks from the decision to the synchroniser's first flop (rtl/search.sv)
@@ -103,11 +103,11 @@ VBOOST BOOST 0 {boost}
 xcore VDD 0 VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ BOOST cuewell_core
 {extra}
 .control
-save v(SNSA) v(SNSB) v(FLAG)
+save v(SNSA) v(SNSB) v(FLAG) v(PW)
 option noopiter gminfactor=100
 optran 0 1 1 1m 1 0
 tran 1u {tstop} 0 10u
-wrdata {name}.txt v(SNSA) v(SNSB) v(FLAG)
+wrdata {name}.txt v(SNSA) v(SNSB) v(FLAG) v(PW)
 .endc
 .end
 """
@@ -135,19 +135,23 @@ wrdata {name}_rest.txt i(VA) i(VB)
 """
 
 # case: (the operating point's code and the code of each wait after it, relative to c, the last wait sampled (at
-# c); bcomp's scale on the row's kb; A held at B while EQ is high)
+# c); bcomp's scale on the row's kb; A held at B while EQ is high; BOOST for the clock after each step; EQ's clocks)
 CASE = {
-    "up": ((-1, 0), 1, False),                         # entered from c - 1, as the upper code of a toggle
-    "down": ((+1, 0), 1, False),                       # entered from c + 1
-    "az": ((0, 0), 1, False),                          # no step: the auto-zero alone
-    "kb0": ((-1, 0), 0, False),                        # entered from c - 1, bcomp's caps removed
-    "kb2": ((-1, 0), 2, False),                        # entered from c - 1, bcomp's caps doubled
-    "a0": ((-1, 0), 1, True),                          # entered from c - 1, A held at B while EQ is high
-    "walk": ((-5, -4, -3, -2, -1, 0), 1, False),       # the walk up: five steps up, sampled at c
-    "tog_up": ((-1, 0, -1, 0, -1, 0), 1, False),       # toggling c - 1 / c, sampled at its fifth wait (at c)
-    "tog_down": ((+1, 0, +1, 0, +1, 0), 1, False),     # toggling c / c + 1, sampled at its fifth wait (at c)
-    "hold": ((-1, 0, 0), 1, False),                    # entered from c - 1, then one wait with no step: sampled
-    "tog_hold": ((-1, 0, 0, -1, -1, 0, 0), 1, False),  # toggling c - 1 / c, each code held two waits: the last
+    "up": ((-1, 0), 1, False, True, 1),                         # entered from c - 1, as the upper code of a toggle
+    "down": ((+1, 0), 1, False, True, 1),                       # entered from c + 1
+    "az": ((0, 0), 1, False, True, 1),                          # no step: the auto-zero alone
+    "kb0": ((-1, 0), 0, False, True, 1),                        # entered from c - 1, bcomp's caps removed
+    "kb2": ((-1, 0), 2, False, True, 1),                        # entered from c - 1, bcomp's caps doubled
+    "a0": ((-1, 0), 1, True, True, 1),                          # entered from c - 1, A held at B while EQ is high
+    "walk": ((-5, -4, -3, -2, -1, 0), 1, False, True, 1),       # the walk up: five steps up, sampled at c
+    "tog_up": ((-1, 0, -1, 0, -1, 0), 1, False, True, 1),       # toggling c - 1 / c, sampled at its fifth wait (at c)
+    "tog_down": ((+1, 0, +1, 0, +1, 0), 1, False, True, 1),     # toggling c / c + 1, sampled at its fifth wait (at c)
+    "hold": ((-1, 0, 0), 1, False, True, 1),                    # entered from c - 1, then one wait with no step: sampled
+    "tog_hold": ((-1, 0, 0, -1, -1, 0, 0), 1, False, True, 1),  # toggling c - 1 / c, each code held two waits: the last
+    "nb": ((-1, 0), 1, False, False, 1),               # entered from c - 1, BOOST held low (the buffer's keep bias)
+    "nbd": ((+1, 0), 1, False, False, 1),              # entered from c + 1, BOOST held low
+    "eq2": ((-1, 0), 1, False, True, 2),               # entered from c - 1, EQ high for two clocks (BOOST ends inside it)
+    "eq2d": ((+1, 0), 1, False, True, 2),              # entered from c + 1, EQ high for two clocks
 }
 # the ideal auto-zero of case a0: 0.1 S from A to ground, driven by A - B, while EQ is high (nothing from B)
 A0 = "BAZ SNSA 0 I = 0.1*(v(SNSA) - v(SNSB))*max(v(EQ), 0)/{vdd}"
@@ -158,7 +162,8 @@ def env_list(name, default, kind=int):
     value = os.environ.get(f"SIGNOFF_{name.upper()}", os.environ.get(f"SIGNOFF_{name}"))
     if value is None:
         return default
-    return tuple(kind(float(x)) if kind is int else x.strip() for x in str(value).split(",") if x.strip())
+    # "+" joins the values where a comma would make signoff's --at run each value on its own
+    return tuple(kind(float(x)) if kind is int else x.strip() for x in re.split(r"[,+]", str(value)) if x.strip())
 
 
 def cells_with_kb(folder):
@@ -196,7 +201,7 @@ def dc(folder, name, core, cells, kb, control, columns):
     return table(out, columns)
 
 
-def schedule(codes, vdd):
+def schedule(codes, vdd, boost_on=True, eqn=1):
     """The code bits, EQ and BOOST as the search makes them: the operating point at codes[0] with EQ high, then
     each wait w (from T0 + w WAIT) starts with the step to codes[w + 1], EQ high for one clock, and BOOST high
     for that clock when the code moves."""
@@ -210,36 +215,45 @@ def schedule(codes, vdd):
             pts[b] += [(t, v0), (t + EDGE, v1)]
         if w:
             eq += [(t, 0.0), (t + EDGE, vdd)]
-        eq += [(t + TCLK, vdd), (t + TCLK + EDGE, 0.0)]
-        if code != codes[w]:
+        eq += [(t + eqn * TCLK, vdd), (t + eqn * TCLK + EDGE, 0.0)]
+        if boost_on and code != codes[w]:
             # BOOST: the buffer's full bias for the clock after a decision that moves the code (rtl/search.sv)
             boost += [(t, 0.0), (t + EDGE, vdd), (t + TCLK, vdd), (t + TCLK + EDGE, 0.0)]
     text = lambda p: "pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in p) + ")"
     return "\n".join(f"VC{b} C{b} 0 {text(pts[b])}" for b in range(5)), text(eq), text(boost)
 
 
-def transient(folder, name, core, cells, kb, codes, itest, vdd, a0):
+def extra_a(vdd, a0):
+    """What the transient adds at A: the ideal auto-zero of case a0, and a capacitor ca (farads, study parameter ca:
+    the weight of A's integration against B's)."""
+    text = A0.format(vdd=vdd) if a0 else ""
+    ca = float(os.environ.get("SIGNOFF_CA", "0"))
+    return text + (f"\nCXA SNSA 0 {ca:.6g}" if ca else "")
+
+
+def transient(folder, name, core, cells, kb, codes, itest, vdd, a0, boost_on=True, eqn=1):
     """Waits at codes[1:] after the operating point at codes[0]: for each wait, A - B 1 us before its step, at
     EQ's end, after EQ's release and at the sample (SAMPLE clocks after its step); B at those times; the flag at
     the sample."""
-    bits_text, eq_text, boost_text = schedule(codes, vdd)
+    bits_text, eq_text, boost_text = schedule(codes, vdd, boost_on, eqn)
     n = len(codes) - 1
     t_end = T0 + (n - 1) * WAIT_T + SAMPLE * TCLK
     deck = TRAN_DECK.format(cells=cells, core=core, env=ENVIRONMENT, kb=kb,
                             test=f"BTEST SNSB 0 I = {itest:.6g}*(1 - exp(-max(v(SNSB), 0)/0.1)) + 1e-12*v(SNSB)",
-                            eq=eq_text, boost=boost_text, bits=bits_text, extra=A0.format(vdd=vdd) if a0 else "",
+                            eq=eq_text, boost=boost_text, bits=bits_text, extra=extra_a(vdd, a0),
                             tstop=f"{t_end + 5e-6:.9g}", name=name)
     (folder / f"{name}.txt").unlink(missing_ok=True)
     run(folder, name, deck)
-    t, v = table(folder / f"{name}.txt", 3)
+    t, v = table(folder / f"{name}.txt", 4)
     waits = []
     for w in range(n):
         tw = T0 + w * WAIT_T
-        at = {"before": tw - 1e-6, "eq": tw + TCLK - 1e-6, "release": tw + TCLK + EDGE + 4e-6,
+        at = {"before": tw - 1e-6, "eq": tw + eqn * TCLK - 1e-6, "release": tw + eqn * TCLK + EDGE + 4e-6,
               "sample": tw + SAMPLE * TCLK}
         a = {k: float(np.interp(x, t, v[:, 0])) for k, x in at.items()}
         b = {k: float(np.interp(x, t, v[:, 1])) for k, x in at.items()}
-        waits.append({"amb": {k: 1e3 * (a[k] - b[k]) for k in at}, "b": {k: 1e3 * b[k] for k in at},
+        pw = {k: 1e3 * float(np.interp(x, t, v[:, 3])) for k, x in at.items()}
+        waits.append({"amb": {k: 1e3 * (a[k] - b[k]) for k in at}, "b": {k: 1e3 * b[k] for k in at}, "pw": pw,
                       "flag": int(np.interp(at["sample"], t, v[:, 2]) > vdd / 2)})
     return waits
 
@@ -276,6 +290,7 @@ def main():
     cells = cells_with_kb(folder)
     print(f"kb = {kb_row:g}")
     print(f"cb_pf = {float(os.environ.get('SIGNOFF_CB', '0')) * 1e12:g}")
+    print(f"ca_pf = {float(os.environ.get('SIGNOFF_CA', '0')) * 1e12:g}")
 
     for c in codes:
         # 1. the balance: inet at codes c - 1 and c with no test current, then at two test currents
@@ -336,9 +351,9 @@ def main():
         i_pts = (itest_bal - DI * step / slope, itest_bal + DI * step / slope)
         x = (-DI, DI)
         for case in cases:
-            rel, kb_case, a0 = CASE[case]
+            rel, kb_case, a0, boost_on, eqn = CASE[case]
             runs = [transient(folder, f"tr{c}_{case}_{j}", core, cells, kb_row * kb_case, [c + r for r in rel],
-                              i * 1e-12, vdd, a0)[-1] for j, i in enumerate(i_pts)]
+                              i * 1e-12, vdd, a0, boost_on, eqn)[-1] for j, i in enumerate(i_pts)]
             s = [r["amb"]["sample"] for r in runs]
             thr = x[0] + (vtrip - s[0]) * (x[1] - x[0]) / (s[1] - s[0])
             r = runs[0]
@@ -350,6 +365,8 @@ def main():
             print(f"window_{case}_mv_{c} = {(s[0] + s[1]) / 2 - r['amb']['release']:.4f}")
             print(f"kick_{case}_mv_{c} = {r['b']['eq'] - r['b']['before']:.4f}")
             print(f"bdrift_{case}_mv_{c} = {r['b']['sample'] - r['b']['release']:.4f}")
+            print(f"pw_jump_{case}_mv_{c} = {r['pw']['release'] - r['pw']['eq']:.4f}")
+            print(f"pw_window_{case}_mv_{c} = {r['pw']['sample'] - r['pw']['release']:.4f}")
             print(f"flag_lo_{case}_{c} = {runs[0]['flag']}")
             print(f"flag_hi_{case}_{c} = {runs[1]['flag']}")
 
