@@ -27,14 +27,24 @@ c is then decided as if it lay below it, and the loop toggles a code low (it lea
                  kb2     entered from c - 1, bcomp's caps doubled
                  a0      entered from c - 1, A held at V(B) while EQ is high (the auto-zero's offset removed:
                          A starts at B, by an ideal conductance to a copy of B that takes nothing from B)
-               and, for each, what makes up the sample: B's kick by the step (B at the end of EQ less B before
-               the step), A - B's jump at EQ's release, B's move over the window
+                 nb, nbd entered from c - 1 and c + 1 with BOOST held low (the buffer's keep bias throughout)
+                 eq2, eq2d  entered from c - 1 and c + 1 with EQ high for two clocks (BOOST ends inside it)
+                 and the sequences of CASE (walk, tog_up, tog_down, hold, tog_hold), sampled at their last wait
+               BOOST is high for the clock after each step that moves the code, as the search drives it. For each
+               case, what makes up the sample: B's kick by the step (B at the end of EQ less B before the step),
+               A - B's jump at EQ's release, B's move over the window, PW's move at the release and over the
+               window
+  4. tail      the sense array alone, A and B held, PW stepped by one code up and down: the charge that the
+               stacks draw from B (twice, as P1 mirrors it) less what the singles draw from A beyond their rest,
+               from the release to the sample, as a share of one step over that time
 Printed, for each code c (suffix _c): step_pa (one code's step of inet), vaz_mv (A - B at the auto-zero's point),
 vtrip_mv (the static trip), static (the static threshold), free_lo and free_hi (the flag with A free 0.25 step
 either side of it), and for each case: thr_CASE (the threshold), kick_CASE_mv, jump_CASE_mv, bdrift_CASE_mv; and
 thr_up - static, thr_down - static (lean_up, lean_down). Thresholds in fractions of a step.
-Row parameters: codes (one code or a list joined by +, else 8, 15 and 22), cases (a list joined by +, else up to a0), kb (bcomp's scale for every
-case, 1 when not set: the mend's studies).
+Row parameters (or SIGNOFF_CODES and SIGNOFF_CASES in the environment, since a string is no .param): codes (one
+code or a list joined by +, else 8, 15 and 22), cases (a list joined by +, else up to a0), kb (bcomp's scale for
+every case, 1 when not set), cb (farads added from B to VSS), ca (farads added from A to ground in the
+transients), cmp (the comparator's schematic, or a file, in place of its extraction).
 Exits non-zero when a simulation fails.
 """
 

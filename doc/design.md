@@ -65,7 +65,7 @@ analog core) and ip/cuewell.sp adds the search through ngspice's d_cosim.
 |---|---|---|---|
 | sense_array | 78 singles and 30 two-device stacks of nfet_01v8_lvt 7/0.15 in one deep-n-well p-well, separate instances | A B PW VSS VDD | rho = 0.769; widest-leaking W bin, so A's leakage per farad is high; junction areas as drawn |
 | mirror | pfet_01v8 self-cascode units (MA 10/10 under MB 20/1, gates at B), P1 = 2 units, P2 = 1 unit, common centroid | VDD A B | ratio sigma under 3 % from 10 pA to 100 nA a unit |
-| comparator | 5T OTA (nfet_01v8 pair 4/1), inverter, hysteresis by current steering, auto-zero switch | VDD VSS INP INN IB EQ OUT | tail 0.25 uA; hysteresis a few mV; offset sigma 2.4 mV before the auto-zero |
+| comparator | 5T OTA (nfet_01v8 pair 4/1), PMOS common-source output stage into a 12 nA sink, hysteresis by current steering, auto-zero switch | VDD VSS INP INN IB EQ HEN OUT | tail 0.1 uA; hysteresis a few mV; offset sigma 2.4 mV before the auto-zero |
 | lshift | g5v0d10v5 down-shifter | VDD VSS VNEG IN OUT OUTB | no static current; out VNEG..VDD |
 | dac | 31 res_high_po segments VSS..VREFN, g5v0d10v5 NMOS tree in a VNEG p-well | VDD VSS VNEG VREFN D0..D4 D0B..D4B OUT | tap error under 2 mV with the 1 kohm reference source |
 | buffer | g5v0d10v5 two-stage Miller, PMOS pair, nulling resistor | VDD VNEG IB INP INN OUT DIS | unity follower, 50 to 500 pF; offset from 64 um2 pair and mirror devices; DIS holds the output stage off |
@@ -101,10 +101,12 @@ The mend has two parts.
   decision that follows. The charge that resets A comes from the OTA. A plain short from A to B was tried
   first: it takes A's charge from B, the mirror's diode node, which P2 makes good over the next wait and P1
   mirrors twice into A, so the loop stopped a code early while walking up (doc/failures.md).
-- **The auto-zero leaves the comparator at its trip point.** The inverter's threshold lies near V(B) at
-  25 C (0.965 V at ss, 1.16 V at tt), where the auto-zero leaves Y, so the first trip after it lies within
-  0.1 mV (ss) and 0.9 mV (tt) of the auto-zero. The drawn comparator keeps OUT and EQB away from INP (0.1 to
-  0.25 fF into A), so the release kicks A by +0.2 to +0.4 mV only.
+- **The auto-zero leaves the comparator at its trip point.** The output stage's threshold on Y lies near
+  V(B) at 25 C, where the auto-zero leaves Y, so the static trip lies 0.1 to 0.4 mV (ss, 25 C) and 1.2 mV
+  (tt, 25 C) below the auto-zero's point (bench lean, runs ln_ss_b and ln_tt_b, 2026-12-24; "comparator"
+  below). The drawn comparator keeps OUT and EQB away from INP (0.12 and 0.14 fF into A): the release,
+  with its switch's channel charge, moves A - B by -0.18 to -0.27 mV only (case az of the same runs, codes 6
+  to 22), a few hundredths of a code's step.
 - **No hysteresis in the loop.** Started at its trip point, a comparator with hysteresis latches on the
   release's kick and then needs A to move by the hysteresis's width. The hysteresis (3 to 7 mV, a 0.028 share
   of the tail steered) is therefore on in tester mode only (HEN = TMODE), where the tester reads the flag as
@@ -140,6 +142,21 @@ reaches 14/15 a few decisions later. B lags as a low pass of about C_B nVt / I_B
 estimate, not measured); bcomp cancels the kick, not this lag. The follow bench's waits: 8 after the walk up
 (ss_cold toggles 24/25 there, within a code) and 12 after the move (at ss_cold 14/15 comes from the 15th to the
 17th decision after it), chosen from runs with 24 of each at every corner.
+
+**A lean against the direction of the step (study, benches/lean.py).** The rows' balances lie mid-step, where
+the loop toggles at the static trip (run pr_tt: tt, 25 C, levels 1 to 3, every decision's flag equal to a .dc
+of the core with A free, 2026-12-24). A balance placed just above a code boundary shows a lean: at ss_cold,
+25 C, balance at 9 and at 16 with inet 0.2 of a step below zero at the code under it, the loop toggles 7/8 and
+14/15 (runs pl_ss_9, pl_ss_16). Measured as the decision's threshold against the static trip, in fractions of
+a step (bench lean, runs ln_ss_b and ln_tt_b), a code entered from below leans low by 0.34 to 0.44 at ss_cold
+(codes 8, 15, 22) and 0.11 to 0.33 at tt (codes 6, 15, 26), 25 C; entered from above, by -0.00 to +0.11. The
+comparator is not the cause (no step: -0.08 to +0.07). The stacks are: their middle node follows PW's step
+through its junction and settles over 0.4 to 1.3 ms at ss, 25 C, so in the wait after a step the stacks draw
+their old code's current more than their new one (the sense array alone, A and B held, shows a share of -0.45 to
+-0.73 of a step at ss). BOOST's fall with EQ adds about -0.1 at ss: the buffer lets PW dip 30 mV for some
+50 us after the release. EQ held two clocks, bcomp scaled by 1.5, 2 pF at B and 0.85 pF at A were tried and
+none removes it (doc/attempts/lean.md). Open: a mend is in the sense array's middle node or in the buffer's
+change of bias, not in the comparator.
 
 **Supply movement within a wait.** The auto-zero cancels whatever VDD did before a wait, not what it does during
 one. B follows a VDD step by about three quarters (the mirror's gates), A by about a fifth, so at ss, 25 C a
@@ -246,29 +263,44 @@ ends: A's two units straddle B's.
 
 ### comparator
 
-input pair, pfet_01v8 mirror load), an inverter, and hysteresis by current steering.
-OUT = VDD when V(INP) > V(INN) (INP = A, INN = B in the core). IB: 0.25 uA from the bias block, taken by
-the diode MN0 and mirrored 1:1 into the tail.
+A 5T OTA (nfet_01v8 input pair 4/1 in weak inversion, pfet_01v8 mirror load 4/2), a current-limited output
+stage, hysteresis by current steering while HEN is high, and an auto-zero switch on EQ (ip/comparator.sp).
+OUT = VDD when V(INP) > V(INN) (INP = A, INN = B in the core).
+Currents: IB, 52 nA from the bias block (its comparator branch, 0.42 of a diode unit, l 4 as the units), into
+the diode MN0 (3.75/4); the tail MT (7.5/4) doubles it, 104 nA, which still slews A (0.85 pF) at 0.12 V/us in
+the auto-zero; the output stage's sink MNI (0.84/4) copies 0.224 of it, 12 nA; the hysteresis source MH
+(0.42/8) 0.028 of the tail. About 0.17 uA from VDD in all, against 0.5 uA and more before.
 Orientation: INN's device feeds the diode load M3, INP's device drives the output node Y, so Y falls
 when INP rises. With INP far above INN, INP's device can carry no more than M4 mirrors from INN's, so
-both carry It/2 and Y rests just above the tail node, at V(INN) - Vgs(It/2) (0.3 to 0.95 V over the
-corners). The inverter's threshold is set high (PMOS 8/0.15, NMOS 0.42/8): near V(B) at 25 C (0.965 V at
-ss, 1.16 V at tt), which is where the auto-zero leaves Y. That reads Y's low rest as a low, and starts every
-wait at the trip point. Y at the threshold costs the inverter about 1 uA at ss (one clock of sixteen).
-Hysteresis, while HEN is high (tester mode; MHE switches it): MH sinks Ih = 0.028 It (W/L ratio 0.0525 :
-1.875), steered into Y while OUT is high (holds Y
-low) or into X while Y is high, i.e. OUT low (raises M4's current, holds Y high). Both switches are NMOS:
-a PMOS switch from X (VDD - 0.8 V at ss) would not turn on at ss. Flipping then needs I1 - I2 = +-Ih, i.e.
-V(INP) - V(INN) = +-2 n Ut atanh(0.028), about +-2 mV at 25 C in weak inversion: a few mV wide (3.3 to
-6.1 mV extracted), a clean flag for the tester's slow sweep. In the loop (HEN low) it is off: started at its
-trip point by the auto-zero, a comparator with hysteresis would latch on the release (doc/failures.md, 45).
-Layout: INP (A) runs between quiet tracks (IB and X; VDD and X), away from OUT and EQB (doc/failures.md, 43).
+both carry It/2 and Y rests just above the tail node, at V(INN) - Vgs(It/2).
+**Output stage.** A PMOS common source MPI (0.42/0.25, gate at Y) into the 12 nA sink MNI: OUT rises when Y
+falls below VDD - Vsg(MPI at 12 nA). It replaced an inverter (PMOS 8/0.15 over NMOS 0.42/8) whose crossing
+current, with Y resting at its threshold, was about 1 uA at ss for one clock of sixteen; the stage's current
+is its sink's 12 nA in either state, and OUT falls at 0.6 V/us into 20 fF, well inside the clock. Its
+threshold on Y is set where the auto-zero leaves Y: Y = A = about V(B), so Vsg(MPI) at 12 nA is made VDD -
+V(B) at 25 C (0.64 V at tt, short l 0.25 for a low |Vt|). The comparator then starts each wait at its trip
+point: the static trip (A held at B + v, the flag at VDD/2) lies 0.1 to 0.4 mV below the auto-zero's point
+at ss, 25 C and 1.2 mV below it at tt, 25 C, codes 6 to 22 (bench lean, runs ln_ss_b and ln_tt_b,
+2026-12-24), a few hundredths of a code's step. A threshold 0.24 V lower put the first trip 2.2 mV off at
+ss, 25 C (the OTA's gain at A is about 100).
+Hysteresis, while HEN is high (tester mode; MHE switches it): MH sinks Ih = 0.028 It (W/L 0.0525 against
+MN0's 0.9375), steered into Y while OUT is high (holds Y low) or into X while Y is high, i.e. OUT low (raises
+M4's current, holds Y high). Both switches are NMOS: a PMOS switch from X (VDD - 0.8 V at ss) would not turn
+on at ss. Flipping then needs I1 - I2 = +-Ih, i.e. V(INP) - V(INN) = +-2 n Ut atanh(0.028), about +-2 mV at
+25 C in weak inversion: 3.5 to 7.7 mV wide extracted, with a nominal offset of 2.8 to 4.1 mV (rows
+comparator_offset and comparator_hysteresis, `signoff run signoff/comparator.toml`, tt, ss_cold, ff_hot,
+2026-12-24 04:58). In the loop (HEN low) it is off: started at its trip point by the auto-zero, a comparator
+with hysteresis would latch on the release (doc/failures.md, 45).
 Auto-zero: while EQ is high (one clock after each decision) a PMOS switch closes the OTA's output Y onto
 INP, so the OTA follows INN: the sense node A is set to B plus the OTA's own offset, and then moves only by
 the new code's current difference; the offset is cancelled in the next decision. The charge comes from the
 OTA, not from B: a short from A to B takes it from the mirror's diode node, which P2 then makes good and
 P1 mirrors twice into A (doc/failures.md). Off, the switch's gate sits at VDD, above Y and INP.
-Budget at tt: IB 0.25 uA + tail 0.25 uA + Ih 7 nA, about 0.9 uW, and the inverter off in either rest.
+Layout (layout/comparator.tcl): the input pair ABBA with dummies, the load the same; IB's copies beside their
+diode MN0 in its orientation and length (the tail on one side, the output stage's sink on the other); INP (A)
+runs between quiet tracks (IB and X; VDD and X), and OUT and EQB take the last m3 columns, away from INP's:
+INP to OUT 0.12 fF and INP to EQB 0.14 fF extracted (doc/failures.md, 43). An OUT column next to INP's
+coupled 0.42 fF, about 0.9 mV on A at each flip of OUT.
 
 ### buffer
 

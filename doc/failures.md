@@ -435,3 +435,21 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     mismatches, 0 codes with TFLAG high (0.130471, 0, 0 in ci10 with ngspice's 10 us fallback, 0.13046 in ci8);
     sample 11 trips at 14 = its balance, as in ci8 and ci10 (`signoff sim` runs opt_te and opt_tr, 2026-12-24
     00:46). signoff still notes the fallback, which the decks now make 1 s long.
+75. **The study decks of the core lost their start after the search gained BOOST** (bench lean, ss_cold, 25 C,
+    2026-12-24 04:56: "Too few parameters for subcircuit type cuewell_core"). Cause: the core's port list gained
+    BOOST (the buffer's full bias for the clock after a change of the code), and the flag deck of benches/inrange.py
+    and the decks of benches/lean.py still named the old ports. Fix: BOOST in every deck, held low in the .dc
+    decks (the keep bias at rest) and driven in lean's transients as the search drives it.
+76. **The comparator's output stage, moved beside IB's diode, brought OUT's m3 column next to INP's** (`signoff
+    run signoff/comparator.toml`, extraction, 2026-12-24 04:57: INP to OUT 0.42 fF, against 0.11 fF before). With
+    it the lean at ss_cold, 25 C, code 22, entered from below, read -0.42 of a step against -0.34 once mended
+    (bench lean, runs ln_ss22 and ln_ss_b). Cause: after INP's and IB's, the columns followed the order in which
+    the rows first reach each net, and the sink MNI, now first in the NMOS row, reaches OUT first. Fix: OUT and
+    EQB take the last columns by name (INP to OUT 0.12 fF, INP to EQB 0.14 fF; signoff PASS, 04:58).
+77. **The in-range loop leans a code low when the balance lies just above a code boundary** (bench inrange with
+    a placed balance, ss_cold, 25 C, runs pl_ss_9 and pl_ss_16, 2026-12-24 05:08 and 05:10: toggles 7/8 with the
+    balance at 9 and 14/15 with it at 16). Cause (bench lean, doc/attempts/lean.md): after each step of PW the
+    stacks' middle node settles over 0.4 to 1.3 ms at ss, 25 C, so the stacks' current in the wait after the
+    step is nearer their old code's; a code entered from below leans low by up to 0.44 of a step at ss_cold and
+    0.33 at tt, 25 C. BOOST's fall with EQ adds about 0.1 at ss (PW dips 30 mV after the release). Not mended:
+    EQ for two clocks, bcomp scaled, capacitance at B or at A did not remove it; the rows' own balances are met.
