@@ -44,7 +44,7 @@ thr_up - static, thr_down - static (lean_up, lean_down). Thresholds in fractions
 Row parameters (or SIGNOFF_CODES and SIGNOFF_CASES in the environment, since a string is no .param): codes (one
 code or a list joined by +, else 8, 15 and 22), cases (a list joined by +, else up to a0), kb (bcomp's scale for
 every case, 1 when not set), cb (farads added from B to VSS), ca (farads added from A to ground in the
-transients), cmp (the comparator's schematic, or a file, in place of its extraction).
+transients), cmid (farads from each stack's middle node to VSS), cmp (the comparator's schematic, or a file, in place of its extraction).
 Exits non-zero when a simulation fails.
 """
 
@@ -54,7 +54,7 @@ import re
 
 import numpy as np
 
-from monitor import ENVIRONMENT, TCLK, header_and_cells, run, table, with_root, ROOT
+from monitor import ENVIRONMENT, TCLK, run, table, with_root, ROOT
 
 CODES = (8, 15, 22)
 CASES = ("up", "down", "az", "kb0", "kb2", "a0")     # the default; CASE below has more
@@ -147,21 +147,24 @@ wrdata {name}_rest.txt i(VA) i(VB)
 # case: (the operating point's code and the code of each wait after it, relative to c, the last wait sampled (at
 # c); bcomp's scale on the row's kb; A held at B while EQ is high; BOOST for the clock after each step; EQ's clocks)
 CASE = {
-    "up": ((-1, 0), 1, False, True, 1),                         # entered from c - 1, as the upper code of a toggle
-    "down": ((+1, 0), 1, False, True, 1),                       # entered from c + 1
-    "az": ((0, 0), 1, False, True, 1),                          # no step: the auto-zero alone
-    "kb0": ((-1, 0), 0, False, True, 1),                        # entered from c - 1, bcomp's caps removed
-    "kb2": ((-1, 0), 2, False, True, 1),                        # entered from c - 1, bcomp's caps doubled
-    "a0": ((-1, 0), 1, True, True, 1),                          # entered from c - 1, A held at B while EQ is high
-    "walk": ((-5, -4, -3, -2, -1, 0), 1, False, True, 1),       # the walk up: five steps up, sampled at c
-    "tog_up": ((-1, 0, -1, 0, -1, 0), 1, False, True, 1),       # toggling c - 1 / c, sampled at its fifth wait (at c)
-    "tog_down": ((+1, 0, +1, 0, +1, 0), 1, False, True, 1),     # toggling c / c + 1, sampled at its fifth wait (at c)
-    "hold": ((-1, 0, 0), 1, False, True, 1),                    # entered from c - 1, then one wait with no step: sampled
-    "tog_hold": ((-1, 0, 0, -1, -1, 0, 0), 1, False, True, 1),  # toggling c - 1 / c, each code held two waits: the last
-    "nb": ((-1, 0), 1, False, False, 1),               # entered from c - 1, BOOST held low (the buffer's keep bias)
-    "nbd": ((+1, 0), 1, False, False, 1),              # entered from c + 1, BOOST held low
-    "eq2": ((-1, 0), 1, False, True, 2),               # entered from c - 1, EQ high for two clocks (BOOST ends inside it)
-    "eq2d": ((+1, 0), 1, False, True, 2),              # entered from c + 1, EQ high for two clocks
+    "up": ((-1, 0), 1, False, True, 1),          # entered from c - 1, as the upper code of a toggle
+    "down": ((+1, 0), 1, False, True, 1),        # entered from c + 1
+    "az": ((0, 0), 1, False, True, 1),           # no step: the auto-zero alone
+    "kb0": ((-1, 0), 0, False, True, 1),         # entered from c - 1, bcomp's caps removed
+    "kb2": ((-1, 0), 2, False, True, 1),         # entered from c - 1, bcomp's caps doubled
+    "a0": ((-1, 0), 1, True, True, 1),           # entered from c - 1, A held at B while EQ is high
+    "nb": ((-1, 0), 1, False, False, 1),         # entered from c - 1, BOOST held low (the buffer's keep bias)
+    "nbd": ((+1, 0), 1, False, False, 1),        # entered from c + 1, BOOST held low
+    "eq2": ((-1, 0), 1, False, True, 2),         # entered from c - 1, EQ high for two clocks (BOOST ends inside)
+    "eq2d": ((+1, 0), 1, False, True, 2),        # entered from c + 1, EQ high for two clocks
+    # sequences, sampled at their last wait (at c): the walk up (five steps up); toggling c - 1 / c and c / c + 1
+    # (the fifth wait); entered from c - 1 then one wait with no step; toggling c - 1 / c with each code held
+    # two waits
+    "walk": ((-5, -4, -3, -2, -1, 0), 1, False, True, 1),
+    "tog_up": ((-1, 0, -1, 0, -1, 0), 1, False, True, 1),
+    "tog_down": ((+1, 0, +1, 0, +1, 0), 1, False, True, 1),
+    "hold": ((-1, 0, 0), 1, False, True, 1),
+    "tog_hold": ((-1, 0, 0, -1, -1, 0, 0), 1, False, True, 1),
 }
 # the ideal auto-zero of case a0: 0.1 S from A to ground, driven by A - B, while EQ is high (nothing from B)
 A0 = "BAZ SNSA 0 I = 0.1*(v(SNSA) - v(SNSB))*max(v(EQ), 0)/{vdd}"
@@ -198,6 +201,21 @@ def cells_with_kb(folder):
         new, n = re.subn(r"(\.subckt bcomp [^\n]*\n)", rf"\1CXB B VSS {cb:.6g}\n", new)
         if n != 1:
             raise SystemExit("lean: no bcomp subcircuit to add cb to")
+    cmid = float(os.environ.get("SIGNOFF_CMID", "0"))
+    if cmid:
+        # a capacitor from each stack's middle node (the device at B's other end) to VSS: the study of the middle
+        # node's coupling to PW against its coupling to VSS
+        a = new.find(".subckt sense_array ")
+        b = new.find(".ends", a)
+        mids = []
+        for line in new[a:b].splitlines():
+            f = line.split()
+            if f and f[0].upper().startswith("X") and len(f) > 4 and "B" in (f[1], f[3]):
+                mids.append(f[3] if f[1] == "B" else f[1])
+        if len(mids) != 30:
+            raise SystemExit(f"lean: found {len(mids)} of the 30 stacks' middle nodes")
+        caps = "".join(f"CMID{k} {m} VSS {cmid:.6g}\n" for k, m in enumerate(mids))
+        new = new[:b] + caps + new[b:]
     path = folder / "cells_kb.spice"
     path.write_text(new)
     return f".include {os.environ['SIGNOFF_HEADER']}\n.include {path}\n"
@@ -268,12 +286,11 @@ def transient(folder, name, core, cells, kb, codes, itest, vdd, a0, boost_on=Tru
     return waits
 
 
-def tail(folder, name, va, vb, pw1, dpw, vdd):
+def tail(folder, name, cells, va, vb, pw1, dpw, vdd):
     """The sense array alone: charges (fC) that the singles (A) and the stacks (B) draw between EQ's release and
     the sample, beyond their currents at rest at pw1, after PW steps from pw1 + dpw to pw1."""
     t1 = T0 + TCLK + EDGE + 4e-6
     ts = T0 + SAMPLE * TCLK
-    cells = header_and_cells()
     deck = TAIL_DECK.format(cells=cells, env_vdd=f"VDD VDD 0 {vdd}", va=f"{va:.6g}", vb=f"{vb:.6g}",
                             pw1=f"{pw1:.6g}", dpw=f"{dpw:.6g}", pw_rest=f"{pw1 - dpw:.6g}", t0=f"{T0:.9g}", t1=f"{T0 + 2e-6:.9g}",
                             tstop=f"{ts + 5e-6:.9g}", name=name)
@@ -301,6 +318,7 @@ def main():
     print(f"kb = {kb_row:g}")
     print(f"cb_pf = {float(os.environ.get('SIGNOFF_CB', '0')) * 1e12:g}")
     print(f"ca_pf = {float(os.environ.get('SIGNOFF_CA', '0')) * 1e12:g}")
+    print(f"cmid_ff = {float(os.environ.get('SIGNOFF_CMID', '0')) * 1e15:g}")
 
     for c in codes:
         # 1. the balance: inet at codes c - 1 and c with no test current, then at two test currents
@@ -385,7 +403,7 @@ def main():
         # share of one code's step over the same time (negative: the decision at c leans to "down")
         dpw = float(pw[0] - pw[1])
         for tag, sign in (("up", 1), ("down", -1)):
-            qa, qb, tw = tail(folder, f"tail{c}_{tag}", va, vb, float(pw[1]), sign * dpw, vdd)
+            qa, qb, tw = tail(folder, f"tail{c}_{tag}", cells, va, vb, float(pw[1]), sign * dpw, vdd)
             print(f"tail_a_fc_{tag}_{c} = {qa:.4f}")
             print(f"tail_b_fc_{tag}_{c} = {qb:.4f}")
             print(f"tail_{tag}_{c} = {-(2 * qb - qa) * 1e-15 / (step * 1e-12 * tw):.4f}")

@@ -1,16 +1,18 @@
 # The in-range loop's lean of a code (study)
 
-What was seen: with the balance placed just above a code boundary (a test current of the bench's choosing, not
-the rows' sizing), the in-range loop at ss_cold, 25 C toggles one code below the static trip's toggle. Runs
-pl_ss_9 and pl_ss_16 (bench inrange, parameters target, itest and probe, ss_cold, 25 C, 2026-12-24 05:08 and
-05:10): itest 55.25 pA puts the balance at 9 (inet(8) = -0.2 of a step) and the loop toggles 7/8 from the walk's
-end to the last of 33 decisions (error_codes 2); itest 29.59 pA puts it at 16 and the loop toggles 14/15 after
-the walk, touching 16 once near the end (error_codes 2). At 23 (itest 17.23 pA, run pl_ss_23, 05:11) it toggles
-21/22 for a dozen decisions and then creeps to 22/23 (error_codes 1). The probe prints V(A) - V(B) where the synchroniser
-takes the flag: at code 8 of pl_ss_9 it reads -2.33 mV at every decision, above the comparator's static trip
-there (-2.74 mV, run ln_ss_b), so the flag says "down" where a .dc of the core with A free says "up". The rows'
-own balances (sized to the middle of a step) toggle at the static trip: run pr_tt (tt, 25 C, levels 1, 2, 3 with
-probe, 04:57) toggles 4/5, 14/15 and 25/26 with every decision's flag equal to the static flag.
+What was seen: with the balance placed just above a code boundary (a test current of the bench's choosing, not the
+rows' sizing), the in-range loop at ss_cold, 25 C toggles one code below the static trip's toggle. Runs pl_ss_9 and
+pl_ss_16 (bench inrange, parameters target, itest and probe, ss_cold, 25 C, 2026-12-24 05:08 and 05:10): itest
+55.25 pA puts the balance at 9 (inet(8) = -0.2 of a step) and the loop toggles 7/8 from the walk's end to the last
+of 33 decisions (error_codes 2); itest 29.59 pA puts it at 16 and the loop toggles 14/15 after the walk, touching
+16 once near the end (error_codes 2). At 23 (itest 17.23 pA, run pl_ss_23, 05:11) it toggles 21/22 for a dozen
+decisions and then creeps to 22/23 (error_codes 1). The probe prints V(A) - V(B) where the synchroniser takes the
+flag: at code 8 of pl_ss_9 it reads -2.33 mV at every decision, above the comparator's static trip there (-2.74 mV,
+run ln_ss_b), so the flag says "down" where a .dc of the core with A free says "up". At tt, 25 C the same shows
+with inet 0.1 of a step below zero at the code under the balance (runs pl_tt_7, pl_tt_16, pl_tt_27, 05:14 to
+05:18): balances 7, 16 and 27 give toggles 5/6, 14/15 and 25/26 (error_codes 2). The rows' own balances (sized to
+the middle of a step) toggle at the static trip: run pr_tt (tt, 25 C, levels 1, 2, 3 with probe, 04:57) toggles
+4/5, 14/15 and 25/26 with every decision's flag equal to the static flag.
 
 ## How the lean is measured (bench lean)
 
@@ -56,6 +58,17 @@ comparator as drawn now, INP to OUT 0.12 fF):
   lean without BOOST (nb, nbd) in every case and is of its size or larger: -0.45 to -0.73 (up) and +0.40 to
   +0.58 (down) at ss, -0.06 to -0.30 and +0.07 to +0.28 at tt. bcomp's kick (B lifted by 0.4 to 0.6 mV at the
   end of EQ at ss, over the junction's kick alone) takes back part of it.
+- **The lag adds up over a walk.** Sequences (run ln_ss_seq, ss_cold, 25 C, 05:17): after five steps up the
+  decision at c leans -0.75 (code 8) and -1.24 (code 15) of a step; toggling c - 1 / c for five waits, -0.25 to
+  -0.27 at c (and +0.03 to +0.07 at c toggling c / c + 1); one wait held after the step, -0.25 to -0.32. A walk up
+  thus stops a code or more low and creeps up as the lag settles, as pl_ss_23 does.
+- **The middle node, measured.** One stack alone (scratch deck mid8, the drawn array's first stack, ss_cold,
+  25 C, A and B held at code 8's point, PW stepped from code 7's value to code 8's in 2 us): the middle node sits
+  at 47.14 mV and its .dc value at the new PW is 47.31 mV (it hardly depends on PW), but the step pulls it to 36.5
+  mV (0.53 of PW's 20 mV, through its junction), and it climbs back with a time constant of about 0.5 ms (38.5 mV
+  at 100 us, 42.7 at 400 us, 46.7 at 1.4 ms). Meanwhile the array's current at B is 16.2 pA 3 us after the step
+  against 12.7 pA before it and 11.4 pA at the new code's rest: a step meant to lower it by 10 % raises it by 28 %
+  first.
 - **BOOST adds about -0.1 of a step at ss_cold and -0.02 to -0.06 at tt, in both directions** (up against nb,
   down against nbd). BOOST falls with EQ, and the buffer, at the keep bias again, lets PW dip by 30 mV just after
   the release and recover within about 50 us (ln_ss_b, tr8_up_0: PW -159.6 mV before the release, -190.0 mV
@@ -88,10 +101,12 @@ comparator as drawn now, INP to OUT 0.12 fF):
 ## Where it stands
 
 The lean's cause is the sense array's response to a step of PW: the stacks' middle node, coupled to PW by its
-junction, settles over 0.3 to 1.5 ms at ss, 25 C, so the stacks' current seen in the wait after a step is not
+junction, settles over 0.4 to 1.3 ms at ss, 25 C, so the stacks' current seen in the wait after a step is not
 their static current at the new code; the decision then leans against the direction of the step by up to 0.44
 of a step at ss_cold, 25 C and 0.33 at tt, 25 C. BOOST's release dip of PW adds about 0.1 at ss_cold. Neither is
-in the comparator. A mend at the cause is in the sense array (the middle node's coupling to PW against its
-coupling to VSS) or in a decision that waits out the middle node, and for the dip in the buffer's change of
-bias; none was made here. The rows' own levels are met (their sized balances lie mid-step); balances within 0.1
+in the comparator. A mend at the cause is in the sense array: the middle node's DC value does not move with PW, so
+whatever couples it to PW (its junction, 0.53 of the step) makes the lag; a capacitor to VSS only spreads the
+same charge (C_j x 20 mV a stack) over a longer time, and a cancelling charge must come from a node that steps
+against PW, per stack. A decision that waits out the lag needs waits of several ms at ss, 25 C. For the dip, the
+mend is in the buffer's change of bias. None was made here. The rows' own levels are met (their sized balances lie mid-step); balances within 0.1
 to 0.44 of a step above a boundary at ss_cold and tt, 25 C, are decided a code low.
