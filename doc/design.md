@@ -147,13 +147,15 @@ estimate, not measured); bcomp cancels the kick, not this lag. The follow bench'
 the loop toggles at the static trip (run pr_tt: tt, 25 C, levels 1 to 3, every decision's flag equal to a .dc
 of the core with A free, 2026-12-24). A balance placed just above a code boundary shows a lean: at ss_cold,
 25 C, balance at 9 and at 16 with inet 0.2 of a step below zero at the code under it, the loop toggles 7/8 and
-14/15 (runs pl_ss_9, pl_ss_16). Measured as the decision's threshold against the static trip, in fractions of
+14/15 (runs pl_ss_9, pl_ss_16); at tt, 25 C, with 0.1 of a step, balances 7, 16 and 27 toggle 5/6, 14/15 and
+25/26 (runs pl_tt_7, pl_tt_16, pl_tt_27). Measured as the decision's threshold against the static trip, in fractions of
 a step (bench lean, runs ln_ss_b and ln_tt_b), a code entered from below leans low by 0.34 to 0.44 at ss_cold
 (codes 8, 15, 22) and 0.11 to 0.33 at tt (codes 6, 15, 26), 25 C; entered from above, by -0.00 to +0.11. The
-comparator is not the cause (no step: -0.08 to +0.07). The stacks are: their middle node follows PW's step
-through its junction and settles over 0.4 to 1.3 ms at ss, 25 C, so in the wait after a step the stacks draw
-their old code's current more than their new one (the sense array alone, A and B held, shows a share of -0.45 to
--0.73 of a step at ss). BOOST's fall with EQ adds about -0.1 at ss: the buffer lets PW dip 30 mV for some
+comparator is not the cause (no step: -0.08 to +0.07). The stacks are: their middle node, whose DC value hardly moves with
+PW, follows PW's step through its junction (0.53 of it) and settles back over 0.4 to 1.3 ms at ss, 25 C, so in
+the wait after a step down of PW the stacks draw more than at either code's rest (the sense array alone, A and B
+held, shows a share of -0.45 to -0.73 of a step at ss); after five steps up the lean reaches -0.75 to -1.24,
+which is why a walk up first stops low and creeps up. BOOST's fall with EQ adds about -0.1 at ss: the buffer lets PW dip 30 mV for some
 50 us after the release. EQ held two clocks, bcomp scaled by 1.5, 2 pF at B and 0.85 pF at A were tried and
 none removes it (doc/attempts/lean.md). Open: a mend is in the sense array's middle node or in the buffer's
 change of bias, not in the comparator.
