@@ -94,7 +94,14 @@ comparator as drawn now, INP to OUT 0.12 fF):
 4. **0.85 pF more at A** (row parameter ca, run ln_ss_ca, 05:14), so that A integrates with twice B's weight as
    P1 mirrors twice: code 8 up -0.60, down +0.14, az -0.10. Worse: A's signal per step halves (2.9 against
    6.0 mV) and the lag's share does not.
-5. **The comparator's OUT column beside INP's** (a layout met on the way: INP to OUT 0.42 fF; run ln_ss22):
+5. **10 fF from each stack's middle node to VSS** (row parameter cmid, a study of the cause; runs ln_ss_cmid at
+   05:23 and ln_ss_cmid_seq at 05:32, ss_cold, 25 C). The middle node's share of PW's step falls, and so does the
+   lean after one step: up -0.31, -0.25, -0.12 and down +0.02, -0.00, -0.00 at codes 8, 15, 22 (tail -0.26 to
+   -0.32); toggling, -0.19 at c (codes 8 and 15). After a walk of five steps up it is still -0.70 and -0.94: the
+   capacitor spreads the same charge (the junction's share of each step) over a longer time, and steps that follow
+   each other add it up. Not a mend, and not in the comparator: a change of the drawn sense array that only
+   halves the single step.
+6. **The comparator's OUT column beside INP's** (a layout met on the way: INP to OUT 0.42 fF; run ln_ss22):
    ss 22, up -0.42 against -0.34 with the column moved away (0.12 fF, ln_ss_b). OUT's edge in the window adds
    to the lean; the layout keeps it away (doc/failures.md).
 
