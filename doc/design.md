@@ -278,13 +278,13 @@ both carry It/2 and Y rests just above the tail node, at V(INN) - Vgs(It/2).
 **Output stage.** A PMOS common source MPI (0.42/0.25, gate at Y) into the 12 nA sink MNI: OUT rises when Y
 falls below VDD - Vsg(MPI at 12 nA). It replaced an inverter (PMOS 8/0.15 over NMOS 0.42/8) whose crossing
 current, with Y resting at its threshold, was about 1 uA at ss for one clock of sixteen; the stage's current
-is its sink's 12 nA in either state, and OUT falls at 0.6 V/us into 20 fF, well inside the clock. Its
+is its sink's 12 nA at most, and OUT falls at 0.6 V/us into 20 fF (ip/comparator.sp), well inside the clock. Its
 threshold on Y is set where the auto-zero leaves Y: Y = A = about V(B), so Vsg(MPI) at 12 nA is made VDD -
 V(B) at 25 C (0.64 V at tt, short l 0.25 for a low |Vt|). The comparator then starts each wait at its trip
 point: the static trip (A held at B + v, the flag at VDD/2) lies 0.1 to 0.4 mV below the auto-zero's point
-at ss, 25 C and 1.2 mV below it at tt, 25 C, codes 6 to 22 (bench lean, runs ln_ss_b and ln_tt_b,
-2026-12-24), a few hundredths of a code's step. A threshold 0.24 V lower put the first trip 2.2 mV off at
-ss, 25 C (the OTA's gain at A is about 100).
+at ss, 25 C (codes 8 to 22) and 0.7 to 1.2 mV below it at tt, 25 C (codes 6 to 26) (bench lean, runs ln_ss_b
+and ln_tt_b, 2026-12-24), a few hundredths of a code's step. A threshold 0.24 V lower put the first trip 2.2
+mV off at ss, 25 C (ip/comparator.sp's notes: the OTA's gain from A to Y is about 100).
 Hysteresis, while HEN is high (tester mode; MHE switches it): MH sinks Ih = 0.028 It (W/L 0.0525 against
 MN0's 0.9375), steered into Y while OUT is high (holds Y low) or into X while Y is high, i.e. OUT low (raises
 M4's current, holds Y high). Both switches are NMOS: a PMOS switch from X (VDD - 0.8 V at ss) would not turn
@@ -301,7 +301,7 @@ P1 mirrors twice into A (doc/failures.md). Off, the switch's gate sits at VDD, a
 Layout (layout/comparator.tcl): the input pair ABBA with dummies, the load the same; IB's copies beside their
 diode MN0 in its orientation and length (the tail on one side, the output stage's sink on the other); INP (A)
 runs between quiet tracks (IB and X; VDD and X), and OUT and EQB take the last m3 columns, away from INP's:
-INP to OUT 0.12 fF and INP to EQB 0.14 fF extracted (doc/failures.md, 43). An OUT column next to INP's
+INP to OUT 0.12 fF and INP to EQB 0.14 fF extracted (doc/failures.md, 43 and 76). An OUT column next to INP's
 coupled 0.42 fF, about 0.9 mV on A at each flip of OUT.
 
 ### buffer
