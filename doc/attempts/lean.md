@@ -105,6 +105,16 @@ comparator as drawn now, INP to OUT 0.12 fF):
    ss 22, up -0.42 against -0.34 with the column moved away (0.12 fF, ln_ss_b). OUT's edge in the window adds
    to the lean; the layout keeps it away (doc/failures.md).
 
+## The rows on the comparator as drawn now
+
+The comparator's redrawn layout (the sink beside IB's diode, OUT and EQB in the last columns) was run through the
+in-range rows, one corner at a time (2026-12-24, inrange with ripple 0 so that only the rows' loops run):
+loop_in_range and its settled row, levels 1, 2, 3 at 25 and 125 C: met at every corner (runs rw_tt 05:26,
+rw_ss 05:21, rw_ff 05:36, rw_tt125 05:35, rw_ss125 05:38; error_codes 1 and settled 1 in each, toggling one
+code below the balance and the balance); loop_in_range_levels, levels 4 and 5 at tt and ss_cold, 25 C: met
+(rw_tt, rw_ss); loop_follows_down, 25 C: met at tt and ss_cold (fw_tt 05:33, fw_ss 05:29: toggling 14/15 after
+the move to 15).
+
 ## Where it stands
 
 The lean's cause is the sense array's response to a step of PW: the stacks' middle node, coupled to PW by its
