@@ -5,8 +5,11 @@ judged against the balance (with `to` set, the balance moves down in mid-run: be
 Printed: itest, balance_code, p_uw, i_vdd_ua and i_vneg_ua (the mean power from VDD and the rail and their
 currents over the last four waits, as bench power counts them; not with a ripple), settled (1/0), settled_code,
 settled_toggle, error_codes; with `to`, the same with _up before the move, then itest_to and balance_code_to. The
-method, and the runs behind its wait counts, are in doc/attempts/loop_in_range.md ("The bench"). Exits non-zero
-only when a simulation fails.
+method, and the runs behind its wait counts, are in doc/attempts/loop_in_range.md ("The bench").
+Study parameters (no row sets them): target (any balance code), itest (the test current in amperes, in place of the
+sizing: a balance anywhere in a code's step, such as just above a boundary) and probe (1: V(A) - V(B) where the
+synchroniser's first flop takes the flag, 2 clocks before each decision, the flag there, and the static flag at
+that code from a .dc of the core with A free). Exits non-zero only when a simulation fails.
 """
 
 import os
@@ -60,6 +63,31 @@ wrdata {name}.txt i(EHOLD) v(SNSB) v(PW)
 .end
 """
 
+FLAG_DECK = """inrange: the comparator's flag over codes, A free (benches/inrange.py)
+{cells}
+{core}
+{env}
+{test}
+VTMODE TMODE 0 0
+VEQ EQ 0 0
+VBOOST BOOST 0 0
+VCODE code 0 0
+BC0 C0 0 V={{vdd}}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+BC1 C1 0 V={{vdd}}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+BC2 C2 0 V={{vdd}}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+BC3 C3 0 V={{vdd}}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+BC4 C4 0 V={{vdd}}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+xcore VDD 0 VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ BOOST cuewell_core
+.control
+save v(FLAG) v(SNSA) v(SNSB)
+option noopiter gminfactor=100 gmin=1e-15
+optran 0 1 1 1m 1 0
+dc VCODE {first} {last} 1
+wrdata {name}.txt v(FLAG) v(SNSA) v(SNSB)
+.endc
+.end
+"""
+
 LOOP_DECK = """inrange: the closed loop from reset with the balance inside the range (benches/inrange.py)
 {cells}
 {core}
@@ -84,12 +112,19 @@ RTC4 TCODE4 0 1k
 xdut VDD 0 VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
 + PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB cuewell
 .control
+<<<<<<< HEAD
 save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 {{power_save}}
 * largest step 10 us: CLK reaches no transistor, only the search's input bridge; a largest step of
 * 2 us cost 1.2 times the CPU for the same decisions (inrange, tt, 125 C, level 1, 2026-12-23)
 tran 1u {tstop} 0 10u
 {{power}}
+=======
+save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4){probe_save}
+* largest step 10 us: CLK reaches no transistor, only the search's input bridge; a largest step of
+* 2 us cost 1.2 times the CPU for the same decisions (inrange, tt, 125 C, level 1, 2026-12-23)
+tran 1u {tstop} 0 10u{probe_wr}
+>>>>>>> lean
 linearize v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 wrdata codes.txt v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 .endc
@@ -174,16 +209,20 @@ def size_test_current(folder, core, inet0, target, tag="", full=True):
         inet = balance_sweep(folder, f"size{tag}{k + 2}", itest, core, target - 1, target)
     if not full and inet[target - 1] < 0 <= inet[target]:
         return itest, target
-    # the balance: codes target - 3 to target + 3 with the current found; where the sign changes inside them
-    # (below at the window's first code, or that code is 0), that is the balance; else all 32 codes
+    return itest, balance_near(folder, core, itest, target, tag)
+
+
+def balance_near(folder, core, itest, target, tag=""):
+    """The balance with the test current itest: codes target - 3 to target + 3; where the sign changes inside
+    them (below at the window's first code, or that code is 0), that is the balance; else all 32 codes."""
     first, last = max(0, target - WINDOW), min(31, target + WINDOW)
     inet = balance_sweep(folder, f"balance{tag}", itest, core, first, last)
     up = np.nonzero(inet >= 0)[0]
     if len(up) and (first == 0 or inet[first] < 0):
-        return itest, int(up[0])
+        return int(up[0])
     inet = balance_sweep(folder, f"balance_all{tag}", itest, core)
     up = np.nonzero(inet >= 0)[0]
-    return itest, int(up[0]) if len(up) else 32
+    return int(up[0]) if len(up) else 32
 
 
 def moving_test_source(itest, itest_to, t_move):
@@ -193,6 +232,7 @@ def moving_test_source(itest, itest_to, t_move):
             f"*(1 - exp(-max(v(SNSB), 0)/0.1)) + 1e-12*v(SNSB)")
 
 
+<<<<<<< HEAD
 def power_lines(t_stop):
     """Control lines (a save before the transient, the rest after it) for the mean power from VDD and the rail over
     the last four waits, counted as bench power counts it: IBIAS's source hangs from VDD, so it is in VDD's current;
@@ -220,6 +260,35 @@ def print_power(log):
     print(f"p_uw = {p * 1e6:.4f}")
     print(f"i_vdd_ua = {-i_vdd * 1e6:.4f}")
     print(f"i_vneg_ua = {i_vneg * 1e6:.4f}")
+=======
+def probe_report(folder, core, itest, target, t, codes, t_stop):
+    """V(A) - V(B) where the synchroniser takes the flag (2 clocks before each decision), against the flag's
+    static trip: a .dc of the core with A free over codes target - 4 .. target + 4."""
+    first, last = max(0, target - 4), min(31, target + 4)
+    deck = FLAG_DECK.format(cells=header_and_cells(), core=core, env=ENVIRONMENT, test=test_source(itest),
+                            name="flags", first=first, last=last)
+    (folder / "flags.txt").unlink(missing_ok=True)
+    run(folder, "flags", deck)
+    _, fv = table(folder / "flags.txt", 3)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    static = {first + i: int(fv[i, 0] > vdd / 2) for i in range(len(fv))}
+    up = [c for c in sorted(static) if static[c]]
+    print(f"static_trip = {up[0] if up else 'none'} (flags " +
+          " ".join(f"{c}:{static[c]}" for c in sorted(static)) + ")")
+    tp, pv = table(folder / "probe.txt", 4)
+    k = np.arange(int(t_stop / TCLK))
+    held = np.rint(np.interp((k + 0.5) * TCLK, t, codes)).astype(int)
+    changed = np.nonzero(held[1:] != held[:-1])[0] + 1
+    phase = changed[-1] % WAIT
+    for e in range(phase, len(held), WAIT):
+        ts = (e - 2) * TCLK                 # the synchroniser's first flop takes the flag here
+        c_wait = int(held[e - 1])           # the code during the wait that this decision judges
+        amb = 1e3 * (np.interp(ts, tp, pv[:, 0]) - np.interp(ts, tp, pv[:, 1]))
+        fl = int(np.interp(ts, tp, pv[:, 3]) > vdd / 2)
+        st = static.get(c_wait, "-")
+        print(f"decision at {e * TCLK * 1e3:.3f} ms: code {c_wait}, A-B {amb:+.3f} mV, flag {fl}, static {st}"
+              f"{'  LEAN' if st != '-' and fl != st else ''}")
+>>>>>>> lean
 
 
 def report(seen, balance_code, suffix=""):
@@ -236,15 +305,24 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     level = level_from_env()
     to = to_level_from_env()
-    target = TARGET[level]
+    target = int(float(os.environ.get("SIGNOFF_TARGET", TARGET[level])))
     core = with_root(ROOT / "ip" / "cuewell_core.sp")
 
-    inet0 = balance_sweep(folder, "calibration", 0.0, core, target - 1, target)
+    # a study run may set the test current itself (itest, amperes: a balance anywhere in a code's step, such as
+    # just above a boundary); no row sets it
+    itest_set = os.environ.get("SIGNOFF_ITEST")
+    if itest_set is not None and to is None:
+        itest = float(itest_set)
+        balance_code = balance_near(folder, core, itest, target)
+    else:
+        itest_set = None
+    inet0 = balance_sweep(folder, "calibration", 0.0, core, target - 1, target) if itest_set is None else None
     if to is not None:
         inet0_to = balance_sweep(folder, "calibration_to", 0.0, core, TARGET[to] - 1, TARGET[to])
         inet0 = np.where(np.isnan(inet0), inet0_to, inet0)
     # with the balance moving (to set), the first balance judges nothing (printed only, suffix _up)
-    itest, balance_code = size_test_current(folder, core, inet0, target, full=to is None)
+    if itest_set is None:
+        itest, balance_code = size_test_current(folder, core, inet0, target, full=to is None)
     if to is not None:
         if TARGET[to] >= target:
             raise SystemExit(f"inrange: to = {to} (code {TARGET[to]}) is not below level {level} (code {target})")
@@ -265,12 +343,18 @@ def main():
         waits = waits_up + (target - TARGET[to]) + EXTRA_DOWN[temp]
         test = moving_test_source(itest, itest_to, t_move)
     t_stop = T_RESET + waits * WAIT * TCLK
+    probe = bool(float(os.environ.get("SIGNOFF_PROBE", "0")))
     deck = LOOP_DECK.format(
         cells=header_and_cells(), core=core, top=with_root(ROOT / "ip" / "cuewell.sp"), tclk=f"{TCLK:.12g}",
         env=loop_environment(), test=test, treset=f"{T_RESET:.9g}", treset_on=f"{T_RESET + 10e-9:.9g}",
+<<<<<<< HEAD
         tstop=f"{t_stop:.9g}")
     power_save, power = power_lines(t_stop)
     deck = deck.replace("{power_save}", power_save, 1).replace("{power}", power, 1)
+=======
+        tstop=f"{t_stop:.9g}", probe_save=" v(SNSA) v(SNSB) v(PW) v(xdut.flag)" if probe else "",
+        probe_wr="\nwrdata probe.txt v(SNSA) v(SNSB) v(PW) v(xdut.flag)" if probe else "")
+>>>>>>> lean
     (folder / "codes.txt").unlink(missing_ok=True)
     log = run(folder, "loop", deck)
     t, bits = table(folder / "codes.txt", 5)
@@ -282,6 +366,8 @@ def main():
         seen = decision_codes(t, codes, t_stop)
         report(seen, balance_code)
         print("decisions: " + " ".join(map(str, seen)))
+        if probe:
+            probe_report(folder, core, itest, target, t, codes, t_stop)
         return
     # the balance moved: the figures without a suffix judge the loop against the new balance; _up says where
     # it stood when the balance moved

@@ -499,3 +499,21 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     found: no rerun repeated it; the search's d_cosim model is the one part of the deck whose state is not
     rebuilt by ngspice's reset between cases. Open: in CI's logs, a case 3 whose PW peak differs from case 6's is
     the sign to look for.
+82. **The study decks of the core lost their start after the search gained BOOST** (bench lean, ss_cold, 25 C,
+    2026-12-24 04:56: "Too few parameters for subcircuit type cuewell_core"). Cause: the core's port list gained
+    BOOST (the buffer's full bias for the clock after a change of the code), and the flag deck of benches/inrange.py
+    and the decks of benches/lean.py still named the old ports. Fix: BOOST in every deck, held low in the .dc
+    decks (the keep bias at rest) and driven in lean's transients as the search drives it.
+83. **The comparator's output stage, moved beside IB's diode, brought OUT's m3 column next to INP's** (`signoff
+    run signoff/comparator.toml`, extraction, 2026-12-24 04:57: INP to OUT 0.42 fF, against 0.11 fF before). With
+    it the lean at ss_cold, 25 C, code 22, entered from below, read -0.42 of a step against -0.34 once mended
+    (bench lean, runs ln_ss22 and ln_ss_b). Cause: after INP's and IB's, the columns followed the order in which
+    the rows first reach each net, and the sink MNI, now first in the NMOS row, reaches OUT first. Fix: OUT and
+    EQB take the last columns by name (INP to OUT 0.12 fF, INP to EQB 0.14 fF; signoff PASS, 04:58).
+84. **The in-range loop leans a code low when the balance lies just above a code boundary** (bench inrange with
+    a placed balance, ss_cold, 25 C, runs pl_ss_9 and pl_ss_16, 2026-12-24 05:08 and 05:10: toggles 7/8 with the
+    balance at 9 and 14/15 with it at 16). Cause (bench lean, doc/attempts/lean.md): after each step of PW the
+    stacks' middle node settles over 0.4 to 1.3 ms at ss, 25 C, so the stacks' current in the wait after the
+    step is nearer their old code's; a code entered from below leans low by up to 0.44 of a step at ss_cold and
+    0.33 at tt, 25 C. BOOST's fall with EQ adds about 0.1 at ss (PW dips 30 mV after the release). Not mended:
+    EQ for two clocks, bcomp scaled, capacitance at B or at A did not remove it; the rows' own balances are met.
