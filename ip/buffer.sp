@@ -1,89 +1,86 @@
-* buffer: unity follower that drives the p-well PW (200 pF nominal, 50 to 500 pF), VDD to VNEG (-1.0 V rail). (doc/design.md)
+* buffer: unity follower that drives the p-well PW (200 pF nominal, 50 to 500 pF), VDD to VNEG (-1.0 V rail),
+* in two states: keep (BST low: the loop decides, about 0.8 uA) and boost (BST high: a step lands, ten times the
+* output stage and 1.0 uA of tail). (doc/design.md)
 * Drawn by layout/buffer.tcl (the pair and the mirror split into equal fingers there, with dummies); its wiring
 * comes from the extracted layout.
-.subckt buffer VDD VNEG IB INP INN OUT DIS
-XMP0 IB IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 1 uA from the bias block; l 2 for matching
-* tail: two units
-XMT0 tail IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA; Vdsat ~0.15 V
-XMT1 tail IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-* input pair: w 16 l 4 (W/L 4 as before, weak to moderate inversion at 1 uA), 64 um2 for the offset
+* Units: every PMOS of the bias mirror and output stage is the unit w 2 l 1 (XMP0's size), every output NMOS the
+* unit w 2 l 1; a group of N units is written m=N mult=N (its mismatch is that of N units). The boost groups are
+* switched at their gates (XM5B, XM6B) or at their drain (XMTB), never at a node that would float in keep, and
+* each runs at its keep group's current density, so that o1 and ibl rest at the same voltages in both states.
+* BST, BSTB: the boost line and its complement on VNEG..VDD (a level shifter in the core).
+.subckt buffer VDD VNEG IB INP INN OUT DIS BST BSTB
+XMP0 IB IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode: 0.125 uA from the bias block, the unit of every PMOS mirror here
+* tail: sixteen units in series for keep (one sixteenth of XMP0's W/L, so that it tracks the unit over the corners)
+* and eight boost units behind a drain switch
+XMTK0 ts1 IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keep tail ~8 nA: gm1/Cc (UGF 0.8 to 2.2 kHz) under gm2/CL at 500 pF
+XMTK1 ts2 IB ts1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK2 ts3 IB ts2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK3 ts4 IB ts3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK4 ts5 IB ts4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK5 ts6 IB ts5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK6 ts7 IB ts6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK7 ts8 IB ts7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK8 ts9 IB ts8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK9 ts10 IB ts9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK10 ts11 IB ts10 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK11 ts12 IB ts11 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK12 ts13 IB ts12 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK13 ts14 IB ts13 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK14 ts15 IB ts14 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTK15 tail IB ts15 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XMTB dtb IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 $ boost tail 1.0 uA: slew 0.13 V/us into Cc; twelve (1.5 uA) left 59 deg at ff_hot, 500 pF, drawn
+XSWT tail BSTB dtb VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain switch, on while BSTB is at VNEG; off, dtb rests at VDD (defined, no current)
+* input pair: w 16 l 4 (W/L 4, weak inversion), 64 um2 for the offset
 XM1 o1a INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ feedback input (OUT); 64 um2
 XM2 o1 INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XM1; signal input (DAC)
-* NMOS mirror load in a VNEG p-well: w 8 l 8, 64 um2, W/L 1 like the output units
-XM3 o1a o1a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, 1 uA; long: low gm, small input-referred offset
-XM4 o1 o1a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XM3; o1 drives the second stage
-* rail loss: o1 and o1a to VNEG while DIS is high
-XMDIS1 o1 DIS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: o1 carries ~1 uA; off leakage pA against it
+* NMOS mirror load in a VNEG p-well: w 8 l 8, 64 um2
+XM3 o1a o1a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode; long: low gm, small input-referred offset
+XM4 o1 o1a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XM3; o1 drives the output stage
+* o1a's charge at the end of a boost: the tail falls 125-fold, o1a falls about 0.15 V, and XM4 would mirror the charge
+* that XM3 takes from o1a out of o1 (a few mV on PW, left to the slow keep loop); the falling BST takes it first
+XCY o1a BST sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF: 34 fF x 2.8 V ~ C(o1a) x 0.16 V
+* rail loss: o1 and o1a to VNEG and the output PMOS gate ibl to VDD while DIS is high
+XMDIS1 o1 DIS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: its off leakage (pA) against o1's nA
 XMDIS2 o1a DIS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMDIS1, keeps the pair's side balanced
-* second stage: 28 NMOS units (common source) and 28 PMOS units (load)
-XM5_0 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the output stage, 1 uA at W/L 1 like XM3
-XM5_1 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_2 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_3 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_4 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_5 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_6 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_7 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_8 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_9 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_10 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_11 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_12 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_13 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_14 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_15 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_16 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_17 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_18 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_19 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_20 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_21 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_22 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_23 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_24 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_25 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_26 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM5_27 OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XM6_0 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load unit, 1 uA like XMP0
-XM6_1 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_2 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_3 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_4 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_5 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_6 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_7 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_8 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_9 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_10 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_11 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_12 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_13 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_14 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_15 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_16 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_17 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_18 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_19 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_20 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_21 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_22 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_23 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_24 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_25 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_26 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-XM6_27 OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-* the load's gates follow IB through an RC of about 3 us: at release (OK rising) the tail comes on at once
-* and lifts o1 from VNEG before the 28 uA load does, so that the load does not drive PW positive while
-* the output stage is still off (the release lifted PW by +0.27 V at tt with the load on IB directly)
-XRL0 IB rl1 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ 5 x 190 kohm: ~0.95 Mohm
+XMIP disb DIS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DIS inverted: disb at VNEG while the rail is bad
+XMIN disb DIS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMIP
+XMDIS3 ibl disb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ibl to VDD at once: o1's fall through Cq must not turn the output PMOS on
+* gates for the NMOS switches, never both high: the level shifter raises BST before BSTB falls and raises BSTB
+* before BST falls, so bb = NOT BSTB is high only inside BST's high time, kk = NOT BST only inside BSTB's (with
+* BST and BSTB on two NMOS switches of one node, o1 was pulled 0.15 V down at each end of a boost)
+XIBP bb BSTB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter: drives two small gates
+XIBN bb BSTB VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XIBP
+XIKP kk BST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter: drives two small gates
+XIKN kk BST VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XIKP
+* output stage, NMOS: keep group on o1; boost group's gate g5b on o1 (boost) or VNEG (keep)
+XM5K OUT o1 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5 $ keep: 0.67 uA, deep in weak inversion (gm/Id ~ 22)
+XM5B OUT g5b VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=50 mult=50 $ boost: ten times the keep group, same density
+XSN1 g5b bb o1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass; long: its off leakage onto o1 at 125 C
+XSN2 g5b kk VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in keep: g5b to VNEG
+* output stage, PMOS: keep group on ibl; boost group's gate g6b on ibl (boost) or VDD (keep)
+XM6K OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5 $ keep: 5 units of XMP0, 0.63 uA
+XM6B OUT g6b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=50 mult=50 $ boost: 50 units, 6.3 uA
+XSP1 g6b BSTB ibl VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass
+XSP2 g6b BST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in keep: g6b to VDD
+* class AB in boost: ibl follows IB through about 1 Mohm and follows o1 through Cq above 1/(2 pi tau), tau ~ 2.5 us,
+* so that a falling o1 turns the output PMOS on (sourcing on demand) and a rising one turns it off. In keep ibl is
+* tied to IB (XSR), and Cq's other plate q sits on o1r, a replica of o1's level (one output unit pair as a
+* diode), so that Cq neither loads o1 nor carries a VDD step's charge into it.
+XRL0 IB rl1 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ 5 x 200 kohm: ~1 Mohm
 XRL1 rl1 rl2 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL2 rl2 rl3 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL3 rl3 rl4 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL4 rl4 ibl VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
-XCL ibl VDD sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ ~3 pF to VDD (the loads' sources): tau ~3 us; holds Vsg on VDD steps
-* compensation: Cc from OUT through Rz to o1
-XRZ o1 nz VNEG sky130_fd_pr__res_high_po w=0.5 l=200 $ Rz ~130 kohm (>> 1/gm5 = 1.2 kohm): left-half-plane zero near 160 kHz
-XCC0 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ Cc unit 1.3 pF; 6 units = 7.8 pF
+XSR ibl BST IB VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keep: ibl tied to IB, which follows VDD
+XCQ q ibl sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ Cq 3.2 pF, about 8 times ibl's gate load in boost: 0.85 of o1's swing reaches ibl
+XQ1 q bb o1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ boost: q on o1
+XQ2 q kk o1r VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keep: q on o1r
+XMRP o1r ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica: one PMOS unit
+XMRN o1r o1r VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ into one NMOS unit as a diode: o1r ~ o1 (same density)
+* compensation: Cc from OUT through Rz to o1; Rz sets the zero for the boost state (in keep the loop crosses far
+* below it)
+XRZ o1 nz VNEG sky130_fd_pr__res_high_po w=0.35 l=150 $ Rz 150 kohm at tt: zero near 140 kHz, under the output pole at 500 pF in boost; more lifts the crossing at 50 pF (ss_cold)
+XCC0 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ Cc unit 1.3 pF; 6 units = 7.6 pF
 XCC1 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as above
 XCC2 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as above
 XCC3 nz OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as above

@@ -34,8 +34,10 @@ xls4 VDD VSS VNEG C4 d4 d4b lshift
 * B's kick by each PW step cancelled by the code bits through binary-weighted caps
 xbc d0 d1 d2 d3 d4 SNSB VSS bcomp
 xdac VDD VSS VNEG VREFN d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdac dac
-* unity follower driving the p-well; its output stage is held off by bad (high while the rail is bad)
-xbuf VDD VNEG ibb vdac PW PW bad buffer
+* unity follower driving the p-well; its output stage is held off by bad (high while the rail is bad); BOOST shifted
+* to VNEG..VDD switches its boost groups (bst high: full bias, low: keep)
+xlsb VDD VSS VNEG BOOST bst bstb lshift
+xbuf VDD VNEG ibb vdac PW PW bad bst bstb buffer
 * tester mode: ATEST carries PW
 xlst VDD VSS VNEG TMODE ten tenb lshift
 xtsw VDD VSS VNEG ten PW ATEST tswitch
