@@ -1,50 +1,56 @@
-# buffer.tcl: the two-stage Miller buffer (ip/buffer.sp), drawn. Sizes and counts are read from the netlist.
+# buffer.tcl: the two-stage Miller buffer (ip/buffer.sp), keep and boost, drawn. Sizes and counts are read from the
+# netlist; a group written m=N is drawn as N units side by side.
 # Floor plan, bottom to top (x grows to the right):
-#   PMOS gate channel (m2 tracks: ibl, IB, INN, INP)
+#   PMOS gate channel (m2 tracks)
 #   PMOS row, gate contacts below: the input pair in an n-well of its own at the tail (no body effect), as
 #     D A B B A A B B A D (A = XM1, B = XM2, each split into four equal fingers: common centroid in one
 #     orientation, a dummy at each end, every dummy terminal at the tail); beside it, in the VDD n-well,
-#     D T P T (the tail units either side of the IB diode) and the 28 load units XM6, D.
-#   PMOS source/drain channel (VDD, tail, IB, o1a, o1), then OUT: one wide m2 bus between the two rows,
-#     which both output arrays reach with straight m1 lines (OUT carries the load's tens of uA).
-#   NMOS source/drain channel (o1, o1a, VNEG).
+#     D, the keep tail's sixteen series units (each unit's source on the next one's drain, short m2 links on one
+#     shared track), the IB diode, the twelve boost tail units and their drain switch, the small switches and
+#     inverters, the replica unit, the 5 keep and 50 boost output units, D.
+#   PMOS source/drain channel, then OUT: one wide m2 bus between the two rows, which both output arrays reach
+#     with straight m1 lines.
+#   NMOS source/drain channel.
 #   the deep n-well (tied to VDD), holding a p-well at VNEG (5 V p+ ring): the NMOS row, gate contacts
-#     above: the mirror load as D A B B A D (A = XM3, B = XM4, two fingers each), the DIS switches, then
-#     D, the 28 output units XM5, D, the 28 right over the load units so that OUT's lines are short;
-#     its gate channel (o1, o1a, DIS); a p+ tap row; then the six res_high_po bodies lying along x
-#     (RL0..RL4 in series, IB to ibl, and Rz on top, nearest the capacitors). The resistors' body terminal
-#     is VNEG in the netlist, so they sit over this p-well too; that sets the cell's width (200 um bodies).
-#   the MIM row over the top: the six Miller units (bottom plates on one m3 plate: OUT, top plates on an
-#     m4 bar: nz) and XCL (bottom VDD, top ibl).
-# Nets met in more than one channel join on m3 columns: o1a and IB at the left, o1, ibl and VDD at the right;
+#     above: the mirror load as D A B B A D (A = XM3, B = XM4, two fingers each), the DIS switches, the
+#     inverters and boost switches, the replica diode, then D, the 5 keep and 50 boost output units, D; its gate
+#     channel; a p+ tap row; then the six res_high_po bodies lying along x (RL0..RL4 in series, IB to ibl,
+#     and Rz on top, nearest the capacitors). The resistors' body terminal is VNEG in the netlist, so they sit
+#     over this p-well too.
+#   the MIM row over the top: XCY (top o1a, bottom BST) at the left, the six Miller units (bottom plates on one
+#     m3 plate: OUT, top plates on an m4 bar: nz), Cq (top q, bottom ibl) at the right.
+# Nets met in more than one channel join on m3 columns, at the left (BST, o1a, IB, DIS, BSTB, disb, bb, kk from
+# the inside out) and at the right (ibl, q, o1, VDD, g5b, g6b, o1r); a column runs only between the ys it joins.
 # OUT runs down from the Miller units' plate on wide m3 straps over the arrays. Every device is in the
 # generator's orientation (drain left); dummies (every terminal on their well's net) end every row.
 source [file join [file dirname [info script]] common.tcl]
 
-# ---- the netlist: name -> {nets model w l}
+# ---- the netlist: name -> {nets model w l m}
 set fh [open ip/buffer.sp]; set text [read $fh]; close $fh
 set dev [dict create]
 foreach line [split $text "\n"] {
     if {[regexp -nocase {^\.subckt\s+buffer\s+(.*)$} $line all ports]} { set portlist [string toupper $ports] }
+    set m 1
+    regexp {\sm=([0-9]+)} $line all m
     if {[regexp -nocase {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+).*\sw=([0-9.]+)\s+l=([0-9.]+)} $line \
             all name d g s b model w l]} {
-        dict set dev X[string toupper $name] [list [string toupper "$d $g $s $b"] $model $w $l]
+        dict set dev X[string toupper $name] [list [string toupper "$d $g $s $b"] $model $w $l $m]
     } elseif {[regexp -nocase {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+).*\sw=([0-9.]+)\s+l=([0-9.]+)} $line all name a b c w l]} {
         # resistors (a b body model) and capacitors (top bottom model)
         if {[string match *cap_mim* $c]} {
-            dict set dev X[string toupper $name] [list [string toupper "$a $b"] $c $w $l]
+            dict set dev X[string toupper $name] [list [string toupper "$a $b"] $c $w $l 1]
         } else {
-            dict set dev X[string toupper $name] [list [string toupper "$a $b $c"] res_high_po $w $l]
+            dict set dev X[string toupper $name] [list [string toupper "$a $b $c"] res_high_po $w $l 1]
         }
     }
 }
 proc size {n} { global dev; return [lrange [dict get $dev $n] 2 3] }
 proc nets {n} { global dev; return [lindex [dict get $dev $n] 0] }
-set n5 [llength [dict keys $dev XM5_*]]
-set n6 [llength [dict keys $dev XM6_*]]
+proc mult {n} { global dev; return [lindex [dict get $dev $n] 4] }
+set ntk [llength [dict keys $dev XMTK*]]
 set ncc [llength [dict keys $dev XCC*]]
 set nrl [llength [dict keys $dev XRL*]]
-puts "buffer: $n5 output units, $n6 load units, $ncc Miller units, $nrl load resistors"
+puts "buffer: $ntk keep tail units, [mult XMTB] boost tail units, [mult XM5K]+[mult XM5B] NMOS and [mult XM6K]+[mult XM6B] PMOS output units, $ncc Miller units, $nrl load resistors"
 
 set NPAIR 4;     # fingers of each pair device (w 16 -> 4 x 4)
 set NMIR 2;      # fingers of each mirror device (w 8 -> 2 x 4)
@@ -61,19 +67,29 @@ proc u {name {f 1} {dummy ""}} {
     if {$dummy ne ""} { set d $dummy; set g $dummy; set s $dummy }
     return [list $d $g $s [expr {$w / double($f)}] $l $model [expr {$dummy ne ""}]]
 }
+# a group written m=N: N units
+proc us {name} {
+    set out {}
+    for {set i 0} {$i < [mult $name]} {incr i} { lappend out [u $name] }
+    return $out
+}
 # the pair (well at the tail) and the VDD well, as two groups of the PMOS row
 set pairrow [list [u XM1 $NPAIR TAIL]]
 foreach c {A B B A A B B A} { lappend pairrow [u [expr {$c eq "A" ? "XM1" : "XM2"}] $NPAIR] }
 lappend pairrow [u XM1 $NPAIR TAIL]
-set vddrow [list [u XM6_0 1 VDD] [u XMT0] [u XMP0] [u XMT1]]
-for {set i 0} {$i < $n6} {incr i} { lappend vddrow [u XM6_$i] }
-lappend vddrow [u XM6_0 1 VDD]
+# the keep tail in series, XMTK(n-1) at the left (drain on tail) to XMTK0 (source on VDD)
+set vddrow [list [u XM6K 1 VDD]]
+for {set i [expr {$ntk - 1}]} {$i >= 0} {incr i -1} { lappend vddrow [u XMTK$i] }
+lappend vddrow [u XMP0]
+set vddrow [concat $vddrow [us XMTB]]
+foreach n {XSWT XSR XSP1 XSP2 XMRP XIBP XIKP XMIP XMDIS3} { lappend vddrow [u $n] }
+set vddrow [concat $vddrow [us XM6K] [us XM6B] [list [u XM6K 1 VDD]]]
 set mirrow [list [u XM3 $NMIR VNEG]]
 foreach c {A B B A} { lappend mirrow [u [expr {$c eq "A" ? "XM3" : "XM4"}] $NMIR] }
 lappend mirrow [u XM3 $NMIR VNEG]
-set nrow [concat $mirrow [list [u XMDIS1] [u XMDIS2] [u XM5_0 1 VNEG]]]
-for {set i 0} {$i < $n5} {incr i} { lappend nrow [u XM5_$i] }
-lappend nrow [u XM5_0 1 VNEG]
+set nrow $mirrow
+foreach n {XMDIS1 XMDIS2 XMIN XIBN XIKN XSN1 XSN2 XQ1 XQ2 XMRN} { lappend nrow [u $n] }
+set nrow [concat $nrow [list [u XM5K 1 VNEG]] [us XM5K] [us XM5B] [list [u XM5K 1 VNEG]]]
 
 # x of each unit's centre, from x0
 proc layrow {row x0} {
@@ -106,24 +122,25 @@ set yPt [expr {$yPb + $wp}]
 set yRb [expr {$yPg - 0.75}];         # PMOS rings' bottom and top sides
 set yRt [expr {$yPt + 0.75}]
 set ch [dict create]
-# channel -> {first track y, step}
+# channel -> {first track y, step}; the keep tail's links (TS1 ..) share the psd track LOC
+set pgn {IB BSTB BST INN INP DIS DISB IBL G6B}
+set psdn {VDD TAIL IB O1A O1 IBL G6B O1R BB KK DISB DTB LOC}
+set nsdn {O1 O1A VNEG BB KK DISB G5B Q O1R}
+set ngn {O1 O1A DIS BSTB BST BB KK G5B O1R}
 dict set ch pg  [list [expr {$yPg - 1.5}] [expr {-$tp}]]
 dict set ch psd [list [expr {$yPt + 1.5}] $tp]
-set pgn {IBL IB INN INP}
-set psdn {VDD TAIL IB O1A O1}
 set yOUT [expr {$yPt + 1.5 + ([llength $psdn] - 1) * $tp + 1.05}];   # OUT bus centre, 1.2 um wide
 set wOUT 1.2
 dict set ch nsd [list [expr {$yOUT + 1.05}] $tp]
-set nsdn {O1 O1A VNEG}
-set yD0 [expr {$yPt + 6.0}];          # deep n-well's bottom edge: 4.5 um and more from the PMOS wells
-set yQb [expr {$yD0 + 3.0}];          # p+ ring's bottom side
+set ynsd1 [expr {$yOUT + 1.05 + ([llength $nsdn] - 1) * $tp}]
+set yQb [expr {max($yPt + 9.0, $ynsd1 + 0.6)}];   # p+ ring's bottom side, over the last nsd track
+set yD0 [expr {$yQb - 3.0}];          # deep n-well's bottom edge: 6 um and more from the PMOS diffusions
 set yNt [expr {$yQb + 1.0 + $wn}];    # NMOS diffusions' top (all aligned at the gate side)
 set yNg [expr {$yNt + 0.275}];        # NMOS gate contacts
 dict set ch ng [list [expr {$yNt + 1.2}] $tp]
-set ngn {O1 O1A DIS}
-set yTap [expr {$yNt + 3.2}];         # p+ tap row between the gate channel and the resistors
+set yTap [expr {$yNt + 1.2 + ([llength $ngn] - 1) * $tp + 0.8}];   # p+ tap row between the gate channel and the resistors
 set rpitch 2.0
-set yR0 [expr {$yNt + 4.8}];          # resistor rows: RL0 .. RL4, then Rz
+set yR0 [expr {$yTap + 1.6}];         # resistor rows: RL0 .. RL4, then Rz
 set rnames {}
 for {set i 0} {$i < $nrl} {incr i} { lappend rnames XRL$i }
 lappend rnames XRZ
@@ -133,6 +150,7 @@ set yD1 [expr {$yQt + 3.0}]
 proc ytrack {c net} {
     global ch pgn psdn nsdn ngn yOUT
     if {$net eq "OUT"} { return $yOUT }
+    if {$c eq "psd" && [string match TS* $net]} { set net LOC }
     set names [set ${c}n]
     set i [lsearch $names $net]
     if {$i < 0} { error "buffer.tcl: no track for $net in channel $c" }
@@ -206,6 +224,10 @@ proc drawrow {row kind} {
 drawrow $nl n
 drawrow $pl p
 drawrow $vl p
+# OUT's vias from both rows on one m1 strip along the bus (the rows' pitches differ, so an NMOS drain's via may
+# fall beside a PMOS drain's; only OUT's lines reach the bus's height)
+set oxs [concat [dict get $ends OUT nsd] [dict get $ends OUT psd]]
+rect m1 [expr {[tcl::mathfunc::min {*}$oxs] - 0.18}] [expr {$yOUT - 0.18}] [expr {[tcl::mathfunc::max {*}$oxs] + 0.18}] [expr {$yOUT + 0.18}]
 
 # ---- wells and rings
 # the pair's n-well at the tail and the VDD n-well: 5 V n+ rings
@@ -258,17 +280,27 @@ for {set i 0} {$i < $nrl - 1} {incr i} {
 set xibl [expr {($nrl - 1) % 2 == 0 ? $xhR : $xhL}]
 if {$xibl != $xhR} { error "buffer.tcl: an even count of load resistors puts ibl at the left" }
 
+# Rz may be shorter than the load resistors: its heads, from the common centre
+set xzL [expr {($xr0 + $xr1)/2.0 - $rzl/2.0 - 1.08}]
+set xzR [expr {($xr0 + $xr1)/2.0 + $rzl/2.0 + 1.08}]
+
 # ---- the capacitors, above the deep n-well
 lassign [size XCC0] ccw ccl
-lassign [size XCL] clw cll
+lassign [size XCQ] cqw cql
+lassign [size XCY] cyw cyl
 set CC [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $ccw l $ccl nx 1 ny 1]
-set CLC [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $clw l $cll nx 1 ny 1]
+set CQC [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cqw l $cql nx 1 ny 1]
+set CYC [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cyw l $cyl nx 1 ny 1]
 # generator's geometry, from the cell's centre: m3 plate +-(w/2 + 0.93) x +-(l/2 + 0.2); capm from -w/2 - 0.73
 # to w/2 - 0.73; top plate's m4 -w/2 - 0.535 .. w/2 - 0.925; the bottom plate's m4 strip at w/2 + 0.43 .. + 0.91
 set ybar1 [expr {$yD1 + 1.0}]; set ybar2 [expr {$ybar1 + 1.0}];   # nz bar (m4) under the Miller units
 set yc [expr {$ybar2 + 1.5 + $ccl/2.0 + 0.2}]
+# XCY at the left (top o1a, bottom BST)
+set xcy [expr {$xr0 + 3.0 + $cyw/2.0 + 0.93}]
+set ycy $yc
+place $CYC $xcy $ycy
 set ccp [expr {$ccw + 1.86 + 1.6}]
-set xc0 [expr {$xr0 + 3.0 + $ccw/2.0 + 0.93}]
+set xc0 [expr {$xcy + $cyw/2.0 + 0.93 + 3.0 + $ccw/2.0 + 0.93}]
 set xcs {}
 for {set i 0} {$i < $ncc} {incr i} {
     set x [expr {$xc0 + $i * $ccp}]
@@ -281,21 +313,23 @@ set xcc1 [expr {$xc0 - $ccw/2.0 - 0.93}]
 set xcc2 [expr {[lindex $xcs end] + $ccw/2.0 + 0.93}]
 # one OUT plate: the units' m3 plates joined
 rect m3 $xcc1 [expr {$yc - $ccl/2.0 - 0.2}] $xcc2 [expr {$yc + $ccl/2.0 + 0.2}]
-set xnz [expr {$xhL}]
+set xnz $xzL
 rect m4 [expr {$xnz - 0.5}] $ybar1 [expr {[lindex $xcs end] + 0.5}] $ybar2
-# XCL to the right, its bottom plate (VDD) apart from the OUT plate
-set xcl [expr {$xcc2 + 2.0 + $clw/2.0 + 0.93}]
-set ycl [expr {$yc - $ccl/2.0 - 0.2 + $cll/2.0 + 0.2}]
-place $CLC $xcl $ycl
-set xcl2 [expr {$xcl + $clw/2.0 + 0.93}]
+# Cq to the right (top q, bottom ibl), its bottom plate apart from the OUT plate
+set xcq [expr {$xcc2 + 2.0 + $cqw/2.0 + 0.93}]
+set ycq [expr {$yc - $ccl/2.0 - 0.2 + $cql/2.0 + 0.2}]
+place $CQC $xcq $ycq
+set xcq2 [expr {$xcq + $cqw/2.0 + 0.93}]
 
-# ---- columns (m3): o1a and IB at the left, o1, ibl and VDD at the right
+# ---- columns (m3), from the inside out: at the left BST, o1a, IB, DIS, BSTB, disb, bb, kk; at the right ibl, q,
+# o1, VDD, g5b, g6b, o1r
 set xl0 [expr {min($xd1 - 0.4, $xa1 - 1.0) - 1.5}]
-set xcol [dict create O1A [expr {$xl0}] IB [expr {$xl0 - 1.5}]]
-set xr00 [expr {max($xdr + 0.5, $xcl2) + 1.5}]
-dict set xcol O1 $xr00
-dict set xcol IBL [expr {$xr00 + 1.5}]
-dict set xcol VDD [expr {$xr00 + 3.0}]
+set xcol [dict create]
+set i 0
+foreach n {BST O1A IB DIS BSTB DISB BB KK} { dict set xcol $n [expr {$xl0 - 1.2 * $i}]; incr i }
+set xr00 [expr {max(max($xdr + 0.5, $xcq2), $xv2 + 1.0) + 1.5}]
+set i 0
+foreach n {IBL Q O1 VDD G5B G6B O1R} { dict set xcol $n [expr {$xr00 + 1.2 * $i}]; incr i }
 
 # nz: Rz's left head up to the bar (via1, via2, via3 stacked)
 set yrz [dict get $ry XRZ]
@@ -303,27 +337,35 @@ via1 $xnz $yrz; via2 $xnz $yrz; via3 $xnz $yrz
 rect m3 [expr {$xnz - 0.4}] [expr {$yrz - 0.4}] [expr {$xnz + 0.4}] [expr {$yrz + 0.4}];   # m3 area (met3.6)
 rect m4 [expr {$xnz - 0.5}] [expr {$yrz - 0.3}] [expr {$xnz + 0.5}] $ybar2
 # o1: Rz's right head to its column
-via1 $xhR $yrz
-rect m2 [expr {$xhR - 0.2}] [expr {$yrz - 0.2}] [expr {[dict get $xcol O1] + 0.2}] [expr {$yrz + 0.2}]
+via1 $xzR $yrz
+rect m2 [expr {$xzR - 0.2}] [expr {$yrz - 0.2}] [expr {[dict get $xcol O1] + 0.2}] [expr {$yrz + 0.2}]
 via2 [dict get $xcol O1] $yrz
-# ibl: RL(n-1)'s right head to its column, the column on up to XCL's top plate (m4, from below)
+# ibl: RL(n-1)'s right head to its column, the column on up to Cq's bottom plate (m3, from its right side)
 set yibl [dict get $ry XRL[expr {$nrl - 1}]]
 via1 $xhR $yibl
 rect m2 [expr {$xhR - 0.2}] [expr {$yibl - 0.2}] [expr {[dict get $xcol IBL] + 0.2}] [expr {$yibl + 0.2}]
 via2 [dict get $xcol IBL] $yibl
-set ycl0 [expr {$ycl - $cll/2.0 - 0.2}];    # XCL's plate bottom
-set yib4 [expr {$ycl0 - 1.0}]
-via3 [dict get $xcol IBL] $yib4
-rect m4 [expr {$xcl - 1.0}] [expr {$yib4 - 0.3}] [expr {[dict get $xcol IBL] + 0.3}] [expr {$yib4 + 0.3}]
-rect m4 [expr {$xcl - 1.0}] [expr {$yib4 - 0.3}] [expr {$xcl + 1.0}] [expr {$ycl0 + 2.0}]
+rect m3 [expr {$xcq2 - 1.0}] [expr {$ycq - 1.0}] [expr {[dict get $xcol IBL] + 0.2}] [expr {$ycq + 1.0}]
+# q: Cq's top plate (m4, from below) to its column
+set ycq0 [expr {$ycq - $cql/2.0 - 0.2}];    # Cq's plate bottom
+set yq4 [expr {$ycq0 - 1.0}]
+via3 [dict get $xcol Q] $yq4
+rect m3 [expr {[dict get $xcol Q] - 0.4}] [expr {$yq4 - 0.4}] [expr {[dict get $xcol Q] + 0.4}] [expr {$yq4 + 0.4}]
+rect m4 [expr {$xcq - 1.0}] [expr {$yq4 - 0.3}] [expr {[dict get $xcol Q] + 0.3}] [expr {$yq4 + 0.3}]
+rect m4 [expr {$xcq - 1.0}] [expr {$yq4 - 0.3}] [expr {$xcq + 1.0}] [expr {$ycq0 + 2.0}]
+# o1a: XCY's top plate (m4) out to the left, to its column; BST: XCY's bottom plate (m3) to its column
+via3 [dict get $xcol O1A] $ycy
+rect m3 [expr {[dict get $xcol O1A] - 0.4}] [expr {$ycy - 0.4}] [expr {[dict get $xcol O1A] + 0.4}] [expr {$ycy + 0.4}]
+rect m4 [expr {[dict get $xcol O1A] - 0.3}] [expr {$ycy - 0.3}] $xcy [expr {$ycy + 0.3}]
+set ybst [expr {$ycy - $cyl/2.0 - 0.2 + 0.3}]
+rect m3 [expr {[dict get $xcol BST] - 0.2}] [expr {$ybst - 0.3}] [expr {$xcy - $cyw/2.0}] [expr {$ybst + 0.3}]
 # IB: RL0's left head to its column
 set yib [dict get $ry XRL0]
 via1 $xhL $yib
 rect m2 [expr {[dict get $xcol IB] - 0.2}] [expr {$yib - 0.2}] [expr {$xhL + 0.2}] [expr {$yib + 0.2}]
 via2 [dict get $xcol IB] $yib
-# VDD: XCL's plate out to the column; the deep n-well ring's right side
-rect m3 $xcl2 [expr {$ycl - 1.0}] [expr {[dict get $xcol VDD] + 0.2}] [expr {$ycl + 1.0}]
-set ydv [expr {$yD0 + 2.0}]
+# VDD: the deep n-well ring's right side
+set ydv [expr {$yQb + 1.5}]
 via1 $xdr $ydv
 rect m2 [expr {$xdr - 0.2}] [expr {$ydv - 0.2}] [expr {[dict get $xcol VDD] + 0.2}] [expr {$ydv + 0.2}]
 via2 [dict get $xcol VDD] $ydv
@@ -355,9 +397,12 @@ dict for {net cs} $ends {
     }
 }
 dict lappend ys O1 $yrz
-dict lappend ys IBL $yibl $yib4
+dict lappend ys IBL $yibl $ycq
+dict lappend ys Q $yq4
+dict lappend ys O1A $ycy
+dict lappend ys BST $ybst
 dict lappend ys IB $yib
-dict lappend ys VDD $ydv $ycl
+dict lappend ys VDD $ydv
 dict for {net yy} $ys {
     set x [dict get $xcol $net]
     rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$yy] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$yy] + 0.2}]
@@ -368,12 +413,12 @@ lassign [dict get $ends OUT nsd] oa ob
 set nst 5
 for {set i 0} {$i < $nst} {incr i} {
     set x [expr {$oa + 3.0 + $i * ($ob - $oa - 6.0) / ($nst - 1)}]
-    if {$x + 1.0 > $xcc2 - 0.5} { continue }
+    if {$x + 1.0 > $xcc2 - 0.5 || $x - 1.0 < $xcc1 + 0.5} { continue }
     rect m3 [expr {$x - 1.0}] [expr {$yOUT - 0.55}] [expr {$x + 1.0}] [expr {$yc - $ccl/2.0 + 1.0}]
     viabox 2 [expr {$x - 0.9}] [expr {$yOUT - 0.45}] [expr {$x + 0.9}] [expr {$yOUT + 0.45}]
 }
 
-# ---- ports, in the schematic's order, on their m2 tracks (IB on its column)
+# ---- ports, in the schematic's order, on their m2 tracks
 set i 1
 foreach p $portlist {
     switch $p {
@@ -389,6 +434,6 @@ foreach p $portlist {
     pin $p m2 [expr {$x0 - 0.2}] [expr {$y - $hw}] [expr {$x0 + 0.2}] [expr {$y + $hw}] $i
     incr i
 }
-puts "buffer: rows end at [format %.2f $xprow] (PMOS) and [format %.2f $xnrow] (NMOS); resistors 0 to [format %.2f $xr1]; deep n-well [format %.2f [expr {$xd2 - $xd1}]] x [format %.2f [expr {$yD1 - $yD0}]] um"
+puts "buffer: rows end at [format %.2f $xprow] (PMOS) and [format %.2f $xnrow] (NMOS); resistors 0 to [format %.2f $xr1]; caps to [format %.2f $xcq2]; deep n-well [format %.2f [expr {$xd2 - $xd1}]] x [format %.2f [expr {$yD1 - $yD0}]] um"
 finish buffer
 quit -noprompt
