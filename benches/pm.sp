@@ -1,60 +1,89 @@
-cue-well pm: buffer loop gain with the loop broken for AC, p-well load {cload}
-* The follower's feedback runs through a 1 GH inductor (closed for DC, open for AC); the AC test
-* signal enters INN through a 1 F capacitor. Loop gain T = -V(out)/V(inn). Phase margin = 180 + arg T
-* at |T| = 1, at INP = 0 V (code 0) and INP = -0.62 V (code 31); pm_deg is the smaller.
-* Bias block with OK high feeds the buffer as in the core; the buffer's DIS (rail bad) is held at VNEG.
+cue-well pm: buffer loop gain with the loop broken for AC, p-well load {cload}, in keep and in boost
+* Row buffer_phase_margin (pm.pm_deg, at least 55 deg, 50 to 500 pF, every corner): the worse of the two states
+* in which the buffer can rest, keep (BST low, between steps: the loop decides) and boost (BST high, the clock in
+* which a step lands). The follower's feedback runs through a 1 MH inductor (closed for DC, open for AC: 3 Gohm at
+* 500 Hz, the least crossing); the AC test signal enters INN through a 1 mF capacitor (160 ohm at 1 Hz). With 1 GH
+* and 1 F, at the keep state's nA at 125 C, the AC solution was round-off noise above 300 Hz (ff_hot, 500 pF). Loop gain T = -V(out)/V(inn). Phase margin = 180 + arg T at
+* |T| = 1, at INP = 0 V (code 0) and INP = -0.62 V (code 31) in each state. Prints pm_keep_deg, pm_boost_deg and
+* pm_deg (the least of the four), and the crossing frequencies.
+* The bias block with OK high feeds the buffer as in the core; the buffer's DIS (rail bad) is held at VNEG; BST and
+* BSTB are the level shifter's outputs in the core (VNEG..VDD), here driven by sources.
 * Bench environment as in doc/design.md.
 .param cload=200p
-.param vin=0
+.param vin=0 bst=0
 VDD vdd 0 {vdd}
 VNEGS vnegs 0 {vneg}
 RVNEG vnegs vneg 100
 IIB vdd ibias 1u
 RIB vdd ibias 10meg
 VOK ok 0 {vdd}
-* BOOST: 1 for the full bias, 0 for the keep bias
-.param boost=1
-VBST bst 0 {boost*vdd}
-xbias vdd 0 vneg ibias ok bst ibc ibb bias
+VBOOST boost 0 0
+xbias vdd 0 vneg ibias ok boost ibc ibb bias
 * the comparator's IB pin: an NMOS diode, as the comparator holds it
 XMCD ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+VBST bst 0 {vneg + bst*(vdd - vneg)}
+VBSTB bstb 0 {vdd - bst*(vdd - vneg)}
 VIN inp 0 {vin}
-xbuf vdd vneg ibb inp inn out vneg buffer
-LBRK out inn 1e9
-CBRK inn xac 1
+xbuf vdd vneg ibb inp inn out vneg bst bstb buffer
+LBRK out inn 1e6
+CBRK inn xac 1m
 VAC xac 0 dc 0 ac 1
 CL out 0 {cload}
 .control
 set noaskquit
-save v(out) v(inn) v(vdd) i(vdd)
-let pmmin = 360
-let gbwmin = 1e12
-foreach vi 0 -0.62
-  alterparam vin = $vi
-  reset
-  ac dec 40 10 100meg
-  let tmag = vdb(out) - vdb(inn)
-  let tph = 180/pi*cph(v(out)/v(inn))
-  meas ac fc when tmag=0 fall=1
-  meas ac phc find tph at=fc
-  let pmv = phc
-  if pmv < 0
-    let pmv = pmv + 360
-  end
-  if pmv > 360
-    let pmv = pmv - 360
-  end
-  echo vin=$vi fc_hz=$&fc pm=$&pmv
-  if pmv < pmmin
-    let pmmin = pmv
-  end
-  if fc < gbwmin
-    let gbwmin = fc
+save v(out) v(inn)
+* made before any analysis, in the const plot, so that every later plot sees them
+let pmk = 360
+let pmb = 360
+let fck = 1e12
+let fcb = 1e12
+foreach st 0 1
+  foreach vi 0 -0.62
+    alterparam vin = $vi
+    alterparam bst = $st
+    reset
+    ac dec 40 1 100meg
+    let tmag = vdb(out) - vdb(inn)
+    let tph = 180/pi*cph(v(out)/v(inn))
+* a measure that fails keeps its old value: both start at -1, and a crossing not found gives pm 0 (fails the row)
+    let fc = -1
+    let phc = -1
+    meas ac fc when tmag=0 fall=1
+    meas ac phc find tph at=fc
+    let pmv = phc
+    if pmv < 0
+      let pmv = pmv + 360
+    end
+    if pmv > 360
+      let pmv = pmv - 360
+    end
+    if fc < 0
+      let pmv = 0
+    end
+    echo boost=$st vin=$vi fc_hz=$&fc pm=$&pmv
+    if $st = 0
+      if pmv < pmk
+        let pmk = pmv
+        let fck = fc
+      end
+    else
+      if pmv < pmb
+        let pmb = pmv
+        let fcb = fc
+      end
+    end
   end
 end
-print pmmin
+let pmmin = pmk
+if pmb < pmmin
+  let pmmin = pmb
+end
+let fckk = fck/1e3
+let fcbk = fcb/1e3
+echo pm_keep_deg = $&pmk
+echo pm_boost_deg = $&pmb
 echo pm_deg = $&pmmin
-let ugfk = gbwmin/1e3
-echo ugf_khz = $&ugfk
+echo ugf_keep_khz = $&fckk
+echo ugf_boost_khz = $&fcbk
 .endc
 .end

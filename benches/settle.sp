@@ -6,9 +6,13 @@ cue-well settle: the whole analog core, code 0 -> 31 -> 0 into the p-well load {
 * held low through 1 kohm. Code 31 at 60 us, code 0 at 120 us (the full step down that follows reset, a
 * rail fault or leaving tester mode): 60 us first, so that OK has released (vneg_ok holds it low for 20 to
 * 30 us after the rail, the bias and VDD are good, and at ss -40 C, where the operating point fails, the
-* transient operating point leaves that delay running: OK rose at 19.9 us). For each step, the final value
-* is V(PW) at the end of its window (119 and 159 us), and the settling time is from the code edge to the last
-* time |V(PW) - final| exceeds 5 mV. t_settle_us is the worse of the two directions. pw_peak_v is the highest V(PW) after the step
+* transient operating point leaves that delay running: OK rose at 19.9 us). BOOST as the search drives it: high
+* while the loop is cleared (OK low) and for the clocks after its release, here to the end of the first step's
+* clock (91.52 us), then low (the buffer's keep state), then high for one clock (30.52 us) from the second step, so
+* that each step is judged through the end of its boost into keep. For each step, the final value is V(PW) at the
+* end of its window (119 and 159 us, 28 and 7.5 us into keep), and the settling time is from the code edge to the
+* last time |V(PW) - final| exceeds 5 mV. t_settle_us is the worse of the two directions. pw_peak_v is the highest
+* V(PW) after the step
 * down (120 to 160 us), printed as its magnitude so that a peak just below 0 V is not read as a pass by sign.
 * Bench environment as in doc/design.md (VNEG through 100 ohm, VREFN through 1 kohm, IBIAS 1 uA
 * with 10 Mohm across, PW {cload} to VSS); the sense array, mirror and comparator are in the core.
@@ -24,8 +28,9 @@ CPW pw 0 {cload}
 RAT atest 0 1meg
 VTM tmode 0 0
 REQ eq 0 1k
-* BOOST as the search drives it: high for one clock (30.52 us) from each change of the code, 1 us edges
-VBST boost 0 pwl(0 0 60u 0 61u {vdd} 90.52u {vdd} 91.52u 0 120u 0 121u {vdd} 150.52u {vdd} 151.52u 0)
+* BOOST: high from the start (the loop cleared while OK is low) to the end of the first step's clock, then high
+* for one clock (30.52 us) from the second step, 1 us edges
+VBST boost 0 pwl(0 {vdd} 90.52u {vdd} 91.52u 0 120u 0 121u {vdd} 150.52u {vdd} 151.52u 0)
 VC0 c0 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
 VC1 c1 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
 VC2 c2 0 pwl(0 0 60u 0 60.01u {vdd} 120u {vdd} 120.01u 0)
