@@ -36,9 +36,12 @@ XM2 o1 INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32
 * NMOS mirror load in a VNEG p-well: w 8 l 8, 64 um2
 XM3 o1a o1a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode; long: low gm, small input-referred offset
 XM4 o1 o1a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XM3; o1 drives the output stage
-* o1a's charge at the end of a boost: the tail falls 125-fold, o1a falls about 0.15 V, and XM4 would mirror the charge
-* that XM3 takes from o1a out of o1 (a few mV on PW, left to the slow keep loop); the falling BST takes it first
-XCY o1a BST sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF: 34 fF x 2.8 V ~ C(o1a) x 0.16 V
+* o1a's charge at the end of a boost: the tail falls 125-fold, o1a falls about 0.2 V, and XM4 would mirror the charge
+* that XM3 takes from o1a out of o1: with no XCY, PW rose 5 mV in the 50 us after a boost (keep's slew). The falling
+* BST takes it first. o1a's fall grows with temperature (n kT/q ln 125) and BST's swing with the corner's supplies,
+* so one size serves some corners better than others: 34 fF left PW 5.6 mV high at ss_cold and 5.9 mV at ff_hot,
+* 62 fF overshot o1a at ss_cold (0.4 V under its keep level), 48 fF the least at both (settle, 200 pF, extracted).
+XCY o1a BST sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF
 * rail loss: o1 and o1a to VNEG and the output PMOS gate ibl to VDD while DIS is high
 XMDIS1 o1 DIS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: its off leakage (pA) against o1's nA
 XMDIS2 o1a DIS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMDIS1, keeps the pair's side balanced

@@ -68,8 +68,8 @@ analog core) and ip/cuewell.sp adds the search through ngspice's d_cosim.
 | comparator | 5T OTA (nfet_01v8 pair 4/1), inverter, hysteresis by current steering, auto-zero switch | VDD VSS INP INN IB EQ OUT | tail 0.25 uA; hysteresis a few mV; offset sigma 2.4 mV before the auto-zero |
 | lshift | g5v0d10v5 down-shifter | VDD VSS VNEG IN OUT OUTB | no static current; out VNEG..VDD |
 | dac | 31 res_high_po segments VSS..VREFN, g5v0d10v5 NMOS tree in a VNEG p-well | VDD VSS VNEG VREFN D0..D4 D0B..D4B OUT | tap error under 2 mV with the 1 kohm reference source |
-| buffer | g5v0d10v5 two-stage Miller, PMOS pair, nulling resistor | VDD VNEG IB INP INN OUT DIS | unity follower, 50 to 500 pF; offset from 64 um2 pair and mirror devices; DIS holds the output stage off |
-| bias | mirrors of IBIAS | VDD VSS VNEG IBIAS OK IB_CMP IB_BUF | cuts the buffer's current while OK is low |
+| buffer | g5v0d10v5 two-stage Miller, PMOS pair, nulling resistor; keep and boost states, class AB in boost | VDD VNEG IB INP INN OUT DIS BST BSTB | unity follower, 50 to 500 pF; 0.8 uA in keep, 8.8 uA in boost; offset from 64 um2 pair and mirror devices; DIS holds the output stage off |
+| bias | mirrors of IBIAS | VDD VSS VNEG IBIAS OK BOOST IB_CMP IB_BUF | 0.125 uA to the buffer in either state; cuts the buffer's current while OK is low |
 | tswitch | g5v0d10v5 pass gate in a VNEG p-well | VDD VSS VNEG EN PW ATEST | R_on under 0.5 kohm |
 | bcomp | five binary-weighted metal caps (1 to 16 units of 0.78 fF) from the level-shifted code bits to B | D0..D4 B VSS | each code step lifts B by about what PW's step pulls it down |
 | vneg_ok | rail, bias and VDD detector with hysteresis, release delay, PW clamps | VDD VSS VNEG PW IBIAS OK BAD | OK high 14 to 50 us after the rail (about -0.7 V), IBIAS and VDD (about abs(Vtp) + 0.4 V) are good; clamps PW to VSS |
@@ -178,9 +178,10 @@ measured are saved.
 | inrange | command | the balance moved into the range by a test current sized at the corner on the two codes beside the target, the balance read on the seven codes around it (all 32 if it is not among them); closed loop from reset; settled codes against the balance | loop_in_range, loop_in_range_settled, loop_in_range_levels, loop_in_range_levels_settled |
 | follow | command | benches/inrange.py with the balance moved down in mid-run (26 to 15, the test current stepped half a wait after 34 waits); settled codes after the move against the new balance | loop_follows_down, loop_follows_down_settled |
 | trip | deck | .dc of the core: balance through the 32 codes (A held at V(B)), then trip (first code with the flag high, A free) through codes 0 to balance + 3 (a trip above them fails the rows either way); the closest approach only nominal with no test current | trip_vs_balance; with itest: trip_in_range, trip_in_range_thirds, trip_balance_in_range |
-| settle | deck | full steps 0 -> 31 -> 0 into 200 or 500 pF: settling to 5 mV, and PW's peak after the step down | buffer_settling, settle_pw_peak |
-| pm | deck | the buffer's loop gain, broken for AC, {cload} | buffer_phase_margin |
-| dacbuf | deck | all 32 codes: largest abs(V(PW) + 0.02 code) | pwell_error (30 samples at each corner) |
+| settle | deck | full steps 0 -> 31 -> 0 into 200 or 500 pF, BOOST high for each step's clock, then keep: settling to 5 mV, and PW's peak after the step down | buffer_settling, settle_pw_peak |
+| pm | deck | the buffer's loop gain, broken for AC, {cload}, codes 0 and 31, keep and boost | buffer_phase_margin |
+| kick | deck | the core settled in keep at codes 15 and 31, PW's load split half to VDD, VDD stepped +100 mV and back: PW's recovery to 5 mV and its peak | pwell_kick_recovery |
+| dacbuf | deck | all 32 codes, each an operating point of the core in keep: largest abs(V(PW) + 0.02 code) | pwell_error (30 samples at each corner) |
 | tester | deck | tester mode, all codes, CLK running and held low, a test current from SNSB: ATEST against PW, TFLAG against the flag, codes with the flag high | atest_error, tflag_mismatch, tflag_levels |
 | power | deck | the whole IP settled, transient average | quiescent_power |
 | sequence | deck | power-up orders, VNEG late or missing, its collapse, a droop of a weak rail at code 31, IBIAS late or missing (no 10 Mohm path, a domain's deep n-well as a junction on PW); p-well load {cload} (50, 200, 500 pF) | sequence_pw, sequence_vneg, sequence_vneg_current, sequence_ok_returns; sequence_pw_loads, sequence_bias_missing_ok, sequence_bias_missing_code, sequence_bias_late_returns |
@@ -192,13 +193,15 @@ measured are saved.
 
 ## Budgets
 
-- Power at tt: buffer about 90 uW, bias 6, comparator 1, the rest under 2: about 100 uW of 160.
+- Power at tt: buffer 2.6 uW in keep and 25 uW in a boost clock (about 4.0 uW while the code toggles in range,
+  one boost clock a wait), bias 6, comparator 1, the rest under 2.
   The search's logic: 0.054 uW at tt (routed, bench flow, signoff sim, 2026-12-23 02:23).
 - PW error: reference source 1.2 mV, string and tree 2, buffer offset (untrimmed, 64 um2 devices) and gain
   about 4, leakage 1.
 - Trip: the comparator's offset and hysteresis, referred to A's integrated current difference, are a few
   percent of one code's step; the mirror's ratio error (sigma under 3 %) is inside the mirrored currents.
-- Settling: slew about 6 us plus linear settling about 8 us of 20.
+- Settling, in boost: slew about 5 us (1.0 uA into 7.6 pF for 0.62 V) plus linear settling, within the step's
+  boost clock (30.5 us); then keep takes over, and PW moves by a few mV of the 5 mV band as it does (buffer).
 - CI: the whole `.ci/run`, faults included, within 30 minutes on 8 cores and under about 9,000 CPU seconds:
   met, 1,245 s and 7,590 CPU seconds in the clean-clone run ci10 of 8a65adf (2026-12-24 00:18, README.md,
   "Results") and 1,243 s and 7,791 in ci11 of 1bd3cb0 (00:51), with the five drawn cells extracted; ci6 to ci9 were over it (10,316 to 13,830 CPU seconds) until
@@ -272,45 +275,86 @@ Budget at tt: IB 0.25 uA + tail 0.25 uA + Ih 7 nA, about 0.9 uW, and the inverte
 
 ### buffer
 
-unity follower that drives the p-well PW (200 pF nominal, 50 to 500 pF), VDD to VNEG (-1.0 V rail).
-Two-stage Miller on g5v0d10v5: PMOS pair (n-well tied to the tail node, no body effect, for
-headroom at ss -40 C with the input at 0 V) into an NMOS mirror; NMOS common-source second stage
-with a PMOS current-source load; Miller capacitor with a res_high_po nulling resistor, which puts
-the zero in the left half plane under the output pole at 500 pF.
-Bias: IB is SUNK by the bias block (1 uA); PMOS unit w 4 l 2 carries 1 uA. Tail 2 units (2 uA);
-load 28 units (28 uA): rising slew 28 uA / 200 pF = 0.14 V/us.
-Offset (untrimmed PW error, 15 mV at every code, corner and mismatch sample): the pair and the mirror
-are 64 um2 a device (16 times the first cut's 4 um2, which gave 28 mV worst in 90 samples), so their
-share of the offset falls 4 times. The mirror is long (w 8 l 8, W/L 1) so that its gm, and so its
-input-referred share, stays below the pair's. The 28 second-stage units (w 2 l 2, W/L 1) run at the
-mirror's current density (1 uA at W/L 1), so o1 rests at o1a and the systematic offset stays small.
-DIS (VNEG..VDD, from vneg_ok's BAD: high while the rail is bad) pulls o1 and o1a to VNEG, so the output
-stage is off whatever the code was (IB is held at VDD by the bias block at the same time, which cuts
-the tail and the load): nothing flows into a drooping VNEG from this block.
-Measured (schematic buffer, 2026-12-22): phase margin 64.7 deg worst (ff_hot, 500 pF; pm bench, 50 to
-500 pF, every corner); settling 9.9 us at ss_cold, 200 pF (settle bench, whole core); PW error 4.99 mV
-worst over the mismatch samples run (dacbuf, whole core); PW peak after a full step down 0.19 V worst
-(ss_cold, 500 pF): after a full step o1 climbs back from VNEG on the 2 uA tail through Cc while the
-28 uA load keeps charging PW.
+unity follower that drives the p-well PW (200 pF nominal, 50 to 500 pF), VDD to VNEG (-1.0 V rail), in two
+states that the search chooses with BOOST (ip/cuewell_core.sp shifts it to VNEG..VDD: BST and its complement BSTB):
+keep (BST low), in which the loop decides and PW rests between steps, and boost (BST high), for one clock (30.52 us)
+after each decision that moves the code, while the loop is cleared (reset, rail fault) and in tester mode.
+Two-stage Miller on g5v0d10v5: PMOS pair (n-well tied to the tail node, no body effect, for headroom at ss -40 C
+with the input at 0 V) into an NMOS mirror; NMOS common-source second stage with a PMOS current-source load;
+Miller capacitor Cc (6 units, 7.6 pF) with a res_high_po nulling resistor Rz (150 kohm at tt).
 
-Layout (layout/buffer.tcl, doc/img/buffer.png; 226.8 x 87.3 um, 19,801 um2). Rows, bottom to top: the PMOS
-row (gate contacts below, its gate channel under it), one wide m2 OUT bus, the NMOS row (gate contacts above),
-its gate channel, a p+ tap row, the six res_high_po bodies lying along x, and the MIM row on top. The input
-pair has an n-well of its own tied to the tail; each pair device is four fingers of w 4 l 4 in one orientation,
-D A B B A A B B A D (A = XM1, B = XM2: common centroid, dummies at the tail). The mirror load is two fingers of
-w 4 l 8 a device, D A B B A D (dummies at VNEG). The VDD n-well holds D T P T (tail units either side of the
-IB diode), the 28 load units and D; the NMOS row holds the mirror, the two DIS switches, then D, the 28 output
-units, D, right over the load units, so that every output unit reaches OUT with one short m1 line; five 2 um m3
-straps bring OUT down from the six Miller units' joined bottom plate. The NMOS devices and the resistors
-(body VNEG) sit in one p-well at VNEG (5 V p+ ring) inside a deep n-well tied to VDD, 4.6 um from the PMOS
-wells. Rz lies next to the Miller units; its nz end rises on stacked vias to the m4 bar that joins their top
-plates. Nets seen in more than one channel meet on m3 columns (o1a and IB at the left, o1, ibl and VDD at
-the right); ibl reaches XCL's top plate on m4 from below. The 200 um resistor bodies set the cell's width.
-Extracted (`signoff extract signoff/buffer.toml buffer`, 2026-12-23): o1 carries 106 fF of wiring (27 fF of
-it to OUT, beside Cc's 7.8 pF), nz 363 fF, OUT 546 fF. Measured on the extracted cell alone (benches/
-buffer_alone.sp, `signoff run signoff/buffer.toml`, run buf_final2, 2026-12-23 20:19): systematic offset
-0.029, 0.050 and 0.034 mV (tt, ss_cold, ff_hot; limit 3); phase margin at 500 pF 75.8, 84.0 and 64.5 deg
-(target 60).
+Bias: IB is sunk by the bias block, one unit of 0.125 uA in either state. Every PMOS of the mirror and output
+stage is the unit w 2 l 1 (XMP0's size, the diode), every output NMOS the unit w 2 l 1; a group of N units is
+written m=N.
+- Keep: the tail is sixteen units in series (one sixteenth of the diode's W/L, so that it tracks the unit over the
+  corners): about 8 nA, so gm1/Cc puts the crossing at 1.4 to 1.6 kHz at every corner and load, far under the
+  output pole gm5/CL even at 500 pF, where the keep stage's gm5 is least. The output stage is 5 NMOS units on o1
+  and 5 PMOS units on ibl (tied to IB through XSR): 0.63 uA, deep in weak inversion (gm/Id about 22), the current
+  that puts gm5/(2 pi 500 pF) well above the crossing. Slew in keep: 8 nA into Cc, about 1 mV/us.
+- Boost: eight more tail units behind the drain switch XSWT (1.0 uA, slew 0.13 V/us into Cc), and fifty more
+  units on each side of the output stage, switched at their gates (g5b to o1 or VNEG, g6b to ibl or VDD), never
+  at a node that would float in keep. Each boost group runs at its keep group's current density, so o1 and ibl
+  rest at the same voltages in both states and the switch-over moves PW by no more than the offsets' difference
+  (about 1 mV). The zero of Rz and Cc does not scale with the bias: Rz is set for the boost state (zero near
+  140 kHz, under the output pole at 500 pF); in keep the loop crosses a hundred times lower, where Rz plays no part.
+  In boost at 500 pF the loop crosses above the output pole and takes its margin from that zero, which sits
+  highest at ff_hot (res low, 125 C), while a lower zero or more output units lift the crossing at 50 pF into the
+  higher poles at ss_cold: eight tail units (twelve left 59 deg at ff_hot, drawn) lower the crossing at every load.
+- Class AB in boost: ibl follows IB through about 1 Mohm (five res_high_po units) and follows o1 through Cq (3.2
+  pF) above about 60 kHz (tau about 2.5 us), so a falling o1 turns the output PMOS on (the full step up, PW
+  sourced on demand) and a rising one turns it off. In keep ibl is tied to IB, and Cq's other plate q sits on o1r,
+  a replica of o1's level (one output unit pair, the NMOS as a diode), so that Cq neither loads o1 nor carries a
+  VDD step's charge into it. The NMOS switches take bb = NOT BSTB and kk = NOT BST (two small inverters), which
+  the level shifter's order (BST rises before BSTB falls, BSTB rises before BST falls) keeps from being high at
+  once; with BST and BSTB on two NMOS switches of one node, o1 was pulled 0.15 V down at each end of a boost.
+- At the end of a boost the tail falls 125-fold and o1a falls about 0.2 V; XM4 would mirror the charge that XM3
+  takes from o1a out of o1, and the keep loop would take some 100 us to undo what that does to PW. XCY (48 fF from
+  o1a to BST) takes the charge as BST falls. o1a's fall grows with temperature and BST's swing with the corner's
+  supplies, so no one size cancels it at every corner: PW still moves a few mV in the 100 us after a boost (see
+  the settling below).
+
+Offset (untrimmed PW error, 15 mV at every code, corner and mismatch sample): the pair and the mirror are 64 um2 a
+device, the mirror long (w 8 l 8) so that its share stays under the pair's. The output units run at the mirror's
+density in either state, so o1 rests near o1a and the systematic offset stays under 1 mV.
+DIS (VNEG..VDD, from vneg_ok's BAD: high while the rail is bad) pulls o1 and o1a to VNEG and ibl to VDD (XMDIS3,
+through an inverter), so the output stage is off whatever the code was (IB is held at VDD by the bias block at the
+same time, which cuts the tail and the load): nothing flows into a drooping VNEG from this block.
+
+Power at tt (the buffer alone with its bias unit, VDD 1.8 V, VNEG -1.0 V, a unity follower into 200 pF at 0 to
+-0.62 V, operating point, run pwr_tt, 2026-12-24): keep 0.96 to 0.99 uA from VDD and 0.83 to 0.86 uA into VNEG,
+2.55 to 2.64 uW; boost 8.77 to 9.18 uA and 8.65 to 9.06 uA, 24.4 to 25.6 uW (the class-A buffer before: 78 uW).
+Railed at code 31 the code does not move and the buffer stays in keep (2.6 uW); toggling in range the code moves
+at every decision, one clock of boost in each wait of sixteen: 2.6 + (25.0 - 2.6)/16, about 4.0 uW.
+
+Measured on the schematic buffer (`signoff sim signoff/cuewell.toml ... --schematic`, 2026-12-24):
+- phase margin (pm, 50 to 500 pF, both codes, both states): worst 62.3 deg (ff_hot, 500 pF, boost); keep worst
+  65.2 (ff_hot, 500 pF), at 50 pF 86.0 to 87.1; boost worst at ss_cold 72.6 (50 pF); crossings 1.4 to 1.6 kHz in
+  keep, 111 kHz (ff_hot, 500 pF) to 1.30 MHz (ss_cold, 50 pF) in boost (runs pm_tt_a, pm_corners_a).
+- settling (settle, BOOST high for the step's clock, then keep): 11.7 us at ss_cold, 200 pF (limit 20); 19.5 us
+  at ss_cold, 500 pF; PW's peak after the full step up (code 31 to 0) 0.028 V at ss_cold, 500 pF and 0.032 V at
+  ff_hot, 500 pF (was 0.193 and 0.147 V with the class-A buffer) (runs settle_ss_b, settle_tf_b).
+- a domain's kick (kick, keep, code 15 and 31, 200 pF split half to VDD): peak 49.7 to 49.9 mV (half the 100 mV
+  step, through the split load); back within 5 mV in 98 us (ss_cold), 114 us (tt), 134 us (ff_hot), the VDD's
+  fall the slower edge (limit 200) (runs kick_tt, kick_sf).
+
+Layout (layout/buffer.tcl, doc/img/buffer.png; 296.4 x 103.1 um, 30,565 um2). Rows, bottom to top: the PMOS
+row (gate contacts below, its gate channel under it), one wide m2 OUT bus, the NMOS row (gate contacts above), its
+gate channel, a p+ tap row, the six res_high_po bodies lying along x, and the MIM row on top. The input pair has an
+n-well of its own tied to the tail; each pair device is four fingers of w 4 l 4 in one orientation, D A B B A A B B
+A D (A = XM1, B = XM2: common centroid, dummies at the tail). The mirror load is two fingers of w 4 l 8 a device,
+D A B B A D (dummies at VNEG). The VDD n-well holds D, the keep tail's sixteen series units (each unit's source
+joined to the next one's drain by a short m2 link, all links on one shared track), the IB diode, the twelve boost
+tail units and their drain switch, the small switches, inverters and the replica unit, the 5 keep and 50 boost
+output units, D; the NMOS row holds the mirror, the DIS switches, the inverters, the boost and Cq switches, the
+replica diode, then D, the 5 keep and 50 boost output units, D. Every output unit reaches OUT with one short m1
+line; the lines of both rows end on one m1 strip along the OUT bus (the rows' pitches differ, so an NMOS drain's
+via may fall beside a PMOS drain's), and five 2 um m3 straps bring OUT down from the six Miller units' joined bottom
+plate. The NMOS devices and the resistors (body VNEG) sit in one p-well at VNEG (5 V p+ ring) inside a deep n-well
+tied to VDD. Rz lies next to the Miller units; its nz end rises on stacked vias to the m4 bar that joins their top
+plates. XCY sits left of the Miller units, Cq right of them. Nets seen in more than one channel, or at a resistor's
+head or a capacitor's plate, meet on m3 columns: BST, o1a, IB, DIS, BSTB, disb, bb and kk at the left; ibl, q, o1,
+VDD, g5b, g6b and o1r at the right, each only as long as the ys it joins. The PMOS row (270 um) sets the cell's
+width.
 
 ### vneg_ok
 
@@ -354,9 +398,11 @@ the 10 us ramp into PW (+0.314 V). A stiff rail shows the depth the buffer needs
 mirrors of the bench's IBIAS (1 uA from VDD, 10 Mohm across: about 1.12 uA reaches the diode).
 Unit nfet_01v8 w 1 l 4 at 0.125 uA (long: low Vds sensitivity, sigma(dVt) ~2 mV); nine units in the
 diode. IB_CMP: two units sink 0.25 uA from a PMOS diode, mirrored 1:1 and sourced into the
-comparator's NMOS diode. IB_BUF: eight units SINK 1 uA from the buffer's PMOS diode (the buffer
-mirrors it up from VDD); while OK is low the sink is opened and IB_BUF is pulled to VDD, so every
-PMOS source in the buffer is off and the buffer draws nothing into VNEG. All devices sit between
+comparator's NMOS diode. IB_BUF: one unit SINKS 0.125 uA from the buffer's PMOS diode in keep and in
+boost alike (the buffer mirrors it up from VDD and switches its own boost groups, each at its keep group's
+current density, so its diode's current need not change; the BOOST pin is not used here); while OK is low
+the sink is opened and IB_BUF is pulled to VDD, so every PMOS source in the buffer is off and the buffer
+draws nothing into VNEG. All devices sit between
 VDD and VSS (<= 1.98 V): 1.8 V devices. VNEG is not used here.
 
 ### dac

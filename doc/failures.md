@@ -435,3 +435,34 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     mismatches, 0 codes with TFLAG high (0.130471, 0, 0 in ci10 with ngspice's 10 us fallback, 0.13046 in ci8);
     sample 11 trips at 14 = its balance, as in ci8 and ci10 (`signoff sim` runs opt_te and opt_tr, 2026-12-24
     00:46). signoff still notes the fallback, which the decks now make 1 s long.
+75. **The buffer's full step down took 50 us to settle at ss_cold, 200 pF, with the low-power buffer** (run
+    settle_ss_a, bench settle, ss_cold, 2026-12-24; 31 us at 500 pF): PW stood at +44 mV when the step came and
+    rose for 17 us before it fell. Cause: the bench held BOOST low from the start, so after vneg_ok's release PW
+    left the rail-fault state in keep (8 nA of tail, 1 mV/us), which the search never does: BOOST is high while
+    the loop is cleared (OK low) and for the clocks after its release. Fix: the bench drives BOOST as the search
+    does, high from the start to the end of the first step's clock: 11.7 us (run settle_ss_b, schematic).
+76. **dacbuf's operating points failed in half the mismatch samples** (runs dacbuf_tt_a and dacbuf_tt_b, tt,
+    2026-12-24: "Transient op failed, timestep too small" at codes 3, 13 or 20 of samples 1, 4 and 6). Cause: each
+    .dc point went straight to ngspice's transient operating point (optran 1 0 0), which stopped in some samples
+    whether its steps were 50 or 100 us; at gmin 1e-15 S gmin stepping converged at tt but missed most points at
+    ss_cold, where one sample in three still failed (run dacbuf_c). Fix: Newton, then gmin stepping, then the
+    transient operating point, at gmin 1e-13 S (0.1 pA a node at 1 V against 4 nA a side of the keep pair): every
+    point converged by gmin stepping at tt and ss_cold, at the values that 1e-15 S gave where it converged
+    (4.5775 against 4.5798 mV, tt sample 70001), in about 15 CPU s a run.
+77. **A deck rerun by hand gave other figures than the same deck under `signoff sim`** (settle at ss_cold,
+    200 pF: 10.9 against 50.0 us; dacbuf tt sample 70001: 1.68 against 4.42 mV at code 0; 2026-12-24). Cause: signoff
+    runs ngspice with its own .spiceinit (in the run folder's spice/: ngbehavior=hsa, xtrtol and others), which
+    changes how the mismatch parameters are drawn and which start the operating point finds; a hand run reads
+    none. Fix: hand reruns of a signoff deck set SPICE_USERINIT_DIR to that folder; no figure was taken from a run
+    without it.
+78. **The redrawn buffer failed DRC: m1 spacing at the OUT bus** (run buf_drclvs1, `signoff run signoff/buffer.toml
+    --only drc,lvs`, 2026-12-24: 81 KLayout m1.2, 162 Magic met1.2, at y 14.2 um under the output arrays). Cause:
+    the PMOS and NMOS rows' pitches now differ, so an NMOS output drain's via to the bus fell 0.42 um from a PMOS
+    drain's, their m1 pads 0.06 um apart (one net, so the script's line check let it pass). Fix: all of OUT's vias
+    sit on one m1 strip along the bus (only OUT's lines reach the bus's height). LVS matched at once.
+79. **buffer_alone_pm at ff_hot: 59.4 deg on the extracted buffer** (run buf_run1, `signoff run signoff/buffer.toml`,
+    2026-12-24; 500 pF, boost, code 0; 61.3 on the schematic). Cause: in boost at 500 pF the loop crosses above the
+    output pole and takes its margin from Rz's zero, which sits highest at ff_hot (res low, 125 C); a larger Rz
+    alone cost ss_cold at 50 pF (46 deg with 180 kohm), more boost output units likewise (57 deg with 65). Fix: the
+    boost tail from twelve units to eight (1.0 uA: the crossing falls at every load) and Rz from 127 to 150 kohm
+    (w 0.35 l 150): 64.2 deg at ff_hot (run buf_run2), and in the core 65.1 deg worst (run pm_x).
