@@ -112,19 +112,12 @@ RTC4 TCODE4 0 1k
 xdut VDD 0 VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
 + PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB cuewell
 .control
-<<<<<<< HEAD
-save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
+save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4){probe_save}
 {{power_save}}
 * largest step 10 us: CLK reaches no transistor, only the search's input bridge; a largest step of
 * 2 us cost 1.2 times the CPU for the same decisions (inrange, tt, 125 C, level 1, 2026-12-23)
-tran 1u {tstop} 0 10u
-{{power}}
-=======
-save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4){probe_save}
-* largest step 10 us: CLK reaches no transistor, only the search's input bridge; a largest step of
-* 2 us cost 1.2 times the CPU for the same decisions (inrange, tt, 125 C, level 1, 2026-12-23)
 tran 1u {tstop} 0 10u{probe_wr}
->>>>>>> lean
+{{power}}
 linearize v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 wrdata codes.txt v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 .endc
@@ -232,7 +225,6 @@ def moving_test_source(itest, itest_to, t_move):
             f"*(1 - exp(-max(v(SNSB), 0)/0.1)) + 1e-12*v(SNSB)")
 
 
-<<<<<<< HEAD
 def power_lines(t_stop):
     """Control lines (a save before the transient, the rest after it) for the mean power from VDD and the rail over
     the last four waits, counted as bench power counts it: IBIAS's source hangs from VDD, so it is in VDD's current;
@@ -260,7 +252,8 @@ def print_power(log):
     print(f"p_uw = {p * 1e6:.4f}")
     print(f"i_vdd_ua = {-i_vdd * 1e6:.4f}")
     print(f"i_vneg_ua = {i_vneg * 1e6:.4f}")
-=======
+
+
 def probe_report(folder, core, itest, target, t, codes, t_stop):
     """V(A) - V(B) where the synchroniser takes the flag (2 clocks before each decision), against the flag's
     static trip: a .dc of the core with A free over codes target - 4 .. target + 4."""
@@ -288,7 +281,6 @@ def probe_report(folder, core, itest, target, t, codes, t_stop):
         st = static.get(c_wait, "-")
         print(f"decision at {e * TCLK * 1e3:.3f} ms: code {c_wait}, A-B {amb:+.3f} mV, flag {fl}, static {st}"
               f"{'  LEAN' if st != '-' and fl != st else ''}")
->>>>>>> lean
 
 
 def report(seen, balance_code, suffix=""):
@@ -347,14 +339,10 @@ def main():
     deck = LOOP_DECK.format(
         cells=header_and_cells(), core=core, top=with_root(ROOT / "ip" / "cuewell.sp"), tclk=f"{TCLK:.12g}",
         env=loop_environment(), test=test, treset=f"{T_RESET:.9g}", treset_on=f"{T_RESET + 10e-9:.9g}",
-<<<<<<< HEAD
-        tstop=f"{t_stop:.9g}")
-    power_save, power = power_lines(t_stop)
-    deck = deck.replace("{power_save}", power_save, 1).replace("{power}", power, 1)
-=======
         tstop=f"{t_stop:.9g}", probe_save=" v(SNSA) v(SNSB) v(PW) v(xdut.flag)" if probe else "",
         probe_wr="\nwrdata probe.txt v(SNSA) v(SNSB) v(PW) v(xdut.flag)" if probe else "")
->>>>>>> lean
+    power_save, power = power_lines(t_stop)
+    deck = deck.replace("{power_save}", power_save, 1).replace("{power}", power, 1)
     (folder / "codes.txt").unlink(missing_ok=True)
     log = run(folder, "loop", deck)
     t, bits = table(folder / "codes.txt", 5)
