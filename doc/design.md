@@ -220,9 +220,23 @@ measured are saved.
 
 ## Budgets
 
-- Power at tt: buffer 2.6 uW in keep and 25 uW in a boost clock (about 4.0 uW while the code toggles in range,
-  one boost clock a wait), bias 6, comparator 1, the rest under 2.
-  The search's logic: 0.054 uW at tt (routed, bench flow, signoff sim, 2026-12-23 02:23).
+- Power at tt, 25 C, railed at code 31 (bench power, run pw4, `signoff sim signoff/cuewell.toml power --corner
+  tt,ss_cold,ff_hot`, 2026-12-24 06:06 to 06:10): 5.61 uW (limit 10, row quiescent_power_low: met); 4.72 uW at
+  ss_cold (-40 C) and 8.23 uW at ff_hot (125 C). By block at tt (an ammeter on each block's VDD, VNEG, VREFN and
+  IBIAS pins in a scratch copy of the same deck, run pwb4, 06:12; P = VDD I(VDD) + abs(VNEG) I(VNEG)): buffer
+  2.64 uW (0.988 uA from VDD, 0.861 uA into the rail), IBIAS's 1.12 uA 2.02 uW (the bench's source hangs from VDD,
+  so the diode's current is counted), vneg_ok 0.56 uW (0.223 and 0.161 uA), comparator 0.25 uW (0.141 uA: its tail
+  and output stage), the bias block's copies 0.14 uW (77 nA), the level shifters and the mirror 2 nW. VREFN's
+  1.20 uA through the DAC's string (0.75 uW) is not a supply and is not counted. The search's logic: 0.054 uW at
+  tt (routed, bench flow, signoff sim, 2026-12-23 02:23).
+- Power toggling at the balance (bench inrange, level 2, tt, 25 C, the balance at code 15, the loop settled
+  14/15: run ir4, `signoff sim signoff/cuewell.toml inrange --corner tt --at temp=25 --at level=2 --at ripple=0`,
+  2026-12-24 06:17 to 06:19): 6.77 uW (limit 10, row quiescent_power_toggling: met), the buffer's boost for the
+  clock after each of the four decisions adding 1.16 uW to the railed figure.
+- Sense nodes: A and B within 10 mV of where they settle, half a wait (244 us) after the code steps from 30 to 31,
+  at ss, 25 C: 1.02 mV (A) and 1.22 mV (B) against a run held at 31, and A - B 0.37 mV apart where the next
+  decision reads it (bench sense_settle, `--corner ss_cold --at temp=25`, run sset4, 2026-12-24 06:21, the drawn
+  cells extracted): met. The first cut's 11.2 mV came from a scratch transient that was not run again.
 - PW error: reference source 1.2 mV, string and tree 2, buffer offset (untrimmed, 64 um2 devices) and gain
   about 4, leakage 1.
 - Trip: the comparator's offset and hysteresis, referred to A's integrated current difference, are a few
@@ -310,9 +324,10 @@ the new code's current difference; the offset is cancelled in the next decision.
 OTA, not from B: a short from A to B takes it from the mirror's diode node, which P2 then makes good and
 P1 mirrors twice into A (doc/failures.md). Off, the switch's gate sits at VDD, above Y and INP.
 Budget at tt: IB 65 nA (the bias block's copy) + tail 0.13 uA + the output stage's 12 nA at most + Ih 4 nA in
-tester mode; with the bias block's comparator branch, 0.15 uA from VDD railed, 0.28 uW (ammeters per block in
-a scratch copy of the power bench, tt, 2026-12-24: 80 nA in the comparator, 74 nA in the bias block; the first
-cut's 0.92 uA, 1.7 uW).
+tester mode. Measured railed at code 31 (ammeters on each block's pins in a scratch copy of the power bench, run
+pwb4, tt, 2026-12-24 06:12): 141 nA from VDD into the comparator (its tail and output stage) and 77 nA into the
+bias block (the comparator branch's stack and copy, IB among them), 0.39 uW together; the first cut's 0.92 uA,
+1.7 uW.
 Measured, the drawn comparator alone (benches/comparator_trip.sp with IB 65 nA, `signoff run
 signoff/comparator.toml`, 2026-12-24 03:52): offset 2.81 to 4.11 mV (ff_hot; limit 5), hysteresis 3.48 to 7.70
 mV (ff_hot; limit 1 to 10); the first cut gave 3.23 to 4.01 and 3.26 to 6.06. In the loop, the in-range bench
@@ -446,7 +461,11 @@ IBIAS OK BAD; IBIAS is the bias block's diode node. OK means the rail, the bias 
   release, run rel_b, 2026-12-24 05:19; the bench's IBIAS follows VDD below 1.5 V); never within a 10 us VDD
   ramp. In the whole IP (sequence case 5, the rail kept, tester mode at code 31) OK rises 16.1, 25.0 and 36.8 us
   after VDD is back above 1.2 V from the droop and 15.6, 22.6 and 33.5 us from the cycle (ff_hot, tt, ss_cold,
-  200 pF; run sq2, 2026-12-24 05:09 to 05:16). The first cut in the same bench: 48.3 us after VDD at
+  200 pF; run sq2, 2026-12-24 05:09 to 05:16); with the low-power buffer, 50 to 500 pF, 15.8 to 16.2, 24.4 to 24.9
+  and 36.1 to 36.9 us from the droop and 15.4 to 15.6, 23.0 to 23.6 and 33.3 to 33.8 us from the cycle, OK never
+  above VDD/2 from 3 us after VDD fell below 1.05 V until 14 us after it was back above 1.2 V (run sq4,
+  `signoff sim signoff/cuewell.toml sequence --corner tt,ss_cold,ff_hot --at cload=5e-11,2e-10,5e-10`,
+  2026-12-24 06:13 to 06:27). The first cut in the same bench: 48.3 us after VDD at
   ss_cold, and after the cycle OK was already high before VDD reached full (run rel_o). It falls
   when X rises: 17, 29 and 63 us after the rail starts to fall (10 us to 0 V) in the same runs, the time that
   the pull-ups take to lift X. XI's pull-up is starved from the bias copy (31 nA; with no bias XI stays low),
@@ -458,13 +477,18 @@ IBIAS OK BAD; IBIAS is the bias block's diode node. OK means the rail, the bias 
 - **Clamps.** Active clamp XMCL (5 V NMOS, body at VNEG): PW to VSS while OK is low, gate BAD = VDD. Start-up
   clamp XMSU (nfet_01v8_lvt w 200 l 0.5 in the p-well PW itself): its gate GSU is coupled to VDD by XCG
   (60 x 60 um, about 7 pF, about 90 % of VDD), so it conducts from VDD about 0.5 V on, before any 5 V device can;
-  PW peaks about 0.24 V at VDD about 0.5 V in a 10 us ramp into 500 pF at ss -40 C. XMGD pulls GSU to VNEG at
-  the release, and GSU stays there until VDD falls below its gate, when XMGU takes it back to VDD. GSU never
-  exceeds VDD: thin oxide safe. On the second ramp of a VDD cycle GSU peaks 1.76, 1.61 and 1.91 V (tt, ss_cold,
-  ff_hot), as on a first power-up (sequence case 5, run sq2, 2026-12-24 05:09 to 05:16).
+  PW peaks about 0.24 V at VDD about 0.5 V in a 10 us ramp into 500 pF at ss -40 C. After the release the clamps
+  are off and PW is the buffer's: at ss_cold, 50 pF the low-power buffer's start from DIS lifts it to 0.305 V
+  100 us after OK (limit 0.3; doc/failures.md, 90; signoff/pending); holding the clamps past OK did not mend
+  it. XMGD pulls GSU to VNEG at the release, and GSU stays there until VDD falls below its gate, when XMGU takes
+  it back to VDD. GSU never exceeds VDD: thin oxide safe. On the second ramp of a VDD cycle GSU peaks 1.76, 1.61
+  and 1.91 V (tt, ss_cold, ff_hot), as on a first power-up (sequence case 5, run sq2, 2026-12-24 05:09 to 05:16;
+  the same in run sq4).
 - Static current, released (a scratch deck of the bias block, the comparator's schematic and vneg_ok in the
   release bench's circuit, an ammeter on each block's supplies, mean over 250 to 300 us, 2026-12-24): 223 nA from
   VDD and 162 nA into VNEG at tt, 0.56 uW; 194 and 134 nA at ss_cold (-40 C), 256 and 193 nA at ff_hot (125 C).
+  In the whole IP railed at code 31 (ammeters on vneg_ok's pins in a scratch copy of the power bench, run pwb4,
+  tt, 2026-12-24 06:12): 223 nA from VDD and 161 nA into VNEG, 0.56 uW.
   The branches at tt: the bias copy XMBN 63 nA (VDD to VSS), XMVN 73 nA, the pull-up chain into the detector
   47 nA and XMBG into XMND 43 nA (each VDD to VNEG). Before the copy was halved: 291 and 164 nA at tt, 0.69 uW.
   XMVN's sink runs to VNEG, across 2.8 V, so that the gate holds at VDD = 0. Half of it, under two PMOS in

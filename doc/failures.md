@@ -548,3 +548,23 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     alone cost ss_cold at 50 pF (46 deg with 180 kohm), more boost output units likewise (57 deg with 65). Fix: the
     boost tail from twelve units to eight (1.0 uA: the crossing falls at every load) and Rz from 127 to 150 kohm
     (w 0.35 l 150): 64.2 deg at ff_hot (run buf_run2), and in the core 65.1 deg worst (run pm_x).
+90. **PW reached 0.305 V at ss_cold, 50 pF, after the release of a power-up** (row sequence_pw_loads, limit 0.3 V;
+    run sq4, `signoff sim signoff/cuewell.toml sequence --corner tt,ss_cold,ff_hot --at cload=5e-11,2e-10,5e-10`,
+    2026-12-24 06:13 to 06:27, the IP with the low-power buffer; case 3, the rail first and VDD in 10 us, and case
+    6 on the same ramp). The peak comes 100 us after OK rises, not in the ramp: the clamps hold PW at 0 V until OK
+    (a hand rerun of case 3 alone from the deck of run sq4, its spice/ as SPICE_USERINIT_DIR). Cause: the buffer
+    leaves DIS in boost (the loop's reset) with IB at VDD. IB falls on the bias block's 0.125 uA and ibl with it
+    through the 1 Mohm chain, and Cq (on o1 in boost) drags o1 to 0.29 V below VNEG: the output NMOS is off while
+    the output PMOS comes on. Once the tail conducts (25 us after OK) o1 climbs, Cq lifts ibl 80 to 110 mV above IB,
+    and that much current flows back into IB through the 1 Mohm, against the unit's 125 nA: IB stays 40 to 100 mV
+    above its settled 0.486 V, the tail runs far below its 1 uA, o1 takes 80 us to reach its level, and PW rises
+    from -0.05 to 0.305 V meanwhile; the keep state that follows brings it down at 0.7 mV/us. Tried on the same
+    case in scratch copies of vneg_ok: DIS and the active clamp held 40 us past OK (an RC on BAD): 0.425 V, since
+    IB cannot settle while DIS holds ibl at VDD (the 1 Mohm then carries the unit's whole current) and boost ended
+    first; the active clamp alone held on a gate decaying over 300 us: 0.270 V within the case, the clamp at a gate
+    of 1.0 to 1.3 V being too weak for the boost output; the start-up clamp's gate let down on 62 nA (XMGD
+    starved, GSU under 0.4 V 160 us after OK): PW 0.024 V while clamped, but the buffer wound up against the clamp
+    (o1 0.7 V below its balance) and PW rose to 0.427 V when the clamp let go, until the next decision's boost
+    (the case run to 900 us). Open: none of the three mends it; the fix belongs to the buffer's
+    start from DIS (the path from o1 through Cq and the 1 Mohm chain into IB while IB settles). The next highest
+    peaks: 0.264 V (ss_cold, 500 pF, cases 8 and 9) and 0.256 V (tt, 50 pF, case 4).
