@@ -128,3 +128,23 @@ def test_main_prints_the_section(tmp_path, capsys):
     out = capsys.readouterr().out
     assert out.startswith(breakeven.BEGIN) and out.rstrip().endswith(breakeven.END)
     assert "1.25 m of off standard-Vt NMOS" in out
+
+
+def test_the_headline_leads_with_the_new_design(tmp_path, capsys):
+    # the new design at a tenth of the power: net 0.125 m at tt, against the design as it was at 1.25 m
+    write_run(tmp_path)
+    args = [str(tmp_path), "--run-note", "synthetic"]
+    for p in POWER:
+        args += ["--power", p]
+    args += ["--power-new", f"tt={P_UW / 10}@new run"]
+    assert breakeven.main(args) == 0
+    out = " ".join(capsys.readouterr().out.split())     # the section is wrapped at the datasheet's width
+    assert "At 1.00 uW (the design as it is)" in out and "more than 0.125 m of off standard-Vt NMOS" in out
+    assert "At 10.0 uW (the design as it was) the same took 1.25 m" in out
+
+
+def test_cell_counts_read_as_words():
+    assert breakeven.count(115e3) == "about 120 thousand"
+    assert breakeven.count(1.9e6) == "about 1.9 million"
+    assert breakeven.count(999e3) == "about 1 million"
+    assert breakeven.count(math.inf) == "no number of"
