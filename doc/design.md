@@ -232,7 +232,9 @@ measured are saved.
 - Power toggling at the balance (bench inrange, level 2, tt, 25 C, the balance at code 15, the loop settled
   14/15: run ir4, `signoff sim signoff/cuewell.toml inrange --corner tt --at temp=25 --at level=2 --at ripple=0`,
   2026-12-24 06:17 to 06:19): 6.77 uW (limit 10, row quiescent_power_toggling: met), the buffer's boost for the
-  clock after each of the four decisions adding 1.16 uW to the railed figure.
+  clock after each of the four decisions adding 1.16 uW to the railed figure. At 25 C on the other corners'
+  process and supplies: 5.69 uW (ss_cold) and 8.17 uW (ff_hot), both settled 14/15 (run ir4c, the same command with
+  `--corner ss_cold,ff_hot`, 06:29 to 06:33).
 - Sense nodes: A and B within 10 mV of where they settle, half a wait (244 us) after the code steps from 30 to 31,
   at ss, 25 C: 1.02 mV (A) and 1.22 mV (B) against a run held at 31, and A - B 0.37 mV apart where the next
   decision reads it (bench sense_settle, `--corner ss_cold --at temp=25`, run sset4, 2026-12-24 06:21, the drawn

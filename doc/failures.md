@@ -565,6 +565,11 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     of 1.0 to 1.3 V being too weak for the boost output; the start-up clamp's gate let down on 62 nA (XMGD
     starved, GSU under 0.4 V 160 us after OK): PW 0.024 V while clamped, but the buffer wound up against the clamp
     (o1 0.7 V below its balance) and PW rose to 0.427 V when the clamp let go, until the next decision's boost
-    (the case run to 900 us). Open: none of the three mends it; the fix belongs to the buffer's
-    start from DIS (the path from o1 through Cq and the 1 Mohm chain into IB while IB settles). The next highest
-    peaks: 0.264 V (ss_cold, 500 pF, cases 8 and 9) and 0.256 V (tt, 50 pF, case 4).
+    (the case run to 900 us). The path is confirmed the other way: with the chain's IB end moved to an ideal
+    copy of IB's voltage (a scratch copy of the extracted buffer, no design), IB settles within 10 us of OK and PW
+    peaks 0.127 V, 25 us after OK, settled by 50 us; with the chain's far end on a diode of its own (a 5 V PMOS
+    unit as XMP0, on an ideal 0.125 uA sink that is never switched off, so the ramp itself is not judged), PW rises
+    0.106 V after the release. Open: none of the three changes to vneg_ok mends it; the fix belongs to the buffer's
+    start from DIS (the chain from ibl feeding IB while IB settles); such a diode on a second unit of the bias block
+    would cost about 0.23 uW. The next highest peaks: 0.264 V (ss_cold, 500 pF, cases 8 and 9) and 0.256 V (tt, 50
+    pF, case 4).
