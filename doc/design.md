@@ -227,8 +227,11 @@ measured are saved.
   2.64 uW (0.988 uA from VDD, 0.861 uA into the rail), IBIAS's 1.12 uA 2.02 uW (the bench's source hangs from VDD,
   so the diode's current is counted), vneg_ok 0.56 uW (0.223 and 0.161 uA), comparator 0.25 uW (0.141 uA: its tail
   and output stage), the bias block's copies 0.14 uW (77 nA), the level shifters and the mirror 2 nW. VREFN's
-  1.20 uA through the DAC's string (0.75 uW) is not a supply and is not counted. The search's logic: 0.054 uW at
-  tt (routed, bench flow, signoff sim, 2026-12-23 02:23).
+  1.20 uA through the DAC's string (0.75 uW) is not a supply and is not counted. The same ammeters in copies of
+  run pw4's decks at ss_cold and ff_hot (run pwb4, 06:36 to 06:38): at ss_cold (-40 C) buffer 2.24 uW, IBIAS 1.78,
+  vneg_ok 0.42, comparator 0.19, bias copies 0.10; at ff_hot (125 C) buffer 3.12 uW, IBIAS 2.27, the five code
+  level shifters 1.43 (145 nA each from VDD, against 0.2 nA at tt), vneg_ok 0.73, comparator 0.39, bias copies
+  0.18, the mirror 0.11 (the sense array's current). The search's logic: 0.054 uW at tt (routed, bench flow, signoff sim, 2026-12-23 02:23).
 - Power toggling at the balance (bench inrange, level 2, tt, 25 C, the balance at code 15, the loop settled
   14/15: run ir4, `signoff sim signoff/cuewell.toml inrange --corner tt --at temp=25 --at level=2 --at ripple=0`,
   2026-12-24 06:17 to 06:19): 6.77 uW (limit 10, row quiescent_power_toggling: met), the buffer's boost for the
