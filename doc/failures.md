@@ -567,9 +567,10 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     (o1 0.7 V below its balance) and PW rose to 0.427 V when the clamp let go, until the next decision's boost
     (the case run to 900 us). The path is confirmed the other way: with the chain's IB end moved to an ideal
     copy of IB's voltage (a scratch copy of the extracted buffer, no design), IB settles within 10 us of OK and PW
-    peaks 0.127 V, 25 us after OK, settled by 50 us; with the chain's far end on a diode of its own (a 5 V PMOS
-    unit as XMP0, on an ideal 0.125 uA sink that is never switched off, so the ramp itself is not judged), PW rises
-    0.106 V after the release. Open: none of the three changes to vneg_ok mends it; the fix belongs to the buffer's
-    start from DIS (the chain from ibl feeding IB while IB settles); such a diode on a second unit of the bias block
-    would cost about 0.23 uW. The next highest peaks: 0.264 V (ss_cold, 500 pF, cases 8 and 9) and 0.256 V (tt, 50
-    pF, case 4).
+    peaks 0.127 V, 25 us after OK, settled by 50 us. A mend, studied in scratch copies of all nine runs of sq4
+    (the extracted buffer with one device added, no layout): the chain's far end on a diode of its own (a 5 V PMOS
+    unit as XMP0) fed by a second unit of the bias block, switched by OK as IB_BUF is (0.125 uA more from VDD,
+    about 0.23 uW at tt): PW peaks 0.202 V at ss_cold, 50 pF (0.161 at tt, 0.103 at ff_hot), the worst of the nine
+    0.265 V (ss_cold, 500 pF, cases 8 and 9, unchanged), every sequence row met (2026-12-24 06:40 to 06:50). Open:
+    none of the three changes to vneg_ok mends it; the mend changes the buffer, its drawing and the core's wiring.
+    The next highest peaks in run sq4: 0.264 V (ss_cold, 500 pF, cases 8 and 9) and 0.256 V (tt, 50 pF, case 4).
