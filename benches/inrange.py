@@ -8,8 +8,9 @@ settled_toggle, error_codes; with `to`, the same with _up before the move, then 
 method, and the runs behind its wait counts, are in doc/attempts/loop_in_range.md ("The bench").
 Study parameters (no row sets them): target (any balance code), itest (the test current in amperes, in place of the
 sizing: a balance anywhere in a code's step, such as just above a boundary) and probe (1: V(A) - V(B) where the
-synchroniser's first flop takes the flag, 2 clocks before each decision, the flag there, and the static flag at
-that code from a .dc of the core with A free). Exits non-zero only when a simulation fails.
+synchroniser's first flop takes the flag, 2 clocks before each decision, PW and the flag there, and the static flag at
+that code from a .dc of the core with A free), mcomp (the stacks' middle nodes joined and driven from the code bits,
+benches/lean.py). Exits non-zero only when a simulation fails.
 """
 
 import os
@@ -18,8 +19,21 @@ import re
 
 import numpy as np
 
-from monitor import ENVIRONMENT, TCLK, WAIT, decision_codes, header_and_cells, run, table, test_source, \
-    with_root, ROOT
+from monitor import ENVIRONMENT, TCLK, WAIT, decision_codes, run, table, test_source, with_root, ROOT
+import monitor
+
+MCOMP = float(os.environ.get("SIGNOFF_MCOMP", "0"))   # study parameter mcomp (benches/lean.py, join_mids)
+
+
+def header_and_cells():
+    """The header and the cells' netlist; with the study parameter mcomp, the stacks' middle nodes joined and
+    driven from the code bits (a copy in the run folder, benches/lean.py's join_mids)."""
+    if not MCOMP:
+        return monitor.header_and_cells()
+    from lean import join_mids
+    path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "cells_mcomp.spice"
+    path.write_text(join_mids(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), MCOMP))
+    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {path}\n"
 
 TARGET = {1: 5, 2: 15, 3: 26, 4: 10, 5: 20}   # lower, middle and upper third of 0..31; 4 and 5 between them
 EXTRA = {25: 24, 125: 8}          # waits after the walk to the balance, by temperature (B's recovery) at ss
@@ -59,6 +73,35 @@ option noopiter gminfactor=100
 optran 0 1 1 1m 1 0
 dc VCODE {first} {last} 1
 wrdata {name}.txt i(EHOLD) v(SNSB) v(PW)
+.endc
+.end
+"""
+
+# the comparator's static trip at one code: A held at V(B) + v(VOFF), v swept, the flag at VDD/2
+TRIP_DECK = """inrange: the comparator's static trip at code {code}, A held at B + v (benches/inrange.py)
+{cells}
+{core}
+{env}
+{test}
+VTMODE TMODE 0 0
+VEQ EQ 0 0
+VBOOST BOOST 0 0
+VCODE code 0 {code}
+BC0 C0 0 V={{vdd}}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+BC1 C1 0 V={{vdd}}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+BC2 C2 0 V={{vdd}}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+BC3 C3 0 V={{vdd}}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+BC4 C4 0 V={{vdd}}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+xcore VDD 0 VNEG VREFN IBIAS PW ATEST SNSA SNSB C0 C1 C2 C3 C4 FLAG TMODE OK EQ BOOST cuewell_core
+EHOLD hold 0 SNSB 0 1
+VOFF hold2 hold 0
+RHOLD hold2 SNSA 1
+.control
+save v(FLAG)
+option noopiter gminfactor=100
+optran 0 1 1 1m 1 0
+dc VOFF -8m 4m 0.2m
+wrdata {name}.txt v(FLAG)
 .endc
 .end
 """
@@ -112,19 +155,12 @@ RTC4 TCODE4 0 1k
 xdut VDD 0 VNEG VREFN IBIAS CLK RST_N HOLD TMODE TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
 + PW ATEST TFLAG CODE0 CODE1 CODE2 CODE3 CODE4 SNSA SNSB cuewell
 .control
-<<<<<<< HEAD
-save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
+save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4){probe_save}
 {{power_save}}
 * largest step 10 us: CLK reaches no transistor, only the search's input bridge; a largest step of
 * 2 us cost 1.2 times the CPU for the same decisions (inrange, tt, 125 C, level 1, 2026-12-23)
-tran 1u {tstop} 0 10u
-{{power}}
-=======
-save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4){probe_save}
-* largest step 10 us: CLK reaches no transistor, only the search's input bridge; a largest step of
-* 2 us cost 1.2 times the CPU for the same decisions (inrange, tt, 125 C, level 1, 2026-12-23)
 tran 1u {tstop} 0 10u{probe_wr}
->>>>>>> lean
+{{power}}
 linearize v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 wrdata codes.txt v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 .endc
@@ -232,7 +268,6 @@ def moving_test_source(itest, itest_to, t_move):
             f"*(1 - exp(-max(v(SNSB), 0)/0.1)) + 1e-12*v(SNSB)")
 
 
-<<<<<<< HEAD
 def power_lines(t_stop):
     """Control lines (a save before the transient, the rest after it) for the mean power from VDD and the rail over
     the last four waits, counted as bench power counts it: IBIAS's source hangs from VDD, so it is in VDD's current;
@@ -260,10 +295,12 @@ def print_power(log):
     print(f"p_uw = {p * 1e6:.4f}")
     print(f"i_vdd_ua = {-i_vdd * 1e6:.4f}")
     print(f"i_vneg_ua = {i_vneg * 1e6:.4f}")
-=======
+
+
 def probe_report(folder, core, itest, target, t, codes, t_stop):
     """V(A) - V(B) where the synchroniser takes the flag (2 clocks before each decision), against the flag's
-    static trip: a .dc of the core with A free over codes target - 4 .. target + 4."""
+    static trip: a .dc of the core with A free over codes target - 4 .. target + 4, and the comparator's trip
+    (A held at B + v) at the codes of the last four decisions."""
     first, last = max(0, target - 4), min(31, target + 4)
     deck = FLAG_DECK.format(cells=header_and_cells(), core=core, env=ENVIRONMENT, test=test_source(itest),
                             name="flags", first=first, last=last)
@@ -279,16 +316,35 @@ def probe_report(folder, core, itest, target, t, codes, t_stop):
     k = np.arange(int(t_stop / TCLK))
     held = np.rint(np.interp((k + 0.5) * TCLK, t, codes)).astype(int)
     changed = np.nonzero(held[1:] != held[:-1])[0] + 1
+    if not len(changed):
+        raise SystemExit("inrange: the loop's code never moved, nothing to probe")
     phase = changed[-1] % WAIT
+    # the static trip (A held at B + v) at the codes of the last decisions: the margin of each decision there
+    vtrip = {}
+    for c in sorted(set(int(held[e - 1]) for e in range(phase, len(held), WAIT)[-4:])):
+        deck = TRIP_DECK.format(cells=header_and_cells(), core=core, env=ENVIRONMENT, test=test_source(itest),
+                                name=f"trip{c}", code=c)
+        (folder / f"trip{c}.txt").unlink(missing_ok=True)
+        run(folder, f"trip{c}", deck)
+        voff, v = table(folder / f"trip{c}.txt", 1)
+        hi = np.nonzero(v[:, 0] > vdd / 2)[0]
+        if len(hi) and 0 < hi[0] and np.all(v[hi[0]:, 0] > vdd / 2):
+            j = hi[0]
+            vtrip[c] = 1e3 * float(np.interp(vdd / 2, v[j - 1:j + 1, 0], voff[j - 1:j + 1]))
+            print(f"vtrip_mv_{c} = {vtrip[c]:.4f}")
+        else:
+            print(f"vtrip_mv_{c} = none (the flag does not cross VDD/2 once over -8 to 4 mV)")
     for e in range(phase, len(held), WAIT):
         ts = (e - 2) * TCLK                 # the synchroniser's first flop takes the flag here
         c_wait = int(held[e - 1])           # the code during the wait that this decision judges
         amb = 1e3 * (np.interp(ts, tp, pv[:, 0]) - np.interp(ts, tp, pv[:, 1]))
         fl = int(np.interp(ts, tp, pv[:, 3]) > vdd / 2)
+        pw = 1e3 * np.interp(ts, tp, pv[:, 2])
         st = static.get(c_wait, "-")
-        print(f"decision at {e * TCLK * 1e3:.3f} ms: code {c_wait}, A-B {amb:+.3f} mV, flag {fl}, static {st}"
+        margin = f", A-B - vtrip {amb - vtrip[c_wait]:+.3f} mV" if c_wait in vtrip else ""
+        print(f"decision at {e * TCLK * 1e3:.3f} ms: code {c_wait}, A-B {amb:+.3f} mV{margin}, PW {pw:.2f} mV, "
+              f"flag {fl}, static {st}"
               f"{'  LEAN' if st != '-' and fl != st else ''}")
->>>>>>> lean
 
 
 def report(seen, balance_code, suffix=""):
@@ -307,6 +363,9 @@ def main():
     to = to_level_from_env()
     target = int(float(os.environ.get("SIGNOFF_TARGET", TARGET[level])))
     core = with_root(ROOT / "ip" / "cuewell_core.sp")
+    if MCOMP:
+        from lean import core_with_mids
+        core = core_with_mids(core)
 
     # a study run may set the test current itself (itest, amperes: a balance anywhere in a code's step, such as
     # just above a boundary); no row sets it
@@ -347,16 +406,15 @@ def main():
     deck = LOOP_DECK.format(
         cells=header_and_cells(), core=core, top=with_root(ROOT / "ip" / "cuewell.sp"), tclk=f"{TCLK:.12g}",
         env=loop_environment(), test=test, treset=f"{T_RESET:.9g}", treset_on=f"{T_RESET + 10e-9:.9g}",
-<<<<<<< HEAD
-        tstop=f"{t_stop:.9g}")
-    power_save, power = power_lines(t_stop)
-    deck = deck.replace("{power_save}", power_save, 1).replace("{power}", power, 1)
-=======
         tstop=f"{t_stop:.9g}", probe_save=" v(SNSA) v(SNSB) v(PW) v(xdut.flag)" if probe else "",
         probe_wr="\nwrdata probe.txt v(SNSA) v(SNSB) v(PW) v(xdut.flag)" if probe else "")
->>>>>>> lean
+    power_save, power = power_lines(t_stop)
+    deck = deck.replace("{power_save}", power_save, 1).replace("{power}", power, 1)
     (folder / "codes.txt").unlink(missing_ok=True)
     log = run(folder, "loop", deck)
+    if re.search(r"d_cosim failed|Cannot open shared library", log):
+        # ngspice runs on without the search (its codes stay at 0): a loop that did not run fails the bench
+        raise SystemExit(f"inrange: the search's model did not load (build/search_cosim.so, `make`); see {folder}/loop.log")
     t, bits = table(folder / "codes.txt", 5)
     codes = (bits / vdd) @ (2 ** np.arange(5))
     print(f"itest = {itest:.4e}")

@@ -27,8 +27,10 @@ c is then decided as if it lay below it, and the loop toggles a code low (it lea
                  kb2     entered from c - 1, bcomp's caps doubled
                  a0      entered from c - 1, A held at V(B) while EQ is high (the auto-zero's offset removed:
                          A starts at B, by an ideal conductance to a copy of B that takes nothing from B)
-                 nb, nbd entered from c - 1 and c + 1 with BOOST held low (the buffer's keep bias throughout)
+                 nb, nbd entered from c - 1 and c + 1 with BOOST held low (the buffer's keep bias throughout; with
+                         the low-power buffer PW then takes most of the wait to land its step)
                  eq2, eq2d  entered from c - 1 and c + 1 with EQ high for two clocks (BOOST ends inside it)
+                 bh, bhd  entered from c - 1 and c + 1 with BOOST high from the step to past the sample
                  and the sequences of CASE (walk, tog_up, tog_down, hold, tog_hold), sampled at their last wait
                BOOST is high for the clock after each step that moves the code, as the search drives it. For each
                case, what makes up the sample: B's kick by the step (B at the end of EQ less B before the step),
@@ -44,7 +46,9 @@ thr_up - static, thr_down - static (lean_up, lean_down). Thresholds in fractions
 Row parameters (or SIGNOFF_CODES and SIGNOFF_CASES in the environment, since a string is no .param): codes (one
 code or a list joined by +, else 8, 15 and 22), cases (a list joined by +, else up to a0), kb (bcomp's scale for
 every case, 1 when not set), cb (farads added from B to VSS), ca (farads added from A to ground in the
-transients), cmid (farads from each stack's middle node to VSS), cmp (the comparator's schematic, or a file, in place of its extraction).
+transients), cmid (farads from each stack's middle node to VSS), mcomp (the stacks' middle nodes joined, with
+binary-weighted caps of mcomp farads a unit from the level-shifted code bits to them), cy (the side, um, of the
+buffer's XCY, 4.75 as drawn, 0: none), cmp (the comparator's schematic, or a file, in place of its extraction).
 Exits non-zero when a simulation fails.
 """
 
@@ -133,7 +137,8 @@ VB SNSB 0 {vb}
 * first value, so VPW is set to pw1 - dpw there
 VPW PW pwx {pw1}
 VSTEP pwx 0 pwl(0 {dpw} {t0} {dpw} {t1} 0)
-xsense SNSA SNSB PW 0 VDD sense_array
+xsense SNSA SNSB PW 0 VDD{xbits} sense_array
+{bits}
 .control
 save i(VA) i(VB)
 tran 1u {tstop} 0 10u
@@ -157,6 +162,8 @@ CASE = {
     "nbd": ((+1, 0), 1, False, False, 1),        # entered from c + 1, BOOST held low
     "eq2": ((-1, 0), 1, False, True, 2),         # entered from c - 1, EQ high for two clocks (BOOST ends inside)
     "eq2d": ((+1, 0), 1, False, True, 2),        # entered from c + 1, EQ high for two clocks
+    "bh": ((-1, 0), 1, False, "wait", 1),        # entered from c - 1, BOOST held high past the sample (no end of a
+    "bhd": ((+1, 0), 1, False, "wait", 1),       # boost in the window), and from c + 1
     # sequences, sampled at their last wait (at c): the walk up (five steps up); toggling c - 1 / c and c / c + 1
     # (the fifth wait); entered from c - 1 then one wait with no step; toggling c - 1 / c with each code held
     # two waits
@@ -169,6 +176,7 @@ CASE = {
 # the ideal auto-zero of case a0: 0.1 S from A to ground, driven by A - B, while EQ is high (nothing from B)
 A0 = "BAZ SNSA 0 I = 0.1*(v(SNSA) - v(SNSB))*max(v(EQ), 0)/{vdd}"
 WAIT_T = 16 * TCLK
+MCOMP = float(os.environ.get("SIGNOFF_MCOMP", "0"))      # study parameter mcomp (cells_with_kb)
 
 
 def env_list(name, default, kind=int):
@@ -177,6 +185,36 @@ def env_list(name, default, kind=int):
         return default
     # "+" joins the values where a comma would make signoff's --at run each value on its own
     return tuple(kind(float(x)) if kind is int else x.strip() for x in re.split(r"[,+]", str(value)) if x.strip())
+
+
+def join_mids(text, mcomp):
+    """The netlist with the stacks' middle nodes joined into one (MIDS) and binary-weighted caps from the
+    level-shifted code bits to it (ports MD0..MD4 added to sense_array), as bcomp does for B: a step of the code
+    lifts MIDS by the charge that PW's step takes through the middle diffusions' junctions (mcomp farads a unit;
+    the study of a mend at the cause, doc/attempts/lean.md, attempt 7)."""
+    a = text.find(".subckt sense_array ")
+    b = text.find(".ends", a)
+    mids = set()
+    for line in text[a:b].splitlines():
+        f = line.split()
+        if f and f[0].upper().startswith("X") and len(f) > 4 and "B" in (f[1], f[3]):
+            mids.add(f[3] if f[1] == "B" else f[1])
+    if len(mids) != 30:
+        raise SystemExit(f"found {len(mids)} of the 30 stacks' middle nodes")
+    body = text[a:b]
+    head_end = body.index("\n")
+    body = body[:head_end] + " MD0 MD1 MD2 MD3 MD4" + body[head_end:]
+    body = re.sub(r"(?<![\w.])(" + "|".join(map(re.escape, sorted(mids))) + r")(?![\w.])", "MIDS", body)
+    body += "".join(f"CMC{k} MD{k} MIDS {mcomp * 2 ** k:.6g}\n" for k in range(5))
+    return text[:a] + body + text[b:]
+
+
+def core_with_mids(core):
+    """The core's text with the sense array's bit ports (join_mids) wired to the level-shifted bits d0..d4."""
+    core, n = re.subn(r"(?m)^(xsense SNSA SNSB PW VSS VDD) sense_array", r"\1 d0 d1 d2 d3 d4 sense_array", core)
+    if n != 1:
+        raise SystemExit("no xsense line in the core for mcomp")
+    return core
 
 
 def cells_with_kb(folder):
@@ -216,6 +254,17 @@ def cells_with_kb(folder):
             raise SystemExit(f"lean: found {len(mids)} of the 30 stacks' middle nodes")
         caps = "".join(f"CMID{k} {m} VSS {cmid:.6g}\n" for k, m in enumerate(mids))
         new = new[:b] + caps + new[b:]
+    cy = os.environ.get("SIGNOFF_CY")
+    if cy is not None:
+        # the buffer's XCY (o1a to BST, 4.75 um square, about 48 fF) drawn cy um square, none at 0: the study of what
+        # the buffer does to PW at the end of a boost
+        line = re.compile(r"(?m)^(X\S+ o1a BST sky130_fd_pr__cap_mim_m3_1) l=4\.75 w=4\.75$")
+        side = float(cy)
+        new, n = line.subn((rf"\1 l={side:g} w={side:g}" if side else r"* \1 (removed: study parameter cy = 0)"), new)
+        if n != 1:
+            raise SystemExit(f"lean: found {n} XCY lines in the buffer's netlist")
+    if MCOMP:
+        new = join_mids(new, MCOMP)
     path = folder / "cells_kb.spice"
     path.write_text(new)
     return f".include {os.environ['SIGNOFF_HEADER']}\n.include {path}\n"
@@ -244,7 +293,10 @@ def schedule(codes, vdd, boost_on=True, eqn=1):
         if w:
             eq += [(t, 0.0), (t + EDGE, vdd)]
         eq += [(t + eqn * TCLK, vdd), (t + eqn * TCLK + EDGE, 0.0)]
-        if boost_on and code != codes[w]:
+        if boost_on == "wait" and code != codes[w]:
+            # BOOST held through the whole wait (study cases bh, bhd: no end of a boost before the sample)
+            boost += [(t, 0.0), (t + EDGE, vdd), (t + (SAMPLE + 1) * TCLK, vdd), (t + (SAMPLE + 1) * TCLK + EDGE, 0.0)]
+        elif boost_on and code != codes[w]:
             # BOOST: the buffer's full bias for the clock after a decision that moves the code (rtl/search.sv)
             boost += [(t, 0.0), (t + EDGE, vdd), (t + TCLK, vdd), (t + TCLK + EDGE, 0.0)]
     text = lambda p: "pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in p) + ")"
@@ -286,14 +338,25 @@ def transient(folder, name, core, cells, kb, codes, itest, vdd, a0, boost_on=Tru
     return waits
 
 
-def tail(folder, name, cells, va, vb, pw1, dpw, vdd):
+def tail(folder, name, cells, va, vb, pw1, dpw, vdd, codes=None):
     """The sense array alone: charges (fC) that the singles (A) and the stacks (B) draw between EQ's release and
     the sample, beyond their currents at rest at pw1, after PW steps from pw1 + dpw to pw1."""
     t1 = T0 + TCLK + EDGE + 4e-6
     ts = T0 + SAMPLE * TCLK
+    xbits, bits = "", ""
+    if MCOMP:
+        # the bits on VNEG..VDD step with PW (codes: before, after), as the level shifters drive them
+        found = re.search(r"^\.param vneg\s*=\s*(\S+)", pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(), re.M)
+        if not found:
+            raise SystemExit("lean: no .param vneg in the header")
+        vneg = float(found.group(1))
+        lv = lambda code, k: vdd if (code >> k) & 1 else vneg
+        xbits = " MD0 MD1 MD2 MD3 MD4"
+        bits = "\n".join(f"VMD{k} MD{k} 0 pwl(0 {lv(codes[0], k)} {T0:.9g} {lv(codes[0], k)} {T0 + EDGE:.9g} "
+                         f"{lv(codes[1], k)})" for k in range(5))
     deck = TAIL_DECK.format(cells=cells, env_vdd=f"VDD VDD 0 {vdd}", va=f"{va:.6g}", vb=f"{vb:.6g}",
                             pw1=f"{pw1:.6g}", dpw=f"{dpw:.6g}", pw_rest=f"{pw1 - dpw:.6g}", t0=f"{T0:.9g}", t1=f"{T0 + 2e-6:.9g}",
-                            tstop=f"{ts + 5e-6:.9g}", name=name)
+                            tstop=f"{ts + 5e-6:.9g}", name=name, xbits=xbits, bits=bits)
     for f in (f"{name}.txt", f"{name}_rest.txt"):
         (folder / f).unlink(missing_ok=True)
     run(folder, name, deck)
@@ -315,10 +378,14 @@ def main():
         raise SystemExit(f"lean: codes {codes} must lie in 1..30 and cases {cases} among {CASES}")
     core = with_root(ROOT / "ip" / "cuewell_core.sp")
     cells = cells_with_kb(folder)
+    if MCOMP:
+        core = core_with_mids(core)
     print(f"kb = {kb_row:g}")
     print(f"cb_pf = {float(os.environ.get('SIGNOFF_CB', '0')) * 1e12:g}")
     print(f"ca_pf = {float(os.environ.get('SIGNOFF_CA', '0')) * 1e12:g}")
     print(f"cmid_ff = {float(os.environ.get('SIGNOFF_CMID', '0')) * 1e15:g}")
+    print(f"mcomp_ff = {MCOMP * 1e15:g}")
+    print(f"cy_um = {os.environ.get('SIGNOFF_CY', '4.75')}")
 
     for c in codes:
         # 1. the balance: inet at codes c - 1 and c with no test current, then at two test currents
@@ -403,7 +470,8 @@ def main():
         # share of one code's step over the same time (negative: the decision at c leans to "down")
         dpw = float(pw[0] - pw[1])
         for tag, sign in (("up", 1), ("down", -1)):
-            qa, qb, tw = tail(folder, f"tail{c}_{tag}", cells, va, vb, float(pw[1]), sign * dpw, vdd)
+            qa, qb, tw = tail(folder, f"tail{c}_{tag}", cells, va, vb, float(pw[1]), sign * dpw, vdd,
+                              (c - sign, c))
             print(f"tail_a_fc_{tag}_{c} = {qa:.4f}")
             print(f"tail_b_fc_{tag}_{c} = {qb:.4f}")
             print(f"tail_{tag}_{c} = {-(2 * qb - qa) * 1e-15 / (step * 1e-12 * tw):.4f}")

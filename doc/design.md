@@ -110,11 +110,11 @@ The mend has two parts.
   first: it takes A's charge from B, the mirror's diode node, which P2 makes good over the next wait and P1
   mirrors twice into A, so the loop stopped a code early while walking up (doc/failures.md).
 - **The auto-zero leaves the comparator at its trip point.** The output stage's threshold on Y lies near
-  V(B) at 25 C, where the auto-zero leaves Y, so the static trip lies 0.1 to 0.4 mV (ss, 25 C) and 1.2 mV
-  (tt, 25 C) below the auto-zero's point (bench lean, runs ln_ss_b and ln_tt_b, 2026-12-24; "comparator"
+  V(B) at 25 C, where the auto-zero leaves Y, so the static trip lies 0.1 to 0.5 mV (ss, 25 C) and 0.8 to
+  1.2 mV (tt, 25 C) below the auto-zero's point (bench lean, runs ln_ss_c and ln_tt_c, 2026-12-24; "comparator"
   below). The drawn comparator keeps OUT and EQB away from INP (0.12 and 0.14 fF into A): the release,
-  with its switch's channel charge, moves A - B by -0.18 to -0.27 mV only (case az of the same runs, codes 6
-  to 22), a few hundredths of a code's step.
+  with its switch's channel charge, moves A - B by -0.06 to -0.29 mV only (case az of the same runs, codes 6
+  to 26), a few hundredths of a code's step.
 - **No hysteresis in the loop.** Started at its trip point, a comparator with hysteresis latches on the
   release's kick and then needs A to move by the hysteresis's width. The hysteresis (3 to 7 mV, a 0.028 share
   of the tail steered) is therefore on in tester mode only (HEN = TMODE), where the tester reads the flag as
@@ -151,22 +151,36 @@ estimate, not measured); bcomp cancels the kick, not this lag. The follow bench'
 (ss_cold toggles 24/25 there, within a code) and 12 after the move (at ss_cold 14/15 comes from the 15th to the
 17th decision after it), chosen from runs with 24 of each at every corner.
 
-**A lean against the direction of the step (study, benches/lean.py).** The rows' balances lie mid-step, where
-the loop toggles at the static trip (run pr_tt: tt, 25 C, levels 1 to 3, every decision's flag equal to a .dc
-of the core with A free, 2026-12-24). A balance placed just above a code boundary shows a lean: at ss_cold,
-25 C, balance at 9 and at 16 with inet 0.2 of a step below zero at the code under it, the loop toggles 7/8 and
-14/15 (runs pl_ss_9, pl_ss_16); at tt, 25 C, with 0.1 of a step, balances 7, 16 and 27 toggle 5/6, 14/15 and
-25/26 (runs pl_tt_7, pl_tt_16, pl_tt_27). Measured as the decision's threshold against the static trip, in fractions of
-a step (bench lean, runs ln_ss_b and ln_tt_b), a code entered from below leans low by 0.34 to 0.44 at ss_cold
-(codes 8, 15, 22) and 0.11 to 0.33 at tt (codes 6, 15, 26), 25 C; entered from above, by -0.00 to +0.11. The
-comparator is not the cause (no step: -0.08 to +0.07). The stacks are: their middle node, whose DC value hardly moves with
-PW, follows PW's step through its junction (0.53 of it) and settles back over 0.4 to 1.3 ms at ss, 25 C, so in
-the wait after a step down of PW the stacks draw more than at either code's rest (the sense array alone, A and B
-held, shows a share of -0.45 to -0.73 of a step at ss); after five steps up the lean reaches -0.75 to -1.24,
-which is why a walk up first stops low and creeps up. BOOST's fall with EQ adds about -0.1 at ss: the buffer lets PW dip 30 mV for some
-50 us after the release. EQ held two clocks, bcomp scaled by 1.5, 2 pF at B and 0.85 pF at A were tried and
-none removes it (doc/attempts/lean.md). Open: a mend is in the sense array's middle node or in the buffer's
-change of bias, not in the comparator.
+**A lean against the direction of the step (study, benches/lean.py; doc/attempts/lean.md).** The rows' balances lie
+mid-step, where the loop, once at the balance, toggles at the static trip (runs pr_tt_d and pr_ss_c: tt and
+ss_cold, 25 C, levels 1 to 3, every decision's flag there equal to a .dc of the core with A free, 2026-12-24); at
+ss_cold the lower code keeps only 0.4 to 1.4 mV of A - B against a step of 1.3 to 2.8 mV, and the walk up first
+stops one or two codes low. A balance placed just above a code boundary is decided a code low: at ss_cold, 25 C,
+with inet 0.2 of a step below zero at the code under the balance, balances 9, 16 and 23 toggle 7/8, 14/15 and 21/22
+(runs pl_ss_9, pl_ss_16, pl_ss_23); at tt, 25 C, with 0.1 of a step, balances 7, 16 and 27 toggle 5/6, 14/15 and
+25/26 (pl_tt_7, pl_tt_16, pl_tt_27). As the decision's threshold against the static trip, in fractions of a step
+(bench lean, runs ln_ss_c and ln_tt_c, with the low-power buffer), a code entered from below leans low by 0.46 to
+0.47 at ss_cold (codes 8, 15, 22) and 0.14 to 0.37 at tt (codes 6, 15, 26), 25 C; entered from above, by -0.04 to
++0.09. The comparator is not the cause (no step: -0.08 to +0.08). The stacks are: their middle node, whose DC value
+hardly moves with PW, follows PW's step through its junction (0.53 of it) and settles back over 0.4 to 1.3 ms at
+ss, 25 C, so in the wait after a step down of PW the stacks draw more than at either code's rest (the sense array
+alone, A and B held: -0.45 to -0.74 of a step at ss_cold). The lag adds up over a walk (five steps up: -0.76 and
+-1.25 at codes 8 and 15, run ln_ss_seq_c), which is why a walk up first stops low and creeps up. The low-power
+buffer took away the interim buffer's 30 mV dip of PW at the release (PW now moves by less than 0.3 mV across it),
+but the end of each boost pulls PW down by about 3 mV over the next 60 us, back by the sample: XCY takes more than
+o1a's charge at 25 C. That adds -0.05 to -0.20 of a step at ss_cold (BOOST held past the sample, run ln_ss_bh); XCY
+at about 37 fF cuts the fall to 1 mV at ss_cold, 25 C (run ln_ss_cy4), but its size is set by the settling rows at
+-40 C and 125 C, which were not rerun. **A mend at the cause, studied, not made:** the 30 middle nodes joined into
+one and lifted at each step by a second binary ladder of caps from the level-shifted bits, as bcomp does for B (one
+kit unit of 0.78 fF: about 100 fF of middle junctions x 20 mV over the bits' 2.6 to 2.8 V). On the extracted array
+with the nodes joined in the netlist (study parameter mcomp of benches/lean.py and benches/inrange.py) the sense
+array's lag falls to -0.06 to -0.10 of a step at ss_cold and to 0.05 or less at tt, the lean after five steps up to
+-0.32, and the in-range rows at ss_cold walk straight to the balance and toggle there (run rw_ss_mc; follow met,
+fw_ss_mc); placed balances 9 and 16 toggle 8/9 and 15/16 (error 1), 23 mostly 22/23 (runs pl_ss_9_mc to
+pl_ss_23_mc). What is left then leans low in both directions, up to 0.3 of a step at tt, code 26: the end of the
+boost's fall of PW. Drawing it needs a contact on each middle diffusion (now uncontacted, 0.21 um), which moves the
+stacks' junctions and so the composition, and a port for the joined node from the sense array to the core and
+bcomp. Open.
 
 **Supply movement within a wait.** The auto-zero cancels whatever VDD did before a wait, not what it does during
 one. B follows a VDD step by about three quarters (the mirror's gates), A by about a fifth, so at ss, 25 C a
@@ -257,6 +271,15 @@ included: BSIM4 permod = 1); the N2/N3 middle diffusion uncontacted, 0.21 um lon
 spacing), split half to N2's source and half to N3's drain (as = ad = 0.105 W, ps = pd = W + 0.21).
 Every unit is its own instance (mismatch draws are per instance); layout: three rows of singles and
 stacks interleaved, a dummy at each row's ends, a PW tap ring and tap rows, the deep n-well tied to VDD.
+The middle node's lag (study, doc/attempts/lean.md): the middle diffusion's junction couples 0.53 of each
+20 mV step of PW into the middle node, whose DC value does not move with PW, and the node settles back through
+the off devices' own pA over 0.4 to 1.3 ms at ss, 25 C. Meanwhile the stacks draw from B as if the code had
+moved less, or the other way (0.45 to 0.74 of a step's current over a wait at ss_cold, 25 C, run ln_ss_c), and
+the in-range loop leans against the direction of each step. Joined into one node and driven from the code bits
+through a binary ladder (0.78 fF a unit, as bcomp drives B), the middle nodes settle with each step and most of
+the lean goes (bench lean and inrange, study parameter mcomp, runs ln_ss_mc1 and rw_ss_mc, 2026-12-24). Not
+drawn: it needs each middle diffusion contacted, which this layout avoids so that the stacks' junctions stay
+the netlist's (0.21 um, uncontacted), and a port to the core.
 
 ### mirror
 
@@ -292,9 +315,9 @@ current, with Y resting at its threshold, was about 1 uA at ss for one clock of 
 is its sink's 12 nA at most, and OUT falls at 0.6 V/us into 20 fF (ip/comparator.sp), well inside the clock. Its
 threshold on Y is set where the auto-zero leaves Y: Y = A = about V(B), so Vsg(MPI) at 12 nA is made VDD -
 V(B) at 25 C (0.64 V at tt, short l 0.25 for a low |Vt|). The comparator then starts each wait at its trip
-point: the static trip (A held at B + v, the flag at VDD/2) lies 0.1 to 0.4 mV below the auto-zero's point
-at ss, 25 C (codes 8 to 22) and 0.7 to 1.2 mV below it at tt, 25 C (codes 6 to 26) (bench lean, runs ln_ss_b
-and ln_tt_b, 2026-12-24), a few hundredths of a code's step. A threshold 0.24 V lower put the first trip 2.2
+point: the static trip (A held at B + v, the flag at VDD/2) lies 0.12 to 0.45 mV below the auto-zero's point
+at ss, 25 C (codes 8 to 22) and 0.77 to 1.24 mV below it at tt, 25 C (codes 6 to 26) (bench lean, runs ln_ss_c
+and ln_tt_c, 2026-12-24, with the low-power buffer), a few hundredths of a code's step. A threshold 0.24 V lower put the first trip 2.2
 mV off at ss, 25 C (ip/comparator.sp's notes: the OTA's gain from A to Y is about 100).
 Hysteresis, while HEN is high (tester mode; MHE switches it): MH sinks Ih = 0.028 It (W/L 0.0525 against
 MN0's 0.9375), steered into Y while OUT is high (holds Y low) or into X while Y is high, i.e. OUT low (raises

@@ -548,3 +548,27 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     alone cost ss_cold at 50 pF (46 deg with 180 kohm), more boost output units likewise (57 deg with 65). Fix: the
     boost tail from twelve units to eight (1.0 uA: the crossing falls at every load) and Rz from 127 to 150 kohm
     (w 0.35 l 150): 64.2 deg at ff_hot (run buf_run2), and in the core 65.1 deg worst (run pm_x).
+90. **benches/inrange.py held a merge's conflict markers** (the merge of the branch with the probe into the one with
+    the loop's power, 2026-12-24: `<<<<<<< HEAD` at three places, so the bench stopped at Python's parse and every
+    inrange and follow row would fail). Cause: the two sides changed the same lines of the loop deck's control
+    block and of main (the power's lines, the probe's save and wrdata), and the merge was committed unresolved.
+    Fix: both kept, in one control block (the probe's vectors on the save line, the power's lines after the
+    transient); the rows' decks are the power side's, with the probe's lines only when probe is set.
+91. **The in-range loop ran with its code held at 0 and the bench printed figures** (bench inrange, tt, 25 C,
+    levels 1 to 3, a fresh worktree, 2026-12-24 06:13: decisions "0", error_codes 5, 15 and 26). Cause: the
+    search's model build/search_cosim.so was not built (`make`), ngspice printed "d_cosim failed to load
+    simulation binary" and ran on with the search's outputs low, and the run's error filter (benches/monitor.py)
+    does not look for that line. Fix: inrange exits non-zero when the loop's log says the model did not load, and
+    its probe when the code never moved; the filter in benches/monitor.py is the place for leak_search, which
+    loads it too (the plain decks power, sequence and tester, run by signoff itself, were not tried without it).
+92. **The lean of entry 84 stays with the low-power buffer, and the end of a boost now adds to it** (bench lean, runs
+    ln_ss_c and ln_tt_c, 2026-12-24 06:07: a code entered from below leans low by 0.46 to 0.47 of a step at
+    ss_cold and 0.14 to 0.37 at tt, 25 C; placed balances toggle a code low, runs pl_ss_9 to pl_tt_27). Cause: the
+    stacks' middle node as before (tail -0.45 to -0.74 of a step at ss_cold); the interim buffer's 30 mV dip at
+    the release is gone, but at the end of each boost XCY takes more than o1a's charge at 25 C and PW falls about
+    3 mV over the next 60 us, back by the sample: -0.05 to -0.20 of a step at ss_cold (BOOST held past the sample,
+    run ln_ss_bh). Not mended: the middle nodes joined and driven from the code bits through a binary ladder of
+    0.78 fF a unit take the lag to a tenth of a step and the rows at ss_cold straight to the balance in simulation
+    (runs ln_ss_mc1, rw_ss_mc), but need the middle diffusion contacted and a port to the core; XCY near 37 fF
+    cuts the fall to 1 mV at ss_cold, 25 C (run ln_ss_cy4) but was not checked at -40 and 125 C
+    (doc/attempts/lean.md, attempts 7 and 8).
