@@ -43,7 +43,8 @@ balance for 1 (level 1, code 4), 4 (level 2, codes 13 and 14) and 6 decisions (l
 above the trip falling to 0.05 mV), and once the loop holds the balance's toggle, the lower code keeps less than
 half a step's margin (a step moves A - B at the sample by 2.8 mV at code 15 and 1.3 mV at 22 there: gain_mv of
 ln_ss_c). The lean is there, inside the step; the rows are met because their balances lie mid-step. PW at each
-sample lies within 0.2 mV of its rest at that code in every run.
+sample lies 0.05 to 0.2 mV below its rest at that code (the .dc of bench lean at ss_cold) in every run: the end of
+the boost's fall is almost over by then, and the release dip of the interim buffer is gone.
 
 ## How the lean is measured (bench lean)
 
@@ -178,6 +179,16 @@ On the design with the low-power buffer (ss_cold, 25 C, 2026-12-24):
    and ff_hot (34 fF left PW 5.6 mV high there, "buffer" in doc/design.md), which were not rerun with 37 fF; o1a's
    fall grows with temperature, so a fixed XCY cancels at one temperature. It does not touch the stacks' lag, which
    is most of the lean.
+9. **Both: the middle nodes' ladder and XCY at 37 fF** (study parameters mcomp 0.78 fF and cy 4.2; runs ln_ss_mccy,
+   ss_cold, 07:08 to 07:12, and ln_tt_mccy, tt, 07:12 to 07:16, cases up and down, 25 C). ss_cold, codes 8, 15, 22:
+   up -0.19, -0.14, -0.03, down -0.01, -0.06, -0.12; tt, codes 6, 15, 26: up -0.04, -0.05, -0.03, down -0.03,
+   -0.09, -0.25. PW's fall after the boost is 0.6 to 0.7 mV at ss_cold and 0.8 to 1.2 mV at tt (from the release to
+   its lowest, against 3.4 to 3.7 mV at tt with 48 fF). What is left is within a fifth of a step but at tt, 26,
+   entered from above (-0.25), where the ladder over-cancels the lag (tail +0.05 up, -0.05 down) and a step's
+   current is least. A study only, as attempts 7 and 8; the rows with mcomp alone stay met at tt too (levels 1, 2,
+   3 toggle 4/5, 14/15, 25/26 straight after the walk, run rw_tt_mc, 07:10 to 07:14), and the follow row's case at
+   ss_cold is met on the design as it is (run fw_ss_c, 07:07 to 07:10: 24/25 before the move, 15/16 for eight
+   decisions and then 14/15 after it, error_codes 1, settled 1).
 
 ## Where it stands
 
@@ -199,9 +210,10 @@ by the sample, worth -0.05 to -0.20 of a step at ss_cold (ln_ss_bh), from XCY ta
 What removes most of it, in study form only (attempt 7): the 30 middle nodes joined and given a binary ladder of
 caps from the level-shifted code bits, one kit unit (0.78 fF) for bit 0, as bcomp does for B. It brings the lag to
 a tenth of a step or less, the walk's lean from -1.25 to -0.32, the rows at ss_cold straight to the balance, and
-two of the three placed balances at ss_cold to their toggle. It is not in the design: the middle diffusion must be
-contacted (its junction, and the stacks' composition, change, and the unit must then be sized to the drawn
-junction: the residual tail at ss_cold, a fifth of the lag with the same sign, puts the null nearer 0.95 fF there,
-while 0.78 fF nulls it at tt), the sense array gains a port for the joined node, bcomp five caps to it, and
-ip/cuewell_core.sp the wire between them. Without it, a balance within about half a step above a boundary at
+two of the three placed balances at ss_cold to their toggle; with XCY near 37 fF as well (attempt 9) what is left
+is within a fifth of a step except at tt, code 26, entered from above (-0.25). It is not in the design: the middle
+diffusion must be contacted (its junction, and the stacks' composition, change, and the unit must then be sized to
+the drawn junction: the residual tail at ss_cold, a fifth of the lag with the same sign, puts the null nearer 0.95
+fF there, while 0.78 fF nulls it at tt), the sense array gains a port for the joined node, bcomp five caps to it,
+and ip/cuewell_core.sp the wire between them. Without it, a balance within about half a step above a boundary at
 ss_cold, 25 C, and within 0.1 to 0.4 of a step at tt, 25 C, is decided a code low.
