@@ -555,7 +555,7 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     Fix: both kept, in one control block (the probe's vectors on the save line, the power's lines after the
     transient); the rows' decks are the power side's, with the probe's lines only when probe is set.
 91. **The in-range loop ran with its code held at 0 and the bench printed figures** (bench inrange, tt, 25 C,
-    levels 1 to 3, a fresh worktree, 2026-12-24 06:13: decisions "0", error_codes 5, 15 and 26). Cause: the
+    levels 1 to 3, a checkout without `make`, 2026-12-24 06:13: decisions "0", error_codes 5, 15 and 26). Cause: the
     search's model build/search_cosim.so was not built (`make`), ngspice printed "d_cosim failed to load
     simulation binary" and ran on with the search's outputs low, and the run's error filter (benches/monitor.py)
     does not look for that line. Fix: inrange exits non-zero when the loop's log says the model did not load, and

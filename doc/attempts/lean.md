@@ -12,7 +12,7 @@ design with the low-power buffer (keep and boost), bench inrange with parameters
 | pl_ss_23 (06:42) | ss_cold | 17.31 | -0.2 at 22 | 23 | 20/21, then 21/22 to the end (47 decisions) | 2 |
 | pl_tt_7 (06:32) | tt | 523.9 | -0.1 at 6 | 7 | 5/6 | 2 |
 | pl_tt_16 (06:40) | tt | 262.9 | -0.1 at 15 | 16 | 14/15 | 2 |
-| pl_tt_27 (06:44) | tt | 134.9 | -0.1 at 26 | 27 | 25/26 | 2 |
+| pl_tt_27 (06:43) | tt | 134.9 | -0.1 at 26 | 27 | 25/26 | 2 |
 
 The test currents come from bench lean's balance at the code below (run ln_ss_c, ln_tt_c: itest_bal less the stated
 share of a step over inet's slope in itest, 2.09 to 2.14). The probe prints V(A) - V(B) where the synchroniser's
@@ -186,9 +186,10 @@ On the design with the low-power buffer (ss_cold, 25 C, 2026-12-24):
    its lowest, against 3.4 to 3.7 mV at tt with 48 fF). What is left is within a fifth of a step but at tt, 26,
    entered from above (-0.25), where the ladder over-cancels the lag (tail +0.05 up, -0.05 down) and a step's
    current is least. A study only, as attempts 7 and 8; the rows with mcomp alone stay met at tt too (levels 1, 2,
-   3 toggle 4/5, 14/15, 25/26 straight after the walk, run rw_tt_mc, 07:10 to 07:14), and the follow row's case at
-   ss_cold is met on the design as it is (run fw_ss_c, 07:07 to 07:10: 24/25 before the move, 15/16 for eight
-   decisions and then 14/15 after it, error_codes 1, settled 1).
+   3 toggle 4/5, 14/15, 25/26 straight after the walk, run rw_tt_mc, 07:10 to 07:14) and at 125 C (level 2 at tt,
+   ff_hot and ss_cold: 14/15, run rw125_mc, 07:19 to 07:22), and the follow row's case at ss_cold is met on the
+   design as it is (run fw_ss_c, 07:07 to 07:10: 24/25 before the move, 15/16 for eight decisions and then 14/15
+   after it, error_codes 1, settled 1).
 
 ## Where it stands
 
