@@ -7,10 +7,11 @@ currents over the last four waits, as bench power counts them; not with a ripple
 settled_toggle, error_codes; with `to`, the same with _up before the move, then itest_to and balance_code_to. The
 method, and the runs behind its wait counts, are in doc/attempts/loop_in_range.md ("The bench").
 Study parameters (no row sets them): target (any balance code), itest (the test current in amperes, in place of the
-sizing: a balance anywhere in a code's step, such as just above a boundary) and probe (1: V(A) - V(B) where the
-synchroniser's first flop takes the flag, 2 clocks before each decision, PW and the flag there, and the static flag at
-that code from a .dc of the core with A free), mcomp (the stacks' middle nodes joined and driven from the code bits,
-benches/lean.py). Exits non-zero only when a simulation fails.
+sizing: a balance anywhere in a code's step, such as just above a boundary), probe (1: V(A) - V(B) where the
+synchroniser's first flop takes the flag, 2 clocks before each decision, PW and the flag there, the static flag at
+that code from a .dc of the core with A free, and the comparator's trip with A held at B + v at the codes of the
+last decisions) and mcomp (the stacks' middle nodes joined and driven from the code bits, benches/lean.py). Exits
+non-zero when a simulation fails or the search's model did not load.
 """
 
 import os
