@@ -77,7 +77,9 @@ def run(folder, name, deck):
                               stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
     bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|Fatal)\b|error:|aborted|Timestep too small|failed!", line, re.I)]
+           if re.search(r"^\s*(Error|Fatal)\b|error:|aborted|Timestep too small|failed!", line, re.I)
+           # ngspice runs on without the search's model (its outputs stay low): a deck that loads it fails
+           or re.search(r"d_cosim failed|Cannot open shared library", line)]
     if done.returncode or bad:
         raise SystemExit(f"{name}: ngspice failed (exit {done.returncode}): {bad[:3]}; see {folder}/{name}.log")
     return text

@@ -584,9 +584,10 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     levels 1 to 3, a checkout without `make`, 2026-12-24 06:13: decisions "0", error_codes 5, 15 and 26). Cause: the
     search's model build/search_cosim.so was not built (`make`), ngspice printed "d_cosim failed to load
     simulation binary" and ran on with the search's outputs low, and the run's error filter (benches/monitor.py)
-    does not look for that line. Fix: inrange exits non-zero when the loop's log says the model did not load, and
-    its probe when the code never moved; the filter in benches/monitor.py is the place for leak_search, which
-    loads it too (the plain decks power, sequence and tester, run by signoff itself, were not tried without it).
+    does not look for that line. Fix: the run filter of benches/monitor.py, which every command bench that loads
+    the model uses (inrange, follow, leak_search, lean), fails a run whose log says that the model did not load,
+    and inrange's probe fails when the code never moved (the plain decks power, sequence and tester, run by
+    signoff itself, were not tried without it).
 93. **The lean of entry 84 stays with the low-power buffer, and the end of a boost now adds to it** (bench lean, runs
     ln_ss_c and ln_tt_c, 2026-12-24 06:07: a code entered from below leans low by 0.46 to 0.47 of a step at
     ss_cold and 0.14 to 0.37 at tt, 25 C; placed balances toggle a code low, runs pl_ss_9 to pl_tt_27). Cause: the
