@@ -136,7 +136,8 @@ def main():
     cpu_min = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     text = (folder / "leak_search.log").read_text(errors="replace")
     bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|Fatal)\b|error:|aborted|Timestep too small|failed!", line, re.I)]
+           if re.search(r"^\s*(Error|Fatal)\b|error:|aborted|Timestep too small|failed!", line, re.I)
+           or re.search(r"d_cosim failed|Cannot open shared library", line)]
     if done.returncode or bad or not (folder / "codes.txt").exists():
         sys.exit(f"leak_search: ngspice failed (exit {done.returncode}): {bad[:3]}; see {folder}/leak_search.log")
 

@@ -585,7 +585,7 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     search's model build/search_cosim.so was not built (`make`), ngspice printed "d_cosim failed to load
     simulation binary" and ran on with the search's outputs low, and the run's error filter (benches/monitor.py)
     does not look for that line. Fix: the run filter of benches/monitor.py, which every command bench that loads
-    the model uses (inrange, follow, leak_search, lean), fails a run whose log says that the model did not load,
+    the model uses (inrange, follow, lean), and leak_search's own, fail a run whose log says that the model did not load,
     and inrange's probe fails when the code never moved (the plain decks power, sequence and tester, run by
     signoff itself, were not tried without it).
 93. **The lean of entry 84 stays with the low-power buffer, and the end of a boost now adds to it** (bench lean, runs
