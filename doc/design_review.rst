@@ -3,9 +3,10 @@ Design review table
 
 The faults found in cue-well's reviews, one row each: the design review before any circuit existed (DR1 to
 DR8), a second review of that design (S1, S2), the review of the first cut (F1 to F8) and the review of the
-drawn core (F9 to F13). Each row gives the failing
+drawn core (F9 to F13), the review of the plan beyond the specification (F14 to F18, F14 to F17 being the
+n-well monitor's) and the review of the landed design (F19). Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its status.
-"Run" means the run was made and its output read; the runs are named in the README's results table.
+"Run" means the run was made and its output read; the runs are named in the datasheet's table of runs.
 
 Severity: **high** breaks a binding row or the IP's safety; **medium** leaves a row unproven or a figure
 unmeasured; **low** a weakness with no failing case.
@@ -205,7 +206,12 @@ unmeasured; **low** a weakness with no failing case.
        26 falling to 15 in mid-run, every corner, 25 C), benches inrange and follow
      - met: toggles at every held-out level, 9/10 and 19/20, and follows the balance down to 14/15 at every
        corner (runs of 2026-12-23 13:21 to 13:59, and runs ci8 and ci10 at every point, ss_cold, balance 20 included, after
-       the run ci6 had aborted there: doc/failures.md, 68 and 69)
+       the run ci6 had aborted there: doc/failures.md, 68 and 69). Open beyond the rows: a balance placed just
+       above a code boundary (a test current of the bench's choosing) is decided a code low, by up to 0.47 of a
+       step entered from below at ss_cold, 25 C and 0.14 to 0.37 at tt, 25 C; cause, the sense array's stacks,
+       whose middle node follows each step of PW through its junction and settles over 0.4 to 1.3 ms at ss, 25 C
+       (bench lean, runs ln_ss_c and ln_tt_c; bench inrange with probe, runs pl_ss_9 to pl_tt_27, 2026-12-24
+       06:07 to 06:49; doc/attempts/lean.md, nine attempts; signoff/pending, in-range-lean)
    * - F13
      - the design notes gave the decision's window as 458 us; EQ's edges are the bridge's 1 us in every
        bench, where a flop gives nanoseconds (by reading)
