@@ -36,12 +36,14 @@ XM2 o1 INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32
 * NMOS mirror load in a VNEG p-well: w 8 l 8, 64 um2
 XM3 o1a o1a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode; long: low gm, small input-referred offset
 XM4 o1 o1a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XM3; o1 drives the output stage
-* o1a's charge at the end of a boost: the tail falls 125-fold, o1a falls about 0.2 V, and XM4 would mirror the charge
-* that XM3 takes from o1a out of o1: with no XCY, PW rose 5 mV in the 50 us after a boost (keep's slew). The falling
-* BST takes it first. o1a's fall grows with temperature (n kT/q ln 125) and BST's swing with the corner's supplies,
-* so one size serves some corners better than others: 34 fF left PW 5.6 mV high at ss_cold and 5.9 mV at ff_hot,
-* 62 fF overshot o1a at ss_cold (0.4 V under its keep level), 48 fF the least at both (settle, 200 pF, extracted).
-XCY o1a BST sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF
+* o1a's charge at the end of a boost: the tail falls 125-fold, o1a falls about 0.22 V (ss_cold), and XM4 would mirror
+* the charge that XM3 takes from o1a out of o1; the keep loop (1.5 kHz) takes some 100 us to take back what that does
+* to PW. The falling BST takes it first. o1a's fall grows with temperature (n kT/q ln 125) and BST's swing with the
+* corner's supplies, so one size cannot serve every corner (settle, 200 pF, extracted, the step's memory cut as
+* below): 20 fF leaves PW within 1.5 mV of its keep level after a boost at ss_cold and 3 mV (tt) to 8 mV (ff_hot)
+* high; 34 fF pushed the step up at ss_cold past 20 us (20.2: PW 2 mV low after the boost); 48 fF, with the class
+* AB memory of the first cut, put o1a 0.28 V under its keep level and PW 8 mV low after the step down at ss_cold.
+XCY o1a BST sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF
 * rail loss: o1 and o1a to VNEG and the output PMOS gate ibl to VDD while DIS is high
 XMDIS1 o1 DIS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: its off leakage (pA) against o1's nA
 XMDIS2 o1a DIS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMDIS1, keeps the pair's side balanced
@@ -65,21 +67,44 @@ XM6K OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 XM6B OUT g6b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=50 mult=50 $ boost: 50 units, 6.3 uA
 XSP1 g6b BSTB ibl VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass
 XSP2 g6b BST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in keep: g6b to VDD
-* class AB in boost: ibl follows IB through about 1 Mohm and follows o1 through Cq above 1/(2 pi tau), tau ~ 2.5 us,
+* class AB in boost: ibl follows IB through 1.8 Mohm and follows o1 through Cq above 1/(2 pi tau), tau ~ 6 us at tt,
 * so that a falling o1 turns the output PMOS on (sourcing on demand) and a rising one turns it off. In keep ibl is
 * tied to IB (XSR), and Cq's other plate q sits on o1r, a replica of o1's level (one output unit pair as a
 * diode), so that Cq neither loads o1 nor carries a VDD step's charge into it.
-XRL0 IB rl1 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ 5 x 200 kohm: ~1 Mohm
+XRL0 IB rl1 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ 9 x 200 kohm: 1.8 Mohm
 XRL1 rl1 rl2 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL2 rl2 rl3 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL3 rl3 rl4 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
-XRL4 rl4 ibl VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
+XRL4 rl4 rl5 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
+XRL5 rl5 rl6 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
+XRL6 rl6 rl7 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
+XRL7 rl7 rl8 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
+XRL8 rl8 ibl VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XSR ibl BST IB VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keep: ibl tied to IB, which follows VDD
+XSR2 ibl kkd rl1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ late boost: ibl on rl1, one resistor (200 kohm) from IB
 XCQ q ibl sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ Cq 3.2 pF, about 8 times ibl's gate load in boost: 0.85 of o1's swing reaches ibl
 XQ1 q bb o1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ boost: q on o1
 XQ2 q kk o1r VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keep: q on o1r
 XMRP o1r ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica: one PMOS unit
 XMRN o1r o1r VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ into one NMOS unit as a diode: o1r ~ o1 (same density)
+* late boost: the class AB network keeps a memory of each step (Cq's charge, taken through the load resistors while
+* o1 was away from its level), which decayed over about 10 us at ss_cold with 1 Mohm; the loop holds o1 off its level
+* to make up for it, and at the end of a boost the keep loop took some 100 us to take that back (PW 4 to 9 mV off
+* after the step up, ss_cold, 200 and 500 pF). A delay shortens the memory early in each boost: bstd starts from
+* VNEG, takes the charge of the source's inner nodes (held at VDD in keep) as XDSW closes and then ramps on a third
+* of a unit; where it crosses XIDN's threshold (about 5 us into the boost at ss_cold, 200 pF) kkd falls and XSR2
+* joins ibl to rl1, one resistor from IB: R Cq falls ninefold, what is left of the step's memory is gone long before
+* the clock ends, and Cq still reaches ibl at the crossing (class AB for the loop's margin; with ibl tied to IB and q
+* on o1r the boost loop at 500 pF kept 45 deg at ff_hot). The 1.8 Mohm before the cut takes less memory during the
+* step than 1 Mohm did. In keep XDCR holds bstd at VNEG and XDSW cuts the source: no current.
+XDC0 dc1 IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay's source: three units in series, 42 nA (a third of XMP0's)
+XDC1 dc2 IB dc1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XDC2 dc3 IB dc2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+XDSW bstd BSTB dc3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch, on in boost; in keep dc1..dc3 rest at VDD
+XDCAP VDD bstd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay's capacitor: 16 um2 of gate, about as much again in the wiring and the gates on bstd
+XDCR bstd kk VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keep: bstd at VNEG
+XIDP kkd bstd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter on the ramp; long: little current while bstd crosses; kkd drives one gate
+XIDN kkd bstd VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XIDP
 * compensation: Cc from OUT through Rz to o1; Rz sets the zero for the boost state (in keep the loop crosses far
 * below it)
 XRZ o1 nz VNEG sky130_fd_pr__res_high_po w=0.35 l=150 $ Rz 150 kohm at tt: zero near 140 kHz, under the output pole at 500 pF in boost; more lifts the crossing at 50 pF (ss_cold)

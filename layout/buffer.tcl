@@ -82,13 +82,19 @@ set vddrow [list [u XM6K 1 VDD]]
 for {set i [expr {$ntk - 1}]} {$i >= 0} {incr i -1} { lappend vddrow [u XMTK$i] }
 lappend vddrow [u XMP0]
 set vddrow [concat $vddrow [us XMTB]]
-foreach n {XSWT XSR XSP1 XSP2 XMRP XIBP XIKP XMIP XMDIS3} { lappend vddrow [u $n] }
+foreach n {XSWT XSR XSR2 XSP1 XSP2 XMRP XIBP XIKP XMIP XMDIS3 XIDP} { lappend vddrow [u $n] }
+# the late-boost delay: its drain switch, then its source's series units (the last, drain on the switch, to XDC0,
+# source on VDD; links on the shared track as the keep tail's), then its capacitor
+set ndc [llength [dict keys $dev {XDC[0-9]}]]
+lappend vddrow [u XDSW]
+for {set i [expr {$ndc - 1}]} {$i >= 0} {incr i -1} { lappend vddrow [u XDC$i] }
+set vddrow [concat $vddrow [us XDCAP]]
 set vddrow [concat $vddrow [us XM6K] [us XM6B] [list [u XM6K 1 VDD]]]
 set mirrow [list [u XM3 $NMIR VNEG]]
 foreach c {A B B A} { lappend mirrow [u [expr {$c eq "A" ? "XM3" : "XM4"}] $NMIR] }
 lappend mirrow [u XM3 $NMIR VNEG]
 set nrow $mirrow
-foreach n {XMDIS1 XMDIS2 XMIN XIBN XIKN XSN1 XSN2 XQ1 XQ2 XMRN} { lappend nrow [u $n] }
+foreach n {XMDIS1 XMDIS2 XMIN XIBN XIKN XSN1 XSN2 XQ1 XQ2 XDCR XIDN XMRN} { lappend nrow [u $n] }
 set nrow [concat $nrow [list [u XM5K 1 VNEG]] [us XM5K] [us XM5B] [list [u XM5K 1 VNEG]]]
 
 # x of each unit's centre, from x0
@@ -123,10 +129,10 @@ set yRb [expr {$yPg - 0.75}];         # PMOS rings' bottom and top sides
 set yRt [expr {$yPt + 0.75}]
 set ch [dict create]
 # channel -> {first track y, step}; the keep tail's links (TS1 ..) share the psd track LOC
-set pgn {IB BSTB BST INN INP DIS DISB IBL G6B}
-set psdn {VDD TAIL IB O1A O1 IBL G6B O1R BB KK DISB DTB LOC}
-set nsdn {O1 O1A VNEG BB KK DISB G5B Q O1R}
-set ngn {O1 O1A DIS BSTB BST BB KK G5B O1R}
+set pgn {IB BSTB BST INN INP DIS DISB IBL G6B BSTD KKD}
+set psdn {VDD TAIL IB O1A O1 IBL G6B O1R BB KK DISB DTB BSTD KKD RL1 LOC}
+set nsdn {O1 O1A VNEG BB KK DISB G5B Q O1R BSTD KKD}
+set ngn {O1 O1A DIS BSTB BST BB KK G5B O1R BSTD KKD}
 dict set ch pg  [list [expr {$yPg - 1.5}] [expr {-$tp}]]
 dict set ch psd [list [expr {$yPt + 1.5}] $tp]
 set yOUT [expr {$yPt + 1.5 + ([llength $psdn] - 1) * $tp + 1.05}];   # OUT bus centre, 1.2 um wide
@@ -150,7 +156,7 @@ set yD1 [expr {$yQt + 3.0}]
 proc ytrack {c net} {
     global ch pgn psdn nsdn ngn yOUT
     if {$net eq "OUT"} { return $yOUT }
-    if {$c eq "psd" && [string match TS* $net]} { set net LOC }
+    if {$c eq "psd" && ([string match TS* $net] || [string match DC* $net])} { set net LOC }
     set names [set ${c}n]
     set i [lsearch $names $net]
     if {$i < 0} { error "buffer.tcl: no track for $net in channel $c" }
@@ -314,7 +320,7 @@ set xcc2 [expr {[lindex $xcs end] + $ccw/2.0 + 0.93}]
 # one OUT plate: the units' m3 plates joined
 rect m3 $xcc1 [expr {$yc - $ccl/2.0 - 0.2}] $xcc2 [expr {$yc + $ccl/2.0 + 0.2}]
 set xnz $xzL
-rect m4 [expr {$xnz - 0.5}] $ybar1 [expr {[lindex $xcs end] + 0.5}] $ybar2
+rect m4 [expr {min($xnz, [lindex $xcs 0] - 1.0) - 0.5}] $ybar1 [expr {[lindex $xcs end] + 0.5}] $ybar2
 # Cq to the right (top q, bottom ibl), its bottom plate apart from the OUT plate
 set xcq [expr {$xcc2 + 2.0 + $cqw/2.0 + 0.93}]
 set ycq [expr {$yc - $ccl/2.0 - 0.2 + $cql/2.0 + 0.2}]
@@ -326,10 +332,10 @@ set xcq2 [expr {$xcq + $cqw/2.0 + 0.93}]
 set xl0 [expr {min($xd1 - 0.4, $xa1 - 1.0) - 1.5}]
 set xcol [dict create]
 set i 0
-foreach n {BST O1A IB DIS BSTB DISB BB KK} { dict set xcol $n [expr {$xl0 - 1.2 * $i}]; incr i }
+foreach n {BST O1A IB DIS BSTB DISB BB KK BSTD KKD} { dict set xcol $n [expr {$xl0 - 1.2 * $i}]; incr i }
 set xr00 [expr {max(max($xdr + 0.5, $xcq2), $xv2 + 1.0) + 1.5}]
 set i 0
-foreach n {IBL Q O1 VDD G5B G6B O1R} { dict set xcol $n [expr {$xr00 + 1.2 * $i}]; incr i }
+foreach n {IBL Q O1 VDD G5B G6B O1R RL1} { dict set xcol $n [expr {$xr00 + 1.2 * $i}]; incr i }
 
 # nz: Rz's left head up to the bar (via1, via2, via3 stacked)
 set yrz [dict get $ry XRZ]
@@ -346,6 +352,11 @@ via1 $xhR $yibl
 rect m2 [expr {$xhR - 0.2}] [expr {$yibl - 0.2}] [expr {[dict get $xcol IBL] + 0.2}] [expr {$yibl + 0.2}]
 via2 [dict get $xcol IBL] $yibl
 rect m3 [expr {$xcq2 - 1.0}] [expr {$ycq - 1.0}] [expr {[dict get $xcol IBL] + 0.2}] [expr {$ycq + 1.0}]
+# rl1 (late boost's tap, XSR2): the m1 link of RL0 and RL1 at the right heads to its column
+set yrl1 [expr {([dict get $ry XRL0] + [dict get $ry XRL1]) / 2.0}]
+via1 $xhR $yrl1
+rect m2 [expr {$xhR - 0.2}] [expr {$yrl1 - 0.2}] [expr {[dict get $xcol RL1] + 0.2}] [expr {$yrl1 + 0.2}]
+via2 [dict get $xcol RL1] $yrl1
 # q: Cq's top plate (m4, from below) to its column
 set ycq0 [expr {$ycq - $cql/2.0 - 0.2}];    # Cq's plate bottom
 set yq4 [expr {$ycq0 - 1.0}]
@@ -402,6 +413,7 @@ dict lappend ys Q $yq4
 dict lappend ys O1A $ycy
 dict lappend ys BST $ybst
 dict lappend ys IB $yib
+dict lappend ys RL1 $yrl1
 dict lappend ys VDD $ydv
 dict for {net yy} $ys {
     set x [dict get $xcol $net]
