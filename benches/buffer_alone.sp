@@ -2,12 +2,13 @@ buffer_alone: the buffer alone as a unity follower, keep and boost: systematic o
 * Rows buffer_offset and buffer_alone_pm of signoff/buffer.toml. The buffer is the cell as signoff gives it
 * (extracted from layout/buffer.tcl). IB: 0.125 uA sunk to VSS, as the bias block's NMOS unit sinks it from the
 * buffer's PMOS diode (ip/bias.sp, IB_BUF); DIS low (at VNEG: the rail is good). VNEG through 100 ohm. BST and BSTB
-* (VNEG..VDD, the core's level shifter) set the state: keep (BST at VNEG) and boost (BST at VDD), each run.
+* (VNEG..VDD, the core's level shifter) set the state: keep (BST at VNEG) and boost (BST at VDD), each run; boost
+* twice, late (as its operating point has it) and early (the buffer's delay output kkd held high, benches/pm.sp).
 * OUT drives INN through a 1 MH inductor (a short for .dc, open for AC); the AC test signal enters INN
 * through a 1 mF capacitor (benches/pm.sp says why not 1 GH and 1 F), so one netlist gives both: the follower's
 * offset from .dc, its loop gain T = -V(out)/V(inn) from .ac. The offset is systematic (no mismatch: the typical
 * run of each corner): V(OUT) - V(INP) at INP = 0 V (code 0) and -0.62 V (code 31), printed signed for each state
-* and as the largest abs() over both; pm_deg is the least phase margin over both states and codes.
+* and as the largest abs() over all; pm_deg is the least phase margin over the three states and both codes.
 .param cload=500p
 .param bst=0
 VDD vdd 0 {vdd}
@@ -18,6 +19,10 @@ VBST bst 0 {vneg + bst*(vdd - vneg)}
 VBSTB bstb 0 {vdd - bst*(vdd - vneg)}
 VIN inp 0 0
 xbuf vdd vneg ib inp inn out vneg bst bstb buffer
+* early boost (benches/pm.sp): kkd, the buffer's delay output, held at VDD through 1 ohm (early=1), else 1e15 ohm
+.param early=0
+VEK ekd 0 {vdd}
+REK xbuf.kkd ekd {1 + (1 - early)*1e15}
 LBRK out inn 1e6
 CBRK inn xac 1m
 VAC xac 0 dc 0 ac 1
@@ -30,8 +35,20 @@ let pmmin = 360
 let offmax = 0
 let offset_mv_keep_0 = 0
 let offset_mv_keep_31 = 0
-foreach st 0 1
-  alterparam bst = $st
+* st 0: keep, 1: boost (late, as its operating point has it), 2: boost (early: kkd held high)
+foreach st 0 1 2
+  if $st = 0
+    alterparam bst = 0
+    alterparam early = 0
+  end
+  if $st = 1
+    alterparam bst = 1
+    alterparam early = 0
+  end
+  if $st = 2
+    alterparam bst = 1
+    alterparam early = 1
+  end
   reset
   dc vin -0.62 0 0.62
   let off = 1000*(v(out) - v(inp))

@@ -175,7 +175,7 @@ def plot_pm(record):
     ax.tick_params(labelsize=7)
     ax.grid(True, lw=0.4)
     ax.legend(fontsize=7)
-    stamp(ax, record, "pm", "schematic buffer and bias")
+    stamp(ax, record, "pm", "extracted buffer, schematic bias")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     save(fig, "pm.png")
 
@@ -192,7 +192,7 @@ def plot_settle(record):
         ax.plot(data[:, 0] * 1e6, data[:, 1], color=COLOURS[corner], lw=1,
                 label=f"{corner}: settles in {f['t_settle_us']:.1f} us, peak {f['pw_peak_v']:.3f} V")
     ax.axhline(0.3, color="k", lw=0.8, ls=":")
-    ax.set_xlabel("time (us); code 31 at 60 us, code 0 at 120 us", fontsize=8)
+    ax.set_xlabel("time (us); code 31 at 60 us, code 0 at 260 us", fontsize=8)
     ax.set_ylabel("V(PW) (V), 200 pF", fontsize=8)
     ax.tick_params(labelsize=7)
     ax.grid(True, lw=0.4)

@@ -67,7 +67,7 @@ XM6K OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 XM6B OUT g6b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=50 mult=50 $ boost: 50 units, 6.3 uA
 XSP1 g6b BSTB ibl VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass
 XSP2 g6b BST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in keep: g6b to VDD
-* class AB in boost: ibl follows IB through 1.8 Mohm and follows o1 through Cq above 1/(2 pi tau), tau ~ 6 us at tt,
+* class AB in boost: ibl follows IB through 1.8 Mohm and follows o1 through Cq above 1/(2 pi tau), tau ~ 7 us at tt,
 * so that a falling o1 turns the output PMOS on (sourcing on demand) and a rising one turns it off. In keep ibl is
 * tied to IB (XSR), and Cq's other plate q sits on o1r, a replica of o1's level (one output unit pair as a
 * diode), so that Cq neither loads o1 nor carries a VDD step's charge into it.

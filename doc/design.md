@@ -351,18 +351,36 @@ written m=N.
   In boost at 500 pF the loop crosses above the output pole and takes its margin from that zero, which sits
   highest at ff_hot (res low, 125 C), while a lower zero or more output units lift the crossing at 50 pF into the
   higher poles at ss_cold: eight tail units (twelve left 59 deg at ff_hot, drawn) lower the crossing at every load.
-- Class AB in boost: ibl follows IB through about 1 Mohm (five res_high_po units) and follows o1 through Cq (3.2
-  pF) above about 60 kHz (tau about 2.5 us), so a falling o1 turns the output PMOS on (the full step up, PW
+- Class AB in boost: ibl follows IB through 1.8 Mohm (nine res_high_po units) and follows o1 through Cq (3.2
+  pF) above about 25 kHz (tau about 7 us at tt), so a falling o1 turns the output PMOS on (the full step up, PW
   sourced on demand) and a rising one turns it off. In keep ibl is tied to IB, and Cq's other plate q sits on o1r,
   a replica of o1's level (one output unit pair, the NMOS as a diode), so that Cq neither loads o1 nor carries a
   VDD step's charge into it. The NMOS switches take bb = NOT BSTB and kk = NOT BST (two small inverters), which
   the level shifter's order (BST rises before BSTB falls, BSTB rises before BST falls) keeps from being high at
   once; with BST and BSTB on two NMOS switches of one node, o1 was pulled 0.15 V down at each end of a boost.
-- At the end of a boost the tail falls 125-fold and o1a falls about 0.2 V; XM4 would mirror the charge that XM3
-  takes from o1a out of o1, and the keep loop would take some 100 us to undo what that does to PW. XCY (48 fF from
-  o1a to BST) takes the charge as BST falls. o1a's fall grows with temperature and BST's swing with the corner's
-  supplies, so no one size cancels it at every corner: PW still moves a few mV in the 100 us after a boost (see
-  the settling below).
+- Late boost: the class AB network keeps a memory of each step. While o1 is away from its level during a step,
+  Cq charges through the load resistors; after the step up ibl stood 30 to 40 mV above IB and decayed over about
+  10 us at ss_cold (with the first cut's 1 Mohm), and the loop held o1 3 to 7 mV below its level to make up for it.
+  At the end of the boost the keep loop (1.5 kHz) then took some 100 us to take that back: PW 4 to 9 mV high
+  after the step up (doc/failures.md). A delay inside the buffer shortens the memory early in each boost: bstd
+  starts from VNEG, takes the charge of its source's inner nodes (held at VDD in keep) as the drain switch XDSW
+  closes, then ramps on a third of a unit (three units in series) into XDCAP (16 um2 of PMOS gate, about as much
+  again in its wiring); where it crosses the inverter XIDN/XIDP's threshold, about 5 us into the boost at ss_cold,
+  200 pF, kkd falls and XSR2 joins ibl to rl1, one load resistor (200 kohm) from IB. R Cq falls ninefold: what
+  is left of the memory is gone long before the clock ends, and Cq still reaches ibl at the loop's crossing, so
+  the late part keeps its class AB margin (with ibl tied to IB and q on o1r, class A, the boost loop at 500 pF kept
+  44.6 deg at ff_hot). The 1.8 Mohm before the cut takes less memory during the step than 1 Mohm did. In keep XDCR
+  holds bstd at VNEG and XDSW cuts the source: no current. At a boost's operating point the buffer is in its late
+  part; the phase-margin benches judge the early part too, with kkd held high (benches/pm.sp).
+- At the end of a boost the tail falls 125-fold and o1a falls about 0.22 V (ss_cold); XM4 would mirror the charge
+  that XM3 takes from o1a out of o1, and the keep loop would take some 100 us to undo what that does to PW. XCY
+  (20 fF from o1a to BST) takes the charge as BST falls. o1a's fall grows with temperature (n kT/q ln 125) and
+  BST's swing with the corner's supplies, so no one size cancels it at every corner: with 20 fF PW stays within
+  1.5 mV of its keep level after a boost at ss_cold, and rises about 3 mV at tt and 7 to 8 mV at ff_hot, peaking
+  50 to 70 us after it; the keep loop takes that back slowly (at ff_hot PW is still 4 mV high 168 us after the
+  boost) (settle, 200 pF; open, below). 34 fF pushed the step
+  up at ss_cold, 200 pF past 20 us (20.2 us, PW 2 mV low after the boost); 48 fF, with the class AB memory of the
+  first cut, put o1a 0.28 V under its keep level and PW 8 mV low after the step down at ss_cold.
 
 Offset (untrimmed PW error, 15 mV at every code, corner and mismatch sample): the pair and the mirror are 64 um2 a
 device, the mirror long (w 8 l 8) so that its share stays under the pair's. The output units run at the mirror's
@@ -375,37 +393,62 @@ Power at tt (the buffer alone with its bias unit, VDD 1.8 V, VNEG -1.0 V, a unit
 -0.62 V, operating point, run pwr_tt, 2026-12-24): keep 0.96 to 0.99 uA from VDD and 0.83 to 0.86 uA into VNEG,
 2.55 to 2.64 uW; boost 8.77 to 9.18 uA and 8.65 to 9.06 uA, 24.4 to 25.6 uW (the class-A buffer before: 78 uW).
 Railed at code 31 the code does not move and the buffer stays in keep (2.6 uW); toggling in range the code moves
-at every decision, one clock of boost in each wait of sixteen: 2.6 + (25.0 - 2.6)/16, about 4.0 uW.
+at every decision, one clock of boost in each wait of sixteen: 2.6 + (25.0 - 2.6)/16, about 4.0 uW. Those figures
+were taken before the late boost's delay was added and were not measured again; the delay adds no current in keep
+(XDSW open, bstd at VNEG), and in boost its source's 42 nA flows only until bstd reaches VDD, while XSR2 carries
+no DC current.
 
-Measured on the schematic buffer (`signoff sim signoff/cuewell.toml ... --schematic`, 2026-12-24):
-- phase margin (pm, 50 to 500 pF, both codes, both states): worst 62.3 deg (ff_hot, 500 pF, boost); keep worst
-  65.2 (ff_hot, 500 pF), at 50 pF 86.0 to 87.1; boost worst at ss_cold 72.6 (50 pF); crossings 1.4 to 1.6 kHz in
-  keep, 111 kHz (ff_hot, 500 pF) to 1.30 MHz (ss_cold, 50 pF) in boost (runs pm_tt_a, pm_corners_a).
-- settling (settle, BOOST high for the step's clock, then keep): 11.7 us at ss_cold, 200 pF (limit 20); 19.5 us
-  at ss_cold, 500 pF; PW's peak after the full step up (code 31 to 0) 0.028 V at ss_cold, 500 pF and 0.032 V at
-  ff_hot, 500 pF (was 0.193 and 0.147 V with the class-A buffer) (runs settle_ss_b, settle_tf_b).
-- a domain's kick (kick, keep, code 15 and 31, 200 pF split half to VDD): peak 49.7 to 49.9 mV (half the 100 mV
-  step, through the split load); back within 5 mV in 98 us (ss_cold), 114 us (tt), 134 us (ff_hot), the VDD's
-  fall the slower edge (limit 200) (runs kick_tt, kick_sf).
+Measured on the extracted buffer in the whole core (`signoff sim signoff/cuewell.toml BENCH --corner C --at
+cload=X`, the sense array, mirror, comparator, DAC and buffer extracted, the rest from ip/*.sp; commit 9cc84d2's
+circuit, 2026-12-24):
+- settling (settle: BOOST high for the step's clock, then keep; each step judged to 168 us into keep), runs
+  g7_settle_C_X, 06:55 to 07:02:
 
-Layout (layout/buffer.tcl, doc/img/buffer.png; 296.4 x 103.1 um, 30,565 um2). Rows, bottom to top: the PMOS
+  | corner | 200 pF: t_settle (down, up) | 200 pF: PW's peak | 500 pF: t_settle (down, up) | 500 pF: PW's peak |
+  |---|---|---|---|---|
+  | ss_cold | 17.8 us (10.5, 17.8) | 0.013 V | 23.9 us (10.9, 23.9) | 0.033 V |
+  | tt | 15.9 us (8.9, 15.9) | 0.016 V | 22.5 us (18.4, 22.5) | 0.040 V |
+  | ff_hot | 22.2 us (22.2, 14.3) | 0.021 V | 41.2 us (41.2, 41.2) | 0.054 V |
+
+  buffer_settling (ss_cold, 200 pF) 17.8 us against 20; the first cut with the boost's class AB memory took 102.9 us
+  there (run settle_ss_2e-10, 06:08; 108.6 us at 500 pF, 79.7 us at tt, 200 pF). At ff_hot XCY is too small
+  for o1a's fall: PW rises 7 to 8 mV in the 50 to 70 us after each boost and is still 4 mV high at the window's
+  end, which sets ff_hot's times (open: no row at ff_hot; one size of XCY cannot serve -40 and 125 C). PW's peak
+  after the full step up stays at or under 0.054 V (aim 0.1 V at 500 pF).
+- phase margin (pm, 50, 100, 200 and 500 pF, both codes; keep, boost late and boost early), runs pmG_C_X, 07:02
+  to 07:03: worst 63.4 deg (ff_hot, 500 pF, early boost; late 64.1, keep 65.8); at ss_cold, 50 pF the early boost
+  64.1 (late 70.1); every other point 69 deg or more; crossings 1.35 to 1.52 kHz in keep, 74 kHz (ff_hot, 500 pF,
+  late) to 1.02 MHz (ss_cold, 50 pF, early) in boost.
+- the buffer alone (`signoff run signoff/buffer.toml`, run buf_final2, 07:02, SIGNOFF PASS): offset 0.62 (ss_cold),
+  0.78 (tt), 1.60 mV (ff_hot, keep, code 31) against 3; phase margin at 500 pF 71.8, 69.0 and 62.5 deg (ff_hot,
+  early boost) against 60.
+- a domain's kick (kick, keep, code 15 and 31, 200 pF split half to VDD), runs kickG_C, 07:03: peak 49.8 to 50.0
+  mV (half the 100 mV step, through the split load); back within 5 mV in 102.4 us (ss_cold), 116.8 us (tt), 135.9
+  us (ff_hot) against 200.
+- the untrimmed PW error (dacbuf, keep, all 32 codes, 30 mismatch samples), runs dacbufG_tt (07:04) and
+  dacbufG_ss_cold (07:08): worst 6.52 mV at tt and 6.24 mV at ss_cold (sample 25 both; least 0.83 and 0.64 mV)
+  against 15; ff_hot not run.
+
+Layout (layout/buffer.tcl, doc/img/buffer.png; 313.8 x 120.5 um, 37,824 um2). Rows, bottom to top: the PMOS
 row (gate contacts below, its gate channel under it), one wide m2 OUT bus, the NMOS row (gate contacts above), its
-gate channel, a p+ tap row, the six res_high_po bodies lying along x, and the MIM row on top. The input pair has an
-n-well of its own tied to the tail; each pair device is four fingers of w 4 l 4 in one orientation, D A B B A A B B
-A D (A = XM1, B = XM2: common centroid, dummies at the tail). The mirror load is two fingers of w 4 l 8 a device,
-D A B B A D (dummies at VNEG). The VDD n-well holds D, the keep tail's sixteen series units (each unit's source
-joined to the next one's drain by a short m2 link, all links on one shared track), the IB diode, the twelve boost
-tail units and their drain switch, the small switches, inverters and the replica unit, the 5 keep and 50 boost
-output units, D; the NMOS row holds the mirror, the DIS switches, the inverters, the boost and Cq switches, the
-replica diode, then D, the 5 keep and 50 boost output units, D. Every output unit reaches OUT with one short m1
-line; the lines of both rows end on one m1 strip along the OUT bus (the rows' pitches differ, so an NMOS drain's
-via may fall beside a PMOS drain's), and five 2 um m3 straps bring OUT down from the six Miller units' joined bottom
-plate. The NMOS devices and the resistors (body VNEG) sit in one p-well at VNEG (5 V p+ ring) inside a deep n-well
-tied to VDD. Rz lies next to the Miller units; its nz end rises on stacked vias to the m4 bar that joins their top
-plates. XCY sits left of the Miller units, Cq right of them. Nets seen in more than one channel, or at a resistor's
-head or a capacitor's plate, meet on m3 columns: BST, o1a, IB, DIS, BSTB, disb, bb and kk at the left; ibl, q, o1,
-VDD, g5b, g6b and o1r at the right, each only as long as the ys it joins. The PMOS row (270 um) sets the cell's
-width.
+gate channel, a p+ tap row, the ten res_high_po bodies lying along x (RL0 to RL8, then Rz), and the MIM row on top.
+The input pair has an n-well of its own tied to the tail; each pair device is four fingers of w 4 l 4 in one
+orientation, D A B B A A B B A D (A = XM1, B = XM2: common centroid, dummies at the tail). The mirror load is two
+fingers of w 4 l 8 a device, D A B B A D (dummies at VNEG). The VDD n-well holds D, the keep tail's sixteen series
+units (each unit's source joined to the next one's drain by a short m2 link, all links on one shared track), the
+IB diode, the eight boost tail units and their drain switch, the small switches, inverters and the replica unit,
+the delay's drain switch, its three series source units (links on the same shared track) and its capacitor, the 5
+keep and 50 boost output units, D; the NMOS row holds the mirror, the DIS switches, the inverters, the boost and Cq
+switches, the delay's reset switch and inverter, the replica diode, then D, the 5 keep and 50 boost output units, D.
+Every output unit reaches OUT with one short m1 line; the lines of both rows end on one m1 strip along the OUT bus
+(the rows' pitches differ, so an NMOS drain's via may fall beside a PMOS drain's), and five 2 um m3 straps bring
+OUT down from the six Miller units' joined bottom plate. The NMOS devices and the resistors (body VNEG) sit in one
+p-well at VNEG (5 V p+ ring) inside a deep n-well tied to VDD. Rz lies next to the Miller units; its nz end rises
+on stacked vias to the m4 bar that joins their top plates (the bar starts under the first unit). XCY sits left of
+the Miller units, Cq right of them. Nets seen in more than one channel, or at a resistor's head or a capacitor's
+plate, meet on m3 columns: BST, o1a, IB, DIS, BSTB, disb, bb, kk, bstd and kkd at the left; ibl, q, o1, VDD, g5b,
+g6b, o1r and rl1 (the RL0-RL1 link, XSR2's tap) at the right, each only as long as the ys it joins. The PMOS row
+(284 um) sets the cell's width.
 
 ### vneg_ok
 

@@ -548,3 +548,30 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     alone cost ss_cold at 50 pF (46 deg with 180 kohm), more boost output units likewise (57 deg with 65). Fix: the
     boost tail from twelve units to eight (1.0 uA: the crossing falls at every load) and Rz from 127 to 150 kohm
     (w 0.35 l 150): 64.2 deg at ff_hot (run buf_run2), and in the core 65.1 deg worst (run pm_x).
+90. **The buffer's full step took 103 us to settle at ss_cold, 200 pF, once settle judged the keep state's answer**
+    (run settle_ss_2e-10, `signoff sim signoff/cuewell.toml settle --corner ss_cold --at cload=2e-10`, 2026-12-24
+    06:08, on 90182b8 with the cells extracted: 102.9 us down; 108.6 us up at 500 pF, run settle_ss_5e-10; 79.7
+    us at tt, 200 pF, run settle_tt_2e-10). PW was settled at the end of each boost and then moved 4 to 9 mV over
+    the next 50 us, which the keep loop (1.5 kHz) took some 100 us to take back. Cause, from the buffer's inner
+    nodes in copies of those decks (hand reruns with SPICE_USERINIT_DIR set): (a) XCY (48 fF) took 123 fC from o1a
+    as BST fell where o1a's fall to its keep level (0.22 V) needed about 55: o1a fell 0.5 V, XM3 and XM4 were off
+    until XM1's 4 nA brought it back, and o1 gained the difference (PW 8 mV low after the step down; with XCY 0,
+    24 and 48 fF PW moved +4, -2 and -8 mV); (b) after the step up, the class AB network's memory: Cq charged
+    through the 1 Mohm while o1 was low, ibl stood 30 to 40 mV above IB after the step and decayed over about 10
+    us, and the loop held o1 3 to 7 mV under its level to make up for it, which the keep loop then had to undo (PW
+    +8 mV more after the step up than after the step down, whatever XCY's size). Fix: a delay in the buffer
+    shortens the memory early in each boost (XSR2 joins ibl to rl1, one load resistor from IB, about 5 us into the
+    boost at ss_cold), the load resistors from 1 to 1.8 Mohm (less memory taken during the step), XCY 20 fF: 17.8
+    us at ss_cold, 200 pF (run g7_settle_ss_cold_2e-10, 06:55). Tried on the way, each on the extracted core at
+    ss_cold: a shorter memory for the whole boost (0.5 Mohm, or Cq 1.6 pF) left the step up at 500 pF unfinished
+    at the end of the boost (117 us); ibl tied to IB and q moved to o1r for the rest of the boost (class A) gave
+    16.1 us but kept 44.6 deg at ff_hot, 500 pF (buffer_alone_pm, at least 60); the cut 14 or 22 us into the boost
+    (the delay's capacitor of 64 or 128 um2) came after the step's overshoot had built and gave 21.5 and 16.7 us
+    (the latter only because PW at the window's end was still 2 mV high); XCY 34 fF gave 20.2 us. Open: at ff_hot
+    XCY is too small for o1a's fall (n kT/q ln 125): PW rises about 8 mV after each boost (settle 22.2 us at 200
+    pF, 41.2 us at 500 pF; no row at ff_hot).
+91. **LVS: one Miller unit's top plate alone on a net once XCY shrank** (`signoff run signoff/buffer.toml`,
+    2026-12-24 06:26: "cap_mim_m3_1: 4 in the layout, 3 in the schematic", the unit's bottom plate on OUT). Cause:
+    the m4 bar that joins the Miller units' top plates began at Rz's nz head; with XCY 20 fF in place of 48 the
+    units moved 1.7 um left and the first unit's link to the bar fell short of it. Fix: the bar starts under the
+    first unit, wherever XCY puts it; LVS matched at once.
