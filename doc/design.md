@@ -425,6 +425,11 @@ circuit, 2026-12-24):
 - a domain's kick (kick, keep, code 15 and 31, 200 pF split half to VDD), runs kickG_C, 07:03: peak 49.8 to 50.0
   mV (half the 100 mV step, through the split load); back within 5 mV in 102.4 us (ss_cold), 116.8 us (tt), 135.9
   us (ff_hot) against 200.
+- start-up and rail loss (sequence, 200 pF and the 50 and 500 pF of sequence_pw_loads), run seqG_tt (07:20): every row
+  met at tt (PW's highest 0.187 to 0.256 V); run seqG_ss_cold (07:23): PW rises to 0.344 V (200 pF) and 0.442 V
+  (50 pF) after the start-ups, against 0.3 (0.235 and 0.305 V before the late boost, run seq_base_ss_cold on
+  90182b8): open, doc/failures.md. ff_hot not run. tester (runs testerG_C, 07:20 to 07:25): met at every corner
+  (ATEST error 0.13 to 0.18 mV, no flag mismatch).
 - the untrimmed PW error (dacbuf, keep, all 32 codes, 30 mismatch samples), runs dacbufG_tt (07:04) and
   dacbufG_ss_cold (07:08): worst 6.52 mV at tt and 6.24 mV at ss_cold (sample 25 both; least 0.83 and 0.64 mV)
   against 15; ff_hot not run.

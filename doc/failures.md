@@ -575,3 +575,17 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     the m4 bar that joins the Miller units' top plates began at Rz's nz head; with XCY 20 fF in place of 48 the
     units moved 1.7 um left and the first unit's link to the bar fell short of it. Fix: the bar starts under the
     first unit, wherever XCY puts it; LVS matched at once.
+92. **Open: PW rises to 0.34 V after a start-up at ss_cold with the late boost** (run seqG_ss_cold, `signoff sim
+    signoff/cuewell.toml sequence --corner ss_cold -j 1`, 2026-12-24 07:23, on d3f7a73: sequence_pw 0.344 V at 200
+    pF and sequence_pw_loads 0.442 V at 50 pF, at most 0.3; the same bench on 90182b8, run seq_base_ss_cold, 07:34:
+    0.235 and 0.305 V, so sequence_pw_loads at 50 pF already missed before; 0.264 V at 500 pF in both; tt met, run
+    seqG_tt, 0.187 to 0.256 V). Cases 2, 3, 4 and 6 (start-ups). What was seen (case 3 alone, hand reruns of
+    copies of both decks with SPICE_USERINIT_DIR set): while the rail is bad DIS holds o1 at VNEG and ibl at VDD, IB
+    is held at VDD, and Cq stands at 2.6 V; after the release IB and ibl come down over some 40 us (the bias unit's
+    0.125 uA discharging Cq), so the tails are weak and o1 climbs from -1.2 V at 17 mV/us, and the output PMOS
+    pushes PW up until o1 is back, most of it after the release's boost clock. In the first cut the class AB memory
+    held ibl 80 mV above IB while o1 climbed (the PMOS weak); with the memory cut early ibl stood 22 mV above IB and
+    PW rose 0.12 V more. Not mended: the cut held off while DIS is high (0.342 V), the buffer in its late part at
+    the release (0.331 V), the load resistors back at 1 Mohm (0.325 V) or XCY back at 48 fF (0.318 V), each alone,
+    and a slower delay source (0.305 and 0.355 V) did not bring it back to 0.21 V. The cause to mend is the release
+    itself: o1 starts 1 V under its level and Cq's charge holds IB up for tens of us after the rail comes back.
