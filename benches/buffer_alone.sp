@@ -14,10 +14,13 @@ VDD vdd 0 {vdd}
 VNEGS vnegs 0 {vneg}
 RVNEG vnegs vneg 100
 IIB ib 0 125n
+* IBR: the class AB reference, as the bias block gives it (ip/bias.sp, IB_BR): a diode unit as XMP0 on 0.125 uA
+XMPR ibr ibr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+IIBR ibr 0 125n
 VBST bst 0 {vneg + bst*(vdd - vneg)}
 VBSTB bstb 0 {vdd - bst*(vdd - vneg)}
 VIN inp 0 0
-xbuf vdd vneg ib inp inn out vneg bst bstb buffer
+xbuf vdd vneg ib inp inn out vneg bst bstb ibr buffer
 LBRK out inn 1e6
 CBRK inn xac 1m
 VAC xac 0 dc 0 ac 1

@@ -18,13 +18,13 @@ IIB vdd ibias 1u
 RIB vdd ibias 10meg
 VOK ok 0 {vdd}
 VBOOST boost 0 0
-xbias vdd 0 vneg ibias ok boost ibc ibb bias
+xbias vdd 0 vneg ibias ok boost ibc ibb ibr bias
 * the comparator's IB pin: an NMOS diode, as the comparator holds it
 XMCD ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VBST bst 0 {vneg + bst*(vdd - vneg)}
 VBSTB bstb 0 {vdd - bst*(vdd - vneg)}
 VIN inp 0 {vin}
-xbuf vdd vneg ibb inp inn out vneg bst bstb buffer
+xbuf vdd vneg ibb inp inn out vneg bst bstb ibr buffer
 LBRK out inn 1e6
 CBRK inn xac 1m
 VAC xac 0 dc 0 ac 1

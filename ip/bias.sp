@@ -1,5 +1,5 @@
 * bias: mirrors of the bench's IBIAS (1 uA from VDD, 10 Mohm across: about 1.12 uA reaches the diode). (doc/design.md)
-.subckt bias VDD VSS VNEG IBIAS OK BOOST IB_CMP IB_BUF
+.subckt bias VDD VSS VNEG IBIAS OK BOOST IB_CMP IB_BUF IB_BR
 * reference diode: nine units
 XMD0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit: 0.125 uA, weak inversion
 XMD1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
@@ -30,6 +30,14 @@ XMPO3 IB_CMP pc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XMB0 nb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/9 of IBIAS
 XMSW IB_BUF OK nb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-switch: 1 mV at 0.125 uA, keeps the unit saturated
 XMPU IB_BUF OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ OK low: IB_BUF to VDD, buffer PMOS gates off
+* the buffer's class AB reference IB_BR (its IBR): a 5 V PMOS diode as the buffer's XMP0 (w 2 l 1) on a second unit,
+* switched as IB_BUF, so that it sits at IB_BUF's level; the buffer's class AB chain ends on it, not on IB_BUF, and
+* what Cq drives through the chain (80 to 100 nA while o1 climbs after the release from DIS) lands here and not in
+* the buffer's tail bias (doc/failures.md). 0.125 uA more from VDD while OK is high (0.23 uW at tt).
+XMB1 nbr IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/9 of IBIAS, as XMB0
+XMSW2 IB_BR OK nbr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-switch, as XMSW
+XMPU2 IB_BR OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ OK low: IB_BR to VDD, as XMPU
+XMPR IB_BR IB_BR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode: the buffer's XMP0 unit at the same current, so IB_BR ~ IB_BUF
 * wire loads (estimated, not drawn): met1/met2 over field at about 0.1 fF/um with fringe, to the substrate (VSS)
 CWIBIAS IBIAS VSS 20f $ from the IBIAS pin, about 200 um
 CWPC pc VSS 3f $ local
@@ -37,4 +45,6 @@ CWPCS pc1 VSS 1f $ the stack, local
 CWIBC IB_CMP VSS 15f $ to the comparator, about 150 um
 CWNB nb VSS 3f $ the unit to the OK switch, about 30 um
 CWIBB IB_BUF VSS 10f $ to the buffer, about 100 um
+CWNBR nbr VSS 3f $ the unit to its switch, about 30 um
+CWIBR IB_BR VSS 10f $ to the buffer, about 100 um
 .ends bias

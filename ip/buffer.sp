@@ -8,7 +8,9 @@
 * switched at their gates (XM5B, XM6B) or at their drain (XMTB), never at a node that would float in keep, and
 * each runs at its keep group's current density, so that o1 and ibl rest at the same voltages in both states.
 * BST, BSTB: the boost line and its complement on VNEG..VDD (a level shifter in the core).
-.subckt buffer VDD VNEG IB INP INN OUT DIS BST BSTB
+* IBR: the class AB chain's reference, a diode of its own at IB's level (XMP0's unit on 0.125 uA, in the bias
+* block), so that the chain's current never flows into IB (doc/failures.md).
+.subckt buffer VDD VNEG IB INP INN OUT DIS BST BSTB IBR
 XMP0 IB IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode: 0.125 uA from the bias block, the unit of every PMOS mirror here
 * tail: sixteen units in series for keep (one sixteenth of XMP0's W/L, so that it tracks the unit over the corners)
 * and eight boost units behind a drain switch
@@ -67,11 +69,14 @@ XM6K OUT ibl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 XM6B OUT g6b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=50 mult=50 $ boost: 50 units, 6.3 uA
 XSP1 g6b BSTB ibl VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass
 XSP2 g6b BST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in keep: g6b to VDD
-* class AB in boost: ibl follows IB through 1.8 Mohm and follows o1 through Cq above 1/(2 pi tau), tau ~ 6 us at tt,
-* so that a falling o1 turns the output PMOS on (sourcing on demand) and a rising one turns it off. In keep ibl is
-* tied to IB (XSR), and Cq's other plate q sits on o1r, a replica of o1's level (one output unit pair as a
-* diode), so that Cq neither loads o1 nor carries a VDD step's charge into it.
-XRL0 IB rl1 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ 9 x 200 kohm: 1.8 Mohm
+* class AB in boost: ibl follows IBR (IB's level) through 1.8 Mohm and follows o1 through Cq above 1/(2 pi tau), tau
+* ~ 6 us at tt, so that a falling o1 turns the output PMOS on (sourcing on demand) and a rising one turns it off. In
+* keep ibl is tied to IB (XSR), and Cq's other plate q sits on o1r, a replica of o1's level (one output unit pair as
+* a diode), so that Cq neither loads o1 nor carries a VDD step's charge into it.
+* The chain ends on IBR, not on IB: on IB, Cq's current as o1 climbed after the release from DIS (80 to 100 nA)
+* flowed back into IB against its 0.125 uA, IB stayed 50 to 65 mV high and the tail far under 1 uA, and PW rose to
+* 0.44 V (sequence, ss_cold, 50 pF). IBR's diode takes that current and the tail keeps its bias.
+XRL0 IBR rl1 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ 9 x 200 kohm: 1.8 Mohm, from IBR
 XRL1 rl1 rl2 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL2 rl2 rl3 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL3 rl3 rl4 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
@@ -81,7 +86,7 @@ XRL6 rl6 rl7 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL7 rl7 rl8 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL8 rl8 ibl VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XSR ibl BST IB VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keep: ibl tied to IB, which follows VDD
-XSR2 ibl kkd rl1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ late boost: ibl on rl1, one resistor (200 kohm) from IB
+XSR2 ibl kkd rl1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ late boost: ibl on rl1, one resistor (200 kohm) from IBR
 XCQ q ibl sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ Cq 3.2 pF, about 8 times ibl's gate load in boost: 0.85 of o1's swing reaches ibl
 XQ1 q bb o1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ boost: q on o1
 XQ2 q kk o1r VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keep: q on o1r
@@ -93,7 +98,7 @@ XMRN o1r o1r VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4
 * after the step up, ss_cold, 200 and 500 pF). A delay shortens the memory early in each boost: bstd starts from
 * VNEG, takes the charge of the source's inner nodes (held at VDD in keep) as XDSW closes and then ramps on a third
 * of a unit; where it crosses XIDN's threshold (about 5 us into the boost at ss_cold, 200 pF) kkd falls and XSR2
-* joins ibl to rl1, one resistor from IB: R Cq falls ninefold, what is left of the step's memory is gone long before
+* joins ibl to rl1, one resistor from IBR: R Cq falls ninefold, what is left of the step's memory is gone long before
 * the clock ends, and Cq still reaches ibl at the crossing (class AB for the loop's margin; with ibl tied to IB and q
 * on o1r the boost loop at 500 pF kept 45 deg at ff_hot). The 1.8 Mohm before the cut takes less memory during the
 * step than 1 Mohm did. In keep XDCR holds bstd at VNEG and XDSW cuts the source: no current.

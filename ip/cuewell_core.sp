@@ -23,8 +23,9 @@ xmir VDD SNSA SNSB mirror
 * flag = 1 when V(A) > V(B); while EQ is high the comparator sets A to B (auto-zero); its hysteresis is on
 * in tester mode only (HEN = TMODE)
 xcmp VDD VSS SNSA SNSB ibc EQ TMODE FLAG comparator
-* bias currents from IBIAS; the buffer's current is cut while OK is low, and is the keep bias while BOOST is low
-xbias VDD VSS VNEG IBIAS OK BOOST ibc ibb bias
+* bias currents from IBIAS; the buffer's current is cut while OK is low, and is the keep bias while BOOST is low;
+* ibr: the buffer's class AB reference (a diode at IB's level on a unit of its own)
+xbias VDD VSS VNEG IBIAS OK BOOST ibc ibb ibr bias
 * code bits shifted to VNEG..VDD for the DAC's tree in its VNEG p-well
 xls0 VDD VSS VNEG C0 d0 d0b lshift
 xls1 VDD VSS VNEG C1 d1 d1b lshift
@@ -37,7 +38,7 @@ xdac VDD VSS VNEG VREFN d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdac dac
 * unity follower driving the p-well; its output stage is held off by bad (high while the rail is bad); BOOST shifted
 * to VNEG..VDD switches its boost groups (bst high: full bias, low: keep)
 xlsb VDD VSS VNEG BOOST bst bstb lshift
-xbuf VDD VNEG ibb vdac PW PW bad bst bstb buffer
+xbuf VDD VNEG ibb vdac PW PW bad bst bstb ibr buffer
 * tester mode: ATEST carries PW
 xlst VDD VSS VNEG TMODE ten tenb lshift
 xtsw VDD VSS VNEG ten PW ATEST tswitch

@@ -14,7 +14,7 @@
 #   the deep n-well (tied to VDD), holding a p-well at VNEG (5 V p+ ring): the NMOS row, gate contacts
 #     above: the mirror load as D A B B A D (A = XM3, B = XM4, two fingers each), the DIS switches, the
 #     inverters and boost switches, the replica diode, then D, the 5 keep and 50 boost output units, D; its gate
-#     channel; a p+ tap row; then the six res_high_po bodies lying along x (RL0..RL4 in series, IB to ibl,
+#     channel; a p+ tap row; then the six res_high_po bodies lying along x (RL0..RL4 in series, IBR to ibl,
 #     and Rz on top, nearest the capacitors). The resistors' body terminal is VNEG in the netlist, so they sit
 #     over this p-well too.
 #   the MIM row over the top: XCY (top o1a, bottom BST) at the left, the six Miller units (bottom plates on one
@@ -242,7 +242,7 @@ set xv1 [expr {$vx0 - 1.0}]; set xv2 [expr {$xprow + 1.0}]
 foreach {x1 x2} [list $xa1 $xa2 $xv1 $xv2] {
     ring nv [expr {($x1 + $x2)/2}] [expr {($yRb + $yRt)/2}] [expr {$x2 - $x1}] [expr {$yRt - $yRb}]
 }
-# the resistors: bodies along x, starting at xr0; Rz's nz end and RL0's IB end at the left
+# the resistors: bodies along x, starting at xr0; Rz's nz end and RL0's IBR end at the left
 lassign [size XRL0] rlw rll
 lassign [size XRZ] rzw rzl
 set rlen [expr {max($rll, $rzl) + 4.56}];  # body plus the generator's heads (2.28 um each)
@@ -277,7 +277,7 @@ foreach r $rnames {
     dict set ry $r $y
     incr i
 }
-# the series chain RL0 (IB at the left) .. RL(n-1) (ibl): joined at alternate ends by m1
+# the series chain RL0 (IBR at the left) .. RL(n-1) (ibl): joined at alternate ends by m1
 for {set i 0} {$i < $nrl - 1} {incr i} {
     set x [expr {$i % 2 == 0 ? $xhR : $xhL}]
     set y1 [dict get $ry XRL$i]; set y2 [dict get $ry XRL[expr {$i + 1}]]
@@ -370,11 +370,10 @@ rect m3 [expr {[dict get $xcol O1A] - 0.4}] [expr {$ycy - 0.4}] [expr {[dict get
 rect m4 [expr {[dict get $xcol O1A] - 0.3}] [expr {$ycy - 0.3}] $xcy [expr {$ycy + 0.3}]
 set ybst [expr {$ycy - $cyl/2.0 - 0.2 + 0.3}]
 rect m3 [expr {[dict get $xcol BST] - 0.2}] [expr {$ybst - 0.3}] [expr {$xcy - $cyw/2.0}] [expr {$ybst + 0.3}]
-# IB: RL0's left head to its column
+# IBR (the class AB chain's reference, a port of its own): RL0's left head, an m2 stub to the left that carries its pin
 set yib [dict get $ry XRL0]
 via1 $xhL $yib
-rect m2 [expr {[dict get $xcol IB] - 0.2}] [expr {$yib - 0.2}] [expr {$xhL + 0.2}] [expr {$yib + 0.2}]
-via2 [dict get $xcol IB] $yib
+rect m2 [expr {$xhL - 1.2}] [expr {$yib - 0.2}] [expr {$xhL + 0.2}] [expr {$yib + 0.2}]
 # VDD: the deep n-well ring's right side
 set ydv [expr {$yQb + 1.5}]
 via1 $xdr $ydv
@@ -412,7 +411,6 @@ dict lappend ys IBL $yibl $ycq
 dict lappend ys Q $yq4
 dict lappend ys O1A $ycy
 dict lappend ys BST $ybst
-dict lappend ys IB $yib
 dict lappend ys RL1 $yrl1
 dict lappend ys VDD $ydv
 dict for {net yy} $ys {
@@ -439,6 +437,11 @@ foreach p $portlist {
         DIS { set c ng }
         VDD { set c psd }
         default { set c pg }
+    }
+    if {$p eq "IBR"} {
+        pin $p m2 [expr {$xhL - 1.2}] [expr {$yib - 0.2}] [expr {$xhL - 0.8}] [expr {$yib + 0.2}] $i
+        incr i
+        continue
     }
     set y [ytrack $c $p]
     set x0 [lindex [dict get $ends $p $c] 0]

@@ -497,8 +497,21 @@ IB_BUF: one unit SINKS 0.125 uA from the buffer's PMOS diode in keep and in
 boost alike (the buffer mirrors it up from VDD and switches its own boost groups, each at its keep group's
 current density, so its diode's current need not change; the BOOST pin is not used here); while OK is low
 the sink is opened and IB_BUF is pulled to VDD, so every PMOS source in the buffer is off and the buffer
-draws nothing into VNEG. All devices sit between
-VDD and VSS (<= 1.98 V): 1.8 V devices. VNEG is not used here.
+draws nothing into VNEG.
+IB_BR: the buffer's class AB reference (its port IBR, where its load chain ends): a 5 V PMOS diode of the
+buffer's unit (XMPR, w 2 l 1 as the buffer's XMP0) on a second unit of 0.125 uA, switched by OK and pulled to
+VDD while OK is low as IB_BUF is, so that it rests at IB_BUF's level. With the chain on IB_BUF itself, the buffer
+left DIS in boost with IB_BUF at VDD; as o1 climbed from below VNEG, Cq drove 80 to 100 nA back into IB_BUF through
+the chain against its 0.125 uA, IB_BUF stayed 50 to 65 mV above its level and the tail far under its 1 uA for
+some 75 us, and PW rose to 0.44 V after the release (run st0, sequence, ss_cold, 50 pF, 2026-12-24;
+doc/failures.md). On a diode of its own that current moves only ibl's reference (the class AB action it is meant
+for), IB_BUF settles within about 5 us of OK, and the sequence bench's worst peak is 0.262 V (ss_cold, 500 pF,
+IBIAS late or missing; runs st1 and st2, every corner and load). Cost: 0.125 uA more from VDD while OK is high,
+5.84 against 5.61 uW railed at tt (power bench, runs st3 and stb). XMPR sits here and not in the
+drawn buffer, away from XMP0: a mismatch dV between the two moves the boost output stage's standing current by
+exp(dV/(n kT/q)) and puts dV/1.8 Mohm through the chain in keep (3 nA at 5 mV, against 0.125 uA).
+All devices sit between VDD and VSS (<= 1.98 V): 1.8 V devices, and XMPR (5 V, as the buffer's unit). VNEG is not
+used here.
 
 ### dac
 

@@ -548,3 +548,38 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     alone cost ss_cold at 50 pF (46 deg with 180 kohm), more boost output units likewise (57 deg with 65). Fix: the
     boost tail from twelve units to eight (1.0 uA: the crossing falls at every load) and Rz from 127 to 150 kohm
     (w 0.35 l 150): 64.2 deg at ff_hot (run buf_run2), and in the core 65.1 deg worst (run pm_x).
+90. **PW reached 0.44 V after the release of every power-up, ss_cold, 50 pF, with the low-power buffer** (rows
+    sequence_pw and sequence_pw_loads, limit 0.3 V; run st0, `signoff sim signoff/cuewell.toml sequence --corner
+    ss_cold --at cload=5e-11` on 9cc84d2, 2026-12-24 07:20 to 07:22: cases 1 to 7 at 0.421 to 0.442 V, case 2 the
+    highest; run stb on the same commit: 0.425 V at tt, 50 pF, and 0.183 V at ff_hot, 50 pF). The peak comes after OK
+    rises, not in the ramp. Cause (a hand rerun of case 3 from run st0's deck, its spice/ as SPICE_USERINIT_DIR, with
+    IB, ibl, rl1, o1 and the tail saved: 0.433 V as in the run): the buffer leaves DIS in boost (the search holds
+    BOOST while the loop is cleared) with IB at VDD, where the bias block holds it while OK is low. IB falls on the
+    bias block's one unit (0.125 uA) and ibl with it through the load chain, and Cq (on o1 in boost) drags o1 to 0.30
+    V below VNEG. Once the tail conducts o1 climbs, and Cq's current comes back through the chain into IB: XSR2 has
+    joined ibl to rl1 (kkd falls about 40 us after OK), one 200 kohm resistor from IB, and from 45 to 75 us after OK
+    rl1 sat 20 mV above IB (99 nA through XRL0 against the unit's 125 nA), IB at 0.534 to 0.551 V against its
+    settled 0.486 V. The tail ran far under its 1 uA, o1 took 75 us to reach its level while the output PMOS sourced
+    into PW, and PW rose from 0 to 0.433 V by the end of the boost clock. Fix: the chain ends on a port of its own,
+    IBR (XRL0's far end; drawn as an m2 stub with its pin at RL0's left head), held by a diode of its own in the bias
+    block (XMPR, the buffer's PMOS unit w 2 l 1, on a second unit of 0.125 uA switched by OK and pulled to VDD while
+    OK is low, as IB_BUF): what Cq drives through the chain now moves ibl's reference, not the tail's. In the same
+    hand rerun IB settles within 5 us of OK, o1's least is 0.05 V under VNEG and PW peaks 0.116 V. Sequence with the
+    fix (runs st1 and st2, 2026-12-24 07:25 to 07:34, every load at each corner), the worst case of each run: ss_cold
+    0.202 V (50 pF, case 1), 0.223 (200 pF, case 1), 0.262 (500 pF, cases 8 and 9); tt 0.161, 0.187, 0.221 (500 pF,
+    cases 8 and 9); ff_hot 0.103, 0.146, 0.174 (cases 8 and 9 at each load); sequence_pw and sequence_pw_loads met
+    at every corner and load. Unchanged by it (run st3, 07:34 to 07:45): settle at ss_cold, 200 pF 17.8 us (limit
+    20); pm 65.7 deg worst (ff_hot, 500 pF) over the three corners and 50 to 500 pF; buffer.toml PASS (LVS, DRC,
+    offset 1.60 mV, buffer_alone_pm 64.8 deg against 63.2 before). Cost: power at tt 5.84 uW against 5.61 uW
+    (0.125 uA more from VDD).
+91. **The VNEG current while OK is low reached 2.1 uA at ff_hot** (row sequence_vneg_current, at most 1 uA; case 7,
+    the weak rail drooped; runs st2 with the fix of entry 90: 2.11, 2.05 and 2.13 uA at 50, 200 and 500 pF; run stb
+    on 9cc84d2 without it: 2.09 uA at 50 pF; tt 0.55 to 0.60 uA, ss_cold 0.37 to 0.43 uA). Cause (a hand rerun of
+    case 7 at ff_hot, 50 pF from run st2's deck, an ammeter on each block's VNEG pin): 1.4 uA of it is the buffer's,
+    at the end of the OK-low window as the rail recovers; vneg_ok takes 0.66 uA there and every other block under
+    2 nA. While OK is low the buffer sits in boost (BOOST held high) with IB at VDD: XDCR (on kk) is off, and the
+    late-boost delay's source (on IB) is off too, so bstd floats and leaks down from 1.7 V to 0.65 V at 125 C,
+    where the inverter XIDP/XIDN on it conducts from VDD to VNEG. With bstd held at VNEG by one NMOS on DIS (w 0.42
+    l 1, a scratch copy of the extracted buffer, no drawing) the same case gives 0.81 uA, vneg_ok's share the
+    largest. Open: that device and its drawing belong to the buffer's delay and are not made here; the row is on
+    the pending list.
