@@ -572,7 +572,9 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     20); pm 65.7 deg worst (ff_hot, 500 pF) over the three corners and 50 to 500 pF; buffer.toml PASS (LVS, DRC,
     offset 1.60 mV, buffer_alone_pm 64.8 deg against 63.2 before); dacbuf's typical runs 1.99, 1.72 and 2.92 mV
     at tt, ss_cold and ff_hot as before, 5.62 mV the worst of five mismatch samples at tt (limit 15). Cost: power at
-    tt 5.84 uW against 5.61 uW (0.125 uA more from VDD). Not run with it: the in-range loop's power (inrange).
+    tt 5.84 uW against 5.61 uW (0.125 uA more from VDD); toggling (inrange, tt, 25 C, level 2, run st3, 07:51 to
+    07:55) 7.07 uW, the loop's rows met at that point (the bench's script as resolved after 9cc84d2, in a scratch
+    copy: this tree's benches/inrange.py still holds a merge's conflict markers).
 91. **The VNEG current while OK is low reached 2.1 uA at ff_hot** (row sequence_vneg_current, at most 1 uA; case 7,
     the weak rail drooped; runs st2 with the fix of entry 90: 2.11, 2.05 and 2.13 uA at 50, 200 and 500 pF; run stb
     on 9cc84d2 without it: 2.09 uA at 50 pF; tt 0.55 to 0.60 uA, ss_cold 0.37 to 0.43 uA). Cause (a hand rerun of
