@@ -584,5 +584,6 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     late-boost delay's source (on IB) is off too, so bstd floats and leaks down from 1.7 V to 0.65 V at 125 C,
     where the inverter XIDP/XIDN on it conducts from VDD to VNEG. With bstd held at VNEG by one NMOS on DIS (w 0.42
     l 1, a scratch copy of the extracted buffer, no drawing) the same case gives 0.81 uA, vneg_ok's share the
-    largest. Open: that device and its drawing belong to the buffer's delay and are not made here; the row is on
+    largest, and 0.75 uA at 200 and 500 pF; with it PW's peak at ss_cold, 50 pF stays 0.202 V (case 1) and 0.115 V
+    (case 3) (hand reruns of run st2's and st1's decks, 2026-12-24 07:57). Open: that device and its drawing belong to the buffer's delay and are not made here; the row is on
     the pending list.
