@@ -102,6 +102,7 @@ XMRN o1r o1r VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4
 * the clock ends, and Cq still reaches ibl at the crossing (class AB for the loop's margin; with ibl tied to IB and q
 * on o1r the boost loop at 500 pF kept 45 deg at ff_hot). The 1.8 Mohm before the cut takes less memory during the
 * step than 1 Mohm did. In keep XDCR holds bstd at VNEG and XDSW cuts the source: no current.
+XDDB bstd DIS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rail bad: bstd at VNEG; with IB at VDD and BOOST high the delay's source and XDCR are both off, bstd floated to 0.65 V at 125 C and XIDP/XIDN took 1.4 uA into VNEG
 XDC0 dc1 IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay's source: three units in series, 42 nA (a third of XMP0's)
 XDC1 dc2 IB dc1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
 XDC2 dc3 IB dc2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit

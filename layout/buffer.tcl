@@ -94,7 +94,7 @@ set mirrow [list [u XM3 $NMIR VNEG]]
 foreach c {A B B A} { lappend mirrow [u [expr {$c eq "A" ? "XM3" : "XM4"}] $NMIR] }
 lappend mirrow [u XM3 $NMIR VNEG]
 set nrow $mirrow
-foreach n {XMDIS1 XMDIS2 XMIN XIBN XIKN XSN1 XSN2 XQ1 XQ2 XDCR XIDN XMRN} { lappend nrow [u $n] }
+foreach n {XMDIS1 XMDIS2 XMIN XIBN XIKN XSN1 XSN2 XQ1 XQ2 XDCR XDDB XIDN XMRN} { lappend nrow [u $n] }
 set nrow [concat $nrow [list [u XM5K 1 VNEG]] [us XM5K] [us XM5B] [list [u XM5K 1 VNEG]]]
 
 # x of each unit's centre, from x0

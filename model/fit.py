@@ -8,9 +8,9 @@ extracted, the others from ip/), at the corner's process and supply:
   mirror       .dc of the current sunk from B over decades, A held at V(B): I(A) and V(B), same temperatures
   comparator   .dc of INP through INN (hysteresis off): offset; a slow triangle with HEN high: hysteresis
   dac          .dc over the 32 codes, through the five lshifts: the taps
-  buffer       follower into 200 pF, fed by the bias block: .dc of the input over the taps (offset), .ac
-               (closed-loop -3 dB, the unity-gain bandwidth of a one-pole loop), a 0.62 V step each way
-               (slew: the largest |dV/dt|)
+  buffer       follower into 200 pF, fed by the bias block: .dc of the input over the taps in keep (offset),
+               then in boost .ac (closed-loop -3 dB, the unity-gain bandwidth of a one-pole loop) and a 0.62 V
+               step each way (slew: the largest |dV/dt|)
 
 The fit, all least squares in numpy/scipy:
   arrays       both temperatures at once, ln I against the model's own equations (arrays_model); the
@@ -377,13 +377,17 @@ wrdata dac.txt v(vdac)
 iibias VDD ibias 1u
 ribias VDD ibias 10meg
 vok ok 0 {vdd}
-vbst bst 0 {vdd}
-xbias VDD 0 VNEG ibias ok bst ibc ibb bias
+vboost boost 0 {vdd}
+xbias VDD 0 VNEG ibias ok boost ibc ibb ibr bias
+* the buffer's state, as the level shifter gives it (VNEG..VDD): keep for the offset (where PW rests and is judged),
+* boost for the bandwidth and the slew (a step of the code lands in its boost clock)
+vbs bst 0 dc {vneg}
+vbsb bstb 0 dc {vdd}
 * the comparator's IB pin: an NMOS diode, as the comparator holds it (benches/pm.sp)
 xmcd ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vin in1 0 dc 0 ac 1
 vstep inp in1 pwl(0 0 2u 0 2.01u -0.62 32u -0.62 32.01u 0)
-xbuf VDD VNEG ibb inp pw pw VNEG buffer
+xbuf VDD VNEG ibb inp pw pw VNEG bst bstb ibr buffer
 cpw pw 0 200p
 .control
 option noopiter gminfactor=100
@@ -391,6 +395,8 @@ save v(pw) v(inp)
 dc vin 0 -0.62 -0.02
 let offs = v(pw) - v(inp)
 wrdata buf_dc.txt offs
+alter vbs dc = {vdd}
+alter vbsb dc = {vneg}
 alter vin dc = -0.31
 ac dec 50 100 100meg
 wrdata buf_ac.txt mag(v(pw))

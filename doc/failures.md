@@ -676,5 +676,8 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     where the inverter XIDP/XIDN on it conducts from VDD to VNEG. With bstd held at VNEG by one NMOS on DIS (w 0.42
     l 1, a scratch copy of the extracted buffer, no drawing) the same case gives 0.81 uA, vneg_ok's share the
     largest, and 0.75 uA at 200 and 500 pF; with it PW's peak at ss_cold, 50 pF stays 0.202 V (case 1) and 0.115 V
-    (case 3) (hand reruns of run st2's and st1's decks, 2026-12-24 07:57). Open: that device and its drawing belong to the buffer's delay and are not made here; the row is on
-    the pending list.
+    (case 3) (hand reruns of run st2's and st1's decks, 2026-12-24 07:57). Fix: that NMOS, XDDB (bstd to VNEG on DIS, w 0.42 l 1),
+    drawn beside XDCR in the NMOS row (`signoff run signoff/buffer.toml`: PASS, 08:08): 0.81, 0.76 and 0.74 uA at
+    ff_hot, 50, 200 and 500 pF (run sqf, `signoff sim signoff/cuewell.toml sequence --corner ff_hot --at
+    cload=5e-11,2e-10,5e-10`, 2026-12-24 08:09), PW's peaks 0.103, 0.146 and 0.173 V there and 0.202 V at
+    ss_cold, 50 pF (run sqs, 08:09).
