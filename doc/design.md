@@ -68,8 +68,8 @@ analog core) and ip/cuewell.sp adds the search through ngspice's d_cosim.
 | comparator | 5T OTA (nfet_01v8 pair 4/1), PMOS common-source output stage into a 12 nA sink, hysteresis by current steering, auto-zero switch | VDD VSS INP INN IB EQ HEN OUT | tail 0.1 uA; hysteresis a few mV; offset sigma 2.4 mV before the auto-zero |
 | lshift | g5v0d10v5 down-shifter | VDD VSS VNEG IN OUT OUTB | no static current; out VNEG..VDD |
 | dac | 31 res_high_po segments VSS..VREFN, g5v0d10v5 NMOS tree in a VNEG p-well | VDD VSS VNEG VREFN D0..D4 D0B..D4B OUT | tap error under 2 mV with the 1 kohm reference source |
-| buffer | g5v0d10v5 two-stage Miller, PMOS pair, nulling resistor; keep and boost states, class AB in boost | VDD VNEG IB INP INN OUT DIS BST BSTB | unity follower, 50 to 500 pF; 0.8 uA in keep, 8.8 uA in boost; offset from 64 um2 pair and mirror devices; DIS holds the output stage off |
-| bias | mirrors of IBIAS | VDD VSS VNEG IBIAS OK BOOST IB_CMP IB_BUF | 0.125 uA to the buffer in either state; cuts the buffer's current while OK is low |
+| buffer | g5v0d10v5 two-stage Miller, PMOS pair, nulling resistor; keep and boost states, class AB in boost | VDD VNEG IB INP INN OUT DIS BST BSTB IBR | unity follower, 50 to 500 pF; 0.8 uA in keep, 8.8 uA in boost; offset from 64 um2 pair and mirror devices; DIS holds the output stage off |
+| bias | mirrors of IBIAS | VDD VSS VNEG IBIAS OK BOOST IB_CMP IB_BUF IB_BR | 0.125 uA to the buffer in either state, and a diode of its own on 0.125 uA for the buffer's class AB chain (IB_BR); cuts the buffer's current while OK is low |
 | tswitch | g5v0d10v5 pass gate in a VNEG p-well | VDD VSS VNEG EN PW ATEST | R_on under 0.5 kohm |
 | bcomp | five binary-weighted metal caps (1 to 16 units of 0.78 fF) from the level-shifted code bits to B | D0..D4 B VSS | each code step lifts B by about what PW's step pulls it down |
 | vneg_ok | rail, bias and VDD detector with hysteresis, release delay, PW clamps | VDD VSS VNEG PW IBIAS OK BAD | OK high 14 to 50 us after the rail (about -0.7 V), IBIAS and VDD (about abs(Vtp) + 0.4 V) are good; clamps PW to VSS |
@@ -413,7 +413,9 @@ written m=N.
   is left of the memory is gone long before the clock ends, and Cq still reaches ibl at the loop's crossing, so
   the late part keeps its class AB margin (with ibl tied to IB and q on o1r, class A, the boost loop at 500 pF kept
   44.6 deg at ff_hot). The 1.8 Mohm before the cut takes less memory during the step than 1 Mohm did. In keep XDCR
-  holds bstd at VNEG and XDSW cuts the source: no current. At a boost's operating point the buffer is in its late
+  holds bstd at VNEG and XDSW cuts the source: no current. While the rail is bad (DIS high) XDDB holds bstd at
+  VNEG too: with IB at VDD and BOOST high the delay's source and XDCR are both off, and bstd, left floating, leaked
+  to 0.65 V at 125 C, where XIDP/XIDN took 1.4 uA into the drooping rail (doc/failures.md, 98). At a boost's operating point the buffer is in its late
   part; the phase-margin benches judge the early part too, with kkd held high (benches/pm.sp).
 - At the end of a boost the tail falls 125-fold and o1a falls about 0.22 V (ss_cold); XM4 would mirror the charge
   that XM3 takes from o1a out of o1, and the keep loop would take some 100 us to undo what that does to PW. XCY
@@ -468,10 +470,13 @@ circuit, 2026-12-24):
 - a domain's kick (kick, keep, code 15 and 31, 200 pF split half to VDD), runs kickG_C, 07:03: peak 49.8 to 50.0
   mV (half the 100 mV step, through the split load); back within 5 mV in 102.4 us (ss_cold), 116.8 us (tt), 135.9
   us (ff_hot) against 200.
-- start-up and rail loss (sequence, 200 pF and the 50 and 500 pF of sequence_pw_loads), run seqG_tt (07:20): every row
-  met at tt (PW's highest 0.187 to 0.256 V); run seqG_ss_cold (07:23): PW rises to 0.344 V (200 pF) and 0.442 V
-  (50 pF) after the start-ups, against 0.3 (0.235 and 0.305 V before the late boost, run seq_base_ss_cold on
-  90182b8): open, doc/failures.md. ff_hot not run. tester (runs testerG_C, 07:20 to 07:25): met at every corner
+- start-up and rail loss (sequence, 200 pF and the 50 and 500 pF of sequence_pw_loads): with the class AB chain
+  ending on IB, PW rose to 0.344 V (200 pF) and 0.442 V (50 pF) after the start-ups at ss_cold (run seqG_ss_cold,
+  07:23), against 0.3: Cq's current as o1 climbed after the release flowed back into IB through the chain
+  (doc/failures.md, 96 and 97). The chain now ends on IBR, a diode of its own in the bias block: PW's highest
+  0.202, 0.223 and 0.262 V at ss_cold (50, 200, 500 pF), 0.161, 0.187, 0.221 at tt and 0.103, 0.146, 0.174 at
+  ff_hot (runs st1 and st2, 07:25 to 07:34); with XDDB as well, 0.202 V at ss_cold, 50 pF and 0.103, 0.146,
+  0.173 V at ff_hot, the VNEG current while OK is low 0.81 uA at most (runs sqs and sqf, 08:09). tester (runs testerG_C, 07:20 to 07:25): met at every corner
   (ATEST error 0.13 to 0.18 mV, no flag mismatch).
 - the untrimmed PW error (dacbuf, keep, all 32 codes, 30 mismatch samples), runs dacbufG_tt (07:04) and
   dacbufG_ss_cold (07:08): worst 6.52 mV at tt and 6.24 mV at ss_cold (sample 25 both; least 0.83 and 0.64 mV)
