@@ -220,7 +220,7 @@ measured are saved.
 | follow | command | benches/inrange.py with the balance moved down in mid-run (26 to 15, the test current stepped half a wait after 34 waits); settled codes after the move against the new balance | loop_follows_down, loop_follows_down_settled |
 | trip | deck | .dc of the core: balance through the 32 codes (A held at V(B)), then trip (first code with the flag high, A free) through codes 0 to balance + 3 (a trip above them fails the rows either way); the closest approach only nominal with no test current | trip_vs_balance; with itest: trip_in_range, trip_in_range_thirds, trip_balance_in_range |
 | settle | deck | full steps 0 -> 31 -> 0 into 200 or 500 pF, BOOST high for each step's clock, then keep: settling to 5 mV, and PW's peak after the step down | buffer_settling, settle_pw_peak |
-| pm | deck | the buffer's loop gain, broken for AC, {cload}, codes 0 and 31, keep and boost | buffer_phase_margin |
+| pm | deck | the buffer's loop gain, broken for AC, {cload}, codes 0 and 31, keep and boost | buffer_phase_margin; buffer_pm_keep, buffer_pm_boost, buffer_pm_boost_early |
 | kick | deck | the core settled in keep at codes 15 and 31, PW's load split half to VDD, VDD stepped +100 mV and back: PW's recovery to 5 mV and its peak | pwell_kick_recovery |
 | dacbuf | deck | all 32 codes, each an operating point of the core in keep: largest abs(V(PW) + 0.02 code) | pwell_error (30 samples at each corner) |
 | tester | deck | tester mode, all codes, CLK running and held low, a test current from SNSB: ATEST against PW, TFLAG against the flag, codes with the flag high | atest_error, tflag_mismatch, tflag_levels |
