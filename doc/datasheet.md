@@ -38,6 +38,10 @@ Every figure names the run that made it.
 | pw2 | bench power, `signoff sim signoff/cuewell.toml power --corner tt,ss_cold,ff_hot` on commit a78f44d's tree (the sense array, mirror, comparator, DAC and buffer extracted), one thread | 2026-12-24 05:15 to 05:22 |
 | ir2, ir_ss | bench inrange at level 2, 25 C, `signoff sim signoff/cuewell.toml inrange --corner tt` (ir2) and `--corner ss_cold` (ir_ss) `--at temp=25 --at level=2`, the same tree | 2026-12-24 05:15 and 05:37 |
 | sq2 | bench sequence, `signoff sim signoff/cuewell.toml sequence --corner tt,ss_cold,ff_hot`, 50, 200 and 500 pF, the same design (commit 1a40cfb's circuits) | 2026-12-24 05:09 to 05:16 |
+| ci12 | `.ci/run` on a clean clone of commit cfb7af9: the low-power buffer (keep and boost, IBR, XDDB), the cut comparator and bias copies, vneg_ok's VDD-cycle reset; SIGNOFF OPEN for the IP's rows (44 of 46, the two VDD-ripple rows pending), the planted wrong-sign step not applied (its patch mended in the next commit), SIGNOFF PASS for the five cells | 2026-12-24 08:20, 2,044 s, 12,609 CPU s |
+| ci13 | the same on a clean clone of commit 0066130 (the planted fault's patch mended) | 2026-12-24 09:57 |
+| pw4, pwb4, ir4, ir4c, sq4, sset4, dleak4 | power, power by block (ammeters in scratch copies), inrange at level 2, sequence, sense_settle and domain_leak through `signoff sim`, on commit 90182b8 (before IBR and XDDB) | 2026-12-24 06:06 to 06:38 |
+| pw5, ir5 | power at ss_cold and ff_hot, and inrange at level 2, 25 C, at ss_cold and ff_hot, `signoff sim` on commit cfb7af9 | 2026-12-24 08:20 to 08:48 |
 
 Every ci run is `.ci/run` on a clean clone with an empty HOME on this machine (8 cores); its time is the wall
 time of the whole run and its CPU seconds `time`'s user figure.
@@ -127,8 +131,8 @@ TCODE, TFLAG is the flag and ATEST carries PW, all without the clock.
 5. **SNSA and SNSB are probe ports only.** Any load there adds to the sense currents, which are small at 25 C
    (the stacks' side at code 31 carries about 12 pA at tt and 2 pA at ss; doc/design.md, "sense_array"). Leave
    them unconnected in the product; the benches' test current is sunk there.
-6. **Leaving tester mode, reset and a rail fault step PW by up to 0.62 V at once** (code 31 to 0): PW then
-   rises above 0 V by up to 0.19 V before it settles (settle_pw_peak, below).
+6. **Leaving tester mode, reset and a rail fault step PW by up to 0.62 V at once** (code 31 to 0), with the buffer
+   in boost: PW rises above 0 V by at most 0.042 V (500 pF) before it settles (settle_pw_peak, below).
 7. **TMODE, HOLD and RST_N come from the VDD domain**, static during use. HOLD and TMODE reach the loop's
    register through two-flop synchronisers (rtl/search.sv), so they may change at any time; the tester's paths
    (CODE = TCODE, TFLAG) take TMODE as it stands.
@@ -162,25 +166,26 @@ netlist simulated; "run" names the run (above). Rows of the locked specification
 | loop's settled codes minus the balance, test current (loop_in_range) | balance at 5, 15, 26; every corner, 25 and 125 C | 1 | 1 | 1 | codes | <= 1 | extracted (DAC and buffer too) | ci10: a one-code toggle at the balance (4/5, 14/15, 25/26) at all 18 points, all settled (ci4 and ci8 the same; ci2 and ci3, before the caps of ip/bcomp.sp: 2 codes at ss_cold, 25 C) |
 | the same at tt, 25 C | balance at 5, 15, 26 (test current 0.596, 0.271, 0.138 nA) | 1 | 1 | 1 | codes | <= 1 | extracted | ds: toggles 4/5, 14/15 and 25/26, settled |
 | PW against code, ideal | code 0..31 | -0.62 (code 31) | -0.02 x code | 0 (code 0) | V | | design (ip/dac.sp) | no run: the measured errors follow |
-| PW error, untrimmed, worst of 32 codes (pwell_error) | every corner, 30 samples each | 6.12 (tt) | 6.12 | 6.21 (ff_hot) | mV | <= 15 | extracted (DAC and buffer too) | ci10; least 0.66; ci2 before the DAC and buffer were drawn: 6.52 to 6.55 |
+| PW error, untrimmed, worst of 32 codes (pwell_error) | every corner, 30 samples each, keep | | | 9.61 (ff_hot, sample 17) | mV | <= 15 | extracted (DAC and buffer too) | ci12 |
 | PW error, worst of 32 codes, nominal and 30 samples | tt, 25 C | 0.66 (best sample) | 1.25 (nominal); median of the samples 2.44 | 6.52 (worst sample) | mV | <= 15 | extracted | ds (the same seeds as ci2: the same 6.52) |
-| settling to 5 mV after a 0.62 V step, 200 pF, worse direction (buffer_settling) | ss_cold | | | 9.92 | us | <= 20 | extracted (DAC and buffer too) | ci10 (9.95 in ci8, their schematics) |
-| the same at every corner | 200 pF | 9.11 (ff_hot) | 9.86 | 9.92 (ss_cold) | us | | extracted | ds |
-| PW's peak after a full step down (settle_pw_peak) | 200 and 500 pF, the worse | 0.147 (ff_hot) | 0.171 | 0.193 (ss_cold, 500 pF) | V | <= 0.3 | extracted (DAC and buffer too) | ci10 |
-| the same at 200 pF | | 0.071 (ss_cold) | 0.113 | 0.132 (ff_hot) | V | | extracted | ds |
-| buffer phase margin (buffer_phase_margin) | 50 to 500 pF, code 0 and 31, the worse | 63.1 (ss_cold, 50 pF) | 75.8 (500 pF) | 99.3 (ff_hot, 100 pF) | deg | >= 55 | extracted (DAC and buffer too) | ci10; 65.3 at ff_hot, 500 pF; 64.7 (ff_hot, 500 pF) in ci8 with the schematic buffer |
-| buffer unity-gain frequency | 200 pF | 303 (ff_hot) | 435 | 599 (ss_cold) | kHz | | schematic | ds |
+| settling to 5 mV after a 0.62 V step, 200 pF, worse direction (buffer_settling) | ss_cold, the step in the boost clock, judged 200 us into keep | | | 17.80 | us | <= 20 | extracted (DAC and buffer too) | ci12 |
+| the same at every corner | 200 pF; 500 pF | 16.0 (tt); 23.5 (tt) | 16.0; 23.5 | 20.6 (ff_hot); 38.0 (ff_hot) | us | | extracted | ci12 |
+| PW's peak after a full step up, code 31 to 0 (settle_pw_peak) | 200 and 500 pF, the worse | 0.028 (ss_cold, 500 pF) | 0.033 (500 pF) | 0.042 (ff_hot, 500 pF) | V | <= 0.3 | extracted (DAC and buffer too) | ci12; 0.193 V (ss_cold, 500 pF) in ci10 with the class-A buffer |
+| the same at 200 pF | | 0.011 (ss_cold) | 0.014 | 0.018 (ff_hot) | V | | extracted | ci12 |
+| buffer phase margin (buffer_phase_margin; buffer_pm_keep, buffer_pm_boost, buffer_pm_boost_early) | 50 to 500 pF, code 0 and 31, keep, boost and boost's early part, the least | 61.8 (ss_cold, 50 pF, early boost) | | | deg | >= 55 | extracted (DAC and buffer too) | ci12; keep 65.8 and boost 65.7 at worst (ff_hot, 500 pF) |
+| buffer loop's crossing | 50 to 500 pF | 1.35 (keep) | | 1,020 (boost, early, ss_cold, 50 pF) | kHz | | extracted buffer, schematic bias | pmG runs of 07:02 (commit 9cc84d2's buffer, doc/design.md, buffer) |
 | ATEST minus PW, 1 Mohm (atest_error) | tester mode, 64 codes | 0.130 (ss_cold) | 0.144 | 0.176 (ff_hot) | mV | <= 10 | extracted | ci2 |
 | TFLAG against the flag (tflag_mismatch) | tester mode, CLK running and held low | 0 | 0 | 0 | codes | 0 | extracted | ci2 |
 | codes with TFLAG high, test current from SNSB (tflag_levels) | tt, ff_hot | 11 (tt) | 11 | 13 (ff_hot) | codes | 1 to 31 | extracted | ci4 (13 at tt in ci2 and ci3, before the caps); **0 at ss_cold (signoff/pending)** |
-| quiescent power, VDD and VNEG (quiescent_power, quiescent_power_low) | loop railed at code 31, four waits | 13.42 (ss_cold) | 15.17 | 19.19 (ff_hot) | uW | <= 160 (tt); <= 10 (tt, the project's row: **not met**, signoff/pending) | extracted | pw2; VREFN's 0.68 to 0.81 uW apart; 95.2 uW at tt in ci10, before the buffer's keep bias |
-| the same, loop toggling at the balance (quiescent_power_toggling) | test current, balance at code 15, 25 C, the last four waits | 17.11 (ss_cold, 25 C) | 19.53 | | uW | <= 10 (tt, **not met**, signoff/pending) | extracted | ir2, ir_ss |
+| quiescent power, VDD and VNEG (quiescent_power, quiescent_power_low) | loop railed at code 31, four waits | 4.91 (ss_cold) | 5.84 | 8.50 (ff_hot) | uW | <= 160 (tt); <= 10 (tt, the project's row) | extracted | ci12 (tt), pw5 (ss_cold, ff_hot); VREFN's 0.68 to 0.81 uW apart; 95.2 uW at tt in ci10, before the buffer's keep bias |
+| the same, loop toggling at the balance (quiescent_power_toggling) | test current, balance at code 15, 25 C, the last four waits | 6.15 (ss_cold) | 7.12 | 8.28 (ff_hot) | uW | <= 10 (tt) | extracted | ci12 (tt), ir5 (ss_cold, ff_hot) |
 | PW's highest value over the power-up orders (sequence_pw) | every corner | 0.214 (tt) | 0.214 | 0.261 (ff_hot) | V | <= 0.3 | extracted | ci2 |
 | VNEG's highest value while missing or open (sequence_vneg) | every corner | 2.1e-6 (ss_cold) | 2.8e-6 | 2.5e-4 (ff_hot) | V | <= 0.05 | extracted | ci2 |
 | current into VNEG while OK is low (sequence_vneg_current) | weak rail's droop at code 31 | 0.20 (ss_cold) | 0.31 | 0.42 (ff_hot) | uA | <= 1 | extracted | ci2 |
 | OK's rise after VDD is back above 1.2 V, the rail kept (sequence_ok_early: never within 14 us) | VDD drooped to 1.0 V, and cycled through 210 us at 0 V, from the released state, 200 pF | 15.6 (ff_hot, cycle) | 22.6 (cycle), 25.0 (droop) | 36.8 (ss_cold, droop) | us | OK early: 0 cases | schematic vneg_ok, extracted core | sq2; 0 cases at 50 and 500 pF too |
-| PW's highest value over the sequence cases, with the rail, bias and VDD detector (sequence_pw) | 200 pF, nine cases (IBIAS late and missing among them) | 0.152 (ff_hot) | 0.187 | 0.223 (ss_cold) | V | <= 0.3 | extracted (DAC and buffer too) | ci10 (the ci2 rows above are of the detector before) |
-| the same at 50 and 500 pF (sequence_pw_loads) | every corner | 0.180 (ff_hot, 500 pF) | 0.239 (tt, 50 pF) | 0.266 (ss_cold, 500 pF) | V | <= 0.3 | extracted (DAC and buffer too) | ci10 |
+| PW's highest value over the sequence cases, with the rail, bias and VDD detector (sequence_pw) | 200 pF, every case (IBIAS late and missing, VDD drooped and cycled among them) | | | 0.223 (ss_cold) | V | <= 0.3 | extracted (DAC and buffer too) | ci12 |
+| the same at 50 and 500 pF (sequence_pw_loads) | every corner | | | 0.264 (ss_cold, 500 pF) | V | <= 0.3 | extracted (DAC and buffer too) | ci12 |
+| PW back within 5 mV after a 100 mV VDD step, 1 us edges (pwell_kick_recovery) | keep, codes 15 and 31, 200 pF split half to VDD | | | 133.0 (ff_hot) | us | <= 200 | extracted (DAC and buffer too) | ci12; the peak is half the step, 50 mV, through the split load |
 | VNEG's highest value while missing or open, and the current into VNEG while OK is low | every corner | 7.0 mV; 0.32 uA (ss_cold) | 8.4 mV; 0.57 uA | 9.7 mV; 0.77 uA (ff_hot) | | <= 0.05 V; <= 1 uA | extracted (DAC and buffer too) | ci10 |
 | OK while IBIAS is missing; the code then; OK and the code once it comes | sequence cases 8 and 9, every corner and load | | 0; 0; back | | | 0; 0; 1 | extracted (DAC and buffer too) | ci10 |
 | loop's settled codes minus the balance, held-out balances (loop_in_range_levels) | balance 10 and 20, tt and ss_cold, 25 C | 1 | 1 | 1 | codes | <= 1 | extracted (DAC and buffer too) | ci10: 9/10 and 19/20, settled, at all four points (ci8: the same) |
