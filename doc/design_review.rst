@@ -222,3 +222,56 @@ unmeasured; **low** a weakness with no failing case.
      - inrange at ss_cold, 25 C, level 3, EQ at 5 ns (run eq5n_ss3, 2026-12-23 13:27; again on the drawn DAC and
        buffer, run eq5n_1bd, 2026-12-24 01:13: 24..26, error 2)
      - open: signoff/pending, eq-edges-ns
+   * - F14
+     - the n-well path with VPOS late or missing: its n-wells and switches forward-biased
+     - high
+     - not built: the n-well monitor is the specification's later work
+     - none yet
+     - open: signoff/pending, nwell-monitor and nwell-review-faults
+   * - F15
+     - ATESTP through a 5 kohm switch misses its 10 mV
+     - medium
+     - not built (as F14)
+     - none yet
+     - open: signoff/pending, nwell-review-faults
+   * - F16
+     - the NW clamp's current sized without the p-well's junction
+     - medium
+     - not built (as F14)
+     - none yet
+     - open: signoff/pending, nwell-review-faults
+   * - F17
+     - CI's CPU with the n-well rows as separate runs
+     - medium
+     - not built (as F14); CI's figure for the p-well alone is in the datasheet's table of runs
+     - none yet
+     - open: signoff/pending, nwell-review-faults
+   * - F18
+     - an always-on monitor that costs more than it saves: at 95 uW (tt, code 31, run ci10) the IP paid for
+       itself only above about 120 mm of off nfet_01v8_lvt at 125 C and never at 25 C; at 20 uW, above 25 mm
+       at 125 C
+     - medium
+     - the buffer rests on a keep bias (8 nA tail, 0.63 uA output stage) and takes its full bias (boost, class
+       AB) for one clock after each change of the code, while the loop is cleared and in tester mode (BOOST
+       from the search); the bias block's comparator copy and the comparator's output stage cut; the
+       break-even width in the datasheet, per corner and temperature, for both designs
+     - rows quiescent_power_low (railed at code 31) and quiescent_power_toggling (the in-range loop toggling at
+       level 2), at most 10 uW at tt; quiescent_power at every corner (min, typ, max); buffer_phase_margin with
+       both states; buffer_settling and settle_pw_peak from the state in which a step arrives; pwell_error in
+       keep; pwell_kick_recovery; the datasheet's Break-even section (runs dleak4 and pw4)
+     - fixed: 5.84 uW railed and 7.12 uW toggling at tt (run ci12; 4.91 and 8.50 uW railed at ss_cold and
+       ff_hot, run pw5); every locked row met in ci12; break-even 0.172 m of off standard-Vt NMOS at tt, 125 C,
+       against 2.92 m at 95.2 uW (datasheet, Break-even). Open: CI's CPU (signoff/pending, ci-cpu)
+   * - F19
+     - VDD cycled while VNEG stays: vneg_ok's release timer kept its charge, so on the second VDD ramp OK
+       followed VDD, BAD and the start-up clamp's gate stayed at VNEG, no clamp acted and the search saw the
+       rail good; on the way down OK equalled VDD to 0 V, so a VDD droop never clamped PW
+     - high
+     - the VDD gate's sink runs to VNEG, so that it holds at VDD = 0; VDD below the gate resets the release
+       timer (XMRS) and takes the start-up clamp's gate back to VDD (XMGU; XMGU2 while the rail or the bias is
+       bad), so the clamps act again on the next ramp (ip/vneg_ok.sp)
+     - sequence case 5 from the released state (VDD drooped to 1.0 V and cycled to 0 V with the rail kept, PW
+       back at 0 V), rows sequence_ok_early (200 pF) and sequence_ok_early_loads (50 and 500 pF), every
+       corner; its PW peaks count in sequence_pw and sequence_pw_loads; bench release
+     - fixed: OK early in no case, PW's peak at most 0.264 V over every case, load and corner (run ci12;
+       sequence_ok_early and sequence_ok_early_loads met; doc/failures.md, 76)
