@@ -202,10 +202,8 @@ netlist simulated; "run" names the run (above). Rows of the locked specification
 | the routed search: violations; worst setup and hold slack (flow_*) | stock OpenROAD flow, sky130hd, slow and fast, 5 % derate | | 0; 897.75; 0.111 | | -; ns; ns | 0; >= 0; >= 0 | routed | ci3 |
 | the search's power | routed, 0.1 toggles a clock on the inputs | 0.041 (slow) | 0.054 (tt) | 1.36 (fast, 100 C) | uW | | routed | ci3 |
 
-Every locked row is met in ci10, with the five drawn cells extracted (README.md, "Results", gives each
-locked row's margin and its figure with the DAC and buffer from their schematics, run ci8); rows of the table
-above that still name an earlier run keep that run's figure, and ci10's figure for each locked row is in the
-README's table.
+Every locked row is met in ci12, with the five drawn cells extracted and the low-power buffer; rows of the table
+above that still name an earlier run keep that run's figure, from the design before the low-power buffer.
 Every locked row is met in ci3 and in ci4, and in ci4 the project's row loop_in_range is met too, at all 18
 points. ci4 added B's charge compensation (ip/bcomp.sp) and reran every row. Its figures were read against the
 ci2 and ci3 figures of the IP's rows in this table (the drawn cells' own rows were not compared; their cells did
