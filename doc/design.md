@@ -263,9 +263,9 @@ measured are saved.
 - Settling, in boost: slew about 5 us (1.0 uA into 7.6 pF for 0.62 V) plus linear settling, within the step's
   boost clock (30.5 us); then keep takes over, and PW moves by a few mV of the 5 mV band as it does (buffer).
 - CI: the whole `.ci/run`, faults included, within 30 minutes on 8 cores and under about 9,000 CPU seconds:
-  met, 1,245 s and 7,590 CPU seconds in the clean-clone run ci10 of 8a65adf (2026-12-24 00:18, README.md,
-  "Results") and 1,243 s and 7,791 in ci11 of 1bd3cb0 (00:51), with the five drawn cells extracted; ci6 to ci9 were over it (10,316 to 13,830 CPU seconds) until
-  the time step's tolerance and the .dc sweeps were cut (doc/attempts/ci_time.md, attempts 4 and 5).
+  met in ci10 (1,245 s, 7,590 CPU s) and ci11 (1,243 s, 7,791) before the low-power buffer; **not met** in ci12 of
+  cfb7af9 (2,044 s, 12,609 CPU s; signoff/pending, ci-cpu): every bench rose by about half, settle and sequence by
+  more (doc/attempts/ci_time.md holds the earlier attempts at the cost).
 
 ## Block notes
 
