@@ -32,8 +32,9 @@ Every row of signoff/cuewell.toml (the locked specification table, then the proj
 this machine (8 cores), 2026-12-24 08:20, 2,044 s and 12,609 CPU seconds (`time`'s user figure). The sense array,
 mirror, comparator, DAC and buffer are judged on their extracted netlists (capacitance), the other blocks from
 ip/*.sp. "worst" is the figure nearest its limit over every corner, load, sample and temperature the row names.
-ci12 was red only on a planted fault whose patch no longer applied to the search (mended in the next commit); its
-two missed rows are on signoff/pending.
+ci12 was red only on a planted fault whose patch no longer applied to the search; run **ci13** of the mended
+commit 0066130 (09:57, 2,297 s, 14,482 CPU s) is green, with the same verdicts for every row and 3 of 3 planted faults
+caught. The two missed rows are on signoff/pending.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
