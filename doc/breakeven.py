@@ -15,7 +15,7 @@ as it was; --power-new, optional, fills the column of the new design (a corner w
 
 Per um of W of one off NMOS (gate and source at VSS, body at PW, drain at the corner's VDD), at the corner's
 VDD and VNEG:
-    saved  = VDD x (I_leak(code 0) - I_leak(code 31))         the brief's break-even: W_be = P_IP / saved
+    saved  = VDD x (I_leak(code 0) - I_leak(code 31))         the break-even width: W_be = P_IP / saved
     well   = abs(VNEG) x I_well(code 31)                      the junctions' current that reverse bias sends
                                                               to VNEG through the p-well's driver
     W_be_net = P_IP / (saved - well), none (the bias costs more than it saves) where saved <= well
