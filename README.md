@@ -7,9 +7,9 @@ p-well, a cascoded 2:1 PMOS mirror, an auto-zeroed comparator, a tracking search
 res_high_po string DAC and a two-stage Miller buffer that drives PW from 0 to -0.62 V in 20 mV steps (after
 Neau and Roy, "Optimal Body Bias Selection for Leakage Improvement and Process Compensation Over Different
 Technology Generations", ISLPED 2003, Section 3). The buffer rests on a keep bias of 0.8 uA and takes its full
-bias for one clock after each change of the code (BOOST), so that the whole IP draws 5.8 uW at typical.
-It is for the integrator of an always-on domain; doc/design.md explains the design and doc/datasheet.md is its
-datasheet.
+bias for one clock after each change of the code (BOOST), so that the IP draws 5.8 uW from VDD and VNEG at
+typical, and about 0.7 uW more from VREFN. It is for the integrator of an always-on domain; doc/design.md
+explains the design and doc/datasheet.md is its datasheet.
 
 ```
  IBIAS ->[bias]-- ib_cmp -->[comparator]-- flag --+-->[search.sv, d_cosim]-- code[4:0] -->[lshift x5]

@@ -90,7 +90,7 @@ The ports of ip/cuewell.sp, in order (`.subckt cuewell`).
 | VDD | 1.62 | 1.8 | 1.98 | V | corners ss_cold, tt, ff_hot |
 | VNEG | -1.05 | -1.0 | -0.95 | V | through 100 ohm in every bench; ff_hot -1.05, ss_cold -0.95 |
 | VREFN | | -0.62 | | V | through 1 kohm in every bench |
-| IBIAS | | 1 | | uA | 10 Mohm across in every bench |
+| IBIAS | | 1 | | uA | 10 Mohm across; no current at all until the 1 uA comes |
 | CLK | | 32.768 | | kHz | |
 | die temperature, operating | -40 | | 125 | C | the code held (HOLD) below 25 C |
 | die temperature, leakage held | 25 | | 125 | C | the specification's range |
@@ -112,7 +112,11 @@ to VSS: the rail detector
 releases once VNEG is below about -0.72 V and drops OK when it comes back above about -0.56 V (tt; doc/design.md,
 "vneg_ok").
 HOLD freezes the code; after HOLD falls a full wait passes before the next step. In tester mode the code is
-TCODE, TFLAG is the flag and ATEST carries PW, all without the clock.
+TCODE, TFLAG is the flag and ATEST carries PW, all without the clock. After each change of TCODE the tester waits
+before it reads: PW settles within the buffer_settling time, and A answers on the sense currents, whose time
+constant at ss, 25 C is longer than a wait (488 us). The tester bench steps one code every 50 us in ascending
+order, so that A integrates over the sweep; at ss_cold, -40 C no code shows TFLAG high (signoff/pending,
+tflag-levels-ss).
 
 ## Integration rules
 
@@ -138,7 +142,9 @@ TCODE, TFLAG is the flag and ATEST carries PW, all without the clock.
    (CODE = TCODE, TFLAG) take TMODE as it stands.
 8. **IBIAS with the rails.** OK means the rail, the bias and VDD are present: while IBIAS is missing or late, or
    VDD is below about 1.45 V (ss, -40 C; 1.35 V tt, 1.2 V ff, 125 C), OK stays low, PW is clamped to VSS and
-   CODE reads 0; OK rises 14 to 50 us after all three are present (bench release) (sequence cases 8 and 9, rows
+   CODE reads 0. This holds for an IBIAS pin that carries no current until its full 1 uA comes. A source that
+   passes part of its current early (a path of 10 Mohm to VDD, for one) releases OK, and the bias's later step
+   then lifts PW above the 0.3 V of sequence_pw, a failing case. OK rises 14 to 50 us after all three are present (bench release) (sequence cases 8 and 9, rows
    sequence_bias_missing_ok, sequence_bias_missing_code and sequence_bias_late_returns). Bring IBIAS up with
    VDD; a domain that needs its bias at once must not wait on a late IBIAS.
 9. **VDD still within a wait.** The auto-zero at the start of each wait (16 clocks, 488 us) cancels where VDD
