@@ -7,7 +7,7 @@ cue-well pm: buffer loop gain with the loop broken for AC, p-well load {cload}, 
 * |T| = 1, at INP = 0 V (code 0) and INP = -0.62 V (code 31) in each state. Prints pm_keep_deg, pm_boost_deg (late)
 * and the crossing frequencies.
 * Boost has two parts (ip/buffer.sp): early (the class AB network through 1.8 Mohm, the first microseconds of each
-* boost, while a step lands) and late (ibl joined to one load resistor, kkd low); at a boost's operating point the
+* boost, while a step lands) and late (ibl joined to rl3, three load resistors from IBR, kkd low); at a boost's operating point the
 * buffer is in its late part. The early part is judged too, as the third state (pm_early_deg, ugf_early_khz):
 * kkd, the buffer's internal delay output, is held at VDD through 1 ohm (REK, the flattened node xbuf.kkd), which
 * puts the buffer as it is before its delay ends; in the other states REK is 1e15 ohm. pm_deg is the least of the

@@ -86,7 +86,7 @@ XRL6 rl6 rl7 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL7 rl7 rl8 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL8 rl8 ibl VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XSR ibl BST IB VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keep: ibl tied to IB, which follows VDD
-XSR2 ibl kkd rl1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ late boost: ibl on rl1, one resistor (200 kohm) from IBR
+XSR2 ibl kkd rl3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ late boost: ibl on rl3, three resistors (600 kohm) from IBR; on rl1 (200 kohm) a step made in late boost (tester mode) overshot and settled in 20.3 us at ss_cold
 XCQ q ibl sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ Cq 3.2 pF, about 8 times ibl's gate load in boost: 0.85 of o1's swing reaches ibl
 XQ1 q bb o1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ boost: q on o1
 XQ2 q kk o1r VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keep: q on o1r
@@ -98,7 +98,7 @@ XMRN o1r o1r VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4
 * after the step up, ss_cold, 200 and 500 pF). A delay shortens the memory early in each boost: bstd starts from
 * VNEG, takes the charge of the source's inner nodes (held at VDD in keep) as XDSW closes and then ramps on a third
 * of a unit; where it crosses XIDN's threshold (about 5 us into the boost at ss_cold, 200 pF) kkd falls and XSR2
-* joins ibl to rl1, one resistor from IBR: R Cq falls ninefold, what is left of the step's memory is gone long before
+* joins ibl to rl3, three resistors from IBR: R Cq falls by half, what is left of the step's memory is gone long before
 * the clock ends, and Cq still reaches ibl at the crossing (class AB for the loop's margin; with ibl tied to IB and q
 * on o1r the boost loop at 500 pF kept 45 deg at ff_hot). The 1.8 Mohm before the cut takes less memory during the
 * step than 1 Mohm did. In keep XDCR holds bstd at VNEG and XDSW cuts the source: no current.

@@ -130,7 +130,7 @@ set yRt [expr {$yPt + 0.75}]
 set ch [dict create]
 # channel -> {first track y, step}; the keep tail's links (TS1 ..) share the psd track LOC
 set pgn {IB BSTB BST INN INP DIS DISB IBL G6B BSTD KKD}
-set psdn {VDD TAIL IB O1A O1 IBL G6B O1R BB KK DISB DTB BSTD KKD RL1 LOC}
+set psdn {VDD TAIL IB O1A O1 IBL G6B O1R BB KK DISB DTB BSTD KKD RL3 LOC}
 set nsdn {O1 O1A VNEG BB KK DISB G5B Q O1R BSTD KKD}
 set ngn {O1 O1A DIS BSTB BST BB KK G5B O1R BSTD KKD}
 dict set ch pg  [list [expr {$yPg - 1.5}] [expr {-$tp}]]
@@ -335,7 +335,7 @@ set i 0
 foreach n {BST O1A IB DIS BSTB DISB BB KK BSTD KKD} { dict set xcol $n [expr {$xl0 - 1.2 * $i}]; incr i }
 set xr00 [expr {max(max($xdr + 0.5, $xcq2), $xv2 + 1.0) + 1.5}]
 set i 0
-foreach n {IBL Q O1 VDD G5B G6B O1R RL1} { dict set xcol $n [expr {$xr00 + 1.2 * $i}]; incr i }
+foreach n {IBL Q O1 VDD G5B G6B O1R RL3} { dict set xcol $n [expr {$xr00 + 1.2 * $i}]; incr i }
 
 # nz: Rz's left head up to the bar (via1, via2, via3 stacked)
 set yrz [dict get $ry XRZ]
@@ -352,11 +352,11 @@ via1 $xhR $yibl
 rect m2 [expr {$xhR - 0.2}] [expr {$yibl - 0.2}] [expr {[dict get $xcol IBL] + 0.2}] [expr {$yibl + 0.2}]
 via2 [dict get $xcol IBL] $yibl
 rect m3 [expr {$xcq2 - 1.0}] [expr {$ycq - 1.0}] [expr {[dict get $xcol IBL] + 0.2}] [expr {$ycq + 1.0}]
-# rl1 (late boost's tap, XSR2): the m1 link of RL0 and RL1 at the right heads to its column
-set yrl1 [expr {([dict get $ry XRL0] + [dict get $ry XRL1]) / 2.0}]
-via1 $xhR $yrl1
-rect m2 [expr {$xhR - 0.2}] [expr {$yrl1 - 0.2}] [expr {[dict get $xcol RL1] + 0.2}] [expr {$yrl1 + 0.2}]
-via2 [dict get $xcol RL1] $yrl1
+# rl3 (late boost's tap, XSR2): the m1 link of RL2 and RL3 at the right heads to its column
+set yrl3 [expr {([dict get $ry XRL2] + [dict get $ry XRL3]) / 2.0}]
+via1 $xhR $yrl3
+rect m2 [expr {$xhR - 0.2}] [expr {$yrl3 - 0.2}] [expr {[dict get $xcol RL3] + 0.2}] [expr {$yrl3 + 0.2}]
+via2 [dict get $xcol RL3] $yrl3
 # q: Cq's top plate (m4, from below) to its column
 set ycq0 [expr {$ycq - $cql/2.0 - 0.2}];    # Cq's plate bottom
 set yq4 [expr {$ycq0 - 1.0}]
@@ -411,7 +411,7 @@ dict lappend ys IBL $yibl $ycq
 dict lappend ys Q $yq4
 dict lappend ys O1A $ycy
 dict lappend ys BST $ybst
-dict lappend ys RL1 $yrl1
+dict lappend ys RL3 $yrl3
 dict lappend ys VDD $ydv
 dict for {net yy} $ys {
     set x [dict get $xcol $net]
