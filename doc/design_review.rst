@@ -4,7 +4,7 @@ Design review table
 The faults found in cue-well's reviews, one row each: the design review before any circuit existed (DR1 to
 DR8), a second review of that design (S1, S2), the review of the first cut (F1 to F8) and the review of the
 drawn core (F9 to F13), the review of the plan beyond the specification (F14 to F18, F14 to F17 being the
-n-well monitor's) and the review of the landed design (F19). Each row gives the failing
+n-well monitor's) and the review of the landed design (F19, F20). Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its status.
 "Run" means the run was made and its output read; the runs are named in the datasheet's table of runs.
 
@@ -275,3 +275,9 @@ unmeasured; **low** a weakness with no failing case.
        corner; its PW peaks count in sequence_pw and sequence_pw_loads; bench release
      - fixed: OK early in no case, PW's peak at most 0.264 V over every case, load and corner (run ci12;
        sequence_ok_early and sequence_ok_early_loads met; doc/failures.md, 76)
+   * - F20
+     - a full step with BOOST already high (tester mode, leaving it): 20.3 us at ss_cold, 200 pF
+     - medium
+     - the late boost's tap (XSR2) three load resistors from IBR, not one
+     - settle case 2 (BOOST held) in buffer_settling and settle_pw_peak
+     - fixed: 15.7 us, both cases (run st2)

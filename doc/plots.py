@@ -187,10 +187,11 @@ def plot_settle(record):
         match = [p for n, p in folders.items() if n.startswith(corner + "_")]
         if len(match) != 1 or not (match[0] / "settle_pw.txt").exists():
             raise SystemExit(f"settle: no waveform for {corner}")
-        f = figures(match[0], ["t_settle_us", "pw_peak_v"])
+        # the waveform is case 1's (the loop's steps); its own figures label it
+        f = figures(match[0], ["t_settle_loop_us", "pw_peak_loop_v"])
         data = np.loadtxt(match[0] / "settle_pw.txt")
         ax.plot(data[:, 0] * 1e6, data[:, 1], color=COLOURS[corner], lw=1,
-                label=f"{corner}: settles in {f['t_settle_us']:.1f} us, peak {f['pw_peak_v']:.3f} V")
+                label=f"{corner}: settles in {f['t_settle_loop_us']:.1f} us, peak {f['pw_peak_loop_v']:.3f} V")
     ax.axhline(0.3, color="k", lw=0.8, ls=":")
     ax.set_xlabel("time (us); code 31 at 60 us, code 0 at 260 us", fontsize=8)
     ax.set_ylabel("V(PW) (V), 200 pF", fontsize=8)

@@ -58,7 +58,7 @@ module cuewell_model(c0, c1, c2, c3, c4, pw, flag, tdie, vdd, vss);
     parameter real vdref = 1.2;                   // drain voltage at which is1 and is2 are given, V
 
     // fit: begin (defaults written by model/fit.py from the fit of
-    //  tt, 25 C (arrays and mirror at 25 and 125 C), bench model, run of 2026-12-23 02:38 UTC)
+    //  tt, 25 C (arrays and mirror at 25 and 125 C), bench model, run of 2026-12-24 22:33 UTC)
     // singles, whole array
     parameter real is1 = 2.89115e-09;             // subthreshold at 25 C, PW 0, Vd = vdref, A
     parameter real eas1 = 0.460297;               // its activation energy, eV
@@ -101,8 +101,8 @@ module cuewell_model(c0, c1, c2, c3, c4, pw, flag, tdie, vdd, vss);
     parameter real isp = 1.42837e-09;             // P2's specific current, A
     parameter real disp = 0.0637551;              // d ln(isp) / dT, 1/K
     // comparator
-    parameter real vos = -0.00337381;             // offset, V(A) - V(B) at the trip, V
-    parameter real hys = 0.0050823;               // hysteresis width with hen = 1, V
+    parameter real vos = -0.00317256;             // offset, V(A) - V(B) at the trip, V
+    parameter real hys = 0.00493223;              // hysteresis width with hen = 1, V
     // DAC taps, code 0..31, V against vss
     parameter real tap0 = -2.35538e-11;
     parameter real tap1 = -0.0199612;
@@ -137,10 +137,10 @@ module cuewell_model(c0, c1, c2, c3, c4, pw, flag, tdie, vdd, vss);
     parameter real tap30 = -0.598837;
     parameter real tap31 = -0.618798;
     // buffer
-    parameter real vosb = 3.48393e-05;            // offset, V(PW) - tap, V
-    parameter real fu = 398533;                   // unity-gain bandwidth, Hz
-    parameter real srp = 140967;                  // slew rate rising, V/s
-    parameter real srn = 583370;                  // slew rate falling, V/s
+    parameter real vosb = 0.000703758;            // offset, V(PW) - tap, V
+    parameter real fu = 160503;                   // unity-gain bandwidth, Hz
+    parameter real srp = 172026;                  // slew rate rising, V/s
+    parameter real srn = 383849;                  // slew rate falling, V/s
     // fit: end
 
     real T, dT, vt, arr, vpw, vdd_, vth;

@@ -42,6 +42,8 @@ Every figure names the run that made it.
 | ci13 | the same on a clean clone of commit 0066130 (the planted fault's patch mended): green; SIGNOFF OPEN for the IP (44 of 46 rows, the two VDD-ripple rows pending), 3 of 3 planted faults caught; SIGNOFF PASS for the five cells | 2026-12-24 09:57, 2,297 s, 14,482 CPU s |
 | pw4, pwb4, ir4, ir4c, sq4, sset4, dleak4 | power, power by block (ammeters in scratch copies), inrange at level 2, sequence, sense_settle and domain_leak through `signoff sim`, on commit 90182b8 (before IBR and XDDB) | 2026-12-24 06:06 to 06:38 |
 | pw5, ir5 | power at ss_cold and ff_hot, and inrange at level 2, 25 C, at ss_cold and ff_hot, `signoff sim` on commit cfb7af9 | 2026-12-24 08:20 to 08:48 |
+| st2, pm1, sq1, bt1, md1, lg1 | on commit 800a395's circuit (the late boost's tap at rl3): settle at every corner, 200 and 500 pF, both cases; pm at every corner, 50 to 500 pF; sequence at every corner, 50, 200 and 500 pF; the buffer alone (`signoff run signoff/buffer.toml`, SIGNOFF PASS); model at tt (its fit written as cuewell.va's defaults); logic with those defaults | 2026-12-24 22:05 to 22:40 |
+| ds2 | the settle and pm plots of this datasheet (doc/plots.py), the same circuit; listed at the end | 2026-12-24 22:34 to 22:45 |
 
 Every ci run is `.ci/run` on a clean clone with an empty HOME on this machine (8 cores); its time is the wall
 time of the whole run and its CPU seconds `time`'s user figure.
@@ -321,15 +323,19 @@ three).
 
 ![code against time](img/inrange.png)
 
-**The PW step** (bench settle: code 0 to 31 at 20 us, back to 0 at 80 us, 200 pF). Run ds, `signoff sim
-signoff/cuewell.toml settle --corner tt,ss_cold,ff_hot --at cload=2e-10`, 2026-12-23 02:55 (extracted core;
-78 s wall).
+**The PW step** (bench settle, case 1: code 0 to 31 at 60 us, back to 0 at 260 us, 200 pF, BOOST as the
+search drives it; the label gives that case's settling and peak). Run ds2, `signoff sim signoff/cuewell.toml
+settle --corner tt,ss_cold,ff_hot --at cload=2e-10 -j 3` (`python3 doc/plots.py settle`), 2026-12-24 22:34
+(extracted core; 495 s wall). That command exits 1, since ff_hot's 22.1 us is judged against buffer_settling's
+20 us, whose row holds at ss_cold alone; the plot was drawn from its runs with `python3 doc/plots.py --plot
+settle`.
 
 ![PW step](img/settle.png)
 
-**Phase margin against load** (bench pm: the buffer's loop broken for AC, code 0 and 31, the worse). Run ds,
-`signoff sim signoff/cuewell.toml pm --corner tt,ss_cold,ff_hot --at cload=5e-11,1e-10,2e-10,3e-10,5e-10`,
-2026-12-23 02:54 (schematic buffer and bias; 7.9 s wall).
+**Phase margin against load** (bench pm: the buffer's loop broken for AC, code 0 and 31, keep, boost and early
+boost, the least). Run ds2, `signoff sim signoff/cuewell.toml pm --corner tt,ss_cold,ff_hot --at
+cload=5e-11,1e-10,2e-10,3e-10,5e-10 -j 3` (`python3 doc/plots.py pm`), 2026-12-24 22:44 (extracted buffer,
+schematic bias; 45 s wall).
 
 ![phase margin against load](img/pm.png)
 
@@ -407,7 +413,7 @@ with EQ's edges at a flop's 5 ns at ss_cold, 25 C, balance 26 (2 codes); a balan
 boundary, decided a code low at 25 C (up to 0.47 of a step at ss_cold; doc/attempts/lean.md); and the n-well
 monitor with the review's faults of its path, not built.
 
-## The runs ds and rec, one by one
+## The runs ds, ds2 and rec, one by one
 
 Wall and CPU seconds as the generators measured them (CPU: the children's user and system time). At most two
 ngspice runs at once, one thread each, on a machine shared with other work.
@@ -424,6 +430,8 @@ ngspice runs at once, one thread each, on a machine shared with other work.
 | ds | the same six, one by one first (-j 1; inrange 954 s, dacbuf 1345 s) | 02:11 | | | the same figures |
 | ds | `signoff sim signoff/cuewell.toml power --corner ss_cold,ff_hot -j 1` | 02:30 | 864 (both) | 865 | ff_hot 112.5 uW; **ss_cold failed** (doc/failures.md, 54) |
 | ds | `signoff sim signoff/cuewell.toml power --corner ss_cold --schematic -j 1` | 02:46 | 366 | 367 | **failed** the same way (doc/failures.md, 54) |
+| ds2 | `signoff sim signoff/cuewell.toml settle --corner tt,ss_cold,ff_hot --at cload=2e-10 -j 3`, commit 800a395's circuit | 2026-12-24 22:34 | 495.0 | 1348.2 | case 1: 14.6, 15.7, 22.1 us (tt, ss_cold, ff_hot); case 2: 17.0, 9.9, 18.1 us; peaks at most 0.018 V; exit 1 (ff_hot against the ss_cold row) |
+| ds2 | `signoff sim signoff/cuewell.toml pm --corner tt,ss_cold,ff_hot --at cload=5e-11,1e-10,2e-10,3e-10,5e-10 -j 3`, the same circuit | 2026-12-24 22:44 | 45.4 | 117.2 | 15 runs; least 62.0 deg (ss_cold, 50 pF, early boost) |
 | rec | `MODEL_COMMIT=7474b49 make records` (doc/records.py), tempramp: 3 loops of 190 ms and the balance sweeps | 03:24 | 16.0 | 12.8 | no failures (doc/records/tempramp.md) |
 | rec | the same, trips: 4 cases of 400 model instances, and the itest sweep | 03:24 | 2.3 | 1.9 | no failures (doc/records/trips.md) |
 | rec | the same records with the model of 813e2f4 (the same parameters and equations; one comment differs) | 02:46 | 18.9, 2.4 | 14.4, 2.1 | the same codes and counts |

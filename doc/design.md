@@ -220,7 +220,7 @@ measured are saved.
 | inrange | command | the balance moved into the range by a test current sized at the corner on the two codes beside the target, the balance read on the seven codes around it (all 32 if it is not among them); closed loop from reset; settled codes against the balance; the mean power from VDD and the rail over the last four waits, as bench power counts it | loop_in_range, loop_in_range_settled, loop_in_range_levels, loop_in_range_levels_settled; quiescent_power_toggling (level 2, tt, 25 C) |
 | follow | command | benches/inrange.py with the balance moved down in mid-run (26 to 15, the test current stepped half a wait after 34 waits); settled codes after the move against the new balance | loop_follows_down, loop_follows_down_settled |
 | trip | deck | .dc of the core: balance through the 32 codes (A held at V(B)), then trip (first code with the flag high, A free) through codes 0 to balance + 3 (a trip above them fails the rows either way); the closest approach only nominal with no test current | trip_vs_balance; with itest: trip_in_range, trip_in_range_thirds, trip_balance_in_range |
-| settle | deck | full steps 0 -> 31 -> 0 into 200 or 500 pF, BOOST high for each step's clock, then keep: settling to 5 mV, and PW's peak after the step down | buffer_settling, settle_pw_peak |
+| settle | deck | full steps 0 -> 31 -> 0 into 200 or 500 pF in two cases, BOOST high for each step's clock then keep (the loop's steps), and BOOST high throughout (tester mode): settling to 5 mV, and PW's peak after the full step up, the worst of both cases | buffer_settling, settle_pw_peak |
 | pm | deck | the buffer's loop gain, broken for AC, {cload}, codes 0 and 31, keep and boost | buffer_phase_margin; buffer_pm_keep, buffer_pm_boost, buffer_pm_boost_early |
 | kick | deck | the core settled in keep at codes 15 and 31, PW's load split half to VDD, VDD stepped +100 mV and back: PW's recovery to 5 mV and its peak | pwell_kick_recovery |
 | dacbuf | deck | all 32 codes, each an operating point of the core in keep: largest abs(V(PW) + 0.02 code) | pwell_error (30 samples at each corner) |
@@ -402,22 +402,28 @@ written m=N.
   VDD step's charge into it. The NMOS switches take bb = NOT BSTB and kk = NOT BST (two small inverters), which
   the level shifter's order (BST rises before BSTB falls, BSTB rises before BST falls) keeps from being high at
   once; with BST and BSTB on two NMOS switches of one node, o1 was pulled 0.15 V down at each end of a boost.
-- Late boost: the class AB network keeps a memory of each step. While o1 is away from its level during a step,
-  Cq charges through the load resistors; after the step up ibl stood 30 to 40 mV above IB and decayed over about
-  10 us at ss_cold (with the first cut's 1 Mohm), and the loop held o1 3 to 7 mV below its level to make up for it.
-  At the end of the boost the keep loop (1.5 kHz) then took some 100 us to take that back: PW 4 to 9 mV high
-  after the step up (doc/failures.md). A delay inside the buffer shortens the memory early in each boost: bstd
-  starts from VNEG, takes the charge of its source's inner nodes (held at VDD in keep) as the drain switch XDSW
-  closes, then ramps on a third of a unit (three units in series) into XDCAP (16 um2 of PMOS gate, about as much
-  again in its wiring); where it crosses the inverter XIDN/XIDP's threshold, about 5 us into the boost at ss_cold,
-  200 pF, kkd falls and XSR2 joins ibl to rl1, one load resistor (200 kohm) from IB. R Cq falls ninefold: what
-  is left of the memory is gone long before the clock ends, and Cq still reaches ibl at the loop's crossing, so
-  the late part keeps its class AB margin (with ibl tied to IB and q on o1r, class A, the boost loop at 500 pF kept
-  44.6 deg at ff_hot). The 1.8 Mohm before the cut takes less memory during the step than 1 Mohm did. In keep XDCR
-  holds bstd at VNEG and XDSW cuts the source: no current. While the rail is bad (DIS high) XDDB holds bstd at
-  VNEG too: with IB at VDD and BOOST high the delay's source and XDCR are both off, and bstd, left floating, leaked
-  to 0.65 V at 125 C, where XIDP/XIDN took 1.4 uA into the drooping rail (doc/failures.md, 98). At a boost's operating point the buffer is in its late
-  part; the phase-margin benches judge the early part too, with kkd held high (benches/pm.sp).
+- Late boost: the class AB network keeps a memory of each step. While o1 is away from its level during a step, Cq
+  charges through the load resistors; after the step up ibl stood 30 to 40 mV above IB and decayed over about 10 us
+  at ss_cold (with the first cut's 1 Mohm), and the loop held o1 3 to 7 mV below its level to make up for it. At the
+  end of the boost the keep loop (1.5 kHz) then took some 100 us to take that back: PW 4 to 9 mV high after the step
+  up (doc/failures.md). A delay inside the buffer shortens the memory early in each boost: bstd starts from VNEG,
+  takes the charge of its source's inner nodes (held at VDD in keep) as the drain switch XDSW closes, then ramps on
+  a third of a unit (three units in series) into XDCAP (16 um2 of PMOS gate, about as much again in its wiring);
+  where it crosses the inverter XIDN/XIDP's threshold, about 5 us into the boost at ss_cold, 200 pF, kkd falls and
+  XSR2 joins ibl to rl3, three load resistors (600 kohm) from IBR. R Cq falls by more than half (about 2.0 to 0.9
+  Mohm with XSR2 and IBR's diode): what is left of the memory is gone long before the clock ends, and Cq still
+  reaches ibl at the loop's crossing, so the late part keeps its class AB margin (with ibl tied to IB and q on o1r,
+  class A, the boost loop at 500 pF kept 44.6 deg at ff_hot). The 1.8 Mohm before the cut takes less memory during
+  the step than 1 Mohm did. A step can also arrive in the late part: in tester mode BOOST stays high while the
+  tester steps TCODE, and leaving tester mode or a cleared loop can meet a code far from the last. There the late
+  part's resistance sets how much of o1's swing reaches ibl while PW slews: with the tap one resistor from IBR (200
+  kohm, with XSR2 and IBR's own diode about 0.5 Mohm) the output PMOS sourced less, PW overshot by 14 mV after the
+  full step up and came back over about 5 us, and the step settled in 20.3 us at ss_cold, 200 pF; with the tap at
+  rl3 the same step settles in 9.6 us (settle, case 2; doc/failures.md, 99). In keep XDCR holds bstd at VNEG and
+  XDSW cuts the source: no current. While the rail is bad (DIS high) XDDB holds bstd at VNEG too: with IB at VDD and
+  BOOST high the delay's source and XDCR are both off, and bstd, left floating, leaked to 0.65 V at 125 C, where
+  XIDP/XIDN took 1.4 uA into the drooping rail (doc/failures.md, 98). At a boost's operating point the buffer is in
+  its late part; the phase-margin benches judge the early part too, with kkd held high (benches/pm.sp).
 - At the end of a boost the tail falls 125-fold and o1a falls about 0.22 V (ss_cold); XM4 would mirror the charge
   that XM3 takes from o1a out of o1, and the keep loop would take some 100 us to undo what that does to PW. XCY
   (20 fF from o1a to BST) takes the charge as BST falls. o1a's fall grows with temperature (n kT/q ln 125) and
@@ -446,28 +452,29 @@ no DC current.
 
 Measured on the extracted buffer in the whole core (`signoff sim signoff/cuewell.toml BENCH --corner C --at
 cload=X`, the sense array, mirror, comparator, DAC and buffer extracted, the rest from ip/*.sp; commit 9cc84d2's
-circuit, 2026-12-24):
-- settling (settle: BOOST high for the step's clock, then keep; each step judged to 168 us into keep), runs
-  g7_settle_C_X, 06:55 to 07:02:
+circuit, 2026-12-24, where a run names no other):
+- settling (settle), run st2 (the late boost's tap at rl3, commit 800a395's circuit, 2026-12-24 22:08 to 22:32).
+  Case 1, the loop's steps: BOOST high for the step's clock, then keep, each step judged to 168 us into keep.
+  Case 2, tester mode: BOOST high throughout, each step judged 100 us on. Times are (down, up):
 
-  | corner | 200 pF: t_settle (down, up) | 200 pF: PW's peak | 500 pF: t_settle (down, up) | 500 pF: PW's peak |
-  |---|---|---|---|---|
-  | ss_cold | 17.8 us (10.5, 17.8) | 0.013 V | 23.9 us (10.9, 23.9) | 0.033 V |
-  | tt | 15.9 us (8.9, 15.9) | 0.016 V | 22.5 us (18.4, 22.5) | 0.040 V |
-  | ff_hot | 22.2 us (22.2, 14.3) | 0.021 V | 41.2 us (41.2, 41.2) | 0.054 V |
+  | corner | 200 pF: case 1 | case 2 | PW's peak, 1 / 2 | 500 pF: case 1 | case 2 | PW's peak, 1 / 2 |
+  |---|---|---|---|---|---|---|
+  | ss_cold | 9.8, 15.7 us | 9.9, 9.6 us | 0.008 / 0.005 V | 9.4, 22.3 us | 9.4, 25.6 us | 0.023 / 0.023 V |
+  | tt | 8.1, 14.6 us | 8.4, 17.0 us | 0.011 / 0.010 V | 15.5, 21.0 us | 7.7, 26.2 us | 0.028 / 0.034 V |
+  | ff_hot | 22.1, 13.1 us | 7.1, 18.1 us | 0.016 / 0.018 V | 37.4, 38.5 us | 14.4, 26.6 us | 0.036 / 0.044 V |
 
-  buffer_settling (ss_cold, 200 pF) 17.8 us against 20; the first cut with the boost's class AB memory took 102.9 us
-  there (run settle_ss_2e-10, 06:08; 108.6 us at 500 pF, 79.7 us at tt, 200 pF). At ff_hot XCY is too small
-  for o1a's fall: PW rises 7 to 8 mV in the 50 to 70 us after each boost and is still 4 mV high at the window's
-  end, which sets ff_hot's times (open: no row at ff_hot; one size of XCY cannot serve -40 and 125 C). PW's peak
-  after the full step up stays at or under 0.054 V (aim 0.1 V at 500 pF).
-- phase margin (pm, 50, 100, 200 and 500 pF, both codes; keep, boost late and boost early), runs pmG_C_X, 07:02
-  to 07:03: worst 63.4 deg (ff_hot, 500 pF, early boost; late 64.1, keep 65.8); at ss_cold, 50 pF the early boost
-  64.1 (late 70.1); every other point 69 deg or more; crossings 1.35 to 1.52 kHz in keep, 74 kHz (ff_hot, 500 pF,
-  late) to 1.02 MHz (ss_cold, 50 pF, early) in boost.
-- the buffer alone (`signoff run signoff/buffer.toml`, run buf_final2, 07:02, SIGNOFF PASS): offset 0.62 (ss_cold),
-  0.78 (tt), 1.60 mV (ff_hot, keep, code 31) against 3; phase margin at 500 pF 71.8, 69.0 and 62.5 deg (ff_hot,
-  early boost) against 60.
+  buffer_settling (ss_cold, 200 pF, the worst of both cases) 15.7 us against 20. With the tap at rl1 the same
+  bench gave 17.8 us in case 1 and 20.3 us in case 2 there (hand runs of its decks, 2026-12-24 21:25 to 21:45);
+  the first cut with the boost's class AB memory took 102.9 us (run settle_ss_2e-10, 06:08). At ff_hot XCY is too
+  small for o1a's fall: PW rises 7 to 8 mV in the 50 to 70 us after each boost and is still a few mV high at the
+  window's end, which sets ff_hot's times in case 1 (open: no row at ff_hot; one size of XCY cannot serve -40 and
+  125 C). PW's peak after the full step up stays at or under 0.044 V (aim 0.1 V at 500 pF).
+- phase margin (pm, 50, 100, 200 and 500 pF, both codes; keep, boost late and boost early), run pm1 (the same
+  circuit, 22:08 to 22:12): worst 62.0 deg (ss_cold, 50 pF, early boost; late 65.4); at ff_hot, 500 pF keep 65.8,
+  late 66.2, early 64.0; every other point 69 deg or more; crossings 1.35 to 1.52 kHz in keep, 81 kHz (ff_hot,
+  500 pF, late) to 1.05 MHz (ss_cold, 50 pF, early) in boost.
+- the buffer alone (`signoff run signoff/buffer.toml`, run bt1, 22:05, SIGNOFF PASS): offset 0.62 (ss_cold) to
+  1.60 mV (ff_hot, keep, code 31) against 3; phase margin at 500 pF 63.1 deg at worst (ff_hot) against 60.
 - a domain's kick (kick, keep, code 15 and 31, 200 pF split half to VDD), runs kickG_C, 07:03: peak 49.8 to 50.0
   mV (half the 100 mV step, through the split load); back within 5 mV in 102.4 us (ss_cold), 116.8 us (tt), 135.9
   us (ff_hot) against 200.
@@ -501,7 +508,7 @@ p-well at VNEG (5 V p+ ring) inside a deep n-well tied to VDD. Rz lies next to t
 on stacked vias to the m4 bar that joins their top plates (the bar starts under the first unit). XCY sits left of
 the Miller units, Cq right of them. Nets seen in more than one channel, or at a resistor's head or a capacitor's
 plate, meet on m3 columns: BST, o1a, IB, DIS, BSTB, disb, bb, kk, bstd and kkd at the left; ibl, q, o1, VDD, g5b,
-g6b, o1r and rl1 (the RL0-RL1 link, XSR2's tap) at the right, each only as long as the ys it joins. The PMOS row
+g6b, o1r and rl3 (the RL2-RL3 link, XSR2's tap) at the right, each only as long as the ys it joins. The PMOS row
 (284 um) sets the cell's width.
 
 ### vneg_ok

@@ -681,3 +681,18 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     ff_hot, 50, 200 and 500 pF (run sqf, `signoff sim signoff/cuewell.toml sequence --corner ff_hot --at
     cload=5e-11,2e-10,5e-10`, 2026-12-24 08:09), PW's peaks 0.103, 0.146 and 0.173 V there and 0.202 V at
     ss_cold, 50 pF (run sqs, 08:09).
+99. **A full step with BOOST already high settled in 20.3 us at ss_cold, 200 pF** (row buffer_settling, at most 20
+    us; settle with BOOST held at VDD through both steps, as in tester mode and on leaving it; hand run of settle's
+    deck on 637279b, 2026-12-24 21:25; the unchanged deck 17.8 us). PW overshot to 14.0 mV about 13 us after the
+    step up and came back over about 5 us (10.9 mV in the unchanged deck). Cause, from the buffer's inner nodes in
+    the same run: the step arrived in the late boost, where XSR2 had joined ibl to rl1, one 200 kohm resistor from
+    IBR, about 0.5 Mohm with XSR2 (85 kohm) and IBR's own diode. Cq passed less of o1's swing to ibl while PW
+    slewed (ibl fell 30 to 80 mV and IBR itself 20 to 30 mV), the output PMOS sourced less, and the loop came out
+    of the slew with PW above its level; ibl then stood up to 37 mV above its rest and the class AB stage pulled
+    PW down with only the small difference of its two halves. The bench made every step from keep, with BOOST
+    rising at the step and the 1.8 Mohm of the early boost, so it never met this. Fix: XSR2's tap at rl3, three
+    resistors (600 kohm) from IBR, one m2 link moved in the layout: 9.6 us with BOOST held and 15.7 us as the loop
+    steps (ss_cold, 200 pF; run st2, the new settle case 2 and case 1). Tried first, on copies of the extracted
+    buffer (loop / BOOST held): Cq 34x34 and 28x28 um 19.3 / 21.0 and 20.7 / 21.9 us (less class AB, more
+    overshoot); 46x46 15.5 / 19.3; 52x52 9.9 / 17.6 (area); XSR2 on IBR itself, w 4, 17.8 / 24.6 (the memory
+    shorter but the overshoot larger).
