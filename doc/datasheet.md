@@ -138,7 +138,8 @@ tflag-levels-ss).
    (the stacks' side at code 31 carries about 12 pA at tt and 2 pA at ss; doc/design.md, "sense_array"). Leave
    them unconnected in the product; the benches' test current is sunk there.
 6. **Leaving tester mode, reset and a rail fault step PW by up to 0.62 V at once** (code 31 to 0), with the buffer
-   in boost: PW rises above 0 V by at most 0.042 V (500 pF) before it settles (settle_pw_peak, below).
+   in boost, and in tester mode the tester's own steps of TCODE do too: PW rises above 0 V by at most 0.044 V
+   (500 pF) before it settles, with BOOST rising at the step or held high (settle_pw_peak, below).
 7. **TMODE, HOLD and RST_N come from the VDD domain**, static during use. HOLD and TMODE reach the loop's
    register through two-flop synchronisers (rtl/search.sv), so they may change at any time; the tester's paths
    (CODE = TCODE, TFLAG) take TMODE as it stands.
@@ -176,12 +177,12 @@ netlist simulated; "run" names the run (above). Rows of the locked specification
 | PW against code, ideal | code 0..31 | -0.62 (code 31) | -0.02 x code | 0 (code 0) | V | | design (ip/dac.sp) | no run: the measured errors follow |
 | PW error, untrimmed, worst of 32 codes (pwell_error) | every corner, 30 samples each, keep | | | 9.61 (ff_hot, sample 17) | mV | <= 15 | extracted (DAC and buffer too) | ci12 |
 | PW error, worst of 32 codes, nominal and 30 samples | tt, 25 C | 0.66 (best sample) | 1.25 (nominal); median of the samples 2.44 | 6.52 (worst sample) | mV | <= 15 | extracted | ds (the same seeds as ci2: the same 6.52) |
-| settling to 5 mV after a 0.62 V step, 200 pF, worse direction (buffer_settling) | ss_cold, the step in the boost clock, judged 200 us into keep | | | 17.80 | us | <= 20 | extracted (DAC and buffer too) | ci12 |
-| the same at every corner | 200 pF; 500 pF | 16.0 (tt); 23.5 (tt) | 16.0; 23.5 | 20.6 (ff_hot); 38.0 (ff_hot) | us | | extracted | ci12 |
-| PW's peak after a full step up, code 31 to 0 (settle_pw_peak) | 200 and 500 pF, the worse | 0.028 (ss_cold, 500 pF) | 0.033 (500 pF) | 0.042 (ff_hot, 500 pF) | V | <= 0.3 | extracted (DAC and buffer too) | ci12; 0.193 V (ss_cold, 500 pF) in ci10 with the class-A buffer |
-| the same at 200 pF | | 0.011 (ss_cold) | 0.014 | 0.018 (ff_hot) | V | | extracted | ci12 |
-| buffer phase margin (buffer_phase_margin; buffer_pm_keep, buffer_pm_boost, buffer_pm_boost_early) | 50 to 500 pF, code 0 and 31, keep, boost and boost's early part, the least | 61.8 (ss_cold, 50 pF, early boost) | | | deg | >= 55 | extracted (DAC and buffer too) | ci12; keep 65.8 and boost 65.7 at worst (ff_hot, 500 pF) |
-| buffer loop's crossing | 50 to 500 pF | 1.35 (keep) | | 1,020 (boost, early, ss_cold, 50 pF) | kHz | | extracted buffer, schematic bias | pmG runs of 07:02 (commit 9cc84d2's buffer, doc/design.md, buffer) |
+| settling to 5 mV after a 0.62 V step, 200 pF, worse direction (buffer_settling) | ss_cold; the worse of the step in the boost clock (judged 168 us into keep) and the step with BOOST held high (tester mode) | | | 15.67 | us | <= 20 | extracted (DAC and buffer too) | st2: 15.67 in the boost clock, 9.95 with BOOST held; 17.80 and 20.27 before the late boost's tap moved to rl3 (ci12; a hand run of settle with BOOST held) |
+| the same at every corner, the worse case | 200 pF; 500 pF | 15.7 (ss_cold); 25.6 (ss_cold) | 17.0; 26.2 | 22.1 (ff_hot); 38.5 (ff_hot) | us | | extracted | st2 |
+| PW's peak after a full step up, code 31 to 0 (settle_pw_peak) | 200 and 500 pF, both cases, the worst | 0.023 (ss_cold, 500 pF) | 0.034 (500 pF) | 0.044 (ff_hot, 500 pF, BOOST held) | V | <= 0.3 | extracted (DAC and buffer too) | st2; 0.193 V (ss_cold, 500 pF) in ci10 with the class-A buffer |
+| the same at 200 pF | | 0.008 (ss_cold) | 0.011 | 0.018 (ff_hot) | V | | extracted | st2 |
+| buffer phase margin (buffer_phase_margin; buffer_pm_keep, buffer_pm_boost, buffer_pm_boost_early) | 50 to 500 pF, code 0 and 31, keep, boost and boost's early part, the least | 62.0 (ss_cold, 50 pF, early boost) | | | deg | >= 55 | extracted (DAC and buffer too) | pm1; keep 65.8 at worst (ff_hot, 500 pF), late boost 65.4 (ss_cold, 50 pF) |
+| buffer loop's crossing | 50 to 500 pF | 1.35 (keep) | | 1,054 (boost, early, ss_cold, 50 pF) | kHz | | extracted buffer, schematic bias | pm1 (doc/design.md, buffer) |
 | ATEST minus PW, 1 Mohm (atest_error) | tester mode, 64 codes | 0.130 (ss_cold) | 0.144 | 0.176 (ff_hot) | mV | <= 10 | extracted | ci2 |
 | TFLAG against the flag (tflag_mismatch) | tester mode, CLK running and held low | 0 | 0 | 0 | codes | 0 | extracted | ci2 |
 | codes with TFLAG high, test current from SNSB (tflag_levels) | tt, ff_hot | 11 (tt) | 11 | 13 (ff_hot) | codes | 1 to 31 | extracted | ci4 (13 at tt in ci2 and ci3, before the caps); **0 at ss_cold (signoff/pending)** |
