@@ -86,7 +86,7 @@ XRL6 rl6 rl7 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL7 rl7 rl8 VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XRL8 rl8 ibl VNEG sky130_fd_pr__res_high_po w=0.35 l=200 $ as above
 XSR ibl BST IB VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keep: ibl tied to IB, which follows VDD
-XSR2 ibl kkd rl3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ late boost: ibl on rl3, three resistors (600 kohm) from IBR; on rl1 (200 kohm) a step made in late boost (tester mode) overshot and settled in 20.3 us at ss_cold
+XSR2 ibl kkd rl3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ late boost: ibl on rl3, three resistors (600 kohm) from IBR, enough class AB for a full step that arrives in late boost (tester mode; doc/failures.md, 99)
 XCQ q ibl sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ Cq 3.2 pF, about 8 times ibl's gate load in boost: 0.85 of o1's swing reaches ibl
 XQ1 q bb o1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ boost: q on o1
 XQ2 q kk o1r VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keep: q on o1r

@@ -177,7 +177,7 @@ netlist simulated; "run" names the run (above). Rows of the locked specification
 | PW against code, ideal | code 0..31 | -0.62 (code 31) | -0.02 x code | 0 (code 0) | V | | design (ip/dac.sp) | no run: the measured errors follow |
 | PW error, untrimmed, worst of 32 codes (pwell_error) | every corner, 30 samples each, keep | | | 9.61 (ff_hot, sample 17) | mV | <= 15 | extracted (DAC and buffer too) | ci12 |
 | PW error, worst of 32 codes, nominal and 30 samples | tt, 25 C | 0.66 (best sample) | 1.25 (nominal); median of the samples 2.44 | 6.52 (worst sample) | mV | <= 15 | extracted | ds (the same seeds as ci2: the same 6.52) |
-| settling to 5 mV after a 0.62 V step, 200 pF, worse direction (buffer_settling) | ss_cold; the worse of the step in the boost clock (judged 168 us into keep) and the step with BOOST held high (tester mode) | | | 15.67 | us | <= 20 | extracted (DAC and buffer too) | st2: 15.67 in the boost clock, 9.95 with BOOST held; 17.80 and 20.27 before the late boost's tap moved to rl3 (ci12; a hand run of settle with BOOST held) |
+| settling to 5 mV after a 0.62 V step, 200 pF, worse direction (buffer_settling) | ss_cold; the worse of the step in the boost clock (judged 168 us into keep) and the step with BOOST held high (tester mode) | | | 15.67 | us | <= 20 | extracted (DAC and buffer too) | st2: 15.67 in the boost clock, 9.95 with BOOST held |
 | the same at every corner, the worse case | 200 pF; 500 pF | 15.7 (ss_cold); 25.6 (ss_cold) | 17.0; 26.2 | 22.1 (ff_hot); 38.5 (ff_hot) | us | | extracted | st2 |
 | PW's peak after a full step up, code 31 to 0 (settle_pw_peak) | 200 and 500 pF, both cases, the worst | 0.023 (ss_cold, 500 pF) | 0.034 (500 pF) | 0.044 (ff_hot, 500 pF, BOOST held) | V | <= 0.3 | extracted (DAC and buffer too) | st2; 0.193 V (ss_cold, 500 pF) in ci10 with the class-A buffer |
 | the same at 200 pF | | 0.008 (ss_cold) | 0.011 | 0.018 (ff_hot) | V | | extracted | st2 |

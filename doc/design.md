@@ -416,14 +416,13 @@ written m=N.
   class A, the boost loop at 500 pF kept 44.6 deg at ff_hot). The 1.8 Mohm before the cut takes less memory during
   the step than 1 Mohm did. A step can also arrive in the late part: in tester mode BOOST stays high while the
   tester steps TCODE, and leaving tester mode or a cleared loop can meet a code far from the last. There the late
-  part's resistance sets how much of o1's swing reaches ibl while PW slews: with the tap one resistor from IBR (200
-  kohm, with XSR2 and IBR's own diode about 0.5 Mohm) the output PMOS sourced less, PW overshot by 14 mV after the
-  full step up and came back over about 5 us, and the step settled in 20.3 us at ss_cold, 200 pF; with the tap at
-  rl3 the same step settles in 9.6 us (settle, case 2; doc/failures.md, 99). In keep XDCR holds bstd at VNEG and
-  XDSW cuts the source: no current. While the rail is bad (DIS high) XDDB holds bstd at VNEG too: with IB at VDD and
-  BOOST high the delay's source and XDCR are both off, and bstd, left floating, leaked to 0.65 V at 125 C, where
-  XIDP/XIDN took 1.4 uA into the drooping rail (doc/failures.md, 98). At a boost's operating point the buffer is in
-  its late part; the phase-margin benches judge the early part too, with kkd held high (benches/pm.sp).
+  part's resistance sets how much of o1's swing reaches ibl while PW slews, and so how much the output PMOS sources;
+  three resistors keep the full step up's overshoot at 5 mV and its settling at 9.6 us (ss_cold, 200 pF; settle,
+  case 2; doc/failures.md, 99). In keep XDCR holds bstd at VNEG and XDSW cuts the source: no current. While the rail
+  is bad (DIS high) XDDB holds bstd at VNEG too: with IB at VDD and BOOST high the delay's source and XDCR are both
+  off, and bstd, left floating, leaked to 0.65 V at 125 C, where XIDP/XIDN took 1.4 uA into the drooping rail
+  (doc/failures.md, 98). At a boost's operating point the buffer is in its late part; the phase-margin benches judge
+  the early part too, with kkd held high (benches/pm.sp).
 - At the end of a boost the tail falls 125-fold and o1a falls about 0.22 V (ss_cold); XM4 would mirror the charge
   that XM3 takes from o1a out of o1, and the keep loop would take some 100 us to undo what that does to PW. XCY
   (20 fF from o1a to BST) takes the charge as BST falls. o1a's fall grows with temperature (n kT/q ln 125) and
@@ -463,12 +462,10 @@ circuit, 2026-12-24, where a run names no other):
   | tt | 8.1, 14.6 us | 8.4, 17.0 us | 0.011 / 0.010 V | 15.5, 21.0 us | 7.7, 26.2 us | 0.028 / 0.034 V |
   | ff_hot | 22.1, 13.1 us | 7.1, 18.1 us | 0.016 / 0.018 V | 37.4, 38.5 us | 14.4, 26.6 us | 0.036 / 0.044 V |
 
-  buffer_settling (ss_cold, 200 pF, the worst of both cases) 15.7 us against 20. With the tap at rl1 the same
-  bench gave 17.8 us in case 1 and 20.3 us in case 2 there (hand runs of its decks, 2026-12-24 21:25 to 21:45);
-  the first cut with the boost's class AB memory took 102.9 us (run settle_ss_2e-10, 06:08). At ff_hot XCY is too
-  small for o1a's fall: PW rises 7 to 8 mV in the 50 to 70 us after each boost and is still a few mV high at the
-  window's end, which sets ff_hot's times in case 1 (open: no row at ff_hot; one size of XCY cannot serve -40 and
-  125 C). PW's peak after the full step up stays at or under 0.044 V (aim 0.1 V at 500 pF).
+  buffer_settling (ss_cold, 200 pF, the worst of both cases) 15.7 us against 20. At ff_hot XCY is too small for
+  o1a's fall: PW rises 7 to 8 mV in the 50 to 70 us after each boost and is still a few mV high at the window's end,
+  which sets ff_hot's times in case 1 (open: no row at ff_hot; one size of XCY cannot serve -40 and 125 C). PW's
+  peak after the full step up stays at or under 0.044 V (aim 0.1 V at 500 pF).
 - phase margin (pm, 50, 100, 200 and 500 pF, both codes; keep, boost late and boost early), run pm1 (the same
   circuit, 22:08 to 22:12): worst 62.0 deg (ss_cold, 50 pF, early boost; late 65.4); at ff_hot, 500 pF keep 65.8,
   late 66.2, early 64.0; every other point 69 deg or more; crossings 1.35 to 1.52 kHz in keep, 81 kHz (ff_hot,
