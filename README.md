@@ -28,20 +28,20 @@ explains the design and doc/datasheet.md is its datasheet.
 ## Results
 
 Every row of signoff/cuewell.toml (the locked specification table, then the project's own rows, marked
-"project") as the clean-clone run **ci12** judged it: `.ci/run` on a clean clone of commit cfb7af9 with an empty HOME,
-this machine (8 cores), 2026-12-24 08:20, 2,044 s and 12,609 CPU seconds (`time`'s user figure). The sense array,
-mirror, comparator, DAC and buffer are judged on their extracted netlists (capacitance), the other blocks from
-ip/*.sp. "worst" is the figure nearest its limit over every corner, load, sample and temperature the row names.
-ci12 was red only on a planted fault whose patch no longer applied to the search; run **ci13** of the mended
-commit 0066130 (09:57, 2,297 s, 14,482 CPU s) is green, with the same verdicts for every row and 3 of 3 planted faults
-caught. The two missed rows are on signoff/pending.
+"project") as the clean-clone run **ci14** judged it: `.ci/run` on a clean clone of commit fc50678 with an empty
+HOME, this machine (8 cores), 2026-12-24 22:45, green: 7,323 s and 47,430 CPU seconds (`time`'s user figure; the
+unchanged benches took 2.2 to 4.5 times their run-folder times of ci12 on this day's machine, see signoff/pending,
+ci-cpu). The sense array, mirror, comparator, DAC and buffer are judged on their extracted netlists (capacitance),
+the other blocks from ip/*.sp. "worst" is the figure nearest its limit over every corner, load, sample and
+temperature the row names. 3 of 3 planted faults caught; SIGNOFF PASS for the five drawn cells. The two missed
+rows are on signoff/pending.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | leak_at_settled | <= 15 % | 0 % | tt temp=25 | met |
 | trip_vs_balance | <= 1 codes | 0 codes | tt sample 1 | met |
-| buffer_settling | <= 20 us | 17.8 us | ss_cold | met |
-| buffer_phase_margin | >= 55  deg | 61.8 deg | ss_cold cload=5e-11 | met |
+| buffer_settling | <= 20 us | 15.7 us | ss_cold | met |
+| buffer_phase_margin | >= 55  deg | 62.0 deg | ss_cold cload=5e-11 | met |
 | pwell_error | <= 15 mV | 9.61 mV | ff_hot sample 17 | met |
 | atest_error | <= 10 mV | 0.176 mV | ff_hot | met |
 | tflag_mismatch | <= 0 codes | 0 codes | tt | met |
@@ -66,31 +66,31 @@ caught. The two missed rows are on signoff/pending.
 | loop_follows_down (project) | <= 1 codes | 1 codes | tt level=3 temp=25 to=2 | met |
 | loop_follows_down_settled (project) | >= 1   | 1  | tt level=3 temp=25 to=2 | met |
 | loop_vdd_ripple (project) | <= 1 codes | 2 codes | ss_cold level=2 ripple=10 temp=25 | **not met** |
-| loop_vdd_ripple_settled (project) | >= 1   | 0  | ss_cold level=2 ripple=10 temp=25 | **not met** |
+| loop_vdd_ripple_settled (project) | >= 1   | 0  | tt level=2 ripple=10 temp=25 | **not met** |
 | tflag_levels (project) | >= 1 <= 31 codes | 11 codes | tt | met |
-| settle_pw_peak (project) | <= 0.3 V | 0.0415 V | ff_hot cload=5e-10 | met |
-| sequence_pw_loads (project) | <= 0.3 V | 0.264 V | ss_cold cload=5e-10 | met |
+| settle_pw_peak (project) | <= 0.3 V | 0.0436 V | ff_hot cload=5e-10 | met |
+| sequence_pw_loads (project) | <= 0.3 V | 0.263 V | ss_cold cload=5e-10 | met |
 | sequence_bias_missing_ok (project) | <= 0  | 0  | tt | met |
 | sequence_bias_missing_code (project) | <= 0 code | 0 code | tt | met |
 | sequence_bias_late_returns (project) | >= 1   | 1  | tt | met |
-| sequence_vneg_current (project) | <= 1 uA | 0.758 uA | ff_hot | met |
+| sequence_vneg_current (project) | <= 1 uA | 0.812 uA | ff_hot | met |
 | sequence_ok_returns (project) | >= 1   | 1  | tt | met |
 | model_in_range (project) | <= 1 codes | 0 codes | tt temp=25 | met |
 | model_pw_error (project) | <= 15 mV | 2.74 mV | ff_hot temp=125 | met |
 | quiescent_power_low (project) | <= 10 uW | 5.84 uW | tt | met |
-| quiescent_power_toggling (project) | <= 10 uW | 7.12 uW | tt level=2 temp=25 | met |
+| quiescent_power_toggling (project) | <= 10 uW | 7.01 uW | tt level=2 temp=25 | met |
 | sequence_ok_early (project) | <= 0  | 0  | tt | met |
 | sequence_ok_early_loads (project) | <= 0  | 0  | tt cload=5e-11 | met |
-| pwell_kick_recovery (project) | <= 200 us | 133.0 us | ff_hot | met |
+| pwell_kick_recovery (project) | <= 200 us | 133.2 us | ff_hot | met |
 | buffer_pm_keep (project) | >= 55  deg | 65.83 deg | ff_hot cload=5e-10 | met |
-| buffer_pm_boost (project) | >= 55  deg | 65.72 deg | ff_hot cload=5e-10 | met |
-| buffer_pm_boost_early (project) | >= 55  deg | 61.8 deg | ss_cold cload=5e-11 | met |
+| buffer_pm_boost (project) | >= 55  deg | 65.36 deg | ss_cold cload=5e-11 | met |
+| buffer_pm_boost_early (project) | >= 55  deg | 62.0 deg | ss_cold cload=5e-11 | met |
 
-From the same run (bench settle, the full step 0 -> 31 -> 0 with BOOST as the search drives it, each step judged
-200 us into keep): PW's peak after the full step up (code 31 to 0) at 500 pF is 0.028 V at ss_cold, 0.033 V at tt and
-0.042 V at ff_hot (0.011, 0.014 and 0.018 V at 200 pF); settling to 5 mV
-at 500 pF takes 24.9 us at ss_cold, 23.5 us at tt and 38.0 us at ff_hot (17.8, 16.0 and 20.6 us at 200 pF; the
-locked row is at ss_cold, 200 pF).
+From the same run (bench settle, the full step 0 -> 31 -> 0 in two cases, BOOST as the search drives it with each
+step judged 168 us into keep, and BOOST held high as in tester mode): PW's peak after the full step up (code 31 to 0)
+at 500 pF is 0.023 V at ss_cold, 0.034 V at tt and 0.044 V at ff_hot (0.008, 0.011 and 0.018 V at 200 pF);
+settling to 5 mV at 500 pF takes 25.6 us at ss_cold, 26.2 us at tt and 38.5 us at ff_hot (15.7, 17.0 and 22.1 us
+at 200 pF; the locked row is at ss_cold, 200 pF).
 
 **On these cards no corner balances inside 0..31.** Total leakage falls with reverse bias at every corner, so the
 minimum over the 32 codes is code 31 and, without help, the loop rails there: leak_at_settled, whole_circuit_tt and

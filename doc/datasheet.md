@@ -40,6 +40,7 @@ Every figure names the run that made it.
 | sq2 | bench sequence, `signoff sim signoff/cuewell.toml sequence --corner tt,ss_cold,ff_hot`, 50, 200 and 500 pF, the same design (commit 1a40cfb's circuits) | 2026-12-24 05:09 to 05:16 |
 | ci12 | `.ci/run` on a clean clone of commit cfb7af9: the low-power buffer (keep and boost, IBR, XDDB), the cut comparator and bias copies, vneg_ok's VDD-cycle reset; SIGNOFF OPEN for the IP's rows (44 of 46, the two VDD-ripple rows pending), the planted wrong-sign step not applied (its patch mended in the next commit), SIGNOFF PASS for the five cells | 2026-12-24 08:20, 2,044 s, 12,609 CPU s |
 | ci13 | the same on a clean clone of commit 0066130 (the planted fault's patch mended): green; SIGNOFF OPEN for the IP (44 of 46 rows, the two VDD-ripple rows pending), 3 of 3 planted faults caught; SIGNOFF PASS for the five cells | 2026-12-24 09:57, 2,297 s, 14,482 CPU s |
+| ci14 | the same on a clean clone of commit fc50678 (the late boost's tap at rl3, settle's second case with BOOST held high): green; SIGNOFF OPEN for the IP (44 of 46 rows, the two VDD-ripple rows pending), 3 of 3 planted faults caught; SIGNOFF PASS for the five cells; settle's figures as run st2's to the printed digit; on a slower machine than ci13's (the unchanged benches 2.2 to 4.5 times ci12's run-folder times) | 2026-12-24 22:45, 7,323 s, 47,430 CPU s |
 | pw4, pwb4, ir4, ir4c, sq4, sset4, dleak4 | power, power by block (ammeters in scratch copies), inrange at level 2, sequence, sense_settle and domain_leak through `signoff sim`, on commit 90182b8 (before IBR and XDDB) | 2026-12-24 06:06 to 06:38 |
 | pw5, ir5 | power at ss_cold and ff_hot, and inrange at level 2, 25 C, at ss_cold and ff_hot, `signoff sim` on commit cfb7af9 | 2026-12-24 08:20 to 08:48 |
 | st2, pm1, sq1, bt1, md1, lg1 | on commit 800a395's circuit (the late boost's tap at rl3): settle at every corner, 200 and 500 pF, both cases; pm at every corner, 50 to 500 pF; sequence at every corner, 50, 200 and 500 pF; the buffer alone (`signoff run signoff/buffer.toml`, SIGNOFF PASS); model at tt (its fit written as cuewell.va's defaults); logic with those defaults | 2026-12-24 22:05 to 22:40 |
