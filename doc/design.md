@@ -88,12 +88,12 @@ PW. eq is high for the one clock after each decision (never in tester mode). It 
 comparator's auto-zero then sets A to B, so every wait starts with A at B.
 
 boost is high for one clock (BOOST = 1, 30.5 us) after each decision that moves the code, and drives the core's
-BOOST: the p-well's buffer runs on its full bias while PW steps, and on its keep bias between steps, where the
-loop decides (a decision at a rail moves nothing and brings no boost, so a railed loop stays in keep). boost is
-also high while reset or a bad rail clear the loop and through the release synchroniser's two clocks and the
-window after them, and in tester mode: the tester steps the code at will and reads ATEST once PW has settled, with no clock. Cleared or in
-tester mode it is loaded asynchronously, so that with CLK stopped it stays on after tester mode until clocks
-come, and through TMODE's synchroniser and the window after it when they do.
+BOOST: the p-well's buffer runs on its full bias while PW steps, and on its keep bias between steps, where the loop
+decides (a decision at a rail moves nothing and brings no boost, so a railed loop stays in keep). boost is also
+high while reset or a bad rail clear the loop and through the release synchroniser's two clocks and the window
+after them, and in tester mode: the tester steps the code at will and reads ATEST once PW has settled, with no
+clock. Cleared or in tester mode it is loaded asynchronously, so that with CLK stopped it stays on after tester
+mode until clocks come, and through TMODE's synchroniser and the window after it when they do.
 
 ## The monitor where it decides
 
@@ -204,13 +204,13 @@ array's.
 
 ## Bench environment
 
-Every deck: VDD {vdd}; VNEG {vneg} through 100 ohm; VREFN -0.62 V through 1 kohm; IBIAS 1 uA from VDD with
-10 Mohm across (the sequence bench's IBIAS-late and IBIAS-missing cases excepted: there the pin carries no
-current at all until its source comes, as the datasheet's integration rule 8 asks); CLK 32.768 kHz through 1 kohm; PW 200 pF to VSS ({cload} where swept); ATEST 1 Mohm to VSS
-in tester mode, with the pad's ESD diodes to VNEG and VDD. The closed-loop benches' clock is a smooth
-square wave, tanh(20 sin(2 pi f t)), 10 to 90 % in about 0.5 us: a pulse source's corners cost the solver 16
-time points an edge (doc/failures.md, 46). One thread a run, fixed seeds, only the nodes
-measured are saved.
+Every deck: VDD {vdd}; VNEG {vneg} through 100 ohm; VREFN -0.62 V through 1 kohm; IBIAS 1 uA from VDD with 10 Mohm
+across (the sequence bench's IBIAS-late and IBIAS-missing cases excepted: there the pin carries no current at all
+until its source comes, as the datasheet's integration rule 8 asks); CLK 32.768 kHz through 1 kohm; PW 200 pF to
+VSS ({cload} where swept); ATEST 1 Mohm to VSS in tester mode, with the pad's ESD diodes to VNEG and VDD. The
+closed-loop benches' clock is a smooth square wave, tanh(20 sin(2 pi f t)), 10 to 90 % in about 0.5 us: a pulse
+source's corners cost the solver 16 time points an edge (doc/failures.md, 46). One thread a run, fixed seeds, only
+the nodes measured are saved.
 
 ## Benches and rows
 
