@@ -44,6 +44,7 @@ Every figure names the run that made it.
 | pw4, pwb4, ir4, ir4c, sq4, sset4, dleak4 | power, power by block (ammeters in scratch copies), inrange at level 2, sequence, sense_settle and domain_leak through `signoff sim`, on commit 90182b8 (before IBR and XDDB) | 2026-12-24 06:06 to 06:38 |
 | pw5, ir5 | power at ss_cold and ff_hot, and inrange at level 2, 25 C, at ss_cold and ff_hot, `signoff sim` on commit cfb7af9 | 2026-12-24 08:20 to 08:48 |
 | st2, pm1, sq1, bt1, md1, lg1 | on commit 800a395's circuit (the late boost's tap at rl3): settle at every corner, 200 and 500 pF, both cases; pm at every corner, 50 to 500 pF; sequence at every corner, 50, 200 and 500 pF; the buffer alone (`signoff run signoff/buffer.toml`, SIGNOFF PASS); model at tt (its fit written as cuewell.va's defaults); logic with those defaults | 2026-12-24 22:05 to 22:40 |
+| pwb5, ln_ss5, ln_tt5, eq5n_6fe, rip_old | on 6fe7f35's circuit: power at every corner with an ammeter on the buffer's VNEG (copies of bench power's decks); bench lean at ss_cold and tt, 25 C; inrange at ss_cold, 25 C, level 3 with EQ's bridge alone at 5 ns (a copy); and inrange at tt, 25 C, level 2 with ripple on a worktree of 637279b | 2026-12-25 00:59 to 01:30 |
 | ds2 | the settle and pm plots of this datasheet (doc/plots.py), the same circuit; listed at the end | 2026-12-24 22:34 to 22:45 |
 
 Every ci run is `.ci/run` on a clean clone with an empty HOME on this machine (8 cores); its time is the wall
@@ -155,7 +156,8 @@ tflag-levels-ss).
    stood, not how it moves during the wait: B follows a VDD step by about three quarters and A by about a fifth,
    so a 10 mV step within a wait moves the decision by about 4 mV of A - B, 1.6 codes at ss, 25 C with the
    balance at 15 (doc/crossings.md, "Supply movement within a wait"). With +-10 mV of 1.1 kHz ripple the loop
-   holds within 1 code at tt but wanders over 13..15 at ss_cold, 25 C (row loop_vdd_ripple, signoff/pending).
+   stays within 1 code of the balance at tt (though not settled in ci14: 14..16 in its last decisions) but wanders
+   over 13..15 at ss_cold, 25 C (rows loop_vdd_ripple and loop_vdd_ripple_settled, signoff/pending).
    Keep the always-on VDD's ripple and steps well under 10 mV at the IP, or hold the loop (HOLD) while the
    supply moves.
 
@@ -200,7 +202,7 @@ netlist simulated; "run" names the run (above). Rows of the locked specification
 | OK while IBIAS is missing; the code then; OK and the code once it comes | sequence cases 8 and 9, every corner and load | | 0; 0; back | | | 0; 0; 1 | extracted (DAC and buffer too) | ci10 |
 | loop's settled codes minus the balance, held-out balances (loop_in_range_levels) | balance 10 and 20, tt and ss_cold, 25 C | 1 | 1 | 1 | codes | <= 1 | extracted (DAC and buffer too) | ci10: 9/10 and 19/20, settled, at all four points (ci8: the same) |
 | the same with the balance moving down (loop_follows_down) | 26, then 15 in mid-run; every corner, 25 C | 1 | 1 | 1 | codes | <= 1 | extracted (DAC and buffer too) | ci10: 14/15 after the move, settled |
-| the same with +-10 mV of VDD ripple, 1.1 kHz (loop_vdd_ripple) | balance 15, tt and ss_cold, 25 C | 1 (tt) | 1 | **2 (ss_cold, not settled)** | codes | <= 1 | extracted (DAC and buffer too) | ci10, as ci6 and ci8 (signoff/pending; integration rule 9) |
+| the same with +-10 mV of VDD ripple, 1.1 kHz (loop_vdd_ripple) | balance 15, tt and ss_cold, 25 C | 1 (tt, not settled) | 1 | **2 (ss_cold, not settled)** | codes | <= 1 | extracted (DAC and buffer too) | ci14 (tt settled in ci13 and in run rip_old on 637279b; signoff/pending; integration rule 9) |
 | comparator offset (drawn cell alone, HEN high) | every corner | | | 4.01 (ff_hot) | mV | <= 5 | extracted | ci2 |
 | comparator hysteresis (tester mode only) | every corner | 3.26 | | 6.06 | mV | 1 to 10 | extracted | ci2 |
 | mirror ratio sigma, 2:1 (drawn cell alone) | tt, 30 samples, 10 pA and 100 nA a unit | 1.64 (100 nA) | | 2.79 (10 pA) | % | <= 3 | extracted | ci2 |

@@ -696,3 +696,13 @@ One entry for each failure met while designing: what was seen, its cause, the fi
     buffer (loop / BOOST held): Cq 34x34 and 28x28 um 19.3 / 21.0 and 20.7 / 21.9 us (less class AB, more
     overshoot); 46x46 15.5 / 19.3; 52x52 9.9 / 17.6 (area); XSR2 on IBR itself, w 4, 17.8 / 24.6 (the memory
     shorter but the overshoot larger).
+100. **settle's second case started from a different operating point** (run st1, `signoff sim signoff/cuewell.toml
+    settle --corner ss_cold,tt,ff_hot --at cload=2e-10,5e-10`, 2026-12-24 21:58, and a hand rerun of its second
+    case, 22:05): with BOOST held high the step down at ss_cold, 200 pF took 40.2 us, since OK released only at
+    22 us and the buffer's release from DIS (ibl and IBR coming down from VDD, Cq's 3.2 pF through IBR's 0.125 uA)
+    still ran when the code moved at 60 us. Cause: `reset` puts back the deck's options, so the second operating
+    point ran at [spice]'s gmin of 1e-18 S, failed at the sense array's inner nodes and ended in ngspice's transient
+    fallback, which ramps the supplies; the first case's converged by gmin stepping at 1e-15 S. The first run also
+    printed no figure at all: case 1's vectors belong to its own plot and were gone after the second `tran`. Fix:
+    `option gmin=1e-15` again after `reset`, and case 1's figures carried as control-language variables (run st2:
+    9.9 us for that step, the same operating point as case 1's).
