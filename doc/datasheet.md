@@ -44,7 +44,7 @@ Every figure names the run that made it.
 | pw4, pwb4, ir4, ir4c, sq4, sset4, dleak4 | power, power by block (ammeters in scratch copies), inrange at level 2, sequence, sense_settle and domain_leak through `signoff sim`, on commit 90182b8 (before IBR and XDDB) | 2026-12-24 06:06 to 06:38 |
 | pw5, ir5 | power at ss_cold and ff_hot, and inrange at level 2, 25 C, at ss_cold and ff_hot, `signoff sim` on commit cfb7af9 | 2026-12-24 08:20 to 08:48 |
 | st2, pm1, sq1, bt1, md1, lg1 | on commit 800a395's circuit (the late boost's tap at rl3): settle at every corner, 200 and 500 pF, both cases; pm at every corner, 50 to 500 pF; sequence at every corner, 50, 200 and 500 pF; the buffer alone (`signoff run signoff/buffer.toml`, SIGNOFF PASS); model at tt (its fit written as cuewell.va's defaults); logic with those defaults | 2026-12-24 22:05 to 22:40 |
-| pwb5, ln_ss5, ln_tt5, eq5n_6fe, rip_old | on 6fe7f35's circuit: power at every corner with an ammeter on the buffer's VNEG (copies of bench power's decks); bench lean at ss_cold and tt, 25 C; inrange at ss_cold, 25 C, level 3 with EQ's bridge alone at 5 ns (a copy); and inrange at tt, 25 C, level 2 with ripple on a worktree of 637279b | 2026-12-25 00:59 to 01:30 |
+| pwb5, ln_ss5, ln_tt5, eq5n_6fe, rip_old, comp5 | on 6fe7f35's circuit (comp5 on cff5e32's, the same): power at every corner with an ammeter on the buffer's VNEG (copies of bench power's decks); bench lean at ss_cold and tt, 25 C; inrange at ss_cold, 25 C, level 3 with EQ's bridge alone at 5 ns (a copy); and inrange at tt, 25 C, level 2 with ripple on a worktree of 637279b; composition at tt and ss_cold, 25 and 125 C | 2026-12-25 00:59 to 01:33 |
 | ds2 | the settle and pm plots of this datasheet (doc/plots.py), the same circuit; listed at the end | 2026-12-24 22:34 to 22:45 |
 
 Every ci run is `.ci/run` on a clean clone with an empty HOME on this machine (8 cores); its time is the wall
